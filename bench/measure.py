@@ -1,0 +1,193 @@
+"""Edge-based measurements on ngspice waveforms."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_wrdata(path):
+    """Time and signal columns of a wrdata file, with or without wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            if rows or number > 1:
+                raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+    if len(rows) < 2 or len({len(row) for row in rows}) != 1 or len(rows[0]) < 2:
+        raise MeasureError(f"{path}: needs at least two rows of equal length with time and a signal")
+    table = np.array(rows)
+
+    # without wr_singlescale every vector comes with its own copy of the scale
+    pairs = table.shape[1] % 2 == 0 and table.shape[1] > 2 and all(
+        np.array_equal(table[:, 0], table[:, column]) for column in range(2, table.shape[1], 2))
+    time = table[:, 0]
+    columns = table[:, 1::2] if pairs else table[:, 1:]
+    # ngspice repeats a time point at some breakpoints, so only a step back is an error
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time goes back")
+    return time, columns
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which the signal crosses the level, interpolated linearly."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasureError("time and signal need the same length, at least two points")
+    below = signal < level
+    if rising:
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    v0, v1 = signal[index], signal[index + 1]
+    return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
+
+
+def duty_pct(time, signal, level):
+    """Mean share of each whole cycle, rising edge to rising edge, that the signal spends above the level."""
+    rises = crossings(time, signal, level, True)
+    falls = crossings(time, signal, level, False)
+    if rises.size >= 2:
+        lengths = np.diff(rises)
+        if np.any(np.abs(lengths - np.median(lengths)) > 0.25 * np.median(lengths)):
+            raise MeasureError("cycles differ in length by over 25%, so an edge is missing or a glitch was counted")
+    duties = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size != 1:
+            raise MeasureError(f"cycle at {start:.4g} s has {inside.size} falling edges")
+        duties.append((inside[0] - start) / (end - start))
+    if not duties:
+        raise MeasureError("no whole cycle in the waveform")
+    return 100 * float(np.mean(duties))
+
+
+def period(edges):
+    """Mean spacing of a train of edges."""
+    edges = np.asarray(edges, float)
+    if edges.size < 2:
+        raise MeasureError("a period needs at least two edges")
+    return float((edges[-1] - edges[0]) / (edges.size - 1))
+
+
+def skew_ps(edge_lists):
+    """Largest spread, in ps, of one cycle's rising edge across signals, matched to the first signal's edges."""
+    if len(edge_lists) < 2:
+        raise MeasureError("skew needs at least two signals")
+    lists = [np.asarray(edges, float) for edges in edge_lists]
+    if any(edges.size < 2 for edges in lists):
+        raise MeasureError("every signal needs at least two edges")
+    half = period(lists[0]) / 2
+    worst = None
+    for edge in lists[0]:
+        matched = [edge]
+        for other in lists[1:]:
+            nearest = other[np.argmin(np.abs(other - edge))]
+            if abs(nearest - edge) >= half:
+                break
+            matched.append(nearest)
+        else:
+            spread = max(matched) - min(matched)
+            worst = spread if worst is None else max(worst, spread)
+    if worst is None:
+        raise MeasureError("no cycle has an edge on every signal")
+    return 1e12 * worst
+
+
+def phase_errors_ps(reference, feedback):
+    """Feedback edge minus the nearest reference edge, in ps, for each reference edge that has a feedback edge within half a period."""
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    if reference.size < 2 or feedback.size < 1:
+        raise MeasureError("phase error needs two reference edges and a feedback edge")
+    half = period(reference) / 2
+    errors = []
+    for edge in reference:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(nearest - edge) < half:
+            errors.append(nearest - edge)
+    if not errors:
+        raise MeasureError("no feedback edge lies near a reference edge")
+    return 1e12 * np.array(errors)
+
+
+def spur_dbc(edges, reference_hz):
+    """Level of the phase-modulation sideband at the reference frequency, from a clock's rising edges.
+
+    The edges must span a whole number of reference cycles. A line through them removes the mean frequency, and the
+    sideband of a small sinusoidal phase modulation of amplitude a lies at 20 log10(a / 2) below the carrier.
+    """
+    edges = np.asarray(edges, float)
+    if edges.size < 8:
+        raise MeasureError("spur needs at least eight edges")
+    count = np.arange(edges.size)
+    slope, offset = np.polyfit(count, edges, 1)
+    phase = 2 * math.pi * (edges - (offset + slope * count)) / slope
+    span = edges[-1] - edges[0]
+    cycles = span * reference_hz
+    if abs(cycles - round(cycles)) > 0.05 * max(1, round(cycles)) or round(cycles) < 1:
+        raise MeasureError(f"the edges span {cycles:.3f} reference cycles, not a whole number")
+    # trapezoidal weights on the edge times, which are not quite evenly spaced
+    weights = np.gradient(edges)
+    tone = np.sum(weights * phase * np.exp(-2j * math.pi * reference_hz * edges)) / np.sum(weights)
+    amplitude = 2 * abs(tone)
+    if amplitude == 0:
+        return -math.inf
+    return 20 * math.log10(amplitude / 2)
+
+
+def read_raw(path):
+    """Names and a (points, variables) array of a real binary or ascii ngspice raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such raw file")
+    data = path.read_bytes()
+    names, count, points, at = [], None, None, 0
+    while True:
+        end = data.find(b"\n", at)
+        if end < 0:
+            raise MeasureError(f"{path}: the header never ends")
+        line = data[at:end].decode("ascii", "replace")
+        at = end + 1
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "complex" in line:
+            raise MeasureError(f"{path}: complex data is not read here")
+        elif line.startswith("Variables:"):
+            if count is None:
+                raise MeasureError(f"{path}: variables come before their count")
+            for _ in range(count):
+                end = data.find(b"\n", at)
+                words = data[at:end].decode("ascii", "replace").split()
+                at = end + 1
+                if len(words) < 3:
+                    raise MeasureError(f"{path}: bad variable line {words}")
+                names.append(words[1])
+        elif line.startswith(("Binary:", "Values:")):
+            break
+    if not names or points is None:
+        raise MeasureError(f"{path}: no variables or no point count")
+    if line.startswith("Binary:"):
+        values = np.frombuffer(data, dtype="<f8", count=len(names) * points, offset=at) if len(data) - at >= 8 * len(names) * points else None
+    else:
+        try:
+            numbers = [float(word) for word in data[at:].decode("ascii").split()]
+        except ValueError:
+            raise MeasureError(f"{path}: the values are not numbers") from None
+        # each point is its index followed by its values
+        values = np.array(numbers).reshape(points, len(names) + 1)[:, 1:] if len(numbers) == points * (len(names) + 1) else None
+    if values is None:
+        raise MeasureError(f"{path}: holds fewer values than {points} points of {len(names)} variables")
+    return names, np.asarray(values).reshape(points, len(names))

@@ -1,0 +1,40 @@
+.subckt detector replica far det_early vdd vss
+
+* replica receiver, a copy of a tap receiver
+Xrxrepcc replica rxrep_gate sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 ff, passes about 80% of the line swing to the gate
+Xrxreprf rxrep_amp rxrep_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=70 $ about 500 kohm, bias corner far below 800 mhz
+Xrxrepn1 rxrep_amp rxrep_gate vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong first stage, so the delay barely depends on the input slope
+Xrxrepp1 rxrep_amp rxrep_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ trip point near mid rail
+Xrxrepn2 rxrep_mid rxrep_amp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same ratio as the first stage
+Xrxrepp2 rxrep_mid rxrep_amp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xrxrepn3 rep rxrep_mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives a clkbuf_4 input and its wire
+Xrxrepp3 rep rxrep_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ p/n ratio for equal edges
+cwrxrepg rxrep_gate vss 2f $ coupling capacitor to gate
+cwrxrepa rxrep_amp vss 1f $ local stage nets
+cwrxrepb rxrep_mid vss 1f
+cwrep rep vss 3f $ same run as the far input
+
+* arbiter, both inputs on the a pins so that it is symmetric
+Xarbfar far qb vss vss vdd vdd q sky130_fd_sc_hd__nand2_1
+Xarbrep rep q vss vss vdd vdd qb sky130_fd_sc_hd__nand2_1
+
+* equal loads on both halves
+Xloadfar far vss vss vdd vdd far_load sky130_fd_sc_hd__inv_1
+Xloadqb qb vss vss vdd vdd qb_load sky130_fd_sc_hd__inv_1
+Xsense q vss vss vdd vdd early sky130_fd_sc_hd__inv_1
+
+* capture clock, the replica edge delayed past the arbiter decision
+Xdelay1 rep vss vss vdd vdd delay1 sky130_fd_sc_hd__inv_1
+Xdelay2 delay1 vss vss vdd vdd delay2 sky130_fd_sc_hd__inv_1
+Xdelay3 delay2 vss vss vdd vdd delay3 sky130_fd_sc_hd__inv_1
+Xdelay4 delay3 vss vss vdd vdd capture sky130_fd_sc_hd__inv_1
+Xflop capture early vss vss vdd vdd det_early sky130_fd_sc_hd__dfxtp_1
+
+* wire loads
+cwq q vss 1f $ arbiter cross wiring
+cwqb qb vss 1f
+cwearly early vss 1f $ local
+cwcapture capture vss 2f $ local
+cwdet det_early vss 5f $ to the control logic
+
+.ends detector

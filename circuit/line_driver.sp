@@ -1,0 +1,30 @@
+.subckt line_driver clk line_en line replica vdd vss
+
+* enable gate, holds the line high when line_en is low
+Xnen1 gated clk stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair, light load on clk
+Xnen2 stack line_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpen1 gated clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ about 3 ff on clk
+Xpen2 gated line_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* predriver
+Xnpre drive gated vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper of about 4 into the output pair
+Xppre drive gated vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+
+* output stage, eight fingers of the replica unit
+Xnout line drive vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 $ about 500 ohm into the tank
+Xpout line drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ matched pull-up
+
+* replica, one finger of the output stage into eight times the tank load
+Xnrep replica drive vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:8 of xnout
+Xprep replica drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:8 of xpout
+Xrrepup vdd replica vss sky130_fd_pr__res_high_po_0p35 l=7.75 $ two of these in parallel to mid rail make eight times the tank load
+Xrrepdn replica vss vss sky130_fd_pr__res_high_po_0p35 l=7.75
+Xcrep replica vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 ff, slows the replica edge until both detector receivers switch together at zero tank phase
+
+* wire loads
+cwgated gated vss 2f $ gate to predriver
+cwdrive drive vss 4f $ predriver to output and replica
+cwline line vss 10f $ output strap to the line
+cwreplica replica vss 3f $ replica to detector
+
+.ends line_driver

@@ -1,0 +1,184 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+import taps_post  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+SCRIPT = ROOT / "bench" / "taps_post.py"
+T = 1.25e-9
+EDGE = 40e-12
+STEP = 2.5e-12
+SUPPLY = 1.8
+
+
+def waveforms(rises, highs, supply=SUPPLY, cycles=8):
+    """Trapezoids that cross mid rail exactly at the given times.
+
+    rises[signal][cycle] is a rising crossing in seconds after the start of its cycle and highs[signal] the high
+    time. Every ramp is 40 ps long and the samples are 2.5 ps apart, so the samples on each side of a crossing lie
+    on the same ramp and linear interpolation finds it exactly.
+    """
+    end = (cycles + 1) * T
+    time = np.arange(0, end + STEP / 2, STEP)
+    columns = []
+    for offsets, high in zip(rises, highs):
+        corners = [(0.0, 0.0)]
+        for cycle in range(cycles):
+            rise = (cycle + 0.5) * T + offsets[cycle]
+            fall = rise + high
+            corners += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, 1.0), (fall - EDGE / 2, 1.0), (fall + EDGE / 2, 0.0)]
+        corners.append((end, 0.0))
+        columns.append(supply * np.interp(time, *zip(*corners)))
+    return time, np.column_stack(columns)
+
+
+def write(path, time, columns, names=None):
+    names = names or [f"v(tap{tap})" for tap in range(taps_post.TAPS)] + ["v(far)"]
+    header = " time " + " ".join(names[: columns.shape[1]])
+    np.savetxt(path, np.column_stack([time, columns]), fmt="% .10e", header=header, comments="")
+
+
+def bench(late_tap=8, worst_cycle=7, cycles=8):
+    """Taps 3 ps apart at most, one tap 6.5 ps late in one cycle, tap 15 at 47% duty and the far receiver 160 ps late.
+
+    The falling edges spread over 40 ps, so a skew taken from the wrong edge is far off.
+    """
+    spread = np.linspace(-1.5e-12, 1.5e-12, taps_post.TAPS)
+    rises = np.tile(spread[:, None], (1, cycles))
+    rises[late_tap, worst_cycle] = np.delete(spread, late_tap).min() + 6.5e-12
+    highs = [0.5 * T + 40e-12 * tap / (taps_post.TAPS - 1) - 20e-12 for tap in range(taps_post.TAPS)]
+    highs[taps_post.TAPS - 1] = 0.47 * T
+    rises = np.vstack([rises, np.full(cycles, 160e-12)])
+    highs.append(0.5 * T)
+    return waveforms(rises, highs, cycles=cycles)
+
+
+def run(folder, supply="1.8", drop=()):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update({"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": supply})
+    for name in drop:
+        environment.pop(name)
+    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment, cwd=ROOT)
+
+
+def test_figures_of_known_bench():
+    found = taps_post.figures(*bench(), SUPPLY)
+    assert found["duty_far_pct"] == pytest.approx(47.0, abs=1e-6)
+    assert found["skew_ps"] == pytest.approx(6.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("late_tap", [0, 15])
+@pytest.mark.parametrize("worst_cycle", [0, 7])
+def test_worst_skew_with_late_tap_first_or_last(late_tap, worst_cycle):
+    found = taps_post.figures(*bench(late_tap, worst_cycle), SUPPLY)
+    assert found["skew_ps"] == pytest.approx(6.5, abs=1e-6)
+
+
+def test_early_tap_sets_skew():
+    time, columns = bench()
+    late = columns.copy()
+    # tap 0 8 ps earlier than before in every cycle, which widens the worst cycle to 9.5 + 5 ps
+    early = waveforms(np.vstack([np.full((1, 8), -9.5e-12)]), [0.5 * T - 20e-12])[1]
+    late[:, 0] = early[:, 0]
+    found = taps_post.figures(time, late, SUPPLY)
+    assert found["skew_ps"] == pytest.approx(14.5, abs=1e-6)
+
+
+def test_level_follows_supply():
+    time, columns = bench()
+    found = taps_post.figures(time, columns * 1.71 / SUPPLY, 1.71)
+    assert found["duty_far_pct"] == pytest.approx(47.0, abs=1e-6)
+    assert found["skew_ps"] == pytest.approx(6.5, abs=1e-6)
+
+
+def test_script_prints_figures(tmp_path):
+    write(tmp_path / "taps.txt", *bench())
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(printed["duty_far_pct"]) == pytest.approx(47.0, abs=1e-3)
+    assert float(printed["skew_ps"]) == pytest.approx(6.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_VDD"])
+def test_unset_variable_fails(tmp_path, name):
+    write(tmp_path / "taps.txt", *bench())
+    result = run(tmp_path, drop=[name])
+    assert result.returncode != 0
+    assert name in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("supply", ["", "high", "0", "-1.8"])
+def test_bad_supply_fails(tmp_path, supply):
+    write(tmp_path / "taps.txt", *bench())
+    result = run(tmp_path, supply=supply)
+    assert result.returncode != 0
+    assert result.stderr
+    assert result.stdout == ""
+
+
+def test_missing_file_fails(tmp_path):
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "taps.txt" in result.stderr
+    assert result.stdout == ""
+
+
+def test_too_few_signals_fails(tmp_path):
+    time, columns = bench()
+    write(tmp_path / "taps.txt", time, columns[:, : taps_post.TAPS])
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "signals" in result.stderr
+    assert result.stdout == ""
+
+
+def test_too_few_cycles_fails(tmp_path):
+    write(tmp_path / "taps.txt", *bench(worst_cycle=1, cycles=3))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "rising edges" in result.stderr
+    assert result.stdout == ""
+
+
+def test_truncated_file_fails(tmp_path):
+    write(tmp_path / "taps.txt", *bench())
+    lines = (tmp_path / "taps.txt").read_text().splitlines()
+    # the last row cut in the middle, as a killed run leaves it
+    (tmp_path / "taps.txt").write_text("\n".join(lines[:-1] + [lines[-1][:40]]) + "\n")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_garbled_row_fails(tmp_path):
+    write(tmp_path / "taps.txt", *bench())
+    lines = (tmp_path / "taps.txt").read_text().splitlines()
+    lines[200] = "Error: simulation interrupted"
+    (tmp_path / "taps.txt").write_text("\n".join(lines) + "\n")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "not a row of numbers" in result.stderr
+    assert result.stdout == ""
+
+
+def test_nan_value_fails():
+    time, columns = bench()
+    columns[100, 3] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        taps_post.figures(time, columns, SUPPLY)
+
+
+def test_flat_tap_fails():
+    time, columns = bench()
+    columns[:, 5] = 0.0
+    with pytest.raises(MeasureError):
+        taps_post.figures(time, columns, SUPPLY)
