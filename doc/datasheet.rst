@@ -97,7 +97,107 @@ Results
 Each figure is from the schematic and names the bench that made it. Random jitter and phase noise are not reported yet,
 because the model that estimates them from simulated sensitivities and device noise is not built.
 
-DATASHEET_TABLE
+The figures are from the CI run of commit a6c9cd3 (``signoff run signoff/ostinato.toml``), on the schematic with no
+mismatch unless a sample count is given. In that run the loop bench at the fast corner reached the end of its
+settling run and was then stopped by its 60-minute time-out during the lock run, so its settling figure below was read
+from that run's own ``settle.txt``, and its lock-run figures are missing. The time-out is now 100 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (specification limit)
+     - tt
+     - slow
+     - fast
+     - Bench, run
+   * - Lowest frequency, MHz (at most 640)
+     - 253.2
+     - 203.2
+     - 327.3
+     - ring
+   * - Highest frequency, MHz (at least 960)
+     - 1739.6
+     - 1367.7
+     - 2238.2
+     - ring
+   * - Least band overlap, % (at least 10)
+     - 91.9
+     - 90.1
+     - 93.2
+     - ring
+   * - Largest gain at a lock point, GHz/V (stretch)
+     - 2.39
+     - 1.82
+     - 3.11
+     - ring
+   * - Phase error, last ten reference cycles, ps (at most 50)
+     - 9.5
+     - 27.7
+     - 3.1
+     - loop, settling run on transistors
+   * - Tap skew after trim, ps (at most 8)
+     - 0.20
+     - 0.38
+     - not measured
+     - loop, lock run on transistors
+   * - Power in lock, mW (at most 20, typical)
+     - 8.65
+     - 7.00
+     - not measured
+     - loop, lock run on transistors
+   * - Line driver power, mW (stretch, at most 1)
+     - 1.20
+     - 0.88
+     - not measured
+     - loop, lock run on transistors
+   * - Reference spur, dBc (stretch, at most −40)
+     - −54.1
+     - −54.6
+     - not measured
+     - loop, lock run on transistors
+   * - Far-tap duty, % (47 to 53, 10 mismatch samples)
+     - 49.2 to 50.6
+     - 48.5 to 50.7
+     - 49.3 to 50.3
+     - taps
+   * - Tap skew with mismatch, ps (stretch, at most 8, 10 samples)
+     - 13.4 to 20.3
+     - 20.8 to 32.4
+     - 8.9 to 13.3
+     - taps
+   * - Trim margin, codes (at least 2)
+     - 15
+     - 7
+     - 4
+     - taps
+   * - Detector offset, codes (stretch, at most 2)
+     - 0.20
+     - 0.08
+     - 1.93
+     - taps
+   * - Line resonance at code 16, MHz (stretch)
+     - 797.3
+     - 776.2
+     - 817.1
+     - taps
+   * - Shortest output pulse, % of period (at least 40)
+     - 46.9
+     - 45.7
+     - 46.8
+     - gate
+   * - Enable margin to the clock-gate latch, ps
+     - 397
+     - 308
+     - 456
+     - gate
+
+The loop bench chose band 4, 7 and 0 and locked at vctrl 1.062, 0.982 and 1.086 V at tt, slow and fast. Its settling
+runs took 36.6, 34.4 and about 49 minutes, and its lock runs 11.0 and 10.1 minutes at tt and slow, with the taps, ring
+and gate benches running beside them on eight cores. The whole CI run took 60 minutes.
+
+Not yet measured, because the part that makes the figure is not built: lock time from reset, integrated jitter, loop
+bandwidth and phase margin (model), the model's agreement with the transistors, period jitter under supply ripple
+(supply bench), the logic's bench and reset test, and the flow's slack, routing and power.
 
 The layout of the tap array is not drawn yet, so the resonance shift and trim code from the schematic line to the
 extracted line are not available. The specification asks for both, and they are listed in ``signoff/pending`` with the

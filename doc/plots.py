@@ -10,6 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import loop  # noqa: E402
 import measure  # noqa: E402
 import tuning  # noqa: E402
 
@@ -44,7 +45,8 @@ def lock_transient(run, corner="tt"):
     reference = measure.crossings(time_axis, columns[:, 0], level)
     feedback = measure.crossings(time_axis, columns[:, 1], level)
     errors = []
-    for edge in reference:
+    # the preset holds the pump until the first reference edge after its span
+    for edge in reference[reference > loop.PRESET_SPAN]:
         nearest = feedback[np.argmin(np.abs(feedback - edge))]
         if abs(nearest - edge) < 10e-9:
             errors.append((edge, nearest - edge))
