@@ -236,7 +236,7 @@ def settle(env, folder, band, trim, feedback_edge):
     text = ip_deck(env, "settling run", codes(band, trim), reference(vdd, delay) + held(vdd, release)
                    + [preset_ic(vdd, "xdut.")], control)
     _, minutes = ngspice(folder, "settle", text)
-    return delay, release, stop, minutes
+    return delay, stop, minutes
 
 
 def final_state(folder):
@@ -317,7 +317,7 @@ def main():
     for index, hertz in found.items():
         print(f"preset_band{index}_mhz = {hertz / 1e6:.2f}")
     trim, feedback_edge, trim_minutes = trim_search(env, folder, band)
-    delay, release, stop, settle_minutes = settle(env, folder, band, trim, feedback_edge)
+    delay, stop, settle_minutes = settle(env, folder, band, trim, feedback_edge)
     figures = {"band": band, "trim_code": trim} | settle_figures(folder, vdd, stop)
     lock_minutes = lock_run(env, folder, band, trim, delay, stop)
     figures |= lock_figures(folder, vdd)
