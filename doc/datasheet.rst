@@ -138,22 +138,22 @@ from that run's own ``settle.txt``, and its lock-run figures are missing. The ti
    * - Tap skew after trim, ps (at most 8)
      - 0.20
      - 0.38
-     - not measured
+     - 0.37 (hand rerun of the lock deck)
      - loop, lock run on transistors
    * - Power in lock, mW (at most 20, typical)
      - 8.65
      - 7.00
-     - not measured
+     - 10.32 (hand rerun of the lock deck)
      - loop, lock run on transistors
    * - Line driver power, mW (stretch, at most 1)
      - 1.20
      - 0.88
-     - not measured
+     - 1.37 (hand rerun of the lock deck)
      - loop, lock run on transistors
    * - Reference spur, dBc (stretch, at most −40)
      - −54.1
      - −54.6
-     - not measured
+     - −52.8 (hand rerun of the lock deck)
      - loop, lock run on transistors
    * - Far-tap duty, % (47 to 53, 10 mismatch samples)
      - 49.2 to 50.6

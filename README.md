@@ -32,10 +32,10 @@ from that run's own `settle.txt`, and its lock-run figures are missing. The time
 | Least band overlap, % (at least 10) | 91.9 | 90.1 | 93.2 | ring |
 | Largest gain at a lock point, GHz/V (stretch) | 2.39 | 1.82 | 3.11 | ring |
 | Phase error, last ten reference cycles, ps (at most 50) | 9.5 | 27.7 | 3.1 | loop, settling run on transistors |
-| Tap skew after trim, ps (at most 8) | 0.20 | 0.38 | not measured | loop, lock run on transistors |
-| Power in lock, mW (at most 20, typical) | 8.65 | 7.00 | not measured | loop, lock run on transistors |
-| Line driver power, mW (stretch, at most 1) | 1.20 | 0.88 | not measured | loop, lock run on transistors |
-| Reference spur, dBc (stretch, at most −40) | −54.1 | −54.6 | not measured | loop, lock run on transistors |
+| Tap skew after trim, ps (at most 8) | 0.20 | 0.38 | 0.37 * | loop, lock run on transistors |
+| Power in lock, mW (at most 20, typical) | 8.65 | 7.00 | 10.32 * | loop, lock run on transistors |
+| Line driver power, mW (stretch, at most 1) | 1.20 | 0.88 | 1.37 * | loop, lock run on transistors |
+| Reference spur, dBc (stretch, at most −40) | −54.1 | −54.6 | −52.8 * | loop, lock run on transistors |
 | Far-tap duty, % (47 to 53, 10 mismatch samples) | 49.2 to 50.6 | 48.5 to 50.7 | 49.3 to 50.3 | taps |
 | Tap skew with mismatch, ps (stretch, at most 8, 10 samples) | 13.4 to 20.3 | 20.8 to 32.4 | 8.9 to 13.3 | taps |
 | Trim margin, codes (at least 2) | 15 | 7 | 4 | taps |
@@ -44,13 +44,16 @@ from that run's own `settle.txt`, and its lock-run figures are missing. The time
 | Shortest output pulse, % of period (at least 40) | 46.9 | 45.7 | 46.8 | gate |
 | Enable margin to the clock-gate latch, ps | 397 | 308 | 456 | gate |
 
+The fast figures marked * come from the same CI run's own lock deck (`lock.sp`, written before the time-out), run
+once more by hand with ngspice after CI and measured by `bench/loop.py`'s own functions.
+
 The loop bench chose band 4, 7 and 0 and locked at vctrl 1.062, 0.982 and 1.086 V at tt, slow and fast. Its settling
 runs took 36.6, 34.4 and about 49 minutes, and its lock runs 11.0 and 10.1 minutes at tt and slow, with the taps, ring
 and gate benches running beside them on eight cores. The whole CI run took 60 minutes, against an aim of 30, because each settling run is 2 us of the whole IP at 50 steps a
 clock cycle.
 
 The lock run restarts from the settling run's last node voltages and coil current. Its own phase error over its last
-five reference cycles was 81.5 ps at tt and 98.1 ps at slow, against 9.5 and 27.7 ps at the end of the settling run,
+five reference cycles was 81.5 ps at tt, 98.1 ps at slow and 109.4 ps at fast, against 9.5, 27.7 and 3.1 ps at the end of the settling run,
 so the restart disturbs the loop and the lock-run figures are taken while it recovers. That figure is printed as
 `lock_run_phase_error_ps` and judges no row.
 
