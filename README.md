@@ -23,7 +23,7 @@ figures come from the `loop` bench, whose settling and lock runs are on transist
 The figures are from the CI run of commit a6c9cd3 (`signoff run signoff/ostinato.toml`), on the schematic with no
 mismatch unless a sample count is given. In that run the loop bench at the fast corner reached the end of its
 settling run and was then stopped by its 60-minute time-out during the lock run, so its settling figure below was read
-from that run's own `settle.txt`, and its lock-run figures are missing. The time-out is now 100 minutes.
+from that run's own `settle.txt`, and CI printed no lock-run figures for it. The time-out is now 100 minutes.
 
 | Row (specification limit) | tt | slow | fast | Bench, run |
 |---|---|---|---|---|
