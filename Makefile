@@ -1,8 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/ostinato.toml
-PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0
+PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 
-.PHONY: setup loop ring taps gate signoff test clean
+.PHONY: setup loop ring taps gate logic signoff test lint clean
 
 setup:
 	$(PYTHON) -m pip install -q $(PACKAGES)
@@ -11,14 +11,18 @@ setup:
 loop: setup
 	signoff sim $(CONFIG) loop --corner tt --out build/sim-loop
 
-ring taps gate: setup
+ring taps gate logic: setup
 	signoff sim $(CONFIG) $@ --corner tt --out build/sim-$@
 
 signoff: setup
 	signoff run $(CONFIG)
 
-test: setup
+test: setup lint
 	$(PYTHON) -m pytest -q tests
+
+# verilator lint and a yosys read of the logic
+lint:
+	bash tb/lint.sh
 
 clean:
 	rm -rf build

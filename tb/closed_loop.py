@@ -1,0 +1,212 @@
+import dataclasses
+import math
+from collections import namedtuple
+
+import cocotb
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+import plant
+
+PERIOD_PS = 20_000
+TICK_OFFSET_PS = 1_000
+
+RESET, SETTLE, BAND_SEARCH, ACQUIRE, TRIM, READY, HOLDOVER, FAILED = range(8)
+STATE_NAMES = ("reset", "settle", "band search", "acquire", "trim", "ready", "holdover", "failed")
+
+CONTROL, FORCED, CODES, STATUS = range(4)
+
+Sample = namedtuple("Sample", "time state trim ready locked preset hold")
+
+
+def window_count(figures, band, vctrl=None):
+    vreg = plant.vreg_at(figures, figures.preset_v if vctrl is None else vctrl)
+    return plant.ring_hz(figures, band, vreg) / figures.divide * 32 / figures.reference_hz
+
+
+def expected_band(figures):
+    # bands whose counts at the preset lie within one count of the best are all accepted
+    errors = [abs(window_count(figures, band) - 32) for band in range(plant.BANDS)]
+    best = min(errors)
+    return {band for band, error in enumerate(errors) if error < best + 1.0}
+
+
+def expected_trim(figures):
+    return min(max(math.ceil(figures.zero_code) - 1, 0), 31)
+
+
+def vreg_for(figures, band, frequency):
+    low, high = figures.stop_v, figures.vreg_v[-1] + 1.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        if plant.ring_hz(figures, band, middle) < frequency:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def railed(figures, band, frequency):
+    # the pump's top rail placed where the band reaches the given frequency
+    return dataclasses.replace(figures, rail_high_v=plant.vctrl_at(figures, vreg_for(figures, band, frequency)))
+
+
+def scaled_bands(figures, scale):
+    bands = tuple(tuple(point * scale for point in table) for table in figures.band_hz)
+    return dataclasses.replace(figures, band_hz=bands)
+
+
+class ClosedLoop:
+    def __init__(self, dut, figures, vctrl_v=None):
+        self.dut = dut
+        self.plant = plant.Plant(figures, vctrl_v=vctrl_v)
+        self.reference_on = True
+        self.next_tick = None
+        self.missing_from = None
+        self.feedback_rises = []
+        self.history = []
+        self.trim_changes = []
+        self.release_ps = None
+
+    def controls(self):
+        dut = self.dut
+        return dict(band=int(dut.band.value), trim=int(dut.trim.value), preset=int(dut.cp_preset.value),
+                    hold=int(dut.cp_hold.value), line=int(dut.line_en.value))
+
+    # The plant sees the logic's outputs once a reference period, 1 ns after
+    # the reference edge, so a hold raised in the fb_clk domain reaches it up
+    # to one period late. The pump moves vctrl by under 10 mV in that time.
+    async def run(self):
+        dut = self.dut
+        now = get_sim_time("ps")
+        tick = -(-now // PERIOD_PS) * PERIOD_PS + TICK_OFFSET_PS
+        await Timer(tick - now, "ps")
+        self.plant.time = tick * 1e-12
+        while True:
+            self.next_tick = tick + PERIOD_PS
+            controls = self.controls()
+            if self.history and controls["trim"] != self.history[-1].trim:
+                self.trim_changes.append((tick, controls["trim"]))
+            self.history.append(Sample(tick, int(dut.state.value), controls["trim"], int(dut.ready.value),
+                                       int(dut.locked.value), controls["preset"], controls["hold"]))
+            self.plant.set_controls(**controls)
+            dut.det_early.value = int(self.plant.det_early(tick * 1e-12))
+
+            events = []
+            references = []
+            rise = tick + PERIOD_PS - TICK_OFFSET_PS
+            if self.reference_on:
+                events.append((rise - PERIOD_PS // 2, 0, 0))
+                events.append((rise, 0, 1))
+                references.append(rise * 1e-12)
+            for time, level in self.plant.advance((tick + PERIOD_PS) * 1e-12, references):
+                events.append((round(time * 1e12), 1, int(level)))
+            events.sort()
+
+            for time, which, level in events:
+                delay = time - get_sim_time("ps")
+                if delay > 0:
+                    await Timer(delay, "ps")
+                if which:
+                    dut.fb_clk.value = level
+                    if level:
+                        self.feedback_rises.append(time)
+                else:
+                    dut.ref_clk.value = level
+            tick += PERIOD_PS
+            delay = tick - get_sim_time("ps")
+            if delay > 0:
+                await Timer(delay, "ps")
+
+    # reference control, from the next period on
+    def stop_reference(self):
+        self.missing_from = self.next_tick + PERIOD_PS - TICK_OFFSET_PS
+        self.reference_on = False
+
+    def restore_reference(self):
+        self.reference_on = True
+
+    def since(self, start_ps):
+        return [sample for sample in self.history if sample.time >= start_ps]
+
+    def states_since(self, start_ps):
+        return [sample.state for sample in self.since(start_ps)]
+
+
+_driver = None
+
+
+async def start(dut, figures, reset_cycles=10, vctrl_v=None):
+    # one driver at a time: the previous case's loop would go on driving the clocks
+    global _driver
+    if _driver is not None:
+        _driver.cancel()
+
+    # every case starts on the reference grid, so no case depends on the one before
+    now = get_sim_time("ps")
+    if now % PERIOD_PS:
+        await Timer(PERIOD_PS - now % PERIOD_PS, "ps")
+
+    dut.rst_n.value = 0
+    dut.det_early.value = 0
+    dut.reg_write.value = 0
+    dut.reg_address.value = 0
+    dut.reg_write_data.value = 0
+    dut.ref_clk.value = 0
+    dut.fb_clk.value = 0
+    loop = ClosedLoop(dut, figures, vctrl_v)
+    _driver = cocotb.start_soon(loop.run())
+    await Timer(reset_cycles * PERIOD_PS + PERIOD_PS // 4, "ps")
+    dut.rst_n.value = 1
+    loop.release_ps = get_sim_time("ps")
+    return loop
+
+
+async def wait_state(loop, states, limit_us, after_ps=None):
+    dut = loop.dut
+    states = {states} if isinstance(states, int) else set(states)
+    deadline = get_sim_time("ps") + round(limit_us * 1e6)
+    while get_sim_time("ps") < deadline:
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        if int(dut.state.value) in states and (after_ps is None or get_sim_time("ps") > after_ps):
+            await FallingEdge(dut.ref_clk)
+            return get_sim_time("ps")
+        await FallingEdge(dut.ref_clk)
+    return None
+
+
+async def wait_ready(loop, limit_us):
+    dut = loop.dut
+    if int(dut.ready.value):
+        return get_sim_time("ps")
+    result = await First(RisingEdge(dut.ready), Timer(round(limit_us * 1e6), "ps"))
+    if isinstance(result, Timer):
+        return None
+    await ReadOnly()
+    return get_sim_time("ps")
+
+
+async def cycles(loop, count):
+    for _ in range(count):
+        await FallingEdge(loop.dut.ref_clk)
+
+
+async def write_register(dut, address, data):
+    await FallingEdge(dut.ref_clk)
+    dut.reg_address.value = address
+    dut.reg_write_data.value = data
+    dut.reg_write.value = 1
+    await FallingEdge(dut.ref_clk)
+    dut.reg_write.value = 0
+
+
+async def read_register(dut, address):
+    await FallingEdge(dut.ref_clk)
+    dut.reg_address.value = address
+    await RisingEdge(dut.ref_clk)
+    await RisingEdge(dut.ref_clk)
+    await ReadOnly()
+    value = int(dut.reg_read_data.value)
+    await FallingEdge(dut.ref_clk)
+    return value
