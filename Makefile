@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ostinato.toml
 PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 
-.PHONY: setup loop ring taps gate logic signoff test lint clean
+.PHONY: setup loop model ring divider taps gate logic loop-transistors signoff test lint clean
 
 setup:
 	$(PYTHON) -m pip install -q $(PACKAGES)
@@ -11,8 +11,13 @@ setup:
 loop: setup
 	signoff sim $(CONFIG) loop --corner tt --out build/sim-loop
 
-ring taps gate logic: setup
+model ring divider taps gate logic: setup
 	signoff sim $(CONFIG) $@ --corner tt --out build/sim-$@
+
+# the whole IP on transistors for 2 us at one corner (40 to 60 CPU-minutes), make loop-transistors CORNER=slow
+CORNER ?= tt
+loop-transistors: setup
+	signoff sim bench/loop_transistors.toml looptransistors --corner $(CORNER) --out build/sim-loop-transistors-$(CORNER)
 
 signoff: setup
 	signoff run $(CONFIG)

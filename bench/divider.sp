@@ -1,85 +1,111 @@
-* divider, division over the input range at typical
+divider at the fastest band: regulator, ring in band 7 at the top of the control range, cml2cmos, divider and its loads
+
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../circuit/regulator.sp
+.include ../circuit/ring.sp
+.include ../circuit/cml2cmos.sp
 .include ../circuit/divider.sp
+.include ../circuit/line_driver.sp
 
-.param vsup=1.8 fin=800e6 edge=150e-12
+.param vdd=1.8
+.csparam vsupply_level={vdd}
 
-* clock through a kit inverter, like the cml2cmos output stage
-Vsup vdd 0 {vsup}
-Vdut vdd_dut 0 {vsup}
-Vclk src 0 pulse(0 {vsup} 0.2n {edge} {edge} {0.5/fin-edge} {1/fin})
-Xdrive src 0 0 vdd vdd clk_drive sky130_fd_sc_hd__inv_2
-Vsense clk_drive clk 0
+vsupply vdd 0 {vdd}
+vcontrol vctrl 0 1.3
+vband0 band0 0 {vdd}
+vband1 band1 0 {vdd}
+vband2 band2 0 {vdd}
 
-Xdut clk fb_clk vdd_dut 0 divider
+xregulator vctrl vreg vdd 0 regulator
+xring vreg band0 band1 band2 outp outn vdd 0 ring
+xbuffer outp outn clk vdd 0 cml2cmos
+xdivider clk fb_clk vdd 0 divider
+
+* the other loads on clk, with the line parked
+vline_en line_en 0 0
+xdriver clk line_en line replica vdd 0 line_driver
+cline line 0 4p
+* The output gate's three clock pins and strap (about 12 fF) are lumped into
+* the wire, because its flops would add a quarter to the run.
+cwclk clk 0 37f $ buffer to divider, driver and gate
 
 * pfd feedback flop, one logic flop and the wire
-Xpfd fb_clk vdd vdd 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1
-Xlogic fb_clk vdd vdd 0 0 vdd vdd logic_q sky130_fd_sc_hd__dfrtp_1
-Cwfb fb_clk 0 20f
+xpfd fb_clk vdd vdd 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1
+xlogic fb_clk vdd vdd 0 0 vdd vdd logic_q sky130_fd_sc_hd__dfrtp_1
+cwfb fb_clk 0 20f
 
-* TSPC has no reset, so every run starts the stages from a mixed state
-.ic v(xdut.q1)=1.8 v(xdut.a1)=1.8 v(xdut.b1)=0 v(xdut.q2)=0 v(xdut.a2)=0 v(xdut.b2)=1.8
-+ v(xdut.q3)=1.8 v(xdut.a3)=0 v(xdut.b3)=0 v(xdut.q4)=0 v(xdut.a4)=1.8 v(xdut.b4)=1.8
+.ic v(xring.stage1p)=0 v(xring.stage1n)=1
+
+.options method=trap
 
 .control
 set num_threads=1
-set vsup = 1.8
-let cycles = 8
 
-foreach f 500e6 640e6 800e6 960e6 1.3e9
-  alterparam fin=$f
-  reset
-  let period = 1/$f
-  let tstop = 16*cycles*period
-  let tmax = period/60
-  tran $&tmax $&tstop 0 $&tmax uic
+let mid = 0.5*vsupply_level
+let steps_per_cycle = 30
+let divide = 16
+let feedback_edges = 10
+let clock = 0
+let tmax = 0
+let stop_at = 0
+let extensions = 0
+let done = 0
 
-  * last three output periods, after the start-up has settled
-  let t0 = tstop - 4*16*period
-  let t1 = tstop - 16*period
-  let out1 = 0
-  let out2 = 0
-  let out3 = 0
-  meas tran out1 trig v(fb_clk) val=0.9 td=$&t0 rise=1 targ v(fb_clk) val=0.9 td=$&t0 rise=2
-  meas tran out2 trig v(fb_clk) val=0.9 td=$&t0 rise=2 targ v(fb_clk) val=0.9 td=$&t0 rise=3
-  meas tran out3 trig v(fb_clk) val=0.9 td=$&t0 rise=3 targ v(fb_clk) val=0.9 td=$&t0 rise=4
-  let ratio_min = min(out1, min(out2, out3))/period
-  let ratio_max = max(out1, max(out2, out3))/period
+define rise(a, b, level) (a lt level) & (b ge level)
+define when(t0, dt, a, b, level) t0 + dt*(level - a)/(b - a + (b eq a))
+define first(flags, n, index) sortorder((1 - flags)*n + index)
+define count(flags) nint(mean(flags)*length(flags))
 
-  let rise = 0
-  let fall = 0
-  meas tran rise trig v(fb_clk) val=0.18 td=$&t0 rise=1 targ v(fb_clk) val=1.62 td=$&t0 rise=1
-  meas tran fall trig v(fb_clk) val=1.62 td=$&t0 fall=1 targ v(fb_clk) val=0.18 td=$&t0 fall=1
-
-  let idut = 0
-  meas tran idut avg i(vdut) from=$&t0 to=$&t1
-
-  * charge into clk over one rising edge gives the switched input capacitance
-  let edge_at = 0
-  meas tran edge_at when v(clk)=0.9 rise=last
-  let qa = edge_at - 0.2*period
-  let qb = edge_at + 0.4*period
-  let qclk = 0
-  meas tran qclk integ i(vsense) from=$&qa to=$&qb
-
-  let power_uw = -idut*$vsup*1e6
-  let rise_ps = rise*1e12
-  let fall_ps = fall*1e12
-  let cin_ff = qclk/$vsup*1e15
-  echo "fin = $f"
-  if out1 > 0 & out2 > 0 & out3 > 0 & rise > 0 & fall > 0 & idut < 0 & qclk > 0
-    if ratio_min > 15.9 & ratio_max < 16.1
-      echo "division = 16"
-    else
-      echo "division wrong"
-    end
-  else
-    echo "measure failed"
-  end
-  print ratio_min ratio_max rise_ps fall_ps power_uw cin_ff
+* A short coarse run finds the clock frequency, so that the counting run can
+* take 30 steps a cycle at every corner.
+save v(clk)
+tran 15p 6n 0 15p
+let n = length(time)
+let index = vector(n - 1)
+let t0 = time[0,n-2]
+let dt = time[1,n-1] - t0
+let a = v(clk)[0,n-2]
+let b = v(clk)[1,n-1]
+let up = rise(a, b, mid) & (t0 ge 3n)
+let ups = count(up)
+if ups < 3
+  echo "divider bench: the ring gave only $&ups clock edges in the scout run"
+  quit
 end
+let order = first(up, n, index)
+let crossing = when(t0, dt, a, b, mid)
+let clock = (ups - 1)/(crossing[order[ups-1]] - crossing[order[0]])
+let tmax = 1/(steps_per_cycle*clock)
+let stop_at = 2n + (feedback_edges + 0.5)*divide/clock
+destroy all
+
+* extend the run until the divider has given enough feedback edges
+save v(clk) v(fb_clk)
+stop when time = $&stop_at
+tran $&tmax 5u 0 $&tmax
+while done = 0
+  let n = length(time)
+  let a = v(fb_clk)[0,n-2]
+  let b = v(fb_clk)[1,n-1]
+  let edges = count(rise(a, b, mid))
+  if (edges ge feedback_edges) | (extensions ge 4)
+    let done = 1
+* two more clock cycles, so that a clock edge follows the last feedback edge
+    let stop_at = time[n-1] + 2/clock
+    stop when time = $&stop_at
+    resume
+  else
+    let extensions = extensions + 1
+    let stop_at = time[n-1] + (feedback_edges - edges)*divide/clock
+    stop when time = $&stop_at
+    resume
+  end
+end
+
+set wr_singlescale
+set wr_vecnames
+wrdata divider.txt v(clk) v(fb_clk)
 .endc
 
 .end

@@ -191,3 +191,103 @@ def read_raw(path):
     if values is None:
         raise MeasureError(f"{path}: holds fewer values than {points} points of {len(names)} variables")
     return names, np.asarray(values).reshape(points, len(names))
+
+
+def paired_errors_ps(reference, feedback):
+    """Feedback edge minus reference edge, in ps, for every reference edge, each paired with its nearest feedback edge.
+
+    Every reference edge must have a feedback edge within half a reference period, and no feedback edge may serve two
+    reference edges, so a missing, extra or slipped edge fails here instead of being skipped.
+    """
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    if reference.size < 2 or feedback.size < 1:
+        raise MeasureError("pairing needs two reference edges and a feedback edge")
+    if np.any(np.diff(reference) <= 0) or np.any(np.diff(feedback) <= 0):
+        raise MeasureError("edge times must rise")
+    half = period(reference) / 2
+    nearest = np.argmin(np.abs(feedback[None, :] - reference[:, None]), axis=1)
+    errors = feedback[nearest] - reference
+    lonely = np.nonzero(np.abs(errors) >= half)[0]
+    if lonely.size:
+        raise MeasureError(f"reference edge at {reference[lonely[0]]:.6g} s has no feedback edge within half a period")
+    if np.unique(nearest).size != nearest.size:
+        raise MeasureError("one feedback edge lies nearest to two reference edges")
+    return 1e12 * errors
+
+
+def feedback_counts(feedback, clock):
+    """Clock edges in each feedback period, from one feedback edge up to the next."""
+    feedback, clock = np.asarray(feedback, float), np.asarray(clock, float)
+    if feedback.size < 2:
+        raise MeasureError("a feedback period needs two feedback edges")
+    if np.any(np.diff(feedback) <= 0) or np.any(np.diff(clock) <= 0):
+        raise MeasureError("edge times must rise")
+    if clock.size == 0 or clock[0] > feedback[0] or clock[-1] < feedback[-1]:
+        raise MeasureError("the clock edges do not cover the feedback periods")
+    return np.diff(np.searchsorted(clock, feedback))
+
+
+def count_errors(reference, feedback, clock, divide):
+    """Reference cycles whose feedback period holds other than divide clock cycles.
+
+    Each reference edge is paired with its nearest feedback edge. A reference cycle is counted when either of its edges
+    has no feedback edge within half a period, when both share one, or when the feedback period between the two holds
+    other than divide clock edges.
+    """
+    reference, feedback, clock = (np.asarray(edges, float) for edges in (reference, feedback, clock))
+    if reference.size < 2 or feedback.size < 2:
+        raise MeasureError("counting needs two reference and two feedback edges")
+    if divide < 1:
+        raise MeasureError(f"divide ratio {divide} is not positive")
+    half = period(reference) / 2
+    nearest = np.argmin(np.abs(feedback[None, :] - reference[:, None]), axis=1)
+    paired = np.abs(feedback[nearest] - reference) < half
+    errors = 0
+    for index in range(reference.size - 1):
+        first, second = nearest[index], nearest[index + 1]
+        if not (paired[index] and paired[index + 1]) or first == second:
+            errors += 1
+        elif feedback_counts(feedback[[first, second]], clock)[0] != divide:
+            errors += 1
+    return errors
+
+
+def net_charge(time, current, start, stop):
+    """Charge in coulombs that a current delivers from start to stop, by the trapezoidal rule."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.shape != current.shape or time.size < 2:
+        raise MeasureError("time and current need the same length, at least two points")
+    if not np.all(np.isfinite(current)):
+        raise MeasureError("the current holds a value that is not a number")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the span {start:.6g} to {stop:.6g} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(span, time, current)
+    return float(np.trapezoid(values, span))
+
+
+def correction_sign(charge, start_error, threshold):
+    """1 when the net charge into vctrl works against the starting phase error, -1 when with it, 0 when below threshold.
+
+    The start error is feedback minus reference. A late feedback edge needs a faster ring, which a positive charge into
+    vctrl gives.
+    """
+    if threshold <= 0:
+        raise MeasureError("the charge threshold must be positive")
+    if start_error == 0:
+        raise MeasureError("a correction needs a starting phase error")
+    if abs(charge) < threshold:
+        return 0
+    return 1 if (charge > 0) == (start_error > 0) else -1
+
+
+def settled(errors, span, cycles=10):
+    """True when the last cycles of a phase-error sequence lie within span of each other."""
+    errors = np.asarray(errors, float)
+    if errors.size < cycles:
+        raise MeasureError(f"settling needs {cycles} errors, got {errors.size}")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a phase error is not a number")
+    last = errors[-cycles:]
+    return bool(np.ptp(last) <= span)

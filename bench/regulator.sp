@@ -1,81 +1,115 @@
-regulator design aid: following error, load step and supply rejection
+regulator design aid: following error, loop response, supply rejection, power and output noise
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* corner: tt, slow or fast
+.lib regulator_corners.sp tt
 .include ../circuit/regulator.sp
 
-.param vsup=1.8 rlen=54.5
-.options method=trap
+* KLU breaks .noise, so the whole deck uses the sparse solver.
+.options sparse
+.param load_length=54.5
 
-* dc grid and supply rejection
-vsupply vdd 0 dc {vsup} ac 1
-vcontrol vctrl 0 1.05
+vsupply vdd 0 dc {vsup} ac 0
+vcontrol vctrl 0 dc 1.05 ac 1
 xregulator vctrl vreg vdd 0 regulator
 vload vreg load 0
-xrload load 0 sky130_fd_pr__res_generic_po w=10 l={rlen}
+xrload load 0 sky130_fd_pr__res_generic_po w=10 l={load_length}
 
-* load step, 0.5 mA base and 3.5 mA switched in 200 ps, seen through the strap to the ring
-vsupply_step vdd_step 0 {vsup}
-vcontrol_step vctrl_step 0 1.05
-xregulator_step vctrl_step vreg_step vdd_step 0 regulator
-rstrap vreg_step vring sky130_fd_pr__res_generic_m4 w=2 l=100
-cwstrap vring 0 100f $ strap to the ring
-xrbase vring 0 sky130_fd_pr__res_generic_po w=2 l=80
-xrstep vring switch sky130_fd_pr__res_generic_po w=10 l=55
-xswitch switch gate_step 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
-vgate gate_source 0 pulse(0 {vsup} 200n 200p 200p 300n 1u)
-rgate gate_source gate_step 50
+* sheet probe, sizes the load at this corner
+vprobe probe 0 1
+xrprobe probe 0 sky130_fd_pr__res_generic_po w=10 l=54.5
 
 .control
 set num_threads=1
 
-* following error, vctrl 0.8 to 1.3 V and 0.5 to 4 mA
-* l of the generic poly load for 0.5 mA and 4 mA at each vctrl
-let vctrl_points = vector(3)*0.25 + 0.8
-let length_light = (vctrl_points/0.5e-3)/4.82
-let length_heavy = (vctrl_points/4e-3)/4.82
-echo "# vctrl_v load_ma error_mv"
-let point = 0
-while point < 3
-  let vin = vctrl_points[point]
-  let length = length_light[point]
-  alterparam rlen = $&length
-  reset
-  alter vcontrol dc = $&vin
-  op
-  let iload = i(vload)*1e3
-  let error_mv = (v(vreg) - vin)*1e3
-  echo "$&vin $&iload $&error_mv"
-  let length = length_heavy[point]
-  alterparam rlen = $&length
-  reset
-  alter vcontrol dc = $&vin
-  op
-  let iload = i(vload)*1e3
-  let error_mv = (v(vreg) - vin)*1e3
-  echo "$&vin $&iload $&error_mv"
-  let point = point + 1
+op
+let probe_ohm = -1/i(vprobe)
+set probe_ohm = "$&probe_ohm"
+
+* following error and power
+echo "# load_ma vctrl_v error_mv ota_mw pass_mw"
+let worst_error = 0
+set worst_error = 0
+foreach load_ma 0.5 4
+  foreach vin 0.8 0.9 1.05 1.2 1.3
+    let length = 54.5*$vin/($load_ma*1e-3*$probe_ohm)
+    alterparam load_length = $&length
+    reset
+    alter vcontrol dc = $vin
+    op
+    let error_mv = (v(vreg) - $vin)*1e3
+    let ota_mw = (-i(vsupply) - i(vload))*v(vdd)*1e3
+    let pass_mw = i(vload)*(v(vdd) - v(vreg))*1e3
+    echo "$load_ma $vin $&error_mv $&ota_mw $&pass_mw"
+    if abs(error_mv) > abs($worst_error)
+      set worst_error = "$&error_mv"
+    end
+  end
+end
+echo "following_error_worst_mv = $worst_error"
+
+* loop response and supply rejection at 0.5 and 4 mA
+* The loop is closed by unity feedback, so its gain follows from the closed-loop response as h/(1 - h).
+echo "# load_ma vctrl_v crossover_mhz margin_deg bandwidth_mhz peaking_db psrr_100khz_db psrr_1mhz_db"
+foreach load_ma 0.5 4
+  foreach vin 0.8 1.05 1.3
+    let length = 54.5*$vin/($load_ma*1e-3*$probe_ohm)
+    alterparam load_length = $&length
+    reset
+    alter vcontrol dc = $vin
+    alter vcontrol ac = 1
+    alter vsupply ac = 0
+    ac dec 40 1e4 1e9
+    let closed = v(vreg)
+    let closed_db = db(closed)
+    let loop = closed/(1 - closed)
+    let loop_db = db(loop)
+    let loop_phase = 180 + 180/pi*cph(loop)
+    meas ac crossover when loop_db=0
+    meas ac margin find loop_phase at=crossover
+    meas ac bandwidth when closed_db=-3 fall=last
+    meas ac peaking max closed_db
+    let crossover_mhz = crossover/1e6
+    let bandwidth_mhz = bandwidth/1e6
+    set loop_line = "$&crossover_mhz $&margin $&bandwidth_mhz $&peaking"
+
+    alter vcontrol ac = 0
+    alter vsupply ac = 1
+    ac dec 20 1e4 1e7
+    let rejection_db = -db(v(vreg))
+    meas ac psrr_100khz find rejection_db at=1e5
+    meas ac psrr_1mhz find rejection_db at=1e6
+    echo "$load_ma $vin $loop_line $&psrr_100khz $&psrr_1mhz"
+  end
 end
 
-* supply rejection at 1.05 V and 2 mA
-alterparam rlen = 109
-reset
-ac dec 20 1e3 1e9
-let psrr = db(v(vreg))
-meas ac psrr_1mhz_db find psrr at=1e6
-meas ac psrr_100khz_db find psrr at=1e5
+* output noise at vctrl 1.05 V
+* A linear grid of 0.1 MHz puts 1, 3, 10 and 25 MHz on points 0, 20, 90 and 240.
+echo "# load_ma noise_1mhz noise_3mhz noise_10mhz noise_25mhz (nV/rtHz) integrated_1_25mhz_uv"
+foreach load_ma 0.5 4
+  let length = 54.5*1.05/($load_ma*1e-3*$probe_ohm)
+  alterparam load_length = $&length
+  reset
+  alter vcontrol dc = 1.05
+  alter vcontrol ac = 1
+  alter vsupply ac = 0
+  noise v(vreg) vcontrol lin 241 1e6 25e6
+  let integrated_uv = onoise_total*1e6
+  set integrated_uv = "$&integrated_uv"
+  setplot previous
+  let density = onoise_spectrum*1e9
+  let at_1mhz = density[0]
+  let at_3mhz = density[20]
+  let at_10mhz = density[90]
+  let at_25mhz = density[240]
+  let grid_error = abs(frequency[20] - 3e6) + abs(frequency[90] - 1e7) + abs(frequency[240] - 2.5e7)
+  if grid_error > 1
+    echo "regulator bench: the noise grid missed its points by $&grid_error Hz"
+  else
+    echo "$load_ma $&at_1mhz $&at_3mhz $&at_10mhz $&at_25mhz $integrated_uv"
+  end
+end
 
-* load step
-tran 0.1n 600n 0 0.1n
-meas tran vring_before avg v(vring) from=150n to=199n
-meas tran vring_min min v(vring) from=199n to=300n
-meas tran vring_loaded avg v(vring) from=450n to=499n
-meas tran vreg_loaded avg v(vreg_step) from=450n to=499n
-meas tran vring_max max v(vring) from=499n to=600n
-let droop_mv = (vring_before - vring_min)*1e3
-let release_mv = (vring_max - vring_loaded)*1e3
-let load_error_mv = (vreg_loaded - 1.05)*1e3
-echo "droop_mv = $&droop_mv"
-echo "release_mv = $&release_mv"
-echo "load_error_mv = $&load_error_mv"
+quit
 .endc
+
 .end

@@ -72,8 +72,21 @@ csampler13 sampler13 0 30f
 csampler14 sampler14 0 30f
 csampler15 sampler15 0 30f
 
-* start the coil return at mid rail, because its own time constant is some 40 cycles
-.ic v(coil_ret)={vdd/2}
+* Starting points of the slow nodes. From the static driver's level the replica receiver would take some 100 ns
+* to reach its running bias, and the coil return 80 to 300 ns. The replica node runs at a mean of 0.875 to 0.881 V
+* at the three corners and its receiver's gate within 9 mV of mid rail. The nominal run measures all three below.
+.param ret_start = {vdd/2}
+.param replica_start = 0.878
+.param gate_start = {vdd/2}
+.ic v(coil_ret)={ret_start} v(replica)={replica_start} v(xdetector.rxrep_gate)={gate_start}
+
+* signoff sets MC_MM_SWITCH to 1 in a mismatch sample and to 0 in the nominal run
+.csparam mismatch_run = {MC_MM_SWITCH}
+.csparam supply = {vdd}
+
+* At the fast corner the operating point needs stepping. Few gmin steps hand it to source stepping, which reaches
+* the same point (within 2 uV) in a fifth of the time.
+.option gminsteps=5
 
 .control
 set num_threads=1
@@ -81,213 +94,363 @@ set wr_singlescale
 set wr_vecnames
 
 setplot const
-let supply = 0
-let code = 16
+let nominal = -1
+if mismatch_run = 0
+  let nominal = 1
+end
+if mismatch_run = 1
+  let nominal = 0
+end
+if nominal < 0
+  echo taps: MC_MM_SWITCH reads $&mismatch_run and is neither 0 nor 1, so the run kind is unknown
+  quit 1
+end
+
+* Timing in clock cycles. The nominal run waits 30 ns for the far receiver's bias and 8.75 ns a step, because its
+* settled code is held against the zero-phase code. A sample's duty and skew move by under 0.01% and 0.05 ps a
+* code, so each of its steps only follows the tank (2.7 ns time constant) until the jump before it has settled to
+* about half a code.
 let period = 1.25e-9
-let angle = 0
-let frequency = 800
-op
-let const.supply = v(vdd)
-destroy all
+compose step_cycles values 6 5 4 3 3
+let decision_cycles = 1
+if nominal = 1
+  compose step_cycles values 24 7 7 7 7 7 7 7 7 7
+  let decision_cycles = 3
+end
+let settle_cycles = 3
+let window_cycles = 4
+if nominal = 1
+  let settle_cycles = 8
+end
 
-* The tank phase is the phase of the far end's fundamental against that of the driver's output current, so zero
-* phase is resonance whatever the replica does. Jobs 0 to 2 sweep the code coarsely at 800 MHz, jobs 3 and 4 take
-* the two codes around the zero, and jobs 5 and 6 move the clock at code 16 to find the resonance.
-compose coarse values 0 16 31
+let replica_start = 0
+let gate_start = 0
+let drive_high = 0
+let drive_low = 0
+let ret_first = 0
+let ret_second = 0
+let from_time = 0
+let window_start = 0
+let window_stop = 0
+let power_driver_mw = 0
+let power_array_mw = 0
+let power_detector_mw = 0
+let ret_start = supply/2
+
+* The nominal run starts with two runs of six cycles, long enough for the line to ring up. The first gives the
+* replica's mean and its receiver's gate, which settles at the mean of its first stage (0.84 V a volt against it).
+* The coil return settles where the driver's mean current is zero, and the second run, 0.1 V toward that point,
+* gives a line through both currents that crosses zero there. Samples keep the starting points above, as the first
+* cut did, because the two runs would add about a fifth to the bench's time. Against a start at its running point
+* the mid-rail coil return moves a sample's duty by up to 0.8% and, at the slow corner, its code by several codes.
+if nominal = 1
+  let lead_stop = 6*period
+  let lead_from = 5*period
+  tran 25p $&lead_stop $&lead_from 25p
+  meas tran replica_mean avg v(replica) from=$&lead_from to=$&lead_stop
+  meas tran gate_mean avg v(xdetector.rxrep_gate) from=$&lead_from to=$&lead_stop
+  meas tran amp_mean avg v(xdetector.rxrep_amp) from=$&lead_from to=$&lead_stop
+  meas tran drive_mean avg i(vprobe) from=$&lead_from to=$&lead_stop
+  let const.replica_start = replica_mean
+  let const.gate_start = gate_mean + (amp_mean - gate_mean)/1.84
+  let const.drive_high = drive_mean
+  destroy all
+  let ret_first = ret_start
+  let ret_second = ret_start - 0.1
+  if drive_high > 0
+    let ret_second = ret_start + 0.1
+  end
+  alterparam ret_start = $&ret_second
+  reset
+  tran 25p $&lead_stop $&lead_from 25p
+  meas tran drive_low avg i(vprobe) from=$&lead_from to=$&lead_stop
+  let const.ret_start = ret_first + (ret_second - ret_first)*drive_high/(drive_high - drive_low)
+  destroy all
+  alterparam ret_start = $&ret_start
+  alterparam replica_start = $&replica_start
+  alterparam gate_start = $&gate_start
+  reset
+end
+
+* Binary search from the msb with the detector alone, as the control logic does, in one transient that stops at
+* the end of every step. The nominal run goes on past the search to bracket the code of zero tank phase and to
+* move the clock off 800 MHz at code 16. The tank phase is the phase of the far end's fundamental against that of
+* the driver's output current, so its zero is resonance whatever the replica does.
 let tank = vector(32)*0 + 1000
-let job = 0
-let zero_code = -1
-let refine_low = 0
-let refine_high = 0
-let phase_770 = 0
-let phase_830 = 0
+let steps = length(step_cycles)
+let stops = step_cycles*period
+let index = 1
+while index < steps
+  let stops[index] = stops[index - 1] + step_cycles[index]*period
+  let index = index + 1
+end
+let stop_time = stops[steps - 1]
+let stop_count = steps - 1
+let search_step = 25e-12
+if nominal = 0
+  let stop_time = stops[steps - 1] + (settle_cycles + window_cycles)*period
+  let stop_count = steps
+  let search_step = 10e-12
+end
+* A stop on equal time can miss at the fine step, so each stop is on the first point past its time and is deleted
+* once it has fired.
+let index = 0
+while index < stop_count
+  let when = stops[index]
+  stop when time > $&when
+  let index = index + 1
+end
 
-while job < 7
-  if job < 3
-    let code = coarse[job]
+let code = 16
+let weight = 16
+let settled = 0
+let stage = 0
+let step = 0
+let end_time = stops[0]
+let phase_16 = 0
+let phase_off = 0
+let frequency_off = 0
+let zero_code = -1
+let refine = 0
+let done = 0
+let angle = 0
+tran $&search_step $&stop_time 0 $&search_step
+while done = 0
+  if step > 0
+    delete $&step
+    resume
   end
-  if job = 3
-    let code = refine_low
+  let const.end_time = stops[step]
+  let const.from_time = end_time - decision_cycles*period
+
+  * fundamental of the far end against that of the driver current over the decision cycles
+  let omega = 2*pi/const.period
+  let far_cos = v(line_end)*cos(omega*time)
+  let far_sin = v(line_end)*sin(omega*time)
+  let drive_cos = i(vprobe)*cos(omega*time)
+  let drive_sin = i(vprobe)*sin(omega*time)
+  meas tran far_re integ far_cos from=$&from_time to=$&end_time
+  meas tran far_im integ far_sin from=$&from_time to=$&end_time
+  meas tran drive_re integ drive_cos from=$&from_time to=$&end_time
+  meas tran drive_im integ drive_sin from=$&from_time to=$&end_time
+  let turn = ph(far_re - j(far_im)) - ph(drive_re - j(drive_im))
+  if turn > pi
+    let turn = turn - 2*pi
   end
-  if job = 4
-    let code = refine_high
+  if turn < -pi
+    let turn = turn + 2*pi
   end
-  if job = 5
-    let code = 16
-    let period = 1/770e6
-  end
-  if job = 6
-    let period = 1/830e6
-  end
-  let skip = 0
-  if job >= 3
-    if job < 5
-      if tank[code] < 999
-        let skip = 1
+  let const.angle = turn*180/pi
+  unlet far_cos far_sin drive_cos drive_sin
+
+  if stage = 0
+    meas tran early_level avg v(det_early) from=$&from_time to=$&end_time
+    echo search code $&code tank phase $&angle deg det_early mean $&early_level V
+    let const.tank[const.code] = angle
+    if code = 16
+      let const.phase_16 = angle
+    end
+    if early_level > supply/2
+      let const.settled = code
+    end
+    let const.weight = floor(weight/2)
+    let const.code = settled + weight
+    if weight = 0
+      if nominal = 1
+        let const.stage = 1
+      else
+        let const.done = 1
       end
     end
-  end
-  if skip = 0
-    let level0 = supply*(code - 2*floor(code/2))
-    let level1 = supply*(floor(code/2) - 2*floor(code/4))
-    let level2 = supply*(floor(code/4) - 2*floor(code/8))
-    let level3 = supply*(floor(code/8) - 2*floor(code/16))
-    let level4 = supply*floor(code/16)
-    alter vtrim0 dc = $&level0
-    alter vtrim1 dc = $&level1
-    alter vtrim2 dc = $&level2
-    alter vtrim3 dc = $&level3
-    alter vtrim4 dc = $&level4
-    let width = period/2 - 150e-12
-    alter @vringp[pulse] = [ 0 1.0 0 150p 150p $&width $&period ]
-    alter @vringn[pulse] = [ 1.0 0 0 150p 150p $&width $&period ]
-    let start = 6*period
-    let stop = 12*period
-    tran 25p $&stop $&start 25p
-    linearize v(line_end) i(vprobe)
-    let omega = 2*pi/const.period
-    let vfar = mean(v(line_end)*cos(omega*time)) - j(mean(v(line_end)*sin(omega*time)))
-    let idrive = mean(i(vprobe)*cos(omega*time)) - j(mean(i(vprobe)*sin(omega*time)))
-    let turn = ph(vfar) - ph(idrive)
-    if turn > pi
-      let turn = turn - 2*pi
+  else
+    if stage = 1
+      echo zero search code $&code tank phase $&angle deg
+      let const.tank[const.code] = angle
     end
-    if turn < -pi
-      let turn = turn + 2*pi
-    end
-    let const.angle = turn*180/pi
-    destroy all
-    let frequency = 1e-6/period
-    echo sweep code $&code frequency $&frequency MHz tank phase $&angle deg
-    if job < 5
-      let tank[code] = angle
-    end
-    if job = 5
-      let phase_770 = angle
-    end
-    if job = 6
-      let phase_830 = angle
+    if stage = 2
+      echo clock at $&frequency_off MHz code 16 tank phase $&angle deg
+      let const.phase_off = angle
+      let const.done = 1
     end
   end
 
-  * bracket the zero between two measured codes, then interpolate it
-  if job = 2
+  * pick the next code for the zero: the nearest measured codes on each side of it
+  if stage = 1
+    let low = -1
+    let high = 32
     let index = 0
-    while index < 2
-      let low = coarse[index]
-      let high = coarse[index + 1]
-      if tank[low] > 0
-        if tank[high] <= 0
-          let guess = low + (high - low)*tank[low]/(tank[low] - tank[high])
-          let refine_low = floor(guess)
-          let refine_high = refine_low + 1
+    while index < 32
+      if tank[index] < 999
+        if tank[index] > 0
+          let low = index
+        end
+        if tank[index] <= 0
+          if index < high
+            let high = index
+          end
         end
       end
       let index = index + 1
     end
-    if refine_high = 0
-      if tank[0] <= 0
-        let refine_low = 0
-      else
-        let refine_low = 30
+    if high = low + 1
+      let const.zero_code = low + tank[low]/(tank[low] - tank[high])
+      let const.stage = 2
+    else
+      if low < 0
+        let const.code = high - 1
       end
-      let refine_high = refine_low + 1
+      if high > 31
+        let const.code = low + 1
+      end
+      if low >= 0
+        if high <= 31
+          let guess = low + (high - low)*tank[low]/(tank[low] - tank[high])
+          let const.code = floor(guess)
+          if tank[const.code] < 999
+            let const.code = code + 1
+          end
+        end
+      end
+      if code < 0
+        let const.stage = 2
+      end
+      if code > 31
+        let const.stage = 2
+      end
+      let const.refine = refine + 1
+      if refine > 3
+        let const.stage = 2
+      end
+    end
+    if stage = 2
+      let const.code = 16
+      let const.frequency_off = 770
+      if phase_16 > 0
+        let const.frequency_off = 830
+      end
+      let const.period = 1e-6/frequency_off
+      let width = period/2 - 150e-12
+      alter @vringp[pulse] = [ 0 1.0 $&end_time 150p 150p $&width $&period ]
+      alter @vringn[pulse] = [ 1.0 0 $&end_time 150p 150p $&width $&period ]
     end
   end
-  if job = 4
-    let zero_code = refine_low + tank[refine_low]/(tank[refine_low] - tank[refine_high])
+
+  let bit = 0
+  while bit < 5
+    let level = supply*(floor(code/2^bit) - 2*floor(code/2^(bit + 1)))
+    alter vtrim$&bit dc = $&level
+    let bit = bit + 1
   end
-  let job = job + 1
+  let const.step = step + 1
+  if step >= steps
+    let const.done = 1
+  end
+end
+* A sample's search runs at the fine step, and its transient goes on at the settled code for the duty and skew
+* window, three cycles after the last change of code.
+if nominal = 0
+  delete $&steps
+  resume
+  let const.window_stop = stop_time
+  let const.window_start = stop_time - window_cycles*period
+  meas tran driver_current avg i(vdriver) from=$&window_start to=$&window_stop
+  meas tran array_current avg i(varray) from=$&window_start to=$&window_stop
+  meas tran detector_current avg i(vdetector) from=$&window_start to=$&window_stop
+  let const.power_driver_mw = 1000*supply*driver_current
+  let const.power_array_mw = 1000*supply*array_current
+  let const.power_detector_mw = 1000*supply*detector_current
+  let outside = time lt window_start
+  let first = floor(length(time)*mean(outside) + 0.5)
+  let last = length(time) - 1
+  let window_time = time[first,last]
+  let tap_0 = v(tap0)[first,last]
+  let tap_1 = v(tap1)[first,last]
+  let tap_2 = v(tap2)[first,last]
+  let tap_3 = v(tap3)[first,last]
+  let tap_4 = v(tap4)[first,last]
+  let tap_5 = v(tap5)[first,last]
+  let tap_6 = v(tap6)[first,last]
+  let tap_7 = v(tap7)[first,last]
+  let tap_8 = v(tap8)[first,last]
+  let tap_9 = v(tap9)[first,last]
+  let tap_10 = v(tap10)[first,last]
+  let tap_11 = v(tap11)[first,last]
+  let tap_12 = v(tap12)[first,last]
+  let tap_13 = v(tap13)[first,last]
+  let tap_14 = v(tap14)[first,last]
+  let tap_15 = v(tap15)[first,last]
+  let far_tap = v(far)[first,last]
+  set search_plot = $curplot
+  setplot new
+  let time = {$search_plot}.window_time
+  let tap0 = {$search_plot}.tap_0
+  let tap1 = {$search_plot}.tap_1
+  let tap2 = {$search_plot}.tap_2
+  let tap3 = {$search_plot}.tap_3
+  let tap4 = {$search_plot}.tap_4
+  let tap5 = {$search_plot}.tap_5
+  let tap6 = {$search_plot}.tap_6
+  let tap7 = {$search_plot}.tap_7
+  let tap8 = {$search_plot}.tap_8
+  let tap9 = {$search_plot}.tap_9
+  let tap10 = {$search_plot}.tap_10
+  let tap11 = {$search_plot}.tap_11
+  let tap12 = {$search_plot}.tap_12
+  let tap13 = {$search_plot}.tap_13
+  let tap14 = {$search_plot}.tap_14
+  let tap15 = {$search_plot}.tap_15
+  let far = {$search_plot}.far_tap
+  setscale time
+  wrdata taps.txt tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 far
+  destroy all
 end
 
-* resonance at code 16, where the tank phase crosses zero against frequency
-if tank[16] > 0
-  let slope = (phase_830 - tank[16])/30
-else
-  let slope = (tank[16] - phase_770)/30
-end
-let resonance = 800 - tank[16]/slope
-
-* Binary search from the msb with the detector alone, as the control logic does. It runs as one transient that
-* stops every 16 cycles for a decision, so the line, the coil return and the receivers' bias never restart. Each
-* step averages the last 8 cycles, after the line and the receivers' bias have settled on the new code.
-let period = 1.25e-9
-alter @vringp[pulse] = [ 0 1.0 0 150p 150p 475p 1.25n ]
-alter @vringn[pulse] = [ 1.0 0 0 150p 150p 475p 1.25n ]
-let settled = 0
-let weight = 16
-let code = 16
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0
-alter vtrim2 dc = 0
-alter vtrim3 dc = 0
-alter vtrim4 dc = $&supply
-let decision = 30e-9
-let window = 0
-stop when time = 30n
-stop when time = 50n
-stop when time = 70n
-stop when time = 90n
-tran 25p 110n 0 25p
-while weight >= 1
-  if weight < 16
-    resume
+* The nominal run's duty, skew and power at its settled code, in a run of their own at the fine step, because at
+* 25 ps single tap edges move by up to 1 ps. The window starts 10 ns in, once the line has rung up.
+if nominal = 1
+  destroy all
+  delete all
+  let period = 1.25e-9
+  alter @vringp[pulse] = [ 0 1.0 0 150p 150p 475p 1.25n ]
+  alter @vringn[pulse] = [ 1.0 0 0 150p 150p 475p 1.25n ]
+  let code = settled
+  let bit = 0
+  while bit < 5
+    let level = supply*(floor(code/2^bit) - 2*floor(code/2^(bit + 1)))
+    alter vtrim$&bit dc = $&level
+    let bit = bit + 1
   end
-  let const.window = decision - 10e-9
-  meas tran sampled avg v(det_early) from=$&window to=$&decision
-  if sampled > supply/2
-    let const.settled = code
-  end
-  echo search code $&code det_early mean $&sampled V
-  let const.weight = floor(weight/2)
-  let const.code = settled + weight
-  let const.level0 = supply*(code - 2*floor(code/2))
-  let const.level1 = supply*(floor(code/2) - 2*floor(code/4))
-  let const.level2 = supply*(floor(code/4) - 2*floor(code/8))
-  let const.level3 = supply*(floor(code/8) - 2*floor(code/16))
-  let const.level4 = supply*floor(code/16)
-  alter vtrim0 dc = $&level0
-  alter vtrim1 dc = $&level1
-  alter vtrim2 dc = $&level2
-  alter vtrim3 dc = $&level3
-  alter vtrim4 dc = $&level4
-  let const.decision = decision + 20e-9
+  let const.window_start = settle_cycles*period
+  let const.window_stop = (settle_cycles + window_cycles)*period
+  tran 10p $&window_stop $&window_start 10p
+  meas tran driver_current avg i(vdriver) from=$&window_start to=$&window_stop
+  meas tran array_current avg i(varray) from=$&window_start to=$&window_stop
+  meas tran detector_current avg i(vdetector) from=$&window_start to=$&window_stop
+  wrdata taps.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(far)
+  let const.power_driver_mw = 1000*supply*driver_current
+  let const.power_array_mw = 1000*supply*array_current
+  let const.power_detector_mw = 1000*supply*detector_current
+  destroy all
 end
-destroy all
-delete all
 
-let margin = settled
-if 31 - settled < margin
-  let margin = 31 - settled
-end
-echo zero-phase code $&zero_code
-let resonance_mhz = resonance
 let trim_code = settled
-let trim_margin_codes = margin
-let detector_offset_codes = abs(settled - zero_code)
-print resonance_mhz trim_code trim_margin_codes detector_offset_codes
-
-* Waveforms at the settled code for the duty and skew figures. The window starts at 30 ns, because the
-* receivers' bias moves from its dc point to its running point with a time constant of 10 to 15 ns.
-let code = settled
-let level0 = supply*(code - 2*floor(code/2))
-let level1 = supply*(floor(code/2) - 2*floor(code/4))
-let level2 = supply*(floor(code/4) - 2*floor(code/8))
-let level3 = supply*(floor(code/8) - 2*floor(code/16))
-let level4 = supply*floor(code/16)
-alter vtrim0 dc = $&level0
-alter vtrim1 dc = $&level1
-alter vtrim2 dc = $&level2
-alter vtrim3 dc = $&level3
-alter vtrim4 dc = $&level4
-tran 6.25p 40n 30n 6.25p
-meas tran driver_current avg i(vdriver) from=30n to=40n
-meas tran array_current avg i(varray) from=30n to=40n
-meas tran detector_current avg i(vdetector) from=30n to=40n
-let power_driver_mw = 1000*supply*driver_current
-let power_array_mw = 1000*supply*array_current
-let power_detector_mw = 1000*supply*detector_current
-print power_driver_mw power_array_mw power_detector_mw
-wrdata taps.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(far)
+print trim_code
+if nominal = 1
+  let margin = settled
+  if 31 - settled < margin
+    let margin = 31 - settled
+  end
+  let slope = (phase_off - phase_16)/(frequency_off - 800)
+  let resonance_mhz = 800 - phase_16/slope
+  let trim_margin_codes = margin
+  print resonance_mhz trim_margin_codes power_driver_mw power_array_mw power_detector_mw
+  if zero_code >= 0
+    let zero_phase_code = zero_code
+    let detector_offset_codes = abs(settled - zero_code)
+    print zero_phase_code detector_offset_codes
+  else
+    echo taps: the tank phase does not cross zero inside the bank, so there is no zero-phase code
+  end
+end
 .endc
 .end

@@ -13,7 +13,7 @@ from measure import MeasureError, crossings, duty_pct, read_wrdata, skew_ps  # n
 TAPS = 16
 # v(tap0) to v(tap15), then v(far)
 SIGNALS = TAPS + 1
-FEWEST_CYCLES = 4
+FEWEST_CYCLES = 3
 
 
 def figures(time, columns, supply):

@@ -1,4 +1,4 @@
-"""Tuning figures of the ring from its table of band, vctrl and frequency."""
+"""Tuning figures of the ring from its table of band, vctrl and frequency, and the bands at the pump's preset."""
 
 import os
 import sys
@@ -10,14 +10,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError  # noqa: E402
 
 TARGET_MHZ = 800.0
+GRID_STEP_V = 0.1
+PRESET_SPREAD_V = 0.005
 
 
-def read_table(path):
-    """Points of the sweep as {band: (vctrl, MHz)}, each sorted by vctrl."""
+def read_points(path):
+    """Rows of 'band vctrl_v freq_mhz' as a list of (band, vctrl, MHz)."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"{path}: no tuning table")
-    points = {}
+        raise MeasureError(f"{path}: no table")
+    rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("#"):
@@ -26,8 +28,16 @@ def read_table(path):
             band, vctrl, freq = int(words[0]), float(words[1]), float(words[2])
         except (ValueError, IndexError):
             raise MeasureError(f"{path}:{number}: expected 'band vctrl_v freq_mhz', found {line[:60]!r}") from None
-        if len(words) != 3 or not np.isfinite(freq) or freq <= 0:
+        if len(words) != 3 or not np.isfinite(vctrl) or not np.isfinite(freq) or freq <= 0:
             raise MeasureError(f"{path}:{number}: bad point {line[:60]!r}")
+        rows.append((band, vctrl, freq))
+    return rows
+
+
+def read_table(path):
+    """Points of the sweep as {band: (vctrl, MHz)}, each sorted by vctrl."""
+    points = {}
+    for band, vctrl, freq in read_points(path):
         points.setdefault(band, []).append((vctrl, freq))
     if len(points) < 2:
         raise MeasureError(f"{path}: needs at least two bands")
@@ -40,15 +50,36 @@ def read_table(path):
         table[band] = (vctrl, freq)
     if list(table) != list(range(min(table), max(table) + 1)):
         raise MeasureError(f"{path}: bands {list(table)} are not consecutive")
+    # a band without a point at either end of the range would hide its lowest or highest frequency
+    ends = {(float(vctrl[0]), float(vctrl[-1])) for vctrl, _ in table.values()}
+    if len(ends) != 1:
+        raise MeasureError(f"{path}: the bands do not all span the same control range")
     return table
 
 
+def read_preset(path):
+    """Points at the preset as (bands, vctrl, MHz) arrays, one row for each band."""
+    rows = read_points(path)
+    bands = [band for band, _, _ in rows]
+    if len(rows) < 2 or len(set(bands)) != len(bands):
+        raise MeasureError(f"{path}: needs one point for each of at least two bands")
+    band, vctrl, freq = (np.array(column) for column in zip(*rows))
+    return band, vctrl, freq
+
+
 def lock_point(vctrl, freq, target=TARGET_MHZ):
-    """vctrl at which the band gives the target, and the gain there in GHz/V, or None outside the band."""
+    """vctrl at which the band gives the target, and the gain there in GHz/V, or None outside the band.
+
+    The gain is the slope between the two neighbouring points around the crossing, so they must be one grid step apart.
+    """
     for index in range(vctrl.size - 1):
         low, high = sorted((freq[index], freq[index + 1]))
         if low <= target <= high and freq[index + 1] != freq[index]:
-            slope = (freq[index + 1] - freq[index]) / (vctrl[index + 1] - vctrl[index])
+            span = vctrl[index + 1] - vctrl[index]
+            if span > GRID_STEP_V * 1.001:
+                raise MeasureError(f"the points around {target:g} MHz at {vctrl[index]:g} and {vctrl[index + 1]:g} V "
+                                   f"are more than {GRID_STEP_V:g} V apart")
+            slope = (freq[index + 1] - freq[index]) / span
             return vctrl[index] + (target - freq[index]) / slope, slope / 1000
     return None
 
@@ -77,9 +108,19 @@ def figures(table):
     return result
 
 
+def preset_figures(preset):
+    _, vctrl, freq = preset
+    if np.ptp(vctrl) > PRESET_SPREAD_V:
+        raise MeasureError(f"vctrl moved from {np.min(vctrl):.4f} to {np.max(vctrl):.4f} V between the preset runs")
+    return {"preset_v": float(np.mean(vctrl)), "preset_slowest_mhz": float(np.min(freq)),
+            "preset_fastest_mhz": float(np.max(freq))}
+
+
 def main(argv):
-    path = argv[1] if len(argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "tuning.txt"
-    for name, value in figures(read_table(path)).items():
+    tuning_path = Path(argv[1]) if len(argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "tuning.txt"
+    preset_path = Path(argv[2]) if len(argv) > 2 else tuning_path.with_name("preset.txt")
+    result = figures(read_table(tuning_path)) | preset_figures(read_preset(preset_path))
+    for name, value in result.items():
         print(f"{name} = {value:.6g}")
 
 

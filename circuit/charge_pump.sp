@@ -31,57 +31,119 @@ xmpc0 pbias pbias_cas psrc0 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 ad=1.45 as=1.4
 xmp0 psrc0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=6 mult=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ vdsat near 0.14 v, large area for matching
 
 * up source
-* The idle current of each side is steered into dump, so up_node and dn_node stay
-* within about 0.25 V of vctrl instead of swinging to a rail between pulses.
-xmp1 psrc1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=6 mult=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches xmp0
+* The idle current of each side is steered into dump, which the buffer holds at vctrl, so
+* up_node and dn_node sit at the same voltage whichever way the current goes.
+xmp1 psrc1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.06 l=2 m=6 mult=6 ad=1.47 as=1.47 pd=10.7 ps=10.7 $ 1.2% wider than xmp0, which cancels the down sink's excess from unequal vds
 xmpc1 up_node pbias_cas psrc1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches xmpc0
-xmpup vctrl up_on_b up_node vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for low injection, 10 uA needs little
-xmpdump dump up_on up_node vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmpup
-xmpdummy vctrl up_on vctrl vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ half of xmpup cancels its overlap charge
+xmpup up_mid up_on_b up_node vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for low injection, 10 uA needs little
+xmpdummy up_mid up_on up_mid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ half of xmpup cancels its overlap charge
+xmphold vctrl hold_on up_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on unless held
+xmpdump up_dump up_on up_node vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmpup
+xmpdrep dump vss up_dump vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmphold, so both paths drop the same
+xmpheld dump hold_b up_node vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps a path to dump while held
 
 * down sink
 xmn1 nsrc1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmn0
 xmnc1 dn_node nbias_cas nsrc1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmnc0
-xmndn vctrl dn_on dn_node vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small for low injection, twice the minimum for its dummy
-xmndump dump dn_on_b dn_node vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches xmndn
-xmndummy vctrl dn_on_b vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half of xmndn cancels its overlap charge
+xmndn dn_mid dn_on dn_node vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small for low injection, twice the minimum for its dummy
+xmndummy dn_mid dn_on_b dn_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half of xmndn cancels its overlap charge
+xmnhold vctrl hold_b dn_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on unless held
+xmndump dn_dump dn_on_b dn_node vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches xmndn
+xmndrep dump vdd dn_dump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmnhold, so both paths drop the same
+xmnheld dump hold_on dn_node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps a path to dump while held
 
 * switch drive
-* Up and down each pass exactly two gates, so their switch edges stay aligned.
+* Each switch gate is two stages from the pfd, two inverters for vctrl and a pass gate and
+* an inverter for dump, so the pair changes over at one instant and the up and down paths
+* stay alike. Hold acts on the series switches and never on this path.
+xupap up_buf upb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the pfd
+xupan up_buf upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xupbp up_on_b up_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the first stage, so their skews cancel
+xupbn up_on_b up_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xuppn upb vdd up_pass vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ delay close to xupap
+xuppp upb vss up_pass vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xupcp up_on up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ wider, it drives the dummy too
+xupcn up_on up_pass vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xdnap dn_buf dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as on the up side
+xdnan dn_buf dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdnbp dn_on dn_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdnbn dn_on dn_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdnpn dn vdd dn_pass vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdnpp dn vss dn_pass vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdncp dn_on_b dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xdncn dn_on_b dn_pass vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+
+* hold
 xinvhold cp_hold vss vss vdd vdd hold_b sky130_fd_sc_hd__inv_1
-xnorup upb cp_hold vss vss vdd vdd up_on sky130_fd_sc_hd__nor2_1
-xinvup up_on vss vss vdd vdd up_on_b sky130_fd_sc_hd__inv_1
-xnanddn dn hold_b vss vss vdd vdd dn_on_b sky130_fd_sc_hd__nand2_1
-xinvdn dn_on_b vss vss vdd vdd dn_on sky130_fd_sc_hd__inv_1
+xinvhold2 hold_b vss vss vdd vdd hold_on sky130_fd_sc_hd__inv_1
 
-* dump node
-xrdt vdd dump vss sky130_fd_pr__res_high_po_0p35 l=54 $ 55 k, 37 k thevenin with xrdb
-xrdb dump vss vss sky130_fd_pr__res_high_po_0p35 l=110 $ 110 k, dump at 0.66 of vdd
-xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, about 0.1 V droop over a 20 ns pulse
+* dump buffer
+xmdt dump_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 uA, covers a whole source when only one side is on
+xmdin dump_mir vctrl dump_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves the tail headroom at vctrl 0.8 v
+xmdfb dump dump dump_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmdin
+xmdm dump_mir dump_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, the standard pfet needs about 1 v at ss and puts xmdin in triode
+xmdo dump dump_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmdm
+xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, the follower's only pole, 11 to 19 MHz without peaking
 
-* preset divider
-* The switches sit at the rails, so with cp_preset low only the two resistors touch
-* vctrl and the divider draws no current.
+* preset reference
+* The level is 1.43 vgs of a weakly inverted nfet plus the drop of the reference current in
+* two thirds of xrb1. At slow the vgs falls by about as much as the drop rises, and the
+* reverse at fast, so the level stays within about 10 mV of 1.05 V and follows vdd only through the
+* reference current.
 xinvpre cp_preset vss vss vdd vdd preset_b sky130_fd_sc_hd__inv_1
-xmppre pre_top preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, drops about 30 mV
-xrpt pre_top vctrl vss sky130_fd_pr__res_high_po_0p69 l=9.7 $ 5.1 k
-xrpb vctrl pre_bot vss sky130_fd_pr__res_high_po_0p69 l=14.4 $ 7.3 k, 3 k thevenin settles the filter in about 1 us
-xmnpre pre_bot cp_preset vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, drops about 20 mV
+xinvpre2 preset_b vss vss vdd vdd preset_on sky130_fd_sc_hd__inv_1
+xmpr pre_src bm_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of xmbp1, 5 uA
+xmprs pre_ref preset_b pre_src vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the branch when the preset is off
+xrk1 pre_ref pre_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=6.68 $ matches xrb1, in parallel with xrk2 and xrk3 in series
+xrk2 pre_ref pre_rk vss sky130_fd_pr__res_xhigh_po_0p35 l=6.68 $ matches xrb1
+xrk3 pre_rk pre_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=6.68 $ matches xrb1
+xmnr pre_mid pre_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 4.5 uA
+xrga pre_mid pre_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=68.4 $ with xrgb multiplies the vgs by 1.43, trimmed for 1.05 v at tt
+xrgb pre_gate vss vss sky130_fd_pr__res_xhigh_po_0p35 l=160.32 $ 1.2 M, about 0.5 uA
+
+* preset driver
+* A symmetrical ota with 12:1 output mirrors drives vctrl directly and senses it through a
+* pass gate. With cp_preset low every branch is cut, the output gates are at the rails and
+* only drain and pass-gate junctions touch vctrl.
+xmpt pre_tail_d nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
+xmpts pre_tail preset_on pre_tail_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpin pre_a pre_ref pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for weak inversion, most gm for the current
+xmpfb pre_b pre_sense pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmpin
+xmpla pre_a pre_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmplb pre_b pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmpla
+xmpou vctrl pre_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 60 uA at rest, enough gm to pull in through a 7.1 k filter resistor in 1 us
+xmplm pre_n pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmpla
+xmpln pre_n pre_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpod vctrl pre_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmpou in current
+xmpua pre_a preset_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks xmpou off
+xmpub pre_b preset_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks xmplm off
+xmpdn pre_n preset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks xmpod off
+xmpsn vctrl preset_on pre_sense vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ carries no current, minimum
+xmpsp vctrl preset_b pre_sense vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads
 cw0 bm_p vss 2f $ local
-cw1 nbias vss 4f $ bias rail to three sinks
+cw1 nbias vss 6f $ bias rail to five sinks
 cw2 nbias_cas vss 4f $ bias rail to three cascodes
 cw3 pbias vss 3f $ bias rail to two sources
 cw4 pbias_cas vss 3f $ bias rail to two cascodes
 cw5 up_node vss 1f $ local
 cw6 dn_node vss 1f $ local
-cw7 vctrl vss 10f $ long net to the filter and regulator
-cw8 dump vss 2f $ local
+cw7 vctrl vss 12f $ long net to the filter and regulator, and the preset driver
+cw8 dump vss 3f $ buffer to four switches
 cw9 up_on vss 1f $ local
 cw10 up_on_b vss 1f $ local
 cw11 dn_on vss 1f $ local
 cw12 dn_on_b vss 1f $ local
-cw13 pre_top vss 1f $ local
-cw14 pre_bot vss 1f $ local
+cw13 up_buf vss 0.5f $ local
+cw14 up_pass vss 0.5f $ local
+cw15 dn_buf vss 0.5f $ local
+cw16 dn_pass vss 0.5f $ local
+cw17 up_mid vss 0.5f $ local
+cw18 dn_mid vss 0.5f $ local
+cw19 pre_ref vss 1f $ local
+cw20 pre_a vss 1f $ to the output mirror
+cw21 pre_b vss 1f $ local
+cw22 pre_n vss 1f $ to the output mirror
+cw23 pre_sense vss 1f $ local
 .ends charge_pump

@@ -23,11 +23,19 @@ Xloadfar far vss vss vdd vdd far_load sky130_fd_sc_hd__inv_1
 Xloadqb qb vss vss vdd vdd qb_load sky130_fd_sc_hd__inv_1
 Xsense q vss vss vdd vdd early sky130_fd_sc_hd__inv_1
 
-* capture clock, the replica edge delayed past the arbiter decision
+* Capture clock, the replica edge delayed by ten inverters (230 to 360 ps from fast to slow). With four the flop
+* sampled the arbiter before it had resolved and read late until the far edge led by 6 to 31 ps. The latch holds
+* its decision until the first input falls, about 600 ps after the replica edge.
 Xdelay1 rep vss vss vdd vdd delay1 sky130_fd_sc_hd__inv_1
 Xdelay2 delay1 vss vss vdd vdd delay2 sky130_fd_sc_hd__inv_1
 Xdelay3 delay2 vss vss vdd vdd delay3 sky130_fd_sc_hd__inv_1
-Xdelay4 delay3 vss vss vdd vdd capture sky130_fd_sc_hd__inv_1
+Xdelay4 delay3 vss vss vdd vdd delay4 sky130_fd_sc_hd__inv_1
+Xdelay5 delay4 vss vss vdd vdd delay5 sky130_fd_sc_hd__inv_1
+Xdelay6 delay5 vss vss vdd vdd delay6 sky130_fd_sc_hd__inv_1
+Xdelay7 delay6 vss vss vdd vdd delay7 sky130_fd_sc_hd__inv_1
+Xdelay8 delay7 vss vss vdd vdd delay8 sky130_fd_sc_hd__inv_1
+Xdelay9 delay8 vss vss vdd vdd delay9 sky130_fd_sc_hd__inv_1
+Xdelay10 delay9 vss vss vdd vdd capture sky130_fd_sc_hd__inv_1
 Xflop capture early vss vss vdd vdd det_early sky130_fd_sc_hd__dfxtp_1
 
 * wire loads

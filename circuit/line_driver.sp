@@ -19,7 +19,7 @@ Xnrep replica drive vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.14
 Xprep replica drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:8 of xpout
 Xrrepup vdd replica vss sky130_fd_pr__res_high_po_0p35 l=7.75 $ two of these in parallel to mid rail make eight times the tank load
 Xrrepdn replica vss vss sky130_fd_pr__res_high_po_0p35 l=7.75
-Xcrep replica vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 ff, slows the replica edge until both detector receivers switch together at zero tank phase
+Xcrep replica vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.6 ff, the smallest mim, adds the lag that the far receiver's slower edge on the line's sine needs
 
 * wire loads
 cwgated gated vss 2f $ gate to predriver

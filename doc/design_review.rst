@@ -21,8 +21,9 @@ listed in ``signoff/pending``.
      - serious
      - The ``fb_clk`` detector asserts ``cp_hold`` and drops ``gate_en`` itself after 3 ``fb_clk`` cycles without a
        reference edge.
-     - Logic bench stopping ``ref_clk`` in every state: not built yet (the logic is pending). The gate bench drops
-       ``gate_en`` asynchronously at every corner.
+     - Logic bench cases ``lor_settle``, ``lor_band_search``, ``lor_acquire``, ``lor_trim`` and ``lor_ready`` stop
+       ``ref_clk`` and check ``cp_hold`` and ``gate_en``. The gate bench drops ``gate_en`` asynchronously at every
+       corner.
    * - DR-2
      - DC-coupled receivers pass the driver's duty through the coil to the taps (53.6% at typical for 55% in).
      - serious
@@ -45,14 +46,14 @@ listed in ``signoff/pending``.
      - serious
      - Low-threshold PMOS in the ring, band search picks the band nearest 800 MHz, and the loop is designed for the
        measured gain range.
-     - Ring bench prints the gain of every band at its lock point at every corner. The phase margin from measured
-       figures belongs to the model bench, which is not built yet.
+     - Ring bench prints the gain of every band at its lock point at every corner. Model bench row
+       ``phase_margin`` at every corner from the measured block figures.
    * - DR-6
      - Four kit flip-flops on each tap make the loop run about 2,150 devices and 70 to 140 minutes a corner.
      - serious
      - Each tap drives one ``sky130_fd_sc_hd__clkbuf_4`` carrying 30 fF. The loop bench makes a 2 us settling run at
        50 steps a cycle and a ten-cycle lock run at 200 steps a cycle.
-     - Loop bench prints ``settle_minutes`` and ``lock_minutes`` at every corner.
+     - Loop bench prints ``settle_minutes``, ``trim_minutes`` and ``lock_minutes`` at every corner.
    * - DR-7
      - An enable retimed on the falling edge reaches the clock-gate latch within picoseconds of its window at slow.
      - serious
@@ -68,13 +69,13 @@ listed in ``signoff/pending``.
      - moderate
      - A loss of reference or a count out of range restarts from settle, and acquire repeats the band search once
        before ``band_fail``.
-     - Logic bench cases for a gap in band search, a gap in trim and an unreachable band: not built yet.
+     - Logic bench cases ``lor_band_search``, ``lor_trim`` and ``fastest_band_short``.
    * - DR-10
      - With only ``cp_preset`` asserted the pump fights the preset divider and moves each band's measured frequency.
      - moderate
      - ``cp_hold`` is asserted with ``cp_preset`` from reset until acquire.
-     - The charge pump's design-aid deck shows vctrl held at the preset with the PFD active. The loop bench holds
-       both during its band search. The logic bench check is not built yet.
+     - The charge pump's design-aid deck shows vctrl held at the preset with the PFD active. Logic bench case
+       ``hold_with_preset``.
    * - DR-11
      - A 200 ohm final inverter draws about 1.7 mW into the tuned tank and loads it to a Q near 3.
      - moderate
@@ -85,3 +86,133 @@ listed in ``signoff/pending``.
      - moderate
      - Added, about 1.1 mW.
      - Lock run prints ``power_mw`` from every supply pin of the IP (row ``power_analog``).
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was read as at a design review, with short runs of single blocks, and the revised plan was
+reviewed again by a reviewer who had no part in it. The cases below changed the plan, the locked limits or both.
+DR-13 to DR-17 are also the cases of a second reading of the plan, each run here on the shortest bench that shows it.
+DR-29 and DR-30 were found by the benches of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - The replica's own RC lag was said to put the detector's null about 11 codes off resonance. The taps bench
+       measured a lag of 54, 78 and 31 ps at tt, slow and fast, largely cancelled by the far receiver's slower
+       response to the line's sine and by an arbiter sampled before it had decided, so the offset at steady state was
+       2.10, 1.85 and 2.08 codes, not 11, and still over the budget at tt and fast.
+     - serious
+     - The detector's capture clock is delayed past the arbiter's decision, and the replica capacitor is cut to
+       2.6 fF. Offsets of 0.79, 1.13 and 0.08 codes. The zero-phase code is found from the tank's own phase, without
+       the replica.
+     - Taps bench row ``detector_offset`` at every corner.
+   * - DR-14
+     - After a long loss of reference vctrl leaks down, the ring and ``fb_clk`` stop, and a detector clocked by
+       ``fb_clk`` never sees the reference return.
+     - serious
+     - The return of the reference is judged in the ``ref_clk`` domain, and holdover returns through ``cp_preset``
+       until ``fb_clk`` is counted in range.
+     - Logic bench case ``holdover_ring_stops`` (the ring stops in the gap, and ready follows without a reset).
+   * - DR-15
+     - A one-bit reference toggle sampled on ``fb_clk`` aliases for ring frequencies of about 343 to 480 MHz, so band
+       search trips loss of reference forever.
+     - serious
+     - A 4-bit Gray count of reference edges, any change a live reference.
+     - Logic bench case ``slow_band_near_400``.
+   * - DR-16
+     - Count windows of 32 ± 1 restarted each time pass a loop 2.5% off frequency.
+     - serious
+     - The running difference of feedback and reference edges from the start of acquire.
+     - Logic bench cases ``fastest_band_short`` and ``loop_rails_short``, and the planted fault
+       ``logic_window_restart``.
+   * - DR-17
+     - The first-cut preset followed vdd (1.000 V at slow, 1.100 V at fast), and at fast the slowest band ran at
+       830 MHz at the preset, so band search could set ``band_fail`` on a good part.
+     - serious
+     - The preset is derived from the pump's own reference, 1.039 to 1.059 V over every corner and supply.
+     - Ring bench rows ``preset_slowest`` and ``preset_fastest`` at every corner.
+   * - DR-18
+     - Receiver mismatch gives 9 to 32 ps of tap skew, mostly from the minimum-area second and third stages.
+     - serious
+     - The stages behind the line-facing one grow until they refer under 3 mV to the input. This comes with the
+       layout of the tap array.
+     - Taps bench row ``skew_mismatch``, 10 samples at every corner: still missed and pending.
+   * - DR-19
+     - The regulator's output noise (15 to 32 nV/√Hz) and the 10.1 kohm filter resistor spend most of the 12 ps
+       jitter budget at slow.
+     - serious
+     - The regulator's input pair and folding sources were enlarged, for 3.6 to 6.3 nV/√Hz from 1 to 25 MHz, and the
+       filter resistor is 9 kohm.
+     - Model bench row ``jitter`` at slow, with one figure for each source, and the stretch row at every corner.
+   * - DR-20
+     - The trim search ran with the ring free at the preset, about 12 codes from the 800 MHz resonance.
+     - serious
+     - The trim search runs at the ring's measured 800 MHz point under ``cp_hold``.
+     - Loop bench prints ``trim_code`` and ``trim_clock_mhz``.
+   * - DR-21
+     - The far and replica receivers were independent copies with about 1 code of offset σ each.
+     - serious
+     - Both detector receivers get the new tap receivers' sizes, with the layout.
+     - Taps bench samples take duty and skew at the code that the detector settles on with its own mismatch.
+   * - DR-22
+     - With 10.1 kohm, 30 pF and 1.8 pF the phase margin was 44 to 55° over the gain range.
+     - serious
+     - 9 kohm, 52 pF and 1.46 pF, C1/C2 of 35, a crossover of 1.4 to 1.8 MHz over the corners.
+     - Model bench row ``phase_margin`` at every corner, and the bandwidth row.
+   * - DR-23
+     - A dump node at 0.66 vdd gave a static offset that moved with the lock point (−29 to +135 ps at slow).
+     - serious
+     - A unity-gain follower holds the dump node at vctrl. The pfd and pump's static offset is −10.6 to +12.6 ps.
+     - Rows ``settling`` and ``lock`` at every corner, and the pump's design-aid deck ``bench/charge_pump_offset.sp``.
+   * - DR-24
+     - The lock run restarted from the settling run's node voltages at a finer step, which alone moved the ring by
+       0.11%, so its phase error read 81 to 109 ps.
+     - serious
+     - The lock run finds its own 800 MHz point by a short run at the same step and starts the reference 200 ps from
+       the divider's edge.
+     - Rows ``lock``, ``lock_count`` and ``lock_correction`` on the lock run at every corner.
+   * - DR-25
+     - A trim search at the logic's pace on the whole IP would take 27 to 39 minutes a corner, and the first cut's CI
+       took about 400 core-minutes.
+     - serious
+     - The loop bench steps the bank at the tank's pace (20 ns a step). The taps bench's samples run only what their
+       rows judge.
+     - Loop bench prints the minutes of each run. The CPU minutes of every bench are reported with the CI run.
+   * - DR-26
+     - A binary count sampled across clock domains behaves as a Gray count in RTL, so such a planted fault is never
+       caught.
+     - serious
+     - The logic fault is a functional slip, the lock window restarted every 32 cycles.
+     - The logic ``[[fault]]`` entry.
+   * - DR-27
+     - The lock window alone passes a loop up to 0.8% off frequency, which then locks and loses lock in turn.
+     - moderate
+     - A loss of lock soon after ready counts as an acquire time-out (see DR-29 for how soon).
+     - Logic bench case ``loop_rails_short``.
+   * - DR-28
+     - At fast the bank shrinks with the tank, so the centre code must be re-balanced whenever the receivers change.
+     - moderate
+     - Re-centred with the receivers' redesign. Margins now 15, 11 and 6 codes.
+     - Taps bench row ``trim_margin`` at every corner.
+   * - DR-29
+     - A loss of lock within 400 cycles of ready was the only acquire time-out from ready, but a loop railed 0.4%
+       short of 800 MHz stayed in ready for about 820 cycles at a time, and locked and lost lock forever.
+     - serious
+     - A loss of lock counts as an acquire time-out until ready has held for 65,535 cycles (1.3 ms).
+     - Logic bench case ``loop_rails_slightly_short``.
+   * - DR-30
+     - The lock rows judge the last five of ten reference cycles after a 200 ps start. A loop with the
+       specification's 2 MHz bandwidth removes only about 20% of the error a cycle, so the error at the sixth cycle is
+       near 60 ps, above the 50 ps limit.
+     - serious
+     - None within the specification. A crossover near 2 MHz at the slowest corner would meet the rows but gives a
+       closed-loop bandwidth of 2.7 to 4.3 MHz. The rows stay pending with their figures.
+     - Rows ``lock_typical`` and ``lock``, and the three attempts in the design failure notes.

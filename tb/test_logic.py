@@ -113,8 +113,15 @@ async def cold_start_ring_stopped(dut):
     loop = await start(dut, figures, vctrl_v=0.0)
     assert await wait_ready(loop, 60) is not None, "no ready from a stopped ring"
     first = (loop.feedback_rises[0] - loop.history[0].time) / 1e3
-    dut._log.info(f"first fb_clk edge {first:.0f} ns after the start at 0 V")
-    assert first > 20, "fb_clk ran from the start"
+
+    # a copy of the plant under the preset alone gives the time at which vreg passes the ring's stop
+    alone = plant.Plant(figures, vctrl_v=0.0)
+    while alone.ring_hz(alone.vreg) == 0 and alone.time < 2e-6:
+        alone.advance(alone.time + 0.5e-9)
+    ring_start = alone.time * 1e9
+    dut._log.info(f"first fb_clk edge {first:.1f} ns after the start at 0 V, ring able to run from {ring_start:.1f} ns")
+    assert ring_start > 0, "the ring could run at vctrl 0 V"
+    assert first >= ring_start, "fb_clk ran before vreg reached the ring's stop"
     assert int(dut.lor.value) == 0, "lor set at power-up"
     check_codes(dut, figures)
 
@@ -292,7 +299,8 @@ async def loop_rails_short(dut):
     assert int(dut.ready.value) == 0, "ready at the end"
     spans = ready_spans(loop)
     dut._log.info(f"ready {len(spans)} times, for {spans} reference cycles")
-    assert all(span < 400 for span in spans), f"ready held for {spans} cycles 0.5% off frequency"
+    # one ready for each of the two band searches at most, never repeated lock and loss of lock
+    assert len(spans) <= 2, f"ready {len(spans)} times 0.5% off frequency"
 
 
 @cocotb.test()
@@ -307,7 +315,9 @@ async def loop_rails_slightly_short(dut):
     await Timer(2, "us")
     assert int(dut.band_fail.value) == 1 and int(dut.state.value) == FAILED
     assert int(dut.ready.value) == 0, "ready at the end"
-    dut._log.info(f"ready {len(ready_spans(loop))} times, for {ready_spans(loop)} reference cycles")
+    spans = ready_spans(loop)
+    dut._log.info(f"ready {len(spans)} times, for {spans} reference cycles")
+    assert len(spans) <= 2, f"ready {len(spans)} times 0.4% off frequency"
 
 
 async def trim_case(dut, figures, code, fail):

@@ -207,3 +207,125 @@ def test_read_raw_cut_short_fails(tmp_path):
 def test_read_raw_missing_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_raw(tmp_path / "absent.raw")
+
+
+# edge pairing and cycle counts
+
+def lock_edges(errors, divide=16, clock_period=1.25e-9, skip=()):
+    """Reference edges every 20 ns, feedback edges offset by errors, and a clock of divide cycles per feedback period."""
+    reference = np.arange(len(errors)) * divide * clock_period + 5e-9
+    feedback = reference + np.asarray(errors)
+    clock = [feedback[0] - 2 * clock_period + 0.1e-9]
+    for start, end in zip(feedback[:-1], feedback[1:]):
+        clock += list(start + 0.1e-9 + (end - start) * np.arange(divide) / divide)
+    clock += list(feedback[-1] + 0.1e-9 + clock_period * np.arange(3))
+    clock = np.array([edge for index, edge in enumerate(clock) if index not in skip])
+    return reference, feedback, clock
+
+
+def test_paired_errors_known_and_signed():
+    reference, feedback, _ = lock_edges([200e-12, -150e-12, 30e-12, 0.0])
+    assert measure.paired_errors_ps(reference, feedback) == pytest.approx([200, -150, 30, 0], abs=1e-6)
+    assert measure.paired_errors_ps(feedback, reference) == pytest.approx([-200, 150, -30, 0], abs=1e-6)
+
+
+def test_paired_errors_fail_on_a_missing_feedback_edge():
+    reference, feedback, _ = lock_edges([1e-9] * 5)
+    with pytest.raises(MeasureError):
+        measure.paired_errors_ps(reference, np.delete(feedback, 2))
+
+
+def test_paired_errors_fail_when_one_feedback_edge_serves_two():
+    reference = np.array([0.0, 20e-9, 40e-9, 60e-9])
+    feedback = np.array([1e-9, 30e-9, 61e-9])
+    with pytest.raises(MeasureError):
+        measure.paired_errors_ps(reference, feedback)
+
+
+def test_paired_errors_fail_on_unsorted_edges():
+    reference, feedback, _ = lock_edges([0.0] * 4)
+    with pytest.raises(MeasureError):
+        measure.paired_errors_ps(reference[::-1], feedback)
+
+
+def test_feedback_counts_of_a_clean_divider():
+    _, feedback, clock = lock_edges([0.0] * 5)
+    assert list(measure.feedback_counts(feedback, clock)) == [16] * 4
+
+
+def test_feedback_counts_see_a_missing_clock_edge():
+    _, feedback, clock = lock_edges([0.0] * 5, skip={20})
+    assert list(measure.feedback_counts(feedback, clock)) == [16, 15, 16, 16]
+
+
+def test_feedback_counts_need_clock_over_the_whole_span():
+    _, feedback, clock = lock_edges([0.0] * 5)
+    with pytest.raises(MeasureError):
+        measure.feedback_counts(feedback, clock[clock < feedback[-2]])
+
+
+def test_count_errors_in_either_place():
+    reference, feedback, clock = lock_edges([-200e-12, -160e-12, -120e-12, -90e-12, -70e-12])
+    assert measure.count_errors(reference, feedback, clock, 16) == 0
+    assert measure.count_errors(reference, feedback, clock, 8) == 4
+    early = lock_edges([0.0] * 6, skip={5})
+    late = lock_edges([0.0] * 6, skip={70})
+    assert measure.count_errors(*early, 16) == 1
+    assert measure.count_errors(*late, 16) == 1
+
+
+def test_count_errors_count_a_lost_feedback_edge():
+    reference, feedback, clock = lock_edges([0.0] * 6)
+    assert measure.count_errors(reference, np.delete(feedback, 3), clock, 16) == 2
+
+
+def test_count_errors_need_edges():
+    with pytest.raises(MeasureError):
+        measure.count_errors(np.array([0.0]), np.array([0.0, 1.0]), np.arange(10.0), 16)
+
+
+# pump charge and correction sign
+
+def test_net_charge_of_a_known_pulse():
+    time = np.array([0.0, 1e-9, 1.001e-9, 3e-9, 3.001e-9, 10e-9])
+    current = np.array([0.0, 0.0, 10e-6, 10e-6, 0.0, 0.0])
+    assert measure.net_charge(time, current, 0.0, 10e-9) == pytest.approx(20e-15, rel=2e-3)
+    assert measure.net_charge(time, -current, 2e-9, 10e-9) == pytest.approx(-10e-15, rel=2e-3)
+
+
+def test_net_charge_outside_the_waveform_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.net_charge(time, np.zeros(11), 0.0, 2e-9)
+    with pytest.raises(MeasureError):
+        measure.net_charge(time, np.full(11, np.nan), 0.0, 1e-9)
+
+
+@pytest.mark.parametrize("charge, start_error, sign", [
+    (5e-15, 200e-12, 1), (-5e-15, -200e-12, 1), (5e-15, -200e-12, -1), (-5e-15, 200e-12, -1), (1e-17, 200e-12, 0)])
+def test_correction_sign(charge, start_error, sign):
+    assert measure.correction_sign(charge, start_error, 1e-16) == sign
+
+
+def test_correction_sign_needs_an_error_and_a_threshold():
+    with pytest.raises(MeasureError):
+        measure.correction_sign(1e-15, 0.0, 1e-16)
+    with pytest.raises(MeasureError):
+        measure.correction_sign(1e-15, 1e-10, 0.0)
+
+
+# settledness
+
+def test_settled_looks_at_the_last_cycles_only():
+    decaying = 1000 * 0.7 ** np.arange(40) + 12
+    assert measure.settled(decaying, 10)
+    assert not measure.settled(decaying[:15], 10)
+    assert not measure.settled(np.concatenate((np.full(30, 12.0), [40.0])), 10)
+    assert not measure.settled(np.concatenate(([40.0], np.full(9, 12.0))), 10)
+
+
+def test_settled_needs_enough_cycles():
+    with pytest.raises(MeasureError):
+        measure.settled(np.zeros(9), 10)
+    with pytest.raises(MeasureError):
+        measure.settled(np.full(12, np.nan), 10)

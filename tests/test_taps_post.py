@@ -141,6 +141,12 @@ def test_too_few_signals_fails(tmp_path):
     assert result.stdout == ""
 
 
+def test_four_cycles_are_enough():
+    found = taps_post.figures(*bench(worst_cycle=2, cycles=4), SUPPLY)
+    assert found["duty_far_pct"] == pytest.approx(47.0, abs=1e-6)
+    assert found["skew_ps"] == pytest.approx(6.5, abs=1e-6)
+
+
 def test_too_few_cycles_fails(tmp_path):
     write(tmp_path / "taps.txt", *bench(worst_cycle=1, cycles=3))
     result = run(tmp_path)

@@ -10,6 +10,7 @@ import tuning  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
+GRID = [0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
 
 
 def write(path, rows):
@@ -17,9 +18,8 @@ def write(path, rows):
     return path
 
 
-def linear_bands(tmp_path, offsets, gain=2000.0, span=(0.8, 1.3), start=600.0):
-    rows = [(band, vctrl, start + offset + gain * (vctrl - span[0]))
-            for band, offset in enumerate(offsets) for vctrl in (span[0], 1.05, span[1])]
+def linear_bands(tmp_path, offsets, gain=2000.0, start=600.0):
+    rows = [(band, vctrl, start + offset + gain * (vctrl - GRID[0])) for band, offset in enumerate(offsets) for vctrl in GRID]
     return write(tmp_path / "tuning.txt", rows)
 
 
@@ -49,13 +49,37 @@ def test_gap_between_bands_is_negative_overlap(tmp_path):
 
 def test_gain_is_the_slope_at_800_mhz(tmp_path):
     rows = [(0, 0.8, 700), (0, 1.0, 780), (0, 1.1, 830), (0, 1.3, 900),
-            (1, 0.8, 650), (1, 1.0, 760), (1, 1.2, 880), (1, 1.3, 920)]
+            (1, 0.8, 650), (1, 1.0, 760), (1, 1.1, 820), (1, 1.3, 920)]
     found = tuning.figures(tuning.read_table(write(tmp_path / "t.txt", rows)))
     assert found["gain_band0_ghz_per_v"] == pytest.approx(0.5)
     assert found["gain_band1_ghz_per_v"] == pytest.approx(0.6)
     assert found["gain_max_ghz_per_v"] == pytest.approx(0.6)
     assert found["gain_min_ghz_per_v"] == pytest.approx(0.5)
     assert found["lock_vctrl_band0_v"] == pytest.approx(1.04)
+    assert found["lock_vctrl_band1_v"] == pytest.approx(1.1 - 20 / 600)
+
+
+def test_sparse_sweep_reads_like_the_full_grid(tmp_path):
+    # only the ends and the two points around each crossing, as the bench measures them
+    full = tuning.figures(tuning.read_table(linear_bands(tmp_path, [0, 150, 300], gain=1500)))
+    rows = [(band, vctrl, freq) for band, vctrl, freq in tuning.read_points(tmp_path / "tuning.txt")
+            if vctrl in (0.8, 1.3) or abs(freq - 800) < 150]
+    assert len(rows) < 18
+    sparse = tuning.figures(tuning.read_table(write(tmp_path / "sparse.txt", rows)))
+    assert sparse == pytest.approx(full)
+
+
+def test_crossing_across_a_wide_gap_fails(tmp_path):
+    rows = [(0, 0.8, 700), (0, 1.0, 780), (0, 1.2, 860), (0, 1.3, 900),
+            (1, 0.8, 650), (1, 1.0, 760), (1, 1.1, 820), (1, 1.3, 920)]
+    with pytest.raises(MeasureError, match="apart"):
+        tuning.figures(tuning.read_table(write(tmp_path / "t.txt", rows)))
+
+
+def test_band_without_an_end_point_fails(tmp_path):
+    rows = [(0, 0.8, 600), (0, 1.3, 900), (1, 0.9, 700), (1, 1.3, 1000)]
+    with pytest.raises(MeasureError, match="same control range"):
+        tuning.read_table(write(tmp_path / "t.txt", rows))
 
 
 def test_no_band_at_800_fails(tmp_path):
@@ -79,8 +103,61 @@ def test_missing_band_fails(tmp_path):
         tuning.read_table(write(tmp_path / "t.txt", rows))
 
 
+def test_preset_figures_of_known_bands(tmp_path):
+    found = tuning.preset_figures(tuning.read_preset(write(tmp_path / "p.txt", [(0, 1.052, 612.5), (7, 1.053, 1187.0)])))
+    assert found["preset_slowest_mhz"] == pytest.approx(612.5)
+    assert found["preset_fastest_mhz"] == pytest.approx(1187.0)
+    assert found["preset_v"] == pytest.approx(1.0525)
+
+
+def test_preset_picks_slowest_and_fastest_in_either_order(tmp_path):
+    ascending = tuning.preset_figures(tuning.read_preset(write(tmp_path / "a.txt", [(0, 1.05, 640), (7, 1.05, 990)])))
+    descending = tuning.preset_figures(tuning.read_preset(write(tmp_path / "d.txt", [(7, 1.05, 990), (0, 1.05, 640)])))
+    assert ascending["preset_slowest_mhz"] == descending["preset_slowest_mhz"] == pytest.approx(640)
+    assert ascending["preset_fastest_mhz"] == descending["preset_fastest_mhz"] == pytest.approx(990)
+
+
+def test_preset_that_moves_between_bands_fails(tmp_path):
+    with pytest.raises(MeasureError, match="moved"):
+        tuning.preset_figures(tuning.read_preset(write(tmp_path / "p.txt", [(0, 1.03, 640), (7, 1.05, 990)])))
+
+
+def test_preset_with_one_band_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        tuning.read_preset(write(tmp_path / "p.txt", [(0, 1.05, 640)]))
+
+
+def test_missing_preset_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        tuning.read_preset(tmp_path / "absent.txt")
+
+
+def test_garbled_preset_table_fails():
+    with pytest.raises(MeasureError):
+        tuning.read_preset(CASES / "ring_preset_garbled.txt")
+
+
+def test_script_prints_every_figure(tmp_path):
+    linear_bands(tmp_path, [0, 100, 200])
+    write(tmp_path / "preset.txt", [(0, 1.05, 700), (2, 1.05, 900)])
+    done = subprocess.run([sys.executable, str(ROOT / "bench" / "tuning.py"), str(tmp_path / "tuning.txt")],
+                          capture_output=True, text=True, check=True)
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["f_high_mhz"]) == pytest.approx(1800)
+    assert float(printed["preset_slowest_mhz"]) == pytest.approx(700)
+    assert float(printed["preset_fastest_mhz"]) == pytest.approx(900)
+
+
 def test_script_exits_non_zero_without_table(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "bench" / "tuning.py"), str(tmp_path / "absent.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "=" not in done.stdout
+
+
+def test_script_exits_non_zero_without_preset_table(tmp_path):
+    linear_bands(tmp_path, [0, 100, 200])
+    done = subprocess.run([sys.executable, str(ROOT / "bench" / "tuning.py"), str(tmp_path / "tuning.txt")],
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "=" not in done.stdout

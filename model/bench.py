@@ -1,0 +1,358 @@
+"""Model bench and loop bench: block runs at the corner, the corner figures file, then the phase-domain model
+(model) or the transistor loop runs and their agreement with the model (loop)."""
+
+import argparse
+import math
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import blocks  # noqa: E402
+import compare  # noqa: E402
+import figures as figures_file  # noqa: E402
+import fit  # noqa: E402
+import pll  # noqa: E402
+import netlist  # noqa: E402
+import noise  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError, measure  # noqa: E402
+
+ROOT = HERE.parent
+LOCK_TIME = ROOT / "tb" / "lock_time.py"
+STEP_S = 1e-9
+SETTLED_S = 50e-12
+STEP_CYCLES = 150
+# the model's own step response releases the preset this long before its first reference edge
+SETTLE_LEAD_S = 3e-9
+RIPPLE_V = 0.05
+RIPPLE_HZ = 1e6
+RING_NODES = 6
+FAILURES = (BenchError, measure.MeasureError, netlist.NetlistError, fit.FitError, pll.LoopError, noise.NoiseError,
+            figures_file.FiguresError, compare.CompareError)
+
+
+def operating_guess(run):
+    subckts = netlist.read_subckts(run.env["netlist"])
+    instances = {"xregulator": ("regulator", ["vctrl", "vreg", "vdd", "0"]),
+                 "xpump": ("charge_pump", ["vdd", "0", "vctrl", "0", "0", "vdd", "0"]),
+                 "xpreset": ("charge_pump", ["vdd", "0", "preset", "vdd", "vdd", "vdd", "0"]),
+                 "xring": ("ring", ["vreg", "0", "0", "0", "outp", "outn", "vdd", "0"]),
+                 "xbuffer": ("cml2cmos", ["outp", "outn", "clk", "vdd", "0"])}
+    nodes = []
+    for instance, (cell, ports) in instances.items():
+        nodes += netlist.internal_nodes(netlist.flatten(subckts, cell, instance, ports), ports)
+    return blocks.guess_values(run("guess", blocks.guess_deck(run.env, nodes)), nodes)
+
+
+def ring_tables(run, guess):
+    log = run("sweep", blocks.sweep_deck(run.env, guess))
+    curves, steps, errors = [], [], []
+    for band in range(blocks.BANDS):
+        samples = np.vstack([blocks.cycles(*run.table(f"sweep{band}_{index}.txt"))
+                             for index in range(len(blocks.SWEEP_LEVELS))])
+        frequency_fit, current_fit, error = blocks.ring_curve(samples, band)
+        curves.append((frequency_fit, current_fit))
+        steps.append(samples[:, 3].min())
+        errors.append(error)
+        for index in range(len(blocks.SWEEP_LEVELS)):
+            spice.printed(log, f"band{band}_level{index}_tmax")
+    run("stop", blocks.stop_deck(run.env, guess))
+    stop = blocks.stop_voltage([run.table(f"stop{index}.txt") for index in range(len(blocks.STOP_LEVELS))])
+    return curves, {"ring_stop_v": stop, "ring_fit_error_pct": 100 * max(errors), "ring_sweep_steps_min": min(steps)}
+
+
+def measure_blocks(run, with_noise):
+    """Every block figure at the corner. Returns the figures file's sections, the model's extra figures and the
+    loop model."""
+    env = run.env
+    grid = blocks.VREG_GRID
+    guess = operating_guess(run)
+    curves, printed = ring_tables(run, guess)
+    current_mean = np.mean([current(grid) for _, current in curves], axis=0)
+
+    log = run("dc", blocks.dc_deck(env, grid, current_mean, guess))
+    pump = blocks.pump_figures(*run.table("ramp.txt"))
+    offset_vctrl, offset = blocks.regulator_offset(log)
+    offset_preset = float(np.interp(pump["preset_v"], offset_vctrl, offset))
+
+    # band search as the logic makes it: the band nearest 800 MHz at the preset
+    preset_vreg = pump["preset_v"] + offset_preset
+    at_preset = {band: float(frequency(preset_vreg)) for band, (frequency, _) in enumerate(curves)}
+    band = min(at_preset, key=lambda index: abs(at_preset[index] - blocks.TARGET_HZ))
+    lock_vreg, lock_vctrl, gain = blocks.lock_point(curves[band][0], offset_vctrl, offset)
+    band_current = curves[band][1](grid)
+
+    run("small_signal", blocks.small_signal_deck(env, lock_vctrl, grid, band_current, guess))
+    frequency, columns = run.table("ac_vctrl.txt")
+    r_ohm, c1_f, c2_f, filter_error = fit.fit_filter(frequency, columns[:, 0] + 1j * columns[:, 1])
+    response = columns[:, 2] + 1j * columns[:, 3]
+    regulator, regulator_error = fit.fit_regulator(frequency, response)
+    regulator_gain, pole_hz = fit.fit_single_pole(frequency, response)
+    supply_frequency, supply_columns = run.table("ac_vdd.txt")
+    supply_response = supply_columns[:, 0] + 1j * supply_columns[:, 1]
+    rejection = abs(np.interp(RIPPLE_HZ, supply_frequency, supply_response.real)
+                    + 1j * np.interp(RIPPLE_HZ, supply_frequency, supply_response.imag))
+
+    run("preset", blocks.preset_deck(env, grid, band_current, guess))
+    preset_time, preset_columns = run.table("preset.txt")
+    settle = blocks.preset_settle(preset_time, preset_columns[:, 0], pump["preset_v"])
+    release = blocks.release_current(preset_time, preset_columns[:, 1], r_ohm, c1_f, c2_f)
+
+    blocks_ = blocks.edge_blocks(env)
+    run("pfd", blocks.pfd_deck(env, lock_vctrl, blocks_["pfd"][1], guess))
+    pfd_time, pfd_columns = run.table("pfd.txt")
+    pfd_waves = {node: pfd_columns[:, index] for index, node in enumerate(blocks_["pfd"][1])}
+    overlap = blocks.pump_conduction(pfd_time, pfd_waves, env["vdd"])
+
+    cells = spice.kit_cells(env["netlist"], run.folder, [blocks.TAP_LOAD])
+    log = run("tank", blocks.tank_deck(env, cells))
+    tank_frequency, tank_columns = run.table("tank.txt")
+    impedance = tank_columns[:, 0] + 1j * tank_columns[:, 1]
+    ring_up_s, resonance_hz, tank_q = blocks.ring_up(tank_frequency, impedance)
+    swept = float(np.angle(impedance[np.argmin(np.abs(tank_frequency - blocks.TARGET_HZ))]))
+    phases = [swept if code == blocks.TANK_SWEPT_CODE else spice.printed(log, f"tank_phase{code}")
+              for code in blocks.TANK_CODES]
+    zero_code = blocks.zero_code(blocks.TANK_CODES, phases)
+
+    sections = {
+        "corner": env["corner"], "vdd_v": env["vdd"], "temperature_c": env["temp"],
+        "reference": {"frequency_hz": blocks.REFERENCE_HZ, "divide": blocks.DIVIDE},
+        "pump": {"up_a": pump["up_a"], "down_a": pump["down_a"], "preset_v": pump["preset_v"],
+                 "preset_settle_s": settle, "hold_leakage_a": pump["hold_leakage_a"],
+                 "rail_low_v": pump["rail_low_v"], "rail_high_v": pump["rail_high_v"]},
+        "filter": {"r_ohm": r_ohm, "c1_f": c1_f, "c2_f": c2_f},
+        "regulator": {"gain": regulator_gain, "pole_hz": pole_hz, "offset_v": offset_preset},
+        "ring": {"vreg_v": [float(value) for value in grid]}
+        | {f"band{index}_hz": [float(value) for value in frequency_fit(grid)] for index, (frequency_fit, _) in enumerate(curves)}
+        | {f"band{index}_current_a": [float(value) for value in current(grid)] for index, (_, current) in enumerate(curves)}
+        | {"stop_v": printed["ring_stop_v"]},
+        "tank": {"zero_code": zero_code, "ring_up_s": ring_up_s},
+        "model": {"band": band, "lock_vreg_v": lock_vreg, "lock_vctrl_v": lock_vctrl, "gain_hz_per_v": gain,
+                  "pump_overlap_s": overlap, "release_step_s": blocks.RELEASE_STEP,
+                  "release_current_a": [float(value) for value in release]},
+    }
+    model = pll.Loop(pump["up_a"], pump["down_a"], r_ohm, c1_f, c2_f, gain, regulator,
+                      blocks.REFERENCE_HZ, blocks.DIVIDE, overlap)
+    printed |= {
+        "band": band, "preset_band_mhz": at_preset[band] / 1e6, "lock_vreg_v": lock_vreg, "lock_vctrl_v": lock_vctrl,
+        "ring_gain_ghz_per_v": gain / 1e9,
+        "pump_up_ua": pump["up_a"] * 1e6, "pump_down_ua": pump["down_a"] * 1e6, "pump_mismatch_pct": pump["mismatch_pct"],
+        "pump_rail_low_v": pump["rail_low_v"], "pump_rail_high_v": pump["rail_high_v"],
+        "pump_overlap_ps": overlap * 1e12, "preset_v": pump["preset_v"], "preset_settle_us": settle * 1e6,
+        "hold_leakage_na": pump["hold_leakage_a"] * 1e9,
+        "pump_release_fc": float(np.sum(release)) * blocks.RELEASE_STEP * 1e15,
+        "pump_release_peak_fc": float(np.max(np.cumsum(release))) * blocks.RELEASE_STEP * 1e15,
+        "filter_r_kohm": r_ohm / 1e3, "filter_c1_pf": c1_f * 1e12, "filter_c2_pf": c2_f * 1e12,
+        "filter_fit_error_pct": 100 * filter_error,
+        "regulator_gain": regulator_gain, "regulator_pole_mhz": pole_hz / 1e6, "regulator_offset_mv": offset_preset * 1e3,
+        "regulator_fit_error_pct": 100 * regulator_error, "regulator_psrr_1mhz_db": -20 * math.log10(rejection),
+        "tank_zero_code": zero_code, "tank_ring_up_ns": ring_up_s * 1e9, "tank_resonance_mhz": resonance_hz / 1e6,
+        "tank_q": tank_q}
+    measured = {"band": band, "preset_vreg": preset_vreg, "rejection": rejection}
+    if with_noise:
+        measured |= noise_runs(run, blocks_, band, lock_vctrl, pfd_time, pfd_waves, guess)
+    return sections, printed, model, measured
+
+
+def noise_runs(run, blocks_, band, lock_vctrl, pfd_time, pfd_waves, guess):
+    """Ring kicks, divider edges and every held-node noise run, with the densities that they give."""
+    env = run.env
+    vdd = env["vdd"]
+    text, times = blocks.kick_deck(env, band, lock_vctrl, 1 / blocks.TARGET_HZ, guess)
+    run("kicks", text)
+    kick_time, kick_columns = run.table("kicks.txt")
+    kick_phases, sensitivity, period = blocks.sensitivity(kick_time, kick_columns, times)
+    bias_phases, nodes, vreg = blocks.bias_points(kick_time, kick_columns)
+
+    run("divider", blocks.divider_deck(env, blocks_["divider"][1]))
+    divider_time, divider_columns = run.table("divider.txt")
+    divider_waves = {node: divider_columns[:, index] for index, node in enumerate(blocks_["divider"][1])}
+    chains = {
+        "divider": ("divider", blocks.trace(divider_time, divider_waves, blocks_["divider"][0], "fb_clk",
+                                            blocks.DIVIDER_SETTLE, ["clk"], vdd / 2)),
+        "pfd_up": ("pfd", blocks.trace(pfd_time, pfd_waves, blocks_["pfd"][0], "upb", 0.0, ["ref_clk"], vdd / 2,
+                                       rising=False)),
+        "pfd_down": ("pfd", blocks.trace(pfd_time, pfd_waves, blocks_["pfd"][0], "dn", blocks.FEEDBACK_START,
+                                         ["fb_clk"], vdd / 2))}
+
+    held = blocks.HeldNoise(env)
+    blocks.hold_ring(held, env, band, bias_phases, nodes, vreg, guess)
+    waves = {"divider": (divider_time, divider_waves), "pfd": (pfd_time, pfd_waves)}
+    blocks.hold_edges(held, blocks_, chains, waves)
+    log = run("held", held.text())
+
+    # white and flicker density of every ring device into the kicked node, one entry a bias point
+    white, flicker = {}, {}
+    edges = {"divider": np.zeros(noise.OFFSETS_HZ.size), "pfd": np.zeros(noise.OFFSETS_HZ.size)}
+    edge_white = {"divider": 0.0, "pfd": 0.0}
+    for index, label in enumerate(held.runs):
+        frequency, table = spice.noise_table(run.folder / f"held{index}.raw")
+        if label[0] == "ring":
+            device_white, device_flicker = blocks.device_noise(frequency, table, "m.xring.")
+            if white and set(device_white) != set(white):
+                raise BenchError("the ring's devices differ between bias points")
+            for name, density in device_white.items():
+                white.setdefault(name, []).append(density)
+                flicker.setdefault(name, []).append(noise.resample(frequency, device_flicker[name], noise.OFFSETS_HZ))
+            continue
+        chain, node, when, direction = label
+        block = "divider" if chain == "divider" else "pfd"
+        device_white, device_flicker = blocks.device_noise(frequency, table, f"m.x{block}.")
+        current = abs(spice.printed(log, f"held_current{index}"))
+        time_axis, wave = waves[block]
+        window = blocks.edge_window(time_axis, wave[node], when, direction)
+        edges[block] += noise.edge_density(noise.OFFSETS_HZ, blocks.REFERENCE_HZ, sum(device_white.values()),
+                                           noise.resample(frequency, sum(device_flicker.values()), noise.OFFSETS_HZ),
+                                           current, window)
+        edge_white[block] += sum(device_white.values()) * window / (2 * current ** 2)
+    flicker = {name: np.array(rows) for name, rows in flicker.items()}
+    ring = noise.ring_phase_density(noise.OFFSETS_HZ, kick_phases, sensitivity, bias_phases, white, flicker, RING_NODES)
+
+    regulator_frequency, regulator_table = spice.noise_table(run.folder / "noise_regulator.raw")
+    on_frequency, on_table = spice.noise_table(run.folder / "noise_pump_on.raw")
+    idle_frequency, idle_table = spice.noise_table(run.folder / "noise_pump_idle.raw")
+    on_white, on_flicker = blocks.device_noise(on_frequency, on_table, "m.xpump_on.")
+    return {"ring_phase": ring, "edges": edges, "edge_white_s2": edge_white, "kick_mhz": 1e-6 / period,
+            "regulator_noise": noise.resample(regulator_frequency, regulator_table["onoise_spectrum"], noise.OFFSETS_HZ),
+            "regulator_noise_band": regulator_table["onoise_spectrum"][(regulator_frequency >= 1e6)
+                                                                      & (regulator_frequency <= 25e6)],
+            "pump_on_white": sum(on_white.values()),
+            "pump_on_flicker": noise.resample(on_frequency, sum(on_flicker.values()), noise.OFFSETS_HZ),
+            "pump_idle": noise.resample(idle_frequency, idle_table["onoise_spectrum"], noise.OFFSETS_HZ)}
+
+
+def model_figures(model, sections, measured, env, folder):
+    """Loop figures, the jitter by source and the phase-noise table."""
+    printed = {"bandwidth_mhz": model.bandwidth_hz() / 1e6, "crossover_mhz": model.crossover_hz() / 1e6,
+               "phase_margin_deg": model.phase_margin_deg()}
+
+    # phase-step response from the settling run's start: the preset voltage and a 1 ns error
+    table = sections["ring"][f"band{measured['band']}_hz"]
+    preset_hz = float(np.interp(measured["preset_vreg"], sections["ring"]["vreg_v"], table))
+    release = pll.Release(SETTLE_LEAD_S, sections["model"]["release_step_s"],
+                          np.array(sections["model"]["release_current_a"]))
+    response = model.step_response(STEP_S, preset_hz - blocks.TARGET_HZ, STEP_CYCLES, release)
+    printed |= {"step_peak_ns": float(np.max(np.abs(response))) * 1e9,
+                "step_settle_us": model.settle_time_s(response, SETTLED_S) * 1e6}
+
+    share = sections["model"]["pump_overlap_s"] * blocks.REFERENCE_HZ
+    # white noise of a current that flows for a share d of each cycle averages to d times its density, flicker,
+    # which is steady over the pulse, to d squared
+    pump_density = share * measured["pump_on_white"] + share ** 2 * measured["pump_on_flicker"] + measured["pump_idle"]
+    sources = {
+        "pump": noise.shaped(model, "pump", pump_density),
+        "filter": noise.shaped(model, "vctrl", noise.filter_voltage_density(model, env["temp"])),
+        "regulator": noise.shaped(model, "vreg", measured["regulator_noise"]),
+        "ring": noise.shaped(model, "ring", measured["ring_phase"] / (2 * math.pi * model.output_hz) ** 2),
+        "divider": noise.shaped(model, "input", measured["edges"]["divider"]),
+        "pfd": noise.shaped(model, "input", measured["edges"]["pfd"]),
+        "reference": noise.shaped(model, "input", np.full(noise.OFFSETS_HZ.size, noise.reference_density(model.reference_hz))),
+    }
+    jitters = noise.jitter(sources)
+    printed["jitter_rms_ps"] = jitters["total"] * 1e12
+    printed |= {f"jitter_{name}_ps": value * 1e12 for name, value in jitters.items() if name != "total"}
+    noise.write_table(folder / "phase_noise.txt", sources, model.output_hz)
+
+    one_mhz = int(np.argmin(np.abs(noise.OFFSETS_HZ - 1e6)))
+    printed["ring_noise_1mhz_dbc"] = float(10 * np.log10(measured["ring_phase"][one_mhz] / 2))
+    printed["regulator_noise_nv"] = float(np.sqrt(np.mean(measured["regulator_noise_band"]))) * 1e9
+    printed["kick_run_mhz"] = measured["kick_mhz"]
+    printed["divider_jitter_fs"] = math.sqrt(measured["edge_white_s2"]["divider"]) * 1e15
+    printed["pfd_jitter_fs"] = math.sqrt(measured["edge_white_s2"]["pfd"]) * 1e15
+
+    # ripple on vdd reaches vreg through the regulator's rejection and moves the ring's period
+    deviation = model.gain_hz_per_v * RIPPLE_V * measured["rejection"] / model.output_hz ** 2
+    printed["ripple_jitter_estimate_ps"] = 2 * deviation * 1e12
+    printed["ripple_jitter_in_loop_ps"] = 2 * deviation * abs(model.error_transfer(RIPPLE_HZ)) * 1e12
+    return printed
+
+
+def lock_time(path, folder):
+    if not LOCK_TIME.is_file():
+        raise BenchError(f"{LOCK_TIME.relative_to(ROOT)} is missing, so the lock time has no figure")
+    done = subprocess.run([sys.executable, str(LOCK_TIME), str(path), "--out", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True)
+    (folder / "lock_time.log").write_text(done.stdout + done.stderr)
+    found = re.findall(r"(?m)^lock_time_us\s*=\s*(\S+)", done.stdout)
+    if done.returncode != 0 or len(found) != 1:
+        raise BenchError(f"the lock-time harness failed (exit {done.returncode}, {len(found)} lock times); "
+                         f"see {folder / 'lock_time.log'}")
+    return float(found[0])
+
+
+def loop_runs(env, folder, figures, model, measured):
+    """The transistor runs, each run's figures printed as soon as it ends."""
+    import runs
+
+    settling = runs.settling_run(env, folder, figures)
+    indices, errors = compare.errors_by_edge(settling["reference_edges_s"], settling["feedback_edges_s"],
+                                             blocks.REFERENCE_HZ)
+    table = figures["ring"][f"band{figures['band']}_hz"]
+    preset_hz = float(np.interp(measured["preset_vreg"], figures["ring"]["vreg_v"], table))
+    if "release_s" not in settling:
+        raise BenchError("the settling run does not say when it released cp_preset and cp_hold (release_s)")
+    lead = float(settling["reference_edges_s"][0] - settling["release_s"])
+    release = pll.Release(lead, figures["model"]["release_step_s"], np.array(figures["model"]["release_current_a"]))
+    response = model.step_response(errors[0], preset_hz - blocks.TARGET_HZ, int(indices.max()), release)
+    show(scalars(settling, "settle") | {"step_error_pct": compare.step_error_pct(indices, errors, response, STEP_S)})
+    search = runs.trim_search(env, folder, figures)
+    show(scalars(search, "trim"))
+    show(scalars(runs.lock_run(env, folder, figures, search["trim_code"]), "lock"))
+
+
+def scalars(result, run):
+    """The figures of a run's result, less its arrays, with its minutes named after the run."""
+    return {(f"{run}_minutes" if name == "minutes" else name): value for name, value in result.items()
+            if not isinstance(value, np.ndarray)}
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def show(printed):
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    sys.stdout.flush()
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["model", "loop"])
+    mode = parser.parse_args(argv).mode
+    env = spice.environment()
+    folder = Path(env["dir"])
+    run = spice.Runner(folder, env)
+
+    sections, printed, model, measured = measure_blocks(run, with_noise=mode == "model")
+    path = folder / "figures.toml"
+    figures_file.write(path, f"figures of the blocks at {env['corner']}, written by model/bench.py from its own "
+                             "block runs", sections)
+    show(printed)
+    if mode == "model":
+        show(model_figures(model, sections, measured, env, folder))
+        show({"block_cpu_minutes": run.cpu_s / 60})
+        (folder / "block_minutes.txt").write_text(
+            "".join(f"{name} {cpu / 60:.3f} cpu {wall / 60:.3f} wall\n" for name, (cpu, wall) in run.runs.items()))
+        show({"lock_time_us": lock_time(path, folder / "lock_time")})
+    else:
+        figures = figures_file.read(path) | {"band": sections["model"]["band"]}
+        loop_runs(env, str(folder), figures, model, measured)
+    show({"cpu_minutes": cpu_minutes()})
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except FAILURES as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

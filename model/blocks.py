@@ -1,0 +1,785 @@
+"""Block runs of the model bench at one corner, and the figures taken from them."""
+
+import math
+import re
+
+import numpy as np
+
+import netlist
+from spice import BenchError, deck, measure, printed
+
+BANDS = 8
+TRIM_CODES = 32
+TARGET_HZ = 800e6
+REFERENCE_HZ = 50e6
+DIVIDE = 16
+VREG_GRID = np.round(np.arange(0.80, 1.31, 0.10), 2)
+
+# Ring sweep. Each band runs for a few cycles at each of a few vctrl levels, every run from the regulator's own
+# operating point, so the regulator's slow large-signal response never enters. The ring draws its current from the
+# first cycle on and vreg droops by some tens of mV, and every cycle is paired with its own mean vreg.
+SWEEP_LEVELS = (0.78, 0.97, 1.155, 1.34)
+SWEEP_CYCLES = 7
+SWEEP_REACH = 0.02
+STEPS_PER_CYCLE = 50
+# the next band is faster by up to this ratio, so its step is set from the band below with this margin
+BAND_STEP_MARGIN = 1.2
+PROBE_SPAN = 10e-9
+PROBE_STEP = 25e-12
+STARTUP_CYCLES = 2
+START_LEVEL = 0.70
+STOP_LEVELS = (0.70, 0.65, 0.60, 0.55, 0.50, 0.45, 0.40)
+STOP_STEP = 200e-12
+STOP_SPAN = 40e-9
+STOP_WINDOW = 30e-9
+
+# The ring starts from one stage held at the rails of its supply. From its balanced operating point every inverter
+# conducts, and the regulator takes tens of ns to recover from that load. A start level above vreg forward-biases
+# the pull-up junctions and charges vreg, so the low levels of the stop runs start from a kick instead.
+START_KICK = "ikick 0 xring.stage1p pwl(0 0 100p 0 200p 2m 300p 0)"
+
+# wire loads between blocks, as the top level carries them
+WIRES = ["cwvreg vreg 0 30f", "cwoutp outp 0 5f", "cwoutn outn 0 5f", "cwclk clk 0 25f"]
+
+
+def start_levels(prefix, level):
+    return f".ic v({prefix}.stage1p)=0 v({prefix}.stage1n)={level:.4f}"
+
+
+def supply(env):
+    return [f"vsupply vdd 0 {env['vdd']}"]
+
+
+def band_levels(env, band):
+    return {f"band{bit}": env["vdd"] * (band >> bit & 1) for bit in range(3)}
+
+
+def load_table(vreg, current):
+    """B-source arguments of the ring's supply current against vreg, falling to zero at 0 V and flat above."""
+    points = ", ".join(f"{v:.4f}, {i:.6e}" for v, i in zip([0.0, *vreg], [0.0, *current]))
+    return f"pwl(v(%s), {points})"
+
+
+# ring sweep
+
+def sweep_deck(env, guess):
+    circuit = supply(env) + [
+        f"vcontrol vctrl 0 {SWEEP_LEVELS[0]}",
+        "vband0 band0 0 0", "vband1 band1 0 0", "vband2 band2 0 0",
+        "xregulator vctrl vreg vdd 0 regulator",
+        "vringsupply vreg vreg_ring 0",
+        "xring vreg_ring band0 band1 band2 outp outn vdd 0 ring",
+        "xbuffer outp outn clk vdd 0 cml2cmos",
+    ] + WIRES + [start_levels("xring", START_LEVEL)] + nodeset(guess, xregulator=REGULATOR, xring=("xring",), xbuffer=("xbuffer",))
+    # A short run of the slowest band at each level sets its step, and each band's runs set the next band's. The
+    # periods are kept in the constants plot, which destroy leaves alone.
+    control = [f"let periods = vector({len(SWEEP_LEVELS)})", "let tmax = 0", "let span = 0"]
+    for index, level in enumerate(SWEEP_LEVELS):
+        control += [f"alter vcontrol dc = {level}", f"tran {PROBE_STEP:.4e} {PROBE_SPAN:.4e} 0 {PROBE_STEP:.4e}",
+                    *last_period(f"periods[{index}]"), "destroy all"]
+    for band in range(BANDS):
+        control += [f"alter v{name} dc = {value:.4g}" for name, value in band_levels(env, band).items()]
+        for index, level in enumerate(SWEEP_LEVELS):
+            control += [f"alter vcontrol dc = {level}",
+                        f"let tmax = periods[{index}] / {STEPS_PER_CYCLE * BAND_STEP_MARGIN}",
+                        f"let span = {SWEEP_CYCLES} * periods[{index}]",
+                        f"echo band{band}_level{index}_tmax = $&tmax",
+                        "tran $&tmax $&span 0 $&tmax",
+                        f"wrdata sweep{band}_{index}.txt v(outp) v(outn) v(vreg) i(vringsupply)",
+                        *last_period(f"periods[{index}]"), "destroy all"]
+    return deck(env, "ring through the regulator, every band", circuit, control)
+
+
+def last_period(target):
+    """ngspice lines that set target to the ring's last period, from its last rising and falling crossings."""
+    return ["let vdiff = v(outp) - v(outn)", "meas tran last_rise when vdiff=0 rise=last",
+            "meas tran last_fall when vdiff=0 fall=last", f"let {target} = 2 * abs(last_rise - last_fall)"]
+
+
+def stop_deck(env, guess):
+    """The slowest band held at each low level, started from a kick."""
+    circuit = supply(env) + [f"vcontrol vctrl 0 {STOP_LEVELS[0]}"]
+    circuit += [f"v{name} {name} 0 {level:.4g}" for name, level in band_levels(env, 0).items()]
+    circuit += ["xregulator vctrl vreg vdd 0 regulator", "xring vreg band0 band1 band2 outp outn vdd 0 ring",
+                "xbuffer outp outn clk vdd 0 cml2cmos"] + WIRES + [START_KICK]
+    # the guess holds the ring started, and these runs start from its balanced point
+    circuit += nodeset(guess, xregulator=REGULATOR)
+    control = []
+    for index, level in enumerate(STOP_LEVELS):
+        control += [f"alter vcontrol dc = {level}", f"tran {STOP_STEP:.4e} {STOP_SPAN:.4e} 0 {STOP_STEP:.4e}",
+                    f"wrdata stop{index}.txt v(outp) v(outn) v(vreg)", "destroy all"]
+    return deck(env, "slowest band at low vreg", circuit, control)
+
+
+def cycles(time, columns):
+    """Per-cycle frequency, mean vreg and mean ring current of one sweep run, less its first cycles."""
+    difference = columns[:, 0] - columns[:, 1]
+    edges = measure.crossings(time, difference, 0.0)
+    if edges.size < STARTUP_CYCLES + 3:
+        raise BenchError(f"the ring gave only {edges.size} cycles in a sweep run")
+    rows = []
+    for start, end in zip(edges[STARTUP_CYCLES:-1], edges[STARTUP_CYCLES + 1:]):
+        inside = (time >= start) & (time <= end)
+        points = np.concatenate(([start], time[inside], [end]))
+        vreg = np.interp(points, time, columns[:, 2])
+        current = np.interp(points, time, columns[:, 3])
+        span = end - start
+        rows.append((1 / span, np.trapezoid(vreg, points) / span, np.trapezoid(current, points) / span,
+                     np.count_nonzero(inside) + 1))
+    return np.array(rows)
+
+
+def ring_curve(samples, band):
+    """Cubic fits of one band's frequency and ring current against vreg, and the frequency fit's worst error."""
+    frequency, vreg, current, steps = samples.T
+    if frequency.size < 8:
+        raise BenchError(f"band {band} has only {frequency.size} cycles")
+    if vreg.min() > VREG_GRID[0] + SWEEP_REACH or vreg.max() < VREG_GRID[-1] - SWEEP_REACH:
+        raise BenchError(f"band {band} was measured from {vreg.min():.3f} to {vreg.max():.3f} V, "
+                         f"short of {VREG_GRID[0]} to {VREG_GRID[-1]} V")
+    if steps.min() < STEPS_PER_CYCLE - 1:
+        raise BenchError(f"band {band} ran with only {steps.min():.0f} steps in its fastest cycle")
+    frequency_fit = np.polynomial.Polynomial.fit(vreg, frequency, 3)
+    current_fit = np.polynomial.Polynomial.fit(vreg, current, 3)
+    error = np.max(np.abs(frequency_fit(vreg) / frequency - 1))
+    return frequency_fit, current_fit, float(error)
+
+
+def stop_voltage(runs):
+    """Lowest held vreg at which the slowest band still completes a full-swing cycle in the window, from
+    (time, columns) of each level.
+
+    Each level starts from the same kick, so a ring that is already running can stop a little lower.
+    """
+    running = []
+    for time, columns in runs:
+        window = time >= time[-1] - STOP_WINDOW
+        difference = columns[window, 0] - columns[window, 1]
+        vreg = float(np.mean(columns[window, 2]))
+        swing = difference.max() - difference.min()
+        rises = measure.crossings(time[window], difference, 0.0)
+        if rises.size >= 2 and swing > vreg:
+            running.append(vreg)
+    if not running:
+        raise BenchError("the slowest band ran at none of the low levels")
+    if len(running) == len(runs):
+        raise BenchError(f"the slowest band still runs at the lowest level, {min(running):.3f} V")
+    return min(running)
+
+
+# starting guesses of operating points
+
+# a kit resistor of about 1 kohm draws the ring's current at 1.05 V
+GUESS_LOAD = "xrguess vreg 0 sky130_fd_pr__res_generic_po w=10 l=207"
+GUESS_VCTRL = 1.05
+REGULATOR = ("xregulator",)
+
+
+def guess_deck(env, nodes):
+    """The regulator near the preset level with the ring and its buffer as in the ring runs, an idle pump and a pump
+    holding its filter at the preset, so that their node voltages can start every other deck's operating point.
+
+    From zero the operating point of these blocks takes about a thousand Newton iterations, from these a few, and a
+    capacitor behind an open band switch floats, which when cold needs gmin stepping at every operating point.
+    """
+    circuit = supply(env) + [
+        f"vcontrol vctrl 0 {GUESS_VCTRL}", "xregulator vctrl vreg vdd 0 regulator", GUESS_LOAD, "cwvreg vreg 0 30f",
+        "xpump vdd 0 vctrl 0 0 vdd 0 charge_pump",
+        "xpreset vdd 0 preset vdd vdd vdd 0 charge_pump", "xfilter preset vdd 0 loop_filter",
+        "xring vreg 0 0 0 outp outn vdd 0 ring", "xbuffer outp outn clk vdd 0 cml2cmos",
+        "cwoutp outp 0 5f", "cwoutn outn 0 5f", "cwclk clk 0 25f", start_levels("xring", START_LEVEL)]
+    # a transient's first point, because a plain operating point ignores the ring's start levels
+    control = ["tran 1e-12 1e-12"] + [f"print v({node})[0]" for node in nodes]
+    return deck(env, "operating point of the regulator, pump and ring", circuit, control)
+
+
+def guess_values(log, nodes):
+    """Node voltages of the guess deck's operating point, by node."""
+    values = {}
+    for node in nodes:
+        found = re.findall(rf"(?m)^v\({re.escape(node)}\)\[0\]\s*=\s*(\S+)", log)
+        if len(found) != 1:
+            raise BenchError(f"the guess operating point gives {len(found)} values of {node}")
+        values[node] = float(found[0])
+    return values
+
+
+def nodeset(guess, **instances):
+    """.nodeset lines from the guess for each instance named after a guessed block (xring=("xquiet", "xkicked")
+    starts both rings from the guessed ring)."""
+    items = []
+    for block, value in guess.items():
+        prefix, _, node = block.partition(".")
+        items += [f"v({name}.{node})={value:.6f}" for name in instances.get(prefix, ())]
+    return [".nodeset " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
+
+
+# pump, preset and regulator offset
+
+RAMP_HOLD = 100e-9
+RAMP_SPAN = 4e-6
+RAMP_STEP = 20e-9
+OFFSET_STEPS = (-0.15, -0.05, 0.0, 0.05, 0.15)
+
+
+def dc_deck(env, vreg_points, current, guess):
+    """Pump currents over vctrl from a slow ramp, with an idle pump's pin current taken off both, the preset and
+    the leak under hold at the operating point, and the regulator's offset around the preset from operating points.
+
+    A dc sweep of these blocks needs gmin stepping at most points in ngspice's HSPICE mode, which sign-off runs in,
+    and the ramp takes a few Newton iterations a point.
+    """
+    top = env["vdd"] - 0.1
+    ramp = f"pwl(0 {top:.3f} {RAMP_HOLD:.3e} {top:.3f} {RAMP_HOLD + RAMP_SPAN:.3e} 0.1)"
+    circuit = supply(env) + [
+        f"vsweep sweep 0 {ramp}",
+        "vsense_up sweep vc_up 0", "xup 0 0 vc_up 0 0 vdd 0 charge_pump",
+        "vsense_down sweep vc_down 0", "xdown vdd vdd vc_down 0 0 vdd 0 charge_pump",
+        "vsense_idle sweep vc_idle 0", "xidle vdd 0 vc_idle 0 0 vdd 0 charge_pump",
+        "xpreset vdd 0 vc_preset vdd vdd vdd 0 charge_pump", "xfilter_preset vc_preset vdd 0 loop_filter",
+        "vsense_hold vc_preset vc_hold 0", "xhold vdd 0 vc_hold 0 vdd vdd 0 charge_pump",
+        f"vcontrol vctrl 0 {GUESS_VCTRL}", "xregulator vctrl vreg vdd 0 regulator",
+        f"bload vreg 0 i = {load_table(vreg_points, current) % 'vreg'}", "cwvreg vreg 0 30f"]
+    circuit += nodeset(guess, xregulator=REGULATOR, xpump=("xup", "xdown", "xidle", "xhold"), xpreset=("xpreset",))
+    # the level is kept in the constants plot, which destroy leaves alone
+    control = ["let preset_level = 0", "let level = 0", "let offset = 0",
+               f"tran {RAMP_STEP:.3e} {RAMP_HOLD + RAMP_SPAN:.4e} 0 {RAMP_STEP:.3e}",
+               "wrdata ramp.txt v(sweep) i(vsense_up) i(vsense_down) i(vsense_idle) i(vsense_hold) v(vc_preset)",
+               "let preset_level = v(vc_preset)[0]", "destroy all"]
+    for index, step in enumerate(OFFSET_STEPS):
+        control += [f"let level = preset_level {'-' if step < 0 else '+'} {abs(step)}",
+                    "alter vcontrol dc = $&level", "op", "let offset = v(vreg) - v(vctrl)", f"echo regulator_level{index} = $&level",
+                    f"echo regulator_offset{index} = $&offset", "destroy all"]
+    return deck(env, "pump currents, preset and regulator offset", circuit, control)
+
+
+def pump_figures(time, columns):
+    """Currents, mismatch and rails of the pump from the ramp, and the preset and leak from its operating point."""
+    preset = float(columns[0, 5])
+    hold = float(-columns[0, 4])
+    ramp = time > RAMP_HOLD + 5 * RAMP_STEP
+    order = np.argsort(columns[ramp, 0])
+    vctrl = columns[ramp, 0][order]
+    idle = columns[ramp, 3][order]
+    up = -(columns[ramp, 1][order] - idle)
+    down = columns[ramp, 2][order] - idle
+    if np.ptp(columns[:, 5]) > 1e-4:
+        raise BenchError("the preset level moved with the swept vctrl of another instance")
+    if not vctrl[0] < preset < vctrl[-1]:
+        raise BenchError(f"the preset level {preset:.3f} V lies outside the sweep")
+    up_preset, down_preset = np.interp(preset, vctrl, up), np.interp(preset, vctrl, down)
+    if up_preset <= 0 or down_preset <= 0:
+        raise BenchError(f"pump currents at the preset are {up_preset:.3g} and {down_preset:.3g} A")
+    within = (np.abs(up / up_preset - 1) <= 0.1) & (np.abs(down / down_preset - 1) <= 0.1)
+    centre = int(np.argmin(np.abs(vctrl - preset)))
+    if not within[centre]:
+        raise BenchError("the pump currents leave 10 % of their preset values at the preset itself")
+    low = centre
+    while low > 0 and within[low - 1]:
+        low -= 1
+    high = centre
+    while high < vctrl.size - 1 and within[high + 1]:
+        high += 1
+    control = (vctrl >= 0.8 - 1e-9) & (vctrl <= 1.3 + 1e-9)
+    mismatch = 200 * (up[control] - down[control]) / (up[control] + down[control])
+    return {"up_a": float(up_preset), "down_a": float(down_preset), "preset_v": preset, "hold_leakage_a": hold,
+            "rail_low_v": float(vctrl[low]), "rail_high_v": float(vctrl[high]),
+            "mismatch_pct": float(mismatch[np.argmax(np.abs(mismatch))])}
+
+
+def regulator_offset(log):
+    """vctrl levels around the preset and vreg minus vctrl at each, with the ring's current as the load."""
+    levels = [printed(log, f"regulator_level{index}") for index in range(len(OFFSET_STEPS))]
+    offsets = [printed(log, f"regulator_offset{index}") for index in range(len(OFFSET_STEPS))]
+    return np.array(levels), np.array(offsets)
+
+
+def lock_point(frequency_fit, offset_vctrl, offset):
+    """vreg and vctrl at which a band gives 800 MHz, and its gain there in Hz/V."""
+    roots = (frequency_fit - TARGET_HZ).roots()
+    roots = [float(root.real) for root in roots if abs(root.imag) < 1e-9 and VREG_GRID[0] <= root.real <= VREG_GRID[-1]]
+    if len(roots) != 1:
+        raise BenchError(f"the chosen band reaches 800 MHz at {len(roots)} points of the control range")
+    vreg = roots[0]
+    vreg_levels = offset_vctrl + offset
+    if np.any(np.diff(vreg_levels) <= 0):
+        raise BenchError("vreg does not rise with vctrl around the preset")
+    if not vreg_levels[0] <= vreg <= vreg_levels[-1]:
+        raise BenchError(f"800 MHz needs vreg {vreg:.3f} V, outside the regulator's measured "
+                         f"{vreg_levels[0]:.3f} to {vreg_levels[-1]:.3f} V")
+    return vreg, float(np.interp(vreg, vreg_levels, offset_vctrl)), float(frequency_fit.deriv()(vreg))
+
+
+# filter, regulator, pump noise and preset settling
+
+NOISE_START = 1e4
+NOISE_STOP = 3e7
+NOISE_POINTS = 5
+# the last field asks for each device's share, so that flicker and white noise can be told apart
+NOISE_SWEEP = f"dec {NOISE_POINTS} {NOISE_START:.3e} {NOISE_STOP:.3e} 1"
+PRESET_START = 0.6
+PRESET_SPAN = 3e-6
+PRESET_STEP = 3e-9
+RELEASE_START = 20e-9
+RELEASE_EDGE = 200e-12
+RELEASE_SPAN = 100e-9
+RELEASE_STEP = 0.25e-9
+
+
+def write_noise(name):
+    """Write the densities of the last noise run and drop every plot. Each noise run adds a plot of every device's
+    share, and ngspice slows down by a second a run once a few dozen of them are kept."""
+    return ["setplot noise1", f"write {name}", "destroy all"]
+
+
+def small_signal_deck(env, vctrl, vreg_points, current, guess):
+    vdd = env["vdd"]
+    circuit = supply(env) + nodeset(guess, xregulator=REGULATOR, xpump=("xpump_on", "xpump_idle")) + [
+        f"vfilter filter_in 0 dc {vctrl:.5f} ac 1", "xfilter filter_in vdd 0 loop_filter",
+        f"vregulator_in regulator_in 0 dc {vctrl:.5f} ac 1", f"vregulator_supply regulator_vdd 0 dc {vdd} ac 0",
+        "xregulator regulator_in regulator_out regulator_vdd 0 regulator",
+        f"bload regulator_out 0 i = {load_table(vreg_points, current) % 'regulator_out'}",
+        "cwvreg regulator_out 0 30f",
+        f"vpump_on pump_on 0 dc {vctrl:.5f} ac 1", "xpump_on 0 vdd pump_on 0 0 vdd 0 charge_pump",
+        "hsense_on sense_on 0 vpump_on 1",
+        f"vpump_idle pump_idle 0 dc {vctrl:.5f} ac 1", "xpump_idle vdd 0 pump_idle 0 0 vdd 0 charge_pump",
+        "hsense_idle sense_idle 0 vpump_idle 1"]
+    control = [
+        "ac dec 20 1e3 1e9",
+        "let filter_real = real(-i(vfilter))", "let filter_imag = imag(-i(vfilter))",
+        "let regulator_real = real(v(regulator_out))", "let regulator_imag = imag(v(regulator_out))",
+        "wrdata ac_vctrl.txt filter_real filter_imag regulator_real regulator_imag",
+        f"noise v(regulator_out) vregulator_in {NOISE_SWEEP}", *write_noise("noise_regulator.raw"),
+        f"noise v(sense_on) vpump_on {NOISE_SWEEP}", *write_noise("noise_pump_on.raw"),
+        f"noise v(sense_idle) vpump_idle {NOISE_SWEEP}", *write_noise("noise_pump_idle.raw"),
+        "alter vregulator_in ac = 0", "alter vregulator_supply ac = 1",
+        "ac dec 20 1e3 1e9",
+        "let supply_real = real(v(regulator_out))", "let supply_imag = imag(v(regulator_out))",
+        "wrdata ac_vdd.txt supply_real supply_imag"]
+    return deck(env, "filter, regulator and pump noise", circuit, control)
+
+
+def preset_deck(env, vreg_points, current, guess):
+    """cp_preset and cp_hold asserted with vctrl starting low, the filter and regulator as the pump's load, and beside
+    it a copy that starts settled at the preset and has both released with a 200 ps edge, its pump's inputs idle."""
+    vdd = env["vdd"]
+    release = f"pwl(0 {vdd} {RELEASE_START:.4e} {vdd} {RELEASE_START + RELEASE_EDGE:.4e} 0)"
+    load = load_table(vreg_points, current)
+    circuit = supply(env) + [
+        "xpreset vdd 0 vctrl vdd vdd vdd 0 charge_pump", "xfilter vctrl vdd 0 loop_filter",
+        "xregulator vctrl vreg vdd 0 regulator", f"bload vreg 0 i = {load % 'vreg'}", "cwvreg vreg 0 30f",
+        f".ic v(vctrl)={PRESET_START} v(xfilter.zero)={PRESET_START}",
+        f"vcp_preset cp_preset 0 {release}", f"vcp_hold cp_hold 0 {release}",
+        "xrelease vdd 0 released cp_preset cp_hold vdd 0 charge_pump", "xfilter_released released vdd 0 loop_filter",
+        "xregulator_released released released_vreg vdd 0 regulator", f"bload_released released_vreg 0 i = "
+        f"{load % 'released_vreg'}", "cwvreg_released released_vreg 0 30f"]
+    circuit += nodeset(guess, xregulator=("xregulator", "xregulator_released"), xpreset=("xpreset", "xrelease"))
+    control = [f"tran {PRESET_STEP:.3e} {PRESET_SPAN:.4e} 0 {PRESET_STEP:.3e}", "wrdata preset.txt v(vctrl) v(released)"]
+    return deck(env, "preset settling and release", circuit, control)
+
+
+def preset_settle(time, level, preset):
+    """Time for the preset to bring vctrl within 10 mV of its level, and to stay there."""
+    outside = np.nonzero(np.abs(level - preset) > 0.010)[0]
+    if outside.size == 0:
+        raise BenchError("vctrl started within 10 mV of the preset level")
+    last = outside[-1]
+    if last >= time.size - 2 or time[last] > 0.75 * time[-1]:
+        raise BenchError(f"the preset has not settled within {time[-1] * 1e6:.1f} us")
+    return float(time[last + 1])
+
+
+def release_current(time, level, r_ohm, c1_f, c2_f):
+    """Current that releasing cp_preset and cp_hold puts into vctrl, in steps of RELEASE_STEP, from the filter's
+    voltage: the charge on C2 and on C1, which follows through R."""
+    before = time <= RELEASE_START
+    if np.count_nonzero(before) < 2 or time[-1] < RELEASE_START + RELEASE_SPAN:
+        raise BenchError("the preset run does not reach over the release")
+    grid = RELEASE_START + RELEASE_STEP * np.arange(int(round(RELEASE_SPAN / RELEASE_STEP)) + 1)
+    step = np.interp(grid, time, level) - np.mean(level[before])
+    decay = math.exp(-RELEASE_STEP / (r_ohm * c1_f))
+    series = np.zeros(grid.size)
+    for index in range(1, grid.size):
+        drive = (step[index] + step[index - 1]) / 2
+        series[index] = drive + (series[index - 1] - drive) * decay
+    charge = c2_f * step + c1_f * series
+    return np.diff(charge) / RELEASE_STEP
+
+
+# impulse sensitivity of the ring at the lock point
+
+KICKS = 20
+KICK_SPACING_CYCLES = 2
+KICK_WARMUP_CYCLES = 8
+KICK_CHARGE = 3e-15
+KICK_WIDTH = 20e-12
+KICK_STEPS_PER_CYCLE = 80
+KICK_NODE = "stage1p"
+RING_NODES = ("stage1p", "stage1n", "stage2p", "stage2n", "outp", "outn")
+BIAS_POINTS = 24
+
+
+# Kicks step through the cycle by the golden ratio, so that their phases stay spread when the ring runs a little
+# off the period that the schedule assumes.
+KICK_PHASE_STEP = (math.sqrt(5) - 1) / 2
+
+
+def kick_times(period):
+    """Centre of each kick, a few cycles after the one before."""
+    start = KICK_WARMUP_CYCLES * period
+    return start + period * (np.arange(KICKS) * (KICK_SPACING_CYCLES + KICK_PHASE_STEP) + 0.5 * KICK_PHASE_STEP)
+
+
+def kick_deck(env, band, vctrl, period, guess):
+    """Two copies of the ring on one regulator, one of them kicked, so that any drift of vreg is common to both."""
+    times = kick_times(period)
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    wave = " ".join(f"{t - KICK_WIDTH / 2:.6e} 0 {t:.6e} {peak:.4e} {t + KICK_WIDTH / 2:.6e} 0" for t in times)
+    stop = times[-1] + (KICK_SPACING_CYCLES + 1.5) * period
+    step = period / KICK_STEPS_PER_CYCLE
+    bands = " ".join(f"band{bit}" for bit in range(3))
+    circuit = supply(env) + [f"v{name} {name} 0 {level:.4g}" for name, level in band_levels(env, band).items()] + [
+        f"vcontrol vctrl 0 {vctrl:.5f}",
+        "xregulator vctrl vreg vdd 0 regulator", "cwvreg vreg 0 60f",
+        f"xquiet vreg {bands} quiet_p quiet_n vdd 0 ring", "xbuffer_quiet quiet_p quiet_n quiet_clk vdd 0 cml2cmos",
+        f"xkicked vreg {bands} kicked_p kicked_n vdd 0 ring",
+        "xbuffer_kicked kicked_p kicked_n kicked_clk vdd 0 cml2cmos",
+        "cwquiet_p quiet_p 0 5f", "cwquiet_n quiet_n 0 5f", "cwquiet_clk quiet_clk 0 25f",
+        "cwkicked_p kicked_p 0 5f", "cwkicked_n kicked_n 0 5f", "cwkicked_clk kicked_clk 0 25f",
+        f"icharge 0 xkicked.{KICK_NODE} pwl(0 0 {wave})",
+        start_levels("xquiet", vctrl), start_levels("xkicked", vctrl)]
+    circuit += nodeset(guess, xregulator=REGULATOR, xring=("xquiet", "xkicked"),
+                       xbuffer=("xbuffer_quiet", "xbuffer_kicked"))
+    nodes = " ".join(f"v(xquiet.{node})" for node in RING_NODES[:4])
+    control = [f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+               f"wrdata kicks.txt v(quiet_p) v(quiet_n) v(kicked_p) v(kicked_n) {nodes} v(vreg)"]
+    return deck(env, "impulse sensitivity of the ring", circuit, control), times
+
+
+def both_edges(time, signal):
+    rising = measure.crossings(time, signal, 0.0, True)
+    return np.sort(np.concatenate([rising, measure.crossings(time, signal, 0.0, False)]))
+
+
+def sensitivity(time, columns, times):
+    """Phase of each kick in the quiet ring's cycle and the phase shift per charge that it gave, in rad/C,
+    with the cycle's own period."""
+    quiet = columns[:, 0] - columns[:, 1]
+    kicked = columns[:, 2] - columns[:, 3]
+    quiet_edges, kicked_edges = both_edges(time, quiet), both_edges(time, kicked)
+    if quiet_edges.size != kicked_edges.size:
+        raise BenchError(f"the kicked ring has {kicked_edges.size} edges and the quiet one {quiet_edges.size}")
+    shift = kicked_edges - quiet_edges
+    rises = measure.crossings(time, quiet, 0.0)
+    period = float(np.median(np.diff(rises[rises > times[0] - KICK_WARMUP_CYCLES / 2 * np.median(np.diff(rises))])))
+    if np.max(np.abs(shift)) > 0.1 * period:
+        raise BenchError(f"the kicks moved the ring by {np.max(np.abs(shift)) * 1e12:.1f} ps, too far for a small kick")
+
+    def settled(after, before):
+        inside = (quiet_edges > after) & (quiet_edges < before)
+        if np.count_nonzero(inside) < 2:
+            raise BenchError(f"no settled edges between {after * 1e9:.2f} and {before * 1e9:.2f} ns")
+        return float(np.mean(shift[inside]))
+
+    phases, gains = [], []
+    previous = settled(times[0] - 1.2 * period, times[0] - 0.05 * period)
+    for index, centre in enumerate(times):
+        following = times[index + 1] if index + 1 < times.size else centre + (KICK_SPACING_CYCLES + 0.5) * period
+        now = settled(centre + (KICK_SPACING_CYCLES - 1.2) * period, following - 0.05 * period)
+        before = rises[rises <= centre]
+        if before.size == 0:
+            raise BenchError(f"kick {index} came before the ring's first cycle")
+        phases.append(((centre - before[-1]) / period) % 1.0)
+        gains.append(-2 * math.pi * (now - previous) / period / KICK_CHARGE)
+        previous = now
+    order = np.argsort(phases)
+    return np.array(phases)[order], np.array(gains)[order], period
+
+
+def bias_points(time, columns):
+    """vreg and the quiet ring's node voltages at evenly spread phases of its last whole cycle."""
+    quiet = columns[:, 0] - columns[:, 1]
+    rises = measure.crossings(time, quiet, 0.0)
+    if rises.size < 3:
+        raise BenchError("the quiet ring has no whole cycle to sample")
+    start, end = rises[-2], rises[-1]
+    phases = (np.arange(BIAS_POINTS) + 0.5) / BIAS_POINTS
+    at = start + phases * (end - start)
+    nodes = {node: np.interp(at, time, columns[:, 4 + index]) for index, node in enumerate(RING_NODES[:4])}
+    nodes["outp"] = np.interp(at, time, columns[:, 0])
+    nodes["outn"] = np.interp(at, time, columns[:, 1])
+    return phases, nodes, np.interp(at, time, columns[:, 8])
+
+
+# device noise at held bias points
+
+class HeldNoise:
+    """One deck of noise runs, each with a circuit's nodes held at one moment of its operation."""
+
+    def __init__(self, env):
+        self.env = env
+        self.circuit = supply(env)
+        self.control = []
+        self.runs = []
+
+    def add_run(self, alters, holder, label):
+        index = len(self.runs)
+        sense = holder.replace("vhold_", "sense_")
+        self.control += [f"alter {name} dc = {value:.6f}" for name, value in alters.items()]
+        self.control += ["op", f"let held = i({holder})", f"echo held_current{index} = $&held",
+                         f"noise v({sense}) {holder} {NOISE_SWEEP}"] + write_noise(f"held{index}.raw")
+        self.runs.append(label)
+        return index
+
+    def holder(self, name, node):
+        self.circuit += [f"vhold_{name} {node} 0 dc 0 ac 1", f"hsense_{name} sense_{name} 0 vhold_{name} 1"]
+        return f"vhold_{name}"
+
+    def text(self):
+        return deck(self.env, "device noise with the nodes held at points of operation", self.circuit, self.control)
+
+
+def hold_ring(held, env, band, phases, nodes, vreg, guess):
+    """The ring held at each bias point of its cycle, with the noise current into the kicked node."""
+    held.circuit += [f"vring{name} ring_{name} 0 {level:.4g}" for name, level in band_levels(env, band).items()]
+    held.circuit += nodeset(guess, xring=("xring",))
+    held.circuit.append("xring ring_vreg ring_band0 ring_band1 ring_band2 ring_outp ring_outn vdd 0 ring")
+    holders = {"vreg": held.holder("ring_vreg", "ring_vreg")}
+    for node in RING_NODES:
+        holders[node] = held.holder(f"ring_{node}", f"ring_{node}" if node.startswith("out") else f"xring.{node}")
+    for index, phase in enumerate(phases):
+        alters = {holders["vreg"]: vreg[index]} | {holders[node]: nodes[node][index] for node in RING_NODES}
+        held.add_run(alters, holders[KICK_NODE], ("ring", phase))
+
+
+def hold_edges(held, blocks_, chains, waves):
+    """Each block held at its values at the crossing of every node of its chain, with the noise current into
+    that node and its current at the operating point."""
+    ports = {"divider": ("clk", "fb_clk"), "pfd": PFD_PORTS}
+    held.circuit += ["xdivider divider_clk divider_fb_clk vdd 0 divider",
+                     "xpfd " + " ".join(f"pfd_{port}" for port in PFD_PORTS) + " vdd 0 pfd"]
+    holders = {}
+    for block, (_, nodes) in blocks_.items():
+        for index, node in enumerate(nodes):
+            holders[block, node] = held.holder(f"{block}{index}", f"{block}_{node}" if node in ports[block] else node)
+    for name, (block, chain) in chains.items():
+        time, wave = waves[block]
+        for node, when, direction in chain[1:]:
+            alters = {holders[block, other]: np.interp(when, time, wave[other]) for other in blocks_[block][1]}
+            held.add_run(alters, holders[block, node], (name, node, when, direction))
+
+
+def device_noise(frequency, table, prefix):
+    """White and flicker densities of every device under a prefix. White is the sum of each device's other shares,
+    taken as the median over frequency, and flicker its 1/f share at every frequency."""
+    devices = {name for name in table if name.startswith(f"onoise.{prefix}") and f"{name}.1overf" in table}
+    shares = {name: [] for name in devices}
+    for key, density in table.items():
+        parent, _, share = key.rpartition(".")
+        if parent in devices and share != "1overf":
+            shares[parent].append(density)
+    white = {name: float(np.median(np.sum(values, axis=0))) if values else 0.0 for name, values in shares.items()}
+    flicker = {name: table[f"{name}.1overf"] for name in devices}
+    if not white:
+        raise BenchError(f"the noise run gives no device under {prefix}")
+    return white, flicker
+
+
+# switching edges of the divider and the pfd
+
+CLOCK_EDGE = 60e-12
+REFERENCE_EDGE = 200e-12
+REFERENCE_START = 0.5e-9
+FEEDBACK_START = 1.5e-9
+PFD_SPAN = 3e-9
+DIVIDER_SPAN = 24e-9
+# the divider's first output edges come from its starting state, so its chain is traced from a later edge
+DIVIDER_SETTLE = 3e-9
+EDGE_STEP = 20e-12
+TRACE_WINDOW = 400e-12
+PFD_PORTS = ("ref_clk", "fb_clk", "up", "upb", "dn", "dnb")
+
+
+def edge_blocks(env):
+    """Leaf devices and nodes of the divider and the pfd, as the edge deck names them."""
+    subckts = netlist.read_subckts(env["netlist"])
+    divider = netlist.flatten(subckts, "divider", "xdivider", ["clk", "fb_clk", "vdd", "0"])
+    pfd = netlist.flatten(subckts, "pfd", "xpfd", [*PFD_PORTS, "vdd", "0"])
+    return {"divider": (divider, ["clk", "fb_clk"] + netlist.internal_nodes(divider, ["clk", "fb_clk"])),
+            "pfd": (pfd, list(PFD_PORTS) + netlist.internal_nodes(pfd, PFD_PORTS))}
+
+
+def divider_deck(env, nodes):
+    """The divider clocked at 800 MHz through 50 ohm, with its wire loads, for one whole output cycle."""
+    vdd = env["vdd"]
+    cycle = 1 / TARGET_HZ
+    circuit = supply(env) + [
+        f"vclock clock_source 0 pulse(0 {vdd} {cycle / 2:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
+        f"{cycle / 2 - CLOCK_EDGE:.4e} {cycle:.4e})", "rclock clock_source clk 50",
+        "xdivider clk fb_clk vdd 0 divider", "cwclk clk 0 25f", "cwfb fb_clk 0 15f"]
+    control = [f"tran {EDGE_STEP:.3e} {DIVIDER_SPAN:.4e} 0 {EDGE_STEP:.3e}",
+               "wrdata divider.txt " + " ".join(f"v({node})" for node in nodes)]
+    return deck(env, "divider edges", circuit, control)
+
+
+def pfd_deck(env, vctrl, nodes, guess):
+    """The pfd fed by reference and feedback edges through 50 ohm, the feedback later, and the pump on a held vctrl
+    as its load."""
+    vdd = env["vdd"]
+    circuit = supply(env) + [
+        f"vreference reference_source 0 pwl(0 0 {REFERENCE_START:.3e} 0 {REFERENCE_START + REFERENCE_EDGE:.3e} {vdd})",
+        "rreference reference_source ref_clk 50", "cwref ref_clk 0 5f",
+        f"vfeedback feedback_source 0 pwl(0 0 {FEEDBACK_START:.3e} 0 {FEEDBACK_START + REFERENCE_EDGE:.3e} {vdd})",
+        "rfeedback feedback_source fb_clk 50", "cwfb fb_clk 0 15f",
+        f"xpfd {' '.join(PFD_PORTS)} vdd 0 pfd",
+        f"vpump pump 0 {vctrl:.5f}", "xpump upb dn pump 0 0 vdd 0 charge_pump"] + nodeset(guess, xpump=("xpump",))
+    control = [f"tran {EDGE_STEP:.3e} {PFD_SPAN:.4e} 0 {EDGE_STEP:.3e}",
+               "wrdata pfd.txt " + " ".join(f"v({node})" for node in nodes)]
+    return deck(env, "pfd edges", circuit, control)
+
+
+def crossings_both(time, wave, level):
+    rising = measure.crossings(time, wave, level, True)
+    falling = measure.crossings(time, wave, level, False)
+    return np.concatenate([rising, falling]), np.concatenate([np.ones(rising.size), -np.ones(falling.size)])
+
+
+def trace(time, waves, devices, end, after, start_nodes, level, rising=True):
+    """The chain of nodes whose switching led to the first crossing of node end after a given time, traced back
+    through the transistors that drive each node to a crossing of one of start_nodes.
+
+    Returns (node, crossing time, direction) from the start to the end of the chain.
+    """
+    at, direction = crossings_both(time, waves[end], level)
+    later = (at > after) & (direction == (1 if rising else -1))
+    if not np.any(later):
+        raise BenchError(f"{end} does not switch after {after * 1e9:.2f} ns")
+    first = int(np.argmin(np.where(later, at, np.inf)))
+    chain = [(end, float(at[first]), int(direction[first]))]
+    while chain[-1][0] not in start_nodes:
+        node, when, _ = chain[-1]
+        best = None
+        for source in netlist.drivers(devices, node):
+            if source not in waves or source in [link[0] for link in chain]:
+                continue
+            times, ways = crossings_both(time, waves[source], level)
+            inside = (times < when) & (times > when - TRACE_WINDOW)
+            if np.any(inside):
+                latest = int(np.argmax(np.where(inside, times, -np.inf)))
+                if best is None or times[latest] > best[1]:
+                    best = (source, float(times[latest]), int(ways[latest]))
+        if best is None:
+            raise BenchError(f"no driver of {node} switched in the {TRACE_WINDOW * 1e12:.0f} ps before it")
+        chain.append(best)
+    return chain[::-1]
+
+
+def edge_window(time, wave, when, direction):
+    """Time that an edge took from leaving its level (10 % of its local swing) to its crossing. Nodes inside a stack
+    never reach the rails, so the swing is taken around the edge itself."""
+    before = (time >= when - TRACE_WINDOW) & (time <= when)
+    after = (time >= when) & (time <= when + TRACE_WINDOW)
+    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+        raise BenchError(f"the edge at {when * 1e9:.3f} ns lies at the end of its run")
+    if direction > 0:
+        low, high = wave[before].min(), wave[after].max()
+        start_level = low + 0.1 * (high - low)
+    else:
+        low, high = wave[after].min(), wave[before].max()
+        start_level = high - 0.1 * (high - low)
+    inside = np.nonzero(before)[0]
+    away = inside[(wave[inside] - start_level) * direction < 0]
+    if away.size == 0 or away[-1] + 1 >= time.size:
+        raise BenchError(f"the edge at {when * 1e9:.3f} ns never sat at its level")
+    index = away[-1]
+    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+    return float(when - (t0 + (start_level - v0) / (v1 - v0) * (t1 - t0)))
+
+
+def pump_conduction(time, waves, vdd):
+    """How long up (upb low) and down (dn high) conduct together at the pfd's reset, which is how long both
+    conduct in each reference cycle at lock."""
+    up = waves["upb"] < vdd / 2
+    down = waves["dn"] > vdd / 2
+    both = (up & down).astype(float)
+    starts = measure.crossings(time, both, 0.5, True)
+    ends = measure.crossings(time, both, 0.5, False)
+    if starts.size != 1 or ends.size != 1 or ends[0] <= starts[0]:
+        raise BenchError(f"up and down conducted together {starts.size} times in the pfd run, not once")
+    return float(ends[0] - starts[0])
+
+
+# tank of the clock line
+
+TAPS = 16
+TRIM_BITS = 5
+# the sweep steps by 10 MHz, so that 800 MHz is one of its points
+TANK_SPAN = (500e6, 1.3e9)
+TANK_POINTS = 81
+SETTLE_DECADES = math.log(100)
+TAP_LOAD = "sky130_fd_sc_hd__clkbuf_4"
+# The phase moves by about a degree a code and in a straight line, so five codes are enough. Each code needs its own
+# operating point, which the self-biased receivers make slow to find when cold.
+TANK_CODES = (0, 8, 16, 24, TRIM_CODES - 1)
+TANK_SWEPT_CODE = 16
+
+
+def tank_deck(env, cells):
+    """The line with its driver held on one edge, taps loaded by their clock buffers, the coil and the detector, and an
+    ac current into the line at 800 MHz at a few trim codes, swept over frequency at one of them."""
+    vdd = env["vdd"]
+    taps = " ".join(f"tap{index}" for index in range(TAPS))
+    trims = " ".join(f"trim{bit}" for bit in range(TRIM_BITS))
+    circuit = supply(env) + [
+        "vclock clk 0 0", f"vline_en line_en 0 {vdd}",
+        "xdriver clk line_en line replica vdd 0 line_driver",
+        f"xtaps line {taps} far line_end {trims} coil_ret vdd 0 tap_array",
+        "xcoil line_end coil_ret 0 coil", "xdetector replica far det_early vdd 0 detector",
+        "iprobe 0 line dc 0 ac 1"]
+    circuit += [f"vtrim{bit} trim{bit} 0 0" for bit in range(TRIM_BITS)]
+    for index in range(TAPS):
+        circuit += [f"xload{index} tap{index} 0 0 vdd vdd group{index} {TAP_LOAD}", f"cgroup{index} group{index} 0 30f"]
+    control = []
+    for code in TANK_CODES:
+        control += [f"alter vtrim{bit} dc = {vdd * (code >> bit & 1):.4g}" for bit in range(TRIM_BITS)]
+        if code == TANK_SWEPT_CODE:
+            control += [f"ac lin {TANK_POINTS} {TANK_SPAN[0]:.4e} {TANK_SPAN[1]:.4e}",
+                        "let tank_real = real(v(line))", "let tank_imag = imag(v(line))",
+                        "wrdata tank.txt tank_real tank_imag", "destroy all"]
+        else:
+            control += [f"ac lin 1 {TARGET_HZ:.4e} {TARGET_HZ:.4e}", "let phase = cph(v(line))",
+                        f"echo tank_phase{code} = $&phase", "destroy all"]
+    return deck(env, "tank of the clock line", circuit, control, cells)
+
+
+def zero_code(codes, phases):
+    """Fractional trim code at which the tank's phase at 800 MHz crosses zero, going from inductive to capacitive."""
+    codes, phases = np.asarray(codes, float), np.asarray(phases, float)
+    for index in range(phases.size - 1):
+        if phases[index] > 0 >= phases[index + 1]:
+            share = phases[index] / (phases[index] - phases[index + 1])
+            return float(codes[index] + share * (codes[index + 1] - codes[index]))
+    raise BenchError(f"the tank's phase at 800 MHz does not cross zero over the trim codes "
+                     f"({math.degrees(phases[0]):.1f} to {math.degrees(phases[-1]):.1f} deg)")
+
+
+def ring_up(frequency, impedance):
+    """Time for the line's envelope to settle within 1 % after a step, from the half-power width of the tank."""
+    magnitude = np.abs(impedance)
+    peak = int(np.argmax(magnitude))
+    if peak in (0, magnitude.size - 1):
+        raise BenchError("the tank's resonance lies outside the swept span")
+    half = magnitude[peak] / math.sqrt(2)
+    below = np.nonzero(magnitude[:peak] < half)[0]
+    above = np.nonzero(magnitude[peak:] < half)[0]
+    if not below.size or not above.size:
+        raise BenchError("the tank's half-power points lie outside the swept span")
+    low_index, high_index = below[-1], peak + above[0]
+    low = np.interp(half, magnitude[low_index:low_index + 2], frequency[low_index:low_index + 2])
+    high = np.interp(half, magnitude[high_index - 1:high_index + 1][::-1], frequency[high_index - 1:high_index + 1][::-1])
+    width = high - low
+    # the peak between grid points, from a parabola through the three around it
+    left, centre, right = magnitude[peak - 1:peak + 2]
+    shift = 0.5 * (left - right) / (left - 2 * centre + right)
+    resonance = float(frequency[peak] + shift * (frequency[peak + 1] - frequency[peak]))
+    return SETTLE_DECADES / (math.pi * width), resonance, resonance / width

@@ -1,0 +1,748 @@
+"""Transistor runs of the closed loop: the settling run, the trim search and the lock run."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+import measure  # noqa: E402
+
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BENCH_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__dfxtp_1"]
+SOLVER = ".options klu"
+CORE_BLOCKS = ("pfd", "charge_pump", "loop_filter", "regulator", "ring", "cml2cmos", "divider")
+SUPPLIES = {"vdd", "vss", "vdd_line", "0"}
+BENCH_DRIVEN = {"cp_preset", "cp_hold", "band0", "band1", "band2", "ref_clk"}
+
+TAPS = 16
+BANDS = 8
+TRIM_BITS = 5
+EDGE = 200e-12
+STEPS_FREQUENCY = 50
+STEPS_LOCK = 200
+
+# settling run
+STEP_ERROR = 1e-9
+SETTLE_FIRST_CYCLES = 100
+SETTLE_CHECK_CYCLES = 10
+SETTLE_MAX_CYCLES = 300
+SETTLED_SPAN = 10e-12
+SETTLE_MAX_STEP = 0.5e-9
+SETTLE_TRTOL = 0.3
+DIVIDER_OHMS = 1e3
+DIVIDER_EDGE = 0.01
+
+# whole-IP runs
+WARM_ITERATIONS = 3
+WARM_TOLERANCE = 1e-3
+FREQUENCY_SPAN = 24e-9
+FREQUENCY_WINDOW = 14e-9
+TRIM_STEP = 20e-9
+TRIM_SAMPLES = 8
+FREQUENCY_TOLERANCE = 2.5e-3
+LOCK_START = 2.5e-9
+SHORT_SPAN = 12e-9
+SHORT_WINDOW = 9e-9
+LOCK_OFFSET = 200e-12
+LOCK_CYCLES = 10
+LOCK_TAIL = 1.5e-9
+HOLD_AFTER_REFERENCE = 1e-9
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def need(figures, section, key):
+    try:
+        return figures[section][key]
+    except (KeyError, TypeError):
+        raise RunError(f"the corner figures have no [{section}] {key}") from None
+
+
+def target_hz(figures):
+    return need(figures, "reference", "frequency_hz") * need(figures, "reference", "divide")
+
+
+def ring_table(figures, band):
+    vreg = np.asarray(need(figures, "ring", "vreg_v"), float)
+    hertz = np.asarray(need(figures, "ring", f"band{band}_hz"), float)
+    current = np.asarray(need(figures, "ring", f"band{band}_current_a"), float)
+    if not (vreg.size == hertz.size == current.size) or vreg.size < 2 or np.any(np.diff(vreg) <= 0):
+        raise RunError(f"the ring table of band {band} is not a rising vreg axis with one frequency and current each")
+    return vreg, hertz, current
+
+
+def chosen_band(figures):
+    try:
+        band = int(figures["band"])
+    except (KeyError, TypeError, ValueError):
+        raise RunError("the corner figures name no band") from None
+    if not 0 <= band < BANDS:
+        raise RunError(f"band {band} does not exist")
+    return band
+
+
+def vreg_at(figures, band, hertz):
+    """vreg at which the band's table gives the frequency, on the rising part of the table."""
+    vreg, table, _ = ring_table(figures, band)
+    running = table > 0
+    if np.any(np.diff(table[running]) <= 0):
+        raise RunError(f"band {band} does not rise with vreg in the figures")
+    if not table[running][0] <= hertz <= table[running][-1]:
+        raise RunError(f"band {band} does not reach {hertz / 1e6:.1f} MHz inside its table")
+    return float(np.interp(hertz, table[running], vreg[running]))
+
+
+def ring_gain(figures, band, vreg):
+    """Clock frequency per volt of vctrl at the given vreg, from the table slope and the regulator's gain."""
+    axis, table, _ = ring_table(figures, band)
+    slope = float(np.interp(vreg, 0.5 * (axis[1:] + axis[:-1]), np.diff(table) / np.diff(axis)))
+    gain = slope * need(figures, "regulator", "gain")
+    if gain <= 0:
+        raise RunError(f"band {band} has no positive gain at vreg {vreg:.3f} V")
+    return gain
+
+
+def table_pwl(axis, values, low, high):
+    """Points of a B-source pwl, held flat beyond the table."""
+    points = [(low, values[0])] + list(zip(axis, values)) + [(high, values[-1])]
+    return ", ".join(f"{x:.6g}, {y:.6g}" for x, y in points)
+
+
+def ngspice(folder, name, text):
+    """Run one deck and return its log and CPU minutes, failing on any ngspice error."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    log = done.stdout + done.stderr
+    path.with_suffix(".log").write_text(log)
+    with open(Path(folder) / "minutes.txt", "a") as record:
+        record.write(f"{name} {minutes:.3f}\n")
+    bad = [line for line in log.splitlines()
+           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!", line, re.I)]
+    if done.returncode != 0 or bad:
+        raise RunError(f"ngspice failed on {name}: {bad[:2] or done.returncode}; see {path.with_suffix('.log')}")
+    return log, minutes
+
+
+def merge_fingers(cell):
+    """A kit cell with its parallel fingers merged into one device each, with m set to the finger count."""
+    lines = cell.splitlines()
+    groups, others = {}, []
+    for line in lines[1:-1]:
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xX" and "fet" in words[5]:
+            drain, gate, source, bulk = words[1:5]
+            key = (tuple(sorted((drain, source))), gate, bulk, words[5], tuple(words[6:]))
+            groups.setdefault(key, [drain, source, 0])[2] += 1
+        else:
+            others.append(line)
+    devices = [f"Xf{index} {drain} {gate} {source} {bulk} {model} {' '.join(parameters)} m={count}"
+               for index, ((_, gate, bulk, model, parameters), (drain, source, count)) in enumerate(groups.items())]
+    return "\n".join([lines[0]] + others + devices + [lines[-1]])
+
+
+def bench_cells(netlist, folder, names=BENCH_CELLS):
+    """The kit cells that load the IP in the benches, less any that the netlist already holds.
+
+    Parallel fingers are merged, which is electrically the same and cuts about a third of the whole-IP runs' time,
+    because every kit MOS device carries several internal nodes.
+    """
+    have = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+    text = KIT_CELLS.read_text()
+    parts = []
+    for name in names:
+        if name.lower() in have:
+            continue
+        match = re.search(rf"(?ims)^\.subckt {name} .*?^\.ends", text)
+        if not match:
+            raise RunError(f"{name} is not in {KIT_CELLS}")
+        parts.append(merge_fingers(match[0]))
+    path = Path(folder) / "bench_cells.spice"
+    path.write_text("\n".join(parts) + "\n")
+    return path
+
+
+def subckt_ports(text, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)\n(?!\+)", text)
+    if not match:
+        raise RunError(f"no subcircuit {name}")
+    return [word for word in match[1].replace("\n+", " ").split() if "=" not in word]
+
+
+def probed_top(env, folder, source=ROOT / "circuit" / "ostinato.sp"):
+    """The top level with a 0 V source between the pump's vctrl port and vctrl, to read the pump's current."""
+    pump = subckt_ports(Path(env["netlist"]).read_text(), "charge_pump")
+    if "vctrl" not in pump:
+        raise RunError("the charge pump has no vctrl port")
+    text = Path(source).read_text()
+    lines = text.replace("\n+", " ").splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[-1:] == ["charge_pump"] and line[0] in "xX"]
+    if len(found) != 1:
+        raise RunError(f"{source} has no single charge pump instance")
+    words = lines[found[0]].split()
+    if len(words) != len(pump) + 2 or words[1 + pump.index("vctrl")] != "vctrl":
+        raise RunError(f"the pump's vctrl port is not on the vctrl net in {source}")
+    words[1 + pump.index("vctrl")] = "pump_out"
+    lines[found[0]] = " ".join(words)
+    ends = [index for index, line in enumerate(lines) if re.match(r"(?i)\.ends", line)]
+    lines.insert(ends[-1], "vpump pump_out vctrl 0")
+    path = Path(folder) / "ostinato_probed.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path, subckt_ports(text, "ostinato")
+
+
+def prepare(env, folder):
+    """A copy of the environment with the bench cells and the probed top level written into the run folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    top, ports = probed_top(env, folder)
+    env = dict(env, vdd=float(env["vdd"]), cells=str(bench_cells(env["netlist"], folder)), top=str(top), top_ports=ports)
+    return env | {"core": core(env)}
+
+
+def heading(env, title, includes=()):
+    lines = [f"* {title}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
+    lines += [f'.include "{path}"' for path in includes]
+    return lines + [SOLVER, f"vsupply vdd 0 {env['vdd']}"]
+
+
+def level(name, value):
+    return f"v{name} {name} 0 {value:.4g}"
+
+
+def codes(band, trim, line_en=1, gate_en=1):
+    values = {f"band{bit}": band >> bit & 1 for bit in range(3)} | {f"trim{bit}": trim >> bit & 1 for bit in range(TRIM_BITS)}
+    return values | {"line_en": line_en, "gate_en": gate_en}
+
+
+def reference(vdd, first, hertz):
+    """Reference clock from a 50 ohm source with 200 ps edges, its first rising edge crossing half vdd at first."""
+    period = 1 / hertz
+    return [f"vref ref_source 0 pulse(0 {vdd} {first - EDGE / 2:.9e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})",
+            "rref ref_source ref_clk 50"]
+
+
+def quiet_reference():
+    return ["vref ref_source 0 0", "rref ref_source ref_clk 50"]
+
+
+def release(vdd, name, when):
+    """A control held at vdd, released with a 200 ps edge at the given time."""
+    return f"v{name} {name} 0 pwl(0 {vdd} {when:.9e} {vdd} {when + EDGE:.9e} 0)"
+
+
+def ip_deck(env, title, controls, stimulus, control):
+    """The whole IP with the pump's current probed and its next stages: tap clock buffers, core clock buffer, logic flop."""
+    vdd = env["vdd"]
+    ports = " ".join("0" if port == "vss" else port for port in env["top_ports"])
+    lines = heading(env, title, (env["cells"], env["top"])) + [f"vline vdd_line 0 {vdd}"]
+    lines += stimulus + [level(name, vdd * value) for name, value in controls.items()]
+    lines += [f"xdut {ports} ostinato"]
+    for index in range(TAPS):
+        lines += [f"xload{index} tap{index} 0 0 vdd vdd group{index} sky130_fd_sc_hd__clkbuf_4", f"cgroup{index} group{index} 0 30f"]
+    lines += ["xcore clk_out 0 0 vdd vdd core_clock sky130_fd_sc_hd__clkbuf_16", "ccore core_clock 0 200f",
+              "xfb_logic fb_clk det_early 0 0 vdd vdd det_sampled sky130_fd_sc_hd__dfxtp_1"]
+    return "\n".join(lines + control + [".end", ""])
+
+
+def core(env):
+    """The loop's own blocks in the top level: their instances, their nodes in a run, and the wire loads between them."""
+    text = Path(env["top"]).read_text().replace("\n+", " ")
+    ports = set(subckt_ports(text, "ostinato"))
+    instances, lines, nets, wires = {}, {}, set(), {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1] in CORE_BLOCKS:
+            instances[words[-1]] = words[0].lower()
+            lines[words[-1]] = " ".join("0" if net == "vss" else "vctrl" if net == "pump_out" else net for net in words)
+            nets |= {net if net in ports else f"xdut.{net}" for net in words[1:-1] if net not in SUPPLIES}
+        elif len(words) >= 4 and words[0][0] in "cC" and words[2] == "vss":
+            wires.setdefault(words[1], []).append(f"{words[0]} {words[1]} 0 {words[3]}")
+    if set(CORE_BLOCKS) - set(instances):
+        raise RunError(f"the top level has no instance of {sorted(set(CORE_BLOCKS) - set(instances))}")
+    if not {"xdut.vctrl", "xdut.vreg"} <= nets:
+        raise RunError("the top level has no vctrl and vreg nets between the loop's blocks")
+    return {"instances": instances, "lines": lines, "prefixes": tuple(f"xdut.{name}." for name in instances.values()),
+            "nets": nets - BENCH_DRIVEN, "wires": wires}
+
+
+def wires(env, *nets):
+    return [line for net in nets for line in env["core"]["wires"].get(net, [])]
+
+
+def ring_outputs(env):
+    """Nodes of the ring's outp and outn in a run, from the ring's ports and its instance in the top level."""
+    ports = subckt_ports(Path(env["netlist"]).read_text(), "ring")
+    lines = [line.split() for line in Path(env["top"]).read_text().replace("\n+", " ").splitlines()]
+    found = [words for words in lines if words and words[0][0] in "xX" and words[-1] == "ring"]
+    if len(found) != 1 or len(found[0]) != len(ports) + 2 or not {"outp", "outn"} <= set(ports):
+        raise RunError("the top level has no single ring instance with outp and outn ports")
+    return tuple(f"xdut.{found[0][1 + ports.index(port)]}" for port in ("outp", "outn"))
+
+
+def restart(env, raw, shift=0.0, row=-1):
+    """.ic lines that restart the loop's own blocks from one time point of an earlier run's raw file.
+
+    Only node voltages are restored, and the operating point solves the rest. The devices' internal nodes cannot take
+    an .ic, so a restart with uic would start them at 0 V. The line, taps and coil start from their operating point
+    and ring up again within 20 ns. A shift moves the filter voltage, for a restart at another vctrl.
+    """
+    prefixes, nets = env["core"]["prefixes"], env["core"]["nets"]
+    shifted = f"xdut.{env['core']['instances']['loop_filter']}."
+    names, values = measure.read_raw(raw)
+    if names[0] != "time":
+        raise RunError(f"{raw} has no time axis")
+    nodes = []
+    for name, value in zip(names[1:], values[row, 1:]):
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if not node or "#" in node[1] or not (node[1] in nets or node[1].startswith(prefixes)):
+            continue
+        if node[1] in ("xdut.vctrl", "xdut.pump_out") or node[1].startswith(shifted):
+            value += shift
+        nodes.append(f"v({node[1]})={value:.9e}")
+    if not any(node.startswith("v(xdut.vctrl)=") for node in nodes):
+        raise RunError(f"{raw} holds no vctrl to restart from")
+    return [".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)], float(values[row, 0])
+
+
+def waveform(folder, name):
+    return measure.read_wrdata(Path(folder) / name)
+
+
+def edges_of(time, signal, vdd):
+    return measure.crossings(time, signal, vdd / 2)
+
+
+# settling run
+
+def loop_blocks(env):
+    """Pfd, pump, filter and regulator as the top level connects them, with its wire loads on their nets."""
+    lines = [env["core"]["lines"][block] for block in ("pfd", "charge_pump", "loop_filter", "regulator")]
+    nets = dict.fromkeys(net for line in lines for net in line.split()[1:-1] if net not in SUPPLIES)
+    return lines + wires(env, *nets)
+
+
+def settle_deck(env, figures, band):
+    vdd = env["vdd"]
+    hertz = need(figures, "reference", "frequency_hz")
+    divide = need(figures, "reference", "divide")
+    period = 1 / hertz
+    axis, table, current = ring_table(figures, band)
+    stop_v = need(figures, "ring", "stop_v")
+    if not 0 < stop_v < axis[0]:
+        raise RunError(f"stop_v {stop_v} V does not lie below the ring table")
+    frequency = table_pwl(np.concatenate(([stop_v], axis)), np.concatenate(([0.0], table)), -10, 10)
+    supply = table_pwl(np.concatenate(([0.0], axis)), np.concatenate(([0.0], current)), -10, 10)
+
+    # the divider runs alone for three edges, which leaves dn set in the pfd whatever its first state. The first
+    # reference edge comes 1 ns after a divider edge and clears both, so the pfd is idle at the release.
+    first = 2.5 * period
+    released = first + period - 3e-9
+    checks = [released + cycles * period for cycles in range(SETTLE_FIRST_CYCLES, SETTLE_MAX_CYCLES + 1, SETTLE_CHECK_CYCLES)]
+    lines = heading(env, "settling run, behavioural ring and divider", (env["cells"],))
+    lines += reference(vdd, first, hertz) + [release(vdd, "cp_preset", released), release(vdd, "cp_hold", released)]
+    lines += loop_blocks(env) + [
+              "xfb_logic fb_clk 0 0 0 vdd vdd det_sampled sky130_fd_sc_hd__dfxtp_1",
+
+              # ring load on vreg
+              f"bring vreg 0 i = pwl(v(vreg), {supply})",
+
+              # phase of the divided clock against the reference, 1 V a cycle on a 1 nF integrator. It is frozen
+              # while cp_hold is asserted, so the first edge after the release keeps the set error.
+              f"bphase 0 phase i = 1e-9 * (pwl(v(vreg), {frequency}) / {divide} - {hertz:.9g})"
+              f" * max(0, min(1, 1 - v(cp_hold) / {vdd}))",
+              "cphase phase 0 1n",
+
+              # divider output stage
+              f"bdivider divided 0 v = {vdd / 2} * (1 + tanh(sin(6.283185307179586 * (v(phase) + {hertz:.9g} * (time - {first:.9e})))"
+              f" / {DIVIDER_EDGE}))",
+              f"rdivider divided fb_clk {DIVIDER_OHMS:g}",
+              f".ic v(phase)={STEP_ERROR * hertz:.6f}",
+
+              # the pump's charge a cycle must be right to a few aC. The default truncation tolerance with a 100 ps
+              # step left the settled error 32 ps off a run at 20 ps, so the tolerance is tightened instead.
+              f".option trtol={SETTLE_TRTOL}"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "save v(ref_clk) v(fb_clk) v(vctrl) v(vreg) v(phase)"]
+    control += [f"stop when time = {when:.9e}" for when in checks[:-1]]
+    control += [f"tran {period / 2000:.4e} {checks[-1]:.9e} 0 {SETTLE_MAX_STEP:.4e}",
+                "let check = 0",
+                f"dowhile check < {len(checks) - 1}",
+                "  let now = time[length(time) - 1]",
+                f"  let window = now - {SETTLE_CHECK_CYCLES * period:.9e}",
+                "  meas tran phase_high max v(phase) from=$&window to=$&now",
+                "  meas tran phase_low min v(phase) from=$&window to=$&now",
+                f"  let spread = (phase_high - phase_low) / {hertz:.9g}",
+                "  echo settle_check $&now $&spread",
+                f"  if spread < {SETTLED_SPAN:.4e}",
+                "    break",
+                "  end",
+                "  resume",
+                "  let check = check + 1",
+                "end",
+                "wrdata settle.txt v(ref_clk) v(fb_clk) v(vctrl) v(vreg)", "rusage all", ".endc"]
+    return "\n".join(lines + control + [".end", ""]), released
+
+
+def settling_run(env, folder, figures):
+    """From preset codes and voltages with the divider 1 ns early, until the last ten reference cycles have settled.
+
+    Pump, pfd, filter and regulator are transistors. The ring and divider are behavioural, fitted to the figures' ring
+    table of the chosen band. The run is checked every ten reference cycles from the hundredth after the release and
+    stops once the divider's phase has spanned under 10 ps over the last ten. The edges returned start at the first
+    reference edge after the release of cp_hold.
+    """
+    env = prepare(env, folder)
+    text, released = settle_deck(env, figures, chosen_band(figures))
+    _, minutes = ngspice(folder, "settle", text)
+    return settle_figures(folder, env["vdd"], released, need(figures, "reference", "frequency_hz")) | {"minutes": minutes}
+
+
+def settle_figures(folder, vdd, released, hertz):
+    time, columns = waveform(folder, "settle.txt")
+    reference_edges = edges_of(time, columns[:, 0], vdd)
+    reference_edges = reference_edges[reference_edges > released]
+    if reference_edges.size < SETTLE_FIRST_CYCLES:
+        raise RunError(f"the settling run holds only {reference_edges.size} reference cycles after the release")
+    feedback_edges = edges_of(time, columns[:, 1], vdd)
+    feedback_edges = feedback_edges[feedback_edges > reference_edges[0] - 0.5 / hertz]
+    errors = measure.paired_errors_ps(reference_edges, feedback_edges)
+    if not measure.settled(errors, 1e12 * SETTLED_SPAN, SETTLE_CHECK_CYCLES):
+        raise RunError(f"the phase error had not settled after {reference_edges.size} reference cycles: "
+                       f"{np.ptp(errors[-SETTLE_CHECK_CYCLES:]):.1f} ps over the last {SETTLE_CHECK_CYCLES}")
+    return {"reference_edges_s": reference_edges, "feedback_edges_s": feedback_edges,
+            "phase_error_ps": float(np.max(np.abs(errors[-SETTLE_CHECK_CYCLES:]))),
+            "settle_start_error_ps": float(errors[0]), "settle_cycles": int(reference_edges.size),
+            "vctrl_settled_v": float(columns[-1, 2]), "release_s": float(released)}
+
+
+# whole-IP runs under cp_hold
+
+def warm_start(env, folder, figures, band):
+    """Regulator, pump and filter voltages at the vctrl that gives 800 MHz by the figures, with the ring's load.
+
+    The whole IP has no usable operating point of its own, because the ring then sits at its metastable point and the
+    regulator settles for that load, after which it takes over 60 ns to recover from the ring's start.
+    """
+    vdd = env["vdd"]
+    vreg_800 = vreg_at(figures, band, target_hz(figures))
+    axis, _, current = ring_table(figures, band)
+    supply = table_pwl(np.concatenate(([0.0], axis)), np.concatenate(([0.0], current)), -10, 10)
+    guess = vreg_800 - need(figures, "regulator", "offset_v")
+    lines = heading(env, "warm start of the regulator at its 800 MHz load") + [
+        level("cp_preset", 0), level("cp_hold", vdd), level("ref_clk", 0), level("fb_clk", 0)] + loop_blocks(env) + [
+        f"bring vreg 0 i = pwl(v(vreg), {supply})", f"vvctrl vctrl 0 {guess:.6f}"]
+    control = [".control", "set num_threads=1", f"let vctrl_800 = {guess:.6f}"]
+    for _ in range(WARM_ITERATIONS):
+        control += ["op", f"let vctrl_800 = vctrl_800 + {vreg_800:.6f} - v(vreg)", "alter vvctrl dc = $&vctrl_800"]
+    control += ["op", "echo warm_vctrl $&vctrl_800 $&v(vreg)", "set filetype=binary", "write warm.raw", ".endc"]
+    log, minutes = ngspice(folder, "warm", "\n".join(lines + control + [".end", ""]))
+    found = re.findall(r"(?m)^warm_vctrl (\S+) (\S+)", log)
+    if len(found) != 1:
+        raise RunError("the warm start printed no vctrl")
+    if abs(float(found[0][1]) - vreg_800) > WARM_TOLERANCE:
+        raise RunError(f"the warm start left vreg at {float(found[0][1]):.4f} V, not {vreg_800:.4f} V")
+    names, values = measure.read_raw(Path(folder) / "warm.raw")
+    blocks = tuple(f"{env['core']['instances'][block]}." for block in ("charge_pump", "loop_filter", "regulator"))
+    nodes = {}
+    for name, value in zip(names, values[-1]):
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if node and "#" not in node[1] and (node[1] in ("vctrl", "vreg") or node[1].startswith(blocks)):
+            nodes[f"xdut.{node[1]}"] = value
+    if abs(nodes.get("xdut.vctrl", np.inf) - float(found[0][0])) > 1e-6:
+        raise RunError("the warm start's operating point is not at the vctrl it found")
+    nodes["xdut.pump_out"] = nodes["xdut.vctrl"]
+    items = [f"v({node})={value:.9e}" for node, value in nodes.items()]
+    return (nodes["xdut.vctrl"], nodes["xdut.vreg"], [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)],
+            minutes)
+
+
+def clock_hz(time, signal, vdd, start, stop):
+    edges = edges_of(time, signal, vdd)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 5:
+        raise RunError(f"the clock has only {edges.size} edges from {start:.3g} to {stop:.3g} s")
+    return 1 / measure.period(edges)
+
+
+def held_controls(vdd):
+    return quiet_reference() + [level("cp_preset", 0), level("cp_hold", vdd)]
+
+
+def step_control(step, stop, vectors, name):
+    """Control block of a run under cp_hold that keeps every node of its last point for a restart."""
+    return [".control", "set num_threads=1", "set wr_singlescale", f"tran {step:.4e} {stop:.9e} 0 {step:.4e}",
+            f"wrdata {name}.txt {vectors}", "set filetype=binary", f"write {name}.raw", "rusage all", ".endc"]
+
+
+def frequency_run(env, folder, figures, band, warm, vreg):
+    """The whole IP from the warm start under cp_hold, line on at the middle code, clock measured at 50 steps a cycle.
+
+    The ring's outputs start apart. From its metastable point the ring takes 4 ns to start, and the regulator's
+    response to that load step settles over 150 ns, while its open band capacitors' plates keep another history.
+    """
+    vdd = env["vdd"]
+    step = 1 / target_hz(figures) / STEPS_FREQUENCY
+    controls = codes(band, 1 << (TRIM_BITS - 1))
+    outp, outn = ring_outputs(env)
+    text = ip_deck(env, "clock frequency of the whole IP under cp_hold", controls,
+                   held_controls(vdd) + warm + [f".ic v({outp})={vreg:.6f} v({outn})=0"],
+                   step_control(step, FREQUENCY_SPAN, "v(xdut.clk) v(fb_clk)", "frequency"))
+    _, minutes = ngspice(folder, "frequency", text)
+    time, columns = waveform(folder, "frequency.txt")
+    hertz = clock_hz(time, columns[:, 0], vdd, FREQUENCY_SPAN - FREQUENCY_WINDOW, FREQUENCY_SPAN)
+    return hertz, edges_of(time, columns[:, 1], vdd), minutes
+
+
+def trim_decisions():
+    """Decision times of the search after its restart, which brings the line up again for one step first."""
+    return [TRIM_STEP * (index + 2) for index in range(TRIM_BITS)]
+
+
+def trim_deck(env, figures, band, ic_lines, end):
+    vdd = env["vdd"]
+    step = 1 / target_hz(figures) / STEPS_FREQUENCY
+    clock = 1 / target_hz(figures)
+    decisions = trim_decisions()
+    control = [".control", "set num_threads=1", "set wr_singlescale"]
+    control += [f"stop when time = {when:.9e}" for when in decisions]
+    control.append(f"tran {step:.4e} {end:.9e} 0 {step:.4e}")
+    for index, bit in enumerate(reversed(range(TRIM_BITS))):
+        votes = []
+        for sample in range(TRIM_SAMPLES):
+            control.append(f"meas tran sample{bit}_{sample} find v(det_early) at={decisions[index] - (sample + 0.5) * clock:.9e}")
+            votes.append(f"(sample{bit}_{sample} gt {vdd / 2:.4f})")
+        control += [f"let votes{bit} = {' + '.join(votes)}",
+                    f"let early{bit} = votes{bit} gt {TRIM_SAMPLES / 2}",
+                    f"echo trim_step bit {bit} votes $&votes{bit} early $&early{bit}",
+                    f"if early{bit} = 0", f"  alter vtrim{bit} dc = 0", "end"]
+        if bit:
+            control.append(f"alter vtrim{bit - 1} dc = {vdd:.4g}")
+        control.append("resume")
+    control += ["wrdata trim.txt v(xdut.clk) v(fb_clk) v(det_early)", "set filetype=binary", "write trim.raw", "rusage all",
+                ".endc"]
+    text = ip_deck(env, "trim search under cp_hold", codes(band, 1 << (TRIM_BITS - 1)), held_controls(vdd) + ic_lines,
+                   control)
+    return text, decisions
+
+
+def trim_search(env, folder, figures):
+    """Binary search of the trim code from the MSB with vctrl held at the ring's 800 MHz point.
+
+    A run of the whole IP at 50 steps a cycle from a warm start measures the clock at the figures' 800 MHz point, and
+    the search restarts from its last point with vctrl moved to 800 MHz by the figures' gain. The restart brings the
+    line up again, so the search first waits one step at the middle code. Each step then waits 20 ns for the tank and
+    takes the majority of eight detector samples, one a clock cycle. The search ends just before a divider edge, so
+    that the lock run can restart there.
+    """
+    env = prepare(env, folder)
+    vdd = env["vdd"]
+    folder = Path(folder)
+    band = chosen_band(figures)
+    target = target_hz(figures)
+    cycle = need(figures, "reference", "divide") / target
+
+    guess, vreg, warm, warm_minutes = warm_start(env, folder, figures, band)
+    measured, feedback, frequency_minutes = frequency_run(env, folder, figures, band, warm, vreg)
+    gain = ring_gain(figures, band, vreg_at(figures, band, target))
+    vctrl = guess + (target - measured) / gain
+    if not feedback.size:
+        raise RunError("the frequency run gave no divider edge")
+    ic_lines, restarted = restart(env, folder / "frequency.raw", vctrl - guess)
+    (folder / "frequency.raw").unlink()
+
+    next_edge = feedback[-1] - restarted
+    while next_edge - LOCK_START < trim_decisions()[-1] + 2e-9:
+        next_edge += cycle
+    end = next_edge - LOCK_START
+    text, decisions = trim_deck(env, figures, band, ic_lines, end)
+    log, trim_minutes = ngspice(folder, "trim", text)
+
+    steps = {int(bit): (int(float(votes)), int(float(early)))
+             for bit, votes, early in re.findall(r"(?m)^trim_step bit (\d) votes (\S+) early (\S+)", log)}
+    if sorted(steps) != list(range(TRIM_BITS)):
+        raise RunError(f"the trim search made the decisions {sorted(steps)}, not one for each bit")
+    time, columns = waveform(folder, "trim.txt")
+    for index, bit in enumerate(reversed(range(TRIM_BITS))):
+        samples = np.interp(decisions[index] - (np.arange(TRIM_SAMPLES) + 0.5) / target, time, columns[:, 2])
+        votes = int(np.sum(samples > vdd / 2))
+        if votes != steps[bit][0] or (votes > TRIM_SAMPLES / 2) != bool(steps[bit][1]):
+            raise RunError(f"bit {bit}: the deck counted {steps[bit][0]} early samples, the waveform {votes}")
+    code = sum(1 << bit for bit, (_, early) in steps.items() if early)
+    held = clock_hz(time, columns[:, 0], vdd, decisions[0] - TRIM_STEP, end)
+    if abs(held / target - 1) > FREQUENCY_TOLERANCE:
+        raise RunError(f"the trim search ran at {held / 1e6:.3f} MHz, more than two codes' worth from {target / 1e6:.0f} MHz")
+    (folder / "trim_state.txt").write_text(f"{code} {vctrl:.9e} {gain:.9e}\n")
+    return {"trim_code": code, "vctrl_800_v": float(vctrl), "trim_clock_mhz": held / 1e6,
+            "minutes": warm_minutes + frequency_minutes + trim_minutes}
+
+
+def lock_deck(env, figures, band, trim, ic_lines, first, end):
+    vdd = env["vdd"]
+    step = 1 / target_hz(figures) / STEPS_LOCK
+    if first is None:
+        return ip_deck(env, "short run of the lock deck under cp_hold", codes(band, trim), held_controls(vdd) + ic_lines,
+                       [".control", "set num_threads=1", "set wr_singlescale", "save v(xdut.clk) v(fb_clk)",
+                        f"tran {step:.4e} {end:.9e} 0 {step:.4e}", "wrdata short.txt v(xdut.clk) v(fb_clk)", "rusage all",
+                        ".endc"])
+    taps = " ".join(f"v(tap{index})" for index in range(TAPS))
+    vectors = f"v(ref_clk) v(fb_clk) v(clk_out) v(xdut.clk) i(vsupply) i(vline) i(v.xdut.vpump) {taps}"
+    stimulus = reference(vdd, first, need(figures, "reference", "frequency_hz"))
+    stimulus += [level("cp_preset", 0), release(vdd, "cp_hold", first + HOLD_AFTER_REFERENCE)]
+    return ip_deck(env, "lock run", codes(band, trim), stimulus + ic_lines,
+                   [".control", "set num_threads=1", "set wr_singlescale", f"save {vectors}",
+                    f"tran {step:.4e} {end:.9e} 0 {step:.4e}", f"wrdata lock.txt {vectors}", "rusage all", ".endc"])
+
+
+def lock_run(env, folder, figures, trim):
+    """Ten reference cycles of the whole IP at 200 steps a cycle, from its own 800 MHz point, 200 ps from lock.
+
+    The short run and the lock run both restart from the trim search's last point. The short run measures the clock at
+    this step under cp_hold and finds the divider's first edge. The lock run moves vctrl to 800 MHz by the figures'
+    gain and starts the reference 200 ps after that edge. The pfd has held dn since the last divider edge, so the
+    first reference edge only clears it, and cp_hold is released 1 ns later with the pfd idle. The divider then leads
+    by 200 ps at the next reference edge.
+    """
+    env = prepare(env, folder)
+    vdd = env["vdd"]
+    folder = Path(folder)
+    band = chosen_band(figures)
+    target = target_hz(figures)
+    hertz = need(figures, "reference", "frequency_hz")
+    raw, state = folder / "trim.raw", folder / "trim_state.txt"
+    if not raw.is_file() or not state.is_file():
+        raise RunError(f"the lock run restarts from the trim search's last point, and {folder} holds none")
+    try:
+        code, vctrl_trim, gain = state.read_text().split()
+        code, vctrl_trim, gain = int(code), float(vctrl_trim), float(gain)
+    except ValueError:
+        raise RunError(f"{state} is not a trim code, vctrl and gain") from None
+    if code != trim:
+        raise RunError(f"the lock run was given trim code {trim}, but the trim search ended at {code}")
+
+    ic_lines, _ = restart(env, raw)
+    _, short_minutes = ngspice(folder, "short", lock_deck(env, figures, band, trim, ic_lines, None, SHORT_SPAN))
+    time, columns = waveform(folder, "short.txt")
+    measured = clock_hz(time, columns[:, 0], vdd, SHORT_SPAN - SHORT_WINDOW, SHORT_SPAN)
+    divider = edges_of(time, columns[:, 1], vdd)
+    divider = divider[divider > 1e-9]
+    if not divider.size:
+        raise RunError("the short run gave no divider edge after its first nanosecond")
+    vctrl = vctrl_trim + (target - measured) / gain
+
+    first = divider[0] + LOCK_OFFSET
+    end = first + LOCK_CYCLES / hertz + LOCK_TAIL
+    ic_lines, _ = restart(env, raw, vctrl - vctrl_trim)
+    _, lock_minutes = ngspice(folder, "lock", lock_deck(env, figures, band, trim, ic_lines, first, end))
+    raw.unlink()
+    state.unlink()
+    return lock_figures(folder, figures, vdd, first, first + HOLD_AFTER_REFERENCE) | {
+        "vctrl_lock_v": float(vctrl), "short_run_mhz": measured / 1e6, "minutes": short_minutes + lock_minutes}
+
+
+def lock_figures(folder, figures, vdd, first, released):
+    hertz = need(figures, "reference", "frequency_hz")
+    divide = need(figures, "reference", "divide")
+    period = 1 / hertz
+    time, columns = waveform(folder, "lock.txt")
+    reference_edges = edges_of(time, columns[:, 0], vdd)
+    feedback_edges = edges_of(time, columns[:, 1], vdd)
+    clock_edges = edges_of(time, columns[:, 3], vdd)
+    reference_edges = reference_edges[reference_edges > first - period / 2]
+    if reference_edges.size != LOCK_CYCLES + 1:
+        raise RunError(f"the lock run holds {reference_edges.size} reference edges, not {LOCK_CYCLES + 1}")
+    feedback_edges = feedback_edges[feedback_edges > first - period / 2]
+    errors = measure.paired_errors_ps(reference_edges, feedback_edges)
+    count_errors = measure.count_errors(reference_edges, feedback_edges, clock_edges, divide)
+
+    # pump charge from the release of cp_hold to the last reference edge
+    charge = measure.net_charge(time, columns[:, 6], released, reference_edges[-1])
+    threshold = 0.1 * need(figures, "pump", "up_a") * abs(errors[0]) * 1e-12
+    sign = measure.correction_sign(charge, errors[0] * 1e-12, threshold)
+
+    # second half of the run, a whole number of reference cycles
+    start = time[-1] - (LOCK_CYCLES // 2) * period
+    inside = time >= start
+    span = time[-1] - start
+    supply = -np.trapezoid(columns[inside, 4], time[inside]) / span
+    line = -np.trapezoid(columns[inside, 5], time[inside]) / span
+    taps = [edges_of(time, columns[:, 7 + index], vdd) for index in range(TAPS)]
+    taps = [edges[edges > start] for edges in taps]
+    output = edges_of(time, columns[:, 2], vdd)
+    output = output[output > start]
+    count = (LOCK_CYCLES // 2 - 1) * divide + 1
+    if output.size < count:
+        raise RunError(f"clk_out has {output.size} edges in the last {LOCK_CYCLES // 2} reference cycles, not {count}")
+    return {"lock_run_phase_error_ps": float(np.max(np.abs(errors[-(LOCK_CYCLES // 2):]))),
+            "count_errors": int(count_errors), "correction_sign": int(sign),
+            "skew_ps": float(measure.skew_ps(taps)), "power_mw": float(1e3 * vdd * (supply + line)),
+            "driver_power_mw": float(1e3 * vdd * line),
+            "spur_dbc": measure.spur_dbc(output[:count], hertz), "output_mhz": 1e-6 / measure.period(output),
+            "lock_start_error_ps": float(errors[0]), "pump_charge_fc": charge * 1e15}
+
+
+# stand-alone use under signoff, before the model bench exists
+
+def environment():
+    try:
+        env = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd", "corner", "temp")}
+    except KeyError as missing:
+        raise RunError(f"{missing} is not set; signoff runs this script") from None
+    env["vdd"] = float(env["vdd"])
+    return env
+
+
+def preset_band(figures):
+    """The band whose table frequency at the preset lies nearest 800 MHz, as the band search chooses."""
+    preset = need(figures, "pump", "preset_v") * need(figures, "regulator", "gain") + need(figures, "regulator", "offset_v")
+    found = {}
+    for band in range(BANDS):
+        axis, table, _ = ring_table(figures, band)
+        found[band] = float(np.interp(preset, axis, table))
+    return min(found, key=lambda band: abs(found[band] - target_hz(figures)))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="settling run, trim search and lock run at one corner")
+    parser.add_argument("--figures", required=True, help="corner figures file, {corner} is replaced by the corner")
+    arguments = parser.parse_args()
+    env = environment()
+    path = Path(arguments.figures.replace("{corner}", env["corner"]))
+    try:
+        figures = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RunError(f"{path}: {error}") from None
+    if figures.get("corner") != env["corner"]:
+        raise RunError(f"{path} holds the figures of {figures.get('corner')}, not of {env['corner']}")
+    figures["band"] = preset_band(figures)
+    folder = Path(env["dir"])
+    print(f"band = {figures['band']}")
+
+    settle = settling_run(env, folder, figures)
+    trim = trim_search(env, folder, figures)
+    lock = lock_run(env, folder, figures, trim["trim_code"])
+    for prefix, results in (("settle", settle), ("trim", trim), ("lock", lock)):
+        for name, value in results.items():
+            if np.ndim(value) == 0:
+                print(f"{prefix + '_' if name == 'minutes' else ''}{name} = {value:.6g}")
+    print(f"minutes = {settle['minutes'] + trim['minutes'] + lock['minutes']:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RunError, measure.MeasureError) as error:
+        print(f"loop runs failed: {error}", file=sys.stderr)
+        sys.exit(1)

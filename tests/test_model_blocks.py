@@ -1,0 +1,257 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import blocks  # noqa: E402
+import netlist  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def differential(phase):
+    return np.column_stack([0.5 + 0.5 * np.sin(phase), 0.5 - 0.5 * np.sin(phase)])
+
+
+def test_cycles_pair_each_period_with_its_vreg():
+    # f = 1 GHz/V * vreg on a slow ramp of vreg, current 2 mA/V * vreg
+    time = np.linspace(0, 60e-9, 60001)
+    vreg = 0.8 + 0.5 * time / time[-1]
+    phase = 2 * math.pi * np.cumsum(1e9 * vreg) * (time[1] - time[0])
+    columns = np.column_stack([differential(phase), vreg, 2e-3 * vreg])
+    samples = blocks.cycles(time, columns)
+    frequency, mean_vreg, current, steps = samples.T
+    assert frequency == pytest.approx(1e9 * mean_vreg, rel=2e-4)
+    assert current == pytest.approx(2e-3 * mean_vreg, rel=1e-6)
+    assert steps.min() >= 700
+
+
+def test_ring_curve_fits_and_checks_its_reach():
+    vreg = np.linspace(0.79, 1.31, 20)
+    frequency = 2e8 + 1.2e9 * (vreg - 0.8) + 1e8 * (vreg - 0.8) ** 2
+    samples = np.column_stack([frequency, vreg, 1e-3 * vreg, np.full(vreg.size, 60)])
+    fitted, current, error = blocks.ring_curve(samples, 0)
+    assert fitted(1.05) == pytest.approx(2e8 + 1.2e9 * 0.25 + 1e8 * 0.0625, rel=1e-9)
+    assert error < 1e-9
+    with pytest.raises(BenchError):
+        blocks.ring_curve(samples[samples[:, 1] > 0.85], 0)
+    slow_steps = samples.copy()
+    slow_steps[-1, 3] = 40
+    with pytest.raises(BenchError):
+        blocks.ring_curve(slow_steps, 0)
+
+
+def pump_ramp(up_scale=1.0, down_scale=1.0):
+    """The ramp as the dc deck writes it: vctrl falling after a hold, up, down and idle pin currents, each with the
+    same capacitive current, the hold current and the preset level."""
+    time = np.linspace(0, blocks.RAMP_HOLD + blocks.RAMP_SPAN, 811)
+    vctrl = np.clip(1.7 - 1.6 * (time - blocks.RAMP_HOLD) / blocks.RAMP_SPAN, 0.1, 1.7)
+    up = 10e-6 * up_scale * np.where(vctrl > 1.6, 1 - 4 * (vctrl - 1.6), 1.0)
+    down = 10e-6 * down_scale * np.where(vctrl < 0.4, 1 - 2 * (0.4 - vctrl), 1.0)
+    capacitive = np.where(time > blocks.RAMP_HOLD, -20e-9, 0.0)
+    columns = np.column_stack([vctrl, -up + capacitive, down + capacitive, capacitive,
+                               np.full(time.size, 2e-11), np.full(time.size, 1.05)])
+    return time, columns
+
+
+@pytest.mark.parametrize("up_scale, down_scale, sign", [(1.04, 1.0, 1), (1.0, 1.06, -1)])
+def test_pump_figures_keep_the_sign_of_the_worst_mismatch(up_scale, down_scale, sign):
+    time, columns = pump_ramp(up_scale, down_scale)
+    figures = blocks.pump_figures(time, columns)
+    expected = 200 * (up_scale - down_scale) / (up_scale + down_scale)
+    assert figures["mismatch_pct"] == pytest.approx(expected, rel=1e-6)
+    assert math.copysign(1, figures["mismatch_pct"]) == sign
+    assert figures["preset_v"] == pytest.approx(1.05)
+    assert figures["up_a"] == pytest.approx(10e-6 * up_scale)
+    # the hold source feeds current into the pump's vctrl pin, which lowers vctrl
+    assert figures["hold_leakage_a"] == pytest.approx(-2e-11)
+    # up falls 10 % at 1.625 V, down at 0.35 V
+    assert figures["rail_high_v"] == pytest.approx(1.625, abs=0.003)
+    assert figures["rail_low_v"] == pytest.approx(0.35, abs=0.003)
+
+
+def test_pump_figures_refuse_a_preset_outside_the_sweep():
+    time, columns = pump_ramp()
+    columns[:, 5] = 1.9
+    with pytest.raises(BenchError):
+        blocks.pump_figures(time, columns)
+
+
+def test_preset_settle_of_an_exponential():
+    time = np.linspace(0, 3e-6, 3001)
+    tau = 0.2e-6
+    level = 1.05 - 0.45 * np.exp(-time / tau)
+    assert blocks.preset_settle(time, level, 1.05) == pytest.approx(tau * math.log(45), abs=2e-9)
+    with pytest.raises(BenchError):
+        blocks.preset_settle(time, 1.05 - 0.45 * np.exp(-time / 2e-6), 1.05)
+
+
+def level_run(vreg, running, period=12e-9):
+    time = np.linspace(0, blocks.STOP_SPAN, 2001)
+    phase = 2 * math.pi * time / period if running else np.zeros(time.size) - 1
+    columns = np.column_stack([vreg * differential(phase), np.full(time.size, vreg)])
+    return time, columns
+
+
+def test_stop_voltage_is_the_lowest_running_level():
+    runs = [level_run(0.70, True), level_run(0.62, True), level_run(0.57, False), level_run(0.50, False)]
+    assert blocks.stop_voltage(runs) == pytest.approx(0.62)
+    with pytest.raises(BenchError):
+        blocks.stop_voltage([level_run(0.70, True), level_run(0.60, True)])
+    with pytest.raises(BenchError):
+        blocks.stop_voltage([level_run(0.70, False)])
+
+
+def test_zero_code_interpolates_the_phase_crossing():
+    codes = blocks.TANK_CODES
+    phases = [math.radians(1.25 * (17.4 - code)) for code in codes]
+    assert blocks.zero_code(codes, phases) == pytest.approx(17.4)
+    with pytest.raises(BenchError):
+        blocks.zero_code(codes, [abs(phase) + 0.01 for phase in phases])
+
+
+def test_ring_up_of_a_parallel_tank():
+    frequency = np.linspace(*blocks.TANK_SPAN, blocks.TANK_POINTS)
+    resonance, quality = 803e6, 4.0
+    impedance = 500 / (1 + 1j * quality * (frequency / resonance - resonance / frequency))
+    ring_up, peak, q = blocks.ring_up(frequency, impedance)
+    assert peak == pytest.approx(resonance, rel=2e-3)
+    assert q == pytest.approx(quality, rel=0.02)
+    assert ring_up == pytest.approx(math.log(100) * quality / (math.pi * resonance), rel=0.02)
+    with pytest.raises(BenchError):
+        blocks.ring_up(frequency, 1 / (1 + 1j * frequency / 100e6))
+
+
+def test_sensitivity_recovers_the_kicks():
+    period = 1.25e-9
+    times = blocks.kick_times(period)
+    kick_phases = (times / period) % 1
+    gain = 2e12 * np.sin(2 * math.pi * kick_phases) + 3e11
+    jumps = -gain * blocks.KICK_CHARGE * period / (2 * math.pi)
+    time = np.linspace(0, times[-1] + (blocks.KICK_SPACING_CYCLES + 1.5) * period, 400001)
+    delay = np.zeros(time.size)
+    for centre, jump in zip(times, jumps):
+        delay[time > centre + 0.3 * period] += jump
+    quiet = differential(2 * math.pi * time / period)
+    kicked = differential(2 * math.pi * (time - delay) / period)
+    columns = np.column_stack([quiet, kicked, np.zeros((time.size, 4)), np.ones(time.size)])
+    phases, measured, found_period = blocks.sensitivity(time, columns, times)
+    order = np.argsort(kick_phases)
+    assert found_period == pytest.approx(period, rel=1e-6)
+    assert phases == pytest.approx(kick_phases[order], abs=1e-4)
+    assert measured == pytest.approx(gain[order], rel=2e-3, abs=2e9)
+
+
+def chain_devices():
+    # a drives b, b drives c through an inverter each, and d is a gate that never switches
+    return [netlist.Device("x.n1", "sky130_fd_pr__nfet_01v8", ("b", "a", "vss", "vss")),
+            netlist.Device("x.p1", "sky130_fd_pr__pfet_01v8", ("b", "a", "vdd", "vdd")),
+            netlist.Device("x.n2", "sky130_fd_pr__nfet_01v8", ("c", "b", "vss", "vss")),
+            netlist.Device("x.n3", "sky130_fd_pr__nfet_01v8", ("c", "d", "vss", "vss"))]
+
+
+def edge(time, when, rising, width=20e-12):
+    ramp = np.clip((time - when) / width + 0.5, 0, 1)
+    return ramp if rising else 1 - ramp
+
+
+def test_trace_follows_the_drivers_back_to_the_input():
+    time = np.linspace(0, 2e-9, 4001)
+    waves = {"a": edge(time, 0.5e-9, True), "b": edge(time, 0.6e-9, False), "c": edge(time, 0.7e-9, True),
+             "d": np.zeros(time.size)}
+    chain = blocks.trace(time, waves, chain_devices(), "c", 0.0, ["a"], 0.5)
+    assert [link[0] for link in chain] == ["a", "b", "c"]
+    assert [link[2] for link in chain] == [1, -1, 1]
+    assert chain[1][1] == pytest.approx(0.6e-9, abs=1e-12)
+    waves["a"] = np.zeros(time.size)
+    with pytest.raises(BenchError):
+        blocks.trace(time, waves, chain_devices(), "c", 0.0, ["a"], 0.5)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_edge_window_of_a_linear_edge(direction):
+    time = np.linspace(0, 1e-9, 10001)
+    # a stacked node swinging 0.2 to 1.3 V, so the window comes from its own swing
+    wave = 0.2 + 1.1 * edge(time, 0.5e-9, direction > 0, width=100e-12)
+    assert blocks.edge_window(time, wave, 0.5e-9, direction) == pytest.approx(40e-12, abs=0.2e-12)
+
+
+def test_pump_conduction_is_the_overlap_of_up_and_down():
+    time = np.linspace(0, 3e-9, 30001)
+    upb = 1.8 * (1 - edge(time, 0.8e-9, True) + edge(time, 1.9e-9, True))
+    dn = 1.8 * (edge(time, 1.5e-9, True) - edge(time, 1.9e-9, True))
+    assert blocks.pump_conduction(time, {"upb": upb, "dn": dn}, 1.8) == pytest.approx(0.4e-9, abs=2e-12)
+    with pytest.raises(BenchError):
+        blocks.pump_conduction(time, {"upb": upb, "dn": np.zeros(time.size)}, 1.8)
+
+
+def test_printed_values_must_be_there_once_and_finite():
+    log = "tank_phase0 = 0.25\nheld_current1 = nan\nband0_tmax = 1e-11\nband0_tmax = 2e-11\n"
+    assert spice.printed(log, "tank_phase0") == 0.25
+    for name in ("held_current1", "band0_tmax", "tank_phase8"):
+        with pytest.raises(BenchError):
+            spice.printed(log, name)
+
+
+@pytest.mark.parametrize("name", ["model_noise_garbled.raw", "model_noise_integrated.raw", "missing.raw"])
+def test_garbled_noise_output_fails(name):
+    with pytest.raises((BenchError, spice.measure.MeasureError)):
+        spice.noise_table(CASES / name)
+
+
+def test_noise_output_is_read_as_densities():
+    frequency, table = spice.noise_table(CASES / "model_noise_good.raw")
+    assert frequency == pytest.approx([1e4, 1e5, 1e6, 1e7])
+    assert table["onoise_spectrum"] == pytest.approx([4e-20, 4e-22, 1e-22, 1e-22])
+    white, flicker = blocks.device_noise(frequency, table, "m.xring.")
+    assert white["onoise.m.xring.xdn1p.msky130_fd_pr__nfet_01v8_lvt"] == pytest.approx(1e-22)
+    assert flicker["onoise.m.xring.xdn1p.msky130_fd_pr__nfet_01v8_lvt"][0] == pytest.approx(4e-20 - 1e-22)
+
+
+NETLIST = """* two cells
+.subckt inverter a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2
++ l=0.15
+.ends
+.subckt pair in out vdd vss
+x1 in mid vdd vss inverter
+x2 mid out vdd vss inverter
+cw mid vss 1f
+.ends
+"""
+
+
+def test_netlist_flattens_with_ngspice_names(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    subckts = netlist.read_subckts(path)
+    devices = netlist.flatten(subckts, "pair", "xpair", ["in", "out", "vdd", "0"])
+    assert [device.name for device in devices] == ["xpair.x1.xn", "xpair.x1.xp", "xpair.x2.xn", "xpair.x2.xp", "xpair.cw"]
+    assert devices[3].nodes == ("out", "xpair.mid", "vdd", "vdd")
+    assert netlist.internal_nodes(devices, ["in", "out"]) == ["xpair.mid"]
+    assert netlist.drivers(devices, "out") == ["xpair.mid", "0", "vdd"]
+    with pytest.raises(netlist.NetlistError):
+        netlist.flatten(subckts, "absent", "x", [])
+    with pytest.raises(netlist.NetlistError):
+        netlist.flatten(subckts, "pair", "x", ["in", "out"])
+
+
+def test_release_current_of_a_charge_put_on_c2():
+    r_ohm, c1_f, c2_f, charge = 9e3, 50e-12, 1.5e-12, 30e-15
+    time = np.linspace(0, blocks.RELEASE_START + blocks.RELEASE_SPAN, 200001)
+    after = time - blocks.RELEASE_START
+    shared = r_ohm * c1_f * c2_f / (c1_f + c2_f)
+    level = 1.05 + np.where(after > 0, charge / (c1_f + c2_f)
+                            + (charge / c2_f - charge / (c1_f + c2_f)) * np.exp(-np.clip(after, 0, None) / shared), 0)
+    currents = blocks.release_current(time, level, r_ohm, c1_f, c2_f)
+    assert currents.size == round(blocks.RELEASE_SPAN / blocks.RELEASE_STEP)
+    assert np.sum(currents) * blocks.RELEASE_STEP == pytest.approx(charge, rel=0.01)
+    assert currents[0] * blocks.RELEASE_STEP == pytest.approx(charge, rel=0.05)
+    with pytest.raises(BenchError):
+        blocks.release_current(time[time < 50e-9], level[time < 50e-9], r_ohm, c1_f, c2_f)
