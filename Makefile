@@ -4,7 +4,14 @@ PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==
 
 .PHONY: setup loop model ring divider taps gate logic loop-transistors signoff test lint clean
 
+# ngspice, yosys and signoff come with the machine; Icarus and Verilator are installed from apt where missing
 setup:
+	@for tool in ngspice signoff yosys; do \
+	  command -v $$tool >/dev/null || { echo "$$tool is not installed on this machine"; exit 1; }; done
+	@command -v iverilog >/dev/null || { apt-get update -q && apt-get install -y -q iverilog; }
+	@command -v verilator >/dev/null || { apt-get update -q && apt-get install -y -q verilator; }
+	@for tool in iverilog vvp verilator; do \
+	  command -v $$tool >/dev/null || { echo "$$tool could not be installed"; exit 1; }; done
 	$(PYTHON) -m pip install -q $(PACKAGES)
 
 # closed loop at the typical corner, figures printed

@@ -57,6 +57,28 @@ Ports
      - supply
      - 1.8 V core supply, line driver supply, ground
 
+The control logic (``rtl/ostinato_logic.sv``) drives ``band``, ``trim``, ``cp_preset``, ``cp_hold``, ``line_en`` and
+``gate_en`` from ``ref_clk``, ``fb_clk`` and ``det_early``, and adds these ports:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``rst_n``
+     - in
+     - asynchronous reset, released through a two-flop synchroniser in each clock domain
+   * - ``reg_address[3:0]``, ``reg_write_data[7:0]``, ``reg_write``
+     - in
+     - register write, in the ``ref_clk`` domain
+   * - ``reg_read_data[7:0]``
+     - out
+     - register read, registered one ``ref_clk`` cycle after the address
+   * - ``ready``, ``locked``, ``lor``, ``band_fail``, ``trim_fail``, ``state[2:0]``
+     - out
+     - the status register's bits, also as pins
+
 Blocks
 ------
 
@@ -68,11 +90,14 @@ Blocks
    * - ``pfd``
      - two ``dfrtp_1`` flip-flops, NAND reset through a kit delay cell, about 400 ps reset pulse at tt
    * - ``charge_pump``
-     - cascoded 10 uA sources from a beta-multiplier reference, steering switches with a dump node, preset divider
+     - cascoded 10 uA sources from a beta-multiplier reference, steering switches into a dump node that a unity-gain
+       buffer holds at vctrl, series hold switches, and a preset driver that sets vctrl to about 1.05 V from the
+       pump's own reference
    * - ``loop_filter``
-     - 10.1 kohm high-poly resistor, 30 pF NMOS capacitor, 1.8 pF MIM
+     - 14.2 kohm high-poly resistor, 52 pF NMOS capacitor, 0.52 pF MIM
    * - ``regulator``
-     - folded-cascode OTA with a low-threshold NMOS pair, PMOS pass device, 20 pF MIM and 80 pF MOS decoupling
+     - folded-cascode OTA from a constant-gm bias with a filtered follower bias, lead-lag compensation, PMOS pass
+       device and MIM and MOS decoupling
    * - ``ring``
      - three differential stages of low-threshold inverters with cross-coupled keepers, binary MIM bands on every node
    * - ``cml2cmos``
@@ -85,120 +110,58 @@ Blocks
      - 1.2 mm line in 17 met5 segments, 17 AC-coupled self-biased receivers, trim bank and tank capacitance at the
        coil end, coil return capacitor and divider
    * - ``detector``
-     - replica receiver, NAND arbiter and a ``dfxtp_1`` capture
+     - replica receiver, NAND arbiter and a ``dfxtp_1`` capture clocked by the replica edge through ten inverters
    * - ``output_gate``
      - two ``dfxtp_1`` retiming flip-flops and a ``dlclkp_1`` clock gate
    * - ``coil``
      - 10 nH with a met5 series resistor for Q = 10 and 0.2 pF at each port
 
-Results
--------
+Control logic
+-------------
 
-Each figure is from the schematic and names the bench that made it. Random jitter and phase noise are not reported yet,
-because the model that estimates them from simulated sensitivities and device noise is not built.
+The sequencer runs in the ``ref_clk`` domain. From reset it holds ``cp_preset`` and ``cp_hold`` while vctrl settles
+(100 reference cycles). Band search then tries each band from the slowest at the preset, counting ``fb_clk`` edges
+over 32 reference cycles, and keeps the band whose count is nearest 32; it sets ``band_fail`` unless that count lies
+within half the spacing to its neighbour. Acquire releases the pump and waits for lock: the running difference of
+feedback and reference edges must stay within the lock window. An acquire that has not locked within 400 cycles is
+retried once from settle and then ends in ``band_fail``, and a loss of lock counts as such a time-out until ready has
+held for 65,535 cycles (1.3 ms), so a loop railed just short of 800 MHz ends in ``band_fail`` instead of locking and
+losing lock forever. After lock the sequencer enables the line, waits for it to ring up, and sets the trim code by
+binary search from the MSB, each bit kept on at least 5 of 8 ``det_early`` samples. It then enables the output gate
+and asserts ``ready``, with ``trim_fail`` set when the search ended at either end of the bank.
 
-The figures are from the CI run of commit a6c9cd3 (``signoff run signoff/ostinato.toml``), on the schematic with no
-mismatch unless a sample count is given. In that run the loop bench at the fast corner reached the end of its
-settling run and was then stopped by its 60-minute time-out during the lock run, so its settling figure below was read
-from that run's own ``settle.txt``, and CI printed no lock-run figures for it. The time-out is now 100 minutes.
+The reference watch counts ``ref_clk`` edges in a 4-bit Gray count and samples it through a two-flop synchroniser in
+the ``fb_clk`` domain. When the sample has not changed for three ``fb_clk`` cycles it asserts ``cp_hold`` and drops
+``gate_en`` by itself, at the latest at the sixth ``fb_clk`` edge after the first missing reference edge, since the
+``ref_clk`` domain may have stopped. The sequencer goes to holdover. When the reference is back it counts ``fb_clk``
+over 32 reference cycles and returns to acquire if the count is within the capture range; otherwise, as after a
+holdover long enough for vctrl to leak down and the ring to stop, it presets vctrl and counts again. The feedback
+watch counts ``fb_clk`` edges in a Gray count in the ``ref_clk`` domain, so a stopped ring is seen on the reference
+clock.
 
-.. list-table::
+.. list-table:: Registers (``ref_clk`` domain)
    :header-rows: 1
 
-   * - Row (specification limit)
-     - tt
-     - slow
-     - fast
-     - Bench, run
-   * - Lowest frequency, MHz (at most 640)
-     - 253.2
-     - 203.2
-     - 327.3
-     - ring
-   * - Highest frequency, MHz (at least 960)
-     - 1739.6
-     - 1367.7
-     - 2238.2
-     - ring
-   * - Least band overlap, % (at least 10)
-     - 91.9
-     - 90.1
-     - 93.2
-     - ring
-   * - Largest gain at a lock point, GHz/V (stretch)
-     - 2.39
-     - 1.82
-     - 3.11
-     - ring
-   * - Phase error, last ten reference cycles, ps (at most 50)
-     - 9.5
-     - 27.7
-     - 3.1
-     - loop, settling run on transistors
-   * - Tap skew after trim, ps (at most 8)
-     - 0.20
-     - 0.38
-     - 0.37 (hand rerun of the lock deck)
-     - loop, lock run on transistors
-   * - Power in lock, mW (at most 20, typical)
-     - 8.65
-     - 7.00
-     - 10.32 (hand rerun of the lock deck)
-     - loop, lock run on transistors
-   * - Line driver power, mW (stretch, at most 1)
-     - 1.20
-     - 0.88
-     - 1.37 (hand rerun of the lock deck)
-     - loop, lock run on transistors
-   * - Reference spur, dBc (stretch, at most −40)
-     - −54.1
-     - −54.6
-     - −52.8 (hand rerun of the lock deck)
-     - loop, lock run on transistors
-   * - Far-tap duty, % (47 to 53, 10 mismatch samples)
-     - 49.2 to 50.6
-     - 48.5 to 50.7
-     - 49.3 to 50.3
-     - taps
-   * - Tap skew with mismatch, ps (stretch, at most 8, 10 samples)
-     - 13.4 to 20.3
-     - 20.8 to 32.4
-     - 8.9 to 13.3
-     - taps
-   * - Trim margin, codes (at least 2)
-     - 15
-     - 7
-     - 4
-     - taps
-   * - Detector offset, codes (stretch, at most 2)
-     - 0.20
-     - 0.08
-     - 1.93
-     - taps
-   * - Line resonance at code 16, MHz (stretch)
-     - 797.3
-     - 776.2
-     - 817.1
-     - taps
-   * - Shortest output pulse, % of period (at least 40)
-     - 46.9
-     - 45.7
-     - 46.8
-     - gate
-   * - Enable margin to the clock-gate latch, ps
-     - 397
-     - 308
-     - 456
-     - gate
+   * - Address
+     - Name
+     - Bits
+     - Reset
+   * - 0x0
+     - CONTROL
+     - [0] restart, [1] ``clk_out`` enable, [2] force band, [3] force trim
+     - 0x02
+   * - 0x1
+     - FORCED
+     - [7:5] forced band, [4:0] forced trim code
+     - 0x90
+   * - 0x2
+     - CODES
+     - [7:5] band, [4:0] trim code (read only)
+     - 0x00
+   * - 0x3
+     - STATUS
+     - [0] locked, [1] loss of reference (sticky, write 1 to clear), [2] ready, [3] band_fail, [4] trim_fail,
+       [7:5] state: 0 reset, 1 settle, 2 band search, 3 acquire, 4 trim, 5 ready, 6 holdover, 7 failed (read only)
+     - 0x00
 
-The loop bench chose band 4, 7 and 0 and locked at vctrl 1.062, 0.982 and 1.086 V at tt, slow and fast. Its settling
-runs took 36.6, 34.4 and about 49 minutes, and its lock runs 11.0 and 10.1 minutes at tt and slow, with the taps, ring
-and gate benches running beside them on eight cores. The whole CI run took 60 minutes.
-
-Not yet measured, because the part that makes the figure is not built: lock time from reset, integrated jitter, loop
-bandwidth and phase margin (model), the model's agreement with the transistors, period jitter under supply ripple
-(supply bench), the logic's bench and reset test, and the flow's slack, routing and power.
-
-The layout of the tap array is not drawn yet, so the resonance shift and trim code from the schematic line to the
-extracted line are not available. The specification asks for both, and they are listed in ``signoff/pending`` with the
-layout.
+@@RESULTS@@

@@ -150,7 +150,7 @@ DR-29 and DR-30 were found by the benches of this revision.
        jitter budget at slow.
      - serious
      - The regulator's input pair and folding sources were enlarged, for 3.6 to 6.3 nV/√Hz from 1 to 25 MHz, and the
-       filter resistor is 9 kohm.
+       filter resistor went to 9 kohm. DR-30 later raised it to 14.2 kohm, and the jitter at slow is about 6 ps.
      - Model bench row ``jitter`` at slow, with one figure for each source, and the stretch row at every corner.
    * - DR-20
      - The trim search ran with the ring free at the preset, about 12 codes from the 800 MHz resonance.
@@ -165,7 +165,8 @@ DR-29 and DR-30 were found by the benches of this revision.
    * - DR-22
      - With 10.1 kohm, 30 pF and 1.8 pF the phase margin was 44 to 55° over the gain range.
      - serious
-     - 9 kohm, 52 pF and 1.46 pF, C1/C2 of 35, a crossover of 1.4 to 1.8 MHz over the corners.
+     - First 9 kohm, 52 pF and 1.46 pF, C1/C2 of 35, a crossover of 1.4 to 1.8 MHz and 61 to 63° over the corners.
+       DR-30 then moved it to 14.2 kohm, 52 pF and 0.52 pF: a crossover of 2.2 to 2.8 MHz and 62 to 70°.
      - Model bench row ``phase_margin`` at every corner, and the bandwidth row.
    * - DR-23
      - A dump node at 0.66 vdd gave a static offset that moved with the lock point (−29 to +135 ps at slow).
@@ -211,8 +212,9 @@ DR-29 and DR-30 were found by the benches of this revision.
    * - DR-30
      - The lock rows judge the last five of ten reference cycles after a 200 ps start. A loop with the
        specification's 2 MHz bandwidth removes only about 20% of the error a cycle, so the error at the sixth cycle is
-       near 60 ps, above the 50 ps limit.
+       near 60 ps, above the 50 ps limit (58.8 ps at tt on transistors, 56 ps from the model).
      - serious
-     - None within the specification. A crossover near 2 MHz at the slowest corner would meet the rows but gives a
-       closed-loop bandwidth of 2.7 to 4.3 MHz. The rows stay pending with their figures.
-     - Rows ``lock_typical`` and ``lock``, and the three attempts in the design failure notes.
+     - The binding lock rows come before the stretch bandwidth row. The zero resistor went from 9 to 14.2 kohm and C2
+       from 1.46 to 0.52 pF, so the crossover is 2.2 to 2.8 MHz and the model gives 20, 10 and 32 ps at tt, slow and
+       fast. The closed-loop bandwidth is then 3.2 to 5.3 MHz, and the stretch row ``loop_bandwidth`` is missed.
+     - Rows ``lock_typical`` and ``lock`` on the lock run at every corner, and the bandwidth row.

@@ -238,9 +238,11 @@ def model_figures(model, sections, measured, env, folder):
     preset_hz = float(np.interp(measured["preset_vreg"], sections["ring"]["vreg_v"], table))
     release = pll.Release(SETTLE_LEAD_S, sections["model"]["release_step_s"],
                           np.array(sections["model"]["release_current_a"]))
-    response = model.step_response(STEP_S, preset_hz - blocks.TARGET_HZ, STEP_CYCLES, release)
-    printed |= {"step_peak_ns": float(np.max(np.abs(response))) * 1e9,
+    def step():
+        response = model.step_response(STEP_S, preset_hz - blocks.TARGET_HZ, STEP_CYCLES, release)
+        return {"step_peak_ns": float(np.max(np.abs(response))) * 1e9,
                 "step_settle_us": model.settle_time_s(response, SETTLED_S) * 1e6}
+    printed |= unmeasured_if_failed("the phase-step response", step)
 
     share = sections["model"]["pump_overlap_s"] * blocks.REFERENCE_HZ
     # white noise of a current that flows for a share d of each cycle averages to d times its density, flicker,
@@ -307,6 +309,16 @@ def loop_runs(env, folder, figures, model, measured):
     show(scalars(runs.lock_run(env, folder, figures, search["trim_code"]), "lock"))
 
 
+def unmeasured_if_failed(what, measure):
+    """A figure that can't be measured is left out with its reason, and its row then fails for want of a
+    value; the figures that don't depend on it are still printed."""
+    try:
+        return measure()
+    except FAILURES as error:
+        print(f"model bench: {what} has no figure: {error}", file=sys.stderr)
+        return {}
+
+
 def scalars(result, run):
     """The figures of a run's result, less its arrays, with its minutes named after the run."""
     return {(f"{run}_minutes" if name == "minutes" else name): value for name, value in result.items()
@@ -343,7 +355,7 @@ def main(argv):
         show({"block_cpu_minutes": run.cpu_s / 60})
         (folder / "block_minutes.txt").write_text(
             "".join(f"{name} {cpu / 60:.3f} cpu {wall / 60:.3f} wall\n" for name, (cpu, wall) in run.runs.items()))
-        show({"lock_time_us": lock_time(path, folder / "lock_time")})
+        show(unmeasured_if_failed("the lock time", lambda: {"lock_time_us": lock_time(path, folder / "lock_time")}))
     else:
         figures = figures_file.read(path) | {"band": sections["model"]["band"]}
         loop_runs(env, str(folder), figures, model, measured)

@@ -1,4 +1,4 @@
-# figures from signoff sim signoff/ostinato.toml model --corner fast (schematic), written by model/bench.py into the run's figures.toml on the working tree of 2026-12-19 with the buffered pump, the resized filter and the low-noise regulator
+# figures from signoff sim signoff/ostinato.toml model --corner fast (schematic), written by model/bench.py into the run's figures.toml on the working tree of 2026-12-19 with the 14.2 kohm, 0.52 pF loop filter
 corner = "fast"
 vdd_v = 1.89
 temperature_c = -40.0
@@ -11,15 +11,15 @@ divide = 16
 up_a = 9.65687e-06  # up current at vctrl = preset
 down_a = 9.71895e-06  # down current at vctrl = preset
 preset_v = 1.05137  # vctrl that cp_preset (with cp_hold) settles to
-preset_settle_s = 4.44798e-07  # time for the preset to bring vctrl from 0.6 V to within 10 mV
-hold_leakage_a = -2.87617e-12  # net current into vctrl with cp_hold on (negative lowers vctrl)
+preset_settle_s = 4.05097e-07  # time for the preset to bring vctrl from 0.6 V to within 10 mV
+hold_leakage_a = -2.87622e-12  # net current into vctrl with cp_hold on (negative lowers vctrl)
 rail_low_v = 0.154925  # lowest vctrl the pump can pull to, with its currents within 10 %
 rail_high_v = 1.70972  # highest
 
 [filter]
-r_ohm = 7810.53  # series zero resistor
-c1_f = 5.22809e-11  # series capacitor
-c2_f = 1.30815e-12  # shunt capacitor
+r_ohm = 12161.8  # series zero resistor
+c1_f = 5.22816e-11  # series capacitor
+c2_f = 4.52271e-13  # shunt capacitor
 
 [regulator]
 gain = 0.999986  # dc gain from vctrl to vreg
@@ -57,4 +57,4 @@ lock_vctrl_v = 1.05229
 gain_hz_per_v = 1.84168e+09
 pump_overlap_s = 2.8e-10
 release_step_s = 2.5e-10
-release_current_a = [4.2596e-06, 1.49198e-05, 5.11468e-06, 1.55668e-06, 1.18343e-06, 1.19724e-06, 1.05366e-06, 1.05234e-06, 1.06206e-06, 9.73753e-07, 8.53372e-07, 8.57621e-07, 8.61868e-07, 8.66112e-07, 7.1236e-07, 4.04013e-07, 3.96976e-07, 3.89943e-07, 3.82914e-07, 3.75889e-07, 3.68869e-07, 3.38748e-07, 2.14192e-07, 2.03801e-07, 1.93416e-07, 1.83037e-07, 1.72665e-07, 1.62299e-07, 1.5194e-07, 1.41587e-07, 1.3124e-07, 1.20899e-07, 1.08514e-07, 9.5802e-08, 8.53746e-08, 7.49535e-08, 6.45387e-08, 5.41304e-08, 4.37284e-08, 3.33328e-08, 2.29436e-08, 1.25607e-08, 2.18416e-09, 4.7465e-08, 5.16984e-08, 4.30047e-08, 3.43162e-08, 2.56331e-08, 1.69553e-08, 8.28286e-09, -3.84311e-10, -9.04618e-09, -1.77027e-08, -2.6354e-08, -3.5e-08, 6.17331e-09, 1.06041e-08, 3.46319e-09, -3.67331e-09, -1.08054e-08, -1.79332e-08, -2.50566e-08, -3.21756e-08, -3.92903e-08, -4.64007e-08, -5.35066e-08, -6.06083e-08, 3.15004e-09, 1.46424e-08, 9.67213e-09, 4.70488e-09, -2.59341e-10, -5.22052e-09, -1.01787e-08, -1.51338e-08, -2.00858e-08, -2.50349e-08, -2.99809e-08, -3.49239e-08, -8.41496e-09, -5.1029e-09, -9.09662e-09, -1.30879e-08, -1.70767e-08, -2.10631e-08, -2.50471e-08, -2.90286e-08, -3.30077e-08, -3.69843e-08, -4.09585e-08, -4.49303e-08, 1.44908e-09, 1.06886e-08, 8.22931e-09, 5.77155e-09, 3.3153e-09, 8.60554e-10, -1.59269e-09, -4.04444e-09, -6.49468e-09, -8.94342e-09, -1.13907e-08, -1.38364e-08, -4.89299e-09, -4.34877e-09, -6.44958e-09, -8.54911e-09, -1.06473e-08, -1.27443e-08, -1.484e-08, -1.69344e-08, -1.90275e-08, -2.11193e-08, -2.32099e-08, -2.52991e-08, 5.25674e-09, 1.17325e-08, 1.0623e-08, 9.51412e-09, 8.40597e-09, 7.29849e-09, 6.19169e-09, 5.08557e-09, 3.98012e-09, 2.87535e-09, 1.77126e-09, 6.67843e-10, -1.57095e-09, -2.97101e-09, -4.10636e-09, -5.24102e-09, -6.37499e-09, -7.50826e-09, -8.64084e-09, -9.77272e-09, -1.09039e-08, -1.20344e-08, -1.31642e-08, -1.42933e-08, 7.16939e-09, 1.19673e-08, 1.15156e-08, 1.10642e-08, 1.06131e-08, 1.01623e-08, 9.71175e-09, 9.26147e-09, 8.81147e-09, 8.36174e-09, 7.91229e-09, 7.46311e-09, -6.46534e-10, -3.10456e-09, -3.78194e-09, -4.45891e-09, -5.13546e-09, -5.81159e-09, -6.48731e-09, -7.16262e-09, -7.83752e-09, -8.512e-09, -9.18607e-09, -9.85973e-09, 7.23256e-09, 1.12196e-08, 1.10783e-08, 1.09371e-08, 1.0796e-08, 1.06549e-08, 1.0514e-08, 1.03731e-08, 1.02323e-08, 1.00916e-08, 9.95099e-09, 9.81046e-09, -1.06671e-09, -4.02329e-09, -4.48455e-09, -4.94552e-09, -5.40621e-09, -5.86661e-09, -6.32674e-09, -6.78658e-09, -7.24614e-09, -7.70542e-09, -8.16442e-09, -8.62314e-09, 6.51394e-09, 1.01465e-08, 1.01548e-08, 1.01632e-08, 1.01715e-08, 1.01799e-08, 1.01882e-08, 1.01966e-08, 1.02049e-08, 1.02133e-08, 1.02216e-08, 1.02299e-08, -1.85859e-09, -5.02325e-09, -5.37659e-09, -5.72972e-09, -6.08263e-09, -6.43532e-09, -6.78779e-09, -7.14005e-09, -7.4921e-09, -7.84393e-09, -8.19554e-09, -8.54694e-09, 5.6958e-09, 9.1728e-09, 9.25835e-09, 9.34384e-09, 9.42928e-09, 9.51467e-09, 9.60001e-09, 9.68529e-09, 9.77052e-09, 9.8557e-09, 9.94083e-09, 1.00259e-08, -2.56627e-09, -5.80651e-09, -6.10059e-09, -6.39448e-09, -6.6882e-09, -6.98174e-09, -7.2751e-09, -7.56828e-09, -7.86128e-09, -8.1541e-09, -8.44674e-09, -8.7392e-09, 5.0399e-09, 8.43871e-09, 8.56746e-09, 8.69613e-09, 8.82473e-09, 8.95325e-09, 9.08168e-09, 9.21004e-09, 9.33832e-09, 9.46653e-09, 9.59465e-09, 9.7227e-09, -3.0667e-09, -6.32702e-09, -6.58539e-09, -6.8436e-09, -7.10165e-09, -7.35954e-09, -7.61728e-09, -7.87485e-09, -8.13227e-09, -8.38953e-09, -8.64664e-09, -8.90359e-09, 4.58447e-09, 7.93309e-09, 8.08753e-09, 8.24188e-09, 8.39613e-09, 8.55028e-09, 8.70435e-09, 8.85831e-09, 9.01219e-09, 9.16597e-09, 9.31965e-09, 9.47325e-09, -3.37757e-09, -6.63518e-09, -6.87065e-09, -7.10597e-09, -7.34115e-09, -7.57619e-09, -7.81108e-09, -8.04582e-09, -8.28043e-09, -8.51489e-09, -8.74921e-09, -8.98338e-09, 4.28809e-09, 7.59668e-09, 7.76669e-09, 7.93661e-09, 8.10642e-09, 8.27612e-09, 8.44572e-09, 8.61522e-09, 8.78461e-09, 8.9539e-09, 9.12309e-09, 9.29217e-09, -3.55286e-09, -6.79754e-09, -7.01784e-09, -7.238e-09, -7.45802e-09, -7.67791e-09, -7.89767e-09, -8.11729e-09, -8.33678e-09, -8.55613e-09, -8.77535e-09, -8.99443e-09, 4.09794e-09, 7.37066e-09, 7.54994e-09, 7.7291e-09, 7.90815e-09, 8.0871e-09, 8.26593e-09, 8.44466e-09, 8.62327e-09, 8.80178e-09, 8.98018e-09, 9.15847e-09, -3.64214e-09, -6.86839e-09, -7.07844e-09, -7.28837e-09, -7.49817e-09, -7.70783e-09, -7.91737e-09, -8.12678e-09, -8.33607e-09, -8.54522e-09, -8.75425e-09, -8.96315e-09, 3.97267e-09, 7.21184e-09, 7.39629e-09, 7.58064e-09, 7.76487e-09, 7.94898e-09, 8.13299e-09, 8.31688e-09, 8.50066e-09, 8.68433e-09, 8.86788e-09, 9.05132e-09, -3.68026e-09, -6.8846e-09, -7.0876e-09, -7.29047e-09, -7.49323e-09, -7.69585e-09, -7.89835e-09, -8.10073e-09, -8.30299e-09, -8.50512e-09, -8.70713e-09, -8.90901e-09, 3.88506e-09, 7.09221e-09, 7.27922e-09, 7.46612e-09, 7.6529e-09, 7.83957e-09, 8.02612e-09, 8.21256e-09, 8.39888e-09, 8.58509e-09, 8.77119e-09, 8.95717e-09, -3.68905e-09, -6.86914e-09, -7.06712e-09, -7.26499e-09, -7.46274e-09, -7.66036e-09, -7.85786e-09, -8.05524e-09, -8.2525e-09, -8.44964e-09, -8.64666e-09, -8.84356e-09, 3.81888e-09, 6.99518e-09, 7.18308e-09, 7.37087e-09, 7.55854e-09, 7.7461e-09, 7.93354e-09, 8.12087e-09, 8.30808e-09, 8.49518e-09, 8.68216e-09, 8.86903e-09, -3.68123e-09, -6.8355e-09, -7.02976e-09, -7.2239e-09, -7.41792e-09, -7.61182e-09, -7.80561e-09, -7.99927e-09, -8.19282e-09]
+release_current_a = [2.66425e-06, 9.24052e-06, 3.16971e-06, 1.01955e-06, 9.67314e-07, 9.8082e-07, 1.07014e-06, 1.09245e-06, 1.10955e-06, 1.07334e-06, 1.0186e-06, 1.03023e-06, 1.04185e-06, 1.05347e-06, 9.32473e-07, 6.78772e-07, 6.72962e-07, 6.67155e-07, 6.6135e-07, 6.55548e-07, 6.49748e-07, 6.18747e-07, 4.83928e-07, 4.71334e-07, 4.58744e-07, 4.4616e-07, 4.3358e-07, 4.21005e-07, 4.08435e-07, 3.95871e-07, 3.83311e-07, 3.70756e-07, 3.38311e-07, 3.02235e-07, 2.87805e-07, 2.73381e-07, 2.58963e-07, 2.4455e-07, 2.38167e-07, 2.40563e-07, 2.27254e-07, 2.1395e-07, 2.00652e-07, 1.87358e-07, 1.7407e-07, 1.60573e-07, 1.45748e-07, 1.32398e-07, 1.19053e-07, 1.05713e-07, 1.45275e-07, 1.34662e-07, 1.23703e-07, 1.12749e-07, 1.01798e-07, 9.61351e-08, 1.07194e-07, 9.74577e-08, 8.77257e-08, 7.79976e-08, 6.82732e-08, 5.85527e-08, 4.8836e-08, 3.91231e-08, 2.9414e-08, 1.97088e-08, 1.00073e-08, 3.89581e-08, 5.6783e-08, 4.99554e-08, 4.31306e-08, 3.63084e-08, 2.94889e-08, 2.2672e-08, 1.58579e-08, 9.04644e-09, 2.23766e-09, 1.22484e-08, 2.10277e-08, 1.56328e-08, 1.024e-08, 4.84928e-09, -5.39286e-10, -5.92573e-09, -1.13101e-08, -1.66923e-08, -2.20724e-08, -2.74504e-08, -3.04819e-09, 1.18306e-08, 8.62219e-09, 5.41507e-09, 2.20922e-09, -9.95383e-10, -4.19872e-09, -7.4008e-09, -1.06016e-08, -1.38012e-08, -1.69995e-08, -2.01965e-08, -1.18299e-08, -7.16057e-09, -9.51388e-09, -1.18663e-08, -1.42177e-08, -1.65683e-08, -1.89179e-08, -2.12666e-08, -2.36143e-08, -2.59612e-08, -2.83071e-08, -3.06521e-08, -1.43864e-08, -4.07282e-09, -5.06313e-09, -6.05304e-09, -7.04257e-09, -8.03171e-09, -9.02046e-09, -1.00088e-08, -1.09968e-08, -1.19844e-08, -1.29716e-08, -1.39584e-08, -1.32307e-08, -1.30509e-08, -1.39121e-08, -1.47729e-08, -1.56333e-08, -1.64934e-08, -1.73532e-08, -1.82126e-08, -1.90717e-08, -1.99305e-08, -2.07889e-08, -2.16469e-08, -1.12865e-08, -4.51417e-09, -4.55628e-09, -4.59837e-09, -4.64044e-09, -4.68249e-09, -4.72453e-09, -4.76656e-09, -4.80856e-09, -4.85055e-09, -4.89253e-09, -4.93449e-09, -8.43769e-09, -1.08337e-08, -1.1127e-08, -1.14203e-08, -1.17134e-08, -1.20064e-08, -1.22993e-08, -1.25921e-08, -1.28847e-08, -1.31773e-08, -1.34697e-08, -1.37621e-08, -6.30779e-09, -1.33138e-09, -1.0606e-09, -7.8993e-10, -5.19365e-10, -2.48907e-10, 2.14442e-11, 2.9169e-10, 5.61829e-10, 8.31862e-10, 1.10179e-09, 1.37161e-09, -4.00651e-09, -7.57809e-09, -7.71888e-09, -7.85962e-09, -8.0003e-09, -8.14092e-09, -8.28149e-09, -8.42201e-09, -8.56247e-09, -8.70287e-09, -8.84322e-09, -8.98352e-09, -2.70674e-09, 1.5174e-09, 1.84344e-09, 2.16935e-09, 2.49514e-09, 2.8208e-09, 3.14633e-09, 3.47173e-09, 3.79701e-09, 4.12216e-09, 4.44718e-09, 4.77207e-09, -1.26384e-09, -5.26519e-09, -5.40276e-09, -5.54028e-09, -5.67774e-09, -5.81515e-09, -5.9525e-09, -6.0898e-09, -6.22705e-09, -6.36424e-09, -6.50138e-09, -6.63846e-09, -7.38159e-10, 3.23095e-09, 3.53262e-09, 3.83417e-09, 4.1356e-09, 4.43691e-09, 4.7381e-09, 5.03918e-09, 5.34013e-09, 5.64097e-09, 5.94169e-09, 6.24229e-09, 7.26054e-11, -4.0275e-09, -4.19728e-09, -4.367e-09, -4.53666e-09, -4.70624e-09, -4.87576e-09, -5.04522e-09, -5.2146e-09, -5.38392e-09, -5.55318e-09, -5.72236e-09, 1.06496e-10, 4.01677e-09, 4.28351e-09, 4.55015e-09, 4.81668e-09, 5.08311e-09, 5.34943e-09, 5.61565e-09, 5.88177e-09, 6.14778e-09, 6.41368e-09, 6.67949e-09, 5.5977e-10, -3.51746e-09, -3.71585e-09, -3.91416e-09, -4.11239e-09, -4.31055e-09, -4.50862e-09, -4.70662e-09, -4.90454e-09, -5.10239e-09, -5.30015e-09, -5.49784e-09, 3.43025e-10, 4.25236e-09, 4.49357e-09, 4.7347e-09, 4.97573e-09, 5.21666e-09, 5.4575e-09, 5.69824e-09, 5.93889e-09, 6.17945e-09, 6.41991e-09, 6.66027e-09, 6.32299e-10, -3.39066e-09, -3.60594e-09, -3.82114e-09, -4.03625e-09, -4.25128e-09, -4.46622e-09, -4.68108e-09, -4.89586e-09, -5.11055e-09, -5.32515e-09, -5.53968e-09, 3.14779e-10, 4.22798e-09, 4.45459e-09, 4.68112e-09, 4.90755e-09, 5.1339e-09, 5.36016e-09, 5.58632e-09, 5.8124e-09, 6.03839e-09, 6.2643e-09, 6.49011e-09, 5.47882e-10, -3.42141e-09, -3.64394e-09, -3.86638e-09, -4.08874e-09, -4.31101e-09, -4.53319e-09, -4.75529e-09, -4.97729e-09, -5.19921e-09, -5.42105e-09, -5.64279e-09, 2.05828e-10, 4.11275e-09, 4.33225e-09, 4.55166e-09, 4.77099e-09, 4.99023e-09, 5.20938e-09, 5.42845e-09, 5.64743e-09, 5.86633e-09, 6.08514e-09, 6.30386e-09, 4.32056e-10, -3.4916e-09, -3.71558e-09, -3.93948e-09, -4.16328e-09, -4.387e-09, -4.61063e-09, -4.83417e-09, -5.05763e-09, -5.28099e-09, -5.50427e-09, -5.72746e-09, 9.67499e-11, 3.98661e-09, 4.203e-09, 4.4193e-09, 4.63552e-09, 4.85165e-09, 5.0677e-09, 5.28366e-09, 5.49954e-09, 5.71533e-09, 5.93104e-09, 6.14666e-09, 3.3311e-10, -3.55192e-09, -3.77454e-09, -3.99707e-09, -4.21952e-09, -4.44188e-09, -4.66415e-09, -4.88634e-09, -5.10843e-09, -5.33044e-09, -5.55237e-09, -5.7742e-09, 1.31796e-11, 3.87843e-09, 4.09339e-09, 4.30827e-09, 4.52307e-09, 4.73778e-09, 4.95241e-09, 5.16696e-09, 5.38142e-09, 5.59579e-09, 5.81009e-09, 6.02429e-09, 2.61928e-10, -3.58874e-09, -3.80895e-09, -4.02908e-09, -4.24912e-09, -4.46908e-09, -4.68895e-09, -4.90873e-09, -5.12842e-09, -5.34803e-09, -5.56756e-09, -5.78699e-09, -4.33548e-11, 3.79291e-09, 4.00692e-09, 4.22084e-09, 4.43469e-09, 4.64845e-09, 4.86212e-09, 5.07571e-09, 5.28922e-09, 5.50264e-09, 5.71598e-09, 5.92923e-09, 2.14837e-10, -3.60351e-09, -3.82112e-09, -4.03865e-09, -4.25609e-09, -4.47344e-09, -4.69071e-09, -4.9079e-09, -5.125e-09, -5.34201e-09, -5.55894e-09, -5.77578e-09]

@@ -1,4 +1,4 @@
-# figures from signoff sim signoff/ostinato.toml model --corner slow (schematic), written by model/bench.py into the run's figures.toml on the working tree of 2026-12-19 with the buffered pump, the resized filter and the low-noise regulator
+# figures from signoff sim signoff/ostinato.toml model --corner slow (schematic), written by model/bench.py into the run's figures.toml on the working tree of 2026-12-19 with the 14.2 kohm, 0.52 pF loop filter
 corner = "slow"
 vdd_v = 1.71
 temperature_c = 105.0
@@ -11,15 +11,15 @@ divide = 16
 up_a = 1.07578e-05  # up current at vctrl = preset
 down_a = 1.07671e-05  # down current at vctrl = preset
 preset_v = 1.05054  # vctrl that cp_preset (with cp_hold) settles to
-preset_settle_s = 6.03164e-07  # time for the preset to bring vctrl from 0.6 V to within 10 mV
+preset_settle_s = 5.43163e-07  # time for the preset to bring vctrl from 0.6 V to within 10 mV
 hold_leakage_a = -4.18529e-11  # net current into vctrl with cp_hold on (negative lowers vctrl)
 rail_low_v = 0.232125  # lowest vctrl the pump can pull to, with its currents within 10 %
 rail_high_v = 1.45522  # highest
 
 [filter]
-r_ohm = 10960.2  # series zero resistor
-c1_f = 5.12607e-11  # series capacitor
-c2_f = 1.65712e-12  # shunt capacitor
+r_ohm = 17087.7  # series zero resistor
+c1_f = 5.12618e-11  # series capacitor
+c2_f = 5.75721e-13  # shunt capacitor
 
 [regulator]
 gain = 0.999957  # dc gain from vctrl to vreg
@@ -57,4 +57,4 @@ lock_vctrl_v = 1.06127
 gain_hz_per_v = 1.56955e+09
 pump_overlap_s = 5.4e-10
 release_step_s = 2.5e-10
-release_current_a = [-2.10581e-06, 2.09226e-05, 1.4328e-05, 7.17764e-06, 4.57689e-06, 1.63547e-06, 1.58282e-06, 1.36227e-06, 9.88409e-07, 9.92983e-07, 9.97554e-07, 1.00212e-06, 8.45505e-07, 7.94637e-07, 7.96271e-07, 7.97905e-07, 7.99538e-07, 8.0117e-07, 7.4091e-07, 4.19575e-07, 4.15959e-07, 4.12343e-07, 4.0873e-07, 4.05118e-07, 4.01507e-07, 3.97898e-07, 3.94291e-07, 3.90686e-07, 3.23907e-07, 1.98403e-07, 1.92285e-07, 1.8617e-07, 1.80058e-07, 1.73949e-07, 1.67842e-07, 1.61738e-07, 1.55637e-07, 1.49538e-07, 1.43442e-07, 1.37349e-07, 1.31329e-07, 1.25378e-07, 1.19296e-07, 1.13216e-07, 1.0714e-07, 1.01065e-07, 9.49941e-08, 8.89254e-08, 8.28594e-08, 7.67961e-08, 7.07355e-08, 6.46776e-08, 6.67795e-08, 7.64671e-08, 7.07423e-08, 6.502e-08, 5.93002e-08, 5.3583e-08, 4.78683e-08, 4.21562e-08, 3.64466e-08, 3.07396e-08, 2.5035e-08, 1.93331e-08, 2.53596e-08, 4.22892e-08, 3.7062e-08, 3.18371e-08, 2.66146e-08, 2.13943e-08, 1.61764e-08, 1.09608e-08, 5.74754e-09, 5.36581e-10, -4.67206e-09, -9.87838e-09, 4.33009e-09, 3.65871e-08, 3.21611e-08, 2.77371e-08, 2.3315e-08, 1.88949e-08, 1.44768e-08, 1.00607e-08, 5.64646e-09, 1.23423e-09, -3.17604e-09, -7.58434e-09, 5.84231e-10, 2.04447e-08, 1.65432e-08, 1.26435e-08, 8.74553e-09, 4.84928e-09, 9.54773e-10, -2.93801e-09, -6.82905e-09, -1.07184e-08, -1.4606e-08, -1.84918e-08, -5.641e-09, 2.27687e-08, 1.95547e-08, 1.63422e-08, 1.31311e-08, 9.92142e-09, 6.71317e-09, 3.50635e-09, 3.00952e-10, -2.90302e-09, -6.10556e-09, -9.30668e-09, -2.46617e-09, 1.37094e-08, 1.09125e-08, 8.11689e-09, 5.32253e-09, 2.52941e-09, -2.62472e-10, -3.05311e-09, -5.84251e-09, -8.63066e-09, -1.14176e-08, -1.42032e-08, -4.00499e-09, 1.82635e-08, 1.59987e-08, 1.3735e-08, 1.14723e-08, 9.21058e-09, 6.94987e-09, 4.69017e-09, 2.43147e-09, 1.73777e-10, -2.08291e-09, -4.3386e-09, 7.30388e-11, 1.06828e-08, 8.69573e-09, 6.70952e-09, 4.72419e-09, 2.73975e-09, 7.56189e-10, -1.22649e-09, -3.20829e-09, -5.1892e-09, -7.16923e-09, -9.14838e-09, -1.24936e-09, 1.58327e-08, 1.42497e-08, 1.26674e-08, 1.10858e-08, 9.50489e-09, 7.9247e-09, 6.34521e-09, 4.76642e-09, 3.18834e-09, 1.61096e-09, 3.42778e-11, 2.39386e-09, 8.41274e-09, 6.99495e-09, 5.57779e-09, 4.16127e-09, 2.74537e-09, 1.33011e-09, -8.45263e-11, -1.49853e-09, -2.91191e-09, -4.32466e-09, -5.73678e-09, 4.20452e-10, 1.36144e-08, 1.25056e-08, 1.13974e-08, 1.02897e-08, 9.1825e-09, 8.07576e-09, 6.96952e-09, 5.86378e-09, 4.75852e-09, 3.65376e-09, 2.54949e-09, 3.47322e-09, 6.28226e-09, 5.26023e-09, 4.23866e-09, 3.21755e-09, 2.19689e-09, 1.17668e-09, 1.56927e-10, -8.62372e-10, -1.88122e-09, -2.89961e-09, -3.91755e-09, 1.0145e-09, 1.14778e-08, 1.06983e-08, 9.91905e-09, 9.14018e-09, 8.36167e-09, 7.5835e-09, 6.80567e-09, 6.0282e-09, 5.25107e-09, 4.47428e-09, 3.69784e-09, 3.66559e-09, 4.32518e-09, 3.57941e-09, 2.83398e-09, 2.08887e-09, 1.34409e-09, 5.9965e-10, -1.44462e-10, -8.88244e-10, -1.63169e-09, -2.37481e-09, -3.1176e-09, 9.75962e-10, 9.56553e-09, 9.01639e-09, 8.4675e-09, 7.91886e-09, 7.37045e-09, 6.8223e-09, 6.27438e-09, 5.72671e-09, 5.17929e-09, 4.6321e-09, 4.08516e-09, 3.42374e-09, 2.65591e-09, 2.10513e-09, 1.55459e-09, 1.0043e-09, 4.54253e-10, -9.55487e-11, -6.45105e-10, -1.19442e-09, -1.74349e-09, -2.29231e-09, -2.84089e-09, 6.7442e-10, 7.96762e-09, 7.58167e-09, 7.19588e-09, 6.81027e-09, 6.42483e-09, 6.03956e-09, 5.65447e-09, 5.26954e-09, 4.88479e-09, 4.5002e-09, 4.11579e-09, 3.03958e-09, 1.32028e-09, 9.08812e-10, 4.97528e-10, 8.64274e-11, -3.24491e-10, -7.35226e-10, -1.14578e-09, -1.55615e-09, -1.96634e-09, -2.37634e-09, -2.78616e-09, 3.20719e-10, 6.69681e-09, 6.42763e-09, 6.15857e-09, 5.88963e-09, 5.62081e-09, 5.35211e-09, 5.08353e-09, 4.81507e-09, 4.54673e-09, 4.2785e-09, 4.0104e-09, 2.659e-09, 3.00562e-10, -1.03465e-11, -3.21117e-10, -6.31749e-10, -9.42243e-10, -1.2526e-09, -1.56282e-09, -1.8729e-09, -2.18284e-09, -2.49264e-09, -2.80231e-09, 8.24305e-12, 5.71942e-09, 5.53447e-09, 5.3496e-09, 5.16482e-09, 4.98011e-09, 4.79549e-09, 4.61095e-09, 4.42649e-09, 4.24211e-09, 4.05782e-09, 3.87361e-09, 2.33938e-09, -4.49843e-10, -6.87596e-10, -9.25243e-10, -1.16278e-09, -1.40022e-09, -1.63755e-09, -1.87478e-09, -2.1119e-09, -2.34891e-09, -2.58582e-09, -2.82262e-09, -2.34019e-10, 4.98114e-09, 4.85721e-09, 4.73334e-09, 4.60952e-09, 4.48576e-09, 4.36205e-09, 4.2384e-09, 4.1148e-09, 3.99125e-09, 3.86776e-09, 3.74433e-09, 2.09025e-09, -9.86755e-10, -1.17101e-09, -1.35518e-09, -1.53926e-09, -1.72327e-09, -1.90719e-09, -2.09103e-09, -2.27479e-09, -2.45847e-09, -2.64207e-09, -2.82558e-09, -4.07774e-10, 4.42828e-09, 4.34865e-09, 4.26904e-09, 4.18948e-09, 4.10994e-09, 4.03045e-09, 3.95099e-09, 3.87156e-09, 3.79217e-09, 3.71281e-09, 3.63349e-09, 1.90346e-09, -1.36112e-09, -1.5061e-09, -1.65101e-09, -1.79586e-09, -1.94065e-09, -2.08537e-09, -2.23003e-09, -2.37462e-09, -2.51915e-09, -2.66361e-09, -2.80801e-09, -5.24979e-10, 4.01465e-09, 3.96715e-09, 3.91967e-09, 3.87221e-09, 3.82477e-09, 3.77735e-09, 3.72995e-09, 3.68258e-09, 3.63522e-09, 3.58789e-09, 3.54058e-09, 1.76576e-09, -1.61497e-09, -1.73105e-09, -1.84707e-09, -1.96304e-09, -2.07895e-09, -2.19482e-09, -2.31064e-09, -2.4264e-09, -2.54211e-09, -2.65777e-09, -2.77338e-09, -5.99375e-10, 3.70311e-09, 3.67887e-09, 3.65464e-09, 3.63042e-09, 3.60621e-09, 3.58201e-09, 3.55783e-09, 3.53365e-09, 3.50949e-09, 3.48533e-09, 3.46119e-09]
+release_current_a = [-1.41032e-06, 1.38944e-05, 9.48512e-06, 4.74636e-06, 3.03499e-06, 1.18881e-06, 1.16124e-06, 1.10807e-06, 1.0126e-06, 1.01921e-06, 1.02581e-06, 1.03241e-06, 1.03675e-06, 1.04255e-06, 1.04907e-06, 1.05559e-06, 1.0621e-06, 1.06862e-06, 1.01757e-06, 7.29531e-07, 7.27243e-07, 7.24956e-07, 7.2267e-07, 7.20384e-07, 7.18099e-07, 7.15815e-07, 7.13531e-07, 7.11248e-07, 6.31463e-07, 4.82709e-07, 4.74859e-07, 4.67011e-07, 4.59165e-07, 4.51321e-07, 4.43479e-07, 4.3564e-07, 4.27803e-07, 4.19968e-07, 4.12136e-07, 4.04305e-07, 3.86898e-07, 3.60969e-07, 3.52457e-07, 3.43947e-07, 3.3544e-07, 3.26935e-07, 3.18433e-07, 3.09933e-07, 3.01436e-07, 2.9294e-07, 2.84448e-07, 2.75958e-07, 2.67445e-07, 2.58913e-07, 2.50428e-07, 2.41946e-07, 2.33466e-07, 2.24989e-07, 2.16514e-07, 2.08041e-07, 1.99571e-07, 1.91103e-07, 1.82638e-07, 1.74175e-07, 1.75204e-07, 1.84681e-07, 1.76907e-07, 1.69136e-07, 1.61366e-07, 1.53599e-07, 1.45834e-07, 1.38072e-07, 1.30311e-07, 1.22553e-07, 1.14797e-07, 1.07043e-07, 1.15671e-07, 1.38876e-07, 1.32306e-07, 1.25737e-07, 1.19171e-07, 1.12606e-07, 1.06044e-07, 9.94828e-08, 9.29239e-08, 8.63669e-08, 7.98117e-08, 7.32584e-08, 7.84279e-08, 9.40298e-08, 8.83244e-08, 8.26206e-08, 7.69184e-08, 7.12179e-08, 6.55189e-08, 5.98217e-08, 5.4126e-08, 4.8432e-08, 4.27395e-08, 3.70487e-08, 4.65691e-08, 6.96258e-08, 6.50328e-08, 6.04411e-08, 5.58508e-08, 5.12618e-08, 4.66741e-08, 4.20876e-08, 3.75025e-08, 3.29187e-08, 2.83363e-08, 2.37551e-08, 2.94054e-08, 4.41608e-08, 4.03187e-08, 3.64776e-08, 3.26377e-08, 2.87989e-08, 2.49612e-08, 2.11245e-08, 1.7289e-08, 1.34546e-08, 9.6212e-09, 5.78894e-09, 1.38732e-08, 3.25621e-08, 2.95894e-08, 2.66175e-08, 2.36464e-08, 2.06763e-08, 1.77069e-08, 1.47384e-08, 1.17708e-08, 8.80398e-09, 5.83803e-09, 2.87293e-09, 7.08689e-09, 1.76895e-08, 1.52428e-08, 1.27968e-08, 1.03514e-08, 7.90678e-09, 5.46283e-09, 3.01958e-09, 5.77033e-10, -1.86482e-09, -4.30598e-09, -6.74644e-09, -4.12014e-10, 1.37312e-08, 1.19233e-08, 1.0116e-08, 8.30916e-09, 6.50285e-09, 4.69706e-09, 2.89178e-09, 1.08702e-09, -7.17229e-10, -2.52096e-09, -4.32418e-09, -1.83604e-09, 4.471e-09, 2.97767e-09, 1.48476e-09, -7.72033e-12, -1.49978e-09, -2.99141e-09, -4.48261e-09, -5.97339e-09, -7.46374e-09, -8.95367e-09, -1.04432e-08, -5.66165e-09, 4.70044e-09, 3.66282e-09, 2.6255e-09, 1.58847e-09, 5.51737e-10, -4.847e-10, -1.52084e-09, -2.55669e-09, -3.59224e-09, -4.62749e-09, -5.66245e-09, -4.56367e-09, -1.56607e-09, -2.44683e-09, -3.32734e-09, -4.2076e-09, -5.08761e-09, -5.96737e-09, -6.84688e-09, -7.72613e-09, -8.60514e-09, -9.48389e-09, -1.03624e-08, -6.76493e-09, 8.15686e-10, 2.5956e-10, -2.96406e-10, -8.52215e-10, -1.40786e-09, -1.96336e-09, -2.51869e-09, -3.07386e-09, -3.62888e-09, -4.18373e-09, -4.73843e-09, -4.61624e-09, -3.89167e-09, -4.39727e-09, -4.90272e-09, -5.40802e-09, -5.91318e-09, -6.4182e-09, -6.92307e-09, -7.4278e-09, -7.93239e-09, -8.43683e-09, -8.94113e-09, -6.16473e-09, -4.6886e-10, -7.36984e-10, -1.00503e-09, -1.273e-09, -1.5409e-09, -1.80872e-09, -2.07646e-09, -2.34412e-09, -2.61171e-09, -2.87923e-09, -3.14666e-09, -3.66338e-09, -4.40193e-09, -4.68706e-09, -4.97211e-09, -5.25707e-09, -5.54195e-09, -5.82675e-09, -6.11147e-09, -6.39611e-09, -6.68067e-09, -6.96515e-09, -7.24954e-09, -5.01291e-09, -5.32836e-10, -6.35832e-10, -7.38799e-10, -8.41736e-10, -9.44644e-10, -1.04752e-09, -1.15037e-09, -1.25319e-09, -1.35598e-09, -1.45874e-09, -1.56148e-09, -2.47438e-09, -4.10826e-09, -4.26912e-09, -4.42994e-09, -4.59072e-09, -4.75144e-09, -4.91213e-09, -5.07276e-09, -5.23335e-09, -5.3939e-09, -5.5544e-09, -5.71485e-09, -3.82282e-09, -1.04302e-10, -1.17129e-10, -1.29952e-10, -1.42772e-10, -1.55588e-10, -1.684e-10, -1.81209e-10, -1.94014e-10, -2.06815e-10, -2.19613e-10, -2.32407e-10, -1.37867e-09, -3.53359e-09, -3.62783e-09, -3.72203e-09, -3.81621e-09, -3.91037e-09, -4.0045e-09, -4.0986e-09, -4.19267e-09, -4.28672e-09, -4.38074e-09, -4.47473e-09, -2.799e-09, 4.51578e-10, 4.84836e-10, 5.18084e-10, 5.51323e-10, 5.84553e-10, 6.17773e-10, 6.50983e-10, 6.84184e-10, 7.17376e-10, 7.50558e-10, 7.83731e-10, -4.91356e-10, -2.93065e-09, -2.99152e-09, -3.05237e-09, -3.1132e-09, -3.17402e-09, -3.23482e-09, -3.2956e-09, -3.35636e-09, -3.4171e-09, -3.47783e-09, -3.53854e-09, -1.99849e-09, 9.66084e-10, 1.02046e-09, 1.07481e-09, 1.12915e-09, 1.18348e-09, 1.23779e-09, 1.29208e-09, 1.34636e-09, 1.40062e-09, 1.45487e-09, 1.5091e-09, 1.70459e-10, -2.40769e-09, -2.4536e-09, -2.49949e-09, -2.54537e-09, -2.59124e-09, -2.63709e-09, -2.68293e-09, -2.72876e-09, -2.77457e-09, -2.82037e-09, -2.86616e-09, -1.41223e-09, 1.37629e-09, 1.43831e-09, 1.50031e-09, 1.5623e-09, 1.62427e-09, 1.68622e-09, 1.74815e-09, 1.81006e-09, 1.87196e-09, 1.93384e-09, 1.9957e-09, 6.33044e-10, -1.99728e-09, -2.03783e-09, -2.07838e-09, -2.11891e-09, -2.15943e-09, -2.19994e-09, -2.24044e-09, -2.28093e-09, -2.32141e-09, -2.36187e-09, -2.40232e-09, -1.00496e-09, 1.6719e-09, 1.7348e-09, 1.79769e-09, 1.86056e-09, 1.92341e-09, 1.98624e-09, 2.04905e-09, 2.11185e-09, 2.17462e-09, 2.23738e-09, 2.30013e-09, 9.36743e-10, -1.69574e-09, -1.73553e-09, -1.77531e-09, -1.81508e-09, -1.85484e-09, -1.89459e-09, -1.93432e-09, -1.97405e-09, -2.01376e-09, -2.05346e-09, -2.09315e-09, -7.35317e-10, 1.86616e-09, 1.92693e-09, 1.98768e-09, 2.04842e-09, 2.10914e-09, 2.16984e-09, 2.23052e-09, 2.29118e-09, 2.35183e-09, 2.41246e-09, 2.47308e-09]

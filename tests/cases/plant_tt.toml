@@ -1,4 +1,4 @@
-# figures from signoff sim signoff/ostinato.toml model --corner tt (schematic), written by model/bench.py into the run's figures.toml on the working tree of 2026-12-19 with the buffered pump, the resized filter and the low-noise regulator
+# figures from signoff sim signoff/ostinato.toml model --corner tt (schematic), written by model/bench.py into the run's figures.toml on the working tree of 2026-12-19 with the 14.2 kohm, 0.52 pF loop filter
 corner = "tt"
 vdd_v = 1.8
 temperature_c = 27.0
@@ -11,15 +11,15 @@ divide = 16
 up_a = 1.02175e-05  # up current at vctrl = preset
 down_a = 1.02413e-05  # down current at vctrl = preset
 preset_v = 1.05114  # vctrl that cp_preset (with cp_hold) settles to
-preset_settle_s = 5.14959e-07  # time for the preset to bring vctrl from 0.6 V to within 10 mV
+preset_settle_s = 4.59232e-07  # time for the preset to bring vctrl from 0.6 V to within 10 mV
 hold_leakage_a = -5.33804e-12  # net current into vctrl with cp_hold on (negative lowers vctrl)
 rail_low_v = 0.184  # lowest vctrl the pump can pull to, with its currents within 10 %
 rail_high_v = 1.584  # highest
 
 [filter]
-r_ohm = 9312.55  # series zero resistor
-c1_f = 5.18158e-11  # series capacitor
-c2_f = 1.47781e-12  # shunt capacitor
+r_ohm = 14509.8  # series zero resistor
+c1_f = 5.18166e-11  # series capacitor
+c2_f = 5.12058e-13  # shunt capacitor
 
 [regulator]
 gain = 0.999976  # dc gain from vctrl to vreg
@@ -57,4 +57,4 @@ lock_vctrl_v = 1.06167
 gain_hz_per_v = 1.70505e+09
 pump_overlap_s = 3.8e-10
 release_step_s = 2.5e-10
-release_current_a = [5.56478e-07, 1.85226e-05, 9.46788e-06, 3.20103e-06, 1.82659e-06, 1.21505e-06, 1.12398e-06, 9.60137e-07, 9.66336e-07, 9.72532e-07, 8.74528e-07, 8.14738e-07, 8.17897e-07, 8.21054e-07, 8.2421e-07, 8.27364e-07, 6.45275e-07, 4.16788e-07, 4.12498e-07, 4.0821e-07, 4.03924e-07, 3.99641e-07, 3.9536e-07, 3.91081e-07, 2.51316e-07, 2.12246e-07, 2.04955e-07, 1.97668e-07, 1.90384e-07, 1.83104e-07, 1.75828e-07, 1.68556e-07, 1.61288e-07, 1.54023e-07, 1.46762e-07, 1.35843e-07, 1.09724e-07, 1.02071e-07, 9.44209e-08, 8.67751e-08, 7.91332e-08, 7.14953e-08, 6.38613e-08, 5.62313e-08, 4.86053e-08, 4.09832e-08, 3.3365e-08, 3.33884e-08, 6.51287e-08, 5.83653e-08, 5.16054e-08, 4.4849e-08, 3.80961e-08, 3.13467e-08, 2.46008e-08, 1.78583e-08, 1.11194e-08, 4.38398e-09, -2.34797e-09, -2.72189e-09, 2.32934e-08, 1.72732e-08, 1.12562e-08, 5.24222e-09, -7.68611e-10, -6.77633e-09, -1.27809e-08, -1.87824e-08, -2.47808e-08, -3.07761e-08, -3.67683e-08, -3.04958e-08, 2.66929e-08, 2.20632e-08, 1.7436e-08, 1.28111e-08, 8.1887e-09, 3.56865e-09, -1.049e-09, -5.66427e-09, -1.02771e-08, -1.48876e-08, -1.94957e-08, -1.86692e-08, 4.71557e-09, 7.14155e-10, -3.28519e-09, -7.28247e-09, -1.12777e-08, -1.52708e-08, -1.92619e-08, -2.32509e-08, -2.72378e-08, -3.12227e-08, -3.52055e-08, -2.9334e-08, 1.74484e-08, 1.45591e-08, 1.16713e-08, 8.78498e-09, 5.90017e-09, 3.01686e-09, 1.35049e-10, -2.74527e-09, -5.62411e-09, -8.50144e-09, -1.13773e-08, -1.11745e-08, 1.80669e-09, -7.25093e-10, -3.25556e-09, -5.78472e-09, -8.31257e-09, -1.08391e-08, -1.33643e-08, -1.58883e-08, -1.84109e-08, -2.09322e-08, -2.34522e-08, -1.88019e-08, 1.56173e-08, 1.38924e-08, 1.21684e-08, 1.04453e-08, 8.72311e-09, 7.00179e-09, 5.28137e-09, 3.56184e-09, 1.84319e-09, 1.25439e-10, -1.59142e-09, -2.30992e-09, 1.11428e-09, -4.89831e-10, -2.09311e-09, -3.69556e-09, -5.29718e-09, -6.89797e-09, -8.49793e-09, -1.00971e-08, -1.16954e-08, -1.32928e-08, -1.48895e-08, -1.11766e-08, 1.45801e-08, 1.35718e-08, 1.2564e-08, 1.15568e-08, 1.05501e-08, 9.54387e-09, 8.53819e-09, 7.53304e-09, 6.52841e-09, 5.5243e-09, 4.52071e-09, 3.119e-09, 6.25418e-11, -9.83486e-10, -2.02897e-09, -3.07392e-09, -4.11832e-09, -5.16218e-09, -6.2055e-09, -7.24829e-09, -8.29053e-09, -9.33223e-09, -1.03734e-08, -7.24547e-09, 1.31919e-08, 1.26124e-08, 1.20332e-08, 1.14543e-08, 1.08757e-08, 1.02974e-08, 9.71946e-09, 9.14177e-09, 8.56438e-09, 7.98729e-09, 7.4105e-09, 5.60566e-09, -1.29928e-09, -2.01074e-09, -2.72183e-09, -3.43255e-09, -4.14291e-09, -4.8529e-09, -5.56252e-09, -6.27177e-09, -6.98065e-09, -7.68917e-09, -8.39732e-09, -5.61407e-09, 1.16653e-08, 1.13435e-08, 1.10219e-08, 1.07005e-08, 1.03792e-08, 1.00581e-08, 9.73721e-09, 9.41645e-09, 9.09585e-09, 8.77541e-09, 8.45514e-09, 6.43788e-09, -2.62631e-09, -3.13338e-09, -3.6402e-09, -4.14675e-09, -4.65304e-09, -5.15907e-09, -5.66483e-09, -6.17033e-09, -6.67557e-09, -7.18055e-09, -7.68527e-09, -5.10551e-09, 1.0281e-08, 1.01175e-08, 9.954e-09, 9.79062e-09, 9.62733e-09, 9.46412e-09, 9.301e-09, 9.13796e-09, 8.97501e-09, 8.81214e-09, 8.64935e-09, 6.52866e-09, -3.72207e-09, -4.10069e-09, -4.47912e-09, -4.85735e-09, -5.23539e-09, -5.61323e-09, -5.99088e-09, -6.36833e-09, -6.74558e-09, -7.12264e-09, -7.49951e-09, -5.04579e-09, 9.16062e-09, 9.09672e-09, 9.03284e-09, 8.969e-09, 8.9052e-09, 8.84142e-09, 8.77768e-09, 8.71398e-09, 8.6503e-09, 8.58666e-09, 8.52305e-09, 6.35728e-09, -4.53736e-09, -4.83287e-09, -5.12824e-09, -5.42345e-09, -5.71851e-09, -6.01341e-09, -6.30816e-09, -6.60276e-09, -6.89721e-09, -7.19151e-09, -7.48565e-09, -5.1166e-09, 8.31027e-09, 8.31049e-09, 8.31071e-09, 8.31093e-09, 8.31115e-09, 8.31137e-09, 8.31158e-09, 8.3118e-09, 8.31202e-09, 8.31224e-09, 8.31246e-09, 6.13235e-09, -5.10103e-09, -5.34145e-09, -5.58173e-09, -5.8219e-09, -6.06194e-09, -6.30185e-09, -6.54164e-09, -6.78131e-09, -7.02085e-09, -7.26027e-09, -7.49956e-09, -5.19275e-09, 7.68579e-09, 7.72785e-09, 7.7699e-09, 7.81192e-09, 7.85391e-09, 7.89589e-09, 7.93785e-09, 7.97978e-09, 8.02169e-09, 8.06358e-09, 8.10545e-09, 5.92743e-09, -5.46805e-09, -5.67124e-09, -5.87432e-09, -6.0773e-09, -6.28017e-09, -6.48294e-09, -6.68561e-09, -6.88817e-09, -7.09062e-09, -7.29297e-09, -7.49522e-09, -5.23787e-09, 7.23204e-09, 7.30154e-09, 7.37102e-09, 7.44045e-09, 7.50985e-09, 7.57922e-09, 7.64855e-09, 7.71784e-09, 7.7871e-09, 7.85632e-09, 7.9255e-09, 5.75865e-09, -5.69275e-09, -5.87045e-09, -6.04806e-09, -6.22557e-09, -6.40299e-09, -6.58032e-09, -6.75756e-09, -6.9347e-09, -7.11176e-09, -7.28872e-09, -7.46559e-09, -5.24995e-09, 6.89978e-09, 6.98723e-09, 7.07462e-09, 7.16197e-09, 7.24928e-09, 7.33654e-09, 7.42376e-09, 7.51093e-09, 7.59805e-09, 7.68513e-09, 7.77217e-09, 5.62177e-09, -5.81894e-09, -5.97897e-09, -6.13891e-09, -6.29878e-09, -6.45856e-09, -6.61825e-09, -6.77787e-09, -6.9374e-09, -7.09685e-09, -7.25621e-09, -7.4155e-09, -5.23657e-09, 6.65096e-09, 6.74997e-09, 6.84892e-09, 6.94783e-09, 7.04669e-09, 7.14549e-09, 7.24424e-09, 7.34295e-09, 7.4416e-09, 7.5402e-09, 7.63874e-09, 5.50806e-09, -5.87886e-09, -6.02648e-09, -6.17403e-09, -6.32151e-09, -6.4689e-09, -6.61623e-09, -6.76347e-09, -6.91064e-09, -7.05773e-09, -7.20475e-09, -7.35169e-09, -5.20611e-09, 6.45836e-09, 6.56465e-09, 6.67089e-09, 6.77707e-09, 6.8832e-09, 6.98927e-09, 7.09528e-09, 7.20125e-09, 7.30715e-09, 7.413e-09, 7.5188e-09, 5.4099e-09, -5.89488e-09, -6.03366e-09, -6.17237e-09, -6.31102e-09]
+release_current_a = [3.58598e-07, 1.19057e-05, 6.06216e-06, 2.05629e-06, 1.26263e-06, 9.21657e-07, 9.4284e-07, 9.73318e-07, 9.82857e-07, 9.92393e-07, 9.90222e-07, 9.9216e-07, 1.00106e-06, 1.00996e-06, 1.01885e-06, 1.02775e-06, 8.81422e-07, 6.93801e-07, 6.91221e-07, 6.88642e-07, 6.86063e-07, 6.83486e-07, 6.80909e-07, 6.78333e-07, 5.3405e-07, 4.92877e-07, 4.84496e-07, 4.76118e-07, 4.67742e-07, 4.59369e-07, 4.50999e-07, 4.044e-07, 3.80519e-07, 3.70421e-07, 3.60327e-07, 3.50237e-07, 3.40149e-07, 3.30065e-07, 3.19203e-07, 3.07385e-07, 2.97228e-07, 2.87075e-07, 2.76925e-07, 2.66779e-07, 2.56636e-07, 2.46496e-07, 2.36237e-07, 2.24247e-07, 2.14052e-07, 2.0386e-07, 1.93672e-07, 1.83487e-07, 1.73306e-07, 1.63128e-07, 1.52953e-07, 1.42782e-07, 1.32614e-07, 1.40174e-07, 1.59034e-07, 1.50403e-07, 1.41775e-07, 1.3315e-07, 1.24528e-07, 1.15908e-07, 1.07291e-07, 9.86777e-08, 9.00668e-08, 1.06459e-07, 9.88069e-08, 9.10355e-08, 8.32667e-08, 7.55005e-08, 6.77368e-08, 5.99757e-08, 5.22172e-08, 4.44613e-08, 3.6708e-08, 6.83978e-08, 7.6597e-08, 7.064e-08, 6.46851e-08, 5.87321e-08, 5.27811e-08, 4.68321e-08, 4.0885e-08, 3.49399e-08, 2.89968e-08, 2.30557e-08, 1.71166e-08, 3.45466e-08, 3.80596e-08, 3.31861e-08, 2.83142e-08, 2.34439e-08, 1.85753e-08, 1.37083e-08, 8.84286e-09, 3.97906e-09, -8.83109e-10, -5.74367e-09, -1.06026e-08, 1.75857e-08, 2.60915e-08, 2.27361e-08, 1.93818e-08, 1.60285e-08, 1.26764e-08, 9.32543e-09, 5.97555e-09, 2.62678e-09, -7.20872e-10, -4.06741e-09, -6.10451e-09, 7.80946e-09, 5.079e-09, 2.34945e-09, -3.79196e-10, -3.10693e-09, -5.83376e-09, -8.55968e-09, -1.12847e-08, -1.40088e-08, -1.6732e-08, -1.94543e-08, -1.98942e-08, 7.48065e-09, 5.82959e-09, 4.17907e-09, 2.5291e-09, 8.79675e-10, -7.69198e-10, -2.41752e-09, -4.0653e-09, -5.71253e-09, -7.35921e-09, -9.00535e-09, -1.01369e-08, -5.0017e-09, -6.40546e-09, -7.80876e-09, -9.21159e-09, -1.0614e-08, -1.20159e-08, -1.34173e-08, -1.48182e-08, -1.62187e-08, -1.76188e-08, -1.90184e-08, -1.88584e-08, 3.08266e-10, -3.59748e-10, -1.02754e-09, -1.69511e-09, -2.36246e-09, -3.02958e-09, -3.69649e-09, -4.36317e-09, -5.02963e-09, -5.69587e-09, -6.36189e-09, -7.07773e-09, -8.40343e-09, -9.09222e-09, -9.78079e-09, -1.04691e-08, -1.11572e-08, -1.18451e-08, -1.25327e-08, -1.32202e-08, -1.39074e-08, -1.45943e-08, -1.5281e-08, -1.48571e-08, -8.94979e-10, -1.06095e-09, -1.22686e-09, -1.39271e-09, -1.55851e-09, -1.72426e-09, -1.88995e-09, -2.05559e-09, -2.22117e-09, -2.3867e-09, -2.55217e-09, -3.0913e-09, -8.18641e-09, -8.52674e-09, -8.86696e-09, -9.20707e-09, -9.54706e-09, -9.88694e-09, -1.02267e-08, -1.05664e-08, -1.09059e-08, -1.12453e-08, -1.15847e-08, -1.10622e-08, -3.50016e-11, 2.95731e-11, 9.41263e-11, 1.58658e-10, 2.23168e-10, 2.87657e-10, 3.52125e-10, 4.16571e-10, 4.80995e-10, 5.45398e-10, 6.0978e-10, 1.3429e-10, -6.92258e-09, -7.1111e-09, -7.29955e-09, -7.48794e-09, -7.67627e-09, -7.86454e-09, -8.05274e-09, -8.24088e-09, -8.42896e-09, -8.61698e-09, -8.80493e-09, -8.25894e-09, 1.23388e-09, 1.38982e-09, 1.5457e-09, 1.70154e-09, 1.85732e-09, 2.01306e-09, 2.16874e-09, 2.32437e-09, 2.47994e-09, 2.63547e-09, 2.79094e-09, 2.33074e-09, -5.63462e-09, -5.76763e-09, -5.90059e-09, -6.0335e-09, -6.16637e-09, -6.2992e-09, -6.43198e-09, -6.56472e-09, -6.69741e-09, -6.83006e-09, -6.96267e-09, -6.42315e-09, 2.30976e-09, 2.49205e-09, 2.67428e-09, 2.85644e-09, 3.03855e-09, 3.2206e-09, 3.40258e-09, 3.58451e-09, 3.76637e-09, 3.94818e-09, 4.12992e-09, 3.66766e-09, -4.64499e-09, -4.76501e-09, -4.88499e-09, -5.00493e-09, -5.12484e-09, -5.2447e-09, -5.36452e-09, -5.4843e-09, -5.60404e-09, -5.72375e-09, -5.84341e-09, -5.31956e-09, 3.04893e-09, 3.23075e-09, 3.41251e-09, 3.59421e-09, 3.77585e-09, 3.95743e-09, 4.13895e-09, 4.32041e-09, 4.5018e-09, 4.68314e-09, 4.86442e-09, 4.3964e-09, -3.98657e-09, -4.10954e-09, -4.23247e-09, -4.35535e-09, -4.4782e-09, -4.601e-09, -4.72377e-09, -4.84649e-09, -4.96917e-09, -5.09181e-09, -5.21441e-09, -4.70677e-09, 3.48379e-09, 3.65647e-09, 3.82908e-09, 4.00164e-09, 4.17414e-09, 4.34658e-09, 4.51897e-09, 4.6913e-09, 4.86357e-09, 5.03578e-09, 5.20794e-09, 4.73561e-09, -3.59305e-09, -3.72288e-09, -3.85266e-09, -3.98241e-09, -4.1121e-09, -4.24176e-09, -4.37137e-09, -4.50094e-09, -4.63046e-09, -4.75995e-09, -4.88939e-09, -4.39557e-09, 3.69585e-09, 3.85842e-09, 4.02093e-09, 4.18338e-09, 4.34578e-09, 4.50813e-09, 4.67042e-09, 4.83266e-09, 4.99485e-09, 5.15698e-09, 5.31906e-09, 4.84521e-09, -3.38073e-09, -3.51662e-09, -3.65246e-09, -3.78826e-09, -3.92402e-09, -4.05973e-09, -4.1954e-09, -4.33102e-09, -4.46659e-09, -4.60212e-09, -4.73761e-09, -4.25486e-09, 3.76436e-09, 3.91854e-09, 4.07266e-09, 4.22673e-09, 4.38075e-09, 4.53472e-09, 4.68864e-09, 4.84251e-09, 4.99632e-09, 5.15009e-09, 5.3038e-09, 4.83101e-09, -3.27903e-09, -3.41887e-09, -3.55866e-09, -3.6984e-09, -3.83809e-09, -3.97774e-09, -4.11735e-09, -4.2569e-09, -4.39641e-09, -4.53588e-09, -4.67529e-09, -4.20132e-09, 3.74999e-09, 3.89797e-09, 4.04589e-09, 4.19377e-09, 4.3416e-09, 4.48938e-09, 4.63711e-09, 4.78479e-09, 4.93242e-09, 5.08e-09, 5.22753e-09, 4.75772e-09, -3.23757e-09, -3.37929e-09, -3.52096e-09, -3.66258e-09, -3.80415e-09, -3.94568e-09, -4.08716e-09, -4.2286e-09, -4.36999e-09, -4.51133e-09, -4.65262e-09, -4.18584e-09, 3.69352e-09, 3.83714e-09, 3.9807e-09, 4.12422e-09, 4.26769e-09, 4.41111e-09, 4.55448e-09, 4.69781e-09, 4.84109e-09, 4.98432e-09, 5.1275e-09]
