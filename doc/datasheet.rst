@@ -164,4 +164,264 @@ clock.
        [7:5] state: 0 reset, 1 settle, 2 band search, 3 acquire, 4 trim, 5 ready, 6 holdover, 7 failed (read only)
      - 0x00
 
-@@RESULTS@@
+Results
+-------
+
+Every figure below is from the schematic: no block is drawn yet, so none comes from an extracted layout. The table is
+written by ``doc/results.py`` from the CI run of commit 9be2f32 (``.ci/run`` in a clean clone, ``signoff run
+signoff/ostinato.toml``, which ended SIGNOFF OPEN with both planted faults caught). The model bench's figures come from
+the phase-domain model, fed by block runs on transistors at each corner. The loop bench's settling run has pfd, pump,
+filter and regulator on transistors with a behavioural ring and divider fitted to the ring's own runs at the corner;
+its trim search and lock run are the whole IP on transistors. The taps bench's duty and skew rows run 10 fixed-seed
+mismatch samples at each corner. Rows that stay open are listed with their reasons in ``signoff/pending``.
+
+.. include:: results.rst
+
+Loop
+~~~~
+
+The model gives a crossover of 2.49, 2.81 and 2.15 MHz at tt, slow and fast, where the pump's 9.7 to 10.8 uA and the
+ring's gain of 1.57 to 1.84 GHz/V in its chosen band (4, 6 and 1) meet the 14.2 kohm, 52 pF and 0.52 pF filter, the
+regulator's measured response and half a reference period of sampling delay. The closed-loop bandwidth is 3.2 to
+5.3 MHz, above the specification's 2 MHz: with the 2 MHz loop of the first filter the lock run's error fell only about
+20% a reference cycle and read 58.8 ps at tt (loop bench, schematic, before the change), so the binding lock rows took the wider loop and the stretch bandwidth
+row is missed (design review DR-30, and the design failure notes, Closed loop).
+
+The settling run starts from the preset codes and voltages with a 1 ns phase error, and from the preset's frequency
+in the chosen band, 782.1, 783.2 and 798.3 MHz. It ran 150, 150 and 100 reference cycles at tt, slow and fast, until
+the error had spanned under 10 ps over the last ten, and the error over those ten was 38.3, 39.6 and 22.4 ps. The tail
+is the filter zero's, near 200 kHz. The model's step response from the same start differs from it by at most 12.8,
+17.2 and 11.5% of the step, largest in the second reference cycle, with errors near 1 ns; the likely cause is the
+regulator slewing on those first pulses, which no separate run has confirmed.
+
+The trim search stepped the bank from the MSB on the whole IP with vctrl held at its 800 MHz point and settled at codes
+16, 8 and 23. The lock run then started 200.0, 200.1 and 199.9 ps from lock at its own 800 MHz point, and over its last
+five of ten reference cycles its largest error was 15.3, 23.8 and 32.4 ps, with no miscounted cycle, a pump charge
+of −6.2, −5.7 and −6.7 fC against the starting error, and an output of 799.70, 799.97 and 799.49 MHz.
+
+.. list-table:: Loop bench CPU minutes in the CI run (each run's own rusage, with the other benches sharing the cores)
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - slow
+     - fast
+   * - block runs for the model
+     - 1.6
+     - 1.5
+     - 2.8
+   * - settling run
+     - 4.97
+     - 4.65
+     - 3.20
+   * - trim search, with its warm start and 800 MHz point
+     - 5.05
+     - 4.60
+     - 6.72
+   * - lock run, with its short run
+     - 14.96
+     - 14.87
+     - 17.11
+   * - whole bench
+     - 26.6
+     - 25.6
+     - 29.8
+
+The plan gives the loop bench 20 CPU-minutes a corner, and it takes 25.6 to 29.8 in CI, so that share is missed; the
+lock run alone, ten reference cycles at 200 steps a cycle of the whole IP, is 15 to 17 of them. The whole of CI stays
+within its 180 core-minutes (below).
+
+Jitter and phase noise
+~~~~~~~~~~~~~~~~~~~~~~
+
+The integrated jitter from 10 kHz to 25 MHz is an estimate from simulated sensitivities and device noise: each source's
+noise density, from ngspice noise analyses of its block at the lock point (or, for the ring, its impulse sensitivity
+from charge kicks in one transient and its devices' noise), is shaped by its own transfer to the output in the model.
+No noiseless transient is read as random jitter. The reference's density is an assumed −145 dBc/Hz floor at 50 MHz,
+not a measured source.
+
+.. list-table:: Jitter by source, ps rms (model bench, estimate)
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - slow
+     - fast
+   * - filter resistor
+     - 4.66
+     - 5.03
+     - 4.29
+   * - charge pump
+     - 2.04
+     - 2.68
+     - 1.53
+   * - regulator output
+     - 1.48
+     - 1.67
+     - 1.30
+   * - ring
+     - 1.08
+     - 1.23
+     - 0.97
+   * - reference (assumed floor)
+     - 0.58
+     - 0.63
+     - 0.54
+   * - divider
+     - 0.29
+     - 0.41
+     - 0.23
+   * - pfd
+     - 0.19
+     - 0.30
+     - 0.17
+   * - total
+     - 5.45
+     - 6.12
+     - 4.87
+
+.. image:: phase_noise.png
+
+The free-running ring's noise at 1 MHz offset is −107.0, −105.8 and −108.3 dBc/Hz, and the regulator's output noise
+from 1 to 25 MHz is 4.7, 5.8 and 3.6 nV/√Hz. The model's own estimate of the period jitter under 50 mV of supply ripple
+at 1 MHz, through the regulator's measured rejection and the ring's gain, is 0.46, 0.39 and 0.51 ps peak to peak; the
+supply bench that judges this row on transistors is not built yet.
+
+Lock time
+~~~~~~~~~
+
+From the release of reset to ``ready`` the logic, closed around the model's plant at each corner's figures, takes
+12.94, 12.97 and 12.96 us (model bench, logic harness): 100 reference cycles of settle, 8 bands of 38 cycles, acquire,
+the line's ring-up and 5 trim steps of 16 cycles.
+
+Whole IP on transistors
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make loop-transistors CORNER=...`` keeps the first cut's settling run of the whole IP on transistors, a longer run that
+CI does not make: its own band search, then 2 us (100 reference cycles) from the preset codes and voltages with the
+divider about 1 ns late, at 50 steps a clock cycle. Its last runs, with the filter of commit 9be2f32, each a
+``signoff sim`` of that target at one corner with other runs sharing the cores:
+
+.. list-table:: Settling run of the whole IP on transistors (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - band chosen
+     - 4
+     - 6
+     - 1
+   * - starting error, ps
+     - −1176
+     - −1106
+     - −995
+   * - largest error over the last ten of 100 cycles, ps
+     - 126.9
+     - 98.8
+     - 38.9
+   * - spread of the error over those ten cycles, ps
+     - 30.3
+     - 28.2
+     - 3.9
+   * - vctrl at the end, V
+     - 1.062
+     - 1.061
+     - 1.052
+   * - CPU minutes of the settling run
+     - 46.7
+     - 43.8
+     - 60.8
+
+At tt and slow the run had not settled in its 2 us: the band's preset frequency was 786.6 and 789.4 MHz, and the
+wider loop's slow tail from its zero near 200 kHz still held about 100 ps, as the loop bench's settling run also does
+after 100 cycles (about 105 and 110 ps at tt and slow) before it goes on to 150. The fast run ended within 50 ps with
+a spread under 10 ps. The rows judge the loop bench's runs, not these.
+
+
+CPU time of CI
+~~~~~~~~~~~~~~
+
+CI aims at 30 minutes and must stay within about 180 core-minutes. The CI run of commit 9be2f32 took 42 minutes of wall
+time on 8 cores. The model and loop benches print their own CPU minutes (rusage of the script and its ngspice runs).
+The deck benches' CPU minutes come from running that CI run's own decks again with ngspice under ``/usr/bin/time``,
+five at a time, with figures within 0.01% of CI's; the logic bench's from ``time`` around ``signoff sim`` at tt.
+
+.. list-table:: CPU minutes
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+     - total
+   * - ring
+     - 3.55
+     - 2.61
+     - 3.03
+     - 9.2
+   * - divider
+     - 0.53
+     - 0.52
+     - 0.55
+     - 1.6
+   * - taps, nominal
+     - 1.60
+     - 1.53
+     - 2.04
+     - 5.2
+   * - taps, 10 mismatch samples
+     - 8.29
+     - 8.00
+     - 9.38
+     - 25.7
+   * - gate
+     - 1.76
+     - 1.80
+     - 1.83
+     - 5.4
+   * - model
+     - 2.49
+     - 2.16
+     - 3.62
+     - 8.3
+   * - loop
+     - 26.6
+     - 25.6
+     - 29.8
+     - 82.0
+   * - logic (no corners)
+     - 1.8
+     -
+     -
+     - 1.8
+   * - faults: model bench with the filter fault, logic bench with the logic fault
+     -
+     -
+     -
+     - 10.2
+   * - tests and lint
+     -
+     -
+     -
+     - 0.8
+
+The whole run is about 150 core-minutes, within the 180, of which the loop bench is more than half.
+
+
+Planted faults
+--------------
+
+Each planted fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project. In the CI run of
+commit 9be2f32 both were caught. The loop filter's zero resistor drawn at a tenth of its length (about 1.8 kohm) gave
+a phase margin of 17.1 to 23.0° in the model bench against at least 55. The logic's lock window restarted every 32
+cycles failed the logic bench's cases ``fastest_band_short``, ``loop_rails_short`` and ``loop_rails_slightly_short``.
+
+Not yet built
+-------------
+
+The supply-ripple bench, the logic's stock OpenROAD flow (slack, routing and power), the layout of the tap array
+(DRC, LVS, extraction, and the resonance shift and trim code from the schematic line to the extracted line, which the
+specification asks for), the circuit fault caught by a short bench and the layout fault. The receivers' mismatch
+(row ``skew_mismatch``) is redesigned with the layout. Each is listed in ``signoff/pending``.

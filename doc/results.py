@@ -41,14 +41,12 @@ def rows():
 def limit(row):
     low, high = row.get("min"), row.get("max")
     if low is not None and high is not None:
-        text = f"{low:g} to {high:g}"
-    elif low is not None:
-        text = f"at least {low:g}"
-    elif high is not None:
-        text = f"at most {high:g}"
-    else:
-        text = "reported"
-    return text + (", stretch" if row.get("stretch") else "")
+        return f"{low:g} to {high:g}"
+    if low is not None:
+        return f"at least {low:g}"
+    if high is not None:
+        return f"at most {high:g}"
+    return "no limit"
 
 
 def values(run):
@@ -68,9 +66,20 @@ def values(run):
 
 def cell(numbers):
     if not numbers:
-        return "not run"
+        return "not built"
     low, high = min(numbers), max(numbers)
     return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+
+
+def status(row, numbers):
+    """met, missed or not built, from the figures at the corners that the row judges"""
+    if not numbers:
+        return "not built"
+    low, high = row.get("min"), row.get("max")
+    if low is None and high is None:
+        return "reported"
+    inside = all((low is None or number >= low) and (high is None or number <= high) for number in numbers)
+    return ("met" if inside else "missed") + (", stretch" if row.get("stretch") else "")
 
 
 def table(run):
@@ -82,13 +91,15 @@ def table(run):
         corners = row.get("corners", CORNERS)
         cells = [cell(figures.get((row["name"], corner), [])) if corner in corners else "" for corner in CORNERS]
         samples = f", {row['samples']} samples" if row.get("samples") else ""
-        lines.append((f"{row['name']} ({row.get('unit', '')}, {limit(row)}{samples})", *cells, source))
+        judged = [number for corner in corners for number in figures.get((row["name"], corner), [])]
+        lines.append((f"{row['name']} ({row.get('unit', '')}, {limit(row)}{samples})", *cells, status(row, judged),
+                      source))
     return lines
 
 
 def rst(lines):
     out = [".. list-table::", "   :header-rows: 1", "", "   * - Row (unit, limit)", "     - tt", "     - slow",
-           "     - fast", "     - Bench and run"]
+           "     - fast", "     - Status", "     - Bench and run"]
     for name, *cells, source in lines:
         out.append(f"   * - ``{name.split(' ')[0]}`` {name[len(name.split(' ')[0]) + 1:]}")
         out += [f"     - {text}" for text in cells] + [f"     - {source}"]
@@ -96,7 +107,7 @@ def rst(lines):
 
 
 def markdown(lines):
-    out = ["| Row (unit, limit) | tt | slow | fast | Bench and run |", "|---|---|---|---|---|"]
+    out = ["| Row (unit, limit) | tt | slow | fast | Status | Bench and run |", "|---|---|---|---|---|---|"]
     out += [f"| `{name.split(' ')[0]}` {name[len(name.split(' ')[0]) + 1:]} | " + " | ".join(cells) + f" | {source} |"
             for name, *cells, source in lines]
     return "\n".join(out) + "\n"

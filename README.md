@@ -13,76 +13,103 @@ ref_clk ─► pfd ─up/dn─► charge_pump ─► loop_filter ─vctrl─► 
                                                                                                           replica │  taps 0..15, far, trim[4:0]
                                                                                                                   ▼
                                                                                                    detector ◄── far  ─► det_early
+
+ref_clk, fb_clk, det_early ─► ostinato_logic (rtl/) ─► band[2:0], trim[4:0], cp_preset, cp_hold, line_en, gate_en
+                                     ▲ │
+                      register port ─┘ └─► ready, locked, lor, band_fail, trim_fail, state[2:0]
 ```
+
+The control logic brings the IP up by itself: it presets vctrl, picks the ring band nearest 800 MHz, waits for lock,
+enables the line, trims the tank to resonance from the detector, and then enables `clk_out`. It holds the pump when the
+reference stops and reacquires when it returns.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the sign-off run that made it. The loop
-figures come from the `loop` bench, whose settling and lock runs are on transistors.
+Every figure is from the schematic (no block is drawn yet, so none is from an extracted layout), from the CI run of
+commit 9be2f32: `.ci/run` in a clean clone with an empty HOME, 42 minutes of wall time on 8 cores, ending SIGNOFF OPEN
+with both planted faults caught and every failed row on the pending list. "Model bench" figures come from the
+phase-domain model fed by block runs on transistors at the corner, and the jitter is an estimate from simulated
+sensitivities and device noise. "Lock run" figures are the whole IP on transistors for ten reference cycles; the
+settling run has a behavioural ring and divider fitted at the corner. The datasheet gives the
+runs behind each figure, the jitter by source, the CPU minutes of each bench and what is not built yet.
 
-The figures are from the CI run of commit a6c9cd3 (`signoff run signoff/ostinato.toml`), on the schematic with no
-mismatch unless a sample count is given. In that run the loop bench at the fast corner reached the end of its
-settling run and was then stopped by its 60-minute time-out during the lock run, so its settling figure below was read
-from that run's own `settle.txt`, and CI printed no lock-run figures for it. The time-out is now 100 minutes.
+| Row (unit, limit) | tt | slow | fast | Status | Bench and run |
+|---|---|---|---|---|---|
+| `tuning_low` (MHz, at most 640) | 253.3 | 203.4 | 327.4 | met | ring bench, transistors |
+| `tuning_high` (MHz, at least 960) | 1742 | 1371 | 2241 | met | ring bench, transistors |
+| `band_overlap` (%, at least 10) | 91.76 | 89.99 | 93.17 | met | ring bench, transistors |
+| `ring_gain` (GHz/V, no limit) | 2.376 | 1.833 | 3.121 | reported | ring bench, transistors |
+| `loop_bandwidth` (MHz, 1.5 to 2.5) | 4.165 | 5.323 | 3.226 | missed, stretch | model bench, model from block runs |
+| `phase_margin` (deg, at least 55) | 66.67 | 62.1 | 69.54 | met | model bench, model from block runs |
+| `lock_time` (us, at most 30) | 12.94 | 12.97 | 12.96 | met | model bench, logic harness on the model's plant |
+| `jitter` (ps, at most 12) |  | 6.122 |  | met | model bench, estimate from simulated device noise |
+| `jitter_every_corner` (ps, at most 12) | 5.451 | 6.122 | 4.87 | met, stretch | model bench, estimate from simulated device noise |
+| `skew` (ps, at most 8) | 1.186 | 1.336 | 0.3972 | met | loop bench, lock run on transistors |
+| `skew_stretch` (ps, at most 4) | 1.186 | 1.336 | 0.3972 | met, stretch | loop bench, lock run on transistors |
+| `duty` (%, 47 to 53, 10 samples) | 49.18 to 50.59 | 48.56 to 50.68 | 49.35 to 50.37 | met | taps bench, transistors |
+| `skew_mismatch` (ps, at most 8, 10 samples) | 13.36 to 20.23 | 20.76 to 32.17 | 8.773 to 13.44 | missed | taps bench, transistors |
+| `line_resonance` (MHz, no limit) | 793.6 | 783.1 | 817.7 | reported | taps bench, transistors |
+| `line_trim_code` (code, no limit) | 15 | 11 | 25 | reported | taps bench, transistors |
+| `trim_margin` (codes, at least 2) | 15 | 11 | 6 | met | taps bench, transistors |
+| `detector_offset` (codes, at most 2) | 0.7935 | 1.132 | 0.08032 | met | taps bench, transistors |
+| `ripple_jitter` (ps, at most 6) | not built | not built | not built | not built | supply bench, transistors |
+| `gate_pulse` (%, at least 40) | 46.86 | 45.74 | 46.75 | met | gate bench, transistors |
+| `power_analog` (mW, at most 20) | 8.838 |  |  | met | loop bench, lock run on transistors |
+| `power_logic` (mW, at most 20) | not built |  |  | not built | flow, routed logic |
+| `driver_power` (mW, at most 1) | 0.8519 |  |  | met, stretch | loop bench, lock run on transistors |
+| `spur` (dBc, at most -40) | -56.08 | -60.38 | -52.02 | met, stretch | loop bench, lock run on transistors |
+| `lock_typical` (ps, at most 50) | 15.31 |  |  | met | loop bench, lock run on transistors |
+| `lock` (ps, at most 50) | 15.31 | 23.8 | 32.39 | met | loop bench, lock run on transistors |
+| `lock_count` (cycles, at most 0) | 0 | 0 | 0 | met | loop bench, lock run on transistors |
+| `lock_correction` (sign, at least 1) | 1 | 1 | 1 | met | loop bench, lock run on transistors |
+| `settling` (ps, at most 50) | 38.26 | 39.64 | 22.45 | met | loop bench, settling run (behavioural ring and divider) |
+| `model_agreement` (%, at most 20) | 12.75 | 17.16 | 11.48 | met | loop bench, settling run against the model |
+| `logic_bench` (checks, at most 0) | 0 |  |  | met | logic bench, RTL in Icarus |
+| `logic_checks` (checks, at least 1) | 21 |  |  | met | logic bench, RTL in Icarus |
+| `logic_reset` (outputs, at most 0) | 0 |  |  | met | logic bench, RTL in Icarus |
+| `setup_slow` (ns, at least 0) | not built |  |  | not built | flow, routed logic |
+| `hold_slow` (ns, at least 0) | not built |  |  | not built | flow, routed logic |
+| `setup_fast` (ns, at least 0) | not built |  |  | not built | flow, routed logic |
+| `hold_fast` (ns, at least 0) | not built |  |  | not built | flow, routed logic |
+| `route_violations` (markers, at most 0) | not built |  |  | not built | flow, routed logic |
+| `preset_slowest` (MHz, at most 800) | 551 | 418.9 | 744.8 | met | ring bench, transistors |
+| `preset_fastest` (MHz, at least 800) | 1160 | 928 | 1480 | met | ring bench, transistors |
+| `divider_count` (cycles, at most 0) | 0 | 0 | 0 | met | divider bench, transistors |
 
-| Row (specification limit) | tt | slow | fast | Bench, run |
-|---|---|---|---|---|
-| Lowest frequency, MHz (at most 640) | 253.2 | 203.2 | 327.3 | ring |
-| Highest frequency, MHz (at least 960) | 1739.6 | 1367.7 | 2238.2 | ring |
-| Least band overlap, % (at least 10) | 91.9 | 90.1 | 93.2 | ring |
-| Largest gain at a lock point, GHz/V (stretch) | 2.39 | 1.82 | 3.11 | ring |
-| Phase error, last ten reference cycles, ps (at most 50) | 9.5 | 27.7 | 3.1 | loop, settling run on transistors |
-| Tap skew after trim, ps (at most 8) | 0.20 | 0.38 | 0.37 * | loop, lock run on transistors |
-| Power in lock, mW (at most 20, typical) | 8.65 | 7.00 | 10.32 * | loop, lock run on transistors |
-| Line driver power, mW (stretch, at most 1) | 1.20 | 0.88 | 1.37 * | loop, lock run on transistors |
-| Reference spur, dBc (stretch, at most −40) | −54.1 | −54.6 | −52.8 * | loop, lock run on transistors |
-| Far-tap duty, % (47 to 53, 10 mismatch samples) | 49.2 to 50.6 | 48.5 to 50.7 | 49.3 to 50.3 | taps |
-| Tap skew with mismatch, ps (stretch, at most 8, 10 samples) | 13.4 to 20.3 | 20.8 to 32.4 | 8.9 to 13.3 | taps |
-| Trim margin, codes (at least 2) | 15 | 7 | 4 | taps |
-| Detector offset, codes (stretch, at most 2) | 0.20 | 0.08 | 1.93 | taps |
-| Line resonance at code 16, MHz (stretch) | 797.3 | 776.2 | 817.1 | taps |
-| Shortest output pulse, % of period (at least 40) | 46.9 | 45.7 | 46.8 | gate |
-| Enable margin to the clock-gate latch, ps | 397 | 308 | 456 | gate |
+Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`: `skew_mismatch` (the
+first cut's receivers, redesigned with the layout), `ripple_jitter` (supply bench), the flow's rows and the logic's
+power, the layout and two of the four planted faults. The stretch row `loop_bandwidth` is missed because the binding
+lock rows need the wider loop.
 
-The fast figures marked * come from the same CI run's own lock deck (`lock.sp`, written before the time-out), run
-once more by hand with ngspice after CI and measured by `bench/loop.py`'s own functions.
-
-The loop bench chose band 4, 7 and 0 and locked at vctrl 1.062, 0.982 and 1.086 V at tt, slow and fast. Its settling
-runs took 36.6, 34.4 and about 49 minutes, and its lock runs 11.0 and 10.1 minutes at tt and slow, with the taps, ring
-and gate benches running beside them on eight cores. The whole CI run took 60 minutes, against an aim of 30, because each settling run is 2 us of the whole IP at 50 steps a
-clock cycle.
-
-The lock run restarts from the settling run's last node voltages and coil current. Its own phase error over its last
-five reference cycles was 81.5 ps at tt, 98.1 ps at slow and 109.4 ps at fast, against 9.5, 27.7 and 3.1 ps at the end of the settling run,
-so the restart disturbs the loop and the lock-run figures are taken while it recovers. That figure is printed as
-`lock_run_phase_error_ps` and judges no row.
-
-Not yet measured, because the part that makes the figure is not built: lock time from reset, integrated jitter, loop
-bandwidth and phase margin (model), the model's agreement with the transistors, period jitter under supply ripple
-(supply bench), the logic's bench and reset test, and the flow's slack, routing and power.
-
-Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`.
+![Tuning curves](doc/tuning.png) ![Settling run](doc/lock.png) ![Phase noise by source](doc/phase_noise.png)
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine. The first installs the Python packages and runs the closed loop on
-transistors at the typical corner, printing its figures (about 50 minutes on one core). The second runs the tests of the
-measurement code.
+Two commands do all the set-up on a fresh machine. The first checks ngspice, yosys and `signoff`, installs Icarus
+Verilog and Verilator from apt where they are missing and the Python packages with pip, and runs the main job, the
+loop bench at the typical corner: the model from the blocks' own runs, the settling run, the trim search and the lock
+run, printing every figure (about 25 CPU-minutes). The second runs the logic's lint and the tests of the measurement
+code and the model.
 
 ```
 make loop
 make test
 ```
 
-`make ring`, `make taps` and `make gate` run the other benches at the typical corner, and `make signoff` runs the whole
-sign-off. `python3 doc/plots.py build/signoff/ostinato` redraws the plots in `doc/` from a sign-off run.
+`make model`, `make ring`, `make divider`, `make taps`, `make gate` and `make logic` run one bench at the typical
+corner, and `make signoff` runs the whole sign-off. `make loop-transistors CORNER=slow` runs the whole IP on
+transistors for 2 us from the preset at one corner (40 to 60 CPU-minutes), a longer sweep that CI does not run; its
+last results are in the datasheet. `python3 doc/results.py build/signoff/ostinato` writes the datasheet's table of
+results from a sign-off run, and `python3 doc/plots.py build/signoff/ostinato` redraws the plots in `doc/`.
 
 ## Tools
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
-machine (`signoff help`). `signoff run signoff/ostinato.toml` runs every bench at the typical, slow and fast corners
-and judges each figure against the locked limits in `signoff/ostinato.limits.toml`. Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys with `read_slang`, and
+`signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/ostinato.toml` runs
+every bench at the typical, slow and fast corners and judges each figure against the locked limits in
+`signoff/ostinato.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list, `signoff/pending`, which CI prints. The Python packages are NumPy,
+SciPy, Matplotlib, pytest and cocotb, at the versions in the Makefile.
 
 ## Layout of the repository
 
@@ -90,6 +117,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 |---|---|
 | `circuit/` | one block a file, `ostinato.sp` at the top |
 | `bench/` | ngspice benches, their measurement scripts and design-aid decks |
+| `model/` | the phase-domain model, its block runs and the loop bench's transistor runs |
+| `rtl/` | the control logic in SystemVerilog |
+| `tb/` | the logic's cocotb bench around the model's plant, its reset test and lint |
 | `signoff/` | configuration, locked limits, pending list |
-| `tests/` | tests of the measurement code, with `cases/` |
+| `tests/` | tests of the measurement code and the model, with `cases/` and the planted faults in `faults/` |
 | `doc/` | datasheet, design review, design failure notes, plots |
