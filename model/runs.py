@@ -14,8 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 import measure  # noqa: E402
+import spice  # noqa: E402
 
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BENCH_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__dfxtp_1"]
 SOLVER = ".options klu"
 CORE_BLOCKS = ("pfd", "charge_pump", "loop_filter", "regulator", "ring", "cml2cmos", "divider")
@@ -160,19 +160,10 @@ def bench_cells(netlist, folder, names=BENCH_CELLS):
     Parallel fingers are merged, which is electrically the same and cuts about a third of the whole-IP runs' time,
     because every kit MOS device carries several internal nodes.
     """
-    have = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
-    text = KIT_CELLS.read_text()
-    parts = []
-    for name in names:
-        if name.lower() in have:
-            continue
-        match = re.search(rf"(?ims)^\.subckt {name} .*?^\.ends", text)
-        if not match:
-            raise RunError(f"{name} is not in {KIT_CELLS}")
-        parts.append(merge_fingers(match[0]))
-    path = Path(folder) / "bench_cells.spice"
-    path.write_text("\n".join(parts) + "\n")
-    return path
+    try:
+        return spice.kit_cells(netlist, folder, names, merge_fingers)
+    except spice.BenchError as error:
+        raise RunError(str(error)) from None
 
 
 def subckt_ports(text, name):

@@ -40,8 +40,8 @@ def environment():
     return env
 
 
-def kit_cells(netlist, folder, names):
-    """Kit cells that only the bench needs, less any that the netlist already holds."""
+def kit_cells(netlist, folder, names, transform=lambda cell: cell):
+    """Kit cells that only the bench needs, less any that the netlist already holds, each passed through transform."""
     have = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
     text = KIT_CELLS.read_text()
     parts = []
@@ -51,7 +51,7 @@ def kit_cells(netlist, folder, names):
         found = re.search(rf"(?ims)^\.subckt {name} .*?^\.ends", text)
         if not found:
             raise BenchError(f"{name} is not in {KIT_CELLS}")
-        parts.append(found[0])
+        parts.append(transform(found[0]))
     path = Path(folder) / "bench_cells.spice"
     path.write_text("\n".join(parts) + "\n")
     return path
