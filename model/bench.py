@@ -309,11 +309,11 @@ def loop_runs(env, folder, figures, model, measured):
     show(scalars(runs.lock_run(env, folder, figures, search["trim_code"]), "lock"))
 
 
-def unmeasured_if_failed(what, measure):
+def unmeasured_if_failed(what, compute):
     """A figure that can't be measured is left out with its reason, and its row then fails for want of a
     value; the figures that don't depend on it are still printed."""
     try:
-        return measure()
+        return compute()
     except FAILURES as error:
         print(f"model bench: {what} has no figure: {error}", file=sys.stderr)
         return {}
