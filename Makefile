@@ -2,11 +2,11 @@ PYTHON ?= python3
 CONFIG := signoff/ostinato.toml
 PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 
-.PHONY: setup loop model ring divider taps gate logic loop-transistors signoff test lint clean
+.PHONY: setup loop model ring divider taps gate logic loop-transistors signoff test lint clean layout extract layout-plot
 
-# ngspice, yosys and signoff come with the machine; Icarus and Verilator are installed from apt where missing
+# ngspice, yosys, signoff, magic, netgen and klayout come with the machine; Icarus and Verilator are installed from apt where missing
 setup:
-	@for tool in ngspice signoff yosys; do \
+	@for tool in ngspice signoff yosys magic netgen klayout; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is not installed on this machine"; exit 1; }; done
 	@command -v iverilog >/dev/null || { apt-get update -q && apt-get install -y -q iverilog; }
 	@command -v verilator >/dev/null || { apt-get update -q && apt-get install -y -q verilator; }
@@ -35,6 +35,22 @@ test: setup lint
 # verilator lint and a yosys read of the logic
 lint:
 	bash tb/lint.sh
+
+# tap array drawn by Magic's device generators, build/layout/tap_array.gds
+layout:
+	rm -f build/layout/tap_array.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tap_array.tcl </dev/null
+	test -s build/layout/tap_array.gds
+
+# Magic's netlist of the drawn array with the line segments' body capacitance on their ends, which every bench
+# simulates
+extract: layout
+	signoff extract layout/extract.toml tap_array
+	$(PYTHON) layout/extracted.py build/extracted/tap_array.spice build/layout/tap_array.spice
+
+# doc/tap_array.png, with KLayout's own Python
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
 
 clean:
 	rm -rf build

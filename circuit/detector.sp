@@ -1,18 +1,18 @@
 .subckt detector replica far det_early vdd vss
 
-* replica receiver, a copy of a tap receiver
-Xrxrepcc replica rxrep_gate sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 ff, passes about 80% of the line swing to the gate
-Xrxreprf rxrep_amp rxrep_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=70 $ about 500 kohm, bias corner far below 800 mhz
-Xrxrepn1 rxrep_amp rxrep_gate vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong first stage, so the delay barely depends on the input slope
-Xrxrepp1 rxrep_amp rxrep_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ trip point near mid rail
-Xrxrepn2 rxrep_mid rxrep_amp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same ratio as the first stage
-Xrxrepp2 rxrep_mid rxrep_amp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-Xrxrepn3 rep rxrep_mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives a clkbuf_4 input and its wire
-Xrxrepp3 rep rxrep_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ p/n ratio for equal edges
-cwrxrepg rxrep_gate vss 2f $ coupling capacitor to gate
-cwrxrepa rxrep_amp vss 1f $ local stage nets
-cwrxrepb rxrep_mid vss 1f
-cwrep rep vss 3f $ same run as the far input
+* replica receiver, a copy of a tap receiver with the drawn receiver's wiring
+Xrxrepcc replica rxrep_gate sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ as the tap receivers
+Xrxreprf rxrep_amp rxrep_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=70
+Xrxrepn1 rxrep_amp rxrep_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xrxrepp1 rxrep_amp rxrep_gate vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=0.15 ad=4.176 as=4.176 pd=29.38 ps=29.38
+Xrxrepn2 rxrep_mid rxrep_amp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrxrepp2 rxrep_mid rxrep_amp vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98
+Xrxrepn3 rep rxrep_mid vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Xrxrepp3 rep rxrep_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cwrxrepg rxrep_gate vss 34f $ as the drawn far receiver's gate, mostly the coupling capacitor's bottom plate
+cwrxrepa rxrep_amp vss 14f $ its stage nets, also as drawn
+cwrxrepb rxrep_mid vss 12f
+cwrep rep vss 7f $ same run as the far output
 
 * arbiter, both inputs on the a pins so that it is symmetric
 Xarbfar far qb vss vss vdd vdd q sky130_fd_sc_hd__nand2_1
@@ -20,6 +20,7 @@ Xarbrep rep q vss vss vdd vdd qb sky130_fd_sc_hd__nand2_1
 
 * equal loads on both halves
 Xloadfar far vss vss vdd vdd far_load sky130_fd_sc_hd__inv_1
+Xcfar far vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 Xloadqb qb vss vss vdd vdd qb_load sky130_fd_sc_hd__inv_1
 Xsense q vss vss vdd vdd early sky130_fd_sc_hd__inv_1
 

@@ -14,11 +14,11 @@ Xppre drive gated vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015
 Xnout line drive vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 $ about 500 ohm into the tank
 Xpout line drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ matched pull-up
 
-* replica, one finger of the output stage into eight times the tank load
-Xnrep replica drive vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:8 of xnout
-Xprep replica drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:8 of xpout
-Xrrepup vdd replica vss sky130_fd_pr__res_high_po_0p35 l=7.75 $ two of these in parallel to mid rail make eight times the tank load
-Xrrepdn replica vss vss sky130_fd_pr__res_high_po_0p35 l=7.75
+* replica, two fingers of the output stage into four times the tank load
+Xnrep replica drive vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 $ 1:4 of xnout, so that its node stays fast against the replica receiver's 0.4 pf coupling capacitor
+Xprep replica drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 1:4 of xpout
+Xrrepup vdd replica vss sky130_fd_pr__res_high_po_0p35 l=3.4 $ two of these in parallel to mid rail make four times the tank load
+Xrrepdn replica vss vss sky130_fd_pr__res_high_po_0p35 l=3.4
 Xcrep replica vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.6 ff, the smallest mim, adds the lag that the far receiver's slower edge on the line's sine needs
 
 * wire loads

@@ -1,0 +1,569 @@
+# receiver, w and l in um, stages in order from the gate to the tap
+set coupling {14 14}
+set feedback_length 70
+set feedback_pieces 2
+set stage_n {{6 0.15} {4 0.25} {1.68 0.15}}
+set stage_p {{14.4 0.15} {7.2 0.15} {4 0.15}}
+
+# tank at the coil end, the mos pair and the coil return as w l and count
+set fixed_cap {6 13.7}
+set moscap {5 0.5 55}
+set bank_unit {3.6 3.6}
+set bank_switch {5.3 0.15}
+set bits 5
+set return_fet {10 2 750}
+set return_fingers 25
+set divider_length 8.75
+
+# line
+set taps 16
+# The node between two segments is plain metal5 of one via4 tile, and the segments take the rest of
+# the pitch (73.82 um, half of it at each end of the line).
+set pitch 75.0
+set node_length 1.18
+set line_width 20.0
+set lead 2.0
+set strip 22.0
+
+# supply straps over the tank top, the vdd strap also reaching down to the receivers
+set vdd_strap 10.0
+set vss_strap 13.0
+set strap_gap 2.0
+
+# helpers
+proc device {kind args} {
+    global devices
+    set key [list $kind {*}$args]
+    if {![info exists devices($key)]} {
+        set params [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $args]
+        magic::gencell sky130::sky130_fd_pr__$kind scratch {*}$params
+        set devices($key) [instance list celldef scratch]
+        select cell scratch
+        delete
+        select clear
+    }
+    return $devices($key)
+}
+
+proc outline {cell} {
+    return [cellname list property $cell FIXED_BBOX]
+}
+
+proc place {cell x y {orient 0}} {
+    getcell $cell $orient child 0 0 parent $x $y
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# a via with the smallest tile and enough metal on both sides for the one-direction surround rules
+proc via {name x y {across 0}} {
+    lassign [dict get {
+        via1 {0.26 m1 {0.26 0.34} m2 {0.26 0.34}}
+        via2 {0.28 m2 {0.28 0.38} m3 {0.5 0.5}}
+        via3 {0.32 m3 {0.32 0.40} m4 {0.34 0.34}}
+        via4 {1.18 m4 {1.18 1.18} m5 {1.18 1.18}}
+    } $name] size below low above high
+    foreach {layer pad} [list $below $low $above $high] {
+        lassign $pad w h
+        if {$across} {lassign [list $h $w] w h}
+        rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+    }
+    set half [expr {$size / 2.0}]
+    rect $name [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc wire {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# from a gate bar up to metal5, the metal1 pad along the bar to keep clear of the strips
+proc stack {x y} {
+    via via1 $x $y 1
+    foreach level {via2 via3 via4} {via $level $x $y}
+}
+
+# source and drain strips and finger centres of a generated transistor centred on x
+proc finger_pitch {l} {
+    return [expr {ceil(100 * (max($l, 0.185) + 0.29) - 1e-6) / 100}]
+}
+
+proc strips {x l nf} {
+    set step [finger_pitch $l]
+    return [lmap j [lseq [expr {$nf + 1}]] {expr {$x + ($j - $nf / 2.0) * $step}}]
+}
+
+proc fingers {x l nf} {
+    set step [finger_pitch $l]
+    return [lmap j [lseq $nf] {expr {$x + ($j - ($nf - 1) / 2.0) * $step}}]
+}
+
+# metal1 bar over the gate contacts on one side, half a contact pad wider than the outer fingers
+proc gate_bar {x y w l nf side} {
+    set fingers [fingers $x $l $nf]
+    set pad [expr {max($l - 0.04, 0.29) / 2.0}]
+    set yb [expr {$y + $side * ($w / 2.0 + 0.275)}]
+    rect m1 [expr {[lindex $fingers 0] - $pad}] [expr {$yb - 0.115}] [expr {[lindex $fingers end] + $pad}] [expr {$yb + 0.115}]
+    return $yb
+}
+
+proc port {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# receiver, origin at the line node and the bottom of the strip
+proc receiver {} {
+    global coupling feedback_length feedback_pieces stage_n stage_p pitch strip line_width
+    load receiver
+    set rail 0.6
+
+    # coupling capacitor under the line node
+    lassign $coupling cw cl
+    set ccell [device cap_mim_m3_1 w $cw l $cl]
+    lassign [outline $ccell] cx1 cy1 cx2 cy2
+    set cy [expr {($strip - $line_width) / 2.0 + $line_width / 2.0}]
+    place $ccell [expr {-($cx1 + $cx2) / 2.0}] [expr {$cy - ($cy1 + $cy2) / 2.0}]
+    set plate [expr {($cx2 - $cx1) / 2.0 + 1.46}]
+
+    # inverter columns, the gate's via2 1.54 um right of the plate
+    set x [expr {$plate + 2.34}]
+    set widths {}
+    foreach n $stage_n p $stage_p {
+        lassign $n nw nl
+        lassign $p pw pl
+        set ncell [device nfet_01v8 w $nw l $nl viagb 100]
+        set pcell [device pfet_01v8 w $pw l $pl viagt 100]
+        lassign [outline $ncell] nx1 ny1 nx2 ny2
+        lassign [outline $pcell] px1 py1 px2 py2
+        lappend stages [list $ncell $pcell $nw $nl $pw $pl [expr {$ny2 - $ny1}] [expr {$py2 - $py1}]]
+        lappend widths [expr {max($nx2 - $nx1, $px2 - $px1)}]
+    }
+    set ntop [expr {$rail + [tcl::mathfunc::max {*}[lmap s $stages {lindex $s 6}]]}]
+    set jog [expr {$ntop + 0.65}]
+    set vdd [expr {$ntop + 1.3 + [tcl::mathfunc::max {*}[lmap s $stages {lindex $s 7}]]}]
+    set columns {}
+    set previous 0
+    foreach width $widths {
+        if {$columns ne ""} {set x [expr {$x + ($previous + $width) / 2.0 + 0.8}]}
+        lappend columns $x
+        set previous $width
+    }
+
+    foreach stage $stages x $columns {
+        lassign $stage ncell pcell nw nl pw pl nh ph
+        set ny [expr {$rail + $nh / 2.0}]
+        set py [expr {$vdd - $ph / 2.0}]
+        place $ncell $x $ny
+        place $pcell $x $py
+        set nd [expr {$nl / 2.0 + 0.145}]
+        set pd [expr {$pl / 2.0 + 0.145}]
+
+        # sources to the rails, drains joined on metal2
+        foreach {sx sy ry} [list [expr {$x - $nd}] $ny $rail [expr {$x - $pd}] $py $vdd] {
+            via via1 $sx $sy
+            via via1 $sx $ry
+            wire m2 0.26 $sx $sy $sx $ry
+        }
+        via via1 [expr {$x + $nd}] $ny
+        via via1 [expr {$x + $pd}] $py
+        wire m2 0.26 [expr {$x + $nd}] $ny [expr {$x + $pd}] $py
+
+        # gate from the n pad to the p pad, input from the left at the jog
+        set nup [expr {$ny + $nw / 2.0 + 0.275}]
+        set pdown [expr {$py - $pw / 2.0 - 0.275}]
+        rect m1 [expr {$x - 0.145}] $nup [expr {$x + 0.145}] $pdown
+
+        # The unused gate pads alone are below the metal1 minimum area, so widen them.
+        foreach y [list [expr {2 * $ny - $nup}] [expr {2 * $py - $pdown}]] {
+            rect m1 [expr {$x - 0.225}] [expr {$y - 0.115}] [expr {$x + 0.225}] [expr {$y + 0.115}]
+        }
+        via via1 [expr {$x - 0.8}] $jog
+        wire m1 0.3 [expr {$x - 0.8}] $jog $x $jog
+        if {[info exists out]} {
+            wire m2 0.26 $out $jog [expr {$x - 0.8}] $jog
+        }
+        set out [expr {$x + $nd}]
+        lappend tops $py
+    }
+    set first [lindex $columns 0]
+    set amp [expr {$first + [lindex $stages 0 3] / 2.0 + 0.145}]
+    set gate [expr {$first - 0.8}]
+
+    # tap output down to the strip edge
+    wire m2 0.26 $out 0.13 $out [lindex $tops end]
+
+    # one well over the p row
+    set low [expr {$vdd - [tcl::mathfunc::max {*}[lmap s $stages {lindex $s 7}]] - 0.265}]
+    rect nwell [expr {$first - [lindex $widths 0] / 2.0 - 0.265}] $low \
+        [expr {[lindex $columns end] + [lindex $widths end] / 2.0 + 0.265}] [expr {$vdd + 0.265}]
+
+    # feedback resistor, pieces in series, both ends on the right
+    set piece [expr {double($feedback_length) / $feedback_pieces}]
+    set rcell [device res_xhigh_po_0p35 l $piece nx $feedback_pieces]
+    lassign [outline $rcell] rx1 ry1 rx2 ry2
+    lassign [outline [device res_xhigh_po_0p35 l $piece]] - - single
+    set pitch_r [expr {($rx2 - $rx1 - 2 * $single) / max($feedback_pieces - 1, 1)}]
+    set ends [expr {$piece / 2.0 + 1.0}]
+    set rx [expr {($gate + $amp) / 2.0 - $ends}]
+    set ry [expr {$vdd + 3.0 + ($rx2 - $rx1) / 2.0}]
+    place $rcell $rx $ry 90
+    set ::receiver_top [expr {$ry + ($rx2 - $rx1) / 2.0}]
+    for {set i 0} {$i < $feedback_pieces} {incr i} {
+        lappend rows [expr {$ry + ($i - ($feedback_pieces - 1) / 2.0) * $pitch_r}]
+    }
+    for {set i 0} {$i < $feedback_pieces - 1} {incr i} {
+        set side [expr {$i % 2 ? 1 : -1}]
+        set jx [expr {$rx + $side * ($ends + 0.9)}]
+        wire m1 0.3 $jx [lindex $rows $i] $jx [lindex $rows $i+1]
+    }
+    via via1 $amp [lindex $rows 0]
+    wire m2 0.26 $amp [lindex $tops 0] $amp [lindex $rows 0]
+    via via1 $gate [lindex $rows end]
+
+    # gate, bottom plate out to the right on metal3
+    rect m3 [expr {$plate - 0.2}] [expr {$cy - 0.3}] [expr {$gate + 0.3}] [expr {$cy + 0.3}]
+    via via2 $gate $cy
+    wire m2 0.26 $gate $jog $gate [expr {max($cy, [lindex $rows end])}]
+    via via4 0 $cy
+
+    # rails across the pitch, ties up to the shield
+    set half [expr {$pitch / 2.0}]
+    rect m1 -$half [expr {$rail - 0.4}] $half [expr {$rail + 0.1}]
+    rect m1 -$half [expr {$vdd - 0.1}] $half [expr {$vdd + 2.4}]
+    foreach tx [list [expr {$half - 6}] [expr {6 - $half}]] {
+        via via1 $tx $rail
+        wire m2 0.28 $tx $rail [expr {$tx + 0.6}] $rail
+        via via2 [expr {$tx + 0.6}] $rail
+    }
+
+    # hole in the shield around the plate, for the top cell
+    set margin 1.5
+    set ::hole [list [expr {$cx1 - ($cx1 + $cx2) / 2.0 - $margin}] [expr {$cy - ($cy2 - $cy1) / 2.0 - $margin}] \
+        [expr {$gate + 0.3 + $margin}] [expr {$cy + ($cy2 - $cy1) / 2.0 + $margin}]]
+    set ::tap_x $out
+    set ::rails [list $rail $vdd]
+}
+
+# trim bank: switches on the bottom rail, their capacitor groups above, fixed capacitor at the right
+proc bank {x0} {
+    global bank_unit bank_switch bits fixed_cap
+    lassign $bank_unit uw ul
+    lassign $bank_switch sw sl
+    set unit [device cap_mim_m3_1 w $uw l $ul bconnect 0]
+    lassign [outline $unit] ux1 uy1 ux2 uy2
+    # The generator puts a bottom plate contact on the right of every unit, which sets the pitch.
+    set step_x [expr {$ux2 - $ux1 + 1.46 + 0.6}]
+    set step_y [expr {$ul + 0.9}]
+    set shapes {{1 1} {1 2} {2 2} {2 4} {4 4}}
+    set rows [tcl::mathfunc::max {*}[lmap shape [lrange $shapes 0 $bits-1] {lindex $shape 1}]]
+    set x $x0
+    set top 0
+    set probe [device nfet_01v8 w $sw l $sl nf 1 viagb 100]
+    lassign [outline $probe] - sy1 - sy2
+    set base [expr {0.6 + $sy2 - $sy1 + 1.5}]
+    for {set i 0} {$i < $bits} {incr i} {
+        lassign [lindex $shapes $i] columns count
+        set nf [expr {1 << $i}]
+        set cell [device nfet_01v8 w $sw l $sl nf $nf viagb 100]
+        lassign [outline $cell] sx1 sy1 sx2 sy2
+        set width [expr {($columns - 1) * $step_x + $ux2 - $ux1 + 1.46}]
+        set cx [expr {$x + $width / 2.0}]
+        set sy [expr {0.6 + ($sy2 - $sy1) / 2.0}]
+        place $cell $cx $sy
+
+        # sources down to the rail, drains on a bar out to the right, gate bars joined on the left
+        foreach sx [strips $cx $sl $nf] j [lseq [expr {$nf + 1}]] {
+            if {$j % 2} {
+                via via1 $sx [expr {$sy - 1}]
+                via via1 $sx 0.6
+                wire m2 0.26 $sx 0.6 $sx [expr {$sy - 1}]
+            } else {
+                via via1 $sx [expr {$sy + 1}]
+            }
+        }
+        set right [expr {$cx + ($sx2 - $sx1) / 2.0 + 0.6}]
+        set left [expr {$cx - ($sx2 - $sx1) / 2.0 - 0.6}]
+        wire m2 0.34 [lindex [strips $cx $sl $nf] 0] [expr {$sy + 1}] $right [expr {$sy + 1}]
+        foreach side {1 -1} {
+            set yb [gate_bar $cx $sy $sw $sl $nf $side]
+            rect m1 [expr {$left - 0.13}] [expr {$yb - 0.115}] $cx [expr {$yb + 0.115}]
+            via via1 $left $yb
+        }
+        wire m2 0.26 $left 0 $left [expr {$sy + $sw / 2.0 + 0.275}]
+        port trim$i m2 [expr {$left - 0.13}] 0 [expr {$left + 0.13}] 0.3
+
+        # capacitor group on one bottom plate, fed from the drain bar through a tab under it
+        for {set c 0} {$c < $columns} {incr c} {
+            for {set r 0} {$r < $count} {incr r} {
+                set ux [expr {$x + ($ux2 - $ux1) / 2.0 + $c * $step_x}]
+                set uy [expr {$base + 0.2 + $ul / 2.0 + $r * $step_y}]
+                place $unit [expr {$ux - ($ux1 + $ux2) / 2.0}] [expr {$uy - ($uy1 + $uy2) / 2.0}]
+                via via4 $ux $uy
+            }
+        }
+        set plate_top [expr {$base + $count * $step_y - 0.5}]
+        rect m3 $x $base [expr {$x + $width}] $plate_top
+        set tab [expr {$base - 0.8}]
+        via via2 $right $tab
+        rect m3 [expr {$right - 0.3}] [expr {$tab - 0.25}] [expr {$right + 0.3}] [expr {$base + 0.1}]
+        wire m2 0.26 $right [expr {$sy + 1}] $right $tab
+        set top [expr {max($top, $plate_top)}]
+        set x [expr {$x + $width + 3.0}]
+    }
+
+    # fixed capacitor, bottom plate down to the rail
+    lassign $fixed_cap fw fl
+    set cell [device cap_mim_m3_1 w $fw l $fl bconnect 0]
+    lassign [outline $cell] fx1 fy1 fx2 fy2
+    set fx [expr {$x + ($fx2 - $fx1) / 2.0}]
+    set fy [expr {$base + ($fy2 - $fy1) / 2.0}]
+    place $cell [expr {$fx - ($fx1 + $fx2) / 2.0}] [expr {$fy - ($fy1 + $fy2) / 2.0}]
+    for {set yv [expr {$fy - $fl / 2.0 + 1.5}]} {$yv < $fy + $fl / 2.0 - 1} {set yv [expr {$yv + 3}]} {
+        via via4 $fx $yv
+    }
+    set tab [expr {$base - 0.8}]
+    rect m3 [expr {$fx - 0.3}] [expr {$tab - 0.25}] [expr {$fx + 0.3}] [expr {$base + 0.1}]
+    via via2 $fx $tab
+    via via1 $fx 0.6
+    wire m2 0.26 $fx 0.6 $fx $tab
+    return [list [expr {$x + $fx2 - $fx1}] [expr {max($top, $base + $fy2 - $fy1)}]]
+}
+
+# mos pair, gates up to the line end metal5, n sources to a spine on the bottom rail, p sources to one on the vdd rails
+proc moscaps {x0 base spine_vss spine_vdd vdd_rail} {
+    global moscap
+    lassign $moscap w l nf
+    set ncell [device nfet_01v8 w $w l $l nf $nf]
+    set pcell [device pfet_01v8 w $w l $l nf $nf viagt 100]
+    lassign [outline $ncell] nx1 ny1 nx2 ny2
+    lassign [outline $pcell] px1 py1 px2 py2
+    set x [expr {$x0 + ($nx2 - $nx1) / 2.0}]
+    set ny [expr {$base + ($ny2 - $ny1) / 2.0}]
+    set py [expr {$base + ($ny2 - $ny1) + 1.3 + ($py2 - $py1) / 2.0}]
+    place $ncell $x $ny
+    place $pcell $x $py
+    foreach y [list $ny $py] spine [list $spine_vss $spine_vdd] {
+        foreach sx [strips $x $l $nf] {via via1 $sx $y}
+        wire m2 0.34 $spine $y [lindex [strips $x $l $nf] end] $y
+        foreach side {1 -1} {
+            set yb [gate_bar $x $y $w $l $nf $side]
+            foreach fx [fingers $x $l $nf] k [lseq $nf] {
+                if {$k % 6 == 3} {stack $fx $yb}
+            }
+        }
+    }
+    set top [expr {$py + ($py2 - $py1) / 2.0}]
+    via via1 $spine_vss 0.6
+    wire m2 0.26 $spine_vss 0.6 $spine_vss $ny
+    via via1 $spine_vdd $vdd_rail
+    via via1 $spine_vdd [expr {$top + 0.15}]
+    wire m2 0.26 $spine_vdd $vdd_rail $spine_vdd [expr {$top + 0.15}]
+    return [list [expr {$x + ($nx2 - $nx1) / 2.0}] $top]
+}
+
+# mid-rail divider for the coil return, one resistor above the other
+proc divider {x top} {
+    global divider_length
+    set cell [device res_xhigh_po_0p35 l $divider_length]
+    lassign [outline $cell] rx1 ry1 rx2 ry2
+    set half [expr {($ry2 - $ry1) / 2.0}]
+    set ends [expr {$divider_length / 2.0 + 1.0}]
+    set up [expr {$top - 1.2 - $half}]
+    set down [expr {1.2 + $half}]
+    place $cell $x $up
+    place $cell $x $down
+    wire m1 0.25 $x [expr {$up + $ends}] $x [expr {$top + 0.15}]
+    wire m1 0.25 $x [expr {$down - $ends}] $x 0.45
+    wire m1 0.25 $x [expr {$down + $ends}] $x [expr {$up - $ends}]
+    stack $x [expr {($up + $down) / 2.0}]
+    return [expr {$x + ($rx2 - $rx1) / 2.0}]
+}
+
+# coil return capacitor, gates up to the coil_ret metal5, sources and drains to spines on the bottom rail
+proc coil_return {x0 top} {
+    global return_fet return_fingers
+    lassign $return_fet w l m
+    set nf $return_fingers
+    set cell [device nfet_01v8 w $w l $l nf $nf]
+    lassign [outline $cell] dx1 dy1 dx2 dy2
+    set width [expr {$dx2 - $dx1}]
+    set height [expr {$dy2 - $dy1}]
+    set rows [expr {int(($top - 2.6 + 1.0) / ($height + 1.0))}]
+    set count [expr {$m / $nf}]
+    set columns [expr {($count + $rows - 1) / $rows}]
+    for {set c 0} {$c < $columns} {incr c} {
+        set x [expr {$x0 + 2.0 + $c * ($width + 2.0) + $width / 2.0}]
+        set spine [expr {$x - $width / 2.0 - 1.0}]
+        set high 0.6
+        for {set r 0} {$r < $rows && $c * $rows + $r < $count} {incr r} {
+            set y [expr {1.3 + $height / 2.0 + $r * ($height + 1.0)}]
+            place $cell $x $y
+            foreach sx [strips $x $l $nf] {via via1 $sx $y}
+            wire m2 0.34 $spine $y [lindex [strips $x $l $nf] end] $y
+            foreach side {1 -1} {
+                set yb [gate_bar $x $y $w $l $nf $side]
+                foreach fx [fingers $x $l $nf] k [lseq $nf] {
+                    if {$k % 3 == 1} {stack $fx $yb}
+                }
+            }
+            set high $y
+        }
+        via via1 $spine 0.6
+        wire m2 0.26 $spine 0.6 $spine $high
+        lappend ::risers [list $spine $high]
+    }
+    return [expr {$x0 + 2.0 + $columns * ($width + 2.0)}]
+}
+
+# coil end, left to right: bank and mos pair, divider, coil return
+proc tank {x0 vdd_rail} {
+    lassign [bank [expr {$x0 + 2.0}]] bank_right bank_top
+    lassign [moscaps [expr {$x0 + 2.0}] [expr {$bank_top + 1.0}] [expr {$x0 + 0.8}] [expr {$x0 - 0.5}] $vdd_rail] pair_right top
+    set right [expr {max($bank_right, $pair_right) + 0.5}]
+    set split [expr {$right + 3.5}]
+    set end [coil_return [expr {[divider $split $top] + 1.0}] $top]
+
+    # rails and the two metal5 plates
+    rect m1 $x0 0.2 $end 0.7
+    rect m1 [expr {$x0 - 0.8}] [expr {$top - 0.1}] $end [expr {$top + 0.4}]
+    rect m5 $x0 0.5 $right [expr {$top + 0.6}]
+    port coil_ret m5 [expr {$split - 1.2}] 0.5 $end [expr {$top + 0.6}]
+    return [list $end $top]
+}
+
+# cuts between the strap layers, side by side rather than stacked
+proc stitch {x y1 y2 {pad 0}} {
+    if {$pad} {rect m2 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 2.3}] [expr {$y2 + 0.2}]}
+    foreach name {via1 via2 via3 via4} offset {0 1.3 2.8 4.2} width {0.8 0.8 0.8 1.4} {
+        rect $name [expr {$x + $offset}] $y1 [expr {$x + $offset + $width}] $y2
+    }
+}
+
+proc stitches {x1 x2 step avoid} {
+    set sites {}
+    for {set x $x1} {$x + 6 < $x2} {set x [expr {$x + $step}]} {
+        set clear 1
+        foreach a $avoid {
+            if {$a > $x - 4 && $a < $x + 10} {set clear 0}
+        }
+        if {$clear} {lappend sites $x}
+    }
+    return $sites
+}
+
+# vdd strap on every metal but metal2, which is left to the vss risers, and vss strap above it on all five
+proc straps {x0 end top y1 risers} {
+    global vdd_strap vss_strap strap_gap
+    set mid [expr {$top + $vdd_strap}]
+    set low [expr {$mid + $strap_gap}]
+    set high [expr {$low + $vss_strap}]
+
+    # vdd over the receivers and over the tank, where metal1 joins the tank's top rail
+    # The upper metals step back from the line and from the tank's plates to keep their share of
+    # the line capacitance small.
+    foreach layer {m1 m3 m4 m5} below {0 2 3 5} above {-0.1 1 2 3} {
+        rect $layer 0 [expr {$y1 + $below}] [expr {$x0 - 2}] $mid
+        rect $layer [expr {$x0 - 4}] [expr {$top + $above}] $end $mid
+    }
+    foreach x [stitches 4 [expr {$x0 - 2}] 25 $risers] {
+        stitch $x [expr {$y1 + 5.5}] [expr {$mid - 0.5}] 1
+    }
+    foreach x [stitches [expr {$x0 + 2}] $end 25 $risers] {
+        stitch $x [expr {$top + 3.5}] [expr {$mid - 0.5}] 1
+    }
+
+    # vss
+    foreach layer {m1 m2 m3 m4 m5} {rect $layer 0 $low $end $high}
+    foreach x [stitches 4 $end 25 {}] {
+        stitch $x [expr {$low + 0.5}] [expr {$high - 0.5}]
+    }
+
+    port vdd m5 0 [expr {$y1 + 5}] 2 $mid
+    port vss m5 0 $low 2 $high
+    return $low
+}
+
+# top cell
+proc tap_array {} {
+    global taps pitch line_width node_length lead strip hole tap_x rails risers receiver_top
+    load tap_array
+    set y1 [expr {($strip - $line_width) / 2.0}]
+    set y2 [expr {$y1 + $line_width}]
+    set ym [expr {($y1 + $y2) / 2.0}]
+
+    # line segments, with plain metal5 at every node for its via
+    set nodes [lmap k [lseq $taps] {expr {$lead + ($k + 0.5) * $pitch}}]
+    set ends [list $lead {*}$nodes [expr {$lead + $taps * $pitch}]]
+    for {set k 0} {$k <= $taps} {incr k} {
+        set a [lindex $ends $k]
+        set b [lindex $ends $k+1]
+        if {$k > 0} {set a [expr {$a + $node_length / 2.0}]}
+        if {$k < $taps} {set b [expr {$b - $node_length / 2.0}]}
+        set cell [device res_generic_m5 w $line_width l [expr {$b - $a}]]
+        place $cell [expr {($a + $b) / 2.0}] $ym 90
+    }
+    foreach x $nodes {
+        rect m5 [expr {$x - $node_length / 2.0}] $y1 [expr {$x + $node_length / 2.0}] $y2
+    }
+    port line m5 0 $y1 $lead $y2
+    set far [expr {$lead + $taps * $pitch}]
+    set end [expr {$far + $pitch}]
+    rect m5 $far $y1 $end $y2
+    port line_end m5 [expr {$end - 2}] $y1 $end $y2
+
+    # receivers and the shield
+    receiver
+    load tap_array
+    rect m3 0 0 $end $strip
+    set k 0
+    foreach x [list {*}$nodes [expr {$far + $pitch / 2.0}]] {
+        place receiver $x 0
+        lassign $hole hx1 hy1 hx2 hy2
+        box values [expr {$x + $hx1}] $hy1 [expr {$x + $hx2}] $hy2
+        erase m3
+        set name [expr {$k < $taps ? "tap$k" : "far"}]
+        port $name m2 [expr {$x + $tap_x - 0.13}] 0 [expr {$x + $tap_x + 0.13}] 0.3
+        incr k
+    }
+    lassign $rails vss vdd
+    set risers {}
+    lassign [tank $end $vdd] right top
+
+    # ties from every receiver's rails to the straps, and one vss riser for the bank and the mos pair
+    set floor [expr {max($strip, $receiver_top) + 1.0}]
+    set columns [lmap x [list {*}$nodes [expr {$far + $pitch / 2.0}]] {expr {$x + 16}}]
+    foreach x $columns {
+        rect m1 [expr {$x - 1.5}] [expr {$vdd + 1}] [expr {$x + 1.5}] [expr {$floor + 0.5}]
+        lappend ties [expr {$x + 4}]
+    }
+    lappend ties [expr {$end - 3}]
+    set low [straps $end $right $top $floor [list {*}$ties {*}[lmap r $risers {lindex $r 0}]]]
+    foreach x $ties {lappend risers [list $x [expr {$vss - 0.4}]]}
+    foreach r $risers {
+        lassign $r x y
+        rect m2 [expr {$x - 0.5}] $y [expr {$x + 0.5}] [expr {$low + 1}]
+    }
+    foreach x $ties {
+        rect via1 [expr {$x - 0.4}] [expr {$vss - 0.34}] [expr {$x + 0.4}] [expr {$vss + 0.04}]
+    }
+}
+
+proc lseq {n} {
+    set list {}
+    for {set i 0} {$i < $n} {incr i} {lappend list $i}
+    return $list
+}
+
+units microns
+snap internal
+box values 0 0 0 0
+tap_array
+load tap_array
+file mkdir build/layout
+gds write build/layout/tap_array.gds
+quit -noprompt
