@@ -15,19 +15,20 @@ setup:
 	$(PYTHON) -m pip install -q $(PACKAGES)
 
 # closed loop at the typical corner, figures printed
-loop: setup
+loop: setup extract
 	signoff sim $(CONFIG) loop --corner tt --out build/sim-loop
 
-model ring divider taps gate logic: setup
+model ring divider taps gate logic: setup extract
 	signoff sim $(CONFIG) $@ --corner tt --out build/sim-$@
 
 # the whole IP on transistors for 2 us at one corner (40 to 60 CPU-minutes), make loop-transistors CORNER=slow
 CORNER ?= tt
-loop-transistors: setup
+loop-transistors: setup extract
 	signoff sim bench/loop_transistors.toml looptransistors --corner $(CORNER) --out build/sim-loop-transistors-$(CORNER)
 
-signoff: setup
+signoff: setup extract
 	signoff run $(CONFIG)
+	signoff run signoff/tap_array.toml
 
 test: setup lint
 	$(PYTHON) -m pytest -q tests

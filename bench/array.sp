@@ -70,12 +70,12 @@ varbiter arbiter_b 0 {vdd}
 .control
 set num_threads=1
 
-* Each code runs 16 cycles, four time constants of the tank (2Q/omega, about 4 ns), and its phase is taken over the
-* last four. The phase falls with the code through resonance, so a binary search finds the pair of codes around
-* its zero, and the zero is placed between them by the two phases.
+* Each code runs 10 cycles, over four time constants of the loaded tank (2Q/omega, 1.3 to 1.7 ns at the measured Q
+* of 3.2 to 4.3), and its phase is taken over the last three. The phase falls with the code through resonance, so a
+* binary search finds the pair of codes around its zero, and the zero is placed between them by the two phases.
 let period = 1.25e-9
-let stop_time = 16*period
-let from_time = 12*period
+let stop_time = 10*period
+let from_time = 7*period
 let omega = 2*pi/period
 let tank = vector(32)*0 + 1000
 let angle = 0

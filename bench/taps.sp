@@ -292,7 +292,18 @@ while done = 0
       end
       let index = index + 1
     end
+    * a pair of neighbours inside the bank, or the zero lies beyond one of its ends
+    let bracket = 0
     if high = low + 1
+      let bracket = 1
+    end
+    if low < 0
+      let bracket = 0
+    end
+    if high > 31
+      let bracket = 0
+    end
+    if bracket = 1
       let const.zero_code = low + tank[low]/(tank[low] - tank[high])
       let const.stage = 2
     else

@@ -164,16 +164,92 @@ clock.
        [7:5] state: 0 reset, 1 settle, 2 band search, 3 acquire, 4 trim, 5 ready, 6 holdover, 7 failed (read only)
      - 0x00
 
+Tap array layout
+----------------
+
+The tap array is the drawn block. ``layout/tap_array.tcl`` draws it with Magic's kit device generators and plain
+painted wiring, and ``make layout`` writes ``build/layout/tap_array.gds``. The block is 1969.6 by 67.1 um
+(0.132 mm²). The line runs along the bottom edge on met5, 20 um wide, over a met3 shield on ``vss``, in 17 met5
+resistor segments (36.91 um at each end and 73.82 um between taps, with a 1.18 um node of plain met5 for each via), so
+the taps sit at the 75 um pitch. Each receiver lies under its node with its 14 by 14 um coupling capacitor centred on
+the node and the inverters beside it, and the far receiver sits on ``line_end``. The coil end holds the trim bank with
+its switches, the fixed MIM, the MOS pair and the coil return (30 devices of 25 fingers) with its divider. A ``vdd``
+strap on met1, met3, met4 and met5 and a ``vss`` strap on all five metals run the whole length above the receivers,
+1.56 and 1.63 ohm from end to end, tied to every receiver. Every port is labelled on metal in the top cell.
+
+.. figure:: tap_array.png
+
+   The whole block, the driver end and the coil end, drawn by ``layout/plot.py`` from the GDS that ``make layout``
+   writes.
+
+``signoff/tap_array.toml`` holds the drawn array with its own row. Its array bench drives the extracted array alone
+through a 508 ohm kit resistor from a source with 120 ps edges at 800 MHz, with the coil's pi model at ``line_end``
+and the other benches' tap loads, and searches the code of zero tank phase. In the CI run of commit ca151c1 that code
+was 16.66, 8.26 and 26.24 at tt, slow and fast, so ``trim_margin`` is 14.3, 8.3 and 4.8 codes (at least 2). DRC passes the kit's KLayout deck and Magic's full
+rules with no waiver, and LVS matches 169 devices and 27 ports. Antenna and density rules are not run. Magic extracts
+capacitance only. Two things in its netlist would make the simulations wrong or slow, so ``make extract`` writes the
+netlist that both configurations simulate with ``layout/extracted.py``: the body of each met5 segment is a net of its
+own that reaches no device, so its capacitance (0.57 pF to the shield) is split between the segment's two ends, and
+the 1106 fingers become 169 devices with ``m`` set. Gate and wire resistance are not extracted. The single-finger
+first-stage PMOS (14.4 um) has an estimated 1.5 kohm of gate poly against about 20 fF, which no simulation here
+includes. The detector is not drawn, and its replica receiver carries the drawn far receiver's extracted wiring (34,
+14, 12 and 7 fF on its gate, stage and output nets) as its wire load.
+
+The drawing adds about 1.8 pF to the tank that the schematic does not carry: the line's 1.0 pF to its shield and
+straps, 0.29 pF on ``line_end`` and the bank's bottom plates, and 34 fF on every receiver's gate, mostly its coupling
+capacitor's bottom plate. The schematic alone, with no wire load, resonates far above 800 MHz, so its zero tank
+phase lies above the bank at every corner and the detector runs to code 31. The bank was centred on the extracted
+array.
+
+.. list-table:: Resonance and trim code, schematic line against extracted line (taps bench, nominal run of each corner)
+   :header-rows: 1
+
+   * - Corner
+     - resonance at code 16, schematic
+     - resonance at code 16, extracted
+     - settled code, schematic
+     - settled code, extracted
+     - zero-phase code, extracted
+   * - tt
+     - 1069 MHz
+     - 794.5 MHz
+     - 31
+     - 15
+     - 14.6
+   * - slow
+     - 957 MHz
+     - 779.4 MHz
+     - 31
+     - 4
+     - 9.3
+   * - fast
+     - 1283 MHz
+     - 821.7 MHz
+     - 31
+     - 28
+     - 25.5
+
+The schematic figures come from ``signoff sim signoff/ostinato.toml taps --schematic --samples 0`` at each corner,
+the extracted ones from the CI run named under Results. The bench finds the resonance by extrapolating the tank phase
+at code 16 linearly from 800 MHz and from 830 or 770 MHz, which is exact only near resonance, so the schematic's
+figures, 20 to 60% away, show the direction and rough size of the shift and no more. The shift is the one that
+"A Passive Resonant Clocking Network for Distribution of a 2.5-GHz Clock in a Flash ADC" reports in its section on
+measured results, where the layout's capacitance was left out of the simulation.
+
 Results
 -------
 
-Every figure below is from the schematic: no block is drawn yet, so none comes from an extracted layout. The table is
-written by ``doc/results.py`` from the CI run of commit 9be2f32 (``.ci/run`` in a clean clone, ``signoff run
-signoff/ostinato.toml``, which ended SIGNOFF OPEN with both planted faults caught). The model bench's figures come from
-the phase-domain model, fed by block runs on transistors at each corner. The loop bench's settling run has pfd, pump,
-filter and regulator on transistors with a behavioural ring and divider fitted to the ring's own runs at the corner;
-its trim search and lock run are the whole IP on transistors. The taps bench's duty and skew rows run 10 fixed-seed
-mismatch samples at each corner. Rows that stay open are listed with their reasons in ``signoff/pending``.
+The table is written by ``doc/results.py`` from the CI run of commit ca151c1 (``.ci/run`` in a clean clone, ``signoff
+run signoff/ostinato.toml``, which ended SIGNOFF OPEN with its three planted faults caught). The taps and loop
+benches simulate the extracted tap array, and every other block is simulated from its schematic. The model bench's
+figures come from the phase-domain model, fed by block runs on transistors at each corner. The loop bench's settling
+run has pfd, pump, filter and regulator on transistors with a behavioural ring and divider fitted to the ring's own
+runs at the corner; its trim search and lock run are the whole IP on transistors. The taps bench's duty and skew rows
+run 10 fixed-seed mismatch samples at each corner. Rows that stay open are listed with their reasons in
+``signoff/pending``.
+
+The drawn array's own row, ``trim_margin`` on the extracted array alone in the array bench of
+``signoff/tap_array.toml``, is given with that configuration's figures under Tap array layout.
 
 .. include:: results.rst
 
@@ -195,9 +271,15 @@ is the filter zero's, near 200 kHz. The model's step response from the same star
 regulator slewing on those first pulses, which no separate run has confirmed.
 
 The trim search stepped the bank from the MSB on the whole IP with vctrl held at its 800 MHz point and settled at codes
-16, 8 and 23. The lock run then started 200.0, 200.1 and 199.9 ps from lock at its own 800 MHz point, and over its last
-five of ten reference cycles its largest error was 15.3, 23.8 and 32.4 ps, with no miscounted cycle, a pump charge
-of −6.2, −5.7 and −6.7 fC against the starting error, and an output of 799.70, 799.97 and 799.49 MHz.
+7, 0 and 24, below the taps bench's 15, 4 and 28 and the loop bench's own zero-phase estimates of 13.9, 10.7 and 17.2.
+Its 20 ns steps are short against the resized receivers' self-bias, whose 500 kohm and 0.4 pF coupling capacitor give
+a time constant near 0.2 us, so the search decides before the far receiver's bias has followed each change of swing;
+no row judges the loop bench's code. The lock run then started 200.0, 200.1 and 199.9 ps from lock at its own 800 MHz
+point, and over its last five of ten reference cycles its largest error was 15.3, 23.8 and 32.5 ps, with no
+miscounted cycle, a pump charge of −6.2, −5.7 and −6.7 fC against the starting error, and an output of 799.70,
+799.97 and 799.49 MHz. The block runs measure the tank's Q as 3.8, 3.2 and 4.3 against the plan's 10, and the line driver's
+supply draws 1.17 mW at tt against 0.85 mW with the first cut's receivers. Both the lossier tank and the replica
+stage, which now runs at twice its former current from the same supply, add to it, and no run here separates them.
 
 .. list-table:: Loop bench CPU minutes in the CI run (each run's own rusage, with the other benches sharing the cores)
    :header-rows: 1
@@ -209,26 +291,27 @@ of −6.2, −5.7 and −6.7 fC against the starting error, and an output of 799
    * - block runs for the model
      - 1.6
      - 1.5
-     - 2.8
+     - 2.6
    * - settling run
-     - 4.97
-     - 4.65
-     - 3.20
+     - 4.76
+     - 4.94
+     - 3.52
    * - trim search, with its warm start and 800 MHz point
-     - 5.05
-     - 4.60
-     - 6.72
+     - 5.34
+     - 4.65
+     - 6.66
    * - lock run, with its short run
-     - 14.96
-     - 14.87
-     - 17.11
+     - 17.12
+     - 16.47
+     - 18.45
    * - whole bench
-     - 26.6
-     - 25.6
-     - 29.8
+     - 28.9
+     - 27.6
+     - 31.3
 
-The plan gives the loop bench 20 CPU-minutes a corner, and it takes 25.6 to 29.8 in CI, so that share is missed; the
-lock run alone, ten reference cycles at 200 steps a cycle of the whole IP, is 15 to 17 of them. The whole of CI stays
+The plan gives the loop bench 20 CPU-minutes a corner, and it takes 27.6 to 31.3 in CI, so that share is missed; the
+lock run alone, ten reference cycles at 200 steps a cycle of the whole IP with the extracted tap array, is 16.5 to
+18.5 of them. The whole of CI stays
 within its 180 core-minutes (below).
 
 Jitter and phase noise
@@ -343,10 +426,15 @@ a spread under 10 ps. The rows judge the loop bench's runs, not these.
 CPU time of CI
 ~~~~~~~~~~~~~~
 
-CI aims at 30 minutes and must stay within about 180 core-minutes. The CI run of commit 9be2f32 took 42 minutes of wall
-time on 8 cores. The model and loop benches print their own CPU minutes (rusage of the script and its ngspice runs).
-The deck benches' CPU minutes come from running that CI run's own decks again with ngspice under ``/usr/bin/time``,
-five at a time, with figures within 0.01% of CI's; the logic bench's from ``time`` around ``signoff sim`` at tt.
+CI aims at 30 minutes and must stay within about 180 core-minutes. The CI run of commit ca151c1 took 58.8 minutes of wall
+time on 8 cores, and ``time`` around ``.ci/run`` gave 203 CPU-minutes in all, while other simulations outside CI
+shared the machine. The model and loop benches print their own CPU minutes (rusage of the script and its ngspice runs).
+The taps bench's figures come from running that CI run's own decks again with ngspice under ``/usr/bin/time``, six at
+a time: each corner's nominal run and its first mismatch sample, taken ten times for the samples. The ring, divider,
+gate and logic benches and the model bench's filter fault do not hold the tap array or the line driver, and their
+figures are those measured the same way for the CI run of commit 9be2f32. The detector fault reruns the taps bench's
+nominal run at each corner and is counted at that run's cost. The tap-array figures are the wall time of its checks
+and runs, each on one thread.
 
 .. list-table:: CPU minutes
    :header-rows: 1
@@ -367,61 +455,93 @@ five at a time, with figures within 0.01% of CI's; the logic bench's from ``time
      - 0.55
      - 1.6
    * - taps, nominal
-     - 1.60
-     - 1.53
-     - 2.04
-     - 5.2
+     - 1.99
+     - 2.13
+     - 2.87
+     - 7.0
    * - taps, 10 mismatch samples
-     - 8.29
-     - 8.00
-     - 9.38
-     - 25.7
+     - 10.7
+     - 10.6
+     - 12.1
+     - 33.4
    * - gate
      - 1.76
      - 1.80
      - 1.83
      - 5.4
    * - model
-     - 2.49
-     - 2.16
-     - 3.62
-     - 8.3
+     - 2.33
+     - 2.24
+     - 3.42
+     - 8.0
    * - loop
-     - 26.6
-     - 25.6
-     - 29.8
-     - 82.0
+     - 28.9
+     - 27.6
+     - 31.3
+     - 87.8
    * - logic (no corners)
      - 1.8
      -
      -
      - 1.8
-   * - faults: model bench with the filter fault, logic bench with the logic fault
+   * - faults of ``signoff/ostinato.toml``: filter (model bench), logic, detector (taps bench)
      -
      -
      -
-     - 10.2
+     - 17.2
+   * - ``make extract``, and DRC, LVS and extraction of ``signoff/tap_array.toml``
+     -
+     -
+     -
+     - 2.8
+   * - array bench (``signoff/tap_array.toml``)
+     - 2.67
+     - 2.67
+     - 3.09
+     - 8.4
+   * - layout fault (``make layout`` and LVS)
+     -
+     -
+     -
+     - 0.7
    * - tests and lint
      -
      -
      -
      - 0.8
 
-The whole run is about 150 core-minutes, within the 180, of which the loop bench is more than half.
+The benches above add up to about 185 core-minutes, and the whole run, with sign-off's own work and the contention
+of the shared cores, measured 203, above the 180. The loop bench is almost half of it and the taps bench's samples a
+sixth. The array bench was cut from 16 to 10 cycles a code after this run (2.25 against 2.98 CPU-minutes at tt,
+zero-phase code 16.49 against 16.66), which saves about 2. The loop bench is the one to shorten next.
 
 
 Planted faults
 --------------
 
-Each planted fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project. In the CI run of
-commit 9be2f32 both were caught. The loop filter's zero resistor drawn at a tenth of its length (about 1.8 kohm) gave
-a phase margin of 17.1 to 23.0° in the model bench against at least 55. The logic's lock window restarted every 32
-cycles failed the logic bench's cases ``fastest_band_short``, ``loop_rails_short`` and ``loop_rails_slightly_short``.
+Each planted fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - ``filter_resistor_tenth.patch``
+     - the loop filter's zero resistor drawn at a tenth of its length (about 1.8 kohm)
+     - model bench, row ``phase_margin``
+   * - ``logic_window_restart.patch``
+     - the lock window restarted every 32 cycles, which passes a loop 2.5% off frequency
+     - logic bench, row ``logic_bench``
+   * - ``detector_inputs_swapped.patch``
+     - the detector's far and replica inputs exchanged at the arbiter, so the trim search runs to the end of the bank
+     - taps bench, row ``trim_margin``
+   * - ``taps_numbered_from_coil.patch``
+     - the tap ports labelled from the coil end instead of the driver end
+     - LVS of ``signoff/tap_array.toml``
 
 Not yet built
 -------------
 
-The supply-ripple bench, the logic's stock OpenROAD flow (slack, routing and power), the layout of the tap array
-(DRC, LVS, extraction, and the resonance shift and trim code from the schematic line to the extracted line, which the
-specification asks for), the circuit fault caught by a short bench and the layout fault. The receivers' mismatch
-(row ``skew_mismatch``) is redesigned with the layout. Each is listed in ``signoff/pending``.
+The supply-ripple bench and the logic's stock OpenROAD flow (slack, routing and power). The rows ``skew_mismatch``
+(one sample at slow) and ``detector_offset`` (slow and fast) are not met. Each is listed in ``signoff/pending``.

@@ -63,7 +63,8 @@ listed in ``signoff/pending``.
      - In a configuration of kind models the drawn tap array would never see DRC or LVS.
      - serious
      - The tap array gets its layout key and a configuration of kind analog with its own locked limits.
-     - Not built yet: the tap array is not drawn, and its analog configuration is pending.
+     - ``signoff/tap_array.toml``: DRC, LVS and the row ``trim_margin`` on the extracted array alone, in CI. The
+       models configuration simulates the extracted array in the taps, loop and model benches.
    * - DR-9
      - A reference gap in band search or trim corrupts counts and code bits, and acquire has no time limit.
      - moderate
@@ -142,9 +143,10 @@ DR-29 and DR-30 were found by the benches of this revision.
    * - DR-18
      - Receiver mismatch gives 9 to 32 ps of tap skew, mostly from the minimum-area second and third stages.
      - serious
-     - The stages behind the line-facing one grow until they refer under 3 mV to the input. This comes with the
-       layout of the tap array.
-     - Taps bench row ``skew_mismatch``, 10 samples at every corner: still missed and pending.
+     - All three stages were enlarged and the coupling capacitor grew to 14 by 14 um, so each receiver loads the
+       line with about 55 fF instead of the 41 fF share. Skew with mismatch is 2.6 to 5.4, 4.3 to 9.3 and 1.4 to
+       3.1 ps on the extracted array.
+     - Taps bench row ``skew_mismatch``, 10 samples at every corner: one sample at slow is still over 8 ps, pending.
    * - DR-19
      - The regulator's output noise (15 to 32 nV/√Hz) and the 10.1 kohm filter resistor spend most of the 12 ps
        jitter budget at slow.
@@ -160,8 +162,11 @@ DR-29 and DR-30 were found by the benches of this revision.
    * - DR-21
      - The far and replica receivers were independent copies with about 1 code of offset σ each.
      - serious
-     - Both detector receivers get the new tap receivers' sizes, with the layout.
-     - Taps bench samples take duty and skew at the code that the detector settles on with its own mismatch.
+     - Both detector receivers have the new tap receivers' sizes, the replica with the drawn receiver's wiring
+       as its load, and the replica stage is 1:4 so that its node stays fast against the larger coupling
+       capacitor. The offset is 0.41 codes at tt but 5.33 and 2.48 at slow and fast.
+     - Taps bench samples take duty and skew at the code that the detector settles on with its own mismatch. Row
+       ``detector_offset`` is pending at slow and fast.
    * - DR-22
      - With 10.1 kohm, 30 pF and 1.8 pF the phase margin was 44 to 55° over the gain range.
      - serious
@@ -201,8 +206,10 @@ DR-29 and DR-30 were found by the benches of this revision.
    * - DR-28
      - At fast the bank shrinks with the tank, so the centre code must be re-balanced whenever the receivers change.
      - moderate
-     - Re-centred with the receivers' redesign. Margins now 15, 11 and 6 codes.
-     - Taps bench row ``trim_margin`` at every corner.
+     - Re-centred on the extracted array with the resized receivers (MOS pair cut from 69 to 55 fingers). The zero
+       tank phase lies at codes 14.6, 9.3 and 25.5, and the detector settles at 15, 4 and 28.
+     - Taps bench row ``trim_margin`` at every corner, and the same row on the extracted array alone in
+       ``signoff/tap_array.toml``.
    * - DR-29
      - A loss of lock within 400 cycles of ready was the only acquire time-out from ready, but a loop railed 0.4%
        short of 800 MHz stayed in ready for about 820 cycles at a time, and locked and lost lock forever.

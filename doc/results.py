@@ -16,10 +16,10 @@ CORNERS = ["tt", "slow", "fast"]
 SOURCES = {
     "ring": "ring bench, transistors",
     "divider": "divider bench, transistors",
-    "taps": "taps bench, transistors",
+    "taps": "taps bench, transistors, extracted tap array",
     "gate": "gate bench, transistors",
     "model": "model bench, model from block runs",
-    "loop": "loop bench, lock run on transistors",
+    "loop": "loop bench, lock run on transistors, extracted tap array",
     "logic": "logic bench, RTL in Icarus",
     "flow": "flow, routed logic",
     "supply": "supply bench, transistors",

@@ -25,13 +25,13 @@ reference stops and reacquires when it returns.
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet, so none is from an extracted layout), from the CI run of
-commit 9be2f32: `.ci/run` in a clean clone with an empty HOME, 42 minutes of wall time on 8 cores, ending SIGNOFF OPEN
-with both planted faults caught and every failed row on the pending list. "Model bench" figures come from the
-phase-domain model fed by block runs on transistors at the corner, and the jitter is an estimate from simulated
-sensitivities and device noise. "Lock run" figures are the whole IP on transistors for ten reference cycles; the
-settling run has a behavioural ring and divider fitted at the corner. The datasheet gives the
-runs behind each figure, the jitter by source, the CPU minutes of each bench and what is not built yet.
+The figures come from the CI run of commit ca151c1: `.ci/run` in a clean clone with an empty HOME, ending SIGNOFF
+OPEN for `signoff/ostinato.toml` with every planted fault caught and every failed row on the pending list. The taps and
+loop benches simulate the extracted tap array, and every other block is simulated from its schematic. "Model bench"
+figures come from the phase-domain model fed by block runs on transistors at the corner, and the jitter is an
+estimate from simulated sensitivities and device noise. "Lock run" figures are the whole IP on transistors for ten
+reference cycles; the settling run has a behavioural ring and divider fitted at the corner. The datasheet gives the
+runs behind each figure, the jitter by source, the layout, the CPU minutes of each bench and what is not built yet.
 
 | Row (unit, limit) | tt | slow | fast | Status | Bench and run |
 |---|---|---|---|---|---|
@@ -44,24 +44,24 @@ runs behind each figure, the jitter by source, the CPU minutes of each bench and
 | `lock_time` (us, at most 30) | 12.94 | 12.97 | 12.96 | met | model bench, logic harness on the model's plant |
 | `jitter` (ps, at most 12) |  | 6.122 |  | met | model bench, estimate from simulated device noise |
 | `jitter_every_corner` (ps, at most 12) | 5.451 | 6.122 | 4.87 | met, stretch | model bench, estimate from simulated device noise |
-| `skew` (ps, at most 8) | 1.186 | 1.336 | 0.3972 | met | loop bench, lock run on transistors |
-| `skew_stretch` (ps, at most 4) | 1.186 | 1.336 | 0.3972 | met, stretch | loop bench, lock run on transistors |
-| `duty` (%, 47 to 53, 10 samples) | 49.18 to 50.59 | 48.56 to 50.68 | 49.35 to 50.37 | met | taps bench, transistors |
-| `skew_mismatch` (ps, at most 8, 10 samples) | 13.36 to 20.23 | 20.76 to 32.17 | 8.773 to 13.44 | missed | taps bench, transistors |
-| `line_resonance` (MHz, no limit) | 793.6 | 783.1 | 817.7 | reported | taps bench, transistors |
-| `line_trim_code` (code, no limit) | 15 | 11 | 25 | reported | taps bench, transistors |
-| `trim_margin` (codes, at least 2) | 15 | 11 | 6 | met | taps bench, transistors |
-| `detector_offset` (codes, at most 2) | 0.7935 | 1.132 | 0.08032 | met | taps bench, transistors |
+| `skew` (ps, at most 8) | 1.876 | 3.588 | 0.4084 | met | loop bench, lock run on transistors, extracted tap array |
+| `skew_stretch` (ps, at most 4) | 1.876 | 3.588 | 0.4084 | met, stretch | loop bench, lock run on transistors, extracted tap array |
+| `duty` (%, 47 to 53, 10 samples) | 50.07 to 51.73 | 47.25 to 50.31 | 50.5 to 51.46 | met | taps bench, transistors, extracted tap array |
+| `skew_mismatch` (ps, at most 8, 10 samples) | 2.569 to 5.384 | 4.304 to 9.301 | 1.379 to 3.104 | missed | taps bench, transistors, extracted tap array |
+| `line_resonance` (MHz, no limit) | 794.5 | 779.4 | 821.7 | reported | taps bench, transistors, extracted tap array |
+| `line_trim_code` (code, no limit) | 15 | 4 | 28 | reported | taps bench, transistors, extracted tap array |
+| `trim_margin` (codes, at least 2) | 15 | 4 | 3 | met | taps bench, transistors, extracted tap array |
+| `detector_offset` (codes, at most 2) | 0.4079 | 5.326 | 2.478 | missed | taps bench, transistors, extracted tap array |
 | `ripple_jitter` (ps, at most 6) | not built | not built | not built | not built | supply bench, transistors |
 | `gate_pulse` (%, at least 40) | 46.86 | 45.74 | 46.75 | met | gate bench, transistors |
-| `power_analog` (mW, at most 20) | 8.838 |  |  | met | loop bench, lock run on transistors |
+| `power_analog` (mW, at most 20) | 13.72 |  |  | met | loop bench, lock run on transistors, extracted tap array |
 | `power_logic` (mW, at most 20) | not built |  |  | not built | flow, routed logic |
-| `driver_power` (mW, at most 1) | 0.8519 |  |  | met, stretch | loop bench, lock run on transistors |
-| `spur` (dBc, at most -40) | -56.08 | -60.38 | -52.02 | met, stretch | loop bench, lock run on transistors |
-| `lock_typical` (ps, at most 50) | 15.31 |  |  | met | loop bench, lock run on transistors |
-| `lock` (ps, at most 50) | 15.31 | 23.8 | 32.39 | met | loop bench, lock run on transistors |
-| `lock_count` (cycles, at most 0) | 0 | 0 | 0 | met | loop bench, lock run on transistors |
-| `lock_correction` (sign, at least 1) | 1 | 1 | 1 | met | loop bench, lock run on transistors |
+| `driver_power` (mW, at most 1) | 1.173 |  |  | missed, stretch | loop bench, lock run on transistors, extracted tap array |
+| `spur` (dBc, at most -40) | -56.08 | -60.38 | -52 | met, stretch | loop bench, lock run on transistors, extracted tap array |
+| `lock_typical` (ps, at most 50) | 15.32 |  |  | met | loop bench, lock run on transistors, extracted tap array |
+| `lock` (ps, at most 50) | 15.32 | 23.84 | 32.51 | met | loop bench, lock run on transistors, extracted tap array |
+| `lock_count` (cycles, at most 0) | 0 | 0 | 0 | met | loop bench, lock run on transistors, extracted tap array |
+| `lock_correction` (sign, at least 1) | 1 | 1 | 1 | met | loop bench, lock run on transistors, extracted tap array |
 | `settling` (ps, at most 50) | 38.26 | 39.64 | 22.45 | met | loop bench, settling run (behavioural ring and divider) |
 | `model_agreement` (%, at most 20) | 12.75 | 17.16 | 11.48 | met | loop bench, settling run against the model |
 | `logic_bench` (checks, at most 0) | 0 |  |  | met | logic bench, RTL in Icarus |
@@ -76,16 +76,23 @@ runs behind each figure, the jitter by source, the CPU minutes of each bench and
 | `preset_fastest` (MHz, at least 800) | 1160 | 928 | 1480 | met | ring bench, transistors |
 | `divider_count` (cycles, at most 0) | 0 | 0 | 0 | met | divider bench, transistors |
 
-Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`: `skew_mismatch` (the
-first cut's receivers, redesigned with the layout), `ripple_jitter` (supply bench), the flow's rows and the logic's
-power, the layout and two of the four planted faults. The stretch row `loop_bandwidth` is missed because the binding
-lock rows need the wider loop.
+Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`: `skew_mismatch` (one
+sample at slow over 8 ps), `detector_offset` (slow and fast), `ripple_jitter` (supply bench), and the flow's rows and
+the logic's power. The stretch row `loop_bandwidth` is missed because the binding lock rows need the wider loop.
+
+The tap array is drawn (`layout/tap_array.tcl`, 1969.6 by 67.1 um) and passes DRC and LVS in
+`signoff/tap_array.toml`, which ended SIGNOFF PASS in the same CI run. Its own row, `trim_margin` on the extracted
+array alone (array bench), is 14.3, 8.3 and 4.8 codes at tt, slow and fast (at least 2). The whole CI took 58.8
+minutes on 8 cores and 203 CPU-minutes, above the 180 that it must stay within.
 
 ![Tuning curves](doc/tuning.png) ![Settling run](doc/lock.png) ![Phase noise by source](doc/phase_noise.png)
 
+![Tap array layout](doc/tap_array.png)
+
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine. The first checks ngspice, yosys and `signoff`, installs Icarus
+Two commands do all the set-up on a fresh machine. The first checks ngspice, yosys, Magic, netgen, KLayout and
+`signoff`, installs Icarus
 Verilog and Verilator from apt where they are missing and the Python packages with pip, and runs the main job, the
 loop bench at the typical corner: the model from the blocks' own runs, the settling run, the trim search and the lock
 run, printing every figure (about 25 CPU-minutes). The second runs the logic's lint and the tests of the measurement
@@ -97,15 +104,17 @@ make test
 ```
 
 `make model`, `make ring`, `make divider`, `make taps`, `make gate` and `make logic` run one bench at the typical
-corner, and `make signoff` runs the whole sign-off. `make loop-transistors CORNER=slow` runs the whole IP on
+corner, and `make signoff` runs the whole sign-off. `make layout` draws the tap array into `build/layout/`, `make
+extract` writes the extracted netlist that the taps, loop and model benches and the array bench simulate, which
+`make signoff` and CI need first, and `make layout-plot` redraws `doc/tap_array.png`. `make loop-transistors CORNER=slow` runs the whole IP on
 transistors for 2 us from the preset at one corner (40 to 60 CPU-minutes), a longer sweep that CI does not run; its
 last results are in the datasheet. `python3 doc/results.py build/signoff/ostinato` writes the datasheet's table of
 results from a sign-off run, and `python3 doc/plots.py build/signoff/ostinato` redraws the plots in `doc/`.
 
 ## Tools
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys with `read_slang`, and
-`signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/ostinato.toml` runs
+The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Magic, netgen, KLayout with its Python (`$PYTHON_EXE`, for
+the layout plot), Icarus Verilog, Verilator, Yosys with `read_slang`, and `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/ostinato.toml` runs
 every bench at the typical, slow and fast corners and judges each figure against the locked limits in
 `signoff/ostinato.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, `signoff/pending`, which CI prints. The Python packages are NumPy,
@@ -120,6 +129,7 @@ SciPy, Matplotlib, pytest and cocotb, at the versions in the Makefile.
 | `model/` | the phase-domain model, its block runs and the loop bench's transistor runs |
 | `rtl/` | the control logic in SystemVerilog |
 | `tb/` | the logic's cocotb bench around the model's plant, its reset test and lint |
-| `signoff/` | configuration, locked limits, pending list |
+| `layout/` | the tap array's Magic script, its extracted netlist's script and the layout plot |
+| `signoff/` | configurations, locked limits, pending list |
 | `tests/` | tests of the measurement code and the model, with `cases/` and the planted faults in `faults/` |
 | `doc/` | datasheet, design review, design failure notes, plots |
