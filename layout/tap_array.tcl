@@ -348,14 +348,7 @@ proc moscaps {x0 base spine_vss spine_vdd vdd_rail} {
     place $ncell $x $ny
     place $pcell $x $py
     foreach y [list $ny $py] spine [list $spine_vss $spine_vdd] {
-        foreach sx [strips $x $l $nf] {via via1 $sx $y}
-        wire m2 0.34 $spine $y [lindex [strips $x $l $nf] end] $y
-        foreach side {1 -1} {
-            set yb [gate_bar $x $y $w $l $nf $side]
-            foreach fx [fingers $x $l $nf] k [lseq $nf] {
-                if {$k % 6 == 3} {stack $fx $yb}
-            }
-        }
+        plates $x $y $w $l $nf $spine 6 3
     }
     set top [expr {$py + ($py2 - $py1) / 2.0}]
     via via1 $spine_vss 0.6
@@ -364,6 +357,18 @@ proc moscaps {x0 base spine_vss spine_vdd vdd_rail} {
     via via1 $spine_vdd [expr {$top + 0.15}]
     wire m2 0.26 $spine_vdd $vdd_rail $spine_vdd [expr {$top + 0.15}]
     return [list [expr {$x + ($nx2 - $nx1) / 2.0}] $top]
+}
+
+# a mos capacitor's diffusion strips to its spine on metal2, and its gate bars up to metal5 every few fingers
+proc plates {x y w l nf spine every offset} {
+    foreach sx [strips $x $l $nf] {via via1 $sx $y}
+    wire m2 0.34 $spine $y [lindex [strips $x $l $nf] end] $y
+    foreach side {1 -1} {
+        set yb [gate_bar $x $y $w $l $nf $side]
+        foreach fx [fingers $x $l $nf] k [lseq $nf] {
+            if {$k % $every == $offset} {stack $fx $yb}
+        }
+    }
 }
 
 # mid-rail divider for the coil return, one resistor above the other
@@ -403,14 +408,7 @@ proc coil_return {x0 top} {
         for {set r 0} {$r < $rows && $c * $rows + $r < $count} {incr r} {
             set y [expr {1.3 + $height / 2.0 + $r * ($height + 1.0)}]
             place $cell $x $y
-            foreach sx [strips $x $l $nf] {via via1 $sx $y}
-            wire m2 0.34 $spine $y [lindex [strips $x $l $nf] end] $y
-            foreach side {1 -1} {
-                set yb [gate_bar $x $y $w $l $nf $side]
-                foreach fx [fingers $x $l $nf] k [lseq $nf] {
-                    if {$k % 3 == 1} {stack $fx $yb}
-                }
-            }
+            plates $x $y $w $l $nf $spine 3 1
             set high $y
         }
         via via1 $spine 0.6
