@@ -78,7 +78,8 @@ runs behind each figure, the jitter by source, the layout, the CPU minutes of ea
 
 Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`: `skew_mismatch` (one
 sample at slow over 8 ps), `detector_offset` (slow and fast), `ripple_jitter` (supply bench), and the flow's rows and
-the logic's power. The stretch row `loop_bandwidth` is missed because the binding lock rows need the wider loop.
+the logic's power. The stretch row `loop_bandwidth` is missed because the binding lock rows need the wider loop, and
+the stretch row `driver_power` is missed at 1.17 mW since the receivers grew.
 
 The tap array is drawn (`layout/tap_array.tcl`, 1969.6 by 67.1 um) and passes DRC and LVS in
 `signoff/tap_array.toml`, which ended SIGNOFF PASS in the same CI run. Its own row, `trim_margin` on the extracted
@@ -92,10 +93,9 @@ minutes on 8 cores and 203 CPU-minutes, above the 180 that it must stay within.
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine. The first checks ngspice, yosys, Magic, netgen, KLayout and
-`signoff`, installs Icarus
-Verilog and Verilator from apt where they are missing and the Python packages with pip, and runs the main job, the
-loop bench at the typical corner: the model from the blocks' own runs, the settling run, the trim search and the lock
-run, printing every figure (about 25 CPU-minutes). The second runs the logic's lint and the tests of the measurement
+`signoff`, installs Icarus Verilog and Verilator from apt where they are missing and the Python packages with pip,
+draws and extracts the tap array, and runs the main job, the loop bench at the typical corner: the model from the
+blocks' own runs, the settling run, the trim search and the lock run, printing every figure (about 30 CPU-minutes). The second runs the logic's lint and the tests of the measurement
 code and the model.
 
 ```
