@@ -513,7 +513,8 @@ and runs, each on one thread.
 The benches above add up to about 185 core-minutes, and the whole run, with sign-off's own work and the contention
 of the shared cores, measured 203, above the 180. The loop bench is almost half of it and the taps bench's samples a
 sixth. The array bench was cut from 16 to 10 cycles a code after this run (2.25 against 2.98 CPU-minutes at tt,
-zero-phase code 16.49 against 16.66), which saves about 2. The loop bench is the one to shorten next.
+zero-phase code 16.49 against 16.66), which saves about 2. The CI run of commit 66e2d50, which has that cut and ran with nothing else on the machine, took 50.1 minutes and
+200 CPU-minutes, so the 180 is still missed. The loop bench is the one to shorten next.
 
 
 Planted faults

@@ -84,7 +84,8 @@ the stretch row `driver_power` is missed at 1.17 mW since the receivers grew.
 The tap array is drawn (`layout/tap_array.tcl`, 1969.6 by 67.1 um) and passes DRC and LVS in
 `signoff/tap_array.toml`, which ended SIGNOFF PASS in the same CI run. Its own row, `trim_margin` on the extracted
 array alone (array bench), is 14.3, 8.3 and 4.8 codes at tt, slow and fast (at least 2). The whole CI took 58.8
-minutes on 8 cores and 203 CPU-minutes, above the 180 that it must stay within.
+minutes on 8 cores and 203 CPU-minutes, and the CI run of commit 66e2d50, with nothing else on the machine, 50.1
+minutes and 200 CPU-minutes, above the 180 that it must stay within.
 
 ![Tuning curves](doc/tuning.png) ![Settling run](doc/lock.png) ![Phase noise by source](doc/phase_noise.png)
 
