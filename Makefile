@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ostinato.toml
 PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 
-.PHONY: setup loop model ring divider taps gate supply logic loop-transistors signoff test lint clean layout extract layout-plot flow
+.PHONY: setup loop model ring divider taps gate supply logic loop-transistors range signoff test lint clean layout extract layout-plot flow
 
 # ngspice, yosys, openroad, signoff, magic, netgen and klayout come with the machine; Icarus and Verilator are installed from apt where missing
 setup:
@@ -25,6 +25,11 @@ model ring divider taps gate supply logic: setup extract
 CORNER ?= tt
 loop-transistors: setup extract
 	signoff sim bench/loop_transistors.toml looptransistors --corner $(CORNER) --out build/sim-loop-transistors-$(CORNER)
+
+# one bench at a corner of the specification's range outside the signed three, make range BENCH=taps CORNER=ss_cold_low
+BENCH ?= ring
+range: setup extract
+	signoff sim bench/range.toml $(BENCH) --corner $(CORNER) --out build/sim-range-$(BENCH)-$(CORNER)
 
 signoff: setup extract
 	signoff run $(CONFIG)
