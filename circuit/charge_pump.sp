@@ -111,7 +111,7 @@ xmpin pre_a pre_ref pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=8 mult=
 xmpfb pre_b pre_sense pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmpin
 xmpla pre_a pre_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmplb pre_b pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmpla
-xmpou vctrl pre_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 60 uA at rest, enough gm to pull in through a 7.1 k filter resistor in 1 us
+xmpou vctrl pre_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 times a 5 uA input branch, 60 uA at rest
 xmplm pre_n pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmpla
 xmpln pre_n pre_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpod vctrl pre_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmpou in current

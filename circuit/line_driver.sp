@@ -11,13 +11,13 @@ Xnpre drive gated vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435
 Xppre drive gated vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * output stage, eight fingers of the replica unit
-Xnout line drive vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 $ about 500 ohm into the tank
-Xpout line drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ matched pull-up
+Xnout line drive vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 $ 374 ohm on in triode at tt
+Xpout line drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ four times the width for about the same, 392 ohm at tt
 
-* replica, two fingers of the output stage into four times the tank load
+* replica, two fingers of the output stage into a kit resistor
 Xnrep replica drive vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 $ 1:4 of xnout, so that its node stays fast against the replica receiver's 0.17 pf coupling capacitor
 Xprep replica drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 1:4 of xpout
-Xrrepa replica replica_return vss sky130_fd_pr__res_high_po_0p35 l=3.4 $ 4.35 kohm each at tt, the pair makes four times the tank load
+Xrrepa replica replica_return vss sky130_fd_pr__res_high_po_0p35 l=3.4 $ 4.35 kohm each at tt, the pair's 2.17 kohm is about seven times the tank's 321 ohm at resonance
 Xrrepb replica replica_return vss sky130_fd_pr__res_high_po_0p35 l=3.4
 Xcrep replica vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.6 ff, the smallest mim, adds the lag that the far receiver's slower edge on the line's sine needs
 

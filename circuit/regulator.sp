@@ -4,13 +4,19 @@
 * The cell runs in weak inversion, so its current is PTAT and the input pair keeps a gm near 1/R of xrgm.
 xmref nref nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 $ unit side of the cell, about 8 uA
 xmk ncore nref nsrc vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 $ four times xmref, sets the ln(4) drop across xrgm
-xrgm nsrc vss vss sky130_fd_pr__res_xhigh_po_0p69 l=2.5 $ 7.9 kohm, its negative tempco raises gm when hot where the pass device is slowest
+xrgm nsrc vss vss sky130_fd_pr__res_xhigh_po_0p69 l=2.1 $ 6.6 kohm, its negative tempco raises gm when hot where the pass device is slowest
 xmpref ncore ncore vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ long channel for an accurate 1:1 mirror
 xmp1 nref ncore vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ matches xmpref
-* The leak keeps the cell out of its zero-current state at power-up.
-xrstart vdd nref vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ 1.3 Mohm, under 1 uA, small against the reference
 xmnb1 pbias nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ two units, so pbias settles quickly under the gates of the folding sources
 xmpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 $ two units of every pmos source, l=2 like the folding sources
+
+* start-up
+* A leak from vdd into nref carried about a third of the reference's supply sensitivity, so the cell is started
+* by a switch that turns off once nref is up, as in the charge pump.
+xmsp1 start_mid vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA
+xmsp2 start vss start_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xmsp1, two in series because l=20 has no model at ss, 105 c
+xmsn start nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the pull-up once nref is up
+xms ncore start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only has to leave the zero-current state
 
 * follower bias filter
 * The follower source copies pbias seven times, and the bias cell was the largest noise source above 3 MHz,
@@ -22,10 +28,7 @@ xrfilter pbias pfilter vss sky130_fd_pr__res_xhigh_po_0p35 l=14 $ 100 kohm, with
 xcfilter pfilter vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36 m=1 $ 2.6 pF
 xcfilterg pfilter vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1 $ 0.8 pF, sets the ripple fed forward
 
-* cascode biases
-xmnb2 pcas nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 $ one unit current
-xrpcas pdiode pcas vss sky130_fd_pr__res_xhigh_po_0p35 l=8 $ about 0.47 V below the diode, drain room for the l=2 folding sources
-xmpcb pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ near the current density of the pmos cascodes
+* nmos cascode bias
 xmpb2 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ one unit current
 xrncas ncas ndiode vss sky130_fd_pr__res_xhigh_po_0p35 l=5.6 $ about 0.33 V above the diode, room for the degenerated mirror below
 xmncb ndiode ndiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 $ near the current density of the nmos cascodes
@@ -38,10 +41,12 @@ xmin1 folda vreg tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 
 xmin2 foldb vctrl tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=48 $ matches xmin1, its gate is the only load on vctrl, about 0.2 pF
 
 * folded cascode
+* The folding nodes face vctrl through the overlap of the input pair, so nothing that sets them may follow vdd.
+* The pmos cascodes sit in wells of their own with their gates on nref.
 xmfa folda pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=23 $ 23 units, leaves about 36 uA for the cascode, l=2 cuts the gm and the noise per current by a third
 xmfb foldb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=23 $ matches xmfa
-xmca mirror pcas folda vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ wide for a low-impedance folding node
-xmcb drive pcas foldb vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ matches xmca
+xmca mirror nref folda folda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 $ lvt puts folda near 1.3 V with its gate on nref, wide for a low-impedance folding node
+xmcb drive nref foldb foldb sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 $ matches xmca
 xmnca mirror ncas mira vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ cascode, lets drive fall to 0.4 V
 xmncd drive ncas mirb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ matches xmnca
 xmma mira mirror msa vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ short channel keeps the mirror pole near 1 GHz
@@ -80,6 +85,7 @@ cwreg vreg vss 50f $ output strap to the ring
 cwdrive drive vss 5f
 cwlead lead vss 20f $ strap across the lead capacitor array
 cwfilter pfilter vss 5f
+cwnref nref vss 5f $ bias rail to the cascodes
 cwfold foldb vss 8f
 cwfolda folda vss 8f
 cwtail tail vss 6f $ common source of the 96 pair fingers

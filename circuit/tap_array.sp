@@ -21,11 +21,11 @@ rseg15 node14 node15 sky130_fd_pr__res_generic_m5 w=20 l=73.82
 rseg16 node15 line_end sky130_fd_pr__res_generic_m5 w=20 l=36.91
 
 * fixed tank capacitance at the coil end
-* Most of it is the mos pair, which moves under 1% over the corners, because the mim moves 12% and the bank
-* must cover that shift with codes to spare at both ends.
+* Most of it is the mos pair, 1.41 to 1.51 pF over the running swing at the three corners, because the mim moves
+* 12% and the bank must cover that shift with codes to spare at both ends.
 Xcfix line_end vss sky130_fd_pr__cap_mim_m3_1 w=6 l=14.3 $ 0.18 pf, the typical corner settles on code 16
-Xnmoscap vss line_end vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=53 $ inverted over the upper part of the swing, short channel for q
-Xpmoscap vdd line_end vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=53 $ inverted over the lower part, so the pair stays nearly flat
+Xnmoscap vss line_end vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=53 $ 1.0 pf inverted at tt, over the upper part of the swing, l = 0.5 to keep the channel's loss low
+Xpmoscap vdd line_end vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=53 $ 1.0 pf inverted at tt, over the lower part, so the pair stays within 1.25 to 1.6 pf over the rails
 
 * trim bank at the coil end, binary in units of one 28 ff mim and one switch
 Xcbank0 line_end bank0 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ 24 ff a code after the switch parasitic, so the bank covers the mim corners

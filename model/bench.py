@@ -15,6 +15,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import blocks  # noqa: E402
+import charge  # noqa: E402
 import compare  # noqa: E402
 import figures as figures_file  # noqa: E402
 import fit  # noqa: E402
@@ -29,6 +30,10 @@ LOCK_TIME = ROOT / "tb" / "lock_time.py"
 STEP_S = 1e-9
 SETTLED_S = 50e-12
 STEP_CYCLES = 150
+# the loop's own settling, a phase step alone judged within a share of itself
+PHASE_STEP_S = 100e-12
+PHASE_STEP_SHARE = 0.05
+PHASE_STEP_CYCLES = 600
 # the model's own step response releases the preset this long before its first reference edge
 SETTLE_LEAD_S = 3e-9
 RIPPLE_V = 0.05
@@ -99,6 +104,7 @@ def measure_blocks(run, with_noise):
     supply_response = supply_columns[:, 0] + 1j * supply_columns[:, 1]
     rejection = abs(np.interp(RIPPLE_HZ, supply_frequency, supply_response.real)
                     + 1j * np.interp(RIPPLE_HZ, supply_frequency, supply_response.imag))
+    hold, hold_printed = hold_ripple_run(run, lock_vctrl, grid, band_current, guess)
 
     run("preset", blocks.preset_deck(env, grid, band_current, guess))
     preset_time, preset_columns = run.table("preset.txt")
@@ -111,15 +117,7 @@ def measure_blocks(run, with_noise):
     pfd_waves = {node: pfd_columns[:, index] for index, node in enumerate(blocks_["pfd"][1])}
     overlap = blocks.pump_conduction(pfd_time, pfd_waves, env["vdd"])
 
-    cells = spice.kit_cells(env["netlist"], run.folder, [blocks.TAP_LOAD])
-    log = run("tank", blocks.tank_deck(env, cells))
-    tank_frequency, tank_columns = run.table("tank.txt")
-    impedance = tank_columns[:, 0] + 1j * tank_columns[:, 1]
-    ring_up_s, resonance_hz, tank_q = blocks.ring_up(tank_frequency, impedance)
-    swept = float(np.angle(impedance[np.argmin(np.abs(tank_frequency - blocks.TARGET_HZ))]))
-    phases = [swept if code == blocks.TANK_SWEPT_CODE else spice.printed(log, f"tank_phase{code}")
-              for code in blocks.TANK_CODES]
-    zero_code = blocks.zero_code(blocks.TANK_CODES, phases)
+    tank = tank_figures(run)
 
     sections = {
         "corner": env["corner"], "vdd_v": env["vdd"], "temperature_c": env["temp"],
@@ -133,7 +131,7 @@ def measure_blocks(run, with_noise):
         | {f"band{index}_hz": [float(value) for value in frequency_fit(grid)] for index, (frequency_fit, _) in enumerate(curves)}
         | {f"band{index}_current_a": [float(value) for value in current(grid)] for index, (_, current) in enumerate(curves)}
         | {"stop_v": printed["ring_stop_v"]},
-        "tank": {"zero_code": zero_code, "ring_up_s": ring_up_s},
+        "tank": {"zero_code": tank["tank_zero_code"], "ring_up_s": tank["tank_ring_up_ns"] * 1e-9},
         "model": {"band": band, "lock_vreg_v": lock_vreg, "lock_vctrl_v": lock_vctrl, "gain_hz_per_v": gain,
                   "pump_overlap_s": overlap, "release_step_s": blocks.RELEASE_STEP,
                   "release_current_a": [float(value) for value in release]},
@@ -152,13 +150,54 @@ def measure_blocks(run, with_noise):
         "filter_r_kohm": r_ohm / 1e3, "filter_c1_pf": c1_f * 1e12, "filter_c2_pf": c2_f * 1e12,
         "filter_fit_error_pct": 100 * filter_error,
         "regulator_gain": regulator_gain, "regulator_pole_mhz": pole_hz / 1e6, "regulator_offset_mv": offset_preset * 1e3,
-        "regulator_fit_error_pct": 100 * regulator_error, "regulator_psrr_1mhz_db": -20 * math.log10(rejection),
-        "tank_zero_code": zero_code, "tank_ring_up_ns": ring_up_s * 1e9, "tank_resonance_mhz": resonance_hz / 1e6,
-        "tank_q": tank_q}
-    measured = {"band": band, "preset_vreg": preset_vreg, "rejection": rejection}
+        "regulator_fit_error_pct": 100 * regulator_error, "regulator_psrr_1mhz_db": -20 * math.log10(rejection)} | tank \
+        | hold_printed
+    measured = {"band": band, "preset_vreg": preset_vreg, "rejection": rejection, "hold_vreg_v": hold["vreg_v"]}
     if with_noise:
         measured |= noise_runs(run, blocks_, band, lock_vctrl, pfd_time, pfd_waves, guess)
     return sections, printed, model, measured
+
+
+def tank_figures(run):
+    """Zero code, resonance and Q of the tank at the line's running bias, and an estimate of the mos pair's channel
+    loss."""
+    env = run.env
+    cells = spice.kit_cells(env["netlist"], run.folder, [blocks.TAP_LOAD])
+
+    # coil return where the running driver's mean current is zero, from two starts as in the taps bench
+    runs = []
+    start = env["vdd"] / 2
+    for index in range(2):
+        run(f"line{index}", blocks.line_deck(env, cells, start, f"line{index}.txt"))
+        current, swing = blocks.line_cycle(*run.table(f"line{index}.txt"))
+        runs.append((start, current, swing))
+        start += blocks.LINE_RETURN_STEP if current > 0 else -blocks.LINE_RETURN_STEP
+    return_v, swing_v = blocks.running_point(runs)
+
+    levels, weights = blocks.swing_levels(return_v, swing_v)
+    pair = blocks.pair_devices(netlist.read_subckts(env["netlist"]))
+    log = run("tank", blocks.tank_deck(env, cells, return_v, levels, pair))
+    frequency, low = run.table("tank_low.txt")
+    frequency_high, high = run.table("tank_high.txt")
+    if frequency.size != blocks.TANK_POINTS or not np.array_equal(frequency, frequency_high):
+        raise BenchError(f"the tank sweeps hold {frequency.size} and {frequency_high.size} points, not "
+                         f"{blocks.TANK_POINTS} each at the same frequencies")
+    capacitance = blocks.pair_figures(log, pair, levels, weights)
+    responses = blocks.tank_responses(log, frequency, low, high, capacitance["swing_f"] - capacitance["running_f"])
+
+    # the ring-up comes from the unloaded Q, the longer, because the running driver leaves triode over part of
+    # each cycle and loads the tank less than when held on an edge
+    ring_up_s, _, unloaded_q = blocks.ring_up(frequency, responses["unloaded"])
+    _, _, loaded_q = blocks.ring_up(frequency, responses["loaded"])
+    peak_ohm = float(np.max(np.abs(responses["unloaded"])))
+    return {"tank_return_v": return_v, "tank_swing_v": swing_v,
+            "tank_zero_code": blocks.zero_code(blocks.TANK_CODES, responses["phases"]),
+            "tank_resonance_mhz": blocks.phase_zero_hz(frequency, responses["far"]) / 1e6,
+            "tank_unloaded_q": unloaded_q, "tank_q": loaded_q, "tank_ring_up_ns": ring_up_s * 1e9,
+            "tank_peak_ohm": peak_ohm, "tank_driver_ohm": 1 / float(responses["driver_s"].real),
+            "tank_pair_pf": capacitance["swing_f"] * 1e12, "tank_pair_running_pf": capacitance["running_f"] * 1e12,
+            "tank_channel_ohm": capacitance["series_ohm"],
+            "tank_channel_q": unloaded_q / (peak_ohm * capacitance["loss_s"])}
 
 
 def noise_runs(run, blocks_, band, lock_vctrl, pfd_time, pfd_waves, guess):
@@ -243,6 +282,8 @@ def model_figures(model, sections, measured, env, folder):
         return {"step_peak_ns": float(np.max(np.abs(response))) * 1e9,
                 "step_settle_us": model.settle_time_s(response, SETTLED_S) * 1e6}
     printed |= unmeasured_if_failed("the phase-step response", step)
+    printed |= unmeasured_if_failed("the phase step's settling",
+                                    lambda: {"model_step_settling_us": step_settling_s(model) * 1e6})
 
     share = sections["model"]["pump_overlap_s"] * blocks.REFERENCE_HZ
     # white noise of a current that flows for a share d of each cycle averages to d times its density, flicker,
@@ -269,11 +310,36 @@ def model_figures(model, sections, measured, env, folder):
     printed["divider_jitter_fs"] = math.sqrt(measured["edge_white_s2"]["divider"]) * 1e15
     printed["pfd_jitter_fs"] = math.sqrt(measured["edge_white_s2"]["pfd"]) * 1e15
 
-    # ripple on vdd reaches vreg through the regulator's rejection and moves the ring's period
-    deviation = model.gain_hz_per_v * RIPPLE_V * measured["rejection"] / model.output_hz ** 2
-    printed["ripple_jitter_estimate_ps"] = 2 * deviation * 1e12
-    printed["ripple_jitter_in_loop_ps"] = 2 * deviation * abs(model.error_transfer(RIPPLE_HZ)) * 1e12
+    # ripple on vdd reaches vreg through vctrl in hold and the regulator's own rejection, and moves the ring's period
+    estimate = ripple_jitter_ps(model.gain_hz_per_v, measured["hold_vreg_v"], model.output_hz)
+    printed["ripple_jitter_estimate_ps"] = estimate
+    printed["ripple_jitter_in_loop_ps"] = estimate * abs(model.error_transfer(RIPPLE_HZ))
+    printed["ripple_jitter_rejection_only_ps"] = ripple_jitter_ps(model.gain_hz_per_v, RIPPLE_V * measured["rejection"],
+                                                                  model.output_hz)
     return printed
+
+
+def hold_ripple_run(run, vctrl, grid, current, guess):
+    """Ripple on vctrl and vreg with the pump in hold, and the figures that it prints."""
+    run("hold_ripple", blocks.hold_ripple_deck(run.env, vctrl, grid, current, guess))
+    ripple = blocks.hold_ripple(*run.table("hold_ripple.txt"))
+    return ripple, {"hold_vctrl_ripple_uv": ripple["vctrl_v"] * 1e6, "hold_vreg_ripple_uv": ripple["vreg_v"] * 1e6}
+
+
+def ripple_jitter_ps(gain_hz_per_v, vreg_ripple_v, output_hz):
+    """Peak-to-peak period, in ps, that a sine of the given amplitude on vreg gives through the ring's gain."""
+    return 2e12 * gain_hz_per_v * vreg_ripple_v / output_hz ** 2
+
+
+def step_settling_s(model, step_s=PHASE_STEP_S, share=PHASE_STEP_SHARE, cycles=PHASE_STEP_CYCLES):
+    """Time after which the model's error from a phase step, started in lock, stays within a share of the step.
+
+    The response from no error is taken off, so that the static offset of the pump's mismatch during the pfd's
+    overlap does not count as error.
+    """
+    response = model.step_response(step_s, 0.0, cycles)
+    rest = model.step_response(0.0, 0.0, cycles)
+    return model.settle_time_s(response - rest, share * step_s)
 
 
 def lock_time(path, folder):
@@ -358,6 +424,9 @@ def main(argv):
         show(unmeasured_if_failed("the lock time", lambda: {"lock_time_us": lock_time(path, folder / "lock_time")}))
     else:
         figures = figures_file.read(path) | {"band": sections["model"]["band"]}
+        # the settling run's loop also has the pump's recovery from the release and the regulator's input on vctrl
+        model, extra = charge.settling_model(run, model, sections, SETTLE_LEAD_S, operating_guess(run))
+        show(extra)
         loop_runs(env, str(folder), figures, model, measured)
     show({"cpu_minutes": cpu_minutes()})
 

@@ -722,34 +722,206 @@ TAP_LOAD = "sky130_fd_sc_hd__clkbuf_4"
 # operating point, which the self-biased receivers make slow to find when cold.
 TANK_CODES = (0, 8, 16, 24, TRIM_CODES - 1)
 TANK_SWEPT_CODE = 16
+TAP_ARRAY_PORTS = ["line", *[f"tap{index}" for index in range(TAPS)], "far", "line_end",
+                   *[f"trim{bit}" for bit in range(TRIM_BITS)], "coil_ret", "vdd", "0"]
+
+# running line, fed as the taps bench feeds it
+LINE_CYCLES = 6
+LINE_STEP = 25e-12
+LINE_RETURN_STEP = 0.1
+RING_SWING = 1.0
+RING_EDGE = 150e-12
+RING_SOURCE = "1k"
+# Gauss-Chebyshev points of the second kind over the line's swing, exact for a cubic C(V) of the mos pair
+SWING_POINTS = 5
+# the inverted channel of a mos capacitor contacted at both ends acts as a twelfth of its resistance in series
+CHANNEL_SHARE = 1 / 12
 
 
-def tank_deck(env, cells):
-    """The line with its driver held on one edge, taps loaded by their clock buffers, the coil and the detector, and an
-    ac current into the line at 800 MHz at a few trim codes, swept over frequency at one of them."""
-    vdd = env["vdd"]
-    taps = " ".join(f"tap{index}" for index in range(TAPS))
-    trims = " ".join(f"trim{bit}" for bit in range(TRIM_BITS))
-    circuit = supply(env) + [
-        "vclock clk 0 0", f"vline_en line_en 0 {vdd}",
-        "xdriver clk line_en line replica vdd 0 line_driver",
-        f"xtaps line {taps} far line_end {trims} coil_ret vdd 0 tap_array",
-        "xcoil line_end coil_ret 0 coil", "xdetector replica far det_early vdd 0 detector",
-        "iprobe 0 line dc 0 ac 1"]
-    circuit += [f"vtrim{bit} trim{bit} 0 0" for bit in range(TRIM_BITS)]
+def tank_circuit(env, code):
+    """The tap array with its trim code, the taps' clock buffers and the coil."""
+    circuit = [f"xtaps {' '.join(TAP_ARRAY_PORTS)} tap_array", "xcoil line_end coil_ret 0 coil"]
+    circuit += [f"vtrim{bit} trim{bit} 0 {env['vdd'] * (code >> bit & 1):.4g}" for bit in range(TRIM_BITS)]
     for index in range(TAPS):
         circuit += [f"xload{index} tap{index} 0 0 vdd vdd group{index} {TAP_LOAD}", f"cgroup{index} group{index} 0 30f"]
+    return circuit
+
+
+def trim_alters(env, code):
+    return [f"alter vtrim{bit} dc = {env['vdd'] * (code >> bit & 1):.4g}" for bit in range(TRIM_BITS)]
+
+
+def line_deck(env, cells, return_v, name):
+    """The driver running the line at 800 MHz from the cml2cmos buffer, its inputs fed through 1 kohm, with the
+    coil return started at a given level."""
+    period = 1 / TARGET_HZ
+    width = period / 2 - RING_EDGE
+    pulse = f"{RING_EDGE:.3e} {RING_EDGE:.3e} {width:.4e} {period:.4e}"
+    circuit = supply(env) + [
+        f"vringp ringp 0 pulse(0 {RING_SWING} 0 {pulse})", f"vringn ringn 0 pulse({RING_SWING} 0 0 {pulse})",
+        f"rringp ringp inp {RING_SOURCE}", f"rringn ringn inn {RING_SOURCE}", "xbuffer inp inn clk vdd 0 cml2cmos",
+        f"vline_en line_en 0 {env['vdd']}", "xdriver clk line_en drive replica vdd 0 line_driver",
+        "vprobe drive line 0", "xdetector replica far det_early vdd 0 detector"]
+    circuit += tank_circuit(env, TANK_SWEPT_CODE) + [f".ic v(coil_ret)={return_v:.4f}"]
+    span = LINE_CYCLES * period
+    control = [f"tran {LINE_STEP:.3e} {span:.4e} 0 {LINE_STEP:.3e}", f"wrdata {name} i(vprobe) v(line_end)"]
+    return deck(env, "running line", circuit, control, cells)
+
+
+def fundamental(time, wave, start, stop, frequency):
+    """Complex amplitude of a wave's component at one frequency over [start, stop], a whole number of its cycles."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8:
+        raise BenchError(f"only {np.count_nonzero(inside)} points from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, wave)
+    return complex(2 * np.trapezoid(values * np.exp(-2j * np.pi * frequency * points), points) / (stop - start))
+
+
+def line_cycle(time, columns):
+    """Mean driver current and the far end's swing (amplitude of its fundamental) over the last cycle of a line run."""
+    period = 1 / TARGET_HZ
+    stop = LINE_CYCLES * period
+    if time[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"the line run ends at {time[-1] * 1e9:.2f} ns, short of {stop * 1e9:.2f} ns")
+    start = stop - period
+    inside = (time >= start) & (time <= stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    current = np.trapezoid(np.interp(points, time, columns[:, 0]), points) / period
+    return float(current), abs(fundamental(time, columns[:, 1], start, stop, TARGET_HZ))
+
+
+def running_point(runs):
+    """Coil-return level at which the driver's mean current is zero, and the far end's swing there, from
+    (start level, mean current, swing) of two line runs."""
+    (first, current_first, swing_first), (second, current_second, swing_second) = runs
+    if first == second or current_first == current_second:
+        raise BenchError("the two line runs give no slope of the driver's mean current against the coil return")
+    share = current_first / (current_first - current_second)
+    if not -1 <= share <= 2:
+        raise BenchError(f"the driver's mean current ({current_first * 1e6:.1f} and {current_second * 1e6:.1f} uA) "
+                         f"crosses zero far outside the two starting levels")
+    return first + share * (second - first), swing_first + share * (swing_second - swing_first)
+
+
+def swing_levels(return_v, swing_v, points=SWING_POINTS):
+    """Levels and weights over a sinusoidal swing whose weighted sum of a small-signal admittance is the admittance
+    of the fundamental, the describing function of a memoryless C(V) or G(V)."""
+    angles = np.arange(1, points + 1) * np.pi / (points + 1)
+    return return_v + swing_v * np.cos(angles), 2 / (points + 1) * np.sin(angles) ** 2
+
+
+def pair_devices(subckts):
+    """ngspice names of the mos capacitors on the coil end of the line: gate on line_end, drain tied to source."""
+    names = []
+    for device in netlist.flatten(subckts, "tap_array", "xtaps", TAP_ARRAY_PORTS):
+        if device.is_mos and len(device.nodes) >= 3 and device.nodes[1] == "line_end" \
+                and device.nodes[0] == device.nodes[2]:
+            names.append(f"m.{device.name}.m{device.model}")
+    if not names:
+        raise BenchError("the tap array has no mos capacitor on line_end")
+    return names
+
+
+def tank_deck(env, cells, return_v, levels, pair):
+    """The tank alone, its coil return held at the running level through a 1 H feed, with the mos pair's .op at
+    every level of the swing, then an ac current into the line at 800 MHz at a few trim codes, and swept over
+    frequency at one of them. A driver held on each edge, its output apart from the line, gives its own output
+    admittance in the same sweeps."""
+    vdd = env["vdd"]
+    # The feed is open at 800 MHz and sets the line's DC where the running driver leaves it. A driver held on one
+    # edge puts the line at a rail, where the pmos half of the pair is off.
+    circuit = supply(env) + [
+        f"vreturn return_bias 0 {return_v:.4f}", "lreturn return_bias coil_ret 1",
+        "iprobe 0 line dc 0 ac 1",
+        "vclock clk 0 0", f"vline_en line_en 0 {vdd}", "xdriver clk line_en driver_out replica vdd 0 line_driver",
+        "idriver 0 driver_out dc 0 ac 1", "xdetector replica far det_early vdd 0 detector"]
+    circuit += tank_circuit(env, 0)
     control = []
+    for index, level in enumerate(levels):
+        control += [f"alter vreturn dc = {level:.4f}", "op"]
+        for number, name in enumerate(pair):
+            control += [f"let pair_c = @{name}[cgg]", f"let pair_g = @{name}[gds]",
+                        f"echo pair_c{index}_{number} = $&pair_c", f"echo pair_g{index}_{number} = $&pair_g"]
+        control.append("destroy all")
+    control.append(f"alter vreturn dc = {return_v:.4f}")
     for code in TANK_CODES:
-        control += [f"alter vtrim{bit} dc = {vdd * (code >> bit & 1):.4g}" for bit in range(TRIM_BITS)]
+        control += trim_alters(env, code)
         if code == TANK_SWEPT_CODE:
-            control += [f"ac lin {TANK_POINTS} {TANK_SPAN[0]:.4e} {TANK_SPAN[1]:.4e}",
-                        "let tank_real = real(v(line))", "let tank_imag = imag(v(line))",
-                        "wrdata tank.txt tank_real tank_imag", "destroy all"]
+            for edge, level in (("low", 0.0), ("high", vdd)):
+                control += [f"alter vclock dc = {level:.4g}",
+                            f"ac lin {TANK_POINTS} {TANK_SPAN[0]:.4e} {TANK_SPAN[1]:.4e}",
+                            "let line_re = real(v(line))", "let line_im = imag(v(line))",
+                            "let end_re = real(v(line_end))", "let end_im = imag(v(line_end))",
+                            "let driver_re = real(v(driver_out))", "let driver_im = imag(v(driver_out))",
+                            f"wrdata tank_{edge}.txt line_re line_im end_re end_im driver_re driver_im",
+                            "destroy all"]
         else:
-            control += [f"ac lin 1 {TARGET_HZ:.4e} {TARGET_HZ:.4e}", "let phase = cph(v(line))",
-                        f"echo tank_phase{code} = $&phase", "destroy all"]
+            control += [f"ac lin 1 {TARGET_HZ:.4e} {TARGET_HZ:.4e}"]
+            for node, label in (("line", "line"), ("line_end", "end")):
+                control += [f"let part = real(v({node}))", f"echo tank_{label}_re{code} = $&part",
+                            f"let part = imag(v({node}))", f"echo tank_{label}_im{code} = $&part"]
+            control.append("destroy all")
     return deck(env, "tank of the clock line", circuit, control, cells)
+
+
+def pair_figures(log, pair, levels, weights):
+    """Capacitance of the mos pair at the running level and over the swing, and the loss conductance that its
+    channel resistance would add over the swing at 800 MHz, which the kit's quasi-static models leave out.
+
+    Each device's channel resistance is 1/gds at Vds = 0, which in inversion is L/(mu Cox W (Vgs - Vt)), and a
+    twelfth of it is in series with its gate capacitance.
+    """
+    omega = 2 * math.pi * TARGET_HZ
+    capacitance = np.zeros(len(levels))
+    loss = np.zeros(len(levels))
+    series = np.zeros(len(levels))
+    for index in range(len(levels)):
+        for number in range(len(pair)):
+            c = printed(log, f"pair_c{index}_{number}")
+            g = printed(log, f"pair_g{index}_{number}")
+            if c <= 0 or g <= 0:
+                raise BenchError(f"{pair[number]} gives cgg {c:.3g} F and gds {g:.3g} S at {levels[index]:.3f} V")
+            resistance = CHANNEL_SHARE / g
+            capacitance[index] += c
+            loss[index] += omega ** 2 * c ** 2 * resistance / (1 + (omega * c * resistance) ** 2)
+            series[index] += 1 / resistance
+    middle = len(levels) // 2
+    return {"running_f": float(capacitance[middle]), "swing_f": float(weights @ capacitance),
+            "loss_s": float(weights @ loss), "series_ohm": float(1 / series[middle])}
+
+
+def tank_responses(log, frequency, columns, driver_high, extra_f):
+    """Transfer from the driver's current to the far end at each code at 800 MHz, and over frequency at the swept
+    code: the tank alone, and loaded by the driver's output admittance, the mean of its two held edges. extra_f is
+    capacitance added at the line, where a change of the mos pair's at the coil end sits 1.7 ohm away."""
+    omega = 2 * np.pi * frequency
+    line = columns[:, 0] + 1j * columns[:, 1]
+    end = columns[:, 2] + 1j * columns[:, 3]
+    driver = 0.5 / (columns[:, 4] + 1j * columns[:, 5]) + 0.5 / (driver_high[:, 4] + 1j * driver_high[:, 5])
+    added = 1j * omega * extra_f
+    phases = []
+    at_target = np.argmin(np.abs(frequency - TARGET_HZ))
+    for code in TANK_CODES:
+        if code == TANK_SWEPT_CODE:
+            far = end[at_target] / (1 + added[at_target] * line[at_target])
+        else:
+            near = complex(printed(log, f"tank_line_re{code}"), printed(log, f"tank_line_im{code}"))
+            far = complex(printed(log, f"tank_end_re{code}"), printed(log, f"tank_end_im{code}"))
+            far /= 1 + 2j * math.pi * TARGET_HZ * extra_f * near
+        phases.append(float(np.angle(far)))
+    return {"phases": phases, "far": end / (1 + added * line), "unloaded": line / (1 + added * line),
+            "loaded": line / (1 + (added + driver) * line), "driver_s": driver[at_target]}
+
+
+def phase_zero_hz(frequency, response):
+    """Frequency at which a response's phase falls through zero, from inductive to capacitive."""
+    phase = np.angle(response)
+    for index in range(phase.size - 1):
+        if phase[index] > 0 >= phase[index + 1]:
+            share = phase[index] / (phase[index] - phase[index + 1])
+            return float(frequency[index] + share * (frequency[index + 1] - frequency[index]))
+    raise BenchError("the tank's phase does not fall through zero over the swept span")
 
 
 def zero_code(codes, phases):
@@ -783,3 +955,62 @@ def ring_up(frequency, impedance):
     shift = 0.5 * (left - right) / (left - 2 * centre + right)
     resonance = float(frequency[peak] + shift * (frequency[peak + 1] - frequency[peak]))
     return SETTLE_DECADES / (math.pi * width), resonance, resonance / width
+
+
+# supply ripple through the held pump, filter and regulator
+
+RIPPLE_V = 0.05
+RIPPLE_HZ = 1e6
+# the filter's slowest time constant is under 1 us, so the tone is read after three ripple cycles
+HOLD_SETTLE = 3e-6
+HOLD_CYCLES = 2
+HOLD_STEP = 1e-9
+HOLD_SAMPLES_PER_CYCLE = 200
+# the vdd tone read back from the run must be this close to the source's own
+HOLD_TOLERANCE = 0.05
+
+
+def hold_ripple_deck(env, vctrl, vreg_points, current, guess):
+    """Pump in hold, filter and regulator on a vdd that carries the ripple from its crest, with vctrl starting at the
+    lock point and the ring's current as the regulator's load."""
+    vdd = env["vdd"]
+    stop = HOLD_SETTLE + HOLD_CYCLES / RIPPLE_HZ
+    circuit = [
+        f"vsupply vdd 0 sin({vdd} {RIPPLE_V} {RIPPLE_HZ:.4e} 0 0 90)",
+        "xhold_pump vdd 0 vctrl 0 vdd vdd 0 charge_pump", "xhold_filter vctrl vdd 0 loop_filter",
+        "xhold_regulator vctrl vreg vdd 0 regulator", f"bload vreg 0 i = {load_table(vreg_points, current) % 'vreg'}",
+        "cwvreg vreg 0 30f", f".ic v(vctrl)={vctrl:.5f} v(xhold_filter.zero)={vctrl:.5f}"]
+    circuit += nodeset(guess, xregulator=("xhold_regulator",), xpump=("xhold_pump",))
+    control = [f"tran {HOLD_STEP:.3e} {stop:.4e} 0 {HOLD_STEP:.3e}", "wrdata hold_ripple.txt v(vctrl) v(vreg) v(vdd)"]
+    return deck(env, "supply ripple with the pump in hold", circuit, control)
+
+
+def tone_amplitude(time, signal, hertz, start, cycles):
+    """Amplitude of one frequency over whole cycles from start, fitted together with a mean, a linear trend and the
+    second harmonic, so that a drift of the held level does not read as the tone."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    stop = start + cycles / hertz
+    if time.size < 2 or time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise BenchError(f"the run covers {time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us, not the window of "
+                         f"{start * 1e6:.3f} to {stop * 1e6:.3f} us")
+    inside = np.count_nonzero((time >= start) & (time <= stop))
+    if inside < 8 * cycles:
+        raise BenchError(f"the run holds only {inside} points in {cycles} cycles of the tone")
+    grid = start + np.arange(HOLD_SAMPLES_PER_CYCLE * cycles) / (HOLD_SAMPLES_PER_CYCLE * hertz)
+    values = np.interp(grid, time, signal)
+    phase = 2 * math.pi * hertz * grid
+    basis = np.column_stack([np.ones_like(grid), np.cos(phase), np.sin(phase), grid - grid.mean(),
+                             np.cos(2 * phase), np.sin(2 * phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(math.hypot(coefficients[1], coefficients[2]))
+
+
+def hold_ripple(time, columns):
+    """Ripple amplitude on vctrl and vreg, in V, from the hold run's vctrl, vreg and vdd."""
+    if columns.ndim != 2 or columns.shape[1] != 3:
+        raise BenchError(f"the hold run gives {columns.shape[-1]} signals, not vctrl, vreg and vdd")
+    vctrl, vreg, vdd = (tone_amplitude(time, columns[:, index], RIPPLE_HZ, HOLD_SETTLE, HOLD_CYCLES)
+                        for index in range(3))
+    if abs(vdd / RIPPLE_V - 1) > HOLD_TOLERANCE:
+        raise BenchError(f"vdd carries {vdd * 1e3:.2f} mV of the ripple, not {RIPPLE_V * 1e3:g} mV")
+    return {"vctrl_v": vctrl, "vreg_v": vreg}

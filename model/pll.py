@@ -33,18 +33,25 @@ class Loop:
     reference_hz: float = 50e6
     divide: int = 16
     overlap_s: float = 0.0
+    recovery: "Recovery | None" = None
+    vctrl_load_f: float = 0.0
 
     def __post_init__(self):
         for name in ("up_a", "down_a", "r_ohm", "c1_f", "c2_f", "gain_hz_per_v", "reference_hz"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
                 raise LoopError(f"{name} is {value}, not a positive number")
-        if self.divide < 1 or self.overlap_s < 0:
-            raise LoopError(f"divide {self.divide} or overlap {self.overlap_s} is out of range")
+        if self.divide < 1 or self.overlap_s < 0 or not (math.isfinite(self.vctrl_load_f) and self.vctrl_load_f >= 0):
+            raise LoopError(f"divide {self.divide}, overlap {self.overlap_s} or vctrl load {self.vctrl_load_f} is out of range")
 
     @property
     def pump_a(self):
         return (self.up_a + self.down_a) / 2
+
+    @property
+    def shunt_f(self):
+        """C2 with the other loads on vctrl beside it."""
+        return self.c2_f + self.vctrl_load_f
 
     @property
     def output_hz(self):
@@ -53,7 +60,7 @@ class Loop:
     def filter_impedance(self, frequency):
         s = 2j * np.pi * np.asarray(frequency, float)
         series = self.r_ohm + 1 / (s * self.c1_f)
-        return 1 / (s * self.c2_f + 1 / series)
+        return 1 / (s * self.shunt_f + 1 / series)
 
     def open_loop(self, frequency):
         frequency = np.asarray(frequency, float)
@@ -107,8 +114,8 @@ class Loop:
         b = np.zeros(size)
         # states: C1 voltage, vctrl, regulator, phase error
         a[0, 0], a[0, 1] = -1 / (self.r_ohm * self.c1_f), 1 / (self.r_ohm * self.c1_f)
-        a[1, 0], a[1, 1] = 1 / (self.r_ohm * self.c2_f), -1 / (self.r_ohm * self.c2_f)
-        b[1] = 1 / self.c2_f
+        a[1, 0], a[1, 1] = 1 / (self.r_ohm * self.shunt_f), -1 / (self.r_ohm * self.shunt_f)
+        b[1] = 1 / self.shunt_f
         a[2:2 + order, 2:2 + order] = ar
         a[2:2 + order, 1] = br[:, 0]
         scale = -self.gain_hz_per_v / self.output_hz
@@ -116,14 +123,16 @@ class Loop:
         a[-1, 1] = scale * dr[0, 0]
         return a, b
 
-    def step_response(self, error_s, frequency_error_hz, cycles, release=None):
+    def step_response(self, error_s, frequency_error_hz, cycles, release=None, trace=None, trace_step=None):
         """Phase error at each of the next reference edges, the first being the start.
 
         The loop starts with vctrl and C1 at the voltage that puts the ring frequency_error_hz off its target and the
         regulator settled there. At every reference edge the pump runs for the error's length (up for a late feedback
         edge, down for an early one) and then both run for the pfd's overlap. release, if given, is a Release: the
         current that releasing the preset puts into vctrl, which starts some time before the first reference edge,
-        and the error then is whatever gives error_s at that edge.
+        and the error then is whatever gives error_s at that edge. In the first cycles after a release the pump
+        delivers the recovery's share of that charge, where the loop has one. trace, if given, is a list that
+        receives the time and state at every trace_step and at every change of current.
         """
         a, b = self.state_space()
         size = a.shape[0]
@@ -140,13 +149,21 @@ class Loop:
 
         def advance(state, start, end, pulses):
             """From start to end, the pump's current given as (until, current) pieces and the release's added."""
+            grid = np.arange(start, end, trace_step) if trace is not None and trace_step else []
             cuts = sorted({start, end, *[until for until, _ in pulses if start < until < end],
-                           *[cut for cut in release.cuts() if start < cut < end]})
+                           *[cut for cut in release.cuts() if start < cut < end], *grid})
             for low, high in zip(cuts[:-1], cuts[1:]):
                 middle = (low + high) / 2
                 pump = next((current for until, current in pulses if middle < until), 0.0)
                 state = step(state, pump + release.current(middle), high - low)
+                if trace is not None:
+                    trace.append((high, state.copy()))
             return state
+
+        recovering = self.recovery is not None and release.currents_a.size > 0
+        if recovering and abs(release.lead_s - self.recovery.lead_s) > 1e-12:
+            raise LoopError(f"the pump's recovery was measured {self.recovery.lead_s * 1e9:.2f} ns after a release, "
+                            f"not {release.lead_s * 1e9:.2f} ns")
 
         # no pump current before the first edge, and the error there only adds to the phase
         state = advance(state, -release.lead_s, 0.0, [])
@@ -158,11 +175,17 @@ class Loop:
             width = abs(error)
             if width + self.overlap_s >= period:
                 raise LoopError(f"a phase error of {error * 1e9:.2f} ns leaves the pfd's linear range")
-            pulses = [(start + width, self.up_a if error > 0 else -self.down_a),
-                      (start + width + self.overlap_s, self.up_a - self.down_a)]
+            share = self.recovery.share(cycle, error) if recovering else 1.0
+            pulses = [(start + width, share * (self.up_a if error > 0 else -self.down_a)),
+                      (start + width + self.overlap_s, share * (self.up_a - self.down_a))]
             state = advance(state, start, start + period, pulses)
             errors.append(state[-1])
         return np.array(errors)
+
+    def cycle_charge(self, error_s):
+        """The pump's charge into vctrl in a settled reference cycle with the given error."""
+        drive = self.up_a * error_s if error_s > 0 else self.down_a * error_s
+        return drive + (self.up_a - self.down_a) * self.overlap_s
 
     def settle_time_s(self, errors, within_s):
         """Time of the first reference edge after which the error stays within a bound."""
@@ -170,6 +193,29 @@ class Loop:
         if outside.size and outside[-1] == errors.size - 1:
             raise LoopError(f"the error is still over {within_s * 1e12:.0f} ps at the end of the response")
         return (outside[-1] + 1 if outside.size else 0) / self.reference_hz
+
+
+@dataclass
+class Recovery:
+    """Share of the model's own pump charge that the pfd and pump deliver in each of the first cycles after cp_preset
+    and cp_hold are released lead_s before the first reference edge, measured on transistors, by (cycle, sign of the
+    error)."""
+    lead_s: float
+    shares: dict
+    cycles: int = field(init=False, default=0)
+
+    def __post_init__(self):
+        self.cycles = 1 + max((cycle for cycle, _ in self.shares), default=-1)
+        wanted = {(cycle, sign) for cycle in range(self.cycles) for sign in (1, -1)}
+        if set(self.shares) != wanted:
+            raise LoopError(f"the recovery gives shares for {sorted(self.shares)}, not for both signs of every cycle")
+        if not all(math.isfinite(share) and share > 0 for share in self.shares.values()):
+            raise LoopError(f"the recovery's shares {sorted(self.shares.values())} are not all positive")
+
+    def share(self, cycle, error_s):
+        if cycle >= self.cycles:
+            return 1.0
+        return self.shares[(cycle, 1 if error_s > 0 else -1)]
 
 
 @dataclass

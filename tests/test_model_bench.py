@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -24,3 +25,35 @@ def test_a_bug_in_the_bench_is_not_swallowed():
         raise KeyError("band")
     with pytest.raises(KeyError):
         bench.unmeasured_if_failed("the lock time", broken)
+
+
+def critically_damped(up_a=10e-6, down_a=10e-6, overlap_s=0.0):
+    """Type-II loop with damping 1 at 1 MHz and a fast reference, whose error after a phase step is
+    (1 - wn t) exp(-wn t) of the step."""
+    c1 = 30e-12
+    omega = 2 * math.pi * 1e6
+    gain = omega ** 2 * 16 * c1 / 10e-6
+    r_ohm = 2 * omega * 16 / (10e-6 * gain)
+    return pll.Loop(up_a, down_a, r_ohm, c1, c1 * 1e-6, gain, reference_hz=1e9, overlap_s=overlap_s)
+
+
+def test_step_settling_of_a_critically_damped_loop():
+    # (wn t - 1) exp(-wn t) falls through 5 % at wn t = 4.14, and through 10 % at 2.99
+    omega = 2 * math.pi * 1e6
+    loop = critically_damped()
+    assert bench.step_settling_s(loop, 100e-12, 0.05, 2000) == pytest.approx(4.14 / omega, rel=0.01)
+    assert bench.step_settling_s(loop, 100e-12, 0.10, 2000) == pytest.approx(2.99 / omega, rel=0.01)
+
+
+@pytest.mark.parametrize("up_a, down_a", [(10.3e-6, 10e-6), (10e-6, 10.3e-6)])
+def test_step_settling_leaves_out_the_static_offset(up_a, down_a):
+    # 3 % mismatch over a 400 ps overlap holds the error 12 ps off, past 5 % of the step
+    omega = 2 * math.pi * 1e6
+    loop = critically_damped(up_a, down_a, 400e-12)
+    assert abs(loop.step_response(0.0, 0.0, 2000)[-1]) > 10e-12
+    assert bench.step_settling_s(loop, 100e-12, 0.05, 2000) == pytest.approx(4.14 / omega, rel=0.02)
+
+
+def test_step_settling_fails_when_the_run_is_too_short():
+    with pytest.raises(pll.LoopError):
+        bench.step_settling_s(critically_damped(), 100e-12, 0.05, 300)

@@ -255,3 +255,135 @@ def test_release_current_of_a_charge_put_on_c2():
     assert currents[0] * blocks.RELEASE_STEP == pytest.approx(charge, rel=0.05)
     with pytest.raises(BenchError):
         blocks.release_current(time[time < 50e-9], level[time < 50e-9], r_ohm, c1_f, c2_f)
+
+
+def test_fundamental_of_a_sine_and_its_harmonic():
+    time = np.linspace(0, 5 / blocks.TARGET_HZ, 1001)
+    omega = 2 * np.pi * blocks.TARGET_HZ
+    wave = 0.9 + 0.4 * np.cos(omega * time - 0.3) + 0.2 * np.cos(2 * omega * time)
+    found = blocks.fundamental(time, wave, time[200], time[-1], blocks.TARGET_HZ)
+    assert abs(found) == pytest.approx(0.4, rel=1e-3)
+    assert np.angle(found) == pytest.approx(-0.3, abs=1e-3)
+    with pytest.raises(BenchError):
+        blocks.fundamental(time, wave, time[-3], time[-1], blocks.TARGET_HZ)
+
+
+def line_run(mean_a, swing_v, cycles=blocks.LINE_CYCLES):
+    period = 1 / blocks.TARGET_HZ
+    time = np.linspace(0, cycles * period, 50 * cycles + 1)
+    current = mean_a + 2e-3 * np.cos(2 * np.pi * time / period)
+    return time, np.column_stack([current, 0.9 + swing_v * np.sin(2 * np.pi * time / period)])
+
+
+def test_line_cycle_takes_the_mean_current_and_swing_of_the_last_cycle():
+    current, swing = blocks.line_cycle(*line_run(-60e-6, 0.42))
+    assert current == pytest.approx(-60e-6, abs=2e-6)
+    assert swing == pytest.approx(0.42, rel=1e-3)
+    with pytest.raises(BenchError):
+        blocks.line_cycle(*line_run(-60e-6, 0.42, cycles=blocks.LINE_CYCLES - 1))
+
+
+@pytest.mark.parametrize("first, second", [((0.9, -60e-6, 0.42), (0.8, 40e-6, 0.38)),
+                                           ((0.8, 40e-6, 0.38), (0.9, -60e-6, 0.42))])
+def test_running_point_is_where_the_mean_current_crosses_zero(first, second):
+    level, swing = blocks.running_point([first, second])
+    assert level == pytest.approx(0.84)
+    assert swing == pytest.approx(0.396)
+
+
+def test_running_point_refuses_runs_that_give_no_crossing():
+    with pytest.raises(BenchError):
+        blocks.running_point([(0.9, -60e-6, 0.42), (0.8, -60e-6, 0.40)])
+    with pytest.raises(BenchError):
+        blocks.running_point([(0.9, -60e-6, 0.42), (0.8, -59e-6, 0.40)])
+
+
+def test_swing_levels_give_the_describing_function():
+    # C(V) = V^2 over V0 + A cos(theta) has the fundamental's capacitance V0^2 + A^2 / 4
+    levels, weights = blocks.swing_levels(0.8, 0.4)
+    assert weights.sum() == pytest.approx(1.0)
+    assert levels[len(levels) // 2] == pytest.approx(0.8)
+    assert weights @ levels ** 2 == pytest.approx(0.8 ** 2 + 0.4 ** 2 / 4)
+    assert weights @ levels ** 3 == pytest.approx(0.8 ** 3 + 3 * 0.8 * 0.4 ** 2 / 4)
+
+
+def tap_array_text(body):
+    ports = " ".join(blocks.TAP_ARRAY_PORTS[:-2])
+    return f".subckt tap_array {ports} vdd vss\n{body}\n.ends tap_array\n"
+
+
+def test_pair_devices_are_the_mos_capacitors_on_the_coil_end(tmp_path):
+    path = tmp_path / "array.spice"
+    path.write_text(tap_array_text(
+        "X0 vss line_end vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=5 m=53\n"
+        "X1 vdd line_end vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=5 m=53\n"
+        "X2 bank0 trim0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=5.3\n"
+        "X3 vss coil_ret vss vss sky130_fd_pr__nfet_01v8 l=2 w=10 m=750\n"
+        "X4 line_end bank0 sky130_fd_pr__cap_mim_m3_1 l=3.6 w=3.6"))
+    assert blocks.pair_devices(netlist.read_subckts(path)) == ["m.xtaps.x0.msky130_fd_pr__nfet_01v8",
+                                                               "m.xtaps.x1.msky130_fd_pr__pfet_01v8"]
+    path.write_text(tap_array_text("X4 line_end bank0 sky130_fd_pr__cap_mim_m3_1 l=3.6 w=3.6"))
+    with pytest.raises(BenchError):
+        blocks.pair_devices(netlist.read_subckts(path))
+
+
+def pair_log(values):
+    return "\n".join(f"pair_c{index}_{number} = {c:.6e}\npair_g{index}_{number} = {g:.6e}"
+                     for index, row in enumerate(values) for number, (c, g) in enumerate(row))
+
+
+def test_pair_figures_sum_the_pair_and_weigh_the_swing():
+    levels, weights = blocks.swing_levels(0.8, 0.4, points=3)
+    values = [[(0.9e-12, 20e-3), (0.4e-12, 1e-3)], [(0.8e-12, 10e-3), (0.7e-12, 4e-3)],
+              [(0.5e-12, 1e-3), (1.0e-12, 15e-3)]]
+    found = blocks.pair_figures(pair_log(values), ["n", "p"], levels, weights)
+    assert found["running_f"] == pytest.approx(1.5e-12)
+    assert found["swing_f"] == pytest.approx(0.25 * 1.3e-12 + 0.5 * 1.5e-12 + 0.25 * 1.5e-12)
+    assert found["series_ohm"] == pytest.approx(1 / (12 * 10e-3 + 12 * 4e-3))
+    omega = 2 * math.pi * blocks.TARGET_HZ
+    middle = omega ** 2 * (0.8e-12 ** 2 / (12 * 10e-3) + 0.7e-12 ** 2 / (12 * 4e-3))
+    assert 0.5 * middle < found["loss_s"] < 2 * middle
+    with pytest.raises(BenchError):
+        blocks.pair_figures(pair_log(values[:2]), ["n", "p"], levels, weights)
+    values[1][1] = (0.7e-12, -4e-3)
+    with pytest.raises(BenchError):
+        blocks.pair_figures(pair_log(values), ["n", "p"], levels, weights)
+
+
+def parallel_tank(frequency, capacitance=4e-12, inductance=10e-9, resistance=600.0):
+    omega = 2 * np.pi * frequency
+    return 1 / (1 / resistance + 1j * omega * capacitance + 1 / (1j * omega * inductance))
+
+
+def test_phase_zero_of_a_parallel_tank():
+    frequency = np.linspace(*blocks.TANK_SPAN, blocks.TANK_POINTS)
+    expected = 1 / (2 * math.pi * math.sqrt(10e-9 * 4e-12))
+    assert blocks.phase_zero_hz(frequency, parallel_tank(frequency)) == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(BenchError):
+        blocks.phase_zero_hz(frequency, np.conj(parallel_tank(frequency)))
+
+
+def tank_columns(frequency, driver_ohm):
+    line = parallel_tank(frequency)
+    driver = np.full(frequency.size, driver_ohm, complex)
+    return np.column_stack([line.real, line.imag, line.real, line.imag, driver.real, driver.imag])
+
+
+def test_tank_responses_add_the_pair_change_and_the_driver():
+    frequency = np.linspace(*blocks.TANK_SPAN, blocks.TANK_POINTS)
+    log = []
+    for code in blocks.TANK_CODES:
+        value = parallel_tank(np.array([blocks.TARGET_HZ]), capacitance=(3.7 + 0.02 * code) * 1e-12)[0]
+        log += [f"tank_line_re{code} = {value.real:.9e}", f"tank_line_im{code} = {value.imag:.9e}",
+                f"tank_end_re{code} = {value.real:.9e}", f"tank_end_im{code} = {value.imag:.9e}"]
+    found = blocks.tank_responses("\n".join(log), frequency, tank_columns(frequency, 300.0),
+                                  tank_columns(frequency, 600.0), -0.2e-12)
+    # 3.7 pF + 20 fF a code - 0.2 pF resonates at 800 MHz with 10 nH at 3.958 pF, code 22.9
+    assert blocks.zero_code(blocks.TANK_CODES, found["phases"]) == pytest.approx(22.9, abs=0.3)
+    expected = 1 / (2 * math.pi * math.sqrt(10e-9 * 3.8e-12))
+    assert blocks.phase_zero_hz(frequency, found["far"]) == pytest.approx(expected, rel=2e-3)
+    # 600 ohm of tank against the mean of 1/300 and 1/600 S, 400 ohm
+    _, _, unloaded = blocks.ring_up(frequency, found["unloaded"])
+    _, _, loaded = blocks.ring_up(frequency, found["loaded"])
+    assert loaded / unloaded == pytest.approx(240 / 600, rel=0.02)
+    assert 1 / found["driver_s"].real == pytest.approx(400.0)

@@ -1,5 +1,6 @@
 import math
 import sys
+from dataclasses import replace as dataclass_replace
 from pathlib import Path
 
 import numpy as np
@@ -130,3 +131,47 @@ def test_a_release_before_the_first_edge_keeps_the_starting_error():
     # 20 fC on vctrl speeds the ring, so the feedback edge comes earlier, the more so when the charge comes after the
     # first edge, since what it did before that edge is already in the starting error
     assert none[1] > early[1] > late[1]
+
+
+@pytest.mark.parametrize("share_down, share_up", [(0.5, 1.0), (1.0, 0.5)])
+def test_recovery_scales_the_first_pulse_of_its_sign(share_down, share_up):
+    loop = third_order()
+    release = pll.Release(3e-9, 0.25e-9, np.zeros(4))
+    shares = {(0, -1): share_down, (0, 1): share_up}
+    recovered = dataclass_replace(loop, recovery=pll.Recovery(3e-9, shares))
+    full = loop.step_response(-1e-9, 0.0, 5, release)
+    part = recovered.step_response(-1e-9, 0.0, 5, release)
+    # a down pulse slows the ring, so the feedback edge comes later, and half the charge moves it half as far
+    first = (full[1] - full[0], part[1] - part[0])
+    assert first[0] > 0
+    assert first[1] == pytest.approx(share_down * first[0], rel=1e-6)
+    # no release, no recovery
+    assert recovered.step_response(-1e-9, 0.0, 5) == pytest.approx(loop.step_response(-1e-9, 0.0, 5), abs=1e-18)
+
+
+def test_recovery_needs_both_signs_and_its_own_lead():
+    loop = third_order()
+    with pytest.raises(pll.LoopError):
+        pll.Recovery(3e-9, {(0, -1): 0.5})
+    with pytest.raises(pll.LoopError):
+        pll.Recovery(3e-9, {(0, -1): 0.5, (0, 1): -0.1})
+    recovered = dataclass_replace(loop, recovery=pll.Recovery(3e-9, {(0, -1): 0.5, (0, 1): 1.0}))
+    with pytest.raises(pll.LoopError):
+        recovered.step_response(-1e-9, 0.0, 5, pll.Release(2e-9, 0.25e-9, np.zeros(4)))
+
+
+def test_a_load_on_vctrl_adds_to_c2():
+    loop = third_order()
+    loaded = dataclass_replace(loop, vctrl_load_f=loop.c2_f)
+    wider = dataclass_replace(loop, c2_f=2 * loop.c2_f)
+    assert loaded.phase_margin_deg() == pytest.approx(wider.phase_margin_deg(), abs=1e-9)
+    assert loaded.phase_margin_deg() < loop.phase_margin_deg() - 1
+    assert loaded.step_response(1e-9, 0.0, 20) == pytest.approx(wider.step_response(1e-9, 0.0, 20), abs=1e-18)
+    with pytest.raises(pll.LoopError):
+        dataclass_replace(loop, vctrl_load_f=-1e-12)
+
+
+def test_cycle_charge_follows_the_pulse_and_the_overlap_mismatch():
+    loop = second_order(up_a=11e-6, down_a=10e-6, overlap_s=300e-12)
+    assert loop.cycle_charge(1e-9) == pytest.approx(11e-15 + 0.3e-15)
+    assert loop.cycle_charge(-1e-9) == pytest.approx(-10e-15 + 0.3e-15)
