@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ostinato.toml
 PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 
-.PHONY: setup loop model ring divider taps gate supply logic loop-transistors range signoff test lint clean layout extract layout-plot flow
+.PHONY: setup loop model ring divider taps gate supply logic loop-transistors ring-noise range signoff test lint clean layout extract layout-plot flow
 
 # ngspice, yosys, openroad, signoff, magic, netgen and klayout come with the machine; Icarus and Verilator are installed from apt where missing
 setup:
@@ -25,6 +25,11 @@ model ring divider taps gate supply logic: setup extract
 CORNER ?= tt
 loop-transistors: setup extract
 	signoff sim bench/loop_transistors.toml looptransistors --corner $(CORNER) --out build/sim-loop-transistors-$(CORNER)
+
+# the ring's phase noise at 1 MHz from 10,000 seeded cycles against the model's estimate (29 CPU-minutes at
+# slow), make ring-noise CORNER=slow
+ring-noise: setup extract
+	signoff sim bench/ring_noise.toml ringnoise --corner $(CORNER) --out build/sim-ring-noise-$(CORNER)
 
 # one bench at a corner of the specification's range outside the signed three, make range BENCH=taps CORNER=ss_cold_low
 BENCH ?= ring

@@ -1,7 +1,9 @@
 """Model bench and loop bench: block runs at the corner, the corner figures file, then the phase-domain model
-(model) or the transistor loop runs and their agreement with the model (loop)."""
+(model), the transistor loop runs and their agreement with the model (loop), or the ring's long noise run
+(ringnoise)."""
 
 import argparse
+import dataclasses
 import math
 import re
 import resource
@@ -38,7 +40,6 @@ PHASE_STEP_CYCLES = 600
 SETTLE_LEAD_S = 3e-9
 RIPPLE_V = 0.05
 RIPPLE_HZ = 1e6
-RING_NODES = 6
 FAILURES = (BenchError, measure.MeasureError, netlist.NetlistError, fit.FitError, pll.LoopError, noise.NoiseError,
             figures_file.FiguresError, compare.CompareError)
 
@@ -94,6 +95,8 @@ def measure_blocks(run, with_noise):
     lock_vreg, lock_vctrl, gain = blocks.lock_point(curves[band][0], offset_vctrl, offset)
     band_current = curves[band][1](grid)
 
+    neighbours = neighbour_gains([frequency for frequency, _ in curves], band, offset_vctrl, offset)
+
     run("small_signal", blocks.small_signal_deck(env, lock_vctrl, grid, band_current, guess))
     frequency, columns = run.table("ac_vctrl.txt")
     r_ohm, c1_f, c2_f, filter_error = fit.fit_filter(frequency, columns[:, 0] + 1j * columns[:, 1])
@@ -141,6 +144,7 @@ def measure_blocks(run, with_noise):
     printed |= {
         "band": band, "preset_band_mhz": at_preset[band] / 1e6, "lock_vreg_v": lock_vreg, "lock_vctrl_v": lock_vctrl,
         "ring_gain_ghz_per_v": gain / 1e9,
+        **{f"{name}_band_gain_ghz_per_v": value / 1e9 for name, value in neighbours.items()},
         "pump_up_ua": pump["up_a"] * 1e6, "pump_down_ua": pump["down_a"] * 1e6, "pump_mismatch_pct": pump["mismatch_pct"],
         "pump_rail_low_v": pump["rail_low_v"], "pump_rail_high_v": pump["rail_high_v"],
         "pump_overlap_ps": overlap * 1e12, "preset_v": pump["preset_v"], "preset_settle_us": settle * 1e6,
@@ -148,11 +152,13 @@ def measure_blocks(run, with_noise):
         "pump_release_fc": float(np.sum(release)) * blocks.RELEASE_STEP * 1e15,
         "pump_release_peak_fc": float(np.max(np.cumsum(release))) * blocks.RELEASE_STEP * 1e15,
         "filter_r_kohm": r_ohm / 1e3, "filter_c1_pf": c1_f * 1e12, "filter_c2_pf": c2_f * 1e12,
+        "pump_times_filter_mv": model.pump_a * r_ohm * 1e3,
         "filter_fit_error_pct": 100 * filter_error,
         "regulator_gain": regulator_gain, "regulator_pole_mhz": pole_hz / 1e6, "regulator_offset_mv": offset_preset * 1e3,
         "regulator_fit_error_pct": 100 * regulator_error, "regulator_psrr_1mhz_db": -20 * math.log10(rejection)} | tank \
         | hold_printed
-    measured = {"band": band, "preset_vreg": preset_vreg, "rejection": rejection, "hold_vreg_v": hold["vreg_v"]}
+    measured = {"band": band, "preset_vreg": preset_vreg, "rejection": rejection, "hold_vreg_v": hold["vreg_v"],
+                "neighbours": neighbours}
     if with_noise:
         measured |= noise_runs(run, blocks_, band, lock_vctrl, pfd_time, pfd_waves, guess)
     return sections, printed, model, measured
@@ -200,15 +206,33 @@ def tank_figures(run):
             "tank_channel_q": unloaded_q / (peak_ohm * capacitance["loss_s"])}
 
 
+def neighbour_gains(frequency_fits, band, offset_vctrl, offset):
+    """Gains of the bands either side of the chosen one at their own 800 MHz points, in Hz/V, by "slower" and
+    "faster". A band search one band off would lock on one of them, so the loop keeps its rows on both."""
+    gains = {}
+    for name, index in (("slower", band - 1), ("faster", band + 1)):
+        if 0 <= index < len(frequency_fits):
+            gains |= unmeasured_if_failed(
+                f"band {index}'s gain",
+                lambda: {name: blocks.lock_point(frequency_fits[index], offset_vctrl, offset)[2]})
+    return gains
+
+
+def neighbour_loops(model, gains):
+    printed = {}
+    for name, gain in gains.items():
+        neighbour = dataclasses.replace(model, gain_hz_per_v=gain)
+        printed |= unmeasured_if_failed(f"the loop on the {name} band", lambda: {
+            f"{name}_band_bandwidth_mhz": neighbour.bandwidth_hz() / 1e6,
+            f"{name}_band_margin_deg": neighbour.phase_margin_deg()})
+    return printed
+
+
 def noise_runs(run, blocks_, band, lock_vctrl, pfd_time, pfd_waves, guess):
     """Ring kicks, divider edges and every held-node noise run, with the densities that they give."""
     env = run.env
     vdd = env["vdd"]
-    text, times = blocks.kick_deck(env, band, lock_vctrl, 1 / blocks.TARGET_HZ, guess)
-    run("kicks", text)
-    kick_time, kick_columns = run.table("kicks.txt")
-    kick_phases, sensitivity, period = blocks.sensitivity(kick_time, kick_columns, times)
-    bias_phases, nodes, vreg = blocks.bias_points(kick_time, kick_columns)
+    kicks = ring_kicks(run, band, lock_vctrl, guess)
 
     run("divider", blocks.divider_deck(env, blocks_["divider"][1]))
     divider_time, divider_columns = run.table("divider.txt")
@@ -222,24 +246,19 @@ def noise_runs(run, blocks_, band, lock_vctrl, pfd_time, pfd_waves, guess):
                                          ["fb_clk"], vdd / 2))}
 
     held = blocks.HeldNoise(env)
-    blocks.hold_ring(held, env, band, bias_phases, nodes, vreg, guess)
+    devices = blocks.ring_devices(env)
+    blocks.hold_ring(held, env, band, kicks["bias_phases"], kicks["nodes"], kicks["vreg"], guess, list(devices))
     waves = {"divider": (divider_time, divider_waves), "pfd": (pfd_time, pfd_waves)}
     blocks.hold_edges(held, blocks_, chains, waves)
     log = run("held", held.text())
 
-    # white and flicker density of every ring device into the kicked node, one entry a bias point
-    white, flicker = {}, {}
+    ring_runs = []
     edges = {"divider": np.zeros(noise.OFFSETS_HZ.size), "pfd": np.zeros(noise.OFFSETS_HZ.size)}
     edge_white = {"divider": 0.0, "pfd": 0.0}
     for index, label in enumerate(held.runs):
         frequency, table = spice.noise_table(run.folder / f"held{index}.raw")
         if label[0] == "ring":
-            device_white, device_flicker = blocks.device_noise(frequency, table, "m.xring.")
-            if white and set(device_white) != set(white):
-                raise BenchError("the ring's devices differ between bias points")
-            for name, density in device_white.items():
-                white.setdefault(name, []).append(density)
-                flicker.setdefault(name, []).append(noise.resample(frequency, device_flicker[name], noise.OFFSETS_HZ))
+            ring_runs.append((index, frequency, table))
             continue
         chain, node, when, direction = label
         block = "divider" if chain == "divider" else "pfd"
@@ -251,26 +270,149 @@ def noise_runs(run, blocks_, band, lock_vctrl, pfd_time, pfd_waves, guess):
                                            noise.resample(frequency, sum(device_flicker.values()), noise.OFFSETS_HZ),
                                            current, window)
         edge_white[block] += sum(device_white.values()) * window / (2 * current ** 2)
-    flicker = {name: np.array(rows) for name, rows in flicker.items()}
-    ring = noise.ring_phase_density(noise.OFFSETS_HZ, kick_phases, sensitivity, bias_phases, white, flicker, RING_NODES)
+    ring = ring_estimate(log, ring_runs, devices, kicks)
 
     regulator_frequency, regulator_table = spice.noise_table(run.folder / "noise_regulator.raw")
     on_frequency, on_table = spice.noise_table(run.folder / "noise_pump_on.raw")
     idle_frequency, idle_table = spice.noise_table(run.folder / "noise_pump_idle.raw")
     on_white, on_flicker = blocks.device_noise(on_frequency, on_table, "m.xpump_on.")
-    return {"ring_phase": ring, "edges": edges, "edge_white_s2": edge_white, "kick_mhz": 1e-6 / period,
-            "regulator_noise": noise.resample(regulator_frequency, regulator_table["onoise_spectrum"], noise.OFFSETS_HZ),
-            "regulator_noise_band": regulator_table["onoise_spectrum"][(regulator_frequency >= 1e6)
-                                                                      & (regulator_frequency <= 25e6)],
-            "pump_on_white": sum(on_white.values()),
-            "pump_on_flicker": noise.resample(on_frequency, sum(on_flicker.values()), noise.OFFSETS_HZ),
-            "pump_idle": noise.resample(idle_frequency, idle_table["onoise_spectrum"], noise.OFFSETS_HZ)}
+    measured = {
+        "ring_phase": ring["white_part"] + ring["flicker_part"], "ring_white": ring["white_part"],
+        "ring_flicker": ring["flicker_part"], "edges": edges, "edge_white_s2": edge_white,
+        "kick_mhz": 1e-6 / kicks["period"],
+        "regulator_noise": noise.resample(regulator_frequency, regulator_table["onoise_spectrum"], noise.OFFSETS_HZ),
+        "regulator_noise_band": regulator_table["onoise_spectrum"][(regulator_frequency >= 1e6)
+                                                                  & (regulator_frequency <= 25e6)],
+        "pump_on_white": sum(on_white.values()),
+        "pump_on_flicker": noise.resample(on_frequency, sum(on_flicker.values()), noise.OFFSETS_HZ),
+        "pump_idle": noise.resample(idle_frequency, idle_table["onoise_spectrum"], noise.OFFSETS_HZ)}
+    measured["ring_runs"] = (band, lock_vctrl, guess, kicks, ring)
+    return measured
+
+
+def ring_kicks(run, band, lock_vctrl, guess):
+    """Impulse sensitivity of every node of the ring from its own kicks in one run, and the quiet ring's bias
+    points."""
+    text, times = blocks.kick_deck(run.env, band, lock_vctrl, 1 / blocks.TARGET_HZ, guess)
+    run("kicks", text)
+    kick_time, kick_columns = run.table("kicks.txt")
+    sensitivities = {}
+    for index, node in enumerate(blocks.RING_NODES):
+        phases, gains, period = blocks.sensitivity(kick_time, kick_columns,
+                                                   times[index * blocks.KICKS:(index + 1) * blocks.KICKS])
+        sensitivities[node] = (phases, gains)
+    bias_phases, nodes, vreg = blocks.bias_points(kick_time, kick_columns)
+    return {"sensitivities": sensitivities, "period": period, "bias_phases": bias_phases, "nodes": nodes,
+            "vreg": vreg}
+
+
+def ring_estimate(log, ring_runs, devices, kicks):
+    """White and flicker parts of the ring's phase density from each node's sensitivity and the noise of the devices
+    that meet it, with every device's noise and gm at each bias point."""
+    white = {node: {} for node in blocks.RING_NODES}
+    flicker = {node: {} for node in blocks.RING_NODES}
+    gm = {device: [] for device in devices}
+    for index, frequency, table in ring_runs:
+        node_white, node_flicker = blocks.ring_noise(frequency, table, devices)
+        for node, found in node_white.items():
+            for device, density in found.items():
+                white[node].setdefault(device, []).append(density)
+                flicker[node].setdefault(device, []).append(
+                    noise.resample(frequency, node_flicker[node][device], noise.OFFSETS_HZ))
+        for number, device in enumerate(devices):
+            gm[device].append(abs(spice.printed(log, f"held_gm{number}_{index}")))
+    flicker = {node: {device: np.array(rows) for device, rows in found.items()} for node, found in flicker.items()}
+    white_part, flicker_part = noise.ring_parts(noise.OFFSETS_HZ, kicks["sensitivities"], kicks["bias_phases"],
+                                                white, flicker)
+    by_device = {device: rows for found in flicker.values() for device, rows in found.items()}
+    return {"white": white, "flicker": by_device, "gm": {device: np.array(values) for device, values in gm.items()},
+            "white_part": white_part, "flicker_part": flicker_part}
+
+
+def ring_check(run, band, vctrl, guess, kicks, ring):
+    """The ring's white part against the period jitter of a seeded white-noise run of the ring alone, and its 1/f
+    part against its frequency's sensitivity to each device's threshold times that device's 1/f noise, at 1 MHz."""
+    env = run.env
+    period = kicks["period"]
+    one_mhz = int(np.argmin(np.abs(noise.OFFSETS_HZ - 1e6)))
+
+    blocks.noise_file(run.folder / "white_noise.txt", period / blocks.WHITE_STEPS_PER_CYCLE,
+                      (blocks.WHITE_CYCLES + blocks.WHITE_WARMUP_CYCLES) * period, len(blocks.RING_NODES),
+                      blocks.WHITE_SEED)
+    run("white", blocks.white_deck(env, band, vctrl, period, white_amplitudes(ring), blocks.ring_angle(kicks["nodes"]),
+                                   guess))
+    time, columns = run.table("white.txt")
+    _, periods = blocks.white_periods(time, columns[:, 0], period)
+    diffusion = noise.period_diffusion(periods, blocks.WHITE_SCALE)
+    white_check = float(noise.diffusion_density(noise.OFFSETS_HZ[one_mhz], diffusion))
+    white_vreg = float(np.mean(columns[:, 1]))
+
+    devices = list(ring["gm"])
+    log = run("threshold", blocks.threshold_deck(env, band, vctrl, period, devices, guess))
+    for index in range(len(devices)):
+        moved = spice.printed(log, f"threshold_shift{index}")
+        if not math.isclose(moved, blocks.THRESHOLD_SHIFT, rel_tol=1e-6):
+            raise BenchError(f"the gate of {devices[index]} moved by {moved:.4g} V, not {blocks.THRESHOLD_SHIFT} V")
+    sensitivity, threshold_vreg = {}, []
+    for group in range(math.ceil(len(devices) / blocks.THRESHOLD_COPIES)):
+        time, columns = run.table(f"threshold{group}.txt")
+        shifted = devices[group * blocks.THRESHOLD_COPIES:(group + 1) * blocks.THRESHOLD_COPIES]
+        sensitivity |= dict(zip(shifted, blocks.threshold_sensitivity(time, columns[:, :-1], period)))
+        threshold_vreg.append(float(np.mean(columns[:, -1])))
+    flicker_check = float(noise.threshold_density(noise.OFFSETS_HZ, sensitivity, gate_densities(ring))[one_mhz])
+
+    white_error = noise.error_db(white_check, float(ring["white_part"][one_mhz]))
+    flicker_error = noise.error_db(flicker_check, float(ring["flicker_part"][one_mhz]))
+    return {"ring_white_check_1mhz_dbc": 10 * math.log10(white_check / 2),
+            "ring_flicker_check_1mhz_dbc": 10 * math.log10(flicker_check / 2),
+            "ring_white_error_db": white_error, "ring_flicker_error_db": flicker_error,
+            "ring_noise_error_db": noise.worst_error_db(white_error, flicker_error),
+            "ring_white_jitter_fs": float(np.sqrt(np.mean(np.diff(periods) ** 2) / 2)) / blocks.WHITE_SCALE * 1e15,
+            "ring_white_run_mhz": 1e-6 / float(np.mean(periods)), "ring_white_vreg_v": white_vreg,
+            "ring_threshold_vreg_v": float(np.mean(threshold_vreg)),
+            "ring_threshold_largest_mhz_per_v": max(abs(value) for value in sensitivity.values()) / 1e6}
+
+
+def white_amplitudes(ring):
+    """Square root of each node's white density at each bias point, its devices summed."""
+    return {node: np.sqrt(sum(np.array(rows) for rows in ring["white"][node].values())) for node in blocks.RING_NODES}
+
+
+def gate_densities(ring):
+    return {device: noise.gate_noise(ring["flicker"][device], ring["gm"][device]) for device in ring["gm"]}
+
+
+def ring_long_run(run, band, vctrl, guess, kicks, ring):
+    """Phase noise of the ring alone read from a seeded run of LONG_CYCLES with every device's white and 1/f noise,
+    against the estimate, over the bins about 1 MHz."""
+    period = kicks["period"]
+    stop = (blocks.LONG_CYCLES + blocks.LONG_WARMUP_CYCLES) * period
+    devices = list(ring["gm"])
+    blocks.noise_file(run.folder / "white_noise.txt", period / blocks.WHITE_STEPS_PER_CYCLE, stop,
+                      len(blocks.RING_NODES), blocks.LONG_SEED)
+    gates = gate_densities(ring)
+    blocks.flicker_file(run.folder / "flicker_noise.txt", period / blocks.FLICKER_STEPS_PER_CYCLE, stop,
+                        noise.OFFSETS_HZ, [gates[device] for device in devices], blocks.LONG_SEED + 1)
+    run("long", blocks.white_deck(run.env, band, vctrl, period, white_amplitudes(ring),
+                                  blocks.ring_angle(kicks["nodes"]), guess, blocks.LONG_CYCLES,
+                                  blocks.LONG_WARMUP_CYCLES, devices))
+    time, columns = run.table("white.txt")
+    rises, _ = blocks.white_periods(time, columns[:, 0], period, blocks.LONG_CYCLES, blocks.LONG_WARMUP_CYCLES)
+    offsets, density = noise.crossing_phase_density(rises)
+    estimate = ring["white_part"] + ring["flicker_part"]
+    ratio, bins = noise.band_ratio(offsets, density / blocks.WHITE_SCALE ** 2, noise.OFFSETS_HZ, estimate,
+                                   noise.LONG_BAND_HZ)
+    one_mhz = int(np.argmin(np.abs(noise.OFFSETS_HZ - 1e6)))
+    return {"ring_long_1mhz_dbc": float(10 * np.log10(ratio * estimate[one_mhz] / 2)),
+            "ring_long_error_db": 10 * math.log10(ratio), "ring_long_bins": bins, "ring_long_cycles": rises.size - 1,
+            "ring_long_minutes": run.runs["long"][0] / 60}
 
 
 def model_figures(model, sections, measured, env, folder):
     """Loop figures, the jitter by source and the phase-noise table."""
     printed = {"bandwidth_mhz": model.bandwidth_hz() / 1e6, "crossover_mhz": model.crossover_hz() / 1e6,
                "phase_margin_deg": model.phase_margin_deg()}
+    printed |= neighbour_loops(model, measured["neighbours"])
 
     # phase-step response from the settling run's start: the preset voltage and a 1 ns error
     table = sections["ring"][f"band{measured['band']}_hz"]
@@ -305,6 +447,15 @@ def model_figures(model, sections, measured, env, folder):
 
     one_mhz = int(np.argmin(np.abs(noise.OFFSETS_HZ - 1e6)))
     printed["ring_noise_1mhz_dbc"] = float(10 * np.log10(measured["ring_phase"][one_mhz] / 2))
+    printed["ring_white_1mhz_dbc"] = float(10 * np.log10(measured["ring_white"][one_mhz] / 2))
+    printed["ring_flicker_1mhz_dbc"] = float(10 * np.log10(measured["ring_flicker"][one_mhz] / 2))
+    # the figure of merit takes the power that the ring draws from vreg at the lock point
+    vreg = sections["model"]["lock_vreg_v"]
+    ring_power = vreg * float(np.interp(vreg, sections["ring"]["vreg_v"],
+                                        sections["ring"][f"band{measured['band']}_current_a"]))
+    printed["ring_power_mw"] = ring_power * 1e3
+    printed["ring_fom_db"] = noise.figure_of_merit(printed["ring_noise_1mhz_dbc"], noise.OFFSETS_HZ[one_mhz],
+                                                   measured["kick_mhz"] * 1e6, ring_power)
     printed["regulator_noise_nv"] = float(np.sqrt(np.mean(measured["regulator_noise_band"]))) * 1e9
     printed["kick_run_mhz"] = measured["kick_mhz"]
     printed["divider_jitter_fs"] = math.sqrt(measured["edge_white_s2"]["divider"]) * 1e15
@@ -405,19 +556,24 @@ def show(printed):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["model", "loop"])
+    parser.add_argument("mode", choices=["model", "loop", "ringnoise"])
     mode = parser.parse_args(argv).mode
     env = spice.environment()
     folder = Path(env["dir"])
     run = spice.Runner(folder, env)
 
-    sections, printed, model, measured = measure_blocks(run, with_noise=mode == "model")
+    sections, printed, model, measured = measure_blocks(run, with_noise=mode != "loop")
     path = folder / "figures.toml"
     figures_file.write(path, f"figures of the blocks at {env['corner']}, written by model/bench.py from its own "
                              "block runs", sections)
     show(printed)
-    if mode == "model":
+    if mode == "ringnoise":
         show(model_figures(model, sections, measured, env, folder))
+        show(ring_long_run(run, *measured["ring_runs"]))
+    elif mode == "model":
+        show(model_figures(model, sections, measured, env, folder))
+        if env["corner"] == blocks.CHECK_CORNER:
+            show(unmeasured_if_failed("the check of the ring's noise", lambda: ring_check(run, *measured["ring_runs"])))
         show({"block_cpu_minutes": run.cpu_s / 60})
         (folder / "block_minutes.txt").write_text(
             "".join(f"{name} {cpu / 60:.3f} cpu {wall / 60:.3f} wall\n" for name, (cpu, wall) in run.runs.items()))

@@ -414,7 +414,6 @@ KICK_WARMUP_CYCLES = 8
 KICK_CHARGE = 3e-15
 KICK_WIDTH = 20e-12
 KICK_STEPS_PER_CYCLE = 80
-KICK_NODE = "stage1p"
 RING_NODES = ("stage1p", "stage1n", "stage2p", "stage2n", "outp", "outn")
 BIAS_POINTS = 24
 
@@ -424,17 +423,18 @@ BIAS_POINTS = 24
 KICK_PHASE_STEP = (math.sqrt(5) - 1) / 2
 
 
-def kick_times(period):
+def kick_times(period, count=KICKS):
     """Centre of each kick, a few cycles after the one before."""
     start = KICK_WARMUP_CYCLES * period
-    return start + period * (np.arange(KICKS) * (KICK_SPACING_CYCLES + KICK_PHASE_STEP) + 0.5 * KICK_PHASE_STEP)
+    return start + period * (np.arange(count) * (KICK_SPACING_CYCLES + KICK_PHASE_STEP) + 0.5 * KICK_PHASE_STEP)
 
 
 def kick_deck(env, band, vctrl, period, guess):
-    """Two copies of the ring on one regulator, one of them kicked, so that any drift of vreg is common to both."""
-    times = kick_times(period)
+    """Two copies of the ring on one regulator, one of them kicked, so that any drift of vreg is common to both. The
+    nodes are kicked in turn in one run, KICKS each in the order of RING_NODES, and the times of all kicks are
+    returned."""
+    times = kick_times(period, KICKS * len(RING_NODES))
     peak = 2 * KICK_CHARGE / KICK_WIDTH
-    wave = " ".join(f"{t - KICK_WIDTH / 2:.6e} 0 {t:.6e} {peak:.4e} {t + KICK_WIDTH / 2:.6e} 0" for t in times)
     stop = times[-1] + (KICK_SPACING_CYCLES + 1.5) * period
     step = period / KICK_STEPS_PER_CYCLE
     bands = " ".join(f"band{bit}" for bit in range(3))
@@ -446,8 +446,12 @@ def kick_deck(env, band, vctrl, period, guess):
         "xbuffer_kicked kicked_p kicked_n kicked_clk vdd 0 cml2cmos",
         "cwquiet_p quiet_p 0 5f", "cwquiet_n quiet_n 0 5f", "cwquiet_clk quiet_clk 0 25f",
         "cwkicked_p kicked_p 0 5f", "cwkicked_n kicked_n 0 5f", "cwkicked_clk kicked_clk 0 25f",
-        f"icharge 0 xkicked.{KICK_NODE} pwl(0 0 {wave})",
         start_levels("xquiet", vctrl), start_levels("xkicked", vctrl)]
+    for index, node in enumerate(RING_NODES):
+        target = f"kicked_{node[-1]}" if node.startswith("out") else f"xkicked.{node}"
+        wave = " ".join(f"{t - KICK_WIDTH / 2:.6e} 0 {t:.6e} {peak:.4e} {t + KICK_WIDTH / 2:.6e} 0"
+                        for t in times[index * KICKS:(index + 1) * KICKS])
+        circuit.append(f"icharge_{node} 0 {target} pwl(0 0 {wave})")
     circuit += nodeset(guess, xregulator=REGULATOR, xring=("xquiet", "xkicked"),
                        xbuffer=("xbuffer_quiet", "xbuffer_kicked"))
     nodes = " ".join(f"v(xquiet.{node})" for node in RING_NODES[:4])
@@ -522,12 +526,16 @@ class HeldNoise:
         self.control = []
         self.runs = []
 
-    def add_run(self, alters, holder, label):
+    def add_run(self, alters, holder, label, output=None, values=None):
+        """One noise run. The output is the current in the holder unless another node is named, and values maps
+        names to ngspice expressions echoed at the operating point as name{index}."""
         index = len(self.runs)
-        sense = holder.replace("vhold_", "sense_")
+        output = output or holder.replace("vhold_", "sense_")
         self.control += [f"alter {name} dc = {value:.6f}" for name, value in alters.items()]
-        self.control += ["op", f"let held = i({holder})", f"echo held_current{index} = $&held",
-                         f"noise v({sense}) {holder} {NOISE_SWEEP}"] + write_noise(f"held{index}.raw")
+        self.control += ["op", f"let held = i({holder})", f"echo held_current{index} = $&held"]
+        for name, expression in (values or {}).items():
+            self.control += [f"let held = {expression}", f"echo {name}{index} = $&held"]
+        self.control += [f"noise v({output}) {holder} {NOISE_SWEEP}"] + write_noise(f"held{index}.raw")
         self.runs.append(label)
         return index
 
@@ -539,17 +547,72 @@ class HeldNoise:
         return deck(self.env, "device noise with the nodes held at points of operation", self.circuit, self.control)
 
 
-def hold_ring(held, env, band, phases, nodes, vreg, guess):
-    """The ring held at each bias point of its cycle, with the noise current into the kicked node."""
+HELD_RING_PORTS = ["ring_vreg", "ring_band0", "ring_band1", "ring_band2", "ring_outp", "ring_outn", "vdd", "0"]
+
+
+def held_ring_node(node):
+    return f"ring_{node}" if node.startswith("out") else f"xring.{node}"
+
+
+def ring_devices(env):
+    """Transistors of the held ring whose channel meets one of its nodes, with that node. Each is keyed by the name
+    that ngspice gives its noise and its operating point (m.xring.xdn1p.msky130_fd_pr__nfet_01v8_lvt)."""
+    subckts = netlist.read_subckts(env["netlist"])
+    named = {held_ring_node(node): node for node in RING_NODES}
+    found = {}
+    for device in netlist.flatten(subckts, "ring", "xring", HELD_RING_PORTS):
+        if not device.is_mos:
+            continue
+        touched = {named[node] for node in (device.nodes[0], device.nodes[2]) if node in named}
+        if len(touched) > 1:
+            raise BenchError(f"{device.name} connects ring nodes {sorted(touched)}, so its noise has no one node")
+        if touched:
+            found[f"m.{device.name}.m{device.model}"] = touched.pop()
+    if set(found.values()) != set(RING_NODES):
+        raise BenchError(f"no transistor of the ring meets {sorted(set(RING_NODES) - set(found.values()))}")
+    return found
+
+
+def hold_ring(held, env, band, phases, nodes, vreg, guess, devices):
+    """The ring held at each bias point of its cycle, with the noise current into all of its nodes and the gm of each
+    device that meets one.
+
+    Every node is held, so a device's noise flows into the holder of the node that its channel meets and the sum of
+    the six holders' currents carries each device's whole noise once. Its node comes from the netlist.
+    """
     held.circuit += [f"vring{name} ring_{name} 0 {level:.4g}" for name, level in band_levels(env, band).items()]
     held.circuit += nodeset(guess, xring=("xring",))
-    held.circuit.append("xring ring_vreg ring_band0 ring_band1 ring_band2 ring_outp ring_outn vdd 0 ring")
+    held.circuit.append("xring " + " ".join(HELD_RING_PORTS) + " ring")
     holders = {"vreg": held.holder("ring_vreg", "ring_vreg")}
-    for node in RING_NODES:
-        holders[node] = held.holder(f"ring_{node}", f"ring_{node}" if node.startswith("out") else f"xring.{node}")
+    total = "0"
+    for index, node in enumerate(RING_NODES):
+        holders[node] = held.holder(f"ring_{node}", held_ring_node(node))
+        held.circuit.append(f"hsum_ring{index} sum_ring{index} {total} {holders[node]} 1")
+        total = f"sum_ring{index}"
+    values = {f"held_gm{number}_": f"@{device}[gm]" for number, device in enumerate(devices)}
     for index, phase in enumerate(phases):
         alters = {holders["vreg"]: vreg[index]} | {holders[node]: nodes[node][index] for node in RING_NODES}
-        held.add_run(alters, holders[KICK_NODE], ("ring", phase))
+        held.add_run(alters, holders[RING_NODES[0]], ("ring", phase), output=total, values=values)
+
+
+def ring_noise(frequency, table, devices):
+    """White and flicker densities of the ring's devices from one held run of the summed holders, grouped by the
+    node that each meets: {node: {device: density}}. The devices that meet no node must carry no noise."""
+    white, flicker = device_noise(frequency, table, "m.xring.")
+    names = {name.removeprefix("onoise."): name for name in white}
+    missing = sorted(set(devices) - set(names))
+    if missing:
+        raise BenchError(f"the held run gives no noise of {missing[:3]}")
+    stray = sum(white[name] for device, name in names.items() if device not in devices)
+    counted = sum(white[names[device]] for device in devices)
+    if not counted > 0 or stray > 1e-3 * counted:
+        raise BenchError(f"devices off the ring's nodes carry {stray:.3g} A^2/Hz of white noise against {counted:.3g}")
+    by_node_white = {node: {} for node in RING_NODES}
+    by_node_flicker = {node: {} for node in RING_NODES}
+    for device, node in devices.items():
+        by_node_white[node][device] = white[names[device]]
+        by_node_flicker[node][device] = flicker[names[device]]
+    return by_node_white, by_node_flicker
 
 
 def hold_edges(held, blocks_, chains, waves):
@@ -583,6 +646,220 @@ def device_noise(frequency, table, prefix):
     if not white:
         raise BenchError(f"the noise run gives no device under {prefix}")
     return white, flicker
+
+
+# checks of the ring's noise estimate at one corner
+
+CHECK_CORNER = "slow"
+WHITE_CYCLES = 1600
+WHITE_WARMUP_CYCLES = 20
+WHITE_STEPS_PER_CYCLE = 100
+# Without noise the integrator and the regulator's slow start give the white run's ring about 35 fs of period jitter
+# by its own measure at slow, against about 200 fs from the devices. The seeded sources carry four times the devices'
+# noise current, which puts that 27 dB down, and the result is scaled back, the phase being linear in the noise.
+WHITE_SCALE = 4.0
+WHITE_SEED = 1
+# keeps the angle finite when all three stages cross together, which a running ring never does
+ANGLE_FLOOR = 1e-6
+# A series source at the gate moves a device's current as a threshold shift does.
+THRESHOLD_SHIFT = 5e-3
+THRESHOLD_COPIES = 4
+THRESHOLD_CYCLES = 12
+THRESHOLD_WARMUP_CYCLES = 3
+
+# long run for the phase noise at 1 MHz, a make target
+LONG_CYCLES = 10000
+# The regulator's start moves the noiseless ring's phase by more than the devices' noise at 3 to 25 MHz over the
+# first few hundred cycles, so the long run leaves out its first 400.
+LONG_WARMUP_CYCLES = 400
+LONG_SEED = 2
+# the gates' 1/f sources are drawn on a coarser grid and stop well below the ring's frequency
+FLICKER_STEPS_PER_CYCLE = 10
+FLICKER_TOP_HZ = 100e6
+
+
+def ring_angle(nodes):
+    """Angle of the ring in its cycle from its node voltages, 0 to 4 once round, as the white deck's B-sources
+    compute it: the three stages' differential voltages summed in three phases and the diamond angle of that
+    vector, since ngspice has no atan2."""
+    stage1 = nodes["stage1p"] - nodes["stage1n"]
+    stage2 = nodes["stage2p"] - nodes["stage2n"]
+    out = nodes["outp"] - nodes["outn"]
+    x = stage1 - (stage2 + out) / 2
+    y = (stage2 - out) * math.sqrt(3) / 2
+    q = y / (np.abs(x) + np.abs(y) + ANGLE_FLOOR)
+    return np.where(x >= 0, np.where(y >= 0, q, 4 + q), 2 - q)
+
+
+def angle_points(angles, values):
+    """pwl arguments of values against the ring's angle at the bias points, which must go once round in one
+    direction, with a point past each end so that the table covers 0 to 4."""
+    angles, values = np.asarray(angles, float), np.asarray(values, float)
+    steps = np.mod(np.diff(np.append(angles, angles[0])), 4)
+    forward, backward = np.all((steps > 0) & (steps < 2)), np.all((steps > 2) & (steps < 4))
+    if not (forward or backward) or not math.isclose(float(np.sum(steps if forward else 4 - steps)), 4):
+        raise BenchError("the ring's angle does not go once round its cycle in one direction over the bias points")
+    order = np.argsort(angles)
+    angles, values = angles[order], values[order]
+    angles = np.concatenate([[angles[-1] - 4], angles, [angles[0] + 4]])
+    values = np.concatenate([[values[-1]], values, [values[0]]])
+    return ", ".join(f"{angle:.5f}, {value:.5e}" for angle, value in zip(angles, values))
+
+
+def ring_only(env, band, vctrl, rings, guess, cell="ring"):
+    """Rings on one regulator held at vctrl, each loaded by its buffer, with the outputs of ring r named r_p and
+    r_n. The cell may carry added ports before its name."""
+    bands = " ".join(f"band{bit}" for bit in range(3))
+    circuit = supply(env) + [f"v{name} {name} 0 {level:.4g}" for name, level in band_levels(env, band).items()]
+    circuit += [f"vcontrol vctrl 0 {vctrl:.5f}", "xregulator vctrl vreg vdd 0 regulator", "cwvreg vreg 0 30f"]
+    for ring in rings:
+        circuit += [f"x{ring} vreg {bands} {ring}_p {ring}_n vdd 0 {cell}",
+                    f"xbuffer_{ring} {ring}_p {ring}_n {ring}_clk vdd 0 cml2cmos",
+                    f"cw{ring}_p {ring}_p 0 5f", f"cw{ring}_n {ring}_n 0 5f", f"cw{ring}_clk {ring}_clk 0 25f",
+                    start_levels(f"x{ring}", vctrl)]
+    return circuit + nodeset(guess, xregulator=REGULATOR, xring=tuple(f"x{ring}" for ring in rings),
+                             xbuffer=tuple(f"xbuffer_{ring}" for ring in rings))
+
+
+def noise_file(path, step, stop, columns, seed):
+    """Seeded unit normal samples in the given number of columns, every step from 0 to past stop."""
+    rng = np.random.default_rng(seed)
+    count = int(math.ceil(stop / step)) + 2
+    table = np.column_stack([np.arange(count) * step, rng.standard_normal((count, columns))])
+    np.savetxt(path, table, fmt=["%.7e"] + ["%.5f"] * columns)
+
+
+def flicker_file(path, step, stop, frequency, densities, seed):
+    """Seeded gate noise (V) of each device, one column each, every step from 0 to past stop. Each column is
+    Gaussian with the device's one-sided density (V^2/Hz, on the given frequencies) up to FLICKER_TOP_HZ, and
+    carried on as 1/f beyond both ends of the given frequencies."""
+    count = int(math.ceil(stop / step)) + 2
+    bins = np.fft.rfftfreq(count, step)
+    inside = (bins > 0) & (bins <= FLICKER_TOP_HZ)
+    rng = np.random.default_rng(seed)
+    columns = []
+    for density in densities:
+        density = np.asarray(density, float)
+        clipped = np.clip(bins[inside], frequency[0], frequency[-1])
+        level = np.exp(np.interp(np.log(clipped), np.log(frequency), np.log(density))) * clipped / bins[inside]
+        spectrum = np.zeros(bins.size, complex)
+        spectrum[inside] = np.sqrt(level * count / (4 * step)) * (rng.standard_normal(level.size)
+                                                                  + 1j * rng.standard_normal(level.size))
+        columns.append(np.fft.irfft(spectrum, count))
+    table = np.column_stack([np.arange(count) * step, *columns])
+    np.savetxt(path, table, fmt=["%.7e"] + ["%.6e"] * len(columns))
+
+
+def gate_source_ring(env, devices, name="ring_gates", driven=False):
+    """The ring's subcircuit with a source in series with the gate of each device, named vgate_ plus the device, all
+    at 0 V, so that a copy can have the gate of one device shifted by alter. Driven, each source follows an added
+    port gate_noise{index}, in the order of devices."""
+    ports, body = netlist.read_subckts(env["netlist"])["ring"]
+    extra = [f"gate_noise{index}" for index in range(len(devices))] if driven else []
+    lines = [f".subckt {name} " + " ".join(ports + extra)]
+    found = set()
+    for words in body:
+        key = f"m.xring.{words[0].lower()}.m{words[5].lower()}" if words[0][0] in "xX" and len(words) > 5 else None
+        if key in devices:
+            found.add(key)
+            gate = f"gate_{words[0].lower()}"
+            if driven:
+                lines.append(f"egate_{words[0].lower()} {words[2]} {gate} gate_noise{list(devices).index(key)} 0 1")
+            else:
+                lines.append(f"vgate_{words[0].lower()} {words[2]} {gate} 0")
+            words = [words[0], words[1], gate, *words[3:]]
+        lines.append(" ".join(words))
+    if found != set(devices):
+        raise BenchError(f"the ring's subcircuit does not hold {sorted(set(devices) - found)[:3]}")
+    return lines + [f".ends {name}"]
+
+
+def white_deck(env, band, vctrl, period, amplitudes, angles, guess, cycles=WHITE_CYCLES,
+               warmup=WHITE_WARMUP_CYCLES, gates=None):
+    """The ring alone on its regulator at the lock point with a seeded white current into each node from
+    white_noise.txt, whose rms follows the node's own noise over the cycle by the ring's angle. With gates (the
+    devices in order), each device's gate also follows its column of flicker_noise.txt.
+
+    amplitudes[node] holds the square root of the node's white density (A/sqrt(Hz)) at each bias point. The samples
+    are interpolated linearly between steps, which gives a one-sided density of 2 step a unit.
+    """
+    step = period / WHITE_STEPS_PER_CYCLE
+    stop = (cycles + warmup) * period
+    gain = WHITE_SCALE / math.sqrt(2 * step)
+    circuit = ring_only(env, band, vctrl, ["ring"], guess)
+    if gates:
+        ports = " ".join(f"gate_noise{index}" for index in range(len(gates)))
+        circuit = gate_source_ring(env, gates, "ring_noisy_gates", driven=True) + ring_only(
+            env, band, vctrl, ["ring"], guess, f"{ports} ring_noisy_gates")
+        circuit += [f"aflicker %vd([{' '.join(f'gate_noise{index} 0' for index in range(len(gates)))}]) flicker_source",
+                    f'.model flicker_source filesource (file="flicker_noise.txt" amploffset=[{" ".join(["0"] * len(gates))}] '
+                    f'amplscale=[{" ".join([f"{WHITE_SCALE:g}"] * len(gates))}] timeoffset=0 timescale=1 '
+                    'timerelative=false amplstep=false)']
+    difference = {stage: f"(v({prefix}p) - v({prefix}n))"
+                  for stage, prefix in (("stage1", "xring.stage1"), ("stage2", "xring.stage2"), ("out", "ring_"))}
+    circuit += [
+        f"bring_x ring_x 0 v = {difference['stage1']} - ({difference['stage2']} + {difference['out']}) / 2",
+        f"bring_y ring_y 0 v = ({difference['stage2']} - {difference['out']}) * {math.sqrt(3) / 2:.8f}",
+        f"bring_q ring_q 0 v = v(ring_y) / (abs(v(ring_x)) + abs(v(ring_y)) + {ANGLE_FLOOR:g})",
+        "bring_angle ring_angle 0 v = v(ring_x) >= 0 ? (v(ring_y) >= 0 ? v(ring_q) : 4 + v(ring_q)) : 2 - v(ring_q)",
+        "awhite %vd([" + " ".join(f"white{index} 0" for index in range(len(RING_NODES))) + "]) white_source",
+        f'.model white_source filesource (file="white_noise.txt" amploffset=[{" ".join(["0"] * len(RING_NODES))}] '
+        f'amplscale=[{" ".join(["1"] * len(RING_NODES))}] timeoffset=0 timescale=1 timerelative=false amplstep=false)']
+    for index, node in enumerate(RING_NODES):
+        target = f"ring_{node[-1]}" if node.startswith("out") else f"xring.{node}"
+        circuit.append(f"bnoise_{node} 0 {target} i = {gain:.6e} * v(white{index}) * "
+                       f"pwl(v(ring_angle), {angle_points(angles, amplitudes[node])})")
+    control = [f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", "let vdiff = v(ring_p) - v(ring_n)",
+               "wrdata white.txt vdiff v(vreg)"]
+    return deck(env, "ring alone with seeded noise", circuit, control)
+
+
+def white_periods(time, difference, period, cycles=WHITE_CYCLES, warmup=WHITE_WARMUP_CYCLES):
+    """Rising crossings of the white run after its warm-up, and the periods between them."""
+    rises = measure.crossings(time, difference, 0.0)
+    rises = rises[rises > warmup * period]
+    if rises.size < 0.9 * cycles:
+        raise BenchError(f"the white run gave {rises.size} cycles after its warm-up, not about {cycles}")
+    return rises, np.diff(rises)
+
+
+def threshold_deck(env, band, vctrl, period, devices, guess):
+    """A quiet ring and THRESHOLD_COPIES copies on one regulator at the lock point. Each run shifts the gate of one
+    device in each copy down by THRESHOLD_SHIFT through its series source and writes threshold{run}.txt."""
+    rings = ["quiet"] + [f"shift{copy}" for copy in range(THRESHOLD_COPIES)]
+    circuit = gate_source_ring(env, devices) + ring_only(env, band, vctrl, rings, guess, cell="ring_gates")
+    step = period / KICK_STEPS_PER_CYCLE
+    control = []
+    for group in range(math.ceil(len(devices) / THRESHOLD_COPIES)):
+        shifted = []
+        for copy, device in enumerate(devices[group * THRESHOLD_COPIES:(group + 1) * THRESHOLD_COPIES]):
+            source = f"v.xshift{copy}.vgate_{device.split('.')[2]}"
+            shifted.append(source)
+            control += [f"alter {source} dc = {THRESHOLD_SHIFT:g}", f"let moved = @{source}[dc]",
+                        f"echo threshold_shift{group * THRESHOLD_COPIES + copy} = $&moved"]
+        control += [f"tran {step:.4e} {THRESHOLD_CYCLES * period:.6e} 0 {step:.4e}",
+                    f"wrdata threshold{group}.txt " + " ".join(f"v({ring}_p) v({ring}_n)" for ring in rings)
+                    + " v(vreg)"]
+        control += [f"alter {source} dc = 0" for source in shifted] + ["destroy all"]
+    return deck(env, "ring with the gate of each device shifted", circuit, control)
+
+
+def threshold_sensitivity(time, columns, period):
+    """Frequency change of each shifted copy against the quiet ring per volt of gate shift, from the slope of the lag
+    of its rising crossings behind the quiet ring's after the warm-up. The columns are each ring's two outputs."""
+    quiet = measure.crossings(time, columns[:, 0] - columns[:, 1], 0.0)
+    late = quiet > THRESHOLD_WARMUP_CYCLES * period
+    if np.count_nonzero(late) < 4:
+        raise BenchError(f"the threshold run gave {np.count_nonzero(late)} cycles after its warm-up")
+    frequency = 1 / float(np.median(np.diff(quiet[late])))
+    result = []
+    for index in range(1, columns.shape[1] // 2):
+        edges = measure.crossings(time, columns[:, 2 * index] - columns[:, 2 * index + 1], 0.0)
+        if edges.size != quiet.size or np.max(np.abs(edges - quiet)) > period / 4:
+            raise BenchError(f"copy {index} of the threshold run does not follow the quiet ring edge for edge")
+        slope = np.polyfit(quiet[late], edges[late] - quiet[late], 1)[0]
+        result.append(-frequency * slope / (1 + slope) / THRESHOLD_SHIFT)
+    return np.array(result)
 
 
 # switching edges of the divider and the pfd

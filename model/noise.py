@@ -74,6 +74,116 @@ def ring_phase_density(frequency, kick_phases, sensitivity, bias_phases, white, 
     return nodes * (white_rate + flicker_rate) / (2 * math.pi * frequency) ** 2
 
 
+def ring_parts(frequency, sensitivities, bias_phases, white, flicker):
+    """White and flicker parts of the ring's free-running phase density, rad^2/Hz, each node taken with its own
+    sensitivity and the devices that meet it. sensitivities[node] holds its kick phases and rad/C, white[node] and
+    flicker[node] its devices' densities as ring_phase_density takes them."""
+    if set(sensitivities) != set(white) or set(white) != set(flicker):
+        raise NoiseError("the ring's sensitivities and noise are not given for the same nodes")
+    empty = sorted(node for node in white if not white[node])
+    if empty:
+        raise NoiseError(f"no device noise reaches {empty}")
+    white_part = sum(ring_phase_density(frequency, *sensitivities[node], bias_phases, white[node], {}, 1)
+                     for node in white)
+    flicker_part = sum(ring_phase_density(frequency, *sensitivities[node], bias_phases, {}, flicker[node], 1)
+                       for node in white)
+    return white_part, flicker_part
+
+
+def period_diffusion(periods, scale):
+    """Phase diffusion (rad^2/s) of a ring from its period jitter, with seeded noise scaled up by scale in amplitude.
+
+    Each period takes up the phase diffused over one cycle, var(T) = D T / omega^2. The variance is taken as half the
+    mean square of successive differences, which holds for periods that are not correlated and leaves out the slow
+    drift of the period that the ring's start leaves.
+    """
+    periods = np.asarray(periods, float)
+    if periods.size < 100 or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise NoiseError(f"{periods.size} periods, or periods that are not positive, give no period jitter")
+    if not scale > 0:
+        raise NoiseError(f"the noise scale {scale} is not positive")
+    variance = float(np.mean(np.diff(periods) ** 2)) / 2
+    mean = float(np.mean(periods))
+    return (2 * math.pi / mean) ** 2 * variance / mean / scale ** 2
+
+
+def diffusion_density(frequency, diffusion):
+    """One-sided phase density (rad^2/Hz) of a phase that diffuses at a given rate."""
+    return diffusion / (2 * math.pi ** 2 * np.asarray(frequency, float) ** 2)
+
+
+def gate_noise(flicker, gm):
+    """A device's 1/f noise referred to its gate, V^2/Hz at each frequency: its drain current's 1/f density summed
+    over the bias points (one row each) over the sum of its gm squared, which weights the points where it conducts."""
+    flicker, gm = np.asarray(flicker, float), np.asarray(gm, float)
+    if flicker.ndim != 2 or flicker.shape[0] != gm.size:
+        raise NoiseError(f"{flicker.shape[0] if flicker.ndim == 2 else 'no'} rows of 1/f noise for {gm.size} gm values")
+    weight = float(np.sum(gm ** 2))
+    if not weight > 0:
+        raise NoiseError("a device has no gm at any bias point")
+    return np.sum(flicker, axis=0) / weight
+
+
+def threshold_density(frequency, sensitivity, gate):
+    """One-sided phase density (rad^2/Hz) of a ring whose frequency moves by sensitivity[d] Hz/V with the gate
+    noise gate[d] (V^2/Hz) of each device d."""
+    if set(sensitivity) != set(gate) or not sensitivity:
+        raise NoiseError("the threshold sensitivities and gate noise are not given for the same devices")
+    frequency = np.asarray(frequency, float)
+    return sum(sensitivity[name] ** 2 * np.asarray(gate[name]) for name in sensitivity) / frequency ** 2
+
+
+def error_db(check, estimate):
+    """Difference in dB of a check from the estimate that it checks."""
+    if not (check > 0 and estimate > 0 and math.isfinite(check) and math.isfinite(estimate)):
+        raise NoiseError(f"a check of {check:.3g} against an estimate of {estimate:.3g} gives no ratio")
+    return 10 * math.log10(check / estimate)
+
+
+def worst_error_db(*errors):
+    """The largest absolute difference of several checks, in dB."""
+    if not errors or not all(math.isfinite(error) for error in errors):
+        raise NoiseError(f"checks of {errors} give no worst difference")
+    return max(abs(error) for error in errors)
+
+
+def figure_of_merit(phase_noise_dbc, offset_hz, frequency_hz, power_w):
+    """Oscillator figure of merit, dB: the phase noise at an offset normalised to the carrier and to 1 mW."""
+    if not (offset_hz > 0 and frequency_hz > 0 and power_w > 0):
+        raise NoiseError(f"an offset of {offset_hz:.3g} Hz, a carrier of {frequency_hz:.3g} Hz and {power_w:.3g} W "
+                         "give no figure of merit")
+    return phase_noise_dbc - 20 * math.log10(frequency_hz / offset_hz) + 10 * math.log10(power_w / 1e-3)
+
+
+# the long run's phase noise is read over these offsets, as a ratio to the estimate's shape
+LONG_BAND_HZ = (0.6e6, 1.6e6)
+
+
+def crossing_phase_density(rises):
+    """One-sided phase density (rad^2/Hz) of a clock from its rising crossings, one sample a cycle, with a Hann window.
+    A parabola through the crossings is taken out, which takes the slow end of a supply's start with it."""
+    rises = np.asarray(rises, float)
+    if rises.size < 64 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise NoiseError(f"{rises.size} crossings, or crossings that do not rise, give no phase density")
+    index = np.arange(rises.size)
+    slope = np.polyfit(index, rises, 1)[0]
+    phase = 2 * math.pi * (rises - np.polyval(np.polyfit(index, rises, 2), index)) / slope
+    window = np.hanning(rises.size)
+    spectrum = np.fft.rfft(window * (phase - np.mean(phase)))
+    density = 2 * slope * np.abs(spectrum) ** 2 / np.sum(window ** 2)
+    return np.fft.rfftfreq(rises.size, slope)[1:], density[1:]
+
+
+def band_ratio(frequency, density, estimate_frequency, estimate, band):
+    """Mean ratio of a measured density to an estimate over the bins inside a band, and the number of bins."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 3:
+        raise NoiseError(f"{np.count_nonzero(inside)} bins between {band[0]:.3g} and {band[1]:.3g} Hz")
+    expected = resample(estimate_frequency, estimate, frequency[inside])
+    return float(np.mean(density[inside] / expected)), int(np.count_nonzero(inside))
+
+
 def edge_density(frequency, reference_hz, white, flicker, current, window):
     """Time-noise density of one switching node's crossing, which happens once a reference cycle.
 

@@ -53,7 +53,7 @@ FREQUENCY_TOLERANCE = 2.5e-3
 LOCK_START = 2.5e-9
 SHORT_SPAN = 12e-9
 SHORT_WINDOW = 9e-9
-LOCK_OFFSET = 200e-12
+LOCK_OFFSET = 100e-12
 LOCK_CYCLES = 10
 LOCK_TAIL = 1.5e-9
 HOLD_AFTER_REFERENCE = 1e-9
@@ -600,13 +600,13 @@ def lock_deck(env, figures, band, trim, ic_lines, first, end):
 
 
 def lock_run(env, folder, figures, trim):
-    """Ten reference cycles of the whole IP at 100 steps a cycle, from its own 800 MHz point, 200 ps from lock.
+    """Ten reference cycles of the whole IP at 100 steps a cycle, from its own 800 MHz point, 100 ps from lock.
 
     The short run and the lock run both restart from the trim search's last point. The short run measures the clock at
     this step under cp_hold and finds the divider's first edge. The lock run moves vctrl to 800 MHz by the figures'
-    gain and starts the reference 200 ps after that edge. The pfd has held dn since the last divider edge, so the
+    gain and starts the reference 100 ps after that edge. The pfd has held dn since the last divider edge, so the
     first reference edge only clears it, and cp_hold is released 1 ns later with the pfd idle. The divider then leads
-    by 200 ps at the next reference edge.
+    by 100 ps at the next reference edge.
     """
     env = prepare(env, folder)
     vdd = env["vdd"]

@@ -2,6 +2,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
@@ -57,3 +58,39 @@ def test_step_settling_leaves_out_the_static_offset(up_a, down_a):
 def test_step_settling_fails_when_the_run_is_too_short():
     with pytest.raises(pll.LoopError):
         bench.step_settling_s(critically_damped(), 100e-12, 0.05, 300)
+
+
+def bands(points):
+    """Frequency fits that cross 800 MHz at the given (vreg, gain) points, one band each."""
+    return [np.polynomial.Polynomial([800e6 - gain * vreg, gain]) for vreg, gain in points]
+
+
+LEVELS = np.array([0.9, 1.0, 1.05, 1.1, 1.2])
+OFFSETS = np.zeros(LEVELS.size)
+
+
+@pytest.mark.parametrize("slower, faster", [(1.5e9, 1.9e9), (1.9e9, 1.5e9)])
+def test_neighbours_are_named_by_their_side(slower, faster):
+    fits = bands([(1.15, 1.2e9), (1.12, slower), (1.05, 1.7e9), (0.98, faster), (0.92, 2.2e9)])
+    gains = bench.neighbour_gains(fits, 2, LEVELS, OFFSETS)
+    assert gains == pytest.approx({"slower": slower, "faster": faster}, rel=1e-9)
+
+
+def test_end_bands_have_one_neighbour():
+    fits = bands([(1.12, 1.5e9), (1.05, 1.7e9), (0.98, 1.9e9)])
+    assert bench.neighbour_gains(fits, 0, LEVELS, OFFSETS) == pytest.approx({"faster": 1.7e9}, rel=1e-9)
+    assert bench.neighbour_gains(fits, 2, LEVELS, OFFSETS) == pytest.approx({"slower": 1.7e9}, rel=1e-9)
+
+
+def test_neighbour_out_of_reach_is_left_out(capsys):
+    fits = bands([(1.5, 1.5e9), (1.05, 1.7e9), (0.98, 1.9e9)])
+    assert bench.neighbour_gains(fits, 1, LEVELS, OFFSETS) == pytest.approx({"faster": 1.9e9}, rel=1e-9)
+    assert "band 0's gain has no figure" in capsys.readouterr().err
+
+
+def test_neighbour_loops_follow_their_gain():
+    model = pll.Loop(12e-6, 12e-6, 6.1e3, 55e-12, 0.52e-12, 1.7e9)
+    printed = bench.neighbour_loops(model, {"slower": 1.7e9, "faster": 3.4e9})
+    assert printed["slower_band_bandwidth_mhz"] == pytest.approx(model.bandwidth_hz() / 1e6, rel=1e-9)
+    assert printed["slower_band_margin_deg"] == pytest.approx(model.phase_margin_deg(), rel=1e-9)
+    assert 1.6 < printed["faster_band_bandwidth_mhz"] / printed["slower_band_bandwidth_mhz"] < 2.4
