@@ -235,7 +235,11 @@ while stage < 5
 * the transient
   destroy all
   delete all
-  save v(clk) v(vctrl)
+* At ss, -40 C and 1.71 V true gmin stepping ends some operating points on a false point, with the pump's pbias
+* near -10 kV where the relative tolerance is loose, and the transient from there aborts. Each run therefore
+* stops at its first time point, and a pbias outside the rails starts it again with gmin stepping skipped, for
+* this run and the later ones.
+  save v(clk) v(vctrl) v(xpump.pbias)
   if preset_run = 1
     alter rcontrol = 1e12
     alter vpreset dc = $&vsup
@@ -249,6 +253,9 @@ while stage < 5
     let tmax = 1/(25*1e9)
   end
   let measured = vector(slots)*0
+  let preset_level = vector(2)*0
+  let preset_freq = vector(2)*0
+  let preset_found = vector(2)*0
   let rerun = 0
   let segment = 0
   let switch_at = 0
@@ -296,16 +303,38 @@ while stage < 5
     let stop_at = window_from + (cycles + 0.5)/guess
     stop when time = $&stop_at
     if segment = 0
+      stop when time > 0
       tran $&tmax 10u 0 $&tmax
-    else
-      resume
+      let pbias = v(xpump.pbias)[0]
+      if (pbias < 0) | (pbias > vsup)
+        echo "ring bench: $run_name run, false operating point with the pump's pbias at $&pbias V, run again from source stepping"
+        destroy all
+        delete all
+        option gminsteps=0
+        stop when time > 0
+        tran $&tmax 10u 0 $&tmax
+        let pbias = v(xpump.pbias)[0]
+        if (pbias < 0) | (pbias > vsup)
+          echo "ring bench: $run_name run, the pump's pbias is still at $&pbias V"
+          quit 1
+        end
+      end
+      delete all
+      stop when time = $&stop_at
     end
+    resume
 
 * extend the window until it holds enough rising edges
     let done = 0
+    let reached = -1
     while done = 0
       let n = length(time)
       let now = time[n-1]
+      if now <= reached
+        let done = 3
+        break
+      end
+      let reached = now
       let index = vector(n - 1)
       let t0 = time[0,n-2]
       let dt = time[1,n-1] - t0
@@ -332,6 +361,11 @@ while stage < 5
       end
     end
 
+* An aborted transient resumes at the same time point, so it stops the bench instead of looping there.
+    if done = 3
+      echo "ring bench: $run_name run stopped at $&now s in band $&code, the transient aborted"
+      quit 1
+    end
     if done = 2
       echo "ring bench: band $&code gave no clock"
     else
@@ -362,9 +396,9 @@ while stage < 5
         end
         if store = 2
           let inside = (time ge t_first) & (time le t_last)
-          let preset_vctrl = mean(v(vctrl)*inside)/mean(inside)
-          let freq_mhz = found/1e6
-          echo "$&code $&preset_vctrl $&freq_mhz" >> preset.txt
+          let preset_level[segment] = mean(v(vctrl)*inside)/mean(inside)
+          let preset_freq[segment] = found
+          let preset_found[segment] = 1
         end
       end
     end
@@ -374,6 +408,20 @@ while stage < 5
 
   let time_points = length(time)
   echo "ring bench: $run_name run, $&nbands points, $&time_points time points"
+
+* A preset run that will be rerun writes nothing, so that a band measured in both runs is listed once.
+  if (preset_run = 1) & ((rerun = 0) | (attempt ge 2))
+    let segment = 0
+    while segment < nbands
+      if preset_found[segment] = 1
+        let code = bands[segment]
+        let level = preset_level[segment]
+        let freq_mhz = preset_freq[segment]/1e6
+        echo "$&code $&level $&freq_mhz" >> preset.txt
+      end
+      let segment = segment + 1
+    end
+  end
 
 * A window with fewer than 50 steps a cycle reruns the whole run with the step
 * set by the fastest band measured.

@@ -32,7 +32,8 @@ RIPPLE_TOLERANCE = 0.05
 SOURCE_OHMS = 0.5
 SOURCE_HENRY = 1e-9
 
-STEPS = 200
+# against 200 steps a cycle the period jitter at tt moved by 0.016 ps and the ripple tone by 0.003 ps, at 55% of the time
+STEPS = 100
 START_STEPS = 50
 START_SPAN = 12e-9
 SHORT_SPAN = 60e-9

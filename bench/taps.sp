@@ -120,7 +120,7 @@ let period = 1.25e-9
 compose step_cycles values 6 5 4 3 3
 let decision_cycles = 1
 if nominal = 1
-  compose step_cycles values 24 7 7 7 7 7 7 7 7 7
+  compose step_cycles values 24 7 7 7 7 7 7 7 7 7 7 7 7 7 7 7 7 7 7 7
   let decision_cycles = 3
 end
 let settle_cycles = 8
@@ -224,6 +224,7 @@ let phase_off = 0
 let frequency_off = 0
 let zero_code = -1
 let refine = 0
+let refine_steps = 12
 let done = 0
 let angle = 0
 tran $&search_step $&stop_time 0 $&search_step
@@ -319,11 +320,27 @@ while done = 0
       let const.zero_code = low + tank[low]/(tank[low] - tank[high])
       let const.stage = 2
     else
+      * A walk from one side moves one code a step for three steps and then doubles its stride, stopping at the
+      * end of the bank, so a zero that lies far from the detector's code is still bracketed.
+      let stride = 1
+      if refine > 2
+        let stride = 2^(refine - 2)
+      end
       if low < 0
-        let const.code = high - 1
+        let const.code = high - stride
+        if high > 0
+          if code < 0
+            let const.code = 0
+          end
+        end
       end
       if high > 31
-        let const.code = low + 1
+        let const.code = low + stride
+        if low < 31
+          if code > 31
+            let const.code = 31
+          end
+        end
       end
       if low >= 0
         if high <= 31
@@ -335,13 +352,16 @@ while done = 0
         end
       end
       if code < 0
+        echo taps: the tank phase keeps its sign from code 0 up and the zero lies below the bank
         let const.stage = 2
       end
       if code > 31
+        echo taps: the tank phase keeps its sign up to code 31 and the zero lies above the bank
         let const.stage = 2
       end
       let const.refine = refine + 1
-      if refine > 3
+      if refine > refine_steps
+        echo taps: the zero search found no change of sign in $&refine_steps steps
         let const.stage = 2
       end
     end
@@ -412,7 +432,7 @@ if nominal = 1
     let detector_offset_codes = abs(settled - zero_code)
     print zero_phase_code detector_offset_codes
   else
-    echo taps: the tank phase does not cross zero inside the bank, so there is no zero-phase code
+    echo taps: no zero-phase code and no detector offset
   end
 end
 .endc

@@ -61,7 +61,10 @@ def read_preset(path):
     """Points at the preset as (bands, vctrl, MHz) arrays, one row for each band."""
     rows = read_points(path)
     bands = [band for band, _, _ in rows]
-    if len(rows) < 2 or len(set(bands)) != len(bands):
+    repeated = sorted({band for band in bands if bands.count(band) > 1})
+    if repeated:
+        raise MeasureError(f"{path}: band {repeated[0]} is listed {bands.count(repeated[0])} times")
+    if len(rows) < 2:
         raise MeasureError(f"{path}: needs one point for each of at least two bands")
     band, vctrl, freq = (np.array(column) for column in zip(*rows))
     return band, vctrl, freq

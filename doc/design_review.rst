@@ -260,7 +260,8 @@ or both, and no row was eased.
      - serious
      - With ``line_en`` low every receiver draws no class-A current and holds its tap low.
      - Rows ``array_line_off``, ``taps_line_off`` and ``power_line_off`` on the loop bench's line-off operating point.
-       Not built yet, in ``signoff/pending``.
+       Not built yet: the receivers' enable and the line-off operating point follow the 2 MHz loop, and the three rows
+       stand in ``signoff/pending``.
    * - DR-33
      - The loop bench's trim search starts the coil return, the replica and the receivers' gates at a static driver's
        operating point, and at slow it settled on code 1 where the taps bench settles on 8, with no row to judge it.
@@ -285,21 +286,24 @@ or both, and no row was eased.
        lock when the force is cleared.
      - moderate
      - Forced codes are read when leaving settle, and a change of a force returns to settle.
-     - Logic bench cases that force and clear the band and the trim in band search and in ready. Not built yet.
+     - Logic bench cases that force and clear the band and the trim in band search and in ready. Not built yet,
+       they follow the 2 MHz loop with the receivers' enable.
    * - DR-37
      - A reference gap of 3 to 5 edges in ready ends before the reference watch flags it, and its first feedback step
        sends a locked part through a new band search.
      - serious
      - In ready a bad step or a stopped ``fb_clk`` leads to holdover, and only a loss of lock counts toward the
        acquire time-out.
-     - Logic bench cases with gaps of 3 and 5 reference edges in ready. Not built yet.
+     - Logic bench cases with gaps of 3 and 5 reference edges in ready. Not built yet, they follow the 2 MHz loop
+       with the receivers' enable.
    * - DR-38
      - No bench case reaches the band search's own ``band_fail``, the plant's detector is an ideal comparator, and
        three tests cannot fail.
      - moderate
      - A case with the bands scaled out of reach, a plant detector with the measured offset and noise, and the three
        tests against known answers.
-     - Logic bench cases ``band_search_fails`` and ``detector_noisy``, and the tests. Not built yet.
+     - Logic bench cases ``band_search_fails`` and ``detector_noisy``, and the tests. Not built yet, they follow the
+       2 MHz loop with the receivers' enable.
    * - DR-39
      - The lock time is the sequencer's fixed schedule, about 636 of 648 reference cycles, so a badly damped loop
        gives the same figure.
@@ -318,7 +322,8 @@ or both, and no row was eased.
      - The tap array draws 6.6 mW running against its 2.5 mW budget, 66% in the first stages.
      - moderate
      - First and second stages resized at the same gate area for a lower W/L, within the skew budget.
-     - Rows ``skew_mismatch``, ``duty`` and ``power_analog``. Not built yet.
+     - Rows ``skew_mismatch``, ``duty`` and ``power_analog``. Not built yet, the resized receivers follow the 2 MHz
+       loop with their enable.
    * - DR-42
      - Designing the 2 MHz loop on the largest gain of any band, with the pump current times the filter resistor
        spreading 1.56 times over the corners, puts the bandwidth at 2.63 MHz at slow.
@@ -353,4 +358,5 @@ or both, and no row was eased.
        off.
      - serious
      - Rows that fail on the case: the array's and detector's power with the line off, and every tap's level.
-     - Rows ``array_line_off`` and ``taps_line_off``. Not built yet, in ``signoff/pending``.
+     - Rows ``array_line_off`` and ``taps_line_off``. Not built yet: they follow the 2 MHz loop with the receivers'
+       enable, and stand in ``signoff/pending``.

@@ -69,8 +69,17 @@ def ring_tables(run, guess):
         errors.append(error)
         for index in range(len(blocks.SWEEP_LEVELS)):
             spice.printed(log, f"band{band}_level{index}_tmax")
-    run("stop", blocks.stop_deck(run.env, guess))
-    stop = blocks.stop_voltage([run.table(f"stop{index}.txt") for index in range(len(blocks.STOP_LEVELS))])
+    stretch = 1
+    while True:
+        run("stop", blocks.stop_deck(run.env, guess, stretch))
+        try:
+            stop = blocks.stop_voltage([run.table(f"stop{index}.txt") for index in range(len(blocks.STOP_LEVELS))],
+                                       stretch)
+            break
+        except blocks.StopWindowError:
+            if stretch >= 2 ** blocks.STOP_WIDENINGS:
+                raise
+            stretch *= 2
     return curves, {"ring_stop_v": stop, "ring_fit_error_pct": 100 * max(errors), "ring_sweep_steps_min": min(steps)}
 
 
@@ -109,6 +118,11 @@ def measure_blocks(run, with_noise):
                     + 1j * np.interp(RIPPLE_HZ, supply_frequency, supply_response.imag))
     hold, hold_printed = hold_ripple_run(run, lock_vctrl, grid, band_current, guess)
 
+    # the regulator's input sits on vctrl beside c2, which the filter's own fit leaves out
+    run("load", charge.load_deck(env, lock_vctrl, grid, band_current, guess))
+    load_frequency, load_columns = run.table("load.txt")
+    vctrl_load = charge.load_capacitance(load_frequency, load_columns[:, 0] + 1j * load_columns[:, 1])
+
     run("preset", blocks.preset_deck(env, grid, band_current, guess))
     preset_time, preset_columns = run.table("preset.txt")
     settle = blocks.preset_settle(preset_time, preset_columns[:, 0], pump["preset_v"])
@@ -140,7 +154,7 @@ def measure_blocks(run, with_noise):
                   "release_current_a": [float(value) for value in release]},
     }
     model = pll.Loop(pump["up_a"], pump["down_a"], r_ohm, c1_f, c2_f, gain, regulator,
-                      blocks.REFERENCE_HZ, blocks.DIVIDE, overlap)
+                      blocks.REFERENCE_HZ, blocks.DIVIDE, overlap, vctrl_load_f=vctrl_load)
     printed |= {
         "band": band, "preset_band_mhz": at_preset[band] / 1e6, "lock_vreg_v": lock_vreg, "lock_vctrl_v": lock_vctrl,
         "ring_gain_ghz_per_v": gain / 1e9,
@@ -153,11 +167,12 @@ def measure_blocks(run, with_noise):
         "pump_release_peak_fc": float(np.max(np.cumsum(release))) * blocks.RELEASE_STEP * 1e15,
         "filter_r_kohm": r_ohm / 1e3, "filter_c1_pf": c1_f * 1e12, "filter_c2_pf": c2_f * 1e12,
         "pump_times_filter_mv": model.pump_a * r_ohm * 1e3,
-        "filter_fit_error_pct": 100 * filter_error,
+        "filter_fit_error_pct": 100 * filter_error, "vctrl_load_pf": vctrl_load * 1e12,
         "regulator_gain": regulator_gain, "regulator_pole_mhz": pole_hz / 1e6, "regulator_offset_mv": offset_preset * 1e3,
         "regulator_fit_error_pct": 100 * regulator_error, "regulator_psrr_1mhz_db": -20 * math.log10(rejection)} | tank \
         | hold_printed
     measured = {"band": band, "preset_vreg": preset_vreg, "rejection": rejection, "hold_vreg_v": hold["vreg_v"],
+                "guess": guess,
                 "neighbours": neighbours}
     if with_noise:
         measured |= noise_runs(run, blocks_, band, lock_vctrl, pfd_time, pfd_waves, guess)
@@ -521,7 +536,7 @@ def loop_runs(env, folder, figures, model, measured):
     release = pll.Release(lead, figures["model"]["release_step_s"], np.array(figures["model"]["release_current_a"]))
     response = model.step_response(errors[0], preset_hz - blocks.TARGET_HZ, int(indices.max()), release)
     show(scalars(settling, "settle") | {"step_error_pct": compare.step_error_pct(indices, errors, response, STEP_S)})
-    search = runs.trim_search(env, folder, figures)
+    search = runs.trim_search(env, folder, figures | {"operating_guess": measured["guess"]})
     show(scalars(search, "trim"))
     show(scalars(runs.lock_run(env, folder, figures, search["trim_code"]), "lock"))
 
@@ -580,7 +595,7 @@ def main(argv):
         show(unmeasured_if_failed("the lock time", lambda: {"lock_time_us": lock_time(path, folder / "lock_time")}))
     else:
         figures = figures_file.read(path) | {"band": sections["model"]["band"]}
-        # the settling run's loop also has the pump's recovery from the release and the regulator's input on vctrl
+        # the settling run's loop also has the pump's recovery from the release
         model, extra = charge.settling_model(run, model, sections, SETTLE_LEAD_S, operating_guess(run))
         show(extra)
         loop_runs(env, str(folder), figures, model, measured)

@@ -32,6 +32,10 @@ STOP_LEVELS = (0.70, 0.65, 0.60, 0.55, 0.50, 0.45, 0.40)
 STOP_STEP = 200e-12
 STOP_SPAN = 40e-9
 STOP_WINDOW = 30e-9
+# A level that swings full in its window with fewer than two rising crossings runs too slowly to judge (its period
+# was 23 ns at 0.69 V at ss, -40 C and 1.71 V), so the stop runs are repeated at twice the span and window, at most
+# this many times.
+STOP_WIDENINGS = 3
 
 # The ring starts from one stage held at the rails of its supply. From its balanced operating point every inverter
 # conducts, and the regulator takes tens of ns to recover from that load. A start level above vreg forward-biases
@@ -96,8 +100,8 @@ def last_period(target):
             "meas tran last_fall when vdiff=0 fall=last", f"let {target} = 2 * abs(last_rise - last_fall)"]
 
 
-def stop_deck(env, guess):
-    """The slowest band held at each low level, started from a kick."""
+def stop_deck(env, guess, stretch=1):
+    """The slowest band held at each low level, started from a kick, for stretch times the usual span."""
     circuit = supply(env) + [f"vcontrol vctrl 0 {STOP_LEVELS[0]}"]
     circuit += [f"v{name} {name} 0 {level:.4g}" for name, level in band_levels(env, 0).items()]
     circuit += ["xregulator vctrl vreg vdd 0 regulator", "xring vreg band0 band1 band2 outp outn vdd 0 ring",
@@ -106,7 +110,7 @@ def stop_deck(env, guess):
     circuit += nodeset(guess, xregulator=REGULATOR)
     control = []
     for index, level in enumerate(STOP_LEVELS):
-        control += [f"alter vcontrol dc = {level}", f"tran {STOP_STEP:.4e} {STOP_SPAN:.4e} 0 {STOP_STEP:.4e}",
+        control += [f"alter vcontrol dc = {level}", f"tran {STOP_STEP:.4e} {stretch * STOP_SPAN:.4e} 0 {STOP_STEP:.4e}",
                     f"wrdata stop{index}.txt v(outp) v(outn) v(vreg)", "destroy all"]
     return deck(env, "slowest band at low vreg", circuit, control)
 
@@ -145,21 +149,28 @@ def ring_curve(samples, band):
     return frequency_fit, current_fit, float(error)
 
 
-def stop_voltage(runs):
+class StopWindowError(BenchError):
+    """A level swung full but too slowly for the window, so the stop runs need a longer span."""
+
+
+def stop_voltage(runs, stretch=1):
     """Lowest held vreg at which the slowest band still completes a full-swing cycle in the window, from
-    (time, columns) of each level.
+    (time, columns) of each level, the window being stretch times the usual one.
 
     Each level starts from the same kick, so a ring that is already running can stop a little lower.
     """
-    running = []
+    running, slow = [], []
     for time, columns in runs:
-        window = time >= time[-1] - STOP_WINDOW
+        window = time >= time[-1] - stretch * STOP_WINDOW
         difference = columns[window, 0] - columns[window, 1]
         vreg = float(np.mean(columns[window, 2]))
         swing = difference.max() - difference.min()
         rises = measure.crossings(time[window], difference, 0.0)
-        if rises.size >= 2 and swing > vreg:
-            running.append(vreg)
+        if swing > vreg:
+            (running if rises.size >= 2 else slow).append(vreg)
+    if slow and (not running or min(slow) < min(running)):
+        raise StopWindowError(f"the slowest band swung full at {min(slow):.3f} V with under two cycles in the "
+                              f"{1e9 * stretch * STOP_WINDOW:.0f} ns window")
     if not running:
         raise BenchError("the slowest band ran at none of the low levels")
     if len(running) == len(runs):
@@ -651,7 +662,8 @@ def device_noise(frequency, table, prefix):
 # checks of the ring's noise estimate at one corner
 
 CHECK_CORNER = "slow"
-WHITE_CYCLES = 1600
+# 1000 cycles read the white part within about 0.15 dB, by the spread of the quarters of a 1600-cycle run
+WHITE_CYCLES = 1000
 WHITE_WARMUP_CYCLES = 20
 WHITE_STEPS_PER_CYCLE = 100
 # Without noise the integrator and the regulator's slow start give the white run's ring about 35 fs of period jitter

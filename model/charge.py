@@ -149,15 +149,11 @@ def load_capacitance(frequency, admittance):
 
 
 def settling_model(run, model, sections, lead, guess):
-    """The model with the pump's recovery after the release and the regulator's input on vctrl, both measured at
-    the corner, and their figures."""
+    """The model with the pump's recovery after the release measured at the corner, and its figures."""
     band = sections["model"]["band"]
     vreg_points = np.asarray(sections["ring"]["vreg_v"], float)
     current = np.asarray(sections["ring"][f"band{band}_current_a"], float)
     recovery = measured_recovery(run, model, lead, vreg_points, current, guess,
                                  np.asarray(sections["model"]["release_current_a"], float))
-    run("load", load_deck(run.env, sections["model"]["lock_vctrl_v"], vreg_points, current, guess))
-    frequency, columns = run.table("load.txt")
-    load = load_capacitance(frequency, columns[:, 0] + 1j * columns[:, 1])
     printed = {f"recovery_{cycle}_{'up' if sign > 0 else 'down'}": share for (cycle, sign), share in recovery.shares.items()}
-    return dataclasses.replace(model, recovery=recovery, vctrl_load_f=load), printed | {"vctrl_load_pf": load * 1e12}
+    return dataclasses.replace(model, recovery=recovery), printed

@@ -45,6 +45,8 @@ DIVIDER_EDGE = 0.01
 # whole-IP runs
 WARM_ITERATIONS = 3
 WARM_TOLERANCE = 1e-3
+# a node of a true operating point lies no further outside the rails than a forward-biased junction's drop
+RAIL_MARGIN = 0.5
 FREQUENCY_SPAN = 24e-9
 FREQUENCY_WINDOW = 14e-9
 TRIM_STEP = 20e-9
@@ -57,6 +59,28 @@ LOCK_OFFSET = 100e-12
 LOCK_CYCLES = 10
 LOCK_TAIL = 1.5e-9
 HOLD_AFTER_REFERENCE = 1e-9
+
+# line's short runs
+LINE_BLOCKS = ("cml2cmos", "divider", "line_driver", "tap_array", "coil", "detector", "output_gate")
+# the ring's outputs reach the clock buffer through about their own source resistance
+RING_OHMS = 1e3
+POINT_CYCLES = 8
+MEAN_CYCLES = 2
+LINE_RUNS = 6
+# Slope of each residual against its node's starting level (A/V for the return), for the first step. The return
+# measured -3.1e-4 at slow, -6.8e-4 at tt and -1.2e-3 at fast, the gates -0.9 at fast to -1.55 at slow.
+FIRST_SLOPES = {"return": -6.5e-4, "replica": -0.21, "gate": -1.2}
+# The replica receiver's residual also follows the replica's swing, so a gate's secant is held within this range.
+GATE_SLOPES = (-2.5, -0.8)
+POINT_TOLERANCE = {"return": 5e-3, "replica": 5e-3, "gate": 2e-3}
+# a run whose corrections are all within this many tolerances goes on to the zero-phase codes
+LONG_RUN_FACTOR = 4
+DUTY_TOLERANCE = 1.0
+ZERO_RING_CYCLES = 12
+ZERO_CODE_CYCLES = 6
+ZERO_SLOPE_DEG = -2.5
+ZERO_GAP = 3
+ZERO_RUNS = 2
 
 
 class RunError(RuntimeError):
@@ -243,12 +267,16 @@ def ip_deck(env, title, controls, stimulus, control):
     ports = " ".join("0" if port == "vss" else port for port in env["top_ports"])
     lines = heading(env, title, (env["cells"], env["top"])) + [f"vline vdd_line 0 {vdd}"]
     lines += stimulus + [level(name, vdd * value) for name, value in controls.items()]
-    lines += [f"xdut {ports} ostinato"]
+    lines += [f"xdut {ports} ostinato"] + next_stages()
+    return "\n".join(lines + control + [".end", ""])
+
+
+def next_stages():
+    lines = []
     for index in range(TAPS):
         lines += [f"xload{index} tap{index} 0 0 vdd vdd group{index} sky130_fd_sc_hd__clkbuf_4", f"cgroup{index} group{index} 0 30f"]
-    lines += ["xcore clk_out 0 0 vdd vdd core_clock sky130_fd_sc_hd__clkbuf_16", "ccore core_clock 0 200f",
-              "xfb_logic fb_clk det_early 0 0 vdd vdd det_sampled sky130_fd_sc_hd__dfxtp_1"]
-    return "\n".join(lines + control + [".end", ""])
+    return lines + ["xcore clk_out 0 0 vdd vdd core_clock sky130_fd_sc_hd__clkbuf_16", "ccore core_clock 0 200f",
+                    "xfb_logic fb_clk det_early 0 0 vdd vdd det_sampled sky130_fd_sc_hd__dfxtp_1"]
 
 
 def core(env):
@@ -437,17 +465,26 @@ def warm_start(env, folder, figures, band):
     lines = heading(env, "warm start of the regulator at its 800 MHz load") + [
         level("cp_preset", 0), level("cp_hold", vdd), level("ref_clk", 0), level("fb_clk", 0)] + loop_blocks(env) + [
         f"bring vreg 0 i = pwl(v(vreg), {supply})", f"vvctrl vctrl 0 {guess:.6f}"]
+    # the model bench's guess of the blocks' own nodes steers the op away from false points
+    lines += nodesets(figures.get("operating_guess", {}), ("xregulator", "xpump"))
     control = [".control", "set num_threads=1", f"let vctrl_800 = {guess:.6f}"]
     for _ in range(WARM_ITERATIONS):
         control += ["op", f"let vctrl_800 = vctrl_800 + {vreg_800:.6f} - v(vreg)", "alter vvctrl dc = $&vctrl_800"]
     control += ["op", "echo warm_vctrl $&vctrl_800 $&v(vreg)", "set filetype=binary", "write warm.raw", ".endc"]
     log, minutes = ngspice(folder, "warm", "\n".join(lines + control + [".end", ""]))
+    names, values = measure.read_raw(Path(folder) / "warm.raw")
+
+    # Gmin stepping once ended at tt with the regulator's ncas at -4430 V, a point that no node can hold but that
+    # the relative tolerance of so large a voltage passes, so such a point is solved again by source stepping.
+    if not rail_bound(names, values[-1], vdd):
+        log, again = ngspice(folder, "warm", "\n".join(lines + [".option gminsteps=0"] + control + [".end", ""]))
+        minutes += again
+        names, values = measure.read_raw(Path(folder) / "warm.raw")
+        if not rail_bound(names, values[-1], vdd):
+            raise RunError("the warm start's operating point holds node voltages outside the rails")
     found = re.findall(r"(?m)^warm_vctrl (\S+) (\S+)", log)
     if len(found) != 1:
         raise RunError("the warm start printed no vctrl")
-    if abs(float(found[0][1]) - vreg_800) > WARM_TOLERANCE:
-        raise RunError(f"the warm start left vreg at {float(found[0][1]):.4f} V, not {vreg_800:.4f} V")
-    names, values = measure.read_raw(Path(folder) / "warm.raw")
     blocks = tuple(f"{env['core']['instances'][block]}." for block in ("charge_pump", "loop_filter", "regulator"))
     nodes = {}
     for name, value in zip(names, values[-1]):
@@ -456,10 +493,28 @@ def warm_start(env, folder, figures, band):
             nodes[f"xdut.{node[1]}"] = value
     if abs(nodes.get("xdut.vctrl", np.inf) - float(found[0][0])) > 1e-6:
         raise RunError("the warm start's operating point is not at the vctrl it found")
+    # judged on the written point, which the restart uses: once an echo of the last op read 42 mV below it at tt
+    if abs(nodes.get("xdut.vreg", np.inf) - vreg_800) > WARM_TOLERANCE:
+        raise RunError(f"the warm start left vreg at {nodes.get('xdut.vreg', np.nan):.4f} V, not {vreg_800:.4f} V")
     nodes["xdut.pump_out"] = nodes["xdut.vctrl"]
     items = [f"v({node})={value:.9e}" for node, value in nodes.items()]
     return (nodes["xdut.vctrl"], nodes["xdut.vreg"], [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)],
             minutes)
+
+
+def nodesets(guess, instances):
+    """.nodeset lines for the guessed nodes of the named instances, whose names the guess shares."""
+    items = [f"v({node})={value:.6f}" for node, value in guess.items()
+             if node.partition(".")[0] in instances and -RAIL_MARGIN <= value <= 2 * RAIL_MARGIN + 2]
+    return [".nodeset " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
+
+
+def rail_bound(names, values, vdd, margin=RAIL_MARGIN):
+    """Whether every node voltage of an operating point lies within the rails and a margin."""
+    voltages = [value for name, value in zip(names, values) if name.startswith("v(") and "#" not in name]
+    if not voltages:
+        raise RunError("the operating point holds no node voltage")
+    return all(-margin <= value <= vdd + margin for value in voltages)
 
 
 def clock_hz(time, signal, vdd, start, stop):
@@ -499,6 +554,352 @@ def frequency_run(env, folder, figures, band, warm, vreg):
     return hertz, edges_of(time, columns[:, 1], vdd), minutes
 
 
+# line's running points
+
+def ring_swing(time, signal, start, stop):
+    """Low and high level and the 0 to 100 % rise and fall times of a ring output, from its 10 to 90 % edges."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise RunError(f"the ring output has {np.count_nonzero(inside)} points from {start:.3g} to {stop:.3g} s")
+    low, high = float(np.min(signal[inside])), float(np.max(signal[inside]))
+    if high - low < 0.2:
+        raise RunError(f"the ring output swings {high - low:.3f} V, so it is not running")
+    times, values = time[inside], signal[inside]
+    edges = []
+    for rising in (True, False):
+        first = measure.crossings(times, values, low + 0.1 * (high - low), rising)
+        second = measure.crossings(times, values, low + 0.9 * (high - low), rising)
+        if not rising:
+            first, second = second, first
+        spans = [second[index] - early for early, index in zip(first, np.searchsorted(second, first)) if index < second.size]
+        if len(spans) < 3:
+            raise RunError(f"the ring output has only {len(spans)} whole {'rising' if rising else 'falling'} edges")
+        edges.append(float(np.median(spans)) / 0.8)
+    return low, high, edges[0], edges[1]
+
+
+def window_mean(time, signal, start, stop):
+    """Mean of a sampled signal from start to stop, with the signal linear between its points."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    # the run's last point can fall a rounding error short of its stop time
+    if not time[0] <= start < stop <= time[-1] + 1e-6 * (stop - start):
+        raise RunError(f"the window {start:.4g} to {stop:.4g} s lies outside the run, {time[0]:.4g} to {time[-1]:.4g} s")
+    inside = (time > start) & (time < stop)
+    axis = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    return float(np.trapezoid(values, axis) / (stop - start))
+
+
+def fundamental(time, signal, hertz, start, stop):
+    """Complex amplitude of the signal's component at the frequency, A exp(j phi) for A cos(wt + phi)."""
+    cycles = (stop - start) * hertz
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise RunError(f"the window holds {cycles:.4f} cycles, not a whole number")
+    omega = 2 * np.pi * hertz
+    return 2 * (window_mean(time, signal * np.cos(omega * time), start, stop)
+                - 1j * window_mean(time, signal * np.sin(omega * time), start, stop))
+
+
+def tank_phase_deg(time, far, drive, hertz, start, stop):
+    """Phase of the line end's fundamental against the driver current's, positive below resonance."""
+    far_tone = fundamental(time, far, hertz, start, stop)
+    drive_tone = fundamental(time, drive, hertz, start, stop)
+    if abs(far_tone) == 0 or abs(drive_tone) == 0:
+        raise RunError("the line end or the driver current has no fundamental, so the tank phase is undefined")
+    return float(np.degrees(np.angle(far_tone / drive_tone)))
+
+
+def zero_phase_code(codes, phases):
+    """Fractional code at which the tank phase crosses zero, from the measured codes next to the crossing."""
+    codes, phases = np.asarray(codes, float), np.asarray(phases, float)
+    if codes.size != phases.size or codes.size < 2 or not np.all(np.isfinite(phases)):
+        raise RunError(f"{codes.size} codes and {phases.size} tank phases give no zero")
+    order = np.argsort(codes)
+    codes, phases = codes[order], phases[order]
+    if np.any(np.diff(codes) == 0):
+        raise RunError(f"the code {codes[np.argmax(np.diff(codes) == 0)]:.0f} was measured twice")
+    crossings = np.nonzero((phases[:-1] > 0) & (phases[1:] <= 0))[0]
+    if crossings.size != 1 or np.any((phases[:-1] <= 0) & (phases[1:] > 0)):
+        raise RunError("the tank phase does not fall through zero exactly once over the codes "
+                       + ", ".join(f"{code:.0f}: {phase:.2f} deg" for code, phase in zip(codes, phases)))
+    index = crossings[0]
+    share = phases[index] / (phases[index] - phases[index + 1])
+    return float(codes[index] + share * (codes[index + 1] - codes[index])), (int(codes[index]), int(codes[index + 1]))
+
+
+def zero_codes(phase, code=1 << (TRIM_BITS - 1)):
+    """Two codes to measure after the given one, next to the zero that its phase and the expected slope give, the
+    nearer first so that the tank moves by small steps."""
+    guess = code + phase / -ZERO_SLOPE_DEG
+    low = min(max(int(np.floor(guess)), 0), 2 ** TRIM_BITS - 2)
+    chosen = {low, low + 1}
+    if code in chosen:
+        # keep the given code between two neighbours
+        chosen = {code - 1, code + 1} & set(range(2 ** TRIM_BITS)) or chosen - {code}
+    return sorted(chosen - {code}, key=lambda other: (abs(other - code), other))
+
+
+def line_blocks(env):
+    """The line and the clock path's own loads as the top level connects them, the driver's output through a probe."""
+    text = Path(env["top"]).read_text().replace("\n+", " ")
+    found, nets = {}, set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1] in LINE_BLOCKS:
+            words = ["0" if net == "vss" else net for net in words]
+            if words[-1] == "line_driver":
+                ports = subckt_ports(Path(env["netlist"]).read_text(), "line_driver")
+                if "line" not in ports or words[1 + ports.index("line")] != "line":
+                    raise RunError("the line driver's line port is not on the line net")
+                words[1 + ports.index("line")] = "drive"
+            found[words[-1]] = " ".join(words)
+            nets |= set(words[1:-1]) - SUPPLIES
+    if set(LINE_BLOCKS) - set(found):
+        raise RunError(f"the top level has no instance of {sorted(set(LINE_BLOCKS) - set(found))}")
+    instances = {block: line.split()[0].lower() for block, line in found.items()}
+    return list(found.values()) + ["vprobe drive line 0"] + wires(env, *sorted(nets)), instances
+
+
+def receivers(env, instances):
+    """Gate and first-stage output of every self-biased receiver, the array's and the detector's."""
+    netlist = Path(env["netlist"]).read_text()
+    pairs = []
+    for block in ("tap_array", "detector"):
+        body = re.search(rf"(?ims)^\.subckt\s+{block}\s.*?^\.ends", netlist)
+        if not body:
+            raise RunError(f"the netlist has no subcircuit {block}")
+        nodes = set(re.findall(r"\S+", body[0].lower()))
+        gates = sorted(node[:-5] for node in nodes if re.fullmatch(r"rx\w*_gate", node))
+        pairs += [(f"{instances[block]}.{name}_gate", f"{instances[block]}.{name}_amp") for name in gates
+                  if f"{name}_amp" in nodes]
+    if len(pairs) < TAPS + 2:
+        raise RunError(f"the array and the detector hold {len(pairs)} receivers with a gate and an amp node, "
+                       f"not the {TAPS} taps, the far receiver and the replica receiver")
+    return pairs
+
+
+def slow_nodes(env, instances):
+    """Every slow node of the line, its kind and the node of the run that stands for it."""
+    nodes = {"coil_ret": "return", "replica": "replica"}
+    return nodes | {gate: "gate" for gate, _ in receivers(env, instances)}
+
+
+def point_lines(points, prefix=""):
+    items = [f"v({prefix}{node})={value:.6f}" for node, value in points.items()]
+    return [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+
+
+def line_deck(env, swing, trim, points, schedule, name):
+    """The line alone, from a clock with the ring's own levels and edges behind the ring's source resistance.
+
+    The slow nodes start from the given points. The return of the replica's load has no DC path but the load, so the
+    operating point starts it at the replica's level. Given an .ic of its own, it stopped the taps bench's runs at
+    slow and fast with a time step too small. Each entry of the schedule is a code and the time at which it ends.
+    """
+    vdd = env["vdd"]
+    clock = 1 / env["line_hz"]
+    low, high, rise, fall = swing
+    width = clock / 2 - (rise + fall) / 2
+    lines, instances = line_blocks(env)
+    pairs = receivers(env, instances)
+    text = heading(env, "line with its driver, array, coil and detector", (env["cells"],))
+    text += [f"vline vdd_line 0 {vdd}",
+             f"vringp ringp 0 pulse({low:.4f} {high:.4f} 0 {rise:.4e} {fall:.4e} {width:.4e} {clock:.6e})",
+             f"vringn ringn 0 pulse({low:.4f} {high:.4f} {clock / 2:.6e} {rise:.4e} {fall:.4e} {width:.4e} {clock:.6e})",
+             f"rringp ringp outp {RING_OHMS:g}", f"rringn ringn outn {RING_OHMS:g}"]
+    text += [level(net, vdd * value) for net, value in codes(0, trim).items() if not net.startswith("band")]
+    text += lines + next_stages() + point_lines(points)
+    vectors = ["i(vprobe)", "v(line_end)", "v(coil_ret)", "v(replica)", f"v({instances['line_driver']}.replica_return)",
+               "v(clk)"]
+    vectors += [f"v({node})" for pair in pairs for node in pair]
+    step = clock / STEPS_FREQUENCY
+    control = [".control", "set num_threads=1", "set wr_singlescale", f"save {' '.join(vectors)}"]
+    control += [f"stop when time = {end:.9e}" for _, end in schedule[:-1]]
+    control.append(f"tran {step:.4e} {schedule[-1][1]:.9e} 0 {step:.4e}")
+    for code, _ in schedule[1:]:
+        control += [f"alter vtrim{bit} dc = {vdd * (code >> bit & 1):.4g}" for bit in range(TRIM_BITS)] + ["resume"]
+    control += [f"wrdata {name}.txt {' '.join(vectors)}", "rusage all", ".endc"]
+    return "\n".join(text + control + [".end", ""]), pairs
+
+
+def line_residuals(time, columns, pairs, stop, hertz):
+    """Mean of what charges each slow node over the cycles before stop: the driver's current for the coil return, the
+    replica's load for its return and each receiver's feedback resistor for its gate."""
+    start = stop - MEAN_CYCLES / hertz
+
+    def mean(column):
+        return window_mean(time, column, start, stop)
+
+    residuals = {"coil_ret": mean(columns[:, 0]), "replica": mean(columns[:, 3] - columns[:, 4])}
+    for index, (gate, _) in enumerate(pairs):
+        residuals[gate] = mean(columns[:, 7 + 2 * index] - columns[:, 6 + 2 * index])
+    return residuals
+
+
+def next_points(kinds, history):
+    """Starting points of the next run, and whether every one lies within tolerance of the last run's.
+
+    Each entry of the history is a run's starting points and the residuals that they gave, all measured at the same
+    time into the run. The nodes move as the line rings up, so the search is made on the starting points. Each node
+    follows the secant of its last two runs once it has moved by a quarter of its tolerance, a gate's secant held
+    within the expected range.
+    """
+    started, residuals = history[-1]
+    moved, settled = {}, True
+    return_moved = len(history) > 1 and abs(started["coil_ret"] - history[-2][0]["coil_ret"])
+    for node, value in started.items():
+        kind = kinds[node]
+        slope = FIRST_SLOPES[kind]
+        # the line's level moves every tap's residual, so a gate keeps the expected slope after a large return step
+        coupled = kind == "gate" and return_moved > LONG_RUN_FACTOR * POINT_TOLERANCE["return"]
+        if len(history) > 1 and not coupled:
+            before, residuals_before = history[-2]
+            # a smaller move leaves the secant to the solver's own error
+            if abs(value - before[node]) >= POINT_TOLERANCE[kind] / 4:
+                slope = (residuals[node] - residuals_before[node]) / (value - before[node])
+                if kind == "gate":
+                    slope = min(max(slope, GATE_SLOPES[0]), GATE_SLOPES[1])
+        if not np.isfinite(slope) or slope >= 0:
+            raise RunError(f"{node}: its residual does not fall as its level rises ({slope:.3g} a volt)")
+        moved[node] = value - residuals[node] / slope
+        settled &= abs(moved[node] - value) <= POINT_TOLERANCE[kind]
+    return moved, settled
+
+
+def zero_schedule(codes_to_run, hertz):
+    """Code schedule of a run that goes on to the zero-phase codes: the middle code while the line rings up, then
+    each code in turn."""
+    first = ZERO_RING_CYCLES / hertz
+    return [(1 << (TRIM_BITS - 1), first)] + [(code, first + (index + 1) * ZERO_CODE_CYCLES / hertz)
+                                               for index, code in enumerate(codes_to_run)]
+
+
+def segment_phases(time, columns, schedule, hertz):
+    return {code: tank_phase_deg(time, columns[:, 1], columns[:, 0], hertz, end - MEAN_CYCLES / hertz, end)
+            for code, end in schedule}
+
+
+def running_points(env, folder, swing, trim):
+    """Starting levels of the coil return, the replica and every receiver's gate from which the line runs steadily
+    once it has rung up, and the tank phase at the zero-phase codes that the last run went on to.
+
+    Every run starts from a set of points and measures what charges each slow node over cycles 6 to 8. The first
+    starts the coil return and the replica at mid rail and the gates from the operating point. A run whose
+    corrections are all small goes on past cycle 8 to the codes next to the zero, and ends the search if its own
+    corrections are within tolerance. The current of the coil return's divider, about 2 uA, is left out, which moves
+    the return's point by about 3 mV.
+    """
+    hertz = env["line_hz"]
+    stop = POINT_CYCLES / hertz
+    _, instances = line_blocks(env)
+    kinds = slow_nodes(env, instances)
+    points = {"coil_ret": env["vdd"] / 2, "replica": env["vdd"] / 2}
+    history, minutes, phase, long_run = [], 0.0, None, False
+    for index in range(LINE_RUNS):
+        name = f"line{index}"
+        schedule = zero_schedule(zero_codes(phase, trim), hertz) if long_run else [(trim, stop)]
+        text, pairs = line_deck(env, swing, trim, points, schedule, name)
+        _, spent = ngspice(folder, name, text)
+        minutes += spent
+        time, columns = waveform(folder, f"{name}.txt")
+        if not index:
+            points |= {gate: float(columns[0, 6 + 2 * number]) for number, (gate, _) in enumerate(pairs)}
+        if set(points) != set(kinds):
+            raise RunError(f"the line run holds the slow nodes {sorted(points)}, not {sorted(kinds)}")
+        history.append((dict(points), line_residuals(time, columns, pairs, stop, hertz)))
+        phase = tank_phase_deg(time, columns[:, 1], columns[:, 0], hertz, stop - MEAN_CYCLES / hertz, stop)
+        moved, settled = next_points(kinds, history)
+        with open(Path(folder) / "line_points.txt", "a") as record:
+            worst = max((node for node in points if kinds[node] == "gate"), key=lambda node: abs(moved[node] - points[node]))
+            record.write(f"{name} " + " ".join(f"{node} {points[node]:.5f} {moved[node]:.5f}"
+                                                for node in ("coil_ret", "replica", worst)) + "\n")
+        if settled and long_run:
+            return points, history[-1][1], segment_phases(time, columns, schedule, hertz), index + 1, minutes
+        long_run = all(abs(moved[node] - points[node]) <= LONG_RUN_FACTOR * POINT_TOLERANCE[kinds[node]] for node in points)
+        points = moved
+    raise RunError(f"the line's slow nodes had not settled after {LINE_RUNS} short runs")
+
+
+def zero_guess(codes, phases):
+    """Code of zero phase extrapolated from the two measured codes nearest it, when all the phases share a sign."""
+    codes, phases = np.asarray(codes, float), np.asarray(phases, float)
+    if codes.size < 2 or not np.all(np.isfinite(phases)) or not (np.all(phases > 0) or np.all(phases < 0)):
+        raise RunError(f"{codes.size} codes and tank phases give no zero to extrapolate to")
+    near = np.argsort(np.abs(phases))[:2]
+    slope = (phases[near[1]] - phases[near[0]]) / (codes[near[1]] - codes[near[0]])
+    if not slope < 0:
+        raise RunError("the tank phase does not fall as the code rises over "
+                       + ", ".join(f"{code:.0f}: {phase:.2f} deg" for code, phase in zip(codes, phases)))
+    guess = float(codes[near[0]] - phases[near[0]] / slope)
+    if not 0 <= guess <= 2 ** TRIM_BITS - 1:
+        raise RunError(f"the tank phase reaches zero at code {guess:.1f}, outside the bank")
+    return guess
+
+
+def zero_phase_search(env, folder, swing, points, phases):
+    """Code of zero tank phase, interpolated between the measured codes on either side of the zero.
+
+    A bracket wider than a few codes, or phases that all share a sign with the zero more than half a code beyond a
+    measured pair of neighbours, are measured again at the two codes next to the zero that they give, from the same
+    points.
+    """
+    hertz = env["line_hz"]
+    measured, minutes = dict(phases), 0.0
+    for index in range(ZERO_RUNS):
+        values = list(measured.values())
+        if all(value > 0 for value in values) or all(value < 0 for value in values):
+            guess, pair = zero_guess(list(measured), values), None
+            # a zero within half a code of a neighbouring pair needs no bracket
+            near = sorted(measured, key=lambda code: abs(measured[code]))[:2]
+            if abs(near[0] - near[1]) == 1 and abs(guess - near[0]) <= 0.5:
+                return guess, measured, minutes
+        else:
+            guess, pair = zero_phase_code(list(measured), values)
+            if pair[1] - pair[0] <= ZERO_GAP:
+                return guess, measured, minutes
+        if index == ZERO_RUNS - 1:
+            break
+        low = min(max(int(np.floor(guess)), 0), 2 ** TRIM_BITS - 2)
+        name = f"zero{index}"
+        schedule = [(low, ZERO_RING_CYCLES / hertz), (low + 1, (ZERO_RING_CYCLES + ZERO_CODE_CYCLES) / hertz)]
+        text, _ = line_deck(env, swing, low, points, schedule, name)
+        _, spent = ngspice(folder, name, text)
+        minutes += spent
+        time, columns = waveform(folder, f"{name}.txt")
+        measured |= segment_phases(time, columns, schedule, hertz)
+    where = f"between codes {pair[0]} and {pair[1]}" if pair else f"near code {guess:.1f} and was not bracketed"
+    raise RunError(f"the zero-phase code lies {where}, not within {ZERO_GAP} codes")
+
+
+def line_run(env, folder, figures):
+    """The line's running points at the middle code and its own zero-phase code, from a clock with the ring's
+    levels and edges measured in the frequency run."""
+    names, values = measure.read_raw(Path(folder) / "frequency.raw")
+    outp, _ = ring_outputs(env)
+    if f"v({outp})" not in names:
+        raise RunError(f"the frequency run saved no v({outp})")
+    swing = ring_swing(values[:, 0], values[:, names.index(f"v({outp})")], FREQUENCY_SPAN - FREQUENCY_WINDOW,
+                       FREQUENCY_SPAN)
+    env = env | {"line_hz": target_hz(figures)}
+    trim = 1 << (TRIM_BITS - 1)
+    points, residuals, phases, runs, point_minutes = running_points(env, folder, swing, trim)
+
+    # the coil return follows the clock's duty, so the line's clock must keep the whole IP's
+    time, columns = waveform(folder, "frequency.txt")
+    inside = time >= FREQUENCY_SPAN - FREQUENCY_WINDOW
+    ip_duty = measure.duty_pct(time[inside], columns[inside, 0], env["vdd"] / 2)
+    time, columns = waveform(folder, f"line{runs - 1}.txt")
+    inside = (time >= (POINT_CYCLES / 2) / env["line_hz"]) & (time <= POINT_CYCLES / env["line_hz"])
+    line_duty = measure.duty_pct(time[inside], columns[inside, 5], env["vdd"] / 2)
+    if abs(line_duty - ip_duty) > DUTY_TOLERANCE:
+        raise RunError(f"the line run's clock has a duty of {line_duty:.2f} %, the whole IP's {ip_duty:.2f} %")
+
+    zero, phases, zero_minutes = zero_phase_search(env, folder, swing, points, phases)
+    return {"points": points, "residuals": residuals, "runs": runs, "zero_phase_code": zero, "phases": phases,
+            "swing": swing, "clock_duty_pct": line_duty, "ip_clock_duty_pct": ip_duty,
+            "minutes": point_minutes + zero_minutes}
+
+
 def trim_decisions():
     """Decision times of the search after its restart, which brings the line up again for one step first."""
     return [TRIM_STEP * (index + 2) for index in range(TRIM_BITS)]
@@ -536,9 +937,10 @@ def trim_search(env, folder, figures):
 
     A run of the whole IP at 50 steps a cycle from a warm start measures the clock at the figures' 800 MHz point, and
     the search restarts from its last point with vctrl moved to 800 MHz by the figures' gain. The restart brings the
-    line up again, so the search first waits one step at the middle code. Each step then waits 20 ns for the tank and
-    takes the majority of eight detector samples, one a clock cycle. The search ends just before a divider edge, so
-    that the lock run can restart there.
+    line up again, so the search first waits one step at the middle code. The line's slow nodes start from the points
+    that the line's own short runs found, since the coil return alone takes 80 to 300 ns to settle. Each step then
+    waits 20 ns for the tank and takes the majority of eight detector samples, one a clock cycle. The search ends just
+    before a divider edge, so that the lock run can restart there.
     """
     env = prepare(env, folder)
     vdd = env["vdd"]
@@ -554,7 +956,9 @@ def trim_search(env, folder, figures):
     if not feedback.size:
         raise RunError("the frequency run gave no divider edge")
     ic_lines, restarted = restart(env, folder / "frequency.raw", vctrl - guess)
+    line = line_run(env, folder, figures)
     (folder / "frequency.raw").unlink()
+    ic_lines += point_lines(line["points"], "xdut.")
 
     next_edge = feedback[-1] - restarted
     while next_edge - LOCK_START < trim_decisions()[-1] + 2e-9:
@@ -578,8 +982,18 @@ def trim_search(env, folder, figures):
     if abs(held / target - 1) > FREQUENCY_TOLERANCE:
         raise RunError(f"the trim search ran at {held / 1e6:.3f} MHz, more than two codes' worth from {target / 1e6:.0f} MHz")
     (folder / "trim_state.txt").write_text(f"{code} {vctrl:.9e} {gain:.9e}\n")
-    return {"trim_code": code, "vctrl_800_v": float(vctrl), "trim_clock_mhz": held / 1e6,
-            "minutes": warm_minutes + frequency_minutes + trim_minutes}
+    (folder / "line_points.ic").write_text("\n".join(point_lines(line["points"], "xdut.")) + "\n")
+    return {"trim_code": code, "trim_margin_codes": trim_margin(code),
+            "line_zero_phase_code": line["zero_phase_code"], "vctrl_800_v": float(vctrl), "trim_clock_mhz": held / 1e6,
+            "line_coil_return_v": line["points"]["coil_ret"], "line_replica_v": line["points"]["replica"],
+            "line_clock_duty_pct": line["clock_duty_pct"], "line_runs": line["runs"], "line_minutes": line["minutes"],
+            "minutes": warm_minutes + frequency_minutes + line["minutes"] + trim_minutes}
+
+
+def trim_margin(code):
+    if not 0 <= code < 2 ** TRIM_BITS:
+        raise RunError(f"trim code {code} lies outside the bank")
+    return min(code, 2 ** TRIM_BITS - 1 - code)
 
 
 def lock_deck(env, figures, band, trim, ic_lines, first, end):
@@ -602,8 +1016,9 @@ def lock_deck(env, figures, band, trim, ic_lines, first, end):
 def lock_run(env, folder, figures, trim):
     """Ten reference cycles of the whole IP at 100 steps a cycle, from its own 800 MHz point, 100 ps from lock.
 
-    The short run and the lock run both restart from the trim search's last point. The short run measures the clock at
-    this step under cp_hold and finds the divider's first edge. The lock run moves vctrl to 800 MHz by the figures'
+    The short run and the lock run both restart from the trim search's last point, and the line's slow nodes from the
+    running points that the trim search started from. The short run measures the clock at this step under cp_hold
+    and finds the divider's first edge. The lock run moves vctrl to 800 MHz by the figures'
     gain and starts the reference 100 ps after that edge. The pfd has held dn since the last divider edge, so the
     first reference edge only clears it, and cp_hold is released 1 ns later with the pfd idle. The divider then leads
     by 100 ps at the next reference edge.
@@ -614,8 +1029,8 @@ def lock_run(env, folder, figures, trim):
     band = chosen_band(figures)
     target = target_hz(figures)
     hertz = need(figures, "reference", "frequency_hz")
-    raw, state = folder / "trim.raw", folder / "trim_state.txt"
-    if not raw.is_file() or not state.is_file():
+    raw, state, line = folder / "trim.raw", folder / "trim_state.txt", folder / "line_points.ic"
+    if not raw.is_file() or not state.is_file() or not line.is_file():
         raise RunError(f"the lock run restarts from the trim search's last point, and {folder} holds none")
     try:
         code, vctrl_trim, gain = state.read_text().split()
@@ -625,7 +1040,10 @@ def lock_run(env, folder, figures, trim):
     if code != trim:
         raise RunError(f"the lock run was given trim code {trim}, but the trim search ended at {code}")
 
-    ic_lines, _ = restart(env, raw)
+    line_ic = line.read_text().splitlines()
+    if not line_ic or not all(text.startswith(".ic v(xdut.") for text in line_ic):
+        raise RunError(f"{line} holds no .ic lines of the line's running points")
+    ic_lines = restart(env, raw)[0] + line_ic
     _, short_minutes = ngspice(folder, "short", lock_deck(env, figures, band, trim, ic_lines, None, SHORT_SPAN))
     time, columns = waveform(folder, "short.txt")
     measured = clock_hz(time, columns[:, 0], vdd, SHORT_SPAN - SHORT_WINDOW, SHORT_SPAN)
@@ -637,10 +1055,11 @@ def lock_run(env, folder, figures, trim):
 
     first = divider[0] + LOCK_OFFSET
     end = first + LOCK_CYCLES / hertz + LOCK_TAIL
-    ic_lines, _ = restart(env, raw, vctrl - vctrl_trim)
+    ic_lines = restart(env, raw, vctrl - vctrl_trim)[0] + line_ic
     _, lock_minutes = ngspice(folder, "lock", lock_deck(env, figures, band, trim, ic_lines, first, end))
     raw.unlink()
     state.unlink()
+    line.unlink()
     return lock_figures(folder, figures, vdd, first, first + HOLD_AFTER_REFERENCE) | {
         "vctrl_lock_v": float(vctrl), "short_run_mhz": measured / 1e6, "minutes": short_minutes + lock_minutes}
 
@@ -699,7 +1118,8 @@ def environment():
 
 def preset_band(figures):
     """The band whose table frequency at the preset lies nearest 800 MHz, as the band search chooses."""
-    preset = need(figures, "pump", "preset_v") * need(figures, "regulator", "gain") + need(figures, "regulator", "offset_v")
+    # the offset is measured at the preset itself, so it already holds the regulator's gain error there
+    preset = need(figures, "pump", "preset_v") + need(figures, "regulator", "offset_v")
     found = {}
     for band in range(BANDS):
         axis, table, _ = ring_table(figures, band)

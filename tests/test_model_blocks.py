@@ -107,6 +107,28 @@ def test_stop_voltage_is_the_lowest_running_level():
         blocks.stop_voltage([level_run(0.70, False)])
 
 
+def slow_run(vreg, period, stretch=1):
+    time = np.linspace(0, stretch * blocks.STOP_SPAN, 4001)
+    columns = np.column_stack([vreg * differential(2 * math.pi * time / period), np.full(time.size, vreg)])
+    return time, columns
+
+
+def test_ring_too_slow_for_the_window_widens_it():
+    # a 23 ns period gives one rising crossing in 30 ns and three in 60 ns
+    with pytest.raises(blocks.StopWindowError, match="0.690 V"):
+        blocks.stop_voltage([slow_run(0.69, 23e-9), level_run(0.65, False)])
+    assert blocks.stop_voltage([slow_run(0.69, 23e-9, 2), level_run(0.65, False)], 2) == pytest.approx(0.69)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_slow_level_below_the_lowest_running_one_widens_the_window(reverse):
+    runs = [level_run(0.70, True), slow_run(0.62, 23e-9), level_run(0.55, False)]
+    with pytest.raises(blocks.StopWindowError, match="0.620 V"):
+        blocks.stop_voltage(runs[::-1] if reverse else runs)
+    # a slow level above a running one does not bear on the lowest
+    assert blocks.stop_voltage([slow_run(0.70, 23e-9), level_run(0.62, True), level_run(0.55, False)]) == pytest.approx(0.62)
+
+
 def test_zero_code_interpolates_the_phase_crossing():
     codes = blocks.TANK_CODES
     phases = [math.radians(1.25 * (17.4 - code)) for code in codes]

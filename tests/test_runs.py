@@ -69,6 +69,13 @@ def test_preset_band_is_the_nearest_in_either_direction():
     assert runs.preset_band(figures(pump={"preset_v": 0.88})) == 2
 
 
+def test_preset_band_adds_the_offset_measured_at_the_preset():
+    # vreg is 0.9 + 0.025 = 0.925 V, where band b runs at 787.5 + 40 b MHz, so band 0 is nearest; the gain of 0.5
+    # applied on top would put vreg below the table, where band 5 runs at 800 MHz
+    found = figures(pump={"preset_v": 0.9}, regulator={"gain": 0.5, "offset_v": 0.025})
+    assert runs.preset_band(found) == 0
+
+
 def test_ring_table_must_be_consistent():
     found = figures()
     found["ring"]["band3_current_a"] = found["ring"]["band3_current_a"][:-1]
@@ -267,3 +274,19 @@ def test_lock_figures_need_every_reference_edge(tmp_path):
     first, released = lock_waveform(tmp_path, -200e-12 * 0.8 ** np.arange(10))
     with pytest.raises(RunError):
         runs.lock_figures(tmp_path, figures(), VDD, first, released)
+
+
+def test_rail_bound_rejects_a_node_far_outside_the_rails():
+    names = ["v(vdd)", "v(xregulator.ncas)", "i(vsupply)", "v(vreg)"]
+    assert runs.rail_bound(names, [1.8, 1.03, -5.0, 1.06], 1.8)
+    assert not runs.rail_bound(names, [1.8, -4430.0, -5.0, 1.06], 1.8)
+    assert not runs.rail_bound(names, [1.8, 1.03, 0.0, 2.5], 1.8)
+    with pytest.raises(RunError):
+        runs.rail_bound(["i(vsupply)"], [0.0], 1.8)
+
+
+def test_nodesets_keep_the_named_instances_and_drop_false_values():
+    guess = {"xregulator.ncas": 1.03, "xregulator.tail": -4430.0, "xpump.pbias": 0.47, "xring.stage1p": 0.9}
+    lines = runs.nodesets(guess, ("xregulator", "xpump"))
+    assert lines == [".nodeset v(xregulator.ncas)=1.030000 v(xpump.pbias)=0.470000"]
+    assert runs.nodesets({}, ("xregulator",)) == []

@@ -127,6 +127,12 @@ def test_preset_with_one_band_fails(tmp_path):
         tuning.read_preset(write(tmp_path / "p.txt", [(0, 1.05, 640)]))
 
 
+def test_preset_with_a_band_listed_twice_fails():
+    # a preset run that was rerun for too few steps once appended its first band a second time
+    with pytest.raises(MeasureError, match="band 0 is listed 2 times"):
+        tuning.read_preset(CASES / "ring_preset_repeated.txt")
+
+
 def test_missing_preset_table_fails(tmp_path):
     with pytest.raises(MeasureError):
         tuning.read_preset(tmp_path / "absent.txt")
