@@ -14,10 +14,58 @@ At 800 MHz the 16 taps, their wire and the trim bank form a tank of about 4.0 pF
 line resonates at 795.4 MHz at code 16 at tt (taps bench), which with 10 nH is 4.0 pF. Charging that capacitance rail
 to rail, as a CMOS clock tree does, would cost C·V²·f = 4.0 pF · (1.8 V)² · 800 MHz = 10.4 mW in the line driver
 alone. The coil returns that charge every cycle, so the driver only replaces the tank's loss. The loop bench measures
-the line driver's supply at 0.77 mW in lock at tt (lock run, transistors, extracted tap array), a thirteenth of the
-CV²f figure. The loaded tank has a Q of about 4 (3.8, 3.2 and 4.2 at tt, slow and fast in the loop bench's block runs), so
-its resonance is about 200 MHz wide. A DDR PHY clock runs at one fixed frequency, so it needs only a narrow band, and
-the trim bank recentres the tank over the process corners.
+the line driver's supply at 1.08 mW in lock at tt (lock run from the line's running points, transistors, extracted tap
+array, CI run of commit 1c6343a), a tenth of the CV²f figure. A DDR PHY clock runs at one fixed frequency, so it needs
+only a narrow band, and the trim bank recentres the tank over the process corners.
+
+The model bench measures the tank at the line's running bias: the coil return sits where the running driver's mean
+current is zero, found from two short runs of the driven line, and the MOS pair's capacitance is averaged over the
+line's running swing from five operating points. The unloaded Q counts the coil, the receivers, the trim bank and the
+fixed capacitors. The loaded Q adds the line driver's output admittance averaged over its two edges with the on device
+in triode at its rail, the most that the driver can load the tank. The kit's MOS models are quasi-static, so the MOS
+pair's channel loss is not simulated. It is estimated from each device's channel resistance, 1/gds at Vds = 0 from the
+kit's operating point, a twelfth of which is in series with its gate capacitance, and it leaves out the well and
+substrate resistance under a depleted device.
+
+.. list-table:: Tank at code 16 (model bench, CI run of commit 1c6343a, channel loss an estimate)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - coil return's running level, V
+     - 0.80
+     - 1.01
+     - 0.80
+   * - resonance, MHz
+     - 791.6
+     - 783.2
+     - 815.1
+   * - unloaded Q
+     - 6.8
+     - 4.7
+     - 10.8
+   * - loaded Q
+     - 3.8
+     - 3.3
+     - 3.8
+   * - driver's output resistance in triode, ohm
+     - 383
+     - 523
+     - 276
+   * - Q of the MOS pair's channel loss alone (estimate)
+     - 29
+     - 25
+     - 54
+   * - zero-phase code: model bench, loop bench's line run, taps bench's settled code
+     - 12.6, 15.0, 16
+     - 10.4, 10.0, 9
+     - 22.9, 27.1, 28
+
+The loaded Q of about 4 makes the resonance about 200 MHz wide. The model bench's tank run takes the receivers at their
+self-biased point, which may be why its zero-phase codes lie 2 to 4 codes from the line runs on transistors at tt and
+fast; no run has confirmed it.
 
 The line rings up and down over about Q cycles, so it is enabled once after lock and is never gated in operation. The
 glitch-free gate acts on ``clk_out``, the core clock of the PHY. A 5-bit binary MIM trim bank, set by a bang-bang
@@ -71,9 +119,10 @@ the 128 cycles of the lock window.
      -
      -
 
-The shortest start is therefore 632 cycles, 12.6 us, against the specification's 30 us. The model bench closes the
-logic around the model's plant at each corner and measures 12.94, 12.97 and 12.96 us at tt, slow and fast from the
-release of reset to ``ready`` (see Lock time).
+The shortest start by the table is 632 cycles, 12.6 us, against the specification's 30 us. Settle counts from the
+time the reference watch sees the reference, and lock is declared two cycles after the window ends, so the harness
+runs take 646 to 648 cycles. The model bench closes the logic around the model's plant at each corner and measures
+12.94, 12.99 and 12.96 us at tt, slow and fast from the release of reset to ``ready`` (see Lock time).
 
 An acquire that has not locked within 400 cycles repeats the band search once and then ends in ``band_fail``. A band
 search that finds no band within half a band spacing of 800 MHz also sets ``band_fail``, and a trim that ends at
@@ -160,14 +209,15 @@ Blocks
    * - ``pfd``
      - two ``dfrtp_1`` flip-flops, NAND reset through a kit delay cell, about 400 ps reset pulse at tt
    * - ``charge_pump``
-     - cascoded 10 uA sources from a beta-multiplier reference, steering switches into a dump node that a unity-gain
-       buffer holds at vctrl, series hold switches, and a preset driver that sets vctrl to about 1.05 V from the
-       pump's own reference
+     - cascoded 11 to 15 uA sources from the sum of a threshold reference and a beta multiplier, each across units of
+       the filter's own high-poly, so that the pump current times the filter resistor holds within 2% over the
+       corners, steering switches into a dump node that a unity-gain buffer holds at vctrl, series hold switches, and
+       a preset driver that sets vctrl to about 1.05 V from the pump's own reference
    * - ``loop_filter``
-     - 14.2 kohm high-poly resistor, 52 pF NMOS capacitor, 0.52 pF MIM
+     - 6.1 kohm high-poly resistor, 55 pF NMOS capacitor, 1.0 pF MIM
    * - ``regulator``
-     - folded-cascode OTA from a constant-gm bias with a filtered follower bias, lead-lag compensation, PMOS pass
-       device and MIM and MOS decoupling
+     - folded-cascode OTA from a constant-gm bias started by a switch, low-threshold PMOS cascodes biased from vss,
+       a filtered follower bias, lead-lag compensation, PMOS pass device and MIM and MOS decoupling
    * - ``ring``
      - three differential stages of low-threshold inverters with cross-coupled keepers, binary MIM bands on every node
    * - ``cml2cmos``
@@ -175,8 +225,9 @@ Blocks
    * - ``divider``
      - four TSPC divide-by-two stages and an output buffer
    * - ``line_driver``
-     - enable gate, predriver, eight-finger output stage of about 500 ohm, two-finger (1:4) replica into 2.17 kohm
-       of high-poly returned to a node of its own, decoupled by a 4.1 pF MIM
+     - enable gate, predriver, eight-finger output stage of 374 ohm down and 392 ohm up in triode at tt, two-finger
+       (1:4) replica into 2.17 kohm of high-poly, about seven times the tank's 321 ohm at resonance, returned to a
+       node of its own, decoupled by a 4.1 pF MIM
    * - ``tap_array``
      - 1.2 mm line in 17 met5 segments, 17 AC-coupled self-biased receivers, trim bank and tank capacitance at the
        coil end, coil return capacitor and divider
@@ -356,7 +407,7 @@ the same. The power is OpenSTA's estimate on the routed netlist with the typical
 Results
 -------
 
-The table is written by ``doc/results.py`` from the CI run of commit 484376f (``.ci/run`` in a clean clone with an
+The table is written by ``doc/results.py`` from the CI run of commit 1c6343a (``.ci/run`` in a clean clone with an
 empty HOME on an otherwise idle eight-core machine, ``signoff run signoff/ostinato.toml``, which ended SIGNOFF OPEN
 with its three planted faults caught and every failed item on the pending list). The taps and loop benches simulate
 the extracted tap array, and every other block is simulated from its schematic. The supply bench is regulator, ring,
@@ -374,99 +425,160 @@ draws of the receivers' mismatch against earlier runs. The worst skew with misma
 against 5.81 ps in the run of commit 5b14910, and the same sample with the capacitor replaced by a plain 4.08 pF one
 gave 4.85 ps, so the change is the draw and not the circuit. The margin to 8 ps at slow is thin. The specification's
 power row covers the whole IP, so the goal ``power_total_mw`` adds the analog power in lock (lock run) to the routed
-logic's (flow bench): 14.84 + 1.51 = 16.35 mW at tt against 20 mW.
+logic's (flow bench): 14.70 + 1.51 = 16.21 mW at tt against 20 mW.
 
 .. include:: results.rst
 
 Loop
 ~~~~
 
-The model gives a crossover of 2.49, 2.81 and 2.15 MHz at tt, slow and fast, where the pump's 9.7 to 10.8 uA and the
-ring's gain of 1.57 to 1.84 GHz/V in its chosen band (4, 6 and 1) meet the 14.2 kohm, 52 pF and 0.52 pF filter, the
-regulator's measured response and half a reference period of sampling delay. The closed-loop bandwidth is 3.2 to
-5.3 MHz, above the specification's 2 MHz: with the 2 MHz loop of the first filter the lock run's error fell only about
-20% a reference cycle and read 58.8 ps at tt (loop bench, schematic, before the change), so the lock rows took the
-wider loop (design review DR-30, and the design failure notes, Closed loop). The locked limits now hold the bandwidth
-at 1.5 to 2.5 MHz at every corner, with the lock run started about 100 ps from lock, which this filter does not meet
-yet, so ``loop_bandwidth`` stands in ``signoff/pending``.
+The loop is designed on the gain of the band that band search picks at each corner, with the bands either side as
+margin, because a search one band off would lock there. The pump's reference is the sum of a threshold reference and a
+beta multiplier, each a voltage across units of the filter resistor's own high-poly, so the pump current times the
+filter resistor stays at 77 to 78 mV over the corners where a reference of its own resistor type spread it 1.56 times.
+What is left of the bandwidth's spread is the ring's gain, which C1 and C2 hardly change. The regulator's input adds
+about 0.25 pF to vctrl beside C2, which the filter's own fit leaves out, so the model bench measures it and the model
+holds it. The table gives the spread by its parts (model bench, from block runs on transistors, CI run of commit
+1c6343a).
+
+.. list-table:: Loop spread by its parts
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - slow
+     - fast
+   * - chosen band
+     - 4
+     - 6
+     - 1
+   * - gain of the chosen band, GHz/V
+     - 1.705
+     - 1.570
+     - 1.842
+   * - gains of the slower and faster bands, GHz/V
+     - 1.567, 1.881
+     - 1.394, 1.807
+     - 1.725, 1.973
+   * - pump current up and down, uA
+     - 12.80, 12.87
+     - 10.77, 10.83
+     - 15.37, 15.40
+   * - filter resistor, kohm
+     - 6.06
+     - 7.13
+     - 5.09
+   * - pump current times resistor, mV
+     - 77.8
+     - 77.0
+     - 78.3
+   * - C1 and C2 from the filter's fit, and the regulator's input on vctrl, pF
+     - 54.9, 0.99, 0.25
+     - 54.3, 1.12, 0.25
+     - 55.4, 0.88, 0.26
+   * - crossover, MHz
+     - 1.37
+     - 1.24
+     - 1.50
+   * - closed-loop bandwidth, MHz (1.5 to 2.5)
+     - 2.09
+     - 1.89
+     - 2.30
+   * - phase margin, deg (at least 55)
+     - 60.6
+     - 61.1
+     - 59.6
+   * - bandwidth on the slower and faster bands, MHz
+     - 1.92, 2.30
+     - 1.68, 2.18
+     - 2.16, 2.45
+   * - margin on the slower and faster bands, deg
+     - 59.9, 61.2
+     - 60.3, 61.8
+     - 59.1, 60.2
 
 .. figure:: tuning.png
 
    Tuning curves of the eight bands at each corner (ring bench, schematic, measured points only), drawn by
-   ``doc/plots.py`` from the CI run of commit 484376f.
+   ``doc/plots.py`` from the CI run of commit 1c6343a.
 
 The settling run starts from the preset codes and voltages with a 1 ns phase error, and from the preset's frequency
-in the chosen band, 782.1, 783.2 and 798.3 MHz. It ran 150, 150 and 100 reference cycles at tt, slow and fast, until
-the error had spanned under 10 ps over the last ten, and the error over those ten was 38.3, 39.6 and 22.4 ps. The tail
-is the filter zero's, near 200 kHz. The model's step response from the same start differs from it by at most 12.8,
-17.2 and 11.5% of the step, largest in the second reference cycle, with errors near 1 ns; the likely cause is the
-regulator slewing on those first pulses, which no separate run has confirmed.
+in the chosen band, 780.7, 776.8 and 790.0 MHz. It ran 100 reference cycles at each corner, and the error over the
+last ten was 10.4, 10.9 and 8.2 ps. The model's step response from the same start differs from it by at most 4.3, 5.7
+and 1.5% of the step. The model of the settling run holds two figures that the loop bench measures at the corner: the
+first pump pulse after the release of ``cp_preset`` and ``cp_hold`` delivers only about half of the model's charge,
+because the release disturbs the down sink's source node for about 20 ns, and the regulator's input loads vctrl. A
+settling run with the regulator's nodes written out (``signoff sim bench/settling.toml settling``) showed that the
+regulator follows its fitted response within 2 mV, so it does not slew (design failure notes, Model).
 
 .. figure:: lock.png
 
    The settling run at tt (loop bench: pfd, pump, filter and regulator on transistors, behavioural ring and divider),
-   drawn by ``doc/plots.py`` from the CI run of commit 484376f.
+   drawn by ``doc/plots.py`` from the CI run of commit 1c6343a.
 
-The trim search stepped the bank from the MSB on the whole IP with vctrl held at its 800 MHz point and settled at codes
-16, 16 and 26, against the taps bench's 16, 9 and 28 and the loop bench's own zero-phase estimates of 15.9, 11.7 and
-19.7 from its tank run. The search starts the line, the coil return and the replica's return node from the
-operating point, and the replica's return settles with a time constant of 19 to 50 ns, inside the search's 120 ns, so
-its decisions at slow are not yet those of a settled line. Before the replica's load had a return of its own the same
-search ended at 1 at slow. The row ``loop_trim_margin``, which judges this code from a search started at the line's
-running points, is not built yet. The lock run then started 200.0, 200.1 and 200.0 ps from lock at its own 800 MHz
-point, and over its last five of ten reference cycles its largest error was 15.5, 24.3 and 34.1 ps, with no
-miscounted cycle, a pump charge of −6.2, −5.8 and −6.8 fC against the starting error, and an output of 799.69, 799.97
-and 799.50 MHz. The block runs measure the tank's Q as 3.8, 3.2 and 4.2 against the plan's 10. The line driver's supply
-draws 0.77 mW at tt, 1.14 mW before the replica's load lost its divider across the supply. The taps bench, whose
-pulse-fed cml2cmos drives the driver harder, reads 1.09 mW, and a split of its run before that change gave the output
-stage 0.76 mW, the replica stage 0.17 mW, the predriver and enable gate 0.15 mW and the divider 0.38 mW. The 0.32 mW
-between the two benches has not been explained.
+Before the trim search the loop bench runs the line alone (cml2cmos, divider, line driver, tap array, coil, detector
+and output gate, clocked with the ring's own levels and edges) in runs of 8 cycles, each started from better points,
+until the coil return, the replica's return and every receiver's gate hold their running points, and then for a few
+codes near the zero of the tank's phase. The trim search of the whole IP and the lock run's line start from those
+points. The search settled at codes 17, 9 and 28, so ``loop_trim_margin`` is 14, 9 and 3 codes, against the line
+run's own zero-phase codes of 14.97, 9.99 and 27.07 and the taps bench's settled codes of 16, 9 and 28. The line run
+took 4, 6 and 5 runs and 1.23, 1.81 and 1.49 CPU-minutes.
+
+The lock run then started 100.1, 100.2 and 100.0 ps from lock at its own 800 MHz point, and over its last five of ten
+reference cycles its largest error was 35.7, 55.9 and 35.2 ps, with no miscounted cycle, a pump charge of −6.6, −6.0
+and −7.2 fC against the starting error and an output of 799.72, 799.94 and 799.64 MHz. ``lock`` misses at slow. The
+model gives 29.6 ps at slow from the same start with no frequency offset, and the transistor loop there removes the
+error more slowly than the model from every start frequency tried. Three attempts are recorded in the design failure
+notes (Closed loop), and the row stands in ``signoff/pending``.
+
+The line driver's supply draws 1.08 mW at tt in the lock run, over the stretch row's 1 mW. Before the lock run's line
+started from its running points it read 0.77 mW, the figure of a line still ringing up from its operating point with
+the coil return far from its running level. The taps bench, whose pulse-fed cml2cmos drives the driver harder, reads
+1.09 mW.
 
 The lock run takes 100 steps a clock cycle. Its short run finds the ring's 800 MHz point at the same step, so the step
 only places the edges. Against 200 steps a cycle (the CI run of commit 30190f5) lock moved by 0.03, 0.49 and 1.16 ps
 at tt, slow and fast, skew by 0.05 ps at most and the spur by 0.25 dB at most, and the lock run took 61% of the time
 (design failure notes, CI).
 
-.. list-table:: Loop bench CPU minutes in the CI run (each run's own rusage, block runs as the rest of the bench's own)
+.. list-table:: Loop bench CPU minutes in the CI run of commit 1c6343a (each run's own rusage)
    :header-rows: 1
 
    * - Run
      - tt
      - slow
      - fast
-   * - block runs for the model
-     - 1.2
-     - 1.1
-     - 1.7
+   * - block runs for the model, with the pump's recovery and the vctrl load
+     - 1.6
+     - 1.3
+     - 2.8
    * - settling run
-     - 2.60
-     - 2.69
-     - 1.81
-   * - trim search, with its warm start and 800 MHz point
-     - 4.87
-     - 3.93
-     - 6.05
+     - 1.20
+     - 1.18
+     - 1.36
+   * - trim search, with its warm start, 800 MHz point and line runs
+     - 5.11
+     - 5.22
+     - 6.22
    * - lock run, with its short run
-     - 7.80
-     - 7.66
-     - 9.81
+     - 6.33
+     - 5.86
+     - 6.78
    * - whole bench
-     - 16.5
-     - 15.4
-     - 19.3
-
-The plan gives the loop bench 20 CPU-minutes a corner, and it takes 15.4 to 19.3.
+     - 14.2
+     - 13.5
+     - 17.1
 
 Jitter and phase noise
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The integrated jitter from 10 kHz to 25 MHz is an estimate from simulated sensitivities and device noise: each source's
 noise density, from ngspice noise analyses of its block at the lock point (or, for the ring, its impulse sensitivity
-from charge kicks in one transient and its devices' noise), is shaped by its own transfer to the output in the model.
-No noiseless transient is read as random jitter. The reference's density is an assumed −145 dBc/Hz floor at 50 MHz,
-not a measured source.
+from 20 charge kicks at each of its six nodes in one transient and its devices' noise), is shaped by its own transfer
+to the output in the model. No noiseless transient is read as random jitter. The reference's density is an assumed
+−145 dBc/Hz floor at 50 MHz, not a measured source.
 
-.. list-table:: Jitter by source, ps rms (model bench, estimate)
+.. list-table:: Jitter by source, ps rms (model bench, estimate, CI run of commit 1c6343a)
    :header-rows: 1
 
    * - Source
@@ -474,45 +586,92 @@ not a measured source.
      - slow
      - fast
    * - filter resistor
-     - 4.66
-     - 5.03
-     - 4.29
-   * - charge pump
-     - 2.04
-     - 2.68
-     - 1.53
+     - 4.03
+     - 4.73
+     - 3.38
    * - regulator output
-     - 1.48
-     - 1.67
-     - 1.30
+     - 2.00
+     - 2.38
+     - 1.69
    * - ring
-     - 1.08
-     - 1.23
-     - 0.97
+     - 1.47
+     - 1.82
+     - 1.19
+   * - charge pump
+     - 1.30
+     - 1.63
+     - 1.06
    * - reference (assumed floor)
-     - 0.58
-     - 0.63
-     - 0.54
+     - 0.45
+     - 0.43
+     - 0.48
    * - divider
-     - 0.29
-     - 0.41
      - 0.23
+     - 0.29
+     - 0.21
    * - pfd
-     - 0.19
-     - 0.30
-     - 0.17
+     - 0.15
+     - 0.22
+     - 0.15
    * - total
-     - 5.45
-     - 6.12
-     - 4.87
+     - 4.94
+     - 5.86
+     - 4.14
 
 .. figure:: phase_noise.png
 
    Phase noise of the output by source at slow, an estimate of the model bench, drawn by ``doc/plots.py`` from the CI
-   run of commit 484376f.
+   run of commit 1c6343a.
 
-The free-running ring's noise at 1 MHz offset is −107.0, −105.8 and −108.3 dBc/Hz, and the regulator's output noise
-from 1 to 25 MHz is 4.7, 5.8 and 3.6 nV/√Hz. The period jitter under supply ripple is given under Supply ripple.
+The free-running ring's phase noise is estimated from its impulse sensitivity and the white and 1/f noise of its 24
+core devices from ``.noise`` at 24 bias points of its cycle. The figure of merit takes the power that the ring draws
+from vreg at the lock point and the frequency of the kick run. The regulator's output noise from 1 to 25 MHz is 4.7,
+5.8 and 3.6 nV/√Hz.
+
+.. list-table:: Free-running ring (model bench, estimate, CI run of commit 1c6343a)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - phase noise at 1 MHz, dBc/Hz
+     - −107.1
+     - −105.9
+     - −108.3
+   * - white part at 1 MHz, dBc/Hz
+     - −109.1
+     - −107.4
+     - −110.8
+   * - 1/f part at 1 MHz, dBc/Hz
+     - −111.4
+     - −111.3
+     - −111.9
+   * - frequency of the kick run, MHz
+     - 801.5
+     - 803.0
+     - 800.5
+   * - power from vreg, mW
+     - 1.46
+     - 1.22
+     - 1.73
+   * - figure of merit, dB
+     - −163.5
+     - −163.1
+     - −164.0
+
+At slow the model bench checks the estimate in two parts (row ``ring_noise_check``, at most 2 dB). For the white part
+the ring runs alone on its regulator for 1000 cycles with a seeded white current into each node, sized from the same
+``.noise`` runs and following the cycle by the ring's node voltages. The sources carry four times the devices' noise,
+which puts the integrator's own 35 fs of period jitter 27 dB down, and the result is scaled back. Its period jitter
+gives −106.7 dBc/Hz at 1 MHz against the estimate's −107.4 (+0.72 dB). For the 1/f part the gate of each device is
+shifted by 5 mV in turn, which moves the ring's frequency by 5 to 212 MHz/V, and each sensitivity times that device's
+1/f noise referred to its gate gives −111.8 against −111.3 dBc/Hz (−0.50 dB). Both checks take their sources from
+``.noise``, so neither tests the kit's noise model itself. ``make ring-noise CORNER=slow`` runs the ring alone for
+10,000 cycles with every device's white and 1/f noise. Its one run, made before the regulator's biases were referred
+to vss and taking 28.7 CPU-minutes, read −106.2 dBc/Hz at 1 MHz from 0.6 to 1.6 MHz, 0.3 dB under the estimate, with a
+spread of about ±1.3 dB from its 12 spectral bins. The ring's figure of merit near −163 dB therefore stands on the
+kit's ``.noise`` densities. The period jitter under supply ripple is given under Supply ripple.
 
 Supply ripple
 ~~~~~~~~~~~~~
@@ -521,10 +680,16 @@ The supply bench runs the regulator, ring and cml2cmos with the divider (and its
 driver as loads, and the pump and filter in hold, so that vctrl's own pickup of the ripple counts. vdd comes from a
 source of 0.5 ohm and 1 nH with a 50 mV, 1 MHz sine. A short run at the final step finds the ring's own 800 MHz point
 in the band that band search chooses, and the ripple run settles for 70 ns and then measures every clock period over
-one whole ripple cycle at 200 steps a clock cycle. The output gate is left off ``clk``, which at tt moved the figure by
-−0.03 ps.
+one whole ripple cycle at 100 steps a clock cycle. Against 200 steps a cycle at tt the period jitter moved by 0.016 ps
+and the tone by 0.003 ps (supply bench, schematic, both on the same commit). The output gate is left off ``clk``, which
+at tt moved the figure by −0.03 ps.
 
-.. list-table:: Period jitter under a 50 mV, 1 MHz ripple on vdd
+The regulator's PMOS cascodes take their gates from the bias cell's nref in wells of their own, and the bias cell is
+started by a switch instead of a leak from vdd, so no node that faces vctrl through the input pair's overlap follows
+vdd. In hold vctrl now picks up 60 to 73 uV of the ripple, against 302 to 388 uV before. The model takes the ripple on
+vreg from its own hold run of the held pump, filter and regulator on a rippled vdd.
+
+.. list-table:: Period jitter under a 50 mV, 1 MHz ripple on vdd (CI run of commit 1c6343a)
    :header-rows: 1
 
    * - Figure
@@ -532,38 +697,73 @@ one whole ripple cycle at 200 steps a clock cycle. The output gate is left off `
      - slow
      - fast
    * - period jitter, peak to peak (supply bench, transistors), ps
-     - 3.29
-     - 4.31
+     - 1.71
      - 3.08
+     - 1.73
    * - its part at the ripple's frequency, peak to peak, ps
-     - 2.25
-     - 2.21
-     - 2.18
+     - 0.69
+     - 0.65
+     - 0.83
    * - ripple on vreg, uV
-     - 434
-     - 469
-     - 379
+     - 164
+     - 166
+     - 97
    * - ripple on vctrl in hold, uV
-     - 352
-     - 388
-     - 302
-   * - model's estimate from the regulator's rejection and the ring's gain, ps
-     - 0.46
-     - 0.39
-     - 0.51
+     - 60
+     - 73
+     - 72
+   * - model's estimate from its hold run, ps
+     - 0.80
+     - 0.75
+     - 0.66
+   * - model's estimate from the regulator's rejection alone, ps
+     - 0.55
+     - 0.47
+     - 0.24
 
-The limit is 6 ps at every corner. The model's estimate is a sixth of the transistor figure, because the model takes
-vctrl as ideal, while on transistors vctrl picks up 302 to 388 uV of the ripple in hold through the regulator's input
-pair and the pump's preset driver, and the regulator passes it to vreg with the 80 to 100 uV of its own rejection. The
-rest of the transistor figure, about 1 ps at tt and fast and 2.6 ps at slow, is the divider's 16-cycle pattern on the
-clock edges, which the model does not hold.
+The limit is 6 ps at every corner. The model's estimate from its hold run lies within 0.2 ps of the transistor
+figure's part at the ripple's frequency. The rest of the transistor figure, 1.07, 2.67 and 1.12 ps, is the divider's
+16-cycle pattern on the clock edges, which the model does not hold.
 
 Lock time
 ~~~~~~~~~
 
 From the release of reset to ``ready`` the logic, closed around the model's plant at each corner's figures, takes
-12.94, 12.97 and 12.96 us (model bench, logic harness): 100 reference cycles of settle, 8 bands of 38 cycles, acquire,
-the line's ring-up and 5 trim steps of 16 cycles.
+12.94, 12.99 and 12.96 us (model bench, logic harness, CI run of commit 1c6343a). Nearly all of it is the sequencer's
+fixed schedule, counted in reference cycles from the state entries of a harness run at each corner:
+
+.. list-table:: Parts of the lock time, reference cycles
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - slow
+     - fast
+   * - reset synchronisers and reset state
+     - 3
+     - 3
+     - 3
+   * - settle, 100 cycles from the time the reference watch sees the reference
+     - 112
+     - 114
+     - 111
+   * - band search, 8 bands of 38 cycles and the choice
+     - 305
+     - 305
+     - 305
+   * - acquire, the 128-cycle lock window and 2 cycles of latency
+     - 130
+     - 130
+     - 132
+   * - trim, 16 cycles of ring-up and 5 steps of 16
+     - 96
+     - 96
+     - 96
+
+The loop's pull-in lies inside the lock window, and lock was declared at the end of the first window at tt and slow
+and 2 cycles later at fast, so the lock time says little about the loop's damping. The model bench gives that as the
+settling time of a phase step: from a 100 ps error in lock, the model's error stays within 5 ps after 0.84, 0.94 and
+0.74 us (``model_step_settling_us``), with the static offset of the pump's mismatch during the pfd's overlap taken off.
 
 Whole IP on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -608,21 +808,24 @@ divider about 1 ns late, at 50 steps a clock cycle. Its last runs, with the filt
 At tt and slow the run had not settled in its 2 us: the band's preset frequency was 786.6 and 789.4 MHz, and the
 wider loop's slow tail from its zero near 200 kHz still held about 100 ps, as the loop bench's settling run also does
 after 100 cycles (about 105 and 110 ps at tt and slow) before it goes on to 150. The fast run ended within 50 ps with
-a spread under 10 ps. The rows judge the loop bench's runs, not these.
+a spread under 10 ps. The rows judge the loop bench's runs, not these, and the target has not been run again on
+the 2 MHz loop.
 
 
 CPU time of CI
 ~~~~~~~~~~~~~~
 
 CI aims at 30 minutes and must stay within about 180 core-minutes, because it stops at 120 minutes and a machine may
-have only two cores. The CI run of commit 484376f, in a clean clone with an empty HOME on an otherwise idle eight-core
-machine, took 31.7 minutes of wall time, and ``time`` around ``.ci/run`` gave 169.9 CPU-minutes (user 167.9, sys
-2.0). The CI run of commit 175e05f, the same but for the replica's load, took 34.4 minutes and 160.7 CPU-minutes with
-two other simulations on the machine for most of it.
+have only two cores. The CI run of commit 1c6343a, in a clean clone with an empty HOME on an otherwise idle eight-core
+machine, took 27.6 minutes of wall time, and ``time`` around ``.ci/run`` gave 134.3 CPU-minutes (user 132.5, sys
+1.8). The CI run of commit 484376f took 31.7 minutes and 169.9 CPU-minutes. Since then the supply bench's ripple run
+went to 100 steps a clock cycle, which took the bench from 41.8 to 16.0 CPU-minutes, the loop bench went from 51.2 to
+44.9 with the line runs in, and the model bench from 5.7 to 10.8 with the ring's noise check and the tank's running
+bias, which the planted filter fault's rerun of the model bench pays again.
 
 The model, loop and supply benches print their own CPU minutes (rusage of the script and its ngspice runs), and those
 figures are the CI run's. Sign-off prints none for deck benches or for the flow and logic benches, so those are
-``/usr/bin/time`` around ``signoff sim`` of the bench at one corner on the same commit right after the CI run, three
+``/usr/bin/time`` around ``signoff sim`` of the bench at one corner in the CI run's clone right after it, three
 corners at a time with one thread each and nothing else on the machine. They include sign-off's own work for the run,
 such as the tap array's extraction before the taps bench.
 
@@ -635,60 +838,61 @@ such as the tap array's extraction before the taps bench.
      - fast
      - total
    * - ring
-     - 1.77
+     - 1.65
      - 1.38
-     - 1.88
-     - 5.0
+     - 1.64
+     - 4.7
    * - divider
      - 0.30
-     - 0.29
-     - 0.32
+     - 0.31
+     - 0.30
      - 0.9
    * - taps, nominal run and 10 mismatch samples
-     - 8.2
-     - 10.0
-     - 10.5
-     - 28.7
+     - 7.65
+     - 9.61
+     - 10.02
+     - 27.3
    * - detector
-     - 0.25
      - 0.21
-     - 0.25
+     - 0.22
+     - 0.22
      - 0.7
    * - gate
-     - 1.22
-     - 1.09
-     - 1.12
-     - 3.4
+     - 0.99
+     - 0.96
+     - 1.03
+     - 3.0
    * - supply
-     - 13.9
-     - 13.2
-     - 14.7
-     - 41.8
-   * - model
-     - 1.71
-     - 1.56
-     - 2.47
-     - 5.7
+     - 5.11
+     - 5.11
+     - 5.77
+     - 16.0
+   * - model, with the ring's noise check at slow
+     - 2.44
+     - 4.86
+     - 3.46
+     - 10.8
    * - loop
-     - 16.5
-     - 15.4
-     - 19.3
-     - 51.2
+     - 14.2
+     - 13.5
+     - 17.1
+     - 44.9
    * - logic (no corners)
-     - 1.2
+     - 1.0
      -
      -
-     - 1.2
+     - 1.0
    * - flow (no corners)
-     - 3.3
+     - 3.4
      -
      -
-     - 3.3
+     - 3.4
 
-The benches add up to 141.9. The rest of the 169.9 is the planted faults (the filter fault reruns the model bench at
+The benches add up to 112.5. The rest of the 134.3 is the planted faults (the filter fault reruns the model bench at
 three corners), the tap array's own configuration with its DRC, LVS, extraction and array bench, the layout and
-extraction that CI builds first, the tests and the set-up. The supply bench's ripple run, 1 us of the clock at 200
-steps a cycle, is 11.6 to 12.6 of its minutes at each corner, and the loop bench's lock run 7.7 to 9.8.
+extraction that CI builds first, the tests and the set-up. At slow the ring's kicks at six nodes take 0.94 of the
+model bench's minutes and its noise check 2.73 (white run 1.98, threshold run 0.75, the run's own block minutes), and
+the lock run takes 5.9 to 6.8 of the loop bench's minutes at each corner.
 
 Planted faults
 --------------
@@ -702,7 +906,8 @@ Each planted fault is a patch in ``tests/faults/`` that sign-off applies to a co
      - Slip
      - Caught by
    * - ``filter_resistor_tenth.patch``
-     - the loop filter's zero resistor drawn at a tenth of its length (about 1.8 kohm)
+     - the loop filter's zero resistor drawn at a tenth of its length (about 0.95 kohm), which leaves 10.5, 10.9 and
+       10.0 degrees of margin in the CI run of commit 1c6343a
      - model bench, row ``phase_margin``
    * - ``logic_window_restart.patch``
      - the lock window restarted every 32 cycles, which passes a loop 2.5% off frequency
@@ -718,9 +923,10 @@ Open items
 ----------
 
 Every row that is not met and every part that is not built stands in ``signoff/pending`` with its reason, and CI
-prints the list. The locked limits hold the specification's 2 MHz loop again (``loop_bandwidth``, 1.5 to 2.5 MHz at
-every corner, missed at 3.2 to 5.3 MHz by the present filter) and five rows whose parts are not built yet: the check of
-the ring's noise estimate (``ring_noise_check``), the trim margin of the loop bench's own search from the line's
-running points (``loop_trim_margin``), and the power and tap levels with the line off (``power_line_off``,
-``array_line_off``, ``taps_line_off``, with the goal ``power_line_off_total_mw``). Today's receivers rest at their
-trip points with the line off and draw their class-A current there.
+prints the list. ``lock`` misses at slow (55.9 ps against 50 ps), with three attempts recorded in the design failure
+notes. The power and tap levels with the line off (``power_line_off``, ``array_line_off``, ``taps_line_off``, with the
+goal ``power_line_off_total_mw``) are not built yet: today's receivers rest at their trip points with the line off and
+draw their class-A current there. The stretch row ``driver_power`` reads 1.08 mW at tt against 1 mW. Two findings of
+the runs at corners of the specification's range outside the signed three are open too: the taps bench reads duty
+and skew while the receivers' own bias still settles, and at ss, −40 °C and 1.71 V the tank's zero-phase code lies
+above the bank.

@@ -252,8 +252,8 @@ or both, and no row was eased.
      - ``loop_bandwidth`` is binding again at 1.5 to 2.5 MHz at every corner, and the lock run starts about 100 ps
        from lock, which a 2 MHz loop holds to 18 to 34 ps over cycles 5 to 9 (calculated).
      - Rows ``loop_bandwidth``, ``phase_margin``, ``lock``, ``lock_typical``, ``settling`` and ``model_agreement`` at
-       every corner. The 2 MHz filter and the 100 ps start are not built yet, and ``loop_bandwidth`` stands in
-       ``signoff/pending``.
+       every corner, on the 6.1 kohm, 55 pF and 1.0 pF filter and the lock run from 100 ps. ``lock`` misses at slow
+       and stands in ``signoff/pending`` with three attempts in the design failure notes (Closed loop).
    * - DR-32
      - With the line off the 17 self-biased receivers rest at their trip points and draw 11.4 mW at tt, more than
        running, and no tap rests at a logic level.
@@ -267,20 +267,21 @@ or both, and no row was eased.
        operating point, and at slow it settled on code 1 where the taps bench settles on 8, with no row to judge it.
      - serious
      - The search starts from the running points of the loop bench's own short run of the enabled line.
-     - Row ``loop_trim_margin`` at every corner. Not built yet, in ``signoff/pending``.
+     - Row ``loop_trim_margin`` at every corner, with the line's own zero-phase code printed beside the settled
+       code.
    * - DR-34
      - In hold vctrl picks up 353 uV of a 50 mV, 1 MHz ripple on vdd through the regulator's input pair and the preset
        driver, so the supply bench reads 3.3 to 4.3 ps where the model estimates 0.4 to 0.5 ps.
      - serious
      - The regulator's biases are referred to vss, and the model takes the vdd-to-vctrl path from its own block runs.
-     - Row ``ripple_jitter`` on the supply bench (3.29, 4.31 and 3.08 ps, met), with the model's estimate beside it in
-       the datasheet. The repair is not built yet.
+     - Row ``ripple_jitter`` on the supply bench, with the model's estimate from its own hold run beside it in the
+       datasheet's Supply ripple table.
    * - DR-35
      - The ring's share of the jitter at slow implies about -106 dBc/Hz at 1 MHz, a figure of merit at the theoretical
        limit of a CMOS ring, from an impulse sensitivity taken at one node.
      - serious
      - Kicks at every node, and a check of the estimate in a white and a 1/f part (DR-44).
-     - Row ``ring_noise_check`` at slow. Not built yet, in ``signoff/pending``.
+     - Row ``ring_noise_check`` at slow, and ``make ring-noise`` for the long run.
    * - DR-36
      - A forced band written during band search takes effect at once while the search counts on, and the part can lose
        lock when the force is cleared.
@@ -310,14 +311,16 @@ or both, and no row was eased.
      - moderate
      - The datasheet gives the schedule and the pull-in apart, with the settling time of the model's phase step beside
        the lock time.
-     - The datasheet's start-up table gives the schedule. The model bench's settling time is not printed yet.
+     - The datasheet's Lock time section gives the schedule and the pull-in apart, and the model bench prints
+       ``model_step_settling_us`` beside ``lock_time_us``.
    * - DR-40
      - The loaded Q is 3.8 at tt against the coil's 10, and the model bench's tank run holds the line at 1.79 V, so
        its zero codes are not the taps bench's.
      - moderate
      - The datasheet gives the unloaded and loaded Q apart, the tank run biases the line at its running coil-return
        voltage, and the MOS pair's channel loss is estimated.
-     - Model bench tank figures against the taps bench's. Not built yet.
+     - Model bench tank figures (``tank_unloaded_q``, ``tank_q``, ``tank_channel_q``, ``tank_zero_code``) against the
+       taps bench's, in the datasheet's Resonant termination section.
    * - DR-41
      - The tap array draws 6.6 mW running against its 2.5 mW budget, 66% in the first stages.
      - moderate
@@ -330,7 +333,8 @@ or both, and no row was eased.
      - serious
      - Design on the chosen band's gain with its neighbours as margin, and set the pump's reference by the filter's
        own high-poly.
-     - Rows ``loop_bandwidth`` and ``phase_margin`` at every corner. Not built yet.
+     - Rows ``loop_bandwidth`` and ``phase_margin`` at every corner, and the datasheet's loop spread table with the
+       neighbouring bands.
    * - DR-43
      - A row comparing the lock run with the model's step would fail on a correct loop, because the transistor loop
        settles to the pump's static offset.
@@ -344,15 +348,17 @@ or both, and no row was eased.
      - serious
      - The check is split into a white part against a 2 us seeded run and a 1/f part from the devices' threshold
        sensitivity, and the long run leaves CI.
-     - Row ``ring_noise_check`` at slow. Not built yet.
+     - Row ``ring_noise_check`` at slow (1000-cycle white run and the threshold sensitivity), and ``make ring-noise``
+       for the 10,000-cycle run.
    * - DR-45
      - A whole-IP line-off transient, a whole-IP line run and a long noise run would add 45 to 70 CPU-minutes, past
        the 180 budget.
      - serious
      - The lock run stays at 100 steps a cycle, the line-off figures come from an operating point, the line's running
        points from a short deck, and the long noise run is a make target.
-     - CPU minutes of every bench and the CI time. The CI run of commit 484376f took 169.9 CPU-minutes with the supply
-       and flow benches in.
+     - CPU minutes of every bench and the CI time, in the datasheet's CPU time of CI. The CI run of commit 1c6343a took
+       27.6 minutes and 134.3 CPU-minutes with the line runs, the ring's noise check and the supply bench at 100 steps
+       a cycle.
    * - DR-46
      - ``power_line_off`` cannot fail on the case it was added for, because the IP draws about 18.9 mW with the line
        off.

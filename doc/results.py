@@ -28,6 +28,7 @@ SOURCES = {
 ROW_SOURCES = {"settling": "loop bench, settling run (behavioural ring and divider)",
                "model_agreement": "loop bench, settling run against the model",
                "lock_time": "model bench, logic harness on the model's plant",
+               "ring_noise_check": "model bench, seeded ring transient and threshold runs against the estimate",
                "jitter": "model bench, estimate from simulated device noise",
                "jitter_every_corner": "model bench, estimate from simulated device noise"}
 

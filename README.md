@@ -25,7 +25,7 @@ reference stops and reacquires when it returns.
 
 ## Results
 
-The figures come from the CI run of commit 484376f: `.ci/run` in a clean clone with an empty HOME on an otherwise idle
+The figures come from the CI run of commit 1c6343a: `.ci/run` in a clean clone with an empty HOME on an otherwise idle
 eight-core machine, ending SIGNOFF OPEN for `signoff/ostinato.toml` with every planted fault caught and every failed
 item on the pending list, and SIGNOFF PASS for `signoff/tap_array.toml`. The taps and loop benches simulate the
 extracted tap array, and every other block is simulated from its schematic. "Model bench" figures come from the
@@ -37,40 +37,40 @@ the layout, the CPU minutes of each bench and what is not built yet.
 
 | Row (unit, limit) | tt | slow | fast | Status | Bench and run |
 |---|---|---|---|---|---|
-| `tuning_low` (MHz, at most 640) | 253.3 | 203.4 | 327.4 | met | ring bench, transistors |
-| `tuning_high` (MHz, at least 960) | 1742 | 1371 | 2241 | met | ring bench, transistors |
-| `band_overlap` (%, at least 10) | 91.76 | 89.99 | 93.19 | met | ring bench, transistors |
-| `ring_gain` (GHz/V, no limit) | 2.376 | 1.833 | 3.122 | reported | ring bench, transistors |
-| `loop_bandwidth` (MHz, 1.5 to 2.5) | 4.165 | 5.323 | 3.226 | missed | model bench, model from block runs |
-| `phase_margin` (deg, at least 55) | 66.67 | 62.1 | 69.54 | met | model bench, model from block runs |
-| `lock_time` (us, at most 30) | 12.94 | 12.97 | 12.96 | met | model bench, logic harness on the model's plant |
-| `jitter` (ps, at most 12) |  | 6.122 |  | met | model bench, estimate from simulated device noise |
-| `jitter_every_corner` (ps, at most 12) | 5.451 | 6.122 | 4.87 | met, stretch | model bench, estimate from simulated device noise |
-| `ring_noise_check` (dB, at most 2) |  | not built |  | not built | model bench, model from block runs |
-| `skew` (ps, at most 8) | 1.219 | 0.7411 | 0.4777 | met | loop bench, lock run on transistors, extracted tap array |
-| `skew_stretch` (ps, at most 4) | 1.219 | 0.7411 | 0.4777 | met, stretch | loop bench, lock run on transistors, extracted tap array |
+| `tuning_low` (MHz, at most 640) | 253.1 | 203.3 | 327.2 | met | ring bench, transistors |
+| `tuning_high` (MHz, at least 960) | 1742 | 1370 | 2240 | met | ring bench, transistors |
+| `band_overlap` (%, at least 10) | 91.77 | 90 | 93.17 | met | ring bench, transistors |
+| `ring_gain` (GHz/V, no limit) | 2.377 | 1.832 | 3.12 | reported | ring bench, transistors |
+| `loop_bandwidth` (MHz, 1.5 to 2.5) | 2.088 | 1.889 | 2.295 | met | model bench, model from block runs |
+| `phase_margin` (deg, at least 55) | 60.59 | 61.12 | 59.65 | met | model bench, model from block runs |
+| `lock_time` (us, at most 30) | 12.94 | 12.99 | 12.96 | met | model bench, logic harness on the model's plant |
+| `jitter` (ps, at most 12) |  | 5.855 |  | met | model bench, estimate from simulated device noise |
+| `jitter_every_corner` (ps, at most 12) | 4.94 | 5.855 | 4.137 | met, stretch | model bench, estimate from simulated device noise |
+| `ring_noise_check` (dB, at most 2) |  | 0.72 |  | met | model bench, seeded ring transient and threshold runs against the estimate |
+| `skew` (ps, at most 8) | 0.6586 | 0.9058 | 0.4255 | met | loop bench, lock run on transistors, extracted tap array |
+| `skew_stretch` (ps, at most 4) | 0.6586 | 0.9058 | 0.4255 | met, stretch | loop bench, lock run on transistors, extracted tap array |
 | `duty` (%, 47 to 53, 10 samples) | 49.57 to 50.18 | 49.02 to 49.99 | 49.33 to 49.69 | met | taps bench, transistors, extracted tap array |
 | `skew_mismatch` (ps, at most 8, 10 samples) | 1.976 to 4.298 | 3.08 to 7.082 | 1.161 to 2.676 | met | taps bench, transistors, extracted tap array |
 | `line_resonance` (MHz, no limit) | 795.4 | 781.2 | 823.1 | reported | taps bench, transistors, extracted tap array |
 | `line_trim_code` (code, no limit) | 16 | 9 | 28 | reported | taps bench, transistors, extracted tap array |
 | `trim_margin` (codes, at least 2) | 15 | 9 | 3 | met | taps bench, transistors, extracted tap array |
 | `detector_offset` (codes, at most 2) | 1.616 | 0.7433 | 1.584 | met | taps bench, transistors, extracted tap array |
-| `ripple_jitter` (ps, at most 6) | 3.286 | 4.306 | 3.083 | met | supply bench, transistors |
+| `ripple_jitter` (ps, at most 6) | 1.707 | 3.076 | 1.727 | met | supply bench, transistors |
 | `gate_pulse` (%, at least 40) | 46.86 | 45.74 | 46.75 | met | gate bench, transistors |
-| `power_analog` (mW, at most 20) | 14.84 |  |  | met | loop bench, lock run on transistors, extracted tap array |
+| `power_analog` (mW, at most 20) | 14.7 |  |  | met | loop bench, lock run on transistors, extracted tap array |
 | `power_line_off` (mW, at most 20) | not built |  |  | not built | loop bench, lock run on transistors, extracted tap array |
 | `array_line_off` (mW, at most 0.1) | not built |  |  | not built | loop bench, lock run on transistors, extracted tap array |
 | `taps_line_off` (V, at most 0.1) | not built | not built | not built | not built | loop bench, lock run on transistors, extracted tap array |
 | `power_logic` (mW, at most 20) | 1.51 |  |  | met, stretch | flow, routed logic |
-| `driver_power` (mW, at most 1) | 0.7685 |  |  | met, stretch | loop bench, lock run on transistors, extracted tap array |
-| `spur` (dBc, at most -40) | -55.85 | -60.13 | -51.88 | met, stretch | loop bench, lock run on transistors, extracted tap array |
-| `lock_typical` (ps, at most 50) | 15.48 |  |  | met | loop bench, lock run on transistors, extracted tap array |
-| `lock` (ps, at most 50) | 15.48 | 24.31 | 34.07 | met | loop bench, lock run on transistors, extracted tap array |
+| `driver_power` (mW, at most 1) | 1.081 |  |  | missed, stretch | loop bench, lock run on transistors, extracted tap array |
+| `spur` (dBc, at most -40) | -56.64 | -60.24 | -53.92 | met, stretch | loop bench, lock run on transistors, extracted tap array |
+| `lock_typical` (ps, at most 50) | 35.72 |  |  | met | loop bench, lock run on transistors, extracted tap array |
+| `lock` (ps, at most 50) | 35.72 | 55.88 | 35.2 | missed | loop bench, lock run on transistors, extracted tap array |
 | `lock_count` (cycles, at most 0) | 0 | 0 | 0 | met | loop bench, lock run on transistors, extracted tap array |
 | `lock_correction` (sign, at least 1) | 1 | 1 | 1 | met | loop bench, lock run on transistors, extracted tap array |
-| `loop_trim_margin` (codes, at least 2) | not built | not built | not built | not built | loop bench, lock run on transistors, extracted tap array |
-| `settling` (ps, at most 50) | 38.26 | 39.64 | 22.45 | met | loop bench, settling run (behavioural ring and divider) |
-| `model_agreement` (%, at most 20) | 12.75 | 17.16 | 11.48 | met | loop bench, settling run against the model |
+| `loop_trim_margin` (codes, at least 2) | 14 | 9 | 3 | met | loop bench, lock run on transistors, extracted tap array |
+| `settling` (ps, at most 50) | 10.41 | 10.9 | 8.177 | met | loop bench, settling run (behavioural ring and divider) |
+| `model_agreement` (%, at most 20) | 4.281 | 5.702 | 1.506 | met | loop bench, settling run against the model |
 | `logic_bench` (checks, at most 0) | 0 |  |  | met | logic bench, RTL in Icarus |
 | `logic_checks` (checks, at least 1) | 21 |  |  | met | logic bench, RTL in Icarus |
 | `logic_reset` (outputs, at most 0) | 0 |  |  | met | logic bench, RTL in Icarus |
@@ -79,22 +79,21 @@ the layout, the CPU minutes of each bench and what is not built yet.
 | `setup_fast` (ns, at least 0) | 4.194 |  |  | met | flow, routed logic |
 | `hold_fast` (ns, at least 0) | 0.1308 |  |  | met | flow, routed logic |
 | `route_violations` (markers, at most 0) | 0 |  |  | met | flow, routed logic |
-| `preset_slowest` (MHz, at most 800) | 551 | 418.9 | 744.8 | met | ring bench, transistors |
-| `preset_fastest` (MHz, at least 800) | 1160 | 928 | 1480 | met | ring bench, transistors |
+| `preset_slowest` (MHz, at most 800) | 550.1 | 415.3 | 737 | met | ring bench, transistors |
+| `preset_fastest` (MHz, at least 800) | 1158 | 920.7 | 1466 | met | ring bench, transistors |
 | `divider_count` (cycles, at most 0) | 0 | 0 | 0 | met | divider bench, transistors |
 | `detector_sense` (sign, at least 1) | 1 | 1 | 1 | met | detector bench, transistors |
 
-The whole IP's power at tt, the goal `power_total_mw`, is 14.84 mW of analog blocks in lock and 1.51 mW of routed
-logic, 16.35 mW against 20. Rows not yet met, and parts not yet built, are listed with their reasons in
-`signoff/pending`. The locked limits hold
-the specification's 2 MHz loop again, and `loop_bandwidth` is missed at 3.2 to 5.3 MHz by the present filter, which
-was widened for a lock run that started 200 ps from lock. Five rows are new in the locked limits and their parts are
-not built yet: `ring_noise_check`, `loop_trim_margin` and the three line-off rows with their goal.
+The whole IP's power at tt, the goal `power_total_mw`, is 14.70 mW of analog blocks in lock and 1.51 mW of routed
+logic, 16.21 mW against 20. Rows not yet met, and parts not yet built, are listed with their reasons in
+`signoff/pending`: `lock` misses at slow (55.9 ps against 50 ps) with three attempts recorded in the design failure
+notes, and the three line-off rows with their goal are not built yet. The stretch row `driver_power` reads 1.08 mW at
+tt against 1 mW.
 
 The tap array is drawn (`layout/tap_array.tcl`, 1969.6 by 67.1 um) and passes DRC and LVS in
 `signoff/tap_array.toml`, which ended SIGNOFF PASS in the same CI run. Its own row, `trim_margin` on the extracted
-array alone (array bench), is 14.2, 8.3 and 4.3 codes at tt, slow and fast (at least 2). The whole CI took 31.7
-minutes on eight cores and 169.9 CPU-minutes (user 167.9, sys 2.0), within the 180 that it must stay under.
+array alone (array bench), is 14.2, 8.3 and 4.3 codes at tt, slow and fast (at least 2). The whole CI took 27.6
+minutes on eight cores and 134.3 CPU-minutes (user 132.5, sys 1.8), within the 180 that it must stay under.
 
 ![Tuning curves](doc/tuning.png) ![Settling run](doc/lock.png) ![Phase noise by source](doc/phase_noise.png)
 
@@ -119,7 +118,11 @@ figures, and `make signoff` runs the whole sign-off. `make layout` draws the tap
 extract` writes the extracted netlist that the taps, loop and model benches and the array bench simulate, which
 `make signoff` and CI need first, and `make layout-plot` redraws `doc/tap_array.png`. `make loop-transistors CORNER=slow` runs the whole IP on
 transistors for 2 us from the preset at one corner (40 to 60 CPU-minutes), a longer sweep that CI does not run; its
-last results are in the datasheet. `python3 doc/results.py build/signoff/ostinato` writes the datasheet's table of
+last results are in the datasheet. `make ring-noise CORNER=slow` runs the ring alone for 10,000 seeded cycles and reads
+its phase noise at 1 MHz against the model bench's estimate (about 29 CPU-minutes). `make range BENCH=taps
+CORNER=ss_cold_low` runs one bench at a corner of the specification's range outside the signed three, from
+`bench/range.toml`, and `signoff sim bench/settling.toml settling --corner C` runs the loop bench's settling run alone
+with its waveforms written out. `python3 doc/results.py build/signoff/ostinato` writes the datasheet's table of
 results from a sign-off run, and `python3 doc/plots.py build/signoff/ostinato "CI run of COMMIT"` redraws the plots in `doc/`, each naming its run.
 
 ## Tools
