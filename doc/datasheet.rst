@@ -818,7 +818,9 @@ CPU time of CI
 CI aims at 30 minutes and must stay within about 180 core-minutes, because it stops at 120 minutes and a machine may
 have only two cores. The CI run of commit 1c6343a, in a clean clone with an empty HOME on an otherwise idle eight-core
 machine, took 27.6 minutes of wall time, and ``time`` around ``.ci/run`` gave 134.3 CPU-minutes (user 132.5, sys
-1.8). The CI run of commit 484376f took 31.7 minutes and 169.9 CPU-minutes. Since then the supply bench's ripple run
+1.8). The same CI on commit a85566f, which changed only documents, in a clone with nothing beside it, gave the same
+figures and a lock check of N/A in 30.0 minutes and 139.6 CPU-minutes, with other runs on the machine for part of it.
+The CI run of commit 484376f took 31.7 minutes and 169.9 CPU-minutes. Since then the supply bench's ripple run
 went to 100 steps a clock cycle, which took the bench from 41.8 to 16.0 CPU-minutes, the loop bench went from 51.2 to
 44.9 with the line runs in, and the model bench from 5.7 to 10.8 with the ring's noise check and the tank's running
 bias, which the planted filter fault's rerun of the model bench pays again.
