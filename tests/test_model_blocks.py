@@ -220,19 +220,51 @@ def test_printed_values_must_be_there_once_and_finite():
             spice.printed(log, name)
 
 
-@pytest.mark.parametrize("name", ["model_noise_garbled.raw", "model_noise_integrated.raw", "missing.raw"])
-def test_garbled_noise_output_fails(name):
+NOISE_DEVICE = "onoise.m.xring.xdn1p.msky130_fd_pr__nfet_01v8_lvt"
+# frequency, the device's output noise and its thermal part, in V/sqrt(Hz): 1/f below 1 MHz, white 1e-11 above
+NOISE_POINTS = [(1e4, 2e-10, 1e-11), (1e5, 2e-11, 1e-11), (1e6, 1e-11, 1e-11), (1e7, 1e-11, 1e-11)]
+
+
+def noise_raw(folder, points, replace=None):
+    """An ascii raw file of a noise analysis with one device, its 1/f part the rest of its noise after the thermal
+    part. replace swaps one written value for another text."""
+    names = ["inoise_spectrum", NOISE_DEVICE, f"{NOISE_DEVICE}.1overf", f"{NOISE_DEVICE}.id", "onoise_spectrum"]
+    lines = ["Title: * noise of one held ring node", "Date: none", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(names) + 1}", f"No. Points: {len(points)}", "Variables:",
+             "\t0\tfrequency\tfrequency grid=3"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names, 1)]
+    lines.append("Values:")
+    for index, (frequency, total, thermal) in enumerate(points):
+        values = [1.0, total, math.sqrt(total ** 2 - thermal ** 2), thermal, total]
+        lines.append(f" {index}\t{frequency:.9e}")
+        lines += [f"\t{value:.9e}" for value in values]
+    text = "\n".join(lines) + "\n"
+    if replace:
+        text = text.replace(*replace, 1)
+    path = folder / "noise.raw"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("case", ["garbled", "integrated", "missing"])
+def test_garbled_noise_output_fails(tmp_path, case):
+    if case == "garbled":
+        path = noise_raw(tmp_path, NOISE_POINTS, ("0.000000000e+00", "1.0e-1x"))
+    elif case == "integrated":
+        path = noise_raw(tmp_path, NOISE_POINTS[:1])
+    else:
+        path = tmp_path / "missing.raw"
     with pytest.raises((BenchError, spice.measure.MeasureError)):
-        spice.noise_table(CASES / name)
+        spice.noise_table(path)
 
 
-def test_noise_output_is_read_as_densities():
-    frequency, table = spice.noise_table(CASES / "model_noise_good.raw")
+def test_noise_output_is_read_as_densities(tmp_path):
+    frequency, table = spice.noise_table(noise_raw(tmp_path, NOISE_POINTS))
     assert frequency == pytest.approx([1e4, 1e5, 1e6, 1e7])
     assert table["onoise_spectrum"] == pytest.approx([4e-20, 4e-22, 1e-22, 1e-22])
     white, flicker = blocks.device_noise(frequency, table, "m.xring.")
-    assert white["onoise.m.xring.xdn1p.msky130_fd_pr__nfet_01v8_lvt"] == pytest.approx(1e-22)
-    assert flicker["onoise.m.xring.xdn1p.msky130_fd_pr__nfet_01v8_lvt"][0] == pytest.approx(4e-20 - 1e-22)
+    assert white[NOISE_DEVICE] == pytest.approx(1e-22)
+    assert flicker[NOISE_DEVICE][0] == pytest.approx(4e-20 - 1e-22)
 
 
 NETLIST = """* two cells
