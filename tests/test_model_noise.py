@@ -40,20 +40,22 @@ def test_jitter_adds_sources_as_root_sum_of_squares():
     assert result["total"] == pytest.approx(math.sqrt(5) * one, rel=1e-3)
 
 
-def test_ring_phase_noise_from_sensitivity():
-    phases = np.linspace(0, 1, 40, endpoint=False)
+def test_ring_phase_noise_of_a_sinusoidal_sensitivity_in_closed_form():
+    # a sensitivity a sin(2 pi phi) + c over a flat white density S and flicker F gives (a^2 / 2 + c^2) S and c^2 F,
+    # each over (2 pi f)^2; the two nodes' parts add
     frequency = np.array([1e5, 1e6])
-    level = 2e12
-    flat = np.full(phases.size, 3e-23)
-    # a sensitivity of one sign takes flicker at its full weight
-    steady = noise.ring_phase_density(frequency, phases, np.full(phases.size, level), phases, {"d": flat},
-                                      {"d": np.tile([1e-20, 1e-21], (phases.size, 1))}, 6)
-    expected = 6 * (level ** 2 * 3e-23 + level ** 2 * np.array([1e-20, 1e-21])) / (2 * math.pi * frequency) ** 2
-    assert steady == pytest.approx(expected, rel=1e-9)
-    # a sensitivity that averages to zero over the cycle takes no flicker, and the same white noise
-    swinging = noise.ring_phase_density(frequency, phases, level * np.sign(np.sin(2 * math.pi * (phases + 0.0125))),
-                                        phases, {"d": flat}, {"d": np.tile([1e-20, 1e-21], (phases.size, 1))}, 6)
-    assert swinging == pytest.approx(6 * level ** 2 * 3e-23 / (2 * math.pi * frequency) ** 2, rel=1e-6)
+    phases = np.linspace(0, 1, 64, endpoint=False)
+    white, flicker = 3e-23, np.array([1e-20, 1e-21])
+    shapes = {"first": (2e12, 0.5e12), "second": (1e12, 0.0)}
+    sensitivities = {node: (phases, swing * np.sin(2 * math.pi * phases) + mean) for node, (swing, mean) in shapes.items()}
+    whites = {node: {"d": np.full(phases.size, white)} for node in shapes}
+    flickers = {node: {"d": np.tile(flicker, (phases.size, 1))} for node in shapes}
+    white_part, flicker_part = noise.ring_parts(frequency, sensitivities, phases, whites, flickers)
+    scale = (2 * math.pi * frequency) ** 2
+    expected_white = sum(swing ** 2 / 2 + mean ** 2 for swing, mean in shapes.values()) * white / scale
+    expected_flicker = sum(mean ** 2 for _, mean in shapes.values()) * flicker / scale
+    assert white_part == pytest.approx(expected_white, rel=1e-6)
+    assert flicker_part == pytest.approx(expected_flicker, rel=1e-6)
 
 
 def test_edge_density_gives_the_charge_noise_jitter():
