@@ -303,8 +303,9 @@ or both, and no row was eased.
      - moderate
      - A case with the bands scaled out of reach, a plant detector with the measured offset and noise, and the three
        tests against known answers.
-     - Logic bench cases ``band_search_fails`` and ``detector_noisy``, and the tests. Not built yet, they follow the
-       2 MHz loop with the receivers' enable.
+     - Logic bench cases ``band_search_fails`` and ``detector_noisy``, and the tests. The ring's noise test now
+       asserts the closed form of a sinusoidal impulse sensitivity at two nodes. The cases, the plant's detector and
+       the other two tests are not built yet, and follow the 2 MHz loop with the receivers' enable.
    * - DR-39
      - The lock time is the sequencer's fixed schedule, about 636 of 648 reference cycles, so a badly damped loop
        gives the same figure.
