@@ -13,6 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
+import blocks  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -504,9 +505,8 @@ def warm_start(env, folder, figures, band):
 
 def nodesets(guess, instances):
     """.nodeset lines for the guessed nodes of the named instances, whose names the guess shares."""
-    items = [f"v({node})={value:.6f}" for node, value in guess.items()
-             if node.partition(".")[0] in instances and -RAIL_MARGIN <= value <= 2 * RAIL_MARGIN + 2]
-    return [".nodeset " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
+    kept = {node: value for node, value in guess.items() if -RAIL_MARGIN <= value <= 2 * RAIL_MARGIN + 2}
+    return blocks.nodeset(kept, **{instance: (instance,) for instance in instances})
 
 
 def rail_bound(names, values, vdd, margin=RAIL_MARGIN):
