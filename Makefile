@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ostinato.toml
 PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 
-.PHONY: setup loop model ring divider taps gate supply logic loop-transistors ring-noise range signoff test lint clean layout extract layout-plot flow
+.PHONY: setup loop model ring divider taps gate supply logic loop-transistors ring-noise range range-sweep signoff test lint clean layout extract layout-plot flow
 
 # ngspice, yosys, openroad, signoff, magic, netgen and klayout come with the machine; Icarus and Verilator are installed from apt where missing
 setup:
@@ -35,6 +35,18 @@ ring-noise: setup extract
 BENCH ?= ring
 range: setup extract
 	signoff sim bench/range.toml $(BENCH) --corner $(CORNER) --out build/sim-range-$(BENCH)-$(CORNER)
+
+# design aid, not in CI: the taps bench with its mismatch samples at every corner of bench/range.toml, two at a
+# time, and build/range-sweep/table.md of trim code, zero-phase code, detector offset, duty and skew per corner
+# (5.5 to 6.5 CPU-minutes a corner); make range-sweep SWEEP_FLAGS=--schematic runs the schematic array
+RANGE_CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' bench/range.toml)
+SWEEP_FLAGS ?=
+range-sweep: setup $(if $(findstring --schematic,$(SWEEP_FLAGS)),,extract)
+	rm -rf build/range-sweep
+	mkdir -p build/range-sweep
+	printf '%s\n' $(RANGE_CORNERS) | xargs -P 2 -I CORNER sh -c \
+	  'signoff sim bench/range.toml taps --corner CORNER -j 1 $(SWEEP_FLAGS) --out build/range-sweep/CORNER > build/range-sweep/CORNER.log 2>&1; true'
+	$(PYTHON) bench/range_sweep.py build/range-sweep $(RANGE_CORNERS)
 
 signoff: setup extract
 	signoff run $(CONFIG)

@@ -12,7 +12,7 @@ xsource clock drive 0 sky130_fd_pr__res_high_po_2p85 l=3.2 $ 508 ohm at tt
 vprobe drive line 0
 
 xtaps line tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 far line_end
-+ trim0 trim1 trim2 trim3 trim4 coil_ret vdd 0 tap_array
++ trim0 trim1 trim2 trim3 trim4 coil_ret vdd vdd 0 tap_array
 
 * coil, the pi model of circuit/coil.sp
 lcoil line_end coil_series 10n

@@ -15,7 +15,7 @@ rreplica replica_source replica 200
 vfar far_source 0 pulse(0 {vdd} 0 80p 80p 545p 1.25n)
 rfar far_source far 1k
 
-xdut replica far det_early vdd 0 detector
+xdut replica far det_early vdd vdd 0 detector
 
 * the control logic's flop that samples det_early
 xlogic 0 det_early 0 0 vdd vdd logic_q sky130_fd_sc_hd__dfxtp_1

@@ -236,7 +236,7 @@ def pins(band):
 
 def supply_deck(env, title, band, ripple, ic_lines, control):
     # the line driver's own supply pin is fed from the same rippled vdd
-    ports = " ".join({"vss": "0", "vdd_line": "vdd"}.get(port, port) for port in env["supply_ports"])
+    ports = " ".join({"vss": "0", "vdd_line": "vdd", "vdd_array": "vdd"}.get(port, port) for port in env["supply_ports"])
     lines = [f"* {title}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"',
              f'.include "{env["loads"]}"', f'.include "{env["supply_top"]}"', runs.SOLVER]
     lines += source(env["vdd"], ripple) + pins(band) + [f"xdut {ports} {TOP}"]

@@ -22,14 +22,14 @@ rringp ringp inp 1k
 rringn ringn inn 1k
 xbuffer inp inn clk vdd 0 cml2cmos
 
-* line
-venable line_en 0 {vdd}
+* line, enabled throughout but for the wake-up run
+venable line_en 0 pulse({vdd} {vdd} 0 100p 100p 1 2)
 xdriver clk line_en drive replica vdd_driver 0 line_driver
 vprobe drive line 0
 xtaps line tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 far line_end
-+ trim0 trim1 trim2 trim3 trim4 coil_ret vdd_array 0 tap_array
++ trim0 trim1 trim2 trim3 trim4 coil_ret line_en vdd_array 0 tap_array
 xcoil line_end coil_ret 0 coil
-xdetector replica far det_early vdd_detector 0 detector
+xdetector replica far det_early line_en vdd_detector 0 detector
 
 * trim code, set from the control block
 vtrim0 trim0 0 0
@@ -142,6 +142,11 @@ let power_driver_mw = 0
 let power_array_mw = 0
 let power_detector_mw = 0
 let ret_start = supply/2
+let off_ret = 0
+let off_replica = 0
+let off_gate = 0
+let wake_on = 0
+let wake_stop = 0
 
 * The nominal run starts with two runs of six cycles, long enough for the line to ring up. The first gives the
 * replica receiver's gate, which settles at the mean of its first stage (0.84 V a volt against it). The coil
@@ -415,6 +420,45 @@ let const.power_driver_mw = 1000*supply*driver_current
 let const.power_array_mw = 1000*supply*array_current
 let const.power_detector_mw = 1000*supply*detector_current
 destroy all
+
+* Wake-up at code 16, which the sequencer holds through ring-up, from the operating point with the line off. Only
+* each gate's mean over a cycle is read, so the run steps at 50 ps.
+* The run lasts 1.2 us because its end gives the settled bias, and at slow the gates still drift by over 2 mV a
+* window at 600 ns.
+if nominal = 1
+  let code = 16
+  let bit = 0
+  while bit < 5
+    let level = supply*(floor(code/2^bit) - 2*floor(code/2^(bit + 1)))
+    alter vtrim$&bit dc = $&level
+    let bit = bit + 1
+  end
+  alter @venable[pulse] = [ 0 0 0 100p 100p 1 2 ]
+  op
+  let const.off_ret = v(coil_ret)
+  let const.off_replica = v(replica)
+  let const.off_gate = v(xdetector.rxrep_gate)
+  destroy all
+  alterparam ret_start = $&off_ret
+  alterparam replica_start = $&off_replica
+  alterparam gate_start = $&off_gate
+  reset
+  let bit = 0
+  while bit < 5
+    let level = supply*(floor(code/2^bit) - 2*floor(code/2^(bit + 1)))
+    alter vtrim$&bit dc = $&level
+    let bit = bit + 1
+  end
+  let const.wake_on = 2.5e-9
+  let const.wake_stop = wake_on + 1200e-9
+  alter @venable[pulse] = [ 0 $&supply $&wake_on 100p 100p 1 2 ]
+  tran 50p $&wake_stop 0 50p
+  wrdata wake.txt v(line_en) v(xtaps.rx0_gate) v(xtaps.rx1_gate) v(xtaps.rx2_gate) v(xtaps.rx3_gate) v(xtaps.rx4_gate) v(xtaps.rx5_gate) v(xtaps.rx6_gate) v(xtaps.rx7_gate) v(xtaps.rx8_gate) v(xtaps.rx9_gate) v(xtaps.rx10_gate) v(xtaps.rx11_gate) v(xtaps.rx12_gate) v(xtaps.rx13_gate) v(xtaps.rx14_gate) v(xtaps.rx15_gate) v(xtaps.rxfar_gate) v(xdetector.rxrep_gate)
+  destroy all
+  echo nominal > run_kind.txt
+else
+  echo sample > run_kind.txt
+end
 
 let trim_code = settled
 print trim_code

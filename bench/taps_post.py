@@ -14,6 +14,16 @@ TAPS = 16
 SIGNALS = TAPS + 1
 FEWEST_CYCLES = 3
 
+# wake.txt: v(line_en), then the gates of the 16 tap receivers, the far receiver and the replica receiver
+GATES = TAPS + 2
+PERIOD = 1.25e-9
+WAKE_TOLERANCE = 0.010
+# The settled mean is taken over the last window, and the window before it must agree within the drift. The windows
+# are 80 ns because the replica's gate wanders by about 2 mV from one 16-cycle window to the next when its edge nearly
+# meets the far edge, as the arbiter's changing decision loads the replica receiver's output.
+WINDOW_CYCLES = 64
+WAKE_DRIFT = 0.002
+
 
 def figures(time, columns, supply):
     """Duty of tap 15 in percent and the worst rising-edge skew across the 16 taps in ps."""
@@ -31,16 +41,73 @@ def figures(time, columns, supply):
     return {"duty_far_pct": duty_pct(time, columns[:, TAPS - 1], level), "skew_ps": skew_ps(edges)}
 
 
+def cycle_means(time, signals, start, period):
+    """Mean of each signal over every whole cycle from start, as rows of cycles."""
+    count = int(np.floor((time[-1] - start) / period + 1e-9))
+    if count < 1:
+        raise MeasureError("wake.txt holds no whole cycle after line_en rises")
+    # a uniform grid of 50 points a cycle, so that unevenly spaced time steps weigh by their length
+    grid = start + np.arange(count * 50 + 1) * period / 50
+    values = np.column_stack([np.interp(grid, time, signal) for signal in signals.T])
+    pieces = (values[:-1] + values[1:]) / 2
+    return pieces.reshape(count, 50, -1).mean(axis=1)
+
+
+def wake_ns(time, columns, supply):
+    """Time from line_en rising until every gate's cycle mean stays within the tolerance of its settled mean, in ns."""
+    if columns.ndim != 2 or columns.shape[1] != GATES + 1:
+        raise MeasureError(f"wake.txt holds {columns.shape[1] if columns.ndim == 2 else 0} signals, "
+                           f"expected line_en and {GATES} gates")
+    rises = crossings(time, columns[:, 0], supply / 2, rising=True)
+    if rises.size != 1:
+        raise MeasureError(f"line_en rises {rises.size} times in wake.txt, expected once")
+    if np.any(columns[time < rises[0], 0] > supply / 2):
+        raise MeasureError("line_en is high before it rises, so the run did not start with the line off")
+    means = cycle_means(time, columns[:, 1:], rises[0], PERIOD)
+    if means.shape[0] < 3 * WINDOW_CYCLES:
+        raise MeasureError(f"wake.txt holds {means.shape[0]} cycles after line_en rises, "
+                           f"at least {3 * WINDOW_CYCLES} are needed")
+    settled = means[-WINDOW_CYCLES:].mean(axis=0)
+    before = means[-2 * WINDOW_CYCLES:-WINDOW_CYCLES].mean(axis=0)
+    drift = np.abs(settled - before)
+    if np.any(drift > WAKE_DRIFT):
+        worst = int(np.argmax(drift))
+        raise MeasureError(f"gate {worst} still moves by {1e3 * drift[worst]:.1f} mV over the last "
+                           f"{WINDOW_CYCLES} cycles, so the run ends before it has settled")
+    outside = np.nonzero(np.any(np.abs(means - settled) > WAKE_TOLERANCE, axis=1))[0]
+    if outside.size == 0 or outside[0] != 0:
+        raise MeasureError("the gates start within the tolerance of their running bias, so the run did not "
+                           "start from the line-off point")
+    last = outside[-1]
+    if last >= means.shape[0] - 2 * WINDOW_CYCLES:
+        raise MeasureError("a gate leaves the tolerance within the last two windows")
+    return 1e9 * (last + 1) * PERIOD
+
+
+def run_kind(folder):
+    path = folder / "run_kind.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file, so the run kind is unknown")
+    kind = path.read_text().strip()
+    if kind not in ("nominal", "sample"):
+        raise MeasureError(f"{path}: reads {kind[:40]!r}, neither nominal nor sample")
+    return kind
+
+
 def main():
     try:
         folder, supply = run_environment()
         found = figures(*read_wrdata(folder / "taps.txt"), supply)
+        if run_kind(folder) == "nominal":
+            found["receiver_wake_ns"] = wake_ns(*read_wrdata(folder / "wake.txt"), supply)
     except (MeasureError, OSError) as error:
         print(f"taps_post: {error}", file=sys.stderr)
         return 1
 
     print(f"duty_far_pct = {found['duty_far_pct']:.3f}")
     print(f"skew_ps = {found['skew_ps']:.3f}")
+    if "receiver_wake_ns" in found:
+        print(f"receiver_wake_ns = {found['receiver_wake_ns']:.1f}")
     return 0
 
 

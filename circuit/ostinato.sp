@@ -1,5 +1,5 @@
 .subckt ostinato ref_clk clk_out tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
-+ det_early fb_clk band0 band1 band2 trim0 trim1 trim2 trim3 trim4 cp_preset cp_hold line_en gate_en vdd vdd_line vss
++ det_early fb_clk band0 band1 band2 trim0 trim1 trim2 trim3 trim4 cp_preset cp_hold line_en gate_en vdd vdd_line vdd_array vss
 
 * loop
 xpfd ref_clk fb_clk up upb dn dnb vdd vss pfd
@@ -10,12 +10,12 @@ xring vreg band0 band1 band2 outp outn vdd vss ring
 xbuffer outp outn clk vdd vss cml2cmos
 xdivider clk fb_clk vdd vss divider
 
-* clock line, driven from its own supply pin
+* clock line, driven from its own supply pin, and the taps and detector from theirs
 xdriver clk line_en line replica vdd_line vss line_driver
 xtaps line tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 far line_end
-+ trim0 trim1 trim2 trim3 trim4 coil_ret vdd vss tap_array
++ trim0 trim1 trim2 trim3 trim4 coil_ret line_en vdd_array vss tap_array
 xcoil line_end coil_ret vss coil
-xdetector replica far det_early vdd vss detector
+xdetector replica far det_early line_en vdd_array vss detector
 
 * core clock
 xgate clk gate_en clk_out vdd vss output_gate

@@ -99,10 +99,11 @@ the 128 cycles of the lock window.
      - 100
      - 2.0 us
    * - band search
-     - each band from 0 (slowest) counts ``fb_clk`` over 32 cycles after a 6-cycle wait, at the preset
+     - each band from 0 (slowest) counts ``fb_clk`` over 32 cycles after a 6-cycle wait, at the preset, and the
+       choice takes 2 cycles
      - as in reset, band stepped
-     - 305
-     - 6.1 us
+     - 306
+     - 6.12 us
    * - acquire
      - pump released, lock declared when the running edge difference stays within ±1 for 128 cycles
      - ``cp_preset`` and ``cp_hold`` low
@@ -119,22 +120,24 @@ the 128 cycles of the lock window.
      -
      -
 
-The shortest start by the table is 632 cycles, 12.6 us, against the specification's 30 us. Settle counts from the
+The shortest start by the table is 633 cycles, 12.7 us, against the specification's 30 us. Settle counts from the
 time the reference watch sees the reference, and lock is declared two cycles after the window ends, so the harness
-runs take 646 to 648 cycles. The model bench closes the logic around the model's plant at each corner and measures
-12.94, 12.99 and 12.96 us at tt, slow and fast from the release of reset to ``ready`` (see Lock time).
+runs take 648 to 651 cycles. The model bench closes the logic around the model's plant at each corner and measures the
+time from the release of reset to ``ready`` (see Lock time).
 
 An acquire that has not locked within 400 cycles repeats the band search once and then ends in ``band_fail``. A band
-search that finds no band within half a band spacing of 800 MHz also sets ``band_fail``, and a trim that ends at
-either end of the bank sets ``trim_fail``. A loss of reference, or a count out of range, during band search, acquire
-or trim returns the sequencer to settle with the codes it has.
+search that finds no band within half a band spacing of 800 MHz sets ``band_fail`` at its end, without entering
+acquire, and a trim that ends at either end of the bank sets ``trim_fail``. A loss of reference, or a count out of
+range, during band search, acquire or trim returns the sequencer to settle with the codes it has.
 
-In ready a loss of lock, a feedback count out of range or a stopped ``fb_clk`` leads to holdover. The reference watch
-runs on ``fb_clk``, so when the reference stops it asserts ``cp_hold`` and drops ``gate_en`` by itself within 6
-``fb_clk`` edges, even with the ``ref_clk`` domain stopped. Holdover keeps the codes with the pump held. Once the
-reference has been seen for 16 cycles the sequencer counts ``fb_clk`` over 32 cycles and returns to acquire if the
-count is within the capture range. Otherwise, as after a holdover long enough for vctrl to leak down and the ring to
-stop, it presets vctrl and counts again.
+In ready a loss of reference, a feedback count out of range or a stopped ``fb_clk`` leads to holdover. A short
+reference gap therefore never starts a new band search, and a gap of 3 or 5 reference edges returns to ready in 5.7 us
+(logic bench). A loss of lock in ready counts as an acquire time-out until ready has held for 65,535 cycles (1.3 ms),
+and returns to acquire after that. The reference watch runs on ``fb_clk``, so when the reference stops it asserts
+``cp_hold`` and drops ``gate_en`` by itself within 6 ``fb_clk`` edges, even with the ``ref_clk`` domain stopped.
+Holdover keeps the codes with the pump held. Once the reference has been seen for 16 cycles the sequencer counts
+``fb_clk`` over 32 cycles and returns to acquire if the count is within the capture range. Otherwise, as after a
+holdover long enough for vctrl to leak down and the ring to stop, it presets vctrl and counts again.
 
 Pins
 ----
@@ -242,10 +245,13 @@ Registers
 ---------
 
 The register port is synchronous to ``ref_clk``. A write takes effect on the ``ref_clk`` edge that samples
-``reg_write`` high, and ``reg_read_data`` holds the addressed register one cycle after the address. A forced band or
-trim code replaces the searched one on the next ``ref_clk`` edge in every state. With the band forced the sequencer
-goes from settle straight to acquire, and with the trim forced it leaves trim for ready after the ring-up wait. A
-write of 1 to the restart bit returns the sequencer to settle and clears ``band_fail`` and ``trim_fail``.
+``reg_write`` high, and ``reg_read_data`` holds the addressed register one cycle after the address. The force bits
+and the forced codes are read when the sequencer leaves settle. With the band forced the sequencer goes from settle
+straight to acquire, and with the trim forced it leaves trim for ready after the ring-up wait. A later change of a
+force bit, or of a forced code whose force bit is set, returns the sequencer to settle and clears ``band_fail``,
+``trim_fail`` and the band search's retry, as a restart does, so forced and searched codes are never mixed. A forced
+code written while its force bit is clear is stored and has no effect. A write of 1 to the restart bit returns the
+sequencer to settle and clears ``band_fail`` and ``trim_fail``.
 
 .. list-table:: Register map (``ref_clk`` domain)
    :header-rows: 1
@@ -276,13 +282,39 @@ Tap receivers and detector
 --------------------------
 
 Each tap has an AC-coupled, self-biased receiver of three inverters between the line and its sampler group's
-``clkbuf_4``: a 9 by 9 um MIM from the line node to the first stage's gate, 30 um of xhigh poly (about 210 kohm) from
-the first stage's output back to its gate, a first stage of 8 and 19.2 um, a second of 5 um at L = 0.25 and 9 um, and
-an output stage of 1.68 and 4 um. The self-bias holds the first stage at its own trip point and settles in about
+``clkbuf_4``: a 9 by 9 um MIM from the line node to the first stage's gate, 30 um of xhigh poly (about 210 kohm) in
+two halves from the first stage's output back to its gate, a first stage of 8 and 19.2 um, a second of 5 um at
+L = 0.25 and 9 um, and an output stage of 1.68 and 4 um. The self-bias holds the first stage at its own trip point and settles in about
 20 ns, but it follows only the mean of that stage's output, so part of its threshold offset remains; the wide first
 stage and the long-channel second stage keep the offset that the later stages refer to its input small. Each
 receiver loads the line with an estimated 35 to 39 fF, within its 41 fF share of the tank. The skew budget and the
 sizing steps are in the design review (DR-18) and the design failure notes.
+
+With ``line_en`` low a transmission gate of two 1 um devices between the halves of each feedback resistor opens, and a
+minimum pmos parks the first stage's gate at vdd. The first stage's nmos then holds its output low, the tap rests low
+and no stage conducts. Nothing is added in the signal path. A header in the first stage's pull-up, the first enable
+tried, carries the stage's peak current and cost 1.6% of duty and 1.8 codes of detector offset at slow (design failure
+notes). The tap array and the detector each drive their switches from a local inverter of ``line_en``.
+
+When ``line_en`` rises the receivers return to their bias point. The taps bench starts the driver, array, coil and
+detector from their operating point with the line off at code 16 and prints ``receiver_wake_ns``, the end of the last
+cycle in which any of the 18 gates' mean over the cycle lies more than 10 mV from its mean over the last 16 cycles of
+a 1.2 us run. The sequencer waits 320 ns for ring-up and takes the first trim sample 460 ns after it enables the line.
+
+.. list-table:: Receivers' wake-up from ``line_en`` (taps bench, nominal run, extracted array)
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - slow
+     - fast
+   * - ``receiver_wake_ns``
+     - 376.2 ns
+     - 441.2 ns
+     - 262.5 ns
+
+The bias has settled before the first trim sample at every corner, but after the 320 ns ring-up wait at tt and slow.
+The tail follows the coil return and the replica's return, which settle from the parked line's level.
 
 The detector's replica receiver has the same sizes. Its input is the line driver's 1:4 replica stage, and its wire
 load is the drawn far receiver's. The far input carries about 9 fF more than the replica side, so that the two edges
@@ -300,7 +332,11 @@ painted wiring, and ``make layout`` writes ``build/layout/tap_array.gds``. The b
 (0.132 mm²). The line runs along the bottom edge on met5, 20 um wide, over a met3 shield on ``vss``, in 17 met5
 resistor segments (36.91 um at each end and 73.82 um between taps, with a 1.18 um node of plain met5 for each via), so
 the taps sit at the 75 um pitch. Each receiver lies under its node with its 9 by 9 um coupling capacitor centred on
-the node and the inverters beside it, and the far receiver sits on ``line_end``. The coil end holds the trim bank with
+the node and the inverters beside it, and the far receiver sits on ``line_end``. Each receiver holds its enable
+devices: the pmos that parks the gate, next to the plate's tab, and the feedback switch pair between the two resistor
+halves, under their far ends. ``line_en`` and ``line_off`` run the length of the array on two met3 tracks over the
+``vdd`` rail, and the ``line_en`` inverter sits between the first receiver's rails. The wiring of all 17 receivers is
+the same. The coil end holds the trim bank with
 its switches, the fixed MIM, the MOS pair and the coil return (30 devices of 25 fingers) with its divider. A ``vdd``
 strap on met1, met3, met4 and met5 and a ``vss`` strap on all five metals run the whole length above the receivers,
 1.56 and 1.63 ohm from end to end, tied to every receiver. Every port is labelled on metal in the top cell.
@@ -313,16 +349,17 @@ strap on met1, met3, met4 and met5 and a ``vss`` strap on all five metals run th
 ``signoff/tap_array.toml`` holds the drawn array with its own row. Its array bench drives the extracted array alone
 through a 508 ohm kit resistor from a source with 120 ps edges at 800 MHz, with the coil's pi model at ``line_end``
 and the other benches' tap loads, and searches the code of zero tank phase. In the CI run named under Results that
-code was 16.84, 8.34 and 26.73 at tt, slow and fast, so ``trim_margin`` is 14.2, 8.3 and 4.3 codes (at least 2). DRC passes the kit's KLayout deck and Magic's full
-rules with no waiver, and LVS matches 169 devices and 27 ports. Antenna and density rules are not run. Magic extracts
+code was 16.26, 7.67 and 26.29 at tt, slow and fast, so ``trim_margin`` is 14.7, 7.7 and 4.7 codes (at least 2). DRC passes the kit's KLayout deck and Magic's full
+rules with no waiver, and LVS matches 267 devices and 28 ports. Antenna and density rules are not run. Magic extracts
 capacitance only. Two things in its netlist would make the simulations wrong or slow, so ``make extract`` writes the
 netlist that both configurations simulate with ``layout/extracted.py``: the body of each met5 segment is a net of its
 own that reaches no device, so its capacitance (0.57 pF to the shield) is split between the segment's two ends, and
-the 1074 fingers become 169 devices with ``m`` set. Gate and wire resistance are not extracted. The single-finger
+the 1127 fingers become 222 devices with ``m`` set. Gate and wire resistance are not extracted. The single-finger
 first-stage PMOS (19.2 um) has an estimated 2 kohm of gate poly (one end contacted, a third of the strip's
 resistance) against about 30 fF, which no simulation here includes. The detector is not drawn, and its replica
-receiver carries the drawn far receiver's extracted wiring as its wire load: 11 fF from its gate to the supplies and
-10 fF to its input, 18 and 14 fF on its stage nets and 8 fF on its output.
+receiver carries the drawn far receiver's extracted wiring as its wire load: 9.8 fF from its gate to the supplies
+and the enable tracks and 10.1 fF to its input, 14.2 and 10.4 fF on its stage nets, 5.8 fF on its output, about 2 fF
+on each end of the feedback switch, and the couplings between neighbouring nets (1.6 to 1.9 fF).
 
 The drawing adds about 1.0 pF to the tank that the schematic does not carry, summed from the extracted netlist: the
 line's nets carry 0.73 pF to the shield and straps, 0.17 pF to the receivers' gates (the coupling capacitors'
@@ -425,7 +462,46 @@ draws of the receivers' mismatch against earlier runs. The worst skew with misma
 against 5.81 ps in the run of commit 5b14910, and the same sample with the capacitor replaced by a plain 4.08 pF one
 gave 4.85 ps, so the change is the draw and not the circuit. The margin to 8 ps at slow is thin. The specification's
 power row covers the whole IP, so the goal ``power_total_mw`` adds the analog power in lock (lock run) to the routed
-logic's (flow bench): 14.70 + 1.51 = 16.21 mW at tt against 20 mW.
+logic's (flow bench): 12.32 + 1.74 = 14.06 mW at tt against 20 mW.
+
+The power rows count the IP's own supply pins (``vdd``, ``vdd_line`` for the line driver, ``vdd_array`` for the tap
+array and the detector). In the loop bench the 16 tap clock buffers with their 30 fF, the core clock's ``clkbuf_16``
+and the logic's flop on ``det_early`` draw from a bench supply of their own, and their 2.35 mW at tt is printed apart
+as ``load_power_mw``. Earlier runs counted it in ``power_analog``, which read 14.70 mW at tt in the CI run of commit
+3b7ca37. In lock at tt the ``vdd`` pin draws 4.28 mW, the line driver 1.08 mW and the tap array with the detector
+6.96 mW, the last still 2.8 times the plan's 2.5 mW (see Open items).
+
+With the line off, from reset to the end of acquire and in holdover, the driver holds the line high and every receiver
+is off with its tap low, so the driver, tap array and detector are static. Their currents come from an operating point
+of these blocks as the top level connects them, with the coil, the clock path and the next stages, ``line_en`` low,
+the clock held at a level and the trim at its reset code 16. ``power_line_off_mw`` adds the lock run's ``vdd`` pin,
+whose blocks all keep running with the line off, to the driver's and the array's power at that point. The output gate
+is counted as running, so the figure is slightly above the state from reset to the end of acquire. The driver's
+0.050 mW at tt is the coil return's lower divider resistor, which the line, held high, feeds through the coil.
+
+.. list-table:: Line off (loop bench at tt, and its operating point alone at slow and fast, extracted array)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - ``power_line_off_mw``, whole IP
+     - 4.33
+     -
+     -
+   * - ``array_power_line_off_mw``, tap array and detector
+     - 0.00040
+     - 0.00079
+     - 0.00041
+   * - ``driver_power_line_off_mw``
+     - 0.050
+     - 0.039
+     - 0.065
+   * - ``tap_off_level_v``, highest tap
+     - 2.1e-7
+     - 2.2e-6
+     - 3.1e-8
 
 .. include:: results.rst
 
@@ -926,9 +1002,11 @@ Open items
 
 Every row that is not met and every part that is not built stands in ``signoff/pending`` with its reason, and CI
 prints the list. ``lock`` misses at slow (55.9 ps against 50 ps), with three attempts recorded in the design failure
-notes. The power and tap levels with the line off (``power_line_off``, ``array_line_off``, ``taps_line_off``, with the
-goal ``power_line_off_total_mw``) are not built yet: today's receivers rest at their trip points with the line off and
-draw their class-A current there. The stretch row ``driver_power`` reads 1.08 mW at tt against 1 mW. Two findings of
-the runs at corners of the specification's range outside the signed three are open too: the taps bench reads duty
-and skew while the receivers' own bias still settles, and at ss, −40 °C and 1.71 V the tank's zero-phase code lies
-above the bank.
+notes. The tap array with the detector draws 6.96 mW running at tt against the plan's 2.5 mW: five resizes of the
+receivers at the same gate area lowered it to 3.0 to 4.7 mW but moved the detector's decision far from the zero-phase
+code at slow or stopped the taps, so the receivers keep their sizes. The detector's two paths are not matched by
+construction: the far receiver's delay grows as the line's swing falls, which the replica's fixed edge does not follow,
+and at corners of the range outside the signed three its offset exceeds 2 codes (see Detector over the range). The
+stretch row ``driver_power`` reads 1.08 mW at tt against 1 mW. Two findings of the runs at corners of the range are
+open too: the taps bench reads duty and skew while the receivers' own bias still settles, and at ss, −40 °C and
+1.71 V the tank's zero-phase code lies above the bank.

@@ -259,9 +259,10 @@ or both, and no row was eased.
        running, and no tap rests at a logic level.
      - serious
      - With ``line_en`` low every receiver draws no class-A current and holds its tap low.
-     - Rows ``array_line_off``, ``taps_line_off`` and ``power_line_off`` on the loop bench's line-off operating point.
-       Not built yet: the receivers' enable and the line-off operating point follow the 2 MHz loop, and the three rows
-       stand in ``signoff/pending``.
+     - Rows ``array_line_off``, ``taps_line_off`` and ``power_line_off`` on the loop bench's line-off operating point
+       (driver, extracted array, coil and detector with ``line_en`` low, and the lock run's ``vdd`` pin). Each
+       receiver's feedback opens and its gate is parked at vdd, so the first stage's nmos holds its output low. The
+       taps bench prints ``receiver_wake_ns``, the time from ``line_en`` to the receivers' bias point.
    * - DR-33
      - The loop bench's trim search starts the coil return, the replica and the receivers' gates at a static driver's
        operating point, and at slow it settled on code 1 where the taps bench settles on 8, with no row to judge it.
@@ -287,25 +288,34 @@ or both, and no row was eased.
        lock when the force is cleared.
      - moderate
      - Forced codes are read when leaving settle, and a change of a force returns to settle.
-     - Logic bench cases that force and clear the band and the trim in band search and in ready. Not built yet,
-       they follow the 2 MHz loop with the receivers' enable.
+     - Logic bench cases ``force_in_band_search`` and ``force_in_ready`` force the band and the trim in band search
+       and in ready, change the forced codes in ready and clear them, and check the codes in use, the path back
+       through settle and the end in ready without ``band_fail``. Case ``register_force`` checks that codes forced in
+       settle take effect when settle ends.
    * - DR-37
      - A reference gap of 3 to 5 edges in ready ends before the reference watch flags it, and its first feedback step
        sends a locked part through a new band search.
      - serious
      - In ready a bad step or a stopped ``fb_clk`` leads to holdover, and only a loss of lock counts toward the
        acquire time-out.
-     - Logic bench cases with gaps of 3 and 5 reference edges in ready. Not built yet, they follow the 2 MHz loop
-       with the receivers' enable.
+     - Logic bench cases ``gap_3_in_ready`` and ``gap_5_in_ready``, and ``gaps_after_retry``, which applies both gaps
+       after a loss of lock in ready has used the retry. Every gap goes from ready through holdover, acquire and trim
+       back to ready in 5.7 us, with the band kept and no ``band_fail``. With the previous RTL the 3-edge gap went
+       through settle and a band search, and after the retry it ended in ``band_fail``.
    * - DR-38
      - No bench case reaches the band search's own ``band_fail``, the plant's detector is an ideal comparator, and
        three tests cannot fail.
      - moderate
      - A case with the bands scaled out of reach, a plant detector with the measured offset and noise, and the three
        tests against known answers.
-     - Logic bench cases ``band_search_fails`` and ``detector_noisy``, and the tests. The ring's noise test now
-       asserts the closed form of a sinusoidal impulse sensitivity at two nodes. The cases, the plant's detector and
-       the other two tests are not built yet, and follow the 2 MHz loop with the receivers' enable.
+     - Case ``band_search_fails`` scales the bands so that band 7 counts 24 at the preset, and ends in ``band_fail``
+       306 cycles into band search without entering acquire. Case ``detector_noisy`` runs the plant's detector at the
+       taps bench's offset with a seeded noise of 0.5 code rms (a stated value, not a measurement), and three samples
+       disagree. The plant's PFD overlap is the model bench's ``pump_overlap_s``, and the plant files are written by
+       ``tb/plant_files.py`` from a sign-off run that each file names. The reset case checks its first ``fb_clk``
+       edge against the preset's closed-form response, the hold check in settle and band search checks the reference
+       watch's own flag and the ``fb_clk`` count at the preset, and the ring's noise test asserts the closed form of a
+       sinusoidal impulse sensitivity at two nodes.
    * - DR-39
      - The lock time is the sequencer's fixed schedule, about 636 of 648 reference cycles, so a badly damped loop
        gives the same figure.
@@ -326,8 +336,10 @@ or both, and no row was eased.
      - The tap array draws 6.6 mW running against its 2.5 mW budget, 66% in the first stages.
      - moderate
      - First and second stages resized at the same gate area for a lower W/L, within the skew budget.
-     - Rows ``skew_mismatch``, ``duty`` and ``power_analog``. Not built yet, the resized receivers follow the 2 MHz
-       loop with their enable.
+     - Rows ``skew_mismatch``, ``duty`` and ``power_analog``. Open: five resizes at the same gate area brought the
+       array to 3.0 to 4.7 mW but put the detector up to 12 codes from the zero-phase code at slow, or stopped the
+       taps (design failure notes, Receivers at a lower W/L). The receivers keep their sizes, and the item stands in
+       ``signoff/pending``.
    * - DR-42
      - Designing the 2 MHz loop on the largest gain of any band, with the pump current times the filter resistor
        spreading 1.56 times over the corners, puts the bandwidth at 2.63 MHz at slow.
@@ -365,5 +377,4 @@ or both, and no row was eased.
        off.
      - serious
      - Rows that fail on the case: the array's and detector's power with the line off, and every tap's level.
-     - Rows ``array_line_off`` and ``taps_line_off``. Not built yet: they follow the 2 MHz loop with the receivers'
-       enable, and stand in ``signoff/pending``.
+     - Rows ``array_line_off`` and ``taps_line_off`` on the loop bench's line-off operating point.

@@ -1,9 +1,17 @@
 # receiver, w and l in um, stages in order from the gate to the tap
 set coupling {9 9}
-set feedback_length 30
-set feedback_pieces 2
+set feedback_half 15
 set stage_n {{8 0.15} {5 0.25} {1.68 0.15}}
 set stage_p {{19.2 0.15} {9 0.15} {4 0.15}}
+
+# feedback switch between the two resistor halves, and the gate's pull-up with the line off
+set switch_n {1 0.15}
+set switch_p {1 0.15}
+set hold_p {0.42 0.15}
+
+# line_en inverter at the driver end, its output on the line_off track of every receiver
+set enable_n {0.42 0.15}
+set enable_p {1 0.15}
 
 # tank at the coil end, the mos pair and the coil return as w l and count
 set fixed_cap {6 14.3}
@@ -116,9 +124,47 @@ proc port {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
+# n and p device on one gate bar, sources down to vss and up to vdd
+proc column {x stage rail vdd} {
+    lassign $stage ncell pcell nw nl pw pl nh ph
+    set ny [expr {$rail + $nh / 2.0}]
+    set py [expr {$vdd - $ph / 2.0}]
+    place $ncell $x $ny
+    place $pcell $x $py
+    set nd [expr {$nl / 2.0 + 0.145}]
+    set pd [expr {$pl / 2.0 + 0.145}]
+    foreach {sx sy ry} [list [expr {$x - $nd}] $ny $rail [expr {$x - $pd}] $py $vdd] {
+        via via1 $sx $sy
+        via via1 $sx $ry
+        wire m2 0.26 $sx $sy $sx $ry
+    }
+
+    # gate from the n pad to the p pad
+    set nup [expr {$ny + $nw / 2.0 + 0.275}]
+    set pdown [expr {$py - $pw / 2.0 - 0.275}]
+    rect m1 [expr {$x - 0.145}] $nup [expr {$x + 0.145}] $pdown
+
+    # The unused gate pads alone are below the metal1 minimum area, so widen them.
+    foreach y [list [expr {2 * $ny - $nup}] [expr {2 * $py - $pdown}]] {
+        rect m1 [expr {$x - 0.225}] [expr {$y - 0.115}] [expr {$x + 0.225}] [expr {$y + 0.115}]
+    }
+    return [list $ny $py $nd $pd]
+}
+
+# generated devices of one column, their heights and the column's width
+proc pair {n p} {
+    lassign $n nw nl
+    lassign $p pw pl
+    set ncell [device nfet_01v8 w $nw l $nl viagb 100]
+    set pcell [device pfet_01v8 w $pw l $pl viagt 100]
+    lassign [outline $ncell] nx1 ny1 nx2 ny2
+    lassign [outline $pcell] px1 py1 px2 py2
+    return [list $ncell $pcell $nw $nl $pw $pl [expr {$ny2 - $ny1}] [expr {$py2 - $py1}] [expr {max($nx2 - $nx1, $px2 - $px1)}]]
+}
+
 # receiver, origin at the line node and the bottom of the strip
 proc receiver {} {
-    global coupling feedback_length feedback_pieces stage_n stage_p pitch strip line_width
+    global coupling feedback_half stage_n stage_p switch_n switch_p hold_p pitch strip line_width
     load receiver
     set rail 0.6
 
@@ -130,58 +176,52 @@ proc receiver {} {
     place $ccell [expr {-($cx1 + $cx2) / 2.0}] [expr {$cy - ($cy1 + $cy2) / 2.0}]
     set plate [expr {($cx2 - $cx1) / 2.0 + 1.46}]
 
-    # inverter columns, the gate's via2 1.54 um right of the plate
-    set x [expr {$plate + 2.34}]
-    set widths {}
-    foreach n $stage_n p $stage_p {
-        lassign $n nw nl
-        lassign $p pw pl
-        set ncell [device nfet_01v8 w $nw l $nl viagb 100]
-        set pcell [device pfet_01v8 w $pw l $pl viagt 100]
-        lassign [outline $ncell] nx1 ny1 nx2 ny2
-        lassign [outline $pcell] px1 py1 px2 py2
-        lappend stages [list $ncell $pcell $nw $nl $pw $pl [expr {$ny2 - $ny1}] [expr {$py2 - $py1}]]
-        lappend widths [expr {max($nx2 - $nx1, $px2 - $px1)}]
-    }
-    set ntop [expr {$rail + [tcl::mathfunc::max {*}[lmap s $stages {lindex $s 6}]]}]
+    # hold column, p only, then the inverter columns, line_en coming down 1.54 um right of the plate
+    set stages [lmap n [list $hold_p {*}$stage_n] p [list $hold_p {*}$stage_p] {pair $n $p}]
+    set ntop [expr {$rail + [tcl::mathfunc::max {*}[lmap s [lrange $stages 1 end] {lindex $s 6}]]}]
     set jog [expr {$ntop + 0.65}]
     set vdd [expr {$ntop + 1.3 + [tcl::mathfunc::max {*}[lmap s $stages {lindex $s 7}]]}]
+    set off_track [expr {$vdd + 0.6}]
+    set en_track [expr {$vdd + 1.6}]
+    set x [expr {$plate + 2.34}]
     set columns {}
     set previous 0
-    foreach width $widths {
+    foreach stage $stages {
+        set width [lindex $stage 8]
         if {$columns ne ""} {set x [expr {$x + ($previous + $width) / 2.0 + 0.8}]}
         lappend columns $x
         set previous $width
     }
 
-    foreach stage $stages x $columns {
-        lassign $stage ncell pcell nw nl pw pl nh ph
-        set ny [expr {$rail + $nh / 2.0}]
-        set py [expr {$vdd - $ph / 2.0}]
-        place $ncell $x $ny
-        place $pcell $x $py
-        set nd [expr {$nl / 2.0 + 0.145}]
-        set pd [expr {$pl / 2.0 + 0.145}]
+    # The hold sits at the bottom of the p row, next to the plate's tab, to keep its drain short.
+    lassign [lindex $stages 0] - pcell - - pw pl - ph
+    set xh [lindex $columns 0]
+    set hp [expr {$ntop + 1.3 + $ph / 2.0}]
+    set pd [expr {$pl / 2.0 + 0.145}]
+    place $pcell $xh $hp
+    set pdown [expr {$hp - $pw / 2.0 - 0.275}]
+    rect m1 [expr {$xh - 0.225}] [expr {2 * $hp - $pdown - 0.115}] [expr {$xh + 0.225}] [expr {2 * $hp - $pdown + 0.115}]
+    rect m1 [expr {$xh - 0.145}] $jog [expr {$xh + 0.145}] $pdown
+    via via1 [expr {$xh - 0.8}] $jog
+    wire m1 0.3 [expr {$xh - 0.8}] $jog $xh $jog
+    wire m2 0.26 [expr {$xh - 0.8}] $jog [expr {$xh - 0.8}] $en_track
+    via via2 [expr {$xh - 0.8}] $en_track
+    foreach {sx sy ry} [list [expr {$xh - $pd}] $hp $vdd] {
+        via via1 $sx $sy
+        via via1 $sx $ry
+        wire m2 0.26 $sx $sy $sx $ry
+    }
+    via via1 [expr {$xh + $pd}] $hp
+    wire m2 0.26 [expr {$xh + $pd}] $hp [expr {$xh + $pd}] $cy
+    via via2 [expr {$xh + $pd}] $cy
 
-        # sources to the rails, drains joined on metal2
-        foreach {sx sy ry} [list [expr {$x - $nd}] $ny $rail [expr {$x - $pd}] $py $vdd] {
-            via via1 $sx $sy
-            via via1 $sx $ry
-            wire m2 0.26 $sx $sy $sx $ry
-        }
+    foreach stage [lrange $stages 1 end] x [lrange $columns 1 end] {
+        lassign [column $x $stage $rail $vdd] ny py nd pd
+
+        # drains joined on metal2, input from the left at the jog
         via via1 [expr {$x + $nd}] $ny
         via via1 [expr {$x + $pd}] $py
         wire m2 0.26 [expr {$x + $nd}] $ny [expr {$x + $pd}] $py
-
-        # gate from the n pad to the p pad, input from the left at the jog
-        set nup [expr {$ny + $nw / 2.0 + 0.275}]
-        set pdown [expr {$py - $pw / 2.0 - 0.275}]
-        rect m1 [expr {$x - 0.145}] $nup [expr {$x + 0.145}] $pdown
-
-        # The unused gate pads alone are below the metal1 minimum area, so widen them.
-        foreach y [list [expr {2 * $ny - $nup}] [expr {2 * $py - $pdown}]] {
-            rect m1 [expr {$x - 0.225}] [expr {$y - 0.115}] [expr {$x + 0.225}] [expr {$y + 0.115}]
-        }
         via via1 [expr {$x - 0.8}] $jog
         wire m1 0.3 [expr {$x - 0.8}] $jog $x $jog
         if {[info exists out]} {
@@ -190,8 +230,8 @@ proc receiver {} {
         set out [expr {$x + $nd}]
         lappend tops $py
     }
-    set first [lindex $columns 0]
-    set amp [expr {$first + [lindex $stages 0 3] / 2.0 + 0.145}]
+    set first [lindex $columns 1]
+    set amp [expr {$first + [lindex $stages 1 3] / 2.0 + 0.145}]
     set gate [expr {$first - 0.8}]
 
     # tap output down to the strip edge
@@ -199,42 +239,76 @@ proc receiver {} {
 
     # one well over the p row
     set low [expr {$vdd - [tcl::mathfunc::max {*}[lmap s $stages {lindex $s 7}]] - 0.265}]
-    rect nwell [expr {$first - [lindex $widths 0] / 2.0 - 0.265}] $low \
-        [expr {[lindex $columns end] + [lindex $widths end] / 2.0 + 0.265}] [expr {$vdd + 0.265}]
+    rect nwell [expr {$xh - [lindex $stages 0 8] / 2.0 - 0.265}] $low \
+        [expr {[lindex $columns end] + [lindex $stages end 8] / 2.0 + 0.265}] [expr {$vdd + 0.265}]
 
-    # feedback resistor, pieces in series, both ends on the right
-    set piece [expr {double($feedback_length) / $feedback_pieces}]
-    set rcell [device res_xhigh_po_0p35 l $piece nx $feedback_pieces]
+    # feedback resistor halves side by side, amp and gate on the right
+    set rcell [device res_xhigh_po_0p35 l $feedback_half nx 2]
     lassign [outline $rcell] rx1 ry1 rx2 ry2
-    lassign [outline [device res_xhigh_po_0p35 l $piece]] - - single
-    set pitch_r [expr {($rx2 - $rx1 - 2 * $single) / max($feedback_pieces - 1, 1)}]
-    set ends [expr {$piece / 2.0 + 1.0}]
+    lassign [outline [device res_xhigh_po_0p35 l $feedback_half]] - - single
+    set pitch_r [expr {$rx2 - $rx1 - 2 * $single}]
+    set ends [expr {$feedback_half / 2.0 + 1.0}]
     set rx [expr {($gate + $amp) / 2.0 - $ends}]
     set ry [expr {$vdd + 3.0 + ($rx2 - $rx1) / 2.0}]
     place $rcell $rx $ry 90
     set ::receiver_top [expr {$ry + ($rx2 - $rx1) / 2.0}]
-    for {set i 0} {$i < $feedback_pieces} {incr i} {
-        lappend rows [expr {$ry + ($i - ($feedback_pieces - 1) / 2.0) * $pitch_r}]
-    }
-    for {set i 0} {$i < $feedback_pieces - 1} {incr i} {
-        set side [expr {$i % 2 ? 1 : -1}]
-        set jx [expr {$rx + $side * ($ends + 0.9)}]
-        wire m1 0.3 $jx [lindex $rows $i] $jx [lindex $rows $i+1]
-    }
+    set rows [list [expr {$ry - $pitch_r / 2.0}] [expr {$ry + $pitch_r / 2.0}]]
     via via1 $amp [lindex $rows 0]
     wire m2 0.26 $amp [lindex $tops 0] $amp [lindex $rows 0]
-    via via1 $gate [lindex $rows end]
+    via via1 $gate [lindex $rows 1]
 
     # gate, bottom plate out to the right on metal3
     rect m3 [expr {$plate - 0.2}] [expr {$cy - 0.3}] [expr {$gate + 0.3}] [expr {$cy + 0.3}]
     via via2 $gate $cy
-    wire m2 0.26 $gate $jog $gate [expr {max($cy, [lindex $rows end])}]
+    wire m2 0.26 $gate $jog $gate [expr {max($cy, [lindex $rows 1])}]
     via via4 0 $cy
 
-    # rails across the pitch, ties up to the shield
+    # The switch pair hangs from the vdd rail under the left ends of the halves, p above n. Its gates leave
+    # from the outer pads, line_off to the left and line_en to the right.
+    set left [expr {$rx - $ends}]
+    set xs [expr {$left - 2.0}]
+    set switch [pair $switch_n $switch_p]
+    lassign $switch ncell pcell nw nl pw pl nh ph
+    set sp [expr {$vdd - $ph / 2.0}]
+    set sn [expr {$vdd - $ph - 1.3 - $nh / 2.0}]
+    set sd [expr {$pl / 2.0 + 0.145}]
+    place $ncell $xs $sn
+    place $pcell $xs $sp
+    set pup [expr {$sp + $pw / 2.0 + 0.275}]
+    set ndown [expr {$sn - $nw / 2.0 - 0.275}]
+    foreach y [list [expr {2 * $sp - $pup}] [expr {2 * $sn - $ndown}]] {
+        rect m1 [expr {$xs - 0.225}] [expr {$y - 0.115}] [expr {$xs + 0.225}] [expr {$y + 0.115}]
+    }
+    rect m1 [expr {$xs - 0.93}] [expr {$pup - 0.115}] [expr {$xs + 0.145}] [expr {$pup + 0.115}]
+    via via1 [expr {$xs - 0.8}] $pup
+    wire m2 0.26 [expr {$xs - 0.8}] $pup [expr {$xs - 0.8}] $off_track
+    via via2 [expr {$xs - 0.8}] $off_track
+    rect m1 [expr {$xs - 0.145}] [expr {$ndown - 0.115}] [expr {$xs + 0.93}] [expr {$ndown + 0.115}]
+    via via1 [expr {$xs + 0.8}] $ndown
+    wire m2 0.26 [expr {$xs + 0.8}] $ndown [expr {$xs + 0.8}] $en_track
+    via via2 [expr {$xs + 0.8}] $en_track
+
+    # return on the left strips up to the upper half, feedback on the right under the resistor to the lower
+    set feedback [expr {$vdd + 2.7}]
+    foreach side {-1 1} {
+        via via1 [expr {$xs + $side * $sd}] $sn
+        via via1 [expr {$xs + $side * $sd}] $sp
+    }
+    wire m2 0.26 [expr {$xs - $sd}] $sn [expr {$xs - $sd}] [lindex $rows 1]
+    wire m2 0.26 [expr {$xs - $sd}] [lindex $rows 1] $left [lindex $rows 1]
+    via via1 $left [lindex $rows 1]
+    wire m2 0.26 [expr {$xs + $sd}] $sn [expr {$xs + $sd}] $feedback
+    wire m2 0.26 [expr {$xs + $sd}] $feedback $left $feedback
+    wire m2 0.26 $left $feedback $left [lindex $rows 0]
+    via via1 $left [lindex $rows 0]
+
+    # rails and the enable tracks across the pitch, ties up to the shield
     set half [expr {$pitch / 2.0}]
     rect m1 -$half [expr {$rail - 0.4}] $half [expr {$rail + 0.1}]
     rect m1 -$half [expr {$vdd - 0.1}] $half [expr {$vdd + 2.4}]
+    foreach track [list $off_track $en_track] {
+        rect m3 -$half [expr {$track - 0.25}] $half [expr {$track + 0.25}]
+    }
     foreach tx [list [expr {$half - 6}] [expr {6 - $half}]] {
         via via1 $tx $rail
         wire m2 0.28 $tx $rail [expr {$tx + 0.6}] $rail
@@ -246,7 +320,22 @@ proc receiver {} {
     set ::hole [list [expr {$cx1 - ($cx1 + $cx2) / 2.0 - $margin}] [expr {$cy - ($cy2 - $cy1) / 2.0 - $margin}] \
         [expr {$gate + 0.3 + $margin}] [expr {$cy + ($cy2 - $cy1) / 2.0 + $margin}]]
     set ::tap_x $out
-    set ::rails [list $rail $vdd]
+    set ::rails [list $rail $vdd $jog $off_track $en_track]
+}
+
+# line_en inverter between the first receiver's rails, input from the strip edge
+proc enable {x rail vdd jog off_track en_track} {
+    global enable_n enable_p
+    lassign [column $x [pair $enable_n $enable_p] $rail $vdd] ny py nd pd
+    via via1 [expr {$x + $nd}] $ny
+    via via1 [expr {$x + $pd}] $py
+    wire m2 0.26 [expr {$x + $nd}] $ny [expr {$x + $pd}] $off_track
+    via via2 [expr {$x + $pd}] $off_track
+    via via1 [expr {$x - 0.8}] $jog
+    wire m1 0.3 [expr {$x - 0.8}] $jog $x $jog
+    wire m2 0.26 [expr {$x - 0.8}] 0.13 [expr {$x - 0.8}] $en_track
+    via via2 [expr {$x - 0.8}] $en_track
+    port line_en m2 [expr {$x - 0.93}] 0 [expr {$x - 0.67}] 0.3
 }
 
 # trim bank: switches on the bottom rail, their capacitor groups above, fixed capacitor at the right
@@ -528,7 +617,8 @@ proc tap_array {} {
         port $name m2 [expr {$x + $tap_x - 0.13}] 0 [expr {$x + $tap_x + 0.13}] 0.3
         incr k
     }
-    lassign $rails vss vdd
+    lassign $rails vss vdd jog off_track en_track
+    enable [expr {[lindex $nodes 0] - 20}] $vss $vdd $jog $off_track $en_track
     set risers {}
     lassign [tank $end $vdd] right top
 

@@ -1,6 +1,6 @@
 """Model bench and loop bench: block runs at the corner, the corner figures file, then the phase-domain model
 (model), the transistor loop runs and their agreement with the model (loop), or the ring's long noise run
-(ringnoise)."""
+(ringnoise), or the line-off operating point alone (lineoff)."""
 
 import argparse
 import dataclasses
@@ -22,6 +22,7 @@ import compare  # noqa: E402
 import figures as figures_file  # noqa: E402
 import fit  # noqa: E402
 import pll  # noqa: E402
+import runs  # noqa: E402
 import netlist  # noqa: E402
 import noise  # noqa: E402
 import spice  # noqa: E402
@@ -41,7 +42,7 @@ SETTLE_LEAD_S = 3e-9
 RIPPLE_V = 0.05
 RIPPLE_HZ = 1e6
 FAILURES = (BenchError, measure.MeasureError, netlist.NetlistError, fit.FitError, pll.LoopError, noise.NoiseError,
-            figures_file.FiguresError, compare.CompareError)
+            figures_file.FiguresError, compare.CompareError, runs.RunError)
 
 
 def operating_guess(run):
@@ -523,8 +524,6 @@ def lock_time(path, folder):
 
 def loop_runs(env, folder, figures, model, measured):
     """The transistor runs, each run's figures printed as soon as it ends."""
-    import runs
-
     settling = runs.settling_run(env, folder, figures)
     indices, errors = compare.errors_by_edge(settling["reference_edges_s"], settling["feedback_edges_s"],
                                              blocks.REFERENCE_HZ)
@@ -538,7 +537,10 @@ def loop_runs(env, folder, figures, model, measured):
     show(scalars(settling, "settle") | {"step_error_pct": compare.step_error_pct(indices, errors, response, STEP_S)})
     search = runs.trim_search(env, folder, figures | {"operating_guess": measured["guess"]})
     show(scalars(search, "trim"))
-    show(scalars(runs.lock_run(env, folder, figures, search["trim_code"]), "lock"))
+    lock = runs.lock_run(env, folder, figures, search["trim_code"])
+    show(scalars(lock, "lock"))
+    off = runs.line_off_run(env, folder)
+    show(scalars(off, "line_off") | {"power_line_off_mw": runs.line_off_power(lock, off)})
 
 
 def unmeasured_if_failed(what, compute):
@@ -571,10 +573,13 @@ def show(printed):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["model", "loop", "ringnoise"])
+    parser.add_argument("mode", choices=["model", "loop", "ringnoise", "lineoff"])
     mode = parser.parse_args(argv).mode
     env = spice.environment()
     folder = Path(env["dir"])
+    if mode == "lineoff":
+        show(scalars(runs.line_off_run(env, str(folder)), "line_off") | {"cpu_minutes": cpu_minutes()})
+        return
     run = spice.Runner(folder, env)
 
     sections, printed, model, measured = measure_blocks(run, with_noise=mode != "loop")

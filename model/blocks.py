@@ -1012,7 +1012,7 @@ TAP_LOAD = "sky130_fd_sc_hd__clkbuf_4"
 TANK_CODES = (0, 8, 16, 24, TRIM_CODES - 1)
 TANK_SWEPT_CODE = 16
 TAP_ARRAY_PORTS = ["line", *[f"tap{index}" for index in range(TAPS)], "far", "line_end",
-                   *[f"trim{bit}" for bit in range(TRIM_BITS)], "coil_ret", "vdd", "0"]
+                   *[f"trim{bit}" for bit in range(TRIM_BITS)], "coil_ret", "line_en", "vdd", "0"]
 
 # running line, fed as the taps bench feeds it
 LINE_CYCLES = 6
@@ -1050,7 +1050,7 @@ def line_deck(env, cells, return_v, name):
         f"vringp ringp 0 pulse(0 {RING_SWING} 0 {pulse})", f"vringn ringn 0 pulse({RING_SWING} 0 0 {pulse})",
         f"rringp ringp inp {RING_SOURCE}", f"rringn ringn inn {RING_SOURCE}", "xbuffer inp inn clk vdd 0 cml2cmos",
         f"vline_en line_en 0 {env['vdd']}", "xdriver clk line_en drive replica vdd 0 line_driver",
-        "vprobe drive line 0", "xdetector replica far det_early vdd 0 detector"]
+        "vprobe drive line 0", "xdetector replica far det_early line_en vdd 0 detector"]
     circuit += tank_circuit(env, TANK_SWEPT_CODE) + [f".ic v(coil_ret)={return_v:.4f}"]
     span = LINE_CYCLES * period
     control = [f"tran {LINE_STEP:.3e} {span:.4e} 0 {LINE_STEP:.3e}", f"wrdata {name} i(vprobe) v(line_end)"]
@@ -1124,7 +1124,7 @@ def tank_deck(env, cells, return_v, levels, pair):
         f"vreturn return_bias 0 {return_v:.4f}", "lreturn return_bias coil_ret 1",
         "iprobe 0 line dc 0 ac 1",
         "vclock clk 0 0", f"vline_en line_en 0 {vdd}", "xdriver clk line_en driver_out replica vdd 0 line_driver",
-        "idriver 0 driver_out dc 0 ac 1", "xdetector replica far det_early vdd 0 detector"]
+        "idriver 0 driver_out dc 0 ac 1", "xdetector replica far det_early line_en vdd 0 detector"]
     circuit += tank_circuit(env, 0)
     control = []
     for index, level in enumerate(levels):

@@ -1,5 +1,6 @@
 import bisect
 import math
+import random
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,10 +16,14 @@ REQUIRED = {
     "regulator": ("gain", "pole_hz", "offset_v"),
     "ring": ("vreg_v", *(f"band{band}_hz" for band in range(BANDS)), "stop_v"),
     "tank": ("zero_code", "ring_up_s"),
+    "model": ("pump_overlap_s",),
 }
 
+DETECTOR = ("settled_code", "offset_codes")
+
 POSITIVE = ("reference.frequency_hz", "pump.up_a", "pump.down_a", "pump.preset_v", "pump.preset_settle_s",
-            "filter.r_ohm", "filter.c1_f", "filter.c2_f", "regulator.pole_hz", "tank.ring_up_s")
+            "filter.r_ohm", "filter.c1_f", "filter.c2_f", "regulator.pole_hz", "tank.ring_up_s",
+            "model.pump_overlap_s")
 
 
 class FiguresError(ValueError):
@@ -49,6 +54,8 @@ class Figures:
     stop_v: float
     zero_code: float
     ring_up_s: float
+    pump_overlap_s: float
+    detector_offset_codes: float
 
 
 def _number(value, name, source):
@@ -57,7 +64,7 @@ def _number(value, name, source):
     return float(value)
 
 
-def figures_from_dict(data, source="figures"):
+def figures_from_dict(data, source="figures", detector=True):
     values = {}
     for section, keys in REQUIRED.items():
         table = data.get(section)
@@ -98,6 +105,22 @@ def figures_from_dict(data, source="figures"):
     if scalars["ring.stop_v"] >= vreg[0]:
         raise FiguresError(f"{source}: ring.stop_v must lie below the first vreg point")
 
+    # The model bench's own figures carry no detector, and the lock time read
+    # from them does not depend on the trim code, so only they may leave it out.
+    offset = 0.0
+    if detector:
+        table = data.get("detector")
+        if not isinstance(table, dict):
+            raise FiguresError(f"{source}: section [detector] is missing")
+        for key in DETECTOR:
+            if key not in table:
+                raise FiguresError(f"{source}: key detector.{key} is missing")
+        offset = _number(table["offset_codes"], "detector.offset_codes", source)
+        settled = _number(table["settled_code"], "detector.settled_code", source)
+        if abs(scalars["tank.zero_code"] + offset - settled - 0.5) > 1e-3:
+            raise FiguresError(f"{source}: detector.offset_codes does not put the threshold half a code above "
+                               f"detector.settled_code")
+
     return Figures(
         source=str(source), corner=str(data.get("corner", "")),
         reference_hz=scalars["reference.frequency_hz"], divide=int(divide),
@@ -109,6 +132,7 @@ def figures_from_dict(data, source="figures"):
         regulator_offset_v=scalars["regulator.offset_v"],
         vreg_v=vreg, band_hz=tuple(bands), stop_v=scalars["ring.stop_v"],
         zero_code=scalars["tank.zero_code"], ring_up_s=scalars["tank.ring_up_s"],
+        pump_overlap_s=scalars["model.pump_overlap_s"], detector_offset_codes=offset,
     )
 
 
@@ -123,8 +147,8 @@ def load_dict(path):
         raise FiguresError(f"{path}: not a readable TOML file ({error})") from None
 
 
-def load_figures(path):
-    return figures_from_dict(load_dict(path), source=str(path))
+def load_figures(path, detector=True):
+    return figures_from_dict(load_dict(path), source=str(path), detector=detector)
 
 
 def vreg_at(figures, vctrl):
@@ -177,9 +201,16 @@ def preset_conductance(figures):
 
 
 class Plant:
-    def __init__(self, figures, step_s=0.5e-9, pfd_reset_s=250e-12, vctrl_v=None, fb_phase=0.5, time_s=0.0):
+    def __init__(self, figures, step_s=0.5e-9, vctrl_v=None, fb_phase=0.5, time_s=0.0, detector_noise_codes=0.0,
+                 seed=None):
         self.figures = figures
-        self.pfd_reset_s = pfd_reset_s
+        self.pfd_reset_s = figures.pump_overlap_s
+        if detector_noise_codes < 0 or (detector_noise_codes > 0 and seed is None):
+            raise ValueError("detector noise must not be negative, and needs a seed")
+        self.detector_noise_codes = detector_noise_codes
+        self._noise = random.Random(seed)
+        self.detector_calls = 0
+        self.detector_flips = 0
         self.preset_g = preset_conductance(figures)
         self.time = time_s
         self._bases = {}
@@ -254,11 +285,23 @@ class Plant:
     def _settled_trim(self, time):
         return self.trim if time - self.trim_since >= self.figures.ring_up_s else self.trim_before
 
+    # threshold at the zero code plus the detector's offset, with a seeded
+    # gaussian noise on it for every sample
+    def threshold(self):
+        return self.figures.zero_code + self.figures.detector_offset_codes
+
     def det_early(self, time=None):
         time = self.time if time is None else time
         if self.line_since is None or time - self.line_since < self.figures.ring_up_s:
             return False
-        return self._settled_trim(time) < self.figures.zero_code
+        code = self._settled_trim(time)
+        quiet = code < self.threshold()
+        if not self.detector_noise_codes:
+            return quiet
+        early = code < self.threshold() + self._noise.gauss(0.0, self.detector_noise_codes)
+        self.detector_calls += 1
+        self.detector_flips += early != quiet
+        return early
 
     # linear part: x' = A x + c over a piece of constant pump current, solved
     # exactly in the eigenbasis of A, because every piece has its own length

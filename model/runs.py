@@ -20,7 +20,7 @@ import spice  # noqa: E402
 BENCH_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__dfxtp_1"]
 SOLVER = ".options klu"
 CORE_BLOCKS = ("pfd", "charge_pump", "loop_filter", "regulator", "ring", "cml2cmos", "divider")
-SUPPLIES = {"vdd", "vss", "vdd_line", "0"}
+SUPPLIES = {"vdd", "vss", "vdd_line", "vdd_array", "0"}
 BENCH_DRIVEN = {"cp_preset", "cp_hold", "band0", "band1", "band2", "ref_clk"}
 
 TAPS = 16
@@ -82,6 +82,14 @@ ZERO_CODE_CYCLES = 6
 ZERO_SLOPE_DEG = -2.5
 ZERO_GAP = 3
 ZERO_RUNS = 2
+
+# line off
+RESET_CODE = 1 << (TRIM_BITS - 1)
+# The ring's outputs are held apart at the preset rail, where the ring runs from reset with the line off. The held
+# level only moves the clock path's own current, which the operating point leaves to the lock run.
+HELD_RING_V = 1.05
+HELD_CLOCK_SHARE = 0.1
+OFF_SUPPLIES = ("vsupply", "vline", "varray", "vload")
 
 
 class RunError(RuntimeError):
@@ -266,18 +274,20 @@ def ip_deck(env, title, controls, stimulus, control):
     """The whole IP with the pump's current probed and its next stages: tap clock buffers, core clock buffer, logic flop."""
     vdd = env["vdd"]
     ports = " ".join("0" if port == "vss" else port for port in env["top_ports"])
-    lines = heading(env, title, (env["cells"], env["top"])) + [f"vline vdd_line 0 {vdd}"]
+    lines = heading(env, title, (env["cells"], env["top"])) + [f"vline vdd_line 0 {vdd}", f"varray vdd_array 0 {vdd}"]
     lines += stimulus + [level(name, vdd * value) for name, value in controls.items()]
-    lines += [f"xdut {ports} ostinato"] + next_stages()
+    lines += [f"xdut {ports} ostinato"] + next_stages(vdd)
     return "\n".join(lines + control + [".end", ""])
 
 
-def next_stages():
-    lines = []
+def next_stages(vdd):
+    """The IP's next stages on a bench supply of their own, so that the IP's supplies carry only its blocks."""
+    lines = [f"vload vdd_load 0 {vdd}"]
     for index in range(TAPS):
-        lines += [f"xload{index} tap{index} 0 0 vdd vdd group{index} sky130_fd_sc_hd__clkbuf_4", f"cgroup{index} group{index} 0 30f"]
-    return lines + ["xcore clk_out 0 0 vdd vdd core_clock sky130_fd_sc_hd__clkbuf_16", "ccore core_clock 0 200f",
-                    "xfb_logic fb_clk det_early 0 0 vdd vdd det_sampled sky130_fd_sc_hd__dfxtp_1"]
+        lines += [f"xload{index} tap{index} 0 0 vdd_load vdd_load group{index} sky130_fd_sc_hd__clkbuf_4",
+                  f"cgroup{index} group{index} 0 30f"]
+    return lines + ["xcore clk_out 0 0 vdd_load vdd_load core_clock sky130_fd_sc_hd__clkbuf_16", "ccore core_clock 0 200f",
+                    "xfb_logic fb_clk det_early 0 0 vdd_load vdd_load det_sampled sky130_fd_sc_hd__dfxtp_1"]
 
 
 def core(env):
@@ -703,12 +713,12 @@ def line_deck(env, swing, trim, points, schedule, name):
     lines, instances = line_blocks(env)
     pairs = receivers(env, instances)
     text = heading(env, "line with its driver, array, coil and detector", (env["cells"],))
-    text += [f"vline vdd_line 0 {vdd}",
+    text += [f"vline vdd_line 0 {vdd}", f"varray vdd_array 0 {vdd}",
              f"vringp ringp 0 pulse({low:.4f} {high:.4f} 0 {rise:.4e} {fall:.4e} {width:.4e} {clock:.6e})",
              f"vringn ringn 0 pulse({low:.4f} {high:.4f} {clock / 2:.6e} {rise:.4e} {fall:.4e} {width:.4e} {clock:.6e})",
              f"rringp ringp outp {RING_OHMS:g}", f"rringn ringn outn {RING_OHMS:g}"]
     text += [level(net, vdd * value) for net, value in codes(0, trim).items() if not net.startswith("band")]
-    text += lines + next_stages() + point_lines(points)
+    text += lines + next_stages(vdd) + point_lines(points)
     vectors = ["i(vprobe)", "v(line_end)", "v(coil_ret)", "v(replica)", f"v({instances['line_driver']}.replica_return)",
                "v(clk)"]
     vectors += [f"v({node})" for pair in pairs for node in pair]
@@ -1005,7 +1015,7 @@ def lock_deck(env, figures, band, trim, ic_lines, first, end):
                         f"tran {step:.4e} {end:.9e} 0 {step:.4e}", "wrdata short.txt v(xdut.clk) v(fb_clk)", "rusage all",
                         ".endc"])
     taps = " ".join(f"v(tap{index})" for index in range(TAPS))
-    vectors = f"v(ref_clk) v(fb_clk) v(clk_out) v(xdut.clk) i(vsupply) i(vline) i(v.xdut.vpump) {taps}"
+    vectors = f"v(ref_clk) v(fb_clk) v(clk_out) v(xdut.clk) i(vsupply) i(vline) i(v.xdut.vpump) i(varray) i(vload) {taps}"
     stimulus = reference(vdd, first, need(figures, "reference", "frequency_hz"))
     stimulus += [level("cp_preset", 0), release(vdd, "cp_hold", first + HOLD_AFTER_REFERENCE)]
     return ip_deck(env, "lock run", codes(band, trim), stimulus + ic_lines,
@@ -1090,7 +1100,9 @@ def lock_figures(folder, figures, vdd, first, released):
     span = time[-1] - start
     supply = -np.trapezoid(columns[inside, 4], time[inside]) / span
     line = -np.trapezoid(columns[inside, 5], time[inside]) / span
-    taps = [edges_of(time, columns[:, 7 + index], vdd) for index in range(TAPS)]
+    array = -np.trapezoid(columns[inside, 7], time[inside]) / span
+    load = -np.trapezoid(columns[inside, 8], time[inside]) / span
+    taps = [edges_of(time, columns[:, 9 + index], vdd) for index in range(TAPS)]
     taps = [edges[edges > start] for edges in taps]
     output = edges_of(time, columns[:, 2], vdd)
     output = output[output > start]
@@ -1099,10 +1111,87 @@ def lock_figures(folder, figures, vdd, first, released):
         raise RunError(f"clk_out has {output.size} edges in the last {LOCK_CYCLES // 2} reference cycles, not {count}")
     return {"lock_run_phase_error_ps": float(np.max(np.abs(errors[-(LOCK_CYCLES // 2):]))),
             "count_errors": int(count_errors), "correction_sign": int(sign),
-            "skew_ps": float(measure.skew_ps(taps)), "power_mw": float(1e3 * vdd * (supply + line)),
-            "driver_power_mw": float(1e3 * vdd * line),
+            "skew_ps": float(measure.skew_ps(taps)), "power_mw": float(1e3 * vdd * (supply + line + array)),
+            "driver_power_mw": float(1e3 * vdd * line), "array_power_mw": float(1e3 * vdd * array),
+            "vdd_pin_power_mw": float(1e3 * vdd * supply), "load_power_mw": float(1e3 * vdd * load),
             "spur_dbc": measure.spur_dbc(output[:count], hertz), "output_mhz": 1e-6 / measure.period(output),
             "lock_start_error_ps": float(errors[0]), "pump_charge_fc": charge * 1e15}
+
+
+# line off
+
+def line_off_deck(env):
+    """The line's blocks at their operating point with line_en low, the clock held at a level and the trim at its
+    reset code."""
+    vdd = env["vdd"]
+    lines, _ = line_blocks(env)
+    title = ("line off: driver, tap array and detector at their operating point with line_en low, to which the whole "
+             "IP's figure adds the lock run's vdd pin")
+    text = heading(env, title, (env["cells"],))
+    text += [f"vline vdd_line 0 {vdd}", f"varray vdd_array 0 {vdd}",
+             f"vringp ringp 0 {HELD_RING_V}", "vringn ringn 0 0",
+             f"rringp ringp outp {RING_OHMS:g}", f"rringn ringn outn {RING_OHMS:g}"]
+    text += [level(net, vdd * value) for net, value in codes(0, RESET_CODE, line_en=0).items() if not net.startswith("band")]
+    text += lines + next_stages(vdd)
+    printed = [f"i({source})" for source in OFF_SUPPLIES] + ["v(clk)"] + [f"v(tap{index})" for index in range(TAPS)]
+    control = [".control", "set num_threads=1", "op", "echo line_off_begin", f"print {' '.join(printed)}",
+               "echo line_off_end", "rusage all", ".endc"]
+    return "\n".join(text + control + [".end", ""])
+
+
+def line_off_values(log):
+    """Every value that the line-off run printed between its markers, by vector name."""
+    found = re.findall(r"(?ms)^line_off_begin\s*\n(.*?)^line_off_end\s*$", log)
+    if len(found) != 1:
+        raise RunError(f"the line-off run printed {len(found)} operating points, not one")
+    values = {}
+    for line in found[0].splitlines():
+        match = re.fullmatch(r"\s*([iv]\([\w.]+\))\s*=\s*(\S+)\s*", line)
+        try:
+            value = float(match[2]) if match else np.nan
+        except ValueError:
+            value = np.nan
+        if not np.isfinite(value):
+            raise RunError(f"the line-off run printed a line that is not a value: {line.strip()!r}")
+        if match[1] in values:
+            raise RunError(f"the line-off run printed {match[1]} twice")
+        values[match[1]] = value
+    return values
+
+
+def line_off_figures(values, vdd):
+    """Power of the driver and of the array with the detector, and the highest tap, from the operating point."""
+    needed = ["i(vline)", "i(varray)", "v(clk)"] + [f"v(tap{index})" for index in range(TAPS)]
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise RunError(f"the line-off run printed no {', '.join(missing)}")
+    if HELD_CLOCK_SHARE * vdd < values["v(clk)"] < (1 - HELD_CLOCK_SHARE) * vdd:
+        raise RunError(f"the clock rests at {values['v(clk)']:.3f} V, not at a logic level")
+    levels = [values[f"v(tap{index})"] for index in range(TAPS)]
+    highest = int(np.argmax(levels))
+    # a source that delivers current reads negative
+    return {"driver_power_line_off_mw": -1e3 * vdd * values["i(vline)"],
+            "array_power_line_off_mw": -1e3 * vdd * values["i(varray)"],
+            "tap_off_level_v": levels[highest], "tap_off_highest_tap": highest}
+
+
+def line_off_power(lock, off):
+    """Whole IP with the line off: every block on the vdd pin keeps running as in the lock run, and the driver,
+    array and detector draw what the operating point gives.
+
+    The lock run's vdd pin also holds the output gate driving clk_out, which is off (gate_en low) from reset to the
+    end of acquire, so the figure is slightly above that state's own.
+    """
+    try:
+        return lock["vdd_pin_power_mw"] + off["driver_power_line_off_mw"] + off["array_power_line_off_mw"]
+    except KeyError as missing:
+        raise RunError(f"the line-off power needs {missing}") from None
+
+
+def line_off_run(env, folder):
+    env = prepare(env, folder)
+    log, minutes = ngspice(folder, "line_off", line_off_deck(env))
+    return line_off_figures(line_off_values(log), env["vdd"]) | {"minutes": minutes}
 
 
 # stand-alone use under signoff, before the model bench exists
@@ -1146,11 +1235,13 @@ def main():
     settle = settling_run(env, folder, figures)
     trim = trim_search(env, folder, figures)
     lock = lock_run(env, folder, figures, trim["trim_code"])
-    for prefix, results in (("settle", settle), ("trim", trim), ("lock", lock)):
+    off = line_off_run(env, folder)
+    off["power_line_off_mw"] = line_off_power(lock, off)
+    for prefix, results in (("settle", settle), ("trim", trim), ("lock", lock), ("line_off", off)):
         for name, value in results.items():
             if np.ndim(value) == 0:
                 print(f"{prefix + '_' if name == 'minutes' else ''}{name} = {value:.6g}")
-    print(f"minutes = {settle['minutes'] + trim['minutes'] + lock['minutes']:.6g}")
+    print(f"minutes = {settle['minutes'] + trim['minutes'] + lock['minutes'] + off['minutes']:.6g}")
 
 
 if __name__ == "__main__":

@@ -103,6 +103,8 @@ module ostinato_logic (
     .clk_en          (clk_en),
     .force_band      (force_band),
     .force_trim      (force_trim),
+    .forced_band     (forced_band),
+    .forced_trim     (forced_trim),
     .band_code       (band_code),
     .trim_code       (trim_code),
     .cp_preset       (cp_preset),
@@ -140,14 +142,14 @@ module ostinato_logic (
     .lor           (lor)
   );
 
-  // codes in use, forced ones applied at once
+  // codes in use
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
       band <= 3'd4;
       trim <= 5'd16;
     end else begin
-      band <= force_band ? forced_band : band_code;
-      trim <= force_trim ? forced_trim : trim_code;
+      band <= band_code;
+      trim <= trim_code;
     end
   end
 

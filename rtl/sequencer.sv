@@ -11,6 +11,8 @@ module sequencer (
   input  logic       clk_en,
   input  logic       force_band,
   input  logic       force_trim,
+  input  logic [2:0] forced_band,
+  input  logic [4:0] forced_trim,
   output logic [2:0] band_code,
   output logic [4:0] trim_code,
   output logic       cp_preset,
@@ -59,6 +61,11 @@ module sequencer (
   logic       lost_previous;
   logic [3:0] high_samples;
   logic [15:0] ready_age;
+  logic       band_forced;
+  logic       trim_forced;
+  logic [2:0] band_forced_to;
+  logic [4:0] trim_forced_to;
+  logic       force_changed;
 
   logic       step_bad;
   logic       count_fault;
@@ -68,6 +75,8 @@ module sequencer (
 
   logic [2:0] best_band;
   logic [6:0] best_error;
+  logic [2:0] nearest_band;
+  logic [6:0] nearest_error;
   logic [2:0] neighbour;
   logic [6:0] spacing;
   logic       search_pass;
@@ -88,6 +97,12 @@ module sequencer (
   assign window_error = (window_total > 9'd127) ? 7'd127 : distance(window_total[6:0], TARGET_COUNT);
   assign in_capture   = !window_bad && !step_bad && window_error <= CAPTURE_RANGE;
 
+  // A forced code is compared only while its force bit is set, so the codes can
+  // be written ahead of the force bits without a return to settle.
+  assign force_changed = force_band != band_forced || force_trim != trim_forced
+                         || (force_band && forced_band != band_forced_to)
+                         || (force_trim && forced_trim != trim_forced_to);
+
   // band nearest 800 MHz, judged against half the spacing to its neighbour
   always_comb begin
     best_band  = 3'd0;
@@ -98,12 +113,27 @@ module sequencer (
         best_error = distance(band_count[band], TARGET_COUNT);
       end
     end
-    if (band_count[best_band] < TARGET_COUNT ? best_band != 3'd7 : best_band == 3'd0)
-      neighbour = best_band + 3'd1;
+  end
+
+  // The choice is registered before the spacing is judged, because the whole
+  // search in one cycle missed the ref_clk period at the slow corner.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      nearest_band  <= '0;
+      nearest_error <= '0;
+    end else if (choosing) begin
+      nearest_band  <= best_band;
+      nearest_error <= best_error;
+    end
+  end
+
+  always_comb begin
+    if (band_count[nearest_band] < TARGET_COUNT ? nearest_band != 3'd7 : nearest_band == 3'd0)
+      neighbour = nearest_band + 3'd1;
     else
-      neighbour = best_band - 3'd1;
-    spacing     = distance(band_count[neighbour], band_count[best_band]);
-    search_pass = {best_error, 1'b0} <= {1'b0, spacing};
+      neighbour = nearest_band - 3'd1;
+    spacing     = distance(band_count[neighbour], band_count[nearest_band]);
+    search_pass = {nearest_error, 1'b0} <= {1'b0, spacing};
   end
 
   // trim steps of 16 cycles after the ring-up wait: 8 to wait, 8 to sample
@@ -130,13 +160,19 @@ module sequencer (
       lost_previous   <= 1'b1;
       high_samples    <= '0;
       ready_age       <= '0;
+      band_forced     <= 1'b0;
+      trim_forced     <= 1'b0;
+      band_forced_to  <= 3'd4;
+      trim_forced_to  <= 5'd16;
       band_fail       <= 1'b0;
       trim_fail       <= 1'b0;
     end else begin
       lost_previous <= reference_lost;
       timer         <= timer + 9'd1;
 
-      if (restart) begin
+      // A change of the forces after settle restarts as a write of restart does,
+      // so a search never mixes forced and searched codes.
+      if (restart || (state != RESET && state != SETTLE && force_changed)) begin
         state     <= SETTLE;
         timer     <= '0;
         retried   <= 1'b0;
@@ -153,9 +189,15 @@ module sequencer (
             if (reference_lost) begin
               timer <= '0;
             end else if (timer == SETTLE_LAST) begin
-              timer <= '0;
+              timer          <= '0;
+              band_forced    <= force_band;
+              trim_forced    <= force_trim;
+              band_forced_to <= forced_band;
+              trim_forced_to <= forced_trim;
+              if (force_trim) trim_code <= forced_trim;
               if (force_band) begin
-                state <= ACQUIRE;
+                state     <= ACQUIRE;
+                band_code <= forced_band;
               end else begin
                 state      <= BAND_SEARCH;
                 band_index <= '0;
@@ -170,13 +212,15 @@ module sequencer (
               state <= SETTLE;
               timer <= '0;
             end else if (choosing) begin
-              timer     <= '0;
-              band_code <= best_band;
-              if (search_pass) begin
-                state <= ACQUIRE;
-              end else begin
-                state     <= FAILED;
-                band_fail <= 1'b1;
+              if (timer == 9'd1) begin
+                timer     <= '0;
+                band_code <= nearest_band;
+                if (search_pass) begin
+                  state <= ACQUIRE;
+                end else begin
+                  state     <= FAILED;
+                  band_fail <= 1'b1;
+                end
               end
             end else if (timer < BAND_WAIT) begin
               window_count <= '0;
@@ -207,7 +251,7 @@ module sequencer (
               timer        <= '0;
               line_on      <= 1'b1;
               high_samples <= '0;
-              if (!force_trim) trim_code <= 5'd16;
+              if (!trim_forced) trim_code <= 5'd16;
             end else if (timer == ACQUIRE_LIMIT - 9'd1) begin
               timer <= '0;
               if (retried) begin
@@ -235,7 +279,7 @@ module sequencer (
                 retried <= 1'b1;
               end
             end else if (timer >= RING_UP) begin
-              if (force_trim) begin
+              if (trim_forced) begin
                 state     <= READY;
                 timer     <= '0;
                 ready_age <= '0;
@@ -262,11 +306,15 @@ module sequencer (
             // ready has held for 65535 cycles (1.3 ms), which proves the band.
             if (ready_age != READY_PROVED) ready_age <= ready_age + 16'd1;
             if (ready_age == READY_PROVED - 16'd1) retried <= 1'b0;
-            if (reference_lost) begin
+
+            // After a short reference gap the first feedback step can be out of
+            // range before the reference watch is seen, so a bad step or a
+            // stopped fb_clk holds the codes instead of searching the bands.
+            if (reference_lost || count_fault) begin
               state           <= HOLDOVER;
               timer           <= '0;
               holdover_preset <= 1'b0;
-            end else if (lock_lost || count_fault) begin
+            end else if (lock_lost) begin
               timer     <= '0;
               ready_age <= '0;
               if (ready_age == READY_PROVED) begin

@@ -3,8 +3,10 @@ import math
 from collections import namedtuple
 
 import cocotb
+import numpy as np
 from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
+from scipy.linalg import expm
 
 import plant
 
@@ -16,7 +18,7 @@ STATE_NAMES = ("reset", "settle", "band search", "acquire", "trim", "ready", "ho
 
 CONTROL, FORCED, CODES, STATUS = range(4)
 
-Sample = namedtuple("Sample", "time state trim ready locked preset hold")
+Sample = namedtuple("Sample", "time state band trim ready locked preset hold")
 
 
 def window_count(figures, band, vctrl=None):
@@ -32,7 +34,7 @@ def expected_band(figures):
 
 
 def expected_trim(figures):
-    return min(max(math.ceil(figures.zero_code) - 1, 0), 31)
+    return min(max(math.ceil(figures.zero_code + figures.detector_offset_codes) - 1, 0), 31)
 
 
 def vreg_for(figures, band, frequency):
@@ -56,14 +58,50 @@ def scaled_bands(figures, scale):
     return dataclasses.replace(figures, band_hz=bands)
 
 
+def preset_hz(figures, band):
+    return plant.ring_hz(figures, band, plant.vreg_at(figures, figures.preset_v))
+
+
+def first_edge_under_preset(figures, vctrl_v, band=4, step_s=0.1e-9, limit_s=2e-6):
+    # The filter, preset and regulator solved as one linear system by its
+    # matrix exponential, and the ring's phase summed over its steps, give the
+    # first fb_clk rise from a start at vctrl_v, half a feedback cycle in.
+    r, c1, c2 = figures.r_ohm, figures.c1_f, figures.c2_f
+    conductance = plant.preset_conductance(figures)
+    pole = 2.0 * math.pi * figures.regulator_pole_hz
+    gain, preset = figures.regulator_gain, figures.preset_v
+    system = np.array([
+        [-(1.0 / r + conductance) / c2, 1.0 / (r * c2), 0.0, (conductance * preset + figures.hold_leakage_a) / c2],
+        [1.0 / (r * c1), -1.0 / (r * c1), 0.0, 0.0],
+        [pole * gain, 0.0, -pole, pole * (preset + figures.regulator_offset_v - gain * preset)],
+        [0.0, 0.0, 0.0, 0.0],
+    ])
+    step = expm(system * step_s)
+    state = np.array([vctrl_v, vctrl_v, plant.vreg_at(figures, vctrl_v), 1.0])
+    phase, time = 0.0, 0.0
+    frequency = plant.ring_hz(figures, band, state[2])
+    start_s = None
+    while time < limit_s:
+        state = step @ state
+        following = plant.ring_hz(figures, band, state[2])
+        if start_s is None and following > 0:
+            start_s = time + step_s
+        advance = (frequency + following) / 2 * step_s
+        if phase + advance >= figures.divide / 2:
+            return start_s, time + step_s * (figures.divide / 2 - phase) / advance
+        phase, frequency, time = phase + advance, following, time + step_s
+    return start_s, None
+
+
 class ClosedLoop:
-    def __init__(self, dut, figures, vctrl_v=None):
+    def __init__(self, dut, figures, vctrl_v=None, **options):
         self.dut = dut
-        self.plant = plant.Plant(figures, vctrl_v=vctrl_v)
+        self.plant = plant.Plant(figures, vctrl_v=vctrl_v, **options)
         self.reference_on = True
         self.next_tick = None
         self.missing_from = None
         self.feedback_rises = []
+        self.reference_rises = []
         self.history = []
         self.trim_changes = []
         self.release_ps = None
@@ -87,8 +125,9 @@ class ClosedLoop:
             controls = self.controls()
             if self.history and controls["trim"] != self.history[-1].trim:
                 self.trim_changes.append((tick, controls["trim"]))
-            self.history.append(Sample(tick, int(dut.state.value), controls["trim"], int(dut.ready.value),
-                                       int(dut.locked.value), controls["preset"], controls["hold"]))
+            self.history.append(Sample(tick, int(dut.state.value), controls["band"], controls["trim"],
+                                       int(dut.ready.value), int(dut.locked.value), controls["preset"],
+                                       controls["hold"]))
             self.plant.set_controls(**controls)
             dut.det_early.value = int(self.plant.det_early(tick * 1e-12))
 
@@ -113,6 +152,8 @@ class ClosedLoop:
                         self.feedback_rises.append(time)
                 else:
                     dut.ref_clk.value = level
+                    if level:
+                        self.reference_rises.append(time)
             tick += PERIOD_PS
             delay = tick - get_sim_time("ps")
             if delay > 0:
@@ -132,11 +173,30 @@ class ClosedLoop:
     def states_since(self, start_ps):
         return [sample.state for sample in self.since(start_ps)]
 
+    def path_since(self, start_ps):
+        path = []
+        for state in self.states_since(start_ps):
+            if not path or path[-1] != state:
+                path.append(state)
+        return path
+
+    # A gap starts at the next reference period, so a call at a falling edge
+    # of ref_clk followed by a wait of whole periods misses exactly that many edges.
+    async def reference_gap(self, edges):
+        self.stop_reference()
+        await Timer(edges * PERIOD_PS, "ps")
+        self.restore_reference()
+
+    def missing_edges(self, after_ps):
+        rises = [time for time in self.reference_rises if time >= after_ps]
+        gaps = [int((later - earlier) // PERIOD_PS) - 1 for earlier, later in zip(rises, rises[1:])]
+        return [gap for gap in gaps if gap]
+
 
 _driver = None
 
 
-async def start(dut, figures, reset_cycles=10, vctrl_v=None):
+async def start(dut, figures, reset_cycles=10, vctrl_v=None, **options):
     # one driver at a time: the previous case's loop would go on driving the clocks
     global _driver
     if _driver is not None:
@@ -154,7 +214,7 @@ async def start(dut, figures, reset_cycles=10, vctrl_v=None):
     dut.reg_write_data.value = 0
     dut.ref_clk.value = 0
     dut.fb_clk.value = 0
-    loop = ClosedLoop(dut, figures, vctrl_v)
+    loop = ClosedLoop(dut, figures, vctrl_v, **options)
     _driver = cocotb.start_soon(loop.run())
     await Timer(reset_cycles * PERIOD_PS + PERIOD_PS // 4, "ps")
     dut.rst_n.value = 1

@@ -4,13 +4,14 @@ import os
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 import plant
 from closed_loop import (ACQUIRE, BAND_SEARCH, CODES, CONTROL, FAILED, FORCED, HOLDOVER, PERIOD_PS, READY,
-                         SETTLE, STATE_NAMES, STATUS, TRIM, cycles, expected_band, expected_trim, railed,
-                         read_register, scaled_bands, start, wait_ready, wait_state, window_count, write_register)
+                         RESET, SETTLE, STATE_NAMES, STATUS, TRIM, cycles, expected_band, expected_trim,
+                         first_edge_under_preset, preset_hz, railed, read_register, scaled_bands, start, wait_ready,
+                         wait_state, window_count, write_register)
 
 CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
 
@@ -21,6 +22,13 @@ CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
 # With fb_clk faster than the reference the first of these falls before the
 # missing edge, so five are seen after it.
 HOLD_EDGES = 6
+
+RING_UP = 16
+MAJORITY = 5
+
+SEARCH_PATH = [SETTLE, BAND_SEARCH, ACQUIRE, TRIM, READY]
+FORCED_PATH = [SETTLE, ACQUIRE, TRIM, READY]
+HOLDOVER_PATH = [HOLDOVER, ACQUIRE, TRIM, READY]
 
 
 def corner(name):
@@ -51,6 +59,10 @@ def check_trim_pacing(loop):
     spacing = {later - earlier for earlier, later in zip(changes, changes[1:])}
     assert len(changes) >= 4, f"only {len(changes)} trim steps seen"
     assert spacing == {16 * PERIOD_PS}, f"trim steps {sorted(spacing)} ps apart, expected 16 reference cycles"
+
+
+def path_names(path):
+    return " > ".join(STATE_NAMES[state] for state in path)
 
 
 def ready_spans(loop):
@@ -110,18 +122,16 @@ async def cold_start_ring_stopped(dut):
     # power-up with vctrl at 0 V, so the ring and the fb_clk domain start only
     # once the preset has raised vreg past the ring's stop
     figures = corner("tt")
+    assert preset_hz(figures, 4) > 0 and plant.ring_hz(figures, 4, plant.vreg_at(figures, 0.0)) == 0.0
+    ring_start, expected = first_edge_under_preset(figures, 0.0)
+    assert expected is not None, "no fb_clk edge within 2 us of the preset from 0 V"
+
     loop = await start(dut, figures, vctrl_v=0.0)
     assert await wait_ready(loop, 60) is not None, "no ready from a stopped ring"
     first = (loop.feedback_rises[0] - loop.history[0].time) / 1e3
-
-    # a copy of the plant under the preset alone gives the time at which vreg passes the ring's stop
-    alone = plant.Plant(figures, vctrl_v=0.0)
-    while alone.ring_hz(alone.vreg) == 0 and alone.time < 2e-6:
-        alone.advance(alone.time + 0.5e-9)
-    ring_start = alone.time * 1e9
-    dut._log.info(f"first fb_clk edge {first:.1f} ns after the start at 0 V, ring able to run from {ring_start:.1f} ns")
-    assert ring_start > 0, "the ring could run at vctrl 0 V"
-    assert first >= ring_start, "fb_clk ran before vreg reached the ring's stop"
+    dut._log.info(f"first fb_clk edge {first:.2f} ns after the start at 0 V, {expected * 1e9:.2f} ns from the "
+                  f"figures, ring able to run from {ring_start * 1e9:.2f} ns")
+    assert abs(first - expected * 1e9) < 0.1, "first fb_clk edge off the preset's own response"
     assert int(dut.lor.value) == 0, "lor set at power-up"
     check_codes(dut, figures)
 
@@ -140,13 +150,23 @@ async def edges_to_hold(loop):
     return count
 
 
-async def check_held(loop, duration_us):
+async def check_held(loop, duration_us, frequency=None):
+    # The sequencer holds in settle and band search by itself, so there the
+    # watch's own flag is checked, and the ring must keep the preset's
+    # frequency in the band in use.
     dut = loop.dut
-    end = get_sim_time("ps") + round(duration_us * 1e6)
+    begin = get_sim_time("ps")
+    end = begin + round(duration_us * 1e6)
     while get_sim_time("ps") < end:
         await RisingEdge(dut.fb_clk)
         await ReadOnly()
         assert int(dut.cp_hold.value) == 1 and int(dut.gate_en.value) == 0, "hold released during the gap"
+        assert int(dut.reference_lost_fb.value) == 1, "reference watch cleared during the gap"
+    if frequency is not None:
+        count = len([time for time in loop.feedback_rises if begin < time <= end])
+        expected = frequency / loop.plant.figures.divide * duration_us * 1e-6
+        dut._log.info(f"{count} fb_clk edges in the gap, {expected:.1f} at the preset")
+        assert abs(count - expected) <= 1, f"{count} fb_clk edges in the gap, expected {expected:.1f} at the preset"
 
 
 async def reference_stop(dut, state, into_cycles):
@@ -155,11 +175,17 @@ async def reference_stop(dut, state, into_cycles):
     assert await wait_state(loop, state, 40) is not None, f"{STATE_NAMES[state]} never reached"
     await cycles(loop, into_cycles)
 
+    frequency = None
+    if state in (SETTLE, BAND_SEARCH):
+        band = 4 if state == SETTLE else (into_cycles // 38)
+        assert int(dut.band.value) == band, f"band {int(dut.band.value)} in use, expected {band}"
+        frequency = preset_hz(figures, band)
+
     loop.stop_reference()
     edges = await edges_to_hold(loop)
     dut._log.info(f"reference stopped in {STATE_NAMES[state]}: held at fb_clk edge {edges}")
     assert edges <= HOLD_EDGES, f"cp_hold and gate_en changed only at fb_clk edge {edges}"
-    await check_held(loop, 2)
+    await check_held(loop, 2, frequency)
 
     loop.restore_reference()
     returned = get_sim_time("ps")
@@ -368,28 +394,30 @@ async def hold_with_preset(dut):
 
 @cocotb.test()
 async def register_force(dut):
+    # codes forced in settle take effect when settle ends
     figures = corner("tt")
     loop = await start(dut, figures)
     await cycles(loop, 4)
     await write_register(dut, FORCED, (5 << 5) | 9)
     await write_register(dut, CONTROL, 0b1110)
     await cycles(loop, 3)
-    assert (int(dut.band.value), int(dut.trim.value)) == (5, 9), "forced codes not in use"
-    forced_at = get_sim_time("ps")
+    assert int(dut.state.value) == SETTLE
+    assert (int(dut.band.value), int(dut.trim.value)) == (4, 16), "forced codes in use before settle ended"
 
     assert await wait_ready(loop, 60) is not None, "no ready with band 5 forced"
     assert BAND_SEARCH not in loop.states_since(loop.release_ps), "band search ran with the band forced"
-    trims = {sample.trim for sample in loop.since(forced_at)}
-    assert trims == {9}, f"trim moved to {sorted(trims)} while forced"
+    left_settle = next(sample.time for sample in loop.history if sample.state == ACQUIRE)
+    codes = {(sample.band, sample.trim) for sample in loop.since(left_settle + PERIOD_PS)}
+    assert codes == {(5, 9)}, f"codes {sorted(codes)} in use after settle with band 5 and trim 9 forced"
     assert await read_register(dut, CODES) == (5 << 5) | 9
     assert await read_register(dut, FORCED) == (5 << 5) | 9
     assert await read_register(dut, CONTROL) == 0b1110
     status = await read_register(dut, STATUS)
     assert status >> 5 == READY and status & 0b101 == 0b101, f"status {status:#04x}"
 
-    await write_register(dut, CONTROL, 0b0011)
     restarted = get_sim_time("ps")
-    assert await wait_state(loop, READY, 60, after_ps=restarted + 4 * PERIOD_PS) is not None, "no ready after restart"
+    await write_register(dut, CONTROL, 0b0011)
+    assert await ready_again(loop, 60) is not None, "no ready after restart"
     assert BAND_SEARCH in loop.states_since(restarted), "restart did not search the bands"
     check_codes(dut, figures)
 
@@ -410,3 +438,212 @@ async def register_clk_en(dut):
     assert int(dut.gate_en.value) == 1, "gate_en low with clk_en set"
     status = await read_register(dut, STATUS)
     assert status == (READY << 5) | 0b101, f"status {status:#04x}"
+
+
+async def ready_again(loop, limit_us):
+    # the codes in use follow the state by one cycle
+    others = [state for state in range(len(STATE_NAMES)) if state != READY]
+    if int(loop.dut.state.value) == READY and await wait_state(loop, others, limit_us) is None:
+        return None
+    ready_at = await wait_state(loop, READY, limit_us)
+    if ready_at is not None:
+        await cycles(loop, 2)
+    return ready_at
+
+
+# forced codes, read when settle ends
+
+async def force_codes(loop, band, trim, written_in):
+    dut = loop.dut
+    before = (int(dut.band.value), int(dut.trim.value))
+    began = get_sim_time("ps")
+    await write_register(dut, FORCED, (band << 5) | trim)
+    await write_register(dut, CONTROL, 0b1110)
+    written = get_sim_time("ps")
+    assert await ready_again(loop, 60) is not None, f"no ready with band {band} and trim {trim} forced"
+
+    path = loop.path_since(began)
+    dut._log.info(f"forced band {band}, trim {trim} in {STATE_NAMES[written_in]}: {path_names(path)}")
+    assert path == [written_in, *FORCED_PATH], f"path {path_names(path)} after the force"
+    settle = [sample for sample in loop.since(began) if sample.state == SETTLE]
+    assert settle[0].time - written <= 2 * PERIOD_PS, "settle entered late"
+    assert {(sample.band, sample.trim) for sample in settle} == {before}, "forced codes in use in settle"
+    left_settle = settle[-1].time + 2 * PERIOD_PS
+    codes = {(sample.band, sample.trim) for sample in loop.since(left_settle)}
+    assert codes == {(band, trim)}, f"codes {sorted(codes)} in use after settle, expected {(band, trim)}"
+    assert await read_register(dut, CODES) == (band << 5) | trim
+    assert int(dut.band_fail.value) == 0 and int(dut.trim_fail.value) == 0
+
+
+async def clear_force(loop, figures):
+    dut = loop.dut
+    cleared = get_sim_time("ps")
+    await write_register(dut, CONTROL, 0b0010)
+    assert await ready_again(loop, 60) is not None, "no ready after the clear"
+    path = loop.path_since(cleared)
+    dut._log.info(f"force cleared: {path_names(path)}, band {int(dut.band.value)}, trim {int(dut.trim.value)}")
+    assert path == [READY, *SEARCH_PATH], f"path {path_names(path)} after the force was cleared"
+    check_codes(dut, figures)
+    assert int(dut.band_fail.value) == 0 and int(dut.trim_fail.value) == 0
+
+
+@cocotb.test()
+async def force_in_band_search(dut):
+    figures = corner("tt")
+    loop = await start(dut, figures)
+    assert await wait_state(loop, BAND_SEARCH, 40) is not None, "band search never reached"
+    await cycles(loop, 3 * 38 + 20)
+    await force_codes(loop, 5, 9, BAND_SEARCH)
+    await clear_force(loop, figures)
+
+
+@cocotb.test()
+async def force_in_ready(dut):
+    figures = corner("tt")
+    loop = await start(dut, figures)
+    assert await wait_ready(loop, 60) is not None, "no ready before the force"
+
+    # a forced code that no force bit selects is not in use
+    await write_register(dut, FORCED, (2 << 5) | 3)
+    written = get_sim_time("ps")
+    await cycles(loop, 20)
+    assert loop.path_since(written) == [READY], "a forced code without its force bit left ready"
+
+    await force_codes(loop, 5, 9, READY)
+    await force_codes(loop, 3, 20, READY)
+    await clear_force(loop, figures)
+
+
+# reference gaps in ready
+
+async def gap_in_ready(loop, edges):
+    dut = loop.dut
+    band = int(dut.band.value)
+    began = get_sim_time("ps")
+    await loop.reference_gap(edges)
+    assert await ready_again(loop, 60) is not None, f"no ready after a gap of {edges} reference edges"
+    path = loop.path_since(began)
+    missing = loop.missing_edges(began - PERIOD_PS)
+    dut._log.info(f"gap of {missing} reference edges in ready: {path_names(path)}, "
+                  f"ready again {(get_sim_time('ps') - began) / 1e6:.2f} us after it")
+    assert missing == [edges], f"gaps of {missing} edges, expected one of {edges}"
+    assert path == [READY, *HOLDOVER_PATH], f"path {path_names(path)} after a gap of {edges} edges"
+    assert int(dut.band.value) == band, "band changed across the gap"
+    assert int(dut.band_fail.value) == 0, "band_fail set by a reference gap"
+
+
+@cocotb.test()
+async def gap_3_in_ready(dut):
+    figures = corner("tt")
+    loop = await start(dut, figures)
+    assert await wait_ready(loop, 60) is not None, "no ready before the gap"
+    await cycles(loop, 50)
+    await gap_in_ready(loop, 3)
+    check_codes(dut, figures)
+
+
+@cocotb.test()
+async def gap_5_in_ready(dut):
+    figures = corner("tt")
+    loop = await start(dut, figures)
+    assert await wait_ready(loop, 60) is not None, "no ready before the gap"
+    await cycles(loop, 50)
+    await gap_in_ready(loop, 5)
+    check_codes(dut, figures)
+
+
+@cocotb.test()
+async def gaps_after_retry(dut):
+    # A step of 0.25 V on both filter capacitors runs the ring about 50% fast
+    # until the pump pulls it back, so lock is lost in ready while every
+    # feedback step stays in range, and the band search is repeated.
+    figures = corner("tt")
+    loop = await start(dut, figures)
+    assert await wait_ready(loop, 60) is not None, "no ready before the kick"
+    await cycles(loop, 50)
+    kicked = get_sim_time("ps")
+    loop.plant.state[0] += 0.25
+    loop.plant.state[1] += 0.25
+    assert await ready_again(loop, 60) is not None, "no ready after the kick"
+    path = loop.path_since(kicked)
+    dut._log.info(f"lock lost in ready: {path_names(path)}")
+    assert path == [READY, *SEARCH_PATH], f"path {path_names(path)} after the loss of lock"
+    assert int(dut.u_sequencer.retried.value) == 1, "the loss of lock did not use the retry"
+
+    await cycles(loop, 50)
+    await gap_in_ready(loop, 3)
+    await cycles(loop, 50)
+    await gap_in_ready(loop, 5)
+    assert int(dut.u_sequencer.retried.value) == 1
+    check_codes(dut, figures)
+
+
+# band search and detector
+
+@cocotb.test()
+async def band_search_fails(dut):
+    base = corner("tt")
+    figures = scaled_bands(base, 24.0 / window_count(base, 7))
+    counts = [window_count(figures, band) for band in range(plant.BANDS)]
+    loop = await start(dut, figures)
+    assert await wait_state(loop, FAILED, 40) is not None, "no band_fail within 40 us"
+    searched = next(sample.time for sample in loop.history if sample.state == BAND_SEARCH)
+    failed = next(sample.time for sample in loop.history if sample.state == FAILED)
+    await Timer(2, "us")
+
+    path = loop.path_since(loop.history[0].time)
+    found = band_counts(dut)
+    dut._log.info(f"{path_names(path)} {(failed - loop.release_ps) / 1e3:.0f} ns after reset, band counts {found}, "
+                  f"from the plant {[round(value, 2) for value in counts]}")
+    assert path == [RESET, SETTLE, BAND_SEARCH, FAILED], f"path {path_names(path)}"
+    assert all(abs(count - value) < 1.0 for count, value in zip(found, counts)), "band counts off the preset"
+    assert int(dut.band_fail.value) == 1 and int(dut.band.value) == 7
+    cycles_searched = (failed - searched) // PERIOD_PS
+    assert cycles_searched == 8 * 38 + 2, f"band_fail {cycles_searched} cycles into band search, expected {8 * 38 + 2}"
+    assert not any(sample.locked or sample.ready for sample in loop.history)
+
+
+async def watch_trim_samples(dut, steps):
+    # the samples that the sequencer takes, read between edges
+    sequencer = dut.u_sequencer
+    while True:
+        await FallingEdge(dut.ref_clk)
+        if int(sequencer.state.value) != TRIM:
+            continue
+        timer = int(sequencer.timer.value)
+        elapsed = (timer - RING_UP) & 0x7F
+        if timer >= RING_UP and elapsed & 0x8:
+            steps.setdefault(elapsed >> 4, []).append(int(sequencer.det_early.value))
+
+
+@cocotb.test()
+async def detector_noisy(dut):
+    # The detector's noise is not measured: 0.5 code rms on its threshold
+    # makes samples disagree at the codes next to the threshold.
+    noise, tolerance = 0.5, 1.0
+    figures = corner("tt")
+    steps = {}
+    loop = await start(dut, figures, detector_noise_codes=noise, seed=14)
+    watcher = cocotb.start_soon(watch_trim_samples(dut, steps))
+    assert await wait_ready(loop, 60) is not None, "no ready with a noisy detector"
+    watcher.cancel()
+
+    trim = int(dut.trim.value)
+    code = 16
+    for step in range(5):
+        bit = 4 - step
+        assert len(steps.get(step, [])) == 8, f"trim step {step} took {len(steps.get(step, []))} samples"
+        if sum(steps[step]) < MAJORITY:
+            code &= ~(1 << bit)
+        if bit:
+            code |= 1 << (bit - 1)
+    mixed = {step: samples for step, samples in steps.items() if 0 < sum(samples) < 8}
+    minority = sum(min(sum(samples), 8 - sum(samples)) for samples in mixed.values())
+    dut._log.info(f"trim {trim}, zero code {figures.zero_code:.2f}, offset {figures.detector_offset_codes:.2f}, "
+                  f"{minority} disagreeing samples in steps {sorted(mixed)}, "
+                  f"{loop.plant.detector_flips} of {loop.plant.detector_calls} plant samples moved by the noise")
+    assert code == trim, f"trim {trim}, the majority of the samples gives {code}"
+    assert minority > 0, "no trim step saw samples that disagree"
+    assert abs(trim - figures.zero_code) <= abs(figures.detector_offset_codes) + tolerance, \
+        f"trim {trim} further than {abs(figures.detector_offset_codes) + tolerance:.2f} from the zero code"
+    assert int(dut.trim_fail.value) == 0 and int(dut.band_fail.value) == 0

@@ -133,6 +133,83 @@ def test_detector_after_ring_up():
     assert not loop.det_early(1e-6 + KNOWN.ring_up_s)
 
 
+def test_detector_threshold_carries_the_offset():
+    # zero code 16.3 and offset 0.2: early at 16, not at 17
+    loop = plant.Plant(KNOWN)
+    assert loop.threshold() == pytest.approx(16.5)
+    loop.set_controls(trim=16, line=True)
+    loop.advance(1e-6)
+    assert loop.det_early()
+    loop.set_controls(trim=17)
+    loop.advance(2e-6)
+    assert not loop.det_early()
+
+
+@pytest.mark.parametrize("noise, flipped", [(0.25, 0.0228), (0.5, 0.1587), (1.0, 0.3085)])
+@pytest.mark.parametrize("code", [16, 17])
+def test_detector_noise_flips_at_half_a_code(noise, flipped, code):
+    # half a code either side of the threshold a sample flips with the normal tail at 0.5 / noise
+    loop = plant.Plant(KNOWN, detector_noise_codes=noise, seed=3)
+    loop.set_controls(trim=code, line=True)
+    loop.advance(1e-6)
+    share = sum(loop.det_early() for _ in range(4000)) / 4000
+    assert share == pytest.approx(1.0 - flipped if code == 16 else flipped, abs=0.02)
+    assert loop.detector_flips == pytest.approx(4000 * flipped, abs=100)
+
+
+def test_detector_noise_repeats_with_its_seed():
+    def samples(seed):
+        loop = plant.Plant(KNOWN, detector_noise_codes=0.5, seed=seed)
+        loop.set_controls(trim=16, line=True)
+        loop.advance(1e-6)
+        return [loop.det_early() for _ in range(200)]
+    assert samples(5) == samples(5)
+    assert samples(5) != samples(6)
+
+
+def test_detector_noise_needs_a_seed():
+    with pytest.raises(ValueError):
+        plant.Plant(KNOWN, detector_noise_codes=0.5)
+
+
+def overlap_charge(figures):
+    # ring at 800 MHz with fb_clk rising on the reference edge at 20 ns, so
+    # up and down conduct together for the overlap alone
+    loop = plant.Plant(figures, vctrl_v=1.0, fb_phase=0.0)
+    loop.set_controls(band=4, preset=False, hold=False)
+    rises = rising_edges(loop, 39e-9, [PERIOD])
+    assert rises == [pytest.approx(PERIOD, abs=1e-15)]
+    return figures.c1_f * (loop.state[1] - 1.0) + figures.c2_f * (loop.state[0] - 1.0)
+
+
+@pytest.mark.parametrize("overlap", [250e-12, 500e-12])
+def test_pump_overlap_comes_from_the_figures(overlap):
+    figures = dataclasses.replace(KNOWN, up_a=12e-6, down_a=10e-6, pump_overlap_s=overlap)
+    assert overlap_charge(figures) == pytest.approx(2e-6 * overlap, rel=0.01)
+
+
+def test_missing_overlap_fails():
+    data = plant.load_dict(CASES / "logic_known_loop.toml")
+    del data["model"]["pump_overlap_s"]
+    with pytest.raises(plant.FiguresError, match=r"model\.pump_overlap_s"):
+        plant.figures_from_dict(data)
+
+
+def test_missing_detector_fails_unless_left_out():
+    data = plant.load_dict(CASES / "logic_known_loop.toml")
+    del data["detector"]
+    with pytest.raises(plant.FiguresError, match=r"\[detector\] is missing"):
+        plant.figures_from_dict(data)
+    assert plant.figures_from_dict(data, detector=False).detector_offset_codes == 0.0
+
+
+def test_offset_off_its_settled_code_fails():
+    data = plant.load_dict(CASES / "logic_known_loop.toml")
+    data["detector"]["settled_code"] = 15
+    with pytest.raises(plant.FiguresError, match="half a code above"):
+        plant.figures_from_dict(data)
+
+
 def test_missing_key_names_the_key():
     with pytest.raises(plant.FiguresError, match=r"filter\.r_ohm"):
         plant.load_figures(CASES / "logic_figures_missing_key.toml")
@@ -162,7 +239,11 @@ def test_text_in_place_of_a_number_fails():
         plant.figures_from_dict(data)
 
 
-def test_corner_figures_load():
-    figures = plant.load_figures(CASES / "plant_tt.toml")
+@pytest.mark.parametrize("corner, settled", [("tt", 16), ("slow", 9), ("fast", 28)])
+def test_corner_figures_load(corner, settled):
+    # the detector's threshold in the middle of the code that the taps bench settled on
+    figures = plant.load_figures(CASES / f"plant_{corner}.toml")
     assert figures.divide == 16
     assert len(figures.band_hz) == plant.BANDS
+    assert figures.zero_code + figures.detector_offset_codes == pytest.approx(settled + 0.5, abs=1e-3)
+    assert figures.pump_overlap_s > 0

@@ -236,7 +236,8 @@ def lock_waveform(folder, errors, pump_sign=-1, stretch=None, skew=(2.5e-12, -1.
     for ref, back in zip(reference[1:], feedback[1:]):
         pump[(time > min(ref, back)) & (time < max(ref, back))] = pump_sign * 10e-6
     columns = [train(time, reference, 10e-9), train(time, feedback, 10e-9), train(time, clock_edges + 0.1e-9, 0.6e-9),
-               train(time, clock_edges, 0.6e-9), np.full(time.size, -5e-3), np.full(time.size, -0.4e-3), pump]
+               train(time, clock_edges, 0.6e-9), np.full(time.size, -5e-3), np.full(time.size, -0.4e-3), pump,
+               np.full(time.size, -3e-3), np.full(time.size, -2e-3)]
     delays = np.zeros(16)
     delays[3], delays[11] = skew
     columns += [train(time, clock_edges + 0.4e-9 + delay, 0.6e-9) for delay in delays]
@@ -254,8 +255,11 @@ def test_lock_figures_of_a_known_run(tmp_path):
     assert found["correction_sign"] == 1
     assert found["pump_charge_fc"] == pytest.approx(-10e-6 * 200e-12 * sum(0.8 ** np.arange(1, 11)) * 1e15, rel=0.02)
     assert found["skew_ps"] == pytest.approx(4.0, abs=0.05)
-    assert found["power_mw"] == pytest.approx(1.8 * 5.4, rel=1e-3)
+    assert found["power_mw"] == pytest.approx(1.8 * 8.4, rel=1e-3)
     assert found["driver_power_mw"] == pytest.approx(1.8 * 0.4, rel=1e-3)
+    assert found["array_power_mw"] == pytest.approx(1.8 * 3.0, rel=1e-3)
+    assert found["vdd_pin_power_mw"] == pytest.approx(1.8 * 5.0, rel=1e-3)
+    assert found["load_power_mw"] == pytest.approx(1.8 * 2.0, rel=1e-3)
     assert found["output_mhz"] == pytest.approx(800, abs=0.5)
 
 

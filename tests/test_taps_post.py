@@ -100,6 +100,7 @@ def test_level_follows_supply():
 
 def test_script_prints_figures(tmp_path):
     write(tmp_path / "taps.txt", *bench())
+    (tmp_path / "run_kind.txt").write_text("sample\n")
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
@@ -188,3 +189,132 @@ def test_flat_tap_fails():
     columns[:, 5] = 0.0
     with pytest.raises(MeasureError):
         taps_post.figures(time, columns, SUPPLY)
+
+
+WAKE_STEP = 50e-12
+WAKE_ON = 2.5e-9
+
+
+def wake_waveforms(ramps, stop=800e-9, settled=0.85, depth=0.9):
+    """line_en rising at 2.5 ns and gates that ramp linearly onto their settled level, under a 0.1 V ripple.
+
+    ramps[gate] is the ramp's length in seconds, and a negative length ramps down from above. The ripple has whole
+    cycles in every window, so each cycle's mean follows the ramp alone.
+    """
+    time = np.arange(0, stop + WAKE_STEP / 2, WAKE_STEP)
+    after = np.clip(time - WAKE_ON, 0, None)
+    enable = SUPPLY * np.clip((time - WAKE_ON) / 100e-12 + 0.5, 0, 1)
+    columns = [enable]
+    for ramp in ramps:
+        sign = 1 if ramp > 0 else -1
+        gate = settled - sign * depth * np.clip(1 - after / abs(ramp), 0, None) + 0.1 * np.sin(2 * np.pi * after / T)
+        columns.append(np.where(time < WAKE_ON, settled - sign * depth, gate))
+    return time, np.column_stack(columns)
+
+
+def ramps(slow_gate=None, slow=300e-9):
+    lengths = [200e-9] * taps_post.GATES
+    lengths[1] = -150e-9
+    if slow_gate is not None:
+        lengths[slow_gate] = slow
+    return lengths
+
+
+def test_wake_of_known_ramps():
+    # a 0.9 V ramp over 200 ns leaves 10 mV at 197.8 ns, and the cycle that ends at 197.5 ns is the last one outside
+    assert taps_post.wake_ns(*wake_waveforms(ramps()), SUPPLY) == pytest.approx(197.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("slow_gate", [0, taps_post.GATES - 1])
+def test_slowest_gate_sets_wake(slow_gate):
+    # 300 ns leaves 10 mV at 296.7 ns, inside the cycle from 295 to 296.25 ns
+    assert taps_post.wake_ns(*wake_waveforms(ramps(slow_gate)), SUPPLY) == pytest.approx(296.25, abs=1e-6)
+
+
+def test_wake_from_above():
+    assert taps_post.wake_ns(*wake_waveforms(ramps(4, -300e-9)), SUPPLY) == pytest.approx(296.25, abs=1e-6)
+
+
+def test_wake_with_uneven_steps():
+    time, columns = wake_waveforms(ramps())
+    keep = np.ones(time.size, bool)
+    keep[1::3] = False
+    assert taps_post.wake_ns(time[keep], columns[keep], SUPPLY) == pytest.approx(197.5, abs=0.05)
+
+
+def test_wake_still_drifting_fails():
+    with pytest.raises(MeasureError, match="still moves"):
+        taps_post.wake_ns(*wake_waveforms(ramps(3, 820e-9)), SUPPLY)
+
+
+def test_wake_without_line_off_start_fails():
+    time, columns = wake_waveforms(ramps(), depth=0.005)
+    with pytest.raises(MeasureError, match="line-off"):
+        taps_post.wake_ns(time, columns, SUPPLY)
+
+
+def test_wake_without_enable_edge_fails():
+    time, columns = wake_waveforms(ramps())
+    columns[:, 0] = SUPPLY
+    with pytest.raises(MeasureError, match="line_en"):
+        taps_post.wake_ns(time, columns, SUPPLY)
+
+
+def test_wake_missing_gate_fails():
+    time, columns = wake_waveforms(ramps())
+    with pytest.raises(MeasureError, match="gates"):
+        taps_post.wake_ns(time, columns[:, :-1], SUPPLY)
+
+
+def test_wake_short_run_fails():
+    with pytest.raises(MeasureError, match="cycles"):
+        taps_post.wake_ns(*wake_waveforms(ramps(), stop=200e-9), SUPPLY)
+
+
+def test_nominal_run_prints_wake(tmp_path):
+    write(tmp_path / "taps.txt", *bench())
+    time, columns = wake_waveforms(ramps())
+    np.savetxt(tmp_path / "wake.txt", np.column_stack([time, columns]), fmt="% .10e")
+    (tmp_path / "run_kind.txt").write_text("nominal\n")
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(printed["receiver_wake_ns"]) == pytest.approx(197.5, abs=0.05)
+    assert float(printed["skew_ps"]) == pytest.approx(6.5, abs=1e-3)
+
+
+def test_nominal_run_without_wake_fails(tmp_path):
+    write(tmp_path / "taps.txt", *bench())
+    (tmp_path / "run_kind.txt").write_text("nominal\n")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "wake.txt" in result.stderr
+    assert result.stdout == ""
+
+
+def test_sample_prints_no_wake(tmp_path):
+    write(tmp_path / "taps.txt", *bench())
+    (tmp_path / "run_kind.txt").write_text("sample\n")
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "receiver_wake_ns" not in result.stdout
+
+
+@pytest.mark.parametrize("kind", [None, "", "nomnal"])
+def test_unknown_run_kind_fails(tmp_path, kind):
+    write(tmp_path / "taps.txt", *bench())
+    if kind is not None:
+        (tmp_path / "run_kind.txt").write_text(kind)
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "run_kind.txt" in result.stderr
+    assert result.stdout == ""
+
+
+def test_wake_through_a_wandering_gate():
+    # The replica's gate wanders by 2 mV with a period of 32 cycles, which whole 80 ns windows average out. Near
+    # 198 ns it sits 2 mV low, so its ramp leaves 10 mV at 198.2 ns, in the cycle that ends at 198.75 ns.
+    time, columns = wake_waveforms(ramps())
+    after = np.clip(time - WAKE_ON, 0, None)
+    columns[:, -1] += 0.002 * np.sign(np.sin(2 * np.pi * after / (32 * T) + 1e-9))
+    assert taps_post.wake_ns(time, columns, SUPPLY) == pytest.approx(198.75, abs=1e-6)

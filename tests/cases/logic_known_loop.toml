@@ -41,3 +41,10 @@ stop_v = 0.3
 [tank]
 zero_code = 16.3
 ring_up_s = 20e-9
+
+[model]
+pump_overlap_s = 250e-12
+
+[detector]
+settled_code = 16
+offset_codes = 0.2

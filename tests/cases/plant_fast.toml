@@ -1,4 +1,4 @@
-# figures from signoff sim signoff/ostinato.toml model --corner fast (schematic), written by model/bench.py into the run's figures.toml on the working tree of 2026-12-19 with the 14.2 kohm, 0.52 pF loop filter
+# written by tb/plant_files.py from the sign-off run of commit 3b7ca37: model bench model/fast/figures.toml, with tank.zero_code and [detector] from the taps bench's taps/fast/run.log
 corner = "fast"
 vdd_v = 1.89
 temperature_c = -40.0
@@ -8,53 +8,58 @@ frequency_hz = 5e+07
 divide = 16
 
 [pump]
-up_a = 9.65687e-06  # up current at vctrl = preset
-down_a = 9.71895e-06  # down current at vctrl = preset
-preset_v = 1.05137  # vctrl that cp_preset (with cp_hold) settles to
-preset_settle_s = 4.05097e-07  # time for the preset to bring vctrl from 0.6 V to within 10 mV
-hold_leakage_a = -2.87622e-12  # net current into vctrl with cp_hold on (negative lowers vctrl)
-rail_low_v = 0.154925  # lowest vctrl the pump can pull to, with its currents within 10 %
-rail_high_v = 1.70972  # highest
+up_a = 1.53651e-05  # up current at vctrl = preset
+down_a = 1.54042e-05  # down current at vctrl = preset
+preset_v = 1.04702  # vctrl that cp_preset (with cp_hold) settles to
+preset_settle_s = 3.33048e-07  # time for the preset to bring vctrl from 0.6 V to within 10 mV
+hold_leakage_a = -2.74777e-12  # net current into vctrl with cp_hold on (negative lowers vctrl)
+rail_low_v = 0.171825  # lowest vctrl the pump can pull to, with its currents within 10 %
+rail_high_v = 1.65057  # highest
 
 [filter]
-r_ohm = 12161.8  # series zero resistor
-c1_f = 5.22816e-11  # series capacitor
-c2_f = 4.52271e-13  # shunt capacitor
+r_ohm = 5090.99  # series zero resistor
+c1_f = 5.53555e-11  # series capacitor
+c2_f = 8.79543e-13  # shunt capacitor
 
 [regulator]
-gain = 0.999986  # dc gain from vctrl to vreg
-pole_hz = 6.58343e+07  # single-pole fit of vctrl to vreg
-offset_v = -4.45504e-05  # vreg minus vctrl at the preset
+gain = 0.999858  # dc gain from vctrl to vreg
+pole_hz = 6.77979e+07  # single-pole fit of vctrl to vreg
+offset_v = -0.000193395  # vreg minus vctrl at the preset
 
 [ring]
 vreg_v = [0.8, 0.9, 1.0, 1.1, 1.2, 1.3]  # vreg points of the tables below
-band0_hz = [3.25693e+08, 4.85752e+08, 6.53667e+08, 8.25565e+08, 9.97573e+08, 1.16582e+09]
-band1_hz = [3.52038e+08, 5.24081e+08, 7.0412e+08, 8.88077e+08, 1.07188e+09, 1.25144e+09]
+band0_hz = [3.25692e+08, 4.85751e+08, 6.53666e+08, 8.25565e+08, 9.97573e+08, 1.16582e+09]
+band1_hz = [3.52039e+08, 5.24081e+08, 7.0412e+08, 8.88077e+08, 1.07188e+09, 1.25144e+09]
 band2_hz = [3.82951e+08, 5.68859e+08, 7.62862e+08, 9.60657e+08, 1.15794e+09, 1.35041e+09]
-band3_hz = [4.19934e+08, 6.22158e+08, 8.32465e+08, 1.04631e+09, 1.25914e+09, 1.46642e+09]
+band3_hz = [4.19935e+08, 6.22158e+08, 8.32465e+08, 1.04631e+09, 1.25914e+09, 1.46642e+09]
 band4_hz = [4.64538e+08, 6.86049e+08, 9.15469e+08, 1.148e+09, 1.37885e+09, 1.60323e+09]
-band5_hz = [5.20112e+08, 7.65001e+08, 1.01729e+09, 1.27195e+09, 1.52394e+09, 1.76822e+09]
-band6_hz = [5.90491e+08, 8.64006e+08, 1.14389e+09, 1.42491e+09, 1.70182e+09, 1.96941e+09]
-band7_hz = [6.83112e+08, 9.92612e+08, 1.30639e+09, 1.61915e+09, 1.9256e+09, 2.22044e+09]
-band0_current_a = [0.000508903, 0.000882101, 0.00135407, 0.00191929, 0.0025722, 0.00330728]
-band1_current_a = [0.00050882, 0.000881967, 0.00135357, 0.00191808, 0.00256998, 0.00330373]
-band2_current_a = [0.00050875, 0.000881805, 0.00135294, 0.00191663, 0.00256733, 0.00329953]
-band3_current_a = [0.000508617, 0.000881484, 0.00135201, 0.00191463, 0.00256379, 0.00329391]
-band4_current_a = [0.000508502, 0.000881129, 0.00135089, 0.0019122, 0.00255945, 0.00328706]
-band5_current_a = [0.000508361, 0.000880615, 0.00134925, 0.00190864, 0.00255316, 0.00327718]
-band6_current_a = [0.000508169, 0.000879868, 0.00134697, 0.00190379, 0.00254467, 0.00326393]
-band7_current_a = [0.000507737, 0.000878635, 0.00134347, 0.00189651, 0.00253204, 0.00324434]
-stop_v = 0.633568  # vreg below which the slowest band stops oscillating
+band5_hz = [5.20114e+08, 7.65002e+08, 1.01729e+09, 1.27195e+09, 1.52394e+09, 1.76822e+09]
+band6_hz = [5.90487e+08, 8.64005e+08, 1.14389e+09, 1.42491e+09, 1.70182e+09, 1.96941e+09]
+band7_hz = [6.83126e+08, 9.92615e+08, 1.30639e+09, 1.61915e+09, 1.9256e+09, 2.22044e+09]
+band0_current_a = [0.000508896, 0.000882101, 0.00135407, 0.00191928, 0.0025722, 0.00330728]
+band1_current_a = [0.000508809, 0.000881967, 0.00135357, 0.00191808, 0.00256998, 0.00330374]
+band2_current_a = [0.000508746, 0.000881806, 0.00135294, 0.00191663, 0.00256733, 0.00329953]
+band3_current_a = [0.000508613, 0.000881485, 0.00135201, 0.00191463, 0.00256379, 0.00329391]
+band4_current_a = [0.000508498, 0.000881131, 0.00135089, 0.0019122, 0.00255945, 0.00328706]
+band5_current_a = [0.000508358, 0.000880617, 0.00134925, 0.00190864, 0.00255316, 0.00327718]
+band6_current_a = [0.000508159, 0.000879867, 0.00134697, 0.00190379, 0.00254467, 0.00326393]
+band7_current_a = [0.000507743, 0.000878639, 0.00134347, 0.00189651, 0.00253204, 0.00324434]
+stop_v = 0.499028  # vreg below which the slowest band stops oscillating
 
 [tank]
-zero_code = 19.8148  # trim code of zero tank phase at 800 MHz; det_early is high (add capacitance) below it
-ring_up_s = 8.10692e-09  # time for the line to settle after it is enabled or the code changes
+zero_code = 26.4159  # trim code of zero tank phase at 800 MHz, from the taps bench
+ring_up_s = 1.93395e-08  # time for the line to settle after it is enabled or the code changes
+model_zero_code = 22.9413  # the model bench's own zero code, not used by the plant
 
 [model]
 band = 1
 lock_vreg_v = 1.05225
-lock_vctrl_v = 1.05229
-gain_hz_per_v = 1.84168e+09
+lock_vctrl_v = 1.05244
+gain_hz_per_v = 1.84169e+09
 pump_overlap_s = 2.8e-10
 release_step_s = 2.5e-10
-release_current_a = [2.66425e-06, 9.24052e-06, 3.16971e-06, 1.01955e-06, 9.67314e-07, 9.8082e-07, 1.07014e-06, 1.09245e-06, 1.10955e-06, 1.07334e-06, 1.0186e-06, 1.03023e-06, 1.04185e-06, 1.05347e-06, 9.32473e-07, 6.78772e-07, 6.72962e-07, 6.67155e-07, 6.6135e-07, 6.55548e-07, 6.49748e-07, 6.18747e-07, 4.83928e-07, 4.71334e-07, 4.58744e-07, 4.4616e-07, 4.3358e-07, 4.21005e-07, 4.08435e-07, 3.95871e-07, 3.83311e-07, 3.70756e-07, 3.38311e-07, 3.02235e-07, 2.87805e-07, 2.73381e-07, 2.58963e-07, 2.4455e-07, 2.38167e-07, 2.40563e-07, 2.27254e-07, 2.1395e-07, 2.00652e-07, 1.87358e-07, 1.7407e-07, 1.60573e-07, 1.45748e-07, 1.32398e-07, 1.19053e-07, 1.05713e-07, 1.45275e-07, 1.34662e-07, 1.23703e-07, 1.12749e-07, 1.01798e-07, 9.61351e-08, 1.07194e-07, 9.74577e-08, 8.77257e-08, 7.79976e-08, 6.82732e-08, 5.85527e-08, 4.8836e-08, 3.91231e-08, 2.9414e-08, 1.97088e-08, 1.00073e-08, 3.89581e-08, 5.6783e-08, 4.99554e-08, 4.31306e-08, 3.63084e-08, 2.94889e-08, 2.2672e-08, 1.58579e-08, 9.04644e-09, 2.23766e-09, 1.22484e-08, 2.10277e-08, 1.56328e-08, 1.024e-08, 4.84928e-09, -5.39286e-10, -5.92573e-09, -1.13101e-08, -1.66923e-08, -2.20724e-08, -2.74504e-08, -3.04819e-09, 1.18306e-08, 8.62219e-09, 5.41507e-09, 2.20922e-09, -9.95383e-10, -4.19872e-09, -7.4008e-09, -1.06016e-08, -1.38012e-08, -1.69995e-08, -2.01965e-08, -1.18299e-08, -7.16057e-09, -9.51388e-09, -1.18663e-08, -1.42177e-08, -1.65683e-08, -1.89179e-08, -2.12666e-08, -2.36143e-08, -2.59612e-08, -2.83071e-08, -3.06521e-08, -1.43864e-08, -4.07282e-09, -5.06313e-09, -6.05304e-09, -7.04257e-09, -8.03171e-09, -9.02046e-09, -1.00088e-08, -1.09968e-08, -1.19844e-08, -1.29716e-08, -1.39584e-08, -1.32307e-08, -1.30509e-08, -1.39121e-08, -1.47729e-08, -1.56333e-08, -1.64934e-08, -1.73532e-08, -1.82126e-08, -1.90717e-08, -1.99305e-08, -2.07889e-08, -2.16469e-08, -1.12865e-08, -4.51417e-09, -4.55628e-09, -4.59837e-09, -4.64044e-09, -4.68249e-09, -4.72453e-09, -4.76656e-09, -4.80856e-09, -4.85055e-09, -4.89253e-09, -4.93449e-09, -8.43769e-09, -1.08337e-08, -1.1127e-08, -1.14203e-08, -1.17134e-08, -1.20064e-08, -1.22993e-08, -1.25921e-08, -1.28847e-08, -1.31773e-08, -1.34697e-08, -1.37621e-08, -6.30779e-09, -1.33138e-09, -1.0606e-09, -7.8993e-10, -5.19365e-10, -2.48907e-10, 2.14442e-11, 2.9169e-10, 5.61829e-10, 8.31862e-10, 1.10179e-09, 1.37161e-09, -4.00651e-09, -7.57809e-09, -7.71888e-09, -7.85962e-09, -8.0003e-09, -8.14092e-09, -8.28149e-09, -8.42201e-09, -8.56247e-09, -8.70287e-09, -8.84322e-09, -8.98352e-09, -2.70674e-09, 1.5174e-09, 1.84344e-09, 2.16935e-09, 2.49514e-09, 2.8208e-09, 3.14633e-09, 3.47173e-09, 3.79701e-09, 4.12216e-09, 4.44718e-09, 4.77207e-09, -1.26384e-09, -5.26519e-09, -5.40276e-09, -5.54028e-09, -5.67774e-09, -5.81515e-09, -5.9525e-09, -6.0898e-09, -6.22705e-09, -6.36424e-09, -6.50138e-09, -6.63846e-09, -7.38159e-10, 3.23095e-09, 3.53262e-09, 3.83417e-09, 4.1356e-09, 4.43691e-09, 4.7381e-09, 5.03918e-09, 5.34013e-09, 5.64097e-09, 5.94169e-09, 6.24229e-09, 7.26054e-11, -4.0275e-09, -4.19728e-09, -4.367e-09, -4.53666e-09, -4.70624e-09, -4.87576e-09, -5.04522e-09, -5.2146e-09, -5.38392e-09, -5.55318e-09, -5.72236e-09, 1.06496e-10, 4.01677e-09, 4.28351e-09, 4.55015e-09, 4.81668e-09, 5.08311e-09, 5.34943e-09, 5.61565e-09, 5.88177e-09, 6.14778e-09, 6.41368e-09, 6.67949e-09, 5.5977e-10, -3.51746e-09, -3.71585e-09, -3.91416e-09, -4.11239e-09, -4.31055e-09, -4.50862e-09, -4.70662e-09, -4.90454e-09, -5.10239e-09, -5.30015e-09, -5.49784e-09, 3.43025e-10, 4.25236e-09, 4.49357e-09, 4.7347e-09, 4.97573e-09, 5.21666e-09, 5.4575e-09, 5.69824e-09, 5.93889e-09, 6.17945e-09, 6.41991e-09, 6.66027e-09, 6.32299e-10, -3.39066e-09, -3.60594e-09, -3.82114e-09, -4.03625e-09, -4.25128e-09, -4.46622e-09, -4.68108e-09, -4.89586e-09, -5.11055e-09, -5.32515e-09, -5.53968e-09, 3.14779e-10, 4.22798e-09, 4.45459e-09, 4.68112e-09, 4.90755e-09, 5.1339e-09, 5.36016e-09, 5.58632e-09, 5.8124e-09, 6.03839e-09, 6.2643e-09, 6.49011e-09, 5.47882e-10, -3.42141e-09, -3.64394e-09, -3.86638e-09, -4.08874e-09, -4.31101e-09, -4.53319e-09, -4.75529e-09, -4.97729e-09, -5.19921e-09, -5.42105e-09, -5.64279e-09, 2.05828e-10, 4.11275e-09, 4.33225e-09, 4.55166e-09, 4.77099e-09, 4.99023e-09, 5.20938e-09, 5.42845e-09, 5.64743e-09, 5.86633e-09, 6.08514e-09, 6.30386e-09, 4.32056e-10, -3.4916e-09, -3.71558e-09, -3.93948e-09, -4.16328e-09, -4.387e-09, -4.61063e-09, -4.83417e-09, -5.05763e-09, -5.28099e-09, -5.50427e-09, -5.72746e-09, 9.67499e-11, 3.98661e-09, 4.203e-09, 4.4193e-09, 4.63552e-09, 4.85165e-09, 5.0677e-09, 5.28366e-09, 5.49954e-09, 5.71533e-09, 5.93104e-09, 6.14666e-09, 3.3311e-10, -3.55192e-09, -3.77454e-09, -3.99707e-09, -4.21952e-09, -4.44188e-09, -4.66415e-09, -4.88634e-09, -5.10843e-09, -5.33044e-09, -5.55237e-09, -5.7742e-09, 1.31796e-11, 3.87843e-09, 4.09339e-09, 4.30827e-09, 4.52307e-09, 4.73778e-09, 4.95241e-09, 5.16696e-09, 5.38142e-09, 5.59579e-09, 5.81009e-09, 6.02429e-09, 2.61928e-10, -3.58874e-09, -3.80895e-09, -4.02908e-09, -4.24912e-09, -4.46908e-09, -4.68895e-09, -4.90873e-09, -5.12842e-09, -5.34803e-09, -5.56756e-09, -5.78699e-09, -4.33548e-11, 3.79291e-09, 4.00692e-09, 4.22084e-09, 4.43469e-09, 4.64845e-09, 4.86212e-09, 5.07571e-09, 5.28922e-09, 5.50264e-09, 5.71598e-09, 5.92923e-09, 2.14837e-10, -3.60351e-09, -3.82112e-09, -4.03865e-09, -4.25609e-09, -4.47344e-09, -4.69071e-09, -4.9079e-09, -5.125e-09, -5.34201e-09, -5.55894e-09, -5.77578e-09]
+release_current_a = [7.18225e-06, 1.91595e-05, 6.02473e-06, 2.10427e-06, 1.79691e-06, 1.80176e-06, 1.7533e-06, 1.75398e-06, 1.75586e-06, 1.63517e-06, 1.50345e-06, 1.49179e-06, 1.48014e-06, 1.32239e-06, 9.62669e-07, 9.24667e-07, 8.86699e-07, 8.02661e-07, 6.92234e-07, 6.48067e-07, 6.03939e-07, 5.59851e-07, 5.18779e-07, 4.79594e-07, 4.36037e-07, 3.92518e-07, 3.49038e-07, 3.05597e-07, 3.10643e-07, 3.44044e-07, 3.07368e-07, 2.70725e-07, 2.34114e-07, 1.97536e-07, 1.6099e-07, 1.86004e-07, 1.77555e-07, 1.45782e-07, 1.14038e-07, 8.23212e-08, 5.06329e-08, 1.89728e-08, 9.73282e-08, 1.42761e-07, 1.21005e-07, 9.92682e-08, 7.75509e-08, 5.58529e-08, 3.41742e-08, 1.25146e-08, -9.12571e-09, -3.07468e-08, -5.23488e-08, -7.39316e-08, -4.76631e-09, 3.72367e-08, 2.38119e-08, 1.03991e-08, -3.00189e-09, -1.6391e-08, -2.97682e-08, -4.31335e-08, -5.6487e-08, -6.98287e-08, -8.31585e-08, -9.64765e-08, -3.3233e-08, 7.08885e-09, 6.40951e-10, -5.80123e-09, -1.22377e-08, -1.86685e-08, -2.50935e-08, -3.15129e-08, -3.79266e-08, -4.43345e-08, -5.07368e-08, -5.71335e-08, -3.22214e-08, -1.66817e-08, -2.02664e-08, -2.3848e-08, -2.74264e-08, -3.10016e-08, -3.45736e-08, -3.81425e-08, -4.17082e-08, -4.52708e-08, -4.88302e-08, -5.23864e-08, -2.5864e-08, -8.34879e-09, -9.21031e-09, -1.00711e-08, -1.0931e-08, -1.17903e-08, -1.26487e-08, -1.35064e-08, -1.43634e-08, -1.52195e-08, -1.6075e-08, -1.69296e-08, -1.63802e-08, -1.62505e-08, -1.69776e-08, -1.77041e-08, -1.84299e-08, -1.9155e-08, -1.98796e-08, -2.06034e-08, -2.13267e-08, -2.20493e-08, -2.27712e-08, -2.34925e-08, -1.11824e-08, -2.77549e-09, -2.33144e-09, -1.88778e-09, -1.44451e-09, -1.00164e-09, -5.59162e-10, -1.17075e-10, 3.2462e-10, 7.65924e-10, 1.20684e-09, 1.64736e-09, -5.63992e-09, -1.06125e-08, -1.08631e-08, -1.11135e-08, -1.13636e-08, -1.16136e-08, -1.18633e-08, -1.21127e-08, -1.2362e-08, -1.2611e-08, -1.28598e-08, -3.53201e-09, 2.95378e-09, 3.5621e-09, 4.16989e-09, 4.77713e-09, 5.38384e-09, 5.99001e-09, 6.59564e-09, 7.20074e-09, 7.80529e-09, 8.40931e-09, 5.12105e-09, -5.77387e-09, -5.99497e-09, -6.21587e-09, -6.43657e-09, -6.65708e-09, -6.8774e-09, -7.09751e-09, -7.31744e-09, -7.53717e-09, -7.7567e-09, -7.97604e-09, -4.7078e-09, 5.37646e-09, 5.89565e-09, 6.41438e-09, 6.93265e-09, 7.45046e-09, 7.96782e-09, 8.48471e-09, 9.00115e-09, 9.51712e-09, 1.00326e-08, 1.05477e-08, 7.198e-09, -3.70466e-09, -4.00867e-09, -4.31241e-09, -4.61589e-09, -4.91909e-09, -5.22203e-09, -5.52469e-09, -5.82709e-09, -6.12923e-09, -6.43109e-09, -6.73268e-09, -3.56569e-09, 6.38014e-09, 6.81326e-09, 7.24599e-09, 7.67834e-09, 8.11031e-09, 8.5419e-09, 8.9731e-09, 9.40392e-09, 9.83436e-09, 1.02644e-08, 1.06941e-08, 7.33541e-09, -3.42699e-09, -3.80001e-09, -4.1727e-09, -4.54506e-09, -4.91709e-09, -5.28879e-09, -5.66017e-09, -6.03121e-09, -6.40192e-09, -6.77231e-09, -7.14236e-09, -3.98705e-09, 6.05803e-09, 6.43487e-09, 6.81138e-09, 7.18756e-09, 7.5634e-09, 7.93891e-09, 8.31409e-09, 8.68893e-09, 9.06344e-09, 9.43762e-09, 9.81147e-09, 6.50515e-09, -3.99347e-09, -4.39928e-09, -4.80474e-09, -5.20984e-09, -5.61458e-09, -6.01896e-09, -6.42298e-09, -6.82665e-09, -7.22995e-09, -7.6329e-09, -8.03549e-09, -4.84902e-09, 5.35163e-09, 5.7095e-09, 6.06705e-09, 6.42428e-09, 6.78119e-09, 7.13779e-09, 7.49407e-09, 7.85004e-09, 8.20569e-09, 8.56102e-09, 8.91604e-09, 5.6842e-09, -4.5576e-09, -4.96246e-09, -5.36695e-09, -5.77109e-09, -6.17487e-09, -6.57829e-09, -6.98136e-09, -7.38406e-09, -7.78641e-09, -8.1884e-09, -8.59004e-09, -5.38031e-09, 4.8872e-09, 5.25074e-09, 5.61396e-09, 5.97685e-09, 6.33942e-09, 6.70167e-09, 7.0636e-09, 7.42521e-09, 7.7865e-09, 8.14747e-09, 8.50811e-09, 5.32954e-09, -4.76585e-09, -5.15501e-09, -5.54383e-09, -5.9323e-09, -6.32042e-09, -6.70821e-09, -7.09564e-09, -7.48274e-09, -7.86949e-09, -8.2559e-09, -8.64196e-09, -5.44087e-09, 4.77071e-09, 5.14466e-09, 5.51828e-09, 5.89157e-09, 6.26452e-09, 6.63714e-09, 7.00944e-09, 7.3814e-09, 7.75303e-09, 8.12434e-09, 8.49531e-09, 5.34188e-09, -4.69942e-09, -5.07515e-09, -5.45054e-09, -5.82559e-09, -6.20032e-09, -6.57471e-09, -6.94877e-09, -7.3225e-09, -7.6959e-09, -8.06897e-09, -8.4417e-09, -5.27304e-09, 4.81671e-09, 5.19427e-09, 5.5715e-09, 5.94839e-09, 6.32495e-09, 6.70118e-09, 7.07707e-09, 7.45263e-09, 7.82785e-09, 8.20274e-09, 8.5773e-09, 5.43681e-09, -4.57327e-09, -4.94343e-09, -5.31327e-09, -5.68278e-09, -6.05197e-09, -6.42083e-09, -6.78935e-09, -7.15756e-09, -7.52543e-09, -7.89298e-09, -8.26021e-09, -5.12866e-09, 4.84067e-09, 5.21471e-09, 5.58842e-09, 5.9618e-09, 6.33484e-09, 6.70756e-09, 7.07994e-09, 7.452e-09, 7.82372e-09, 8.19512e-09, 8.56619e-09, 5.44253e-09, -4.51097e-09, -4.88032e-09, -5.24934e-09, -5.61804e-09, -5.98641e-09, -6.35445e-09, -6.72216e-09, -7.08955e-09, -7.45662e-09, -7.82336e-09, -8.18977e-09, -5.0888e-09, 4.78858e-09, 5.15678e-09, 5.52466e-09, 5.89222e-09, 6.25945e-09, 6.62635e-09, 6.99292e-09, 7.35918e-09, 7.7251e-09, 8.09071e-09, 8.45599e-09, 5.35761e-09, -4.5099e-09, -4.87845e-09, -5.24667e-09, -5.61457e-09, -5.98214e-09, -6.34939e-09, -6.7163e-09, -7.0829e-09, -7.44917e-09, -7.81511e-09, -8.18073e-09, -5.10414e-09, 4.69968e-09, 5.06336e-09, 5.42671e-09, 5.78974e-09, 6.15244e-09, 6.51483e-09, 6.87689e-09, 7.23863e-09, 7.60005e-09, 7.96115e-09, 8.32194e-09, 5.25321e-09, -4.51791e-09, -4.88372e-09, -5.2492e-09, -5.61437e-09, -5.9792e-09, -6.34372e-09, -6.70791e-09, -7.07178e-09, -7.43533e-09, -7.79855e-09, -8.16145e-09]
+
+[detector]
+settled_code = 28  # code that the taps bench's search settled on
+offset_codes = 2.08414  # det_early is high below zero_code plus this offset

@@ -1,4 +1,4 @@
-# figures from signoff sim signoff/ostinato.toml model --corner tt (schematic), written by model/bench.py into the run's figures.toml on the working tree of 2026-12-19 with the 14.2 kohm, 0.52 pF loop filter
+# written by tb/plant_files.py from the sign-off run of commit 3b7ca37: model bench model/tt/figures.toml, with tank.zero_code and [detector] from the taps bench's taps/tt/run.log
 corner = "tt"
 vdd_v = 1.8
 temperature_c = 27.0
@@ -8,53 +8,58 @@ frequency_hz = 5e+07
 divide = 16
 
 [pump]
-up_a = 1.02175e-05  # up current at vctrl = preset
-down_a = 1.02413e-05  # down current at vctrl = preset
-preset_v = 1.05114  # vctrl that cp_preset (with cp_hold) settles to
-preset_settle_s = 4.59232e-07  # time for the preset to bring vctrl from 0.6 V to within 10 mV
-hold_leakage_a = -5.33804e-12  # net current into vctrl with cp_hold on (negative lowers vctrl)
-rail_low_v = 0.184  # lowest vctrl the pump can pull to, with its currents within 10 %
-rail_high_v = 1.584  # highest
+up_a = 1.27967e-05  # up current at vctrl = preset
+down_a = 1.28681e-05  # down current at vctrl = preset
+preset_v = 1.0505  # vctrl that cp_preset (with cp_hold) settles to
+preset_settle_s = 4.26933e-07  # time for the preset to bring vctrl from 0.6 V to within 10 mV
+hold_leakage_a = -5.31315e-12  # net current into vctrl with cp_hold on (negative lowers vctrl)
+rail_low_v = 0.208  # lowest vctrl the pump can pull to, with its currents within 10 %
+rail_high_v = 1.552  # highest
 
 [filter]
-r_ohm = 14509.8  # series zero resistor
-c1_f = 5.18166e-11  # series capacitor
-c2_f = 5.12058e-13  # shunt capacitor
+r_ohm = 6064.27  # series zero resistor
+c1_f = 5.4863e-11  # series capacitor
+c2_f = 9.94282e-13  # shunt capacitor
 
 [regulator]
-gain = 0.999976  # dc gain from vctrl to vreg
-pole_hz = 4.80129e+07  # single-pole fit of vctrl to vreg
-offset_v = -4.25561e-05  # vreg minus vctrl at the preset
+gain = 0.999829  # dc gain from vctrl to vreg
+pole_hz = 4.97407e+07  # single-pole fit of vctrl to vreg
+offset_v = -0.000187117  # vreg minus vctrl at the preset
 
 [ring]
 vreg_v = [0.8, 0.9, 1.0, 1.1, 1.2, 1.3]  # vreg points of the tables below
-band0_hz = [2.52044e+08, 3.66728e+08, 4.86713e+08, 6.09742e+08, 7.33554e+08, 8.55891e+08]
+band0_hz = [2.52043e+08, 3.66727e+08, 4.86713e+08, 6.09742e+08, 7.33554e+08, 8.55891e+08]
 band1_hz = [2.74006e+08, 3.98021e+08, 5.27489e+08, 6.60019e+08, 7.93218e+08, 9.24696e+08]
-band2_hz = [2.99158e+08, 4.33726e+08, 5.73881e+08, 7.17085e+08, 8.60799e+08, 1.00249e+09]
-band3_hz = [3.30649e+08, 4.78198e+08, 6.314e+08, 7.8755e+08, 9.43943e+08, 1.09787e+09]
+band2_hz = [2.99158e+08, 4.33726e+08, 5.73881e+08, 7.17085e+08, 8.608e+08, 1.00249e+09]
+band3_hz = [3.3065e+08, 4.78198e+08, 6.314e+08, 7.8755e+08, 9.43943e+08, 1.09787e+09]
 band4_hz = [3.65902e+08, 5.27752e+08, 6.95233e+08, 8.65483e+08, 1.03564e+09, 1.20284e+09]
-band5_hz = [4.14068e+08, 5.94945e+08, 7.81155e+08, 9.69666e+08, 1.15745e+09, 1.34147e+09]
-band6_hz = [4.74195e+08, 6.78034e+08, 8.86529e+08, 1.09651e+09, 1.30479e+09, 1.50821e+09]
-band7_hz = [5.58204e+08, 7.92472e+08, 1.02977e+09, 1.26687e+09, 1.50052e+09, 1.72751e+09]
-band0_current_a = [0.000438031, 0.000736114, 0.00110969, 0.00155585, 0.0020717, 0.00265433]
-band1_current_a = [0.000437952, 0.00073593, 0.00110919, 0.00155482, 0.00206992, 0.00265157]
-band2_current_a = [0.000437879, 0.000735736, 0.00110863, 0.00155365, 0.00206789, 0.00264843]
-band3_current_a = [0.000437784, 0.000735397, 0.00110775, 0.00155189, 0.00206486, 0.00264371]
-band4_current_a = [0.000437672, 0.000735033, 0.0011068, 0.00155, 0.00206162, 0.0026387]
-band5_current_a = [0.000437466, 0.00073442, 0.00110517, 0.00154668, 0.0020559, 0.00262981]
-band6_current_a = [0.000437135, 0.000733548, 0.00110294, 0.00154221, 0.00204824, 0.00261792]
-band7_current_a = [0.000436588, 0.000732039, 0.00109916, 0.00153472, 0.00203545, 0.00259813]
-stop_v = 0.634711  # vreg below which the slowest band stops oscillating
+band5_hz = [4.14066e+08, 5.94944e+08, 7.81155e+08, 9.69667e+08, 1.15745e+09, 1.34147e+09]
+band6_hz = [4.74195e+08, 6.78034e+08, 8.86528e+08, 1.09651e+09, 1.30479e+09, 1.50821e+09]
+band7_hz = [5.58206e+08, 7.92472e+08, 1.02977e+09, 1.26687e+09, 1.50052e+09, 1.72751e+09]
+band0_current_a = [0.000438027, 0.000736114, 0.00110969, 0.00155585, 0.0020717, 0.00265433]
+band1_current_a = [0.000437949, 0.000735931, 0.00110919, 0.00155482, 0.00206992, 0.00265157]
+band2_current_a = [0.000437875, 0.000735737, 0.00110863, 0.00155365, 0.00206789, 0.00264843]
+band3_current_a = [0.000437781, 0.000735398, 0.00110775, 0.00155189, 0.00206486, 0.00264371]
+band4_current_a = [0.000437669, 0.000735034, 0.0011068, 0.00155, 0.00206162, 0.0026387]
+band5_current_a = [0.000437461, 0.00073442, 0.00110517, 0.00154668, 0.0020559, 0.00262982]
+band6_current_a = [0.000437131, 0.000733548, 0.00110294, 0.00154221, 0.00204824, 0.00261793]
+band7_current_a = [0.000436586, 0.00073204, 0.00109916, 0.00153472, 0.00203545, 0.00259813]
+stop_v = 0.52326  # vreg below which the slowest band stops oscillating
 
 [tank]
-zero_code = 17.7028  # trim code of zero tank phase at 800 MHz; det_early is high (add capacitance) below it
-ring_up_s = 7.57849e-09  # time for the line to settle after it is enabled or the code changes
+zero_code = 14.3839  # trim code of zero tank phase at 800 MHz, from the taps bench
+ring_up_s = 1.2479e-08  # time for the line to settle after it is enabled or the code changes
+model_zero_code = 12.6433  # the model bench's own zero code, not used by the plant
 
 [model]
 band = 4
 lock_vreg_v = 1.06162
-lock_vctrl_v = 1.06167
+lock_vctrl_v = 1.06181
 gain_hz_per_v = 1.70505e+09
 pump_overlap_s = 3.8e-10
 release_step_s = 2.5e-10
-release_current_a = [3.58598e-07, 1.19057e-05, 6.06216e-06, 2.05629e-06, 1.26263e-06, 9.21657e-07, 9.4284e-07, 9.73318e-07, 9.82857e-07, 9.92393e-07, 9.90222e-07, 9.9216e-07, 1.00106e-06, 1.00996e-06, 1.01885e-06, 1.02775e-06, 8.81422e-07, 6.93801e-07, 6.91221e-07, 6.88642e-07, 6.86063e-07, 6.83486e-07, 6.80909e-07, 6.78333e-07, 5.3405e-07, 4.92877e-07, 4.84496e-07, 4.76118e-07, 4.67742e-07, 4.59369e-07, 4.50999e-07, 4.044e-07, 3.80519e-07, 3.70421e-07, 3.60327e-07, 3.50237e-07, 3.40149e-07, 3.30065e-07, 3.19203e-07, 3.07385e-07, 2.97228e-07, 2.87075e-07, 2.76925e-07, 2.66779e-07, 2.56636e-07, 2.46496e-07, 2.36237e-07, 2.24247e-07, 2.14052e-07, 2.0386e-07, 1.93672e-07, 1.83487e-07, 1.73306e-07, 1.63128e-07, 1.52953e-07, 1.42782e-07, 1.32614e-07, 1.40174e-07, 1.59034e-07, 1.50403e-07, 1.41775e-07, 1.3315e-07, 1.24528e-07, 1.15908e-07, 1.07291e-07, 9.86777e-08, 9.00668e-08, 1.06459e-07, 9.88069e-08, 9.10355e-08, 8.32667e-08, 7.55005e-08, 6.77368e-08, 5.99757e-08, 5.22172e-08, 4.44613e-08, 3.6708e-08, 6.83978e-08, 7.6597e-08, 7.064e-08, 6.46851e-08, 5.87321e-08, 5.27811e-08, 4.68321e-08, 4.0885e-08, 3.49399e-08, 2.89968e-08, 2.30557e-08, 1.71166e-08, 3.45466e-08, 3.80596e-08, 3.31861e-08, 2.83142e-08, 2.34439e-08, 1.85753e-08, 1.37083e-08, 8.84286e-09, 3.97906e-09, -8.83109e-10, -5.74367e-09, -1.06026e-08, 1.75857e-08, 2.60915e-08, 2.27361e-08, 1.93818e-08, 1.60285e-08, 1.26764e-08, 9.32543e-09, 5.97555e-09, 2.62678e-09, -7.20872e-10, -4.06741e-09, -6.10451e-09, 7.80946e-09, 5.079e-09, 2.34945e-09, -3.79196e-10, -3.10693e-09, -5.83376e-09, -8.55968e-09, -1.12847e-08, -1.40088e-08, -1.6732e-08, -1.94543e-08, -1.98942e-08, 7.48065e-09, 5.82959e-09, 4.17907e-09, 2.5291e-09, 8.79675e-10, -7.69198e-10, -2.41752e-09, -4.0653e-09, -5.71253e-09, -7.35921e-09, -9.00535e-09, -1.01369e-08, -5.0017e-09, -6.40546e-09, -7.80876e-09, -9.21159e-09, -1.0614e-08, -1.20159e-08, -1.34173e-08, -1.48182e-08, -1.62187e-08, -1.76188e-08, -1.90184e-08, -1.88584e-08, 3.08266e-10, -3.59748e-10, -1.02754e-09, -1.69511e-09, -2.36246e-09, -3.02958e-09, -3.69649e-09, -4.36317e-09, -5.02963e-09, -5.69587e-09, -6.36189e-09, -7.07773e-09, -8.40343e-09, -9.09222e-09, -9.78079e-09, -1.04691e-08, -1.11572e-08, -1.18451e-08, -1.25327e-08, -1.32202e-08, -1.39074e-08, -1.45943e-08, -1.5281e-08, -1.48571e-08, -8.94979e-10, -1.06095e-09, -1.22686e-09, -1.39271e-09, -1.55851e-09, -1.72426e-09, -1.88995e-09, -2.05559e-09, -2.22117e-09, -2.3867e-09, -2.55217e-09, -3.0913e-09, -8.18641e-09, -8.52674e-09, -8.86696e-09, -9.20707e-09, -9.54706e-09, -9.88694e-09, -1.02267e-08, -1.05664e-08, -1.09059e-08, -1.12453e-08, -1.15847e-08, -1.10622e-08, -3.50016e-11, 2.95731e-11, 9.41263e-11, 1.58658e-10, 2.23168e-10, 2.87657e-10, 3.52125e-10, 4.16571e-10, 4.80995e-10, 5.45398e-10, 6.0978e-10, 1.3429e-10, -6.92258e-09, -7.1111e-09, -7.29955e-09, -7.48794e-09, -7.67627e-09, -7.86454e-09, -8.05274e-09, -8.24088e-09, -8.42896e-09, -8.61698e-09, -8.80493e-09, -8.25894e-09, 1.23388e-09, 1.38982e-09, 1.5457e-09, 1.70154e-09, 1.85732e-09, 2.01306e-09, 2.16874e-09, 2.32437e-09, 2.47994e-09, 2.63547e-09, 2.79094e-09, 2.33074e-09, -5.63462e-09, -5.76763e-09, -5.90059e-09, -6.0335e-09, -6.16637e-09, -6.2992e-09, -6.43198e-09, -6.56472e-09, -6.69741e-09, -6.83006e-09, -6.96267e-09, -6.42315e-09, 2.30976e-09, 2.49205e-09, 2.67428e-09, 2.85644e-09, 3.03855e-09, 3.2206e-09, 3.40258e-09, 3.58451e-09, 3.76637e-09, 3.94818e-09, 4.12992e-09, 3.66766e-09, -4.64499e-09, -4.76501e-09, -4.88499e-09, -5.00493e-09, -5.12484e-09, -5.2447e-09, -5.36452e-09, -5.4843e-09, -5.60404e-09, -5.72375e-09, -5.84341e-09, -5.31956e-09, 3.04893e-09, 3.23075e-09, 3.41251e-09, 3.59421e-09, 3.77585e-09, 3.95743e-09, 4.13895e-09, 4.32041e-09, 4.5018e-09, 4.68314e-09, 4.86442e-09, 4.3964e-09, -3.98657e-09, -4.10954e-09, -4.23247e-09, -4.35535e-09, -4.4782e-09, -4.601e-09, -4.72377e-09, -4.84649e-09, -4.96917e-09, -5.09181e-09, -5.21441e-09, -4.70677e-09, 3.48379e-09, 3.65647e-09, 3.82908e-09, 4.00164e-09, 4.17414e-09, 4.34658e-09, 4.51897e-09, 4.6913e-09, 4.86357e-09, 5.03578e-09, 5.20794e-09, 4.73561e-09, -3.59305e-09, -3.72288e-09, -3.85266e-09, -3.98241e-09, -4.1121e-09, -4.24176e-09, -4.37137e-09, -4.50094e-09, -4.63046e-09, -4.75995e-09, -4.88939e-09, -4.39557e-09, 3.69585e-09, 3.85842e-09, 4.02093e-09, 4.18338e-09, 4.34578e-09, 4.50813e-09, 4.67042e-09, 4.83266e-09, 4.99485e-09, 5.15698e-09, 5.31906e-09, 4.84521e-09, -3.38073e-09, -3.51662e-09, -3.65246e-09, -3.78826e-09, -3.92402e-09, -4.05973e-09, -4.1954e-09, -4.33102e-09, -4.46659e-09, -4.60212e-09, -4.73761e-09, -4.25486e-09, 3.76436e-09, 3.91854e-09, 4.07266e-09, 4.22673e-09, 4.38075e-09, 4.53472e-09, 4.68864e-09, 4.84251e-09, 4.99632e-09, 5.15009e-09, 5.3038e-09, 4.83101e-09, -3.27903e-09, -3.41887e-09, -3.55866e-09, -3.6984e-09, -3.83809e-09, -3.97774e-09, -4.11735e-09, -4.2569e-09, -4.39641e-09, -4.53588e-09, -4.67529e-09, -4.20132e-09, 3.74999e-09, 3.89797e-09, 4.04589e-09, 4.19377e-09, 4.3416e-09, 4.48938e-09, 4.63711e-09, 4.78479e-09, 4.93242e-09, 5.08e-09, 5.22753e-09, 4.75772e-09, -3.23757e-09, -3.37929e-09, -3.52096e-09, -3.66258e-09, -3.80415e-09, -3.94568e-09, -4.08716e-09, -4.2286e-09, -4.36999e-09, -4.51133e-09, -4.65262e-09, -4.18584e-09, 3.69352e-09, 3.83714e-09, 3.9807e-09, 4.12422e-09, 4.26769e-09, 4.41111e-09, 4.55448e-09, 4.69781e-09, 4.84109e-09, 4.98432e-09, 5.1275e-09]
+release_current_a = [1.65426e-06, 2.28501e-05, 1.05021e-05, 3.68591e-06, 2.23504e-06, 1.58209e-06, 1.53314e-06, 1.44754e-06, 1.4442e-06, 1.44086e-06, 1.37038e-06, 1.31878e-06, 1.31088e-06, 1.30298e-06, 1.29509e-06, 1.2872e-06, 1.05139e-06, 8.36922e-07, 8.11798e-07, 7.86693e-07, 7.61606e-07, 7.36539e-07, 7.1149e-07, 6.73536e-07, 5.42293e-07, 5.12486e-07, 4.82701e-07, 4.52939e-07, 4.23199e-07, 3.93481e-07, 3.63786e-07, 3.34113e-07, 3.04463e-07, 2.94115e-07, 3.33635e-07, 3.07607e-07, 2.81599e-07, 2.5561e-07, 2.29641e-07, 2.03691e-07, 1.77761e-07, 1.5185e-07, 1.25959e-07, 1.00087e-07, 1.69946e-07, 1.91776e-07, 1.71621e-07, 1.51482e-07, 1.31357e-07, 1.11248e-07, 9.11539e-08, 7.10748e-08, 5.10108e-08, 3.09619e-08, 1.09281e-08, -9.09074e-09, 5.52573e-08, 7.72747e-08, 6.22882e-08, 4.73131e-08, 3.23492e-08, 1.73965e-08, 2.45504e-09, -1.24752e-08, -2.73942e-08, -4.2302e-08, -5.71986e-08, -7.2084e-08, 5.01232e-09, 3.59494e-08, 2.65353e-08, 1.71282e-08, 7.72821e-09, -1.66472e-09, -1.10506e-08, -2.04294e-08, -2.98012e-08, -3.91659e-08, -4.85236e-08, -5.78743e-08, -1.66455e-08, -5.87361e-09, -1.24192e-08, -1.89598e-08, -2.54955e-08, -3.20263e-08, -3.85522e-08, -4.50732e-08, -5.15893e-08, -5.81006e-08, -6.46069e-08, -5.09106e-08, -1.26529e-09, -4.69224e-09, -8.11661e-09, -1.15384e-08, -1.49576e-08, -1.83743e-08, -2.17884e-08, -2.51999e-08, -2.86089e-08, -3.20153e-08, -3.54192e-08, -3.19847e-08, -1.63825e-08, -1.87414e-08, -2.10986e-08, -2.3454e-08, -2.58077e-08, -2.81595e-08, -3.05096e-08, -3.2858e-08, -3.52045e-08, -3.75494e-08, -3.98924e-08, -3.18631e-08, -5.37614e-09, -6.14031e-09, -6.90391e-09, -7.66693e-09, -8.42938e-09, -9.19126e-09, -9.95256e-09, -1.07133e-08, -1.14735e-08, -1.2233e-08, -1.29921e-08, -1.3641e-08, -1.40946e-08, -1.48353e-08, -1.55755e-08, -1.6315e-08, -1.70541e-08, -1.77926e-08, -1.85305e-08, -1.92678e-08, -2.00047e-08, -2.07409e-08, -2.14766e-08, -1.6508e-08, -1.38814e-09, -1.25671e-09, -1.12538e-09, -9.94157e-10, -8.63027e-10, -7.31997e-10, -6.01064e-10, -4.70231e-10, -3.39495e-10, -2.08857e-10, -7.83181e-11, -2.59853e-09, -9.836e-09, -1.0108e-08, -1.03797e-08, -1.06512e-08, -1.09226e-08, -1.11937e-08, -1.14647e-08, -1.17354e-08, -1.20059e-08, -1.22763e-08, -1.25464e-08, -8.80021e-09, 2.09326e-09, 2.43314e-09, 2.77275e-09, 3.11211e-09, 3.45122e-09, 3.79007e-09, 4.12867e-09, 4.46701e-09, 4.8051e-09, 5.14294e-09, 5.48052e-09, 2.31139e-09, -7.09815e-09, -7.29338e-09, -7.48847e-09, -7.68342e-09, -7.87821e-09, -8.07286e-09, -8.26736e-09, -8.46172e-09, -8.65593e-09, -8.85e-09, -9.04392e-09, -5.6997e-09, 3.94096e-09, 4.28432e-09, 4.62742e-09, 4.97026e-09, 5.31285e-09, 5.65518e-09, 5.99725e-09, 6.33907e-09, 6.68062e-09, 7.02193e-09, 7.36297e-09, 4.04794e-09, -5.77333e-09, -5.98778e-09, -6.20206e-09, -6.41618e-09, -6.63014e-09, -6.84394e-09, -7.05758e-09, -7.27106e-09, -7.48438e-09, -7.69754e-09, -7.91054e-09, -4.67249e-09, 4.70698e-09, 5.01809e-09, 5.32896e-09, 5.6396e-09, 5.95e-09, 6.26017e-09, 6.57011e-09, 6.87982e-09, 7.18929e-09, 7.49853e-09, 7.80754e-09, 4.50649e-09, -5.21894e-09, -5.45837e-09, -5.69762e-09, -5.93669e-09, -6.17558e-09, -6.41429e-09, -6.65283e-09, -6.89118e-09, -7.12935e-09, -7.36735e-09, -7.60516e-09, -4.3932e-09, 4.95792e-09, 5.24407e-09, 5.53e-09, 5.81572e-09, 6.10122e-09, 6.38651e-09, 6.67159e-09, 6.95645e-09, 7.2411e-09, 7.52553e-09, 7.80975e-09, 4.56007e-09, -4.97845e-09, -5.23106e-09, -5.48348e-09, -5.73571e-09, -5.98775e-09, -6.2396e-09, -6.49126e-09, -6.74273e-09, -6.99402e-09, -7.24511e-09, -7.49602e-09, -4.30211e-09, 5.02214e-09, 5.29447e-09, 5.5666e-09, 5.83853e-09, 6.11025e-09, 6.38177e-09, 6.65308e-09, 6.92419e-09, 7.1951e-09, 7.4658e-09, 7.7363e-09, 4.53529e-09, -4.84353e-09, -5.10036e-09, -5.357e-09, -5.61345e-09, -5.8697e-09, -6.12577e-09, -6.38164e-09, -6.63731e-09, -6.8928e-09, -7.14809e-09, -7.40319e-09, -4.23419e-09, 5.02827e-09, 5.29327e-09, 5.55808e-09, 5.82269e-09, 6.08709e-09, 6.3513e-09, 6.61531e-09, 6.87913e-09, 7.14274e-09, 7.40616e-09, 7.66937e-09, 4.5106e-09, -4.73787e-09, -4.99446e-09, -5.25085e-09, -5.50705e-09, -5.76306e-09, -6.01887e-09, -6.2745e-09, -6.52993e-09, -6.78517e-09, -7.04021e-09, -7.29507e-09, -4.15785e-09, 5.01583e-09, 5.27622e-09, 5.53641e-09, 5.79641e-09, 6.05622e-09, 6.31583e-09, 6.57524e-09, 6.83446e-09, 7.09348e-09, 7.35231e-09, 7.61095e-09, 4.49006e-09, -4.64497e-09, -4.89968e-09, -5.15421e-09, -5.40854e-09, -5.66268e-09, -5.91663e-09, -6.17039e-09, -6.42396e-09, -6.67734e-09, -6.93053e-09, -7.18353e-09, -4.08148e-09, 4.99115e-09, 5.24777e-09, 5.50421e-09, 5.76045e-09, 6.01649e-09, 6.27235e-09, 6.52801e-09, 6.78348e-09, 7.03876e-09, 7.29385e-09, 7.54875e-09, 4.46314e-09, -4.56715e-09, -4.81967e-09, -5.07201e-09, -5.32415e-09, -5.57611e-09, -5.82788e-09, -6.07946e-09, -6.33084e-09, -6.58204e-09, -6.83306e-09, -7.08388e-09, -4.0183e-09, 4.94909e-09, 5.20202e-09, 5.45477e-09, 5.70732e-09, 5.95968e-09, 6.21186e-09, 6.46384e-09, 6.71564e-09, 6.96724e-09, 7.21866e-09, 7.46989e-09, 4.42106e-09, -4.50048e-09, -4.75053e-09, -5.00039e-09, -5.25006e-09, -5.49954e-09, -5.74884e-09, -5.99795e-09, -6.24687e-09, -6.49561e-09, -6.74416e-09, -6.99252e-09, -3.96412e-09, 4.89555e-09, 5.14492e-09, 5.39411e-09, 5.64311e-09, 5.89192e-09, 6.14054e-09, 6.38898e-09, 6.63723e-09, 6.8853e-09, 7.13318e-09, 7.38087e-09, 4.36788e-09, -4.44773e-09, -4.69534e-09, -4.94275e-09, -5.18998e-09, -5.43702e-09, -5.68388e-09, -5.93055e-09, -6.17704e-09]
+
+[detector]
+settled_code = 16  # code that the taps bench's search settled on
+offset_codes = 2.11615  # det_early is high below zero_code plus this offset
