@@ -23,7 +23,7 @@ rseg16 node15 line_end sky130_fd_pr__res_generic_m5 w=20 l=36.91
 * fixed tank capacitance at the coil end
 * Most of it is the mos pair, 1.41 to 1.51 pF over the running swing at the three corners, because the mim moves
 * 12% and the bank must cover that shift with codes to spare at both ends.
-Xcfix line_end vss sky130_fd_pr__cap_mim_m3_1 w=6 l=14.3 $ 0.18 pf, the typical corner settles on code 16
+Xcfix line_end vss sky130_fd_pr__cap_mim_m3_1 w=6 l=14.3 $ 0.18 pf, zero tank phase near code 14.5 at the typical corner
 Xnmoscap vss line_end vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=53 $ 1.0 pf inverted at tt, over the upper part of the swing, l = 0.5 to keep the channel's loss low
 Xpmoscap vdd line_end vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=53 $ 1.0 pf inverted at tt, over the lower part, so the pair stays within 1.25 to 1.6 pf over the rails
 

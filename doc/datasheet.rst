@@ -11,11 +11,11 @@ Resonant termination
 --------------------
 
 At 800 MHz the 16 taps, their wire and the trim bank form a tank of about 4.0 pF with the 10 nH coil: the extracted
-line resonates at 795.4 MHz at code 16 at tt (taps bench), which with 10 nH is 4.0 pF. Charging that capacitance rail
+line resonates at 794.1 MHz at code 16 at tt (taps bench), which with 10 nH is 4.0 pF. Charging that capacitance rail
 to rail, as a CMOS clock tree does, would cost C·V²·f = 4.0 pF · (1.8 V)² · 800 MHz = 10.4 mW in the line driver
 alone. The coil returns that charge every cycle, so the driver only replaces the tank's loss. The loop bench measures
 the line driver's supply at 1.08 mW in lock at tt (lock run from the line's running points, transistors, extracted tap
-array, CI run of commit 1c6343a), a tenth of the CV²f figure. A DDR PHY clock runs at one fixed frequency, so it needs
+array, CI run of commit b03dd56), a tenth of the CV²f figure. A DDR PHY clock runs at one fixed frequency, so it needs
 only a narrow band, and the trim bank recentres the tank over the process corners.
 
 The model bench measures the tank at the line's running bias: the coil return sits where the running driver's mean
@@ -27,7 +27,7 @@ pair's channel loss is not simulated. It is estimated from each device's channel
 kit's operating point, a twelfth of which is in series with its gate capacitance, and it leaves out the well and
 substrate resistance under a depleted device.
 
-.. list-table:: Tank at code 16 (model bench, CI run of commit 1c6343a, channel loss an estimate)
+.. list-table:: Tank at code 16 (model bench, CI run of commit b03dd56, channel loss an estimate)
    :header-rows: 1
 
    * - Figure
@@ -35,33 +35,33 @@ substrate resistance under a depleted device.
      - slow
      - fast
    * - coil return's running level, V
-     - 0.80
+     - 0.81
      - 1.01
-     - 0.80
+     - 0.81
    * - resonance, MHz
-     - 791.6
-     - 783.2
-     - 815.1
+     - 789.3
+     - 779.5
+     - 813.8
    * - unloaded Q
-     - 6.8
-     - 4.7
-     - 10.8
+     - 7.2
+     - 4.8
+     - 12.0
    * - loaded Q
-     - 3.8
-     - 3.3
-     - 3.8
+     - 3.9
+     - 3.4
+     - 4.0
    * - driver's output resistance in triode, ohm
      - 383
      - 523
      - 276
    * - Q of the MOS pair's channel loss alone (estimate)
-     - 29
+     - 30
      - 25
-     - 54
+     - 53
    * - zero-phase code: model bench, loop bench's line run, taps bench's settled code
-     - 12.6, 15.0, 16
-     - 10.4, 10.0, 9
-     - 22.9, 27.1, 28
+     - 11.7, 14.6, 15
+     - 9.1, 9.0, 7
+     - 22.4, 26.9, 28
 
 The loaded Q of about 4 makes the resonance about 200 MHz wide. The model bench's tank run takes the receivers at their
 self-biased point, which may be why its zero-phase codes lie 2 to 4 codes from the line runs on transistors at tt and
@@ -310,15 +310,16 @@ a 1.2 us run. The sequencer waits 320 ns for ring-up and takes the first trim sa
      - fast
    * - ``receiver_wake_ns``
      - 376.2 ns
-     - 441.2 ns
+     - 438.8 ns
      - 262.5 ns
 
 The bias has settled before the first trim sample at every corner, but after the 320 ns ring-up wait at tt and slow.
 The tail follows the coil return and the replica's return, which settle from the parked line's level.
 
-The detector's replica receiver has the same sizes. Its input is the line driver's 1:4 replica stage, and its wire
-load is the drawn far receiver's. The far input carries about 9 fF more than the replica side, so that the two edges
-meet at zero tank phase (DR-21). A NAND arbiter decides which edge came first, and a ``dfxtp_1`` clocked by the
+The detector's replica receiver has the same devices, its enable included. Its input is the line driver's 1:4
+replica stage, and its wire load is the drawn far receiver's, the couplings between its nets included. The far input
+carries a 2.8 by 2.8 um MIM (about 18 fF) more than the replica side, so that the two edges meet near zero tank phase
+(DR-21). That balance no longer holds at fast, where the offset reads 2.24 codes against 2 (Open items). A NAND arbiter decides which edge came first, and a ``dfxtp_1`` clocked by the
 replica edge through ten inverters captures the decision as ``det_early``. The detector bench drives the detector
 alone, the replica input with an 800 MHz sine about 0.88 V behind 200 ohm and the far input with 80 ps edges behind
 1 kohm, and reads ``det_early`` with the far edge about 300 ps ahead of the replica edge and then 300 ps behind it
@@ -363,7 +364,7 @@ on each end of the feedback switch, and the couplings between neighbouring nets 
 
 The drawing adds about 1.0 pF to the tank that the schematic does not carry, summed from the extracted netlist: the
 line's nets carry 0.73 pF to the shield and straps, 0.17 pF to the receivers' gates (the coupling capacitors'
-fringes, about 9 fF each) and 0.08 pF to the bank's bottom plates, and each receiver's gate has another 12 fF to the
+fringes, about 9 fF each) and 0.08 pF to the bank's bottom plates, and each receiver's gate has another 9 fF to the
 supplies, in series with its coupling capacitor. The schematic alone, with no wire load, resonates far above 800 MHz, so its zero tank
 phase lies above the bank at every corner and the detector runs to code 31. The bank was centred on the extracted
 array.
@@ -379,31 +380,30 @@ array.
      - settled code, extracted
      - zero-phase code, extracted
    * - tt
-     - 1042 MHz
-     - 795.4 MHz
-     - −247 MHz
+     - 1050 MHz
+     - 794.1 MHz
+     - −256 MHz
      - 31
-     - 16
-     - 14.4
+     - 15
+     - 14.5
    * - slow
-     - 941.0 MHz
-     - 781.2 MHz
-     - −160 MHz
+     - 943.5 MHz
+     - 778.0 MHz
+     - −166 MHz
      - 31
-     - 9
-     - 9.7
+     - 7
+     - 8.7
    * - fast
-     - 1330 MHz
-     - 823.1 MHz
-     - −507 MHz
+     - 1332 MHz
+     - 822.5 MHz
+     - −509 MHz
      - 31
      - 28
-     - 26.4
+     - 25.8
 
 The schematic figures come from ``signoff sim signoff/ostinato.toml taps --schematic --samples 0`` at each corner on
-commit 75ee815, the extracted ones from the CI run named under Results. In between, the replica's load moved to a
-return node of its own, which moved the extracted line's resonance by 0.4 MHz at most, so the shift is given from the
-earlier run and not rerun on the schematic. The bench finds the resonance by
+the working tree of commit b03dd56 before its last change, which set the replica's wire loads and the far input's
+load in the detector and does not touch the line, and the extracted ones from the CI run named under Results. The bench finds the resonance by
 extrapolating the tank phase at code 16 linearly from 800 MHz and from 830 or 770 MHz, which is exact only near
 resonance, so the schematic's figures, 18 to 66% away, show the direction and rough size of the shift and no more. The
 shift is the one that "A Passive Resonant Clocking Network for Distribution of a 2.5-GHz Clock in a Flash ADC" reports
@@ -429,22 +429,22 @@ the same. The power is OpenSTA's estimate on the routed netlist with the typical
    * - Figure
      - Value
    * - standard cells, tap cells, fill cells
-     - 1,991, 615, 5,555
+     - 1,889, 615, 5,484
    * - die, core utilisation
      - 240 by 240 um, 39%
    * - worst setup and hold slack, slow (``ss_100C_1v60``)
-     - 0.802 ns, 0.312 ns
+     - 2.758 ns, 0.377 ns
    * - worst setup and hold slack, fast (``ff_n40C_1v95``)
-     - 4.194 ns, 0.131 ns
+     - 4.274 ns, 0.165 ns
    * - detailed-route violations
      - 0
    * - power at tt
-     - 1.51 mW
+     - 1.74 mW
 
 Results
 -------
 
-The table is written by ``doc/results.py`` from the CI run of commit 1c6343a (``.ci/run`` in a clean clone with an
+The table is written by ``doc/results.py`` from the CI run of commit b03dd56 (``.ci/run`` in a clean clone with an
 empty HOME on an otherwise idle eight-core machine, ``signoff run signoff/ostinato.toml``, which ended SIGNOFF OPEN
 with its three planted faults caught and every failed item on the pending list). The taps and loop benches simulate
 the extracted tap array, and every other block is simulated from its schematic. The supply bench is regulator, ring,
@@ -456,20 +456,19 @@ run 10 fixed-seed mismatch samples at each corner. Rows that stay open are liste
 ``signoff/pending``.
 
 The drawn array's own row, ``trim_margin`` on the extracted array alone in the array bench of
-``signoff/tap_array.toml``, is given with that configuration's figures under Tap array layout. The replica's return
-capacitor added one mismatch draw ahead of the tap array in every taps sample, so the samples of this run are new
-draws of the receivers' mismatch against earlier runs. The worst skew with mismatch at slow is 7.08 ps (sample 1),
-against 5.81 ps in the run of commit 5b14910, and the same sample with the capacitor replaced by a plain 4.08 pF one
-gave 4.85 ps, so the change is the draw and not the circuit. The margin to 8 ps at slow is thin. The specification's
-power row covers the whole IP, so the goal ``power_total_mw`` adds the analog power in lock (lock run) to the routed
-logic's (flow bench): 12.32 + 1.74 = 14.06 mW at tt against 20 mW.
+``signoff/tap_array.toml``, is given with that configuration's figures under Tap array layout. The receivers' enable
+devices are new mismatch draws in every taps sample, so the samples of this run are new draws against earlier runs.
+The worst skew with mismatch at slow is 7.31 ps (sample 7), against 7.08 ps (sample 1) in the CI run of commit
+1c6343a, and the margin to 8 ps at slow stays thin. The specification's power row covers the whole IP, so the goal
+``power_total_mw`` adds the analog power in lock (lock run) to the routed logic's (flow bench): 12.36 + 1.74 =
+14.10 mW at tt against 20 mW.
 
 The power rows count the IP's own supply pins (``vdd``, ``vdd_line`` for the line driver, ``vdd_array`` for the tap
 array and the detector). In the loop bench the 16 tap clock buffers with their 30 fF, the core clock's ``clkbuf_16``
 and the logic's flop on ``det_early`` draw from a bench supply of their own, and their 2.35 mW at tt is printed apart
 as ``load_power_mw``. Earlier runs counted it in ``power_analog``, which read 14.70 mW at tt in the CI run of commit
 3b7ca37. In lock at tt the ``vdd`` pin draws 4.28 mW, the line driver 1.08 mW and the tap array with the detector
-6.96 mW, the last still 2.8 times the plan's 2.5 mW (see Open items).
+7.00 mW, the last still 2.8 times the plan's 2.5 mW (see Open items).
 
 With the line off, from reset to the end of acquire and in holdover, the driver holds the line high and every receiver
 is off with its tap low, so the driver, tap array and detector are static. Their currents come from an operating point
@@ -479,7 +478,7 @@ whose blocks all keep running with the line off, to the driver's and the array's
 is counted as running, so the figure is slightly above the state from reset to the end of acquire. The driver's
 0.050 mW at tt is the coil return's lower divider resistor, which the line, held high, feeds through the coil.
 
-.. list-table:: Line off (loop bench at tt, and its operating point alone at slow and fast, extracted array)
+.. list-table:: Line off (loop bench, CI run of commit b03dd56, extracted array)
    :header-rows: 1
 
    * - Figure
@@ -596,13 +595,13 @@ Before the trim search the loop bench runs the line alone (cml2cmos, divider, li
 and output gate, clocked with the ring's own levels and edges) in runs of 8 cycles, each started from better points,
 until the coil return, the replica's return and every receiver's gate hold their running points, and then for a few
 codes near the zero of the tank's phase. The trim search of the whole IP and the lock run's line start from those
-points. The search settled at codes 17, 9 and 28, so ``loop_trim_margin`` is 14, 9 and 3 codes, against the line
-run's own zero-phase codes of 14.97, 9.99 and 27.07 and the taps bench's settled codes of 16, 9 and 28. The line run
-took 4, 6 and 5 runs and 1.23, 1.81 and 1.49 CPU-minutes.
+points. The search settled at codes 15, 7 and 27, so ``loop_trim_margin`` is 15, 7 and 4 codes, against the line
+run's own zero-phase codes of 14.56, 9.04 and 26.85 and the taps bench's settled codes of 15, 7 and 28. The line run
+took 4, 6 and 5 runs and 1.12, 1.49 and 0.93 CPU-minutes.
 
-The lock run then started 100.1, 100.2 and 100.0 ps from lock at its own 800 MHz point, and over its last five of ten
-reference cycles its largest error was 35.7, 55.9 and 35.2 ps, with no miscounted cycle, a pump charge of −6.6, −6.0
-and −7.2 fC against the starting error and an output of 799.72, 799.94 and 799.64 MHz. ``lock`` misses at slow. The
+The lock run then started 100.0, 100.2 and 100.0 ps from lock at its own 800 MHz point, and over its last five of ten
+reference cycles its largest error was 36.2, 56.0 and 34.4 ps, with no miscounted cycle, a pump charge of −6.6, −6.0
+and −7.1 fC against the starting error and an output of 799.72, 799.94 and 799.64 MHz. ``lock`` misses at slow. The
 model gives 29.6 ps at slow from the same start with no frequency offset, and the transistor loop there removes the
 error more slowly than the model from every start frequency tried. Three attempts are recorded in the design failure
 notes (Closed loop), and the row stands in ``signoff/pending``.
@@ -610,14 +609,14 @@ notes (Closed loop), and the row stands in ``signoff/pending``.
 The line driver's supply draws 1.08 mW at tt in the lock run, over the stretch row's 1 mW. Before the lock run's line
 started from its running points it read 0.77 mW, the figure of a line still ringing up from its operating point with
 the coil return far from its running level. The taps bench, whose pulse-fed cml2cmos drives the driver harder, reads
-1.09 mW.
+1.09 mW (CI run of commit b03dd56).
 
 The lock run takes 100 steps a clock cycle. Its short run finds the ring's 800 MHz point at the same step, so the step
 only places the edges. Against 200 steps a cycle (the CI run of commit 30190f5) lock moved by 0.03, 0.49 and 1.16 ps
 at tt, slow and fast, skew by 0.05 ps at most and the spur by 0.25 dB at most, and the lock run took 61% of the time
 (design failure notes, CI).
 
-.. list-table:: Loop bench CPU minutes in the CI run of commit 1c6343a (each run's own rusage)
+.. list-table:: Loop bench CPU minutes in the CI run of commit b03dd56 (each run's own rusage)
    :header-rows: 1
 
    * - Run
@@ -626,24 +625,28 @@ at tt, slow and fast, skew by 0.05 ps at most and the spur by 0.25 dB at most, a
      - fast
    * - block runs for the model, with the pump's recovery and the vctrl load
      - 1.6
-     - 1.3
-     - 2.8
+     - 1.4
+     - 2.7
    * - settling run
-     - 1.20
-     - 1.18
-     - 1.36
+     - 1.08
+     - 1.17
+     - 1.09
    * - trim search, with its warm start, 800 MHz point and line runs
-     - 5.11
-     - 5.22
-     - 6.22
+     - 3.91
+     - 4.05
+     - 5.70
    * - lock run, with its short run
-     - 6.33
-     - 5.86
-     - 6.78
+     - 6.01
+     - 5.61
+     - 5.90
+   * - line-off operating point
+     - 0.06
+     - 0.04
+     - 0.07
    * - whole bench
-     - 14.2
-     - 13.5
-     - 17.1
+     - 12.7
+     - 12.3
+     - 15.4
 
 Jitter and phase noise
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -805,7 +808,7 @@ Lock time
 ~~~~~~~~~
 
 From the release of reset to ``ready`` the logic, closed around the model's plant at each corner's figures, takes
-12.94, 12.99 and 12.96 us (model bench, logic harness, CI run of commit 1c6343a). Nearly all of it is the sequencer's
+12.96, 13.02 and 12.99 us (model bench, logic harness, CI run of commit b03dd56). Nearly all of it is the sequencer's
 fixed schedule, counted in reference cycles from the state entries of a harness run at each corner:
 
 .. list-table:: Parts of the lock time, reference cycles
@@ -824,9 +827,9 @@ fixed schedule, counted in reference cycles from the state entries of a harness 
      - 114
      - 111
    * - band search, 8 bands of 38 cycles and the choice
-     - 305
-     - 305
-     - 305
+     - 306
+     - 306
+     - 306
    * - acquire, the 128-cycle lock window and 2 cycles of latency
      - 130
      - 130
@@ -892,14 +895,11 @@ CPU time of CI
 ~~~~~~~~~~~~~~
 
 CI aims at 30 minutes and must stay within about 180 core-minutes, because it stops at 120 minutes and a machine may
-have only two cores. The CI run of commit 1c6343a, in a clean clone with an empty HOME on an otherwise idle eight-core
-machine, took 27.6 minutes of wall time, and ``time`` around ``.ci/run`` gave 134.3 CPU-minutes (user 132.5, sys
-1.8). The same CI on commit a85566f, which changed only documents, in a clone with nothing beside it, gave the same
-figures and a lock check of N/A in 30.0 minutes and 139.6 CPU-minutes, with other runs on the machine for part of it.
-The CI run of commit 484376f took 31.7 minutes and 169.9 CPU-minutes. Since then the supply bench's ripple run
-went to 100 steps a clock cycle, which took the bench from 41.8 to 16.0 CPU-minutes, the loop bench went from 51.2 to
-44.9 with the line runs in, and the model bench from 5.7 to 10.8 with the ring's noise check and the tank's running
-bias, which the planted filter fault's rerun of the model bench pays again.
+have only two cores. The CI run of commit b03dd56, in a clean clone with an empty HOME on an otherwise idle eight-core
+machine, took 27.0 minutes of wall time, and ``time`` around ``.ci/run`` gave 136.6 CPU-minutes (user 134.8, sys
+1.8). The CI run of commit 1c6343a took 27.6 minutes and 134.3 CPU-minutes. Since then the taps bench gained the
+receivers' 1.2 us wake-up run in its nominal run (9.8, 10.8 and 16.1 CPU-minutes at tt, slow and fast, against 7.65,
+9.61 and 10.02), and the loop bench its line-off operating point (0.04 to 0.05 CPU-minutes a corner).
 
 The model, loop and supply benches print their own CPU minutes (rusage of the script and its ngspice runs), and those
 figures are the CI run's. Sign-off prints none for deck benches or for the flow and logic benches, so those are
@@ -916,61 +916,60 @@ such as the tap array's extraction before the taps bench.
      - fast
      - total
    * - ring
-     - 1.65
-     - 1.38
-     - 1.64
-     - 4.7
+     - 1.29
+     - 1.15
+     - 1.29
+     - 3.7
    * - divider
-     - 0.30
-     - 0.31
-     - 0.30
-     - 0.9
-   * - taps, nominal run and 10 mismatch samples
-     - 7.65
-     - 9.61
-     - 10.02
-     - 27.3
-   * - detector
-     - 0.21
-     - 0.22
-     - 0.22
+     - 0.24
+     - 0.24
+     - 0.24
      - 0.7
+   * - taps, nominal run with its wake-up run and 10 mismatch samples
+     - 10.72
+     - 9.81
+     - 16.09
+     - 36.6
+   * - detector
+     - 0.18
+     - 0.19
+     - 0.19
+     - 0.6
    * - gate
-     - 0.99
-     - 0.96
-     - 1.03
-     - 3.0
+     - 0.78
+     - 0.74
+     - 0.75
+     - 2.3
    * - supply
-     - 5.11
-     - 5.11
-     - 5.77
-     - 16.0
+     - 4.87
+     - 4.33
+     - 5.37
+     - 14.6
    * - model, with the ring's noise check at slow
-     - 2.44
-     - 4.86
-     - 3.46
-     - 10.8
+     - 2.38
+     - 4.50
+     - 3.62
+     - 10.5
    * - loop
-     - 14.2
-     - 13.5
-     - 17.1
-     - 44.9
+     - 12.69
+     - 12.28
+     - 15.41
+     - 40.4
    * - logic (no corners)
-     - 1.0
+     - 0.8
      -
      -
-     - 1.0
+     - 0.8
    * - flow (no corners)
-     - 3.4
+     - 2.4
      -
      -
-     - 3.4
+     - 2.4
 
-The benches add up to 112.5. The rest of the 134.3 is the planted faults (the filter fault reruns the model bench at
+The benches add up to 112.6. The rest of the 136.6 is the planted faults (the filter fault reruns the model bench at
 three corners), the tap array's own configuration with its DRC, LVS, extraction and array bench, the layout and
-extraction that CI builds first, the tests and the set-up. At slow the ring's kicks at six nodes take 0.94 of the
-model bench's minutes and its noise check 2.73 (white run 1.98, threshold run 0.75, the run's own block minutes), and
-the lock run takes 5.9 to 6.8 of the loop bench's minutes at each corner.
+extraction that CI builds first, the tests and the set-up. The lock run takes 5.6 to 6.0 of the loop bench's minutes
+at each corner.
 
 Planted faults
 --------------
@@ -1001,8 +1000,8 @@ Open items
 ----------
 
 Every row that is not met and every part that is not built stands in ``signoff/pending`` with its reason, and CI
-prints the list. ``lock`` misses at slow (55.9 ps against 50 ps), with three attempts recorded in the design failure
-notes. The tap array with the detector draws 6.96 mW running at tt against the plan's 2.5 mW: five resizes of the
+prints the list. ``lock`` misses at slow (56.0 ps against 50 ps) and ``detector_offset`` at fast (2.24 codes against
+2), each with three attempts recorded in the design failure notes. The tap array with the detector draws 7.00 mW running at tt against the plan's 2.5 mW: five resizes of the
 receivers at the same gate area lowered it to 3.0 to 4.7 mW but moved the detector's decision far from the zero-phase
 code at slow or stopped the taps, so the receivers keep their sizes. The detector's two paths are not matched by
 construction: the far receiver's delay grows as the line's swing falls, which the replica's fixed edge does not follow,

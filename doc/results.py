@@ -30,7 +30,10 @@ ROW_SOURCES = {"settling": "loop bench, settling run (behavioural ring and divid
                "lock_time": "model bench, logic harness on the model's plant",
                "ring_noise_check": "model bench, seeded ring transient and threshold runs against the estimate",
                "jitter": "model bench, estimate from simulated device noise",
-               "jitter_every_corner": "model bench, estimate from simulated device noise"}
+               "jitter_every_corner": "model bench, estimate from simulated device noise",
+               "power_line_off": "loop bench, line-off operating point with the lock run's vdd pin, extracted tap array",
+               "array_line_off": "loop bench, line-off operating point, extracted tap array",
+               "taps_line_off": "loop bench, line-off operating point, extracted tap array"}
 
 
 def rows():

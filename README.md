@@ -25,7 +25,7 @@ reference stops and reacquires when it returns.
 
 ## Results
 
-The figures come from the CI run of commit 1c6343a: `.ci/run` in a clean clone with an empty HOME on an otherwise idle
+The figures come from the CI run of commit b03dd56: `.ci/run` in a clean clone with an empty HOME on an otherwise idle
 eight-core machine, ending SIGNOFF OPEN for `signoff/ostinato.toml` with every planted fault caught and every failed
 item on the pending list, and SIGNOFF PASS for `signoff/tap_array.toml`. The taps and loop benches simulate the
 extracted tap array, and every other block is simulated from its schematic. "Model bench" figures come from the
@@ -43,57 +43,60 @@ the layout, the CPU minutes of each bench and what is not built yet.
 | `ring_gain` (GHz/V, no limit) | 2.377 | 1.832 | 3.12 | reported | ring bench, transistors |
 | `loop_bandwidth` (MHz, 1.5 to 2.5) | 2.088 | 1.889 | 2.295 | met | model bench, model from block runs |
 | `phase_margin` (deg, at least 55) | 60.59 | 61.12 | 59.65 | met | model bench, model from block runs |
-| `lock_time` (us, at most 30) | 12.94 | 12.99 | 12.96 | met | model bench, logic harness on the model's plant |
+| `lock_time` (us, at most 30) | 12.96 | 13.02 | 12.99 | met | model bench, logic harness on the model's plant |
 | `jitter` (ps, at most 12) |  | 5.855 |  | met | model bench, estimate from simulated device noise |
 | `jitter_every_corner` (ps, at most 12) | 4.94 | 5.855 | 4.137 | met, stretch | model bench, estimate from simulated device noise |
 | `ring_noise_check` (dB, at most 2) |  | 0.72 |  | met | model bench, seeded ring transient and threshold runs against the estimate |
-| `skew` (ps, at most 8) | 0.6586 | 0.9058 | 0.4255 | met | loop bench, lock run on transistors, extracted tap array |
-| `skew_stretch` (ps, at most 4) | 0.6586 | 0.9058 | 0.4255 | met, stretch | loop bench, lock run on transistors, extracted tap array |
-| `duty` (%, 47 to 53, 10 samples) | 49.57 to 50.18 | 49.02 to 49.99 | 49.33 to 49.69 | met | taps bench, transistors, extracted tap array |
-| `skew_mismatch` (ps, at most 8, 10 samples) | 1.976 to 4.298 | 3.08 to 7.082 | 1.161 to 2.676 | met | taps bench, transistors, extracted tap array |
-| `line_resonance` (MHz, no limit) | 795.4 | 781.2 | 823.1 | reported | taps bench, transistors, extracted tap array |
-| `line_trim_code` (code, no limit) | 16 | 9 | 28 | reported | taps bench, transistors, extracted tap array |
-| `trim_margin` (codes, at least 2) | 15 | 9 | 3 | met | taps bench, transistors, extracted tap array |
-| `detector_offset` (codes, at most 2) | 1.616 | 0.7433 | 1.584 | met | taps bench, transistors, extracted tap array |
+| `skew` (ps, at most 8) | 0.7452 | 1.012 | 0.4597 | met | loop bench, lock run on transistors, extracted tap array |
+| `skew_stretch` (ps, at most 4) | 0.7452 | 1.012 | 0.4597 | met, stretch | loop bench, lock run on transistors, extracted tap array |
+| `duty` (%, 47 to 53, 10 samples) | 49.65 to 50.31 | 48.95 to 50.07 | 49.41 to 49.84 | met | taps bench, transistors, extracted tap array |
+| `skew_mismatch` (ps, at most 8, 10 samples) | 1.876 to 4.542 | 3.139 to 7.306 | 1.196 to 3.081 | met | taps bench, transistors, extracted tap array |
+| `line_resonance` (MHz, no limit) | 794.1 | 778 | 822.5 | reported | taps bench, transistors, extracted tap array |
+| `line_trim_code` (code, no limit) | 15 | 7 | 28 | reported | taps bench, transistors, extracted tap array |
+| `trim_margin` (codes, at least 2) | 15 | 7 | 3 | met | taps bench, transistors, extracted tap array |
+| `detector_offset` (codes, at most 2) | 0.5352 | 1.713 | 2.237 | missed | taps bench, transistors, extracted tap array |
 | `ripple_jitter` (ps, at most 6) | 1.707 | 3.076 | 1.727 | met | supply bench, transistors |
 | `gate_pulse` (%, at least 40) | 46.86 | 45.74 | 46.75 | met | gate bench, transistors |
-| `power_analog` (mW, at most 20) | 14.7 |  |  | met | loop bench, lock run on transistors, extracted tap array |
-| `power_line_off` (mW, at most 20) | not built |  |  | not built | loop bench, lock run on transistors, extracted tap array |
-| `array_line_off` (mW, at most 0.1) | not built |  |  | not built | loop bench, lock run on transistors, extracted tap array |
-| `taps_line_off` (V, at most 0.1) | not built | not built | not built | not built | loop bench, lock run on transistors, extracted tap array |
-| `power_logic` (mW, at most 20) | 1.51 |  |  | met, stretch | flow, routed logic |
-| `driver_power` (mW, at most 1) | 1.081 |  |  | missed, stretch | loop bench, lock run on transistors, extracted tap array |
-| `spur` (dBc, at most -40) | -56.64 | -60.24 | -53.92 | met, stretch | loop bench, lock run on transistors, extracted tap array |
-| `lock_typical` (ps, at most 50) | 35.72 |  |  | met | loop bench, lock run on transistors, extracted tap array |
-| `lock` (ps, at most 50) | 35.72 | 55.88 | 35.2 | missed | loop bench, lock run on transistors, extracted tap array |
+| `power_analog` (mW, at most 20) | 12.36 |  |  | met | loop bench, lock run on transistors, extracted tap array |
+| `power_line_off` (mW, at most 20) | 4.333 |  |  | met | loop bench, line-off operating point with the lock run's vdd pin, extracted tap array |
+| `array_line_off` (mW, at most 0.1) | 0.0004013 |  |  | met | loop bench, line-off operating point, extracted tap array |
+| `taps_line_off` (V, at most 0.1) | 2.132e-07 | 2.211e-06 | 3.12e-08 | met | loop bench, line-off operating point, extracted tap array |
+| `power_logic` (mW, at most 20) | 1.74 |  |  | met, stretch | flow, routed logic |
+| `driver_power` (mW, at most 1) | 1.076 |  |  | missed, stretch | loop bench, lock run on transistors, extracted tap array |
+| `spur` (dBc, at most -40) | -56.56 | -60.22 | -54.14 | met, stretch | loop bench, lock run on transistors, extracted tap array |
+| `lock_typical` (ps, at most 50) | 36.23 |  |  | met | loop bench, lock run on transistors, extracted tap array |
+| `lock` (ps, at most 50) | 36.23 | 56 | 34.43 | missed | loop bench, lock run on transistors, extracted tap array |
 | `lock_count` (cycles, at most 0) | 0 | 0 | 0 | met | loop bench, lock run on transistors, extracted tap array |
 | `lock_correction` (sign, at least 1) | 1 | 1 | 1 | met | loop bench, lock run on transistors, extracted tap array |
-| `loop_trim_margin` (codes, at least 2) | 14 | 9 | 3 | met | loop bench, lock run on transistors, extracted tap array |
+| `loop_trim_margin` (codes, at least 2) | 15 | 7 | 4 | met | loop bench, lock run on transistors, extracted tap array |
 | `settling` (ps, at most 50) | 10.41 | 10.9 | 8.177 | met | loop bench, settling run (behavioural ring and divider) |
 | `model_agreement` (%, at most 20) | 4.281 | 5.702 | 1.506 | met | loop bench, settling run against the model |
 | `logic_bench` (checks, at most 0) | 0 |  |  | met | logic bench, RTL in Icarus |
-| `logic_checks` (checks, at least 1) | 21 |  |  | met | logic bench, RTL in Icarus |
+| `logic_checks` (checks, at least 1) | 28 |  |  | met | logic bench, RTL in Icarus |
 | `logic_reset` (outputs, at most 0) | 0 |  |  | met | logic bench, RTL in Icarus |
-| `setup_slow` (ns, at least 0) | 0.8023 |  |  | met | flow, routed logic |
-| `hold_slow` (ns, at least 0) | 0.3122 |  |  | met | flow, routed logic |
-| `setup_fast` (ns, at least 0) | 4.194 |  |  | met | flow, routed logic |
-| `hold_fast` (ns, at least 0) | 0.1308 |  |  | met | flow, routed logic |
+| `setup_slow` (ns, at least 0) | 2.758 |  |  | met | flow, routed logic |
+| `hold_slow` (ns, at least 0) | 0.3768 |  |  | met | flow, routed logic |
+| `setup_fast` (ns, at least 0) | 4.274 |  |  | met | flow, routed logic |
+| `hold_fast` (ns, at least 0) | 0.1654 |  |  | met | flow, routed logic |
 | `route_violations` (markers, at most 0) | 0 |  |  | met | flow, routed logic |
 | `preset_slowest` (MHz, at most 800) | 550.1 | 415.3 | 737 | met | ring bench, transistors |
 | `preset_fastest` (MHz, at least 800) | 1158 | 920.7 | 1466 | met | ring bench, transistors |
 | `divider_count` (cycles, at most 0) | 0 | 0 | 0 | met | divider bench, transistors |
 | `detector_sense` (sign, at least 1) | 1 | 1 | 1 | met | detector bench, transistors |
 
-The whole IP's power at tt, the goal `power_total_mw`, is 14.70 mW of analog blocks in lock and 1.51 mW of routed
-logic, 16.21 mW against 20. Rows not yet met, and parts not yet built, are listed with their reasons in
-`signoff/pending`: `lock` misses at slow (55.9 ps against 50 ps) with three attempts recorded in the design failure
-notes, and the three line-off rows with their goal are not built yet. The stretch row `driver_power` reads 1.08 mW at
-tt against 1 mW.
+The whole IP's power at tt, the goal `power_total_mw`, is 12.36 mW of analog blocks in lock (the IP's own supply pins,
+with the bench's tap clock buffers and core clock buffer on a supply of their own) and 1.74 mW of routed logic,
+14.10 mW against 20. With the line off, from reset to the end of acquire and in holdover, the IP draws 4.33 mW, the tap
+array and detector 0.4 uW, and every tap rests below 1 uV. Rows not yet met, and parts not yet built, are listed with
+their reasons in `signoff/pending`: `lock` misses at slow (56.0 ps against 50 ps) and `detector_offset` at fast
+(2.24 codes against 2), each with three attempts recorded in the design failure notes. The receivers still draw
+7.00 mW running against the plan's 2.5 mW, and the detector's balance is not matched by construction over the range.
+The stretch row `driver_power` reads 1.08 mW at tt against 1 mW.
 
-The tap array is drawn (`layout/tap_array.tcl`, 1969.6 by 67.1 um) and passes DRC and LVS in
-`signoff/tap_array.toml`, which ended SIGNOFF PASS in the same CI run. Its own row, `trim_margin` on the extracted
-array alone (array bench), is 14.2, 8.3 and 4.3 codes at tt, slow and fast (at least 2). The whole CI took 27.6
-minutes on eight cores and 134.3 CPU-minutes (user 132.5, sys 1.8), within the 180 that it must stay under.
+The tap array is drawn (`layout/tap_array.tcl`, 1969.6 by 67.1 um) with the receivers' enable, and passes DRC and LVS
+in `signoff/tap_array.toml`, which ended SIGNOFF PASS in the same CI run. Its own row, `trim_margin` on the extracted
+array alone (array bench), is 14.7, 7.7 and 4.7 codes at tt, slow and fast (at least 2). The whole CI took 27.0
+minutes on eight cores and 136.6 CPU-minutes (user 134.8, sys 1.8), within the 180 that it must stay under.
 
 ![Tuning curves](doc/tuning.png) ![Settling run](doc/lock.png) ![Phase noise by source](doc/phase_noise.png)
 
@@ -121,7 +124,10 @@ transistors for 2 us from the preset at one corner (40 to 60 CPU-minutes), a lon
 last results are in the datasheet. `make ring-noise CORNER=slow` runs the ring alone for 10,000 seeded cycles and reads
 its phase noise at 1 MHz against the model bench's estimate (about 29 CPU-minutes). `make range BENCH=taps
 CORNER=ss_cold_low` runs one bench at a corner of the specification's range outside the signed three, from
-`bench/range.toml`, and `signoff sim bench/settling.toml settling --corner C` runs the loop bench's settling run alone
+`bench/range.toml`, and `make range-sweep` runs the taps bench with its mismatch samples at every corner of that file
+and tabulates detector offset, duty and skew in `build/range-sweep/table.md` (about 10 CPU-minutes a corner). `signoff
+sim bench/line_off.toml lineoff --corner C` runs the loop bench's line-off operating point alone, and `signoff sim
+bench/settling.toml settling --corner C` runs the loop bench's settling run alone
 with its waveforms written out. `python3 doc/results.py build/signoff/ostinato` writes the datasheet's table of
 results from a sign-off run, and `python3 doc/plots.py build/signoff/ostinato "CI run of COMMIT"` redraws the plots in `doc/`, each naming its run.
 
