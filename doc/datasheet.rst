@@ -325,6 +325,155 @@ alone, the replica input with an 800 MHz sine about 0.88 V behind 200 ohm and th
 1 kohm, and reads ``det_early`` with the far edge about 300 ps ahead of the replica edge and then 300 ps behind it
 (row ``detector_sense``).
 
+Detector over the range
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Sign-off holds the rows at the three signed corners. ``make range-sweep`` runs the taps bench with its 10 mismatch
+samples at every corner of ``bench/range.toml`` (the kit's five process corners, both temperature ends and both supply
+ends) and tabulates the settled code, the zero-phase code and the detector's offset of the nominal run, and the range
+of the far tap's duty and the worst skew over the samples. Its run on commit b03dd56 took 208.8 CPU-minutes with the
+two unfinished corners. At ff and fs, −40 °C, 1.89 V a mismatch sample's operating point failed and its transient had
+run for 17 to 29 CPU-minutes when the sweep was stopped, and at ff, 105 °C, 1.71 V the nominal run stopped with a
+time step too small at the replica stage's drain, so those rows are incomplete.
+
+.. list-table:: Range sweep (taps bench, extracted array, commit b03dd56)
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - Zero-phase code
+     - Detector offset, codes
+     - Duty over the samples, %
+     - Worst skew with mismatch, ps
+   * - tt, −40 °C, 1.71 V
+     - 24
+     - 24.75
+     - 0.75
+     - 49.20 to 50.02
+     - 7.51
+   * - tt, −40 °C, 1.89 V
+     - 19
+     - 19.22
+     - 0.22
+     - 49.57 to 50.18
+     - 4.57
+   * - tt, 105 °C, 1.71 V
+     - 12
+     - 11.14
+     - 0.86
+     - 49.47 to 54.71
+     - 4.60
+   * - tt, 105 °C, 1.89 V
+     - 11
+     - 7.87
+     - 3.13
+     - 49.52 to 50.22
+     - 2.92
+   * - ss, −40 °C, 1.71 V
+     - 25
+     - 29.81
+     - 4.81
+     - 49.31 to 50.55
+     - 11.01
+   * - ss, −40 °C, 1.89 V
+     - 19
+     - 19.53
+     - 0.53
+     - 49.44 to 50.23
+     - 6.25
+   * - ss, 105 °C, 1.71 V
+     - 13
+     - 13.74
+     - 0.74
+     - 49.02 to 49.99
+     - 6.92
+   * - ss, 105 °C, 1.89 V
+     - 12
+     - 10.24
+     - 1.76
+     - 49.20 to 50.01
+     - 3.98
+   * - ff, −40 °C, 1.71 V
+     - 24
+     - 22.98
+     - 1.02
+     - 49.15 to 53.27
+     - 5.81
+   * - ff, −40 °C, 1.89 V
+     - not finished
+     -
+     -
+     -
+     -
+   * - ff, 105 °C, 1.71 V
+     - no nominal run
+     -
+     -
+     - 49.82 to 50.48
+     - 3.46
+   * - ff, 105 °C, 1.89 V
+     - 10
+     - 7.41
+     - 2.59
+     - 49.90 to 54.15
+     - 2.79
+   * - sf, −40 °C, 1.71 V
+     - 28
+     - above the bank
+     -
+     - 48.87 to 49.65
+     - 8.31
+   * - sf, −40 °C, 1.89 V
+     - 19
+     - 19.27
+     - 0.27
+     - 49.38 to 49.93
+     - 5.00
+   * - sf, 105 °C, 1.71 V
+     - 10
+     - 9.68
+     - 0.32
+     - 49.25 to 50.02
+     - 4.90
+   * - sf, 105 °C, 1.89 V
+     - 7
+     - 7.32
+     - 0.32
+     - 49.38 to 50.02
+     - 3.17
+   * - fs, −40 °C, 1.71 V
+     - 24
+     - 24.10
+     - 0.10
+     - 48.96 to 55.29
+     - 11.81
+   * - fs, −40 °C, 1.89 V
+     - not finished
+     -
+     -
+     -
+     -
+   * - fs, 105 °C, 1.71 V
+     - 15
+     - 13.05
+     - 1.95
+     - 49.56 to 50.37
+     - 4.20
+   * - fs, 105 °C, 1.89 V
+     - 12
+     - 9.41
+     - 2.59
+     - 49.62 to 50.33
+     - 3.00
+
+The detector's offset exceeds 2 codes at four of the 16 corners that gave one, three of them at 105 °C with a 1.89 V
+supply, and reaches 4.8 codes at ss, −40 °C, 1.71 V, where the line's swing is smallest. At four corners one mismatch
+sample's far tap read 53.3 to 55.3% duty. In the one read through (tt, 105 °C, 1.71 V, sample 6) the search settled
+on code 7, 4 codes below the nominal zero-phase code and 19° from resonance. At ss, sf and fs, −40 °C, 1.71 V the
+worst skew with mismatch is 11.0, 8.3 and 11.8 ps. The far receiver's delay grows as the line's swing falls, and the
+replica's fixed edge does not follow it (design failure notes), so the detector's balance and the receivers' matching
+hold only near the signed corners until the two paths are matched by construction.
+
 Tap array layout
 ----------------
 
@@ -1007,5 +1156,5 @@ code at slow or stopped the taps, so the receivers keep their sizes. The detecto
 construction: the far receiver's delay grows as the line's swing falls, which the replica's fixed edge does not follow,
 and at corners of the range outside the signed three its offset exceeds 2 codes (see Detector over the range). The
 stretch row ``driver_power`` reads 1.08 mW at tt against 1 mW. Two findings of the runs at corners of the range are
-open too: the taps bench reads duty and skew while the receivers' own bias still settles, and at ss, −40 °C and
+open too: the taps bench reads duty and skew while the receivers' own bias still settles, and at sf, −40 °C and
 1.71 V the tank's zero-phase code lies above the bank.
