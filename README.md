@@ -87,7 +87,7 @@ the layout, the CPU minutes of each bench and what is not built yet.
 The whole IP's power at tt, the goal `power_total_mw`, is 12.36 mW of analog blocks in lock (the IP's own supply pins,
 with the bench's tap clock buffers and core clock buffer on a supply of their own) and 1.74 mW of routed logic,
 14.10 mW against 20. With the line off, from reset to the end of acquire and in holdover, the IP draws 4.33 mW, the tap
-array and detector 0.4 uW, and every tap rests below 1 uV. Rows not yet met, and parts not yet built, are listed with
+array and detector 0.4 to 0.8 uW, and every tap rests below 3 uV. Rows not yet met, and parts not yet built, are listed with
 their reasons in `signoff/pending`: `lock` misses at slow (56.0 ps against 50 ps) and `detector_offset` at fast
 (2.24 codes against 2), each with three attempts recorded in the design failure notes. The receivers still draw
 7.00 mW running against the plan's 2.5 mW, and the detector's balance is not matched by construction over the range.
