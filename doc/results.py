@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ["tt", "slow", "fast"]
+CORNERS = ["tt", "slow", "fast", "cold"]
 
 # where each bench's figures come from
 SOURCES = {
@@ -103,8 +103,8 @@ def table(run):
 
 
 def rst(lines):
-    out = [".. list-table::", "   :header-rows: 1", "", "   * - Row (unit, limit)", "     - tt", "     - slow",
-           "     - fast", "     - Status", "     - Bench and run"]
+    out = [".. list-table::", "   :header-rows: 1", "", "   * - Row (unit, limit)"]
+    out += [f"     - {corner}" for corner in CORNERS] + ["     - Status", "     - Bench and run"]
     for name, *cells, source in lines:
         out.append(f"   * - ``{name.split(' ')[0]}`` {name[len(name.split(' ')[0]) + 1:]}")
         out += [f"     - {text}" for text in cells] + [f"     - {source}"]
@@ -112,7 +112,8 @@ def rst(lines):
 
 
 def markdown(lines):
-    out = ["| Row (unit, limit) | tt | slow | fast | Status | Bench and run |", "|---|---|---|---|---|---|"]
+    out = ["| Row (unit, limit) | " + " | ".join(CORNERS) + " | Status | Bench and run |",
+           "|---" * (len(CORNERS) + 3) + "|"]
     out += [f"| `{name.split(' ')[0]}` {name[len(name.split(' ')[0]) + 1:]} | " + " | ".join(cells) + f" | {source} |"
             for name, *cells, source in lines]
     return "\n".join(out) + "\n"
