@@ -378,3 +378,127 @@ or both, and no row was eased.
      - serious
      - Rows that fail on the case: the array's and detector's power with the line off, and every tap's level.
      - Rows ``array_line_off`` and ``taps_line_off`` on the loop bench's line-off operating point.
+
+Review of the third cut
+-----------------------
+
+The third cut and the plan's revision were read by reviewers who had no part in them, working from the project's
+runs and by hand calculation. A second reviewer read the revision itself (DR-56 to DR-60). Each finding changed the
+plan, the locked limits or both, and no row was eased. DR-47, DR-48, DR-56, DR-57 and the receivers of DR-55 belong
+to the sampled detector, the line at rest and the receivers that hold at the cold corner, which are not built yet,
+and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-47
+     - The detector's balance rests on three lags of tens of picoseconds that move differently with the corner (the
+       replica node's lag, the far receiver's delay on the line's sine against the replica's edge, and the far side's
+       extra load). The offset reads 2.24 codes at fast, 2.04 at slow on the loop bench's own line run and 4.81 at
+       ss, −40 °C, 1.71 V.
+     - serious
+     - The far end is sampled against the coil return at the final stage's own switching instant, on both edges, by
+       a clocked comparator, and the replica stage and both detector receivers go.
+     - Not built. Rows ``detector_offset`` and ``loop_detector_offset`` at every corner stand in
+       ``signoff/pending`` with their figures.
+   * - DR-48
+     - The parked driver pulls the coil return to 1.79 V with the line off. It falls back with a time constant of
+       167 ns at tt, so the first trim decision, 440 ns after ``line_en``, comes out wrong and the search ends a code
+       and a half from the zero.
+     - serious
+     - With the line off the final stage is off and the line rests at the coil return, held near its running level.
+     - Not built. The taps bench's search from the line-off operating point at the sequencer's own sample times
+       belongs to the same part as DR-47.
+   * - DR-49
+     - An open band switch leaves its capacitor's plate with no DC path, so the band drifts for microseconds (band 6
+       at slow from 800.77 to 803.43 MHz over 1.5 µs) and the lock run's error stalls near −51 ps. The lock deck's
+       restart moves vctrl but not vreg, and the model's comparison starts at a held edge.
+     - serious
+     - Every open plate has a DC path to vss, the lock deck restarts the regulator with the filter, and the model
+       starts from the first pumped edge.
+     - Row ``band_settling`` at every corner (ring bench), the ring tables from settled bands, and row ``lock`` at
+       every corner.
+   * - DR-50
+     - A stopped ``fb_clk`` in ready raises ``lock_lost`` before the feedback watch flags the stop, so a locked part
+       goes through a new band search.
+     - serious
+     - The feedback watch flags a stopped ``fb_clk`` after 2 unchanged samples in trim and ready, and ready and trim
+       go to holdover.
+     - Logic bench cases that stop ``fb_clk`` with the reference alive in ready and in trim, with and without
+       reference jitter.
+   * - DR-51
+     - The lock window passes a loop 1.5% off frequency, so at 1.0% short ``clk_out`` is enabled at 792 MHz before the
+       part fails.
+     - moderate
+     - Lock only within 0.8% of 800 MHz, with 300 ps rms of reference jitter still locking.
+     - Logic bench cases at 1.0% and 0.5% off frequency and with 300 ps rms of seeded reference jitter over 2,000
+       reference cycles in ready.
+   * - DR-52
+     - ``line_en`` never falls after the first trim, so a new band search clocks the taps at every band's frequency,
+       and ``power_line_off`` leaves out the pump's preset driver.
+     - moderate
+     - The line is off from reset until the first trim, in settle and in failed, and on in trim, ready, holdover and
+       the acquire after holdover. The line-off power includes the preset driver.
+     - Logic bench checks of ``line_en`` against the state at every reference cycle, and row ``power_line_off``.
+   * - DR-53
+     - The pump's current sources sit inside triode at tt and slow, and its NMOS hold and dump switches have under 41
+       mV of overdrive.
+     - moderate
+     - Every current source at least 50 mV into saturation and every switch with overdrive on both its devices at
+       every corner.
+     - The pump bench's least source margin and least switch overdrive at every corner, held by the project's rows
+       ``pump_saturation`` and ``pump_switch_overdrive``.
+   * - DR-54
+     - The detector bench tests only ±300 ps, the logic bench's plant came from an older detector, three trim cases
+       expect the reset code, the reset test samples two instants, and the taps bench's samples start the coil return
+       at mid-rail.
+     - moderate
+     - The plant comes from a sign-off run of the current design, every trim case expects a moved code, and the reset
+       test checks every output at every time step. The detector bench's bisection and the samples' own running
+       points belong to the sampled detector.
+     - The logic bench and its tests. The detector bench and the taps samples stand in ``signoff/pending``
+       (``taps_settling`` and the detector's part).
+   * - DR-55
+     - None of the three signed corners is cold with a low supply, where the range sweep found 11.0 ps of skew with
+       mismatch and a detector offset of 4.8 codes.
+     - serious
+     - A fourth signed corner, cold (ss, 1.71 V, −40 °C).
+     - Every row at the cold corner. The receivers that hold there are not built, and ``skew_mismatch`` at cold stands
+       in ``signoff/pending`` with its figure.
+   * - DR-56
+     - The sampled detector still balances lags that move with the corner: the odd harmonics, the final stage's
+       gate-drain charge and an independent sample path, together over 13 ps at slow.
+     - serious
+     - The sample clock comes one taper stage earlier through a copy of the last predriver with the final stage's
+       gate load, the gate-drain charge is cancelled, and the residue is budgeted at each corner.
+     - Not built. The detector bench's ``alignment_ps`` at every corner belongs to the same part as DR-47.
+   * - DR-57
+     - Two separate edge decisions cannot cancel the drive's duty error, and all 8 samples of a trim step repeat the
+       same edge's decision.
+     - serious
+     - The rising and the inverted falling samples are summed in charge before one comparison a cycle.
+     - Not built. The taps bench's offset with the drive's duty moved by 2% belongs to the same part as DR-47.
+   * - DR-58
+     - A stopped ``fb_clk`` still races the loss of lock, because the Gray count changes at the same reference edge
+       that samples it.
+     - serious
+     - The count is sampled on the reference's falling edge, 2 unchanged samples flag a stop in trim and ready (3 in
+       band search), and a stop takes priority over a loss of lock.
+     - The logic bench's stop cases in ready and in trim, with and without reference jitter.
+   * - DR-59
+     - A loop 0.3% short passes the lock window, loses lock a few hundred cycles into ready and relocks forever.
+     - serious
+     - A loss of lock in ready counts toward the acquire time-out until ready has held for 65,535 reference cycles.
+     - Logic bench cases at 0.3% and 0.1% off frequency.
+   * - DR-60
+     - With a fourth corner CI comes to about 185 to 215 core-minutes.
+     - serious
+     - A CPU table by bench at four corners, with band settling on the ring alone and the taps bench's runs at −40 °C
+       cut.
+     - The CPU minutes of each bench in the datasheet's CPU time of CI.
