@@ -14,20 +14,18 @@ module lock_detector (
   logic [7:0] anchor;
   logic [7:0] offset;
   logic [6:0] window;
-  logic       outside_one;
   logic       outside_two;
 
   // feedback minus reference edges since the start of acquire
   assign difference_next = difference + {4'd0, feedback_step} - 8'd1;
   assign offset          = difference_next - anchor;
-  assign outside_one     = $signed(offset) > 8'sd1 || $signed(offset) < -8'sd1;
   assign outside_two     = $signed(offset) > 8'sd2 || $signed(offset) < -8'sd2;
 
-  // Lock means every difference over 128 cycles lies within 1 of the anchor,
-  // the difference where the window began. A wider step takes a new anchor, so
-  // slips while pulling in are forgotten. After lock the anchor stays, so the
-  // 2-edge limit counts every slip since the window began, and a loop 0.5% off
-  // frequency leaves it within 600 cycles of the anchor.
+  // Lock needs 128 cycles in a row with exactly one feedback edge each. A loop
+  // off frequency by e slips an edge every 1/e cycles, so any window of 128
+  // holds a slip once e reaches 1/128 (0.78%). The count is sampled away from
+  // the locked edges, so a locked loop under reference jitter never slips. In
+  // lock the anchor stays, and the difference may then drift by 2 edges.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       difference <= '0;
@@ -51,7 +49,7 @@ module lock_detector (
           anchor    <= difference_next;
           window    <= '0;
         end
-      end else if (outside_one) begin
+      end else if (feedback_step != 4'd1) begin
         anchor <= difference_next;
         window <= '0;
       end else if (window == WINDOW_LAST) begin

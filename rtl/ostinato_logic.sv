@@ -31,6 +31,7 @@ module ostinato_logic (
   logic [3:0] feedback_step;
   logic       feedback_stopped;
   logic       lock_enable;
+  logic       quick_stop;
   logic       lock_lost;
   logic       restart;
   logic       clk_en;
@@ -62,6 +63,7 @@ module ostinato_logic (
     .ref_clk         (ref_clk),
     .rst_n           (rst_ref_n),
     .feedback_gray   (feedback_gray),
+    .quick_stop      (quick_stop),
     .feedback_step   (feedback_step),
     .feedback_stopped(feedback_stopped)
   );
@@ -112,6 +114,7 @@ module ostinato_logic (
     .line_en         (line_en),
     .gate_en         (gate_ref),
     .lock_enable     (lock_enable),
+    .quick_stop      (quick_stop),
     .ready           (ready),
     .band_fail       (band_fail),
     .trim_fail       (trim_fail),

@@ -20,6 +20,7 @@ module sequencer (
   output logic       line_en,
   output logic       gate_en,
   output logic       lock_enable,
+  output logic       quick_stop,
   output logic       ready,
   output logic       band_fail,
   output logic       trim_fail,
@@ -265,9 +266,15 @@ module sequencer (
           end
 
           TRIM: begin
-            if (reference_lost || count_fault) begin
+            // a stopped fb_clk keeps the codes and spends no retry, and it
+            // comes before a loss of lock, which it raises a cycle later
+            if (reference_lost || step_bad) begin
               state <= SETTLE;
               timer <= '0;
+            end else if (feedback_stopped) begin
+              state           <= HOLDOVER;
+              timer           <= '0;
+              holdover_preset <= 1'b0;
             end else if (lock_lost) begin
               // counts as an acquire time-out
               timer <= '0;
@@ -356,6 +363,9 @@ module sequencer (
           FAILED: timer <= '0;
         endcase
       end
+
+      // the line rings only near 800 MHz, so it stays off from settle until a trim
+      if (state == SETTLE || state == FAILED) line_on <= 1'b0;
     end
   end
 
@@ -368,15 +378,17 @@ module sequencer (
       gate_en     <= 1'b0;
       ready       <= 1'b0;
       lock_enable <= 1'b0;
+      quick_stop  <= 1'b0;
     end else begin
       cp_preset   <= state == RESET || state == SETTLE || state == BAND_SEARCH || state == FAILED
                      || (state == HOLDOVER && holdover_preset);
       cp_hold     <= state == RESET || state == SETTLE || state == BAND_SEARCH || state == FAILED
                      || state == HOLDOVER;
-      line_en     <= line_on;
+      line_en     <= line_on && state != SETTLE && state != FAILED;
       gate_en     <= state == READY && clk_en;
       ready       <= state == READY;
       lock_enable <= state == ACQUIRE || state == TRIM || state == READY;
+      quick_stop  <= state == TRIM || state == READY;
     end
   end
 
