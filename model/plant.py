@@ -235,6 +235,7 @@ class Plant:
         self.up = False
         self.down = False
         self.reset_at = None
+        self.divider_running = True
 
         self.band = 4
         self.trim = 16
@@ -406,10 +407,12 @@ class Plant:
                     self.state, self.frequency, self.time = end, end_hz, stop
                     self.phase = self.next_edge
                     self.next_edge += self.figures.divide // 2
-                    self.fb_level = not self.fb_level
-                    edges.append((stop, self.fb_level))
-                    if self.fb_level:
-                        self._feedback_edge()
+                    # a stopped divider holds fb_clk, and the pfd sees no edge of it
+                    if self.divider_running:
+                        self.fb_level = not self.fb_level
+                        edges.append((stop, self.fb_level))
+                        if self.fb_level:
+                            self._feedback_edge()
                     if not (reference_due or reset_due):
                         continue
                 else:

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import random
 from collections import namedtuple
 
 import cocotb
@@ -11,14 +12,71 @@ from scipy.linalg import expm
 import plant
 
 PERIOD_PS = 20_000
-TICK_OFFSET_PS = 1_000
+TICK_OFFSET_PS = 2_000
+
+# gaussian edge jitter is drawn again beyond this many sigma, so no jittered
+# edge crosses the plant's tick
+JITTER_LIMIT_SIGMA = 5.0
 
 RESET, SETTLE, BAND_SEARCH, ACQUIRE, TRIM, READY, HOLDOVER, FAILED = range(8)
 STATE_NAMES = ("reset", "settle", "band search", "acquire", "trim", "ready", "holdover", "failed")
 
 CONTROL, FORCED, CODES, STATUS = range(4)
 
-Sample = namedtuple("Sample", "time state band trim ready locked preset hold")
+Sample = namedtuple("Sample", "time state band trim ready locked preset hold line")
+
+LINE_OFF_STATES = (RESET, SETTLE, BAND_SEARCH, FAILED)
+LINE_ON_STATES = (TRIM, READY, HOLDOVER)
+
+
+class LineError(AssertionError):
+    pass
+
+
+def line_after(state, line):
+    # line_en one reference edge after the sequencer was in state: acquire
+    # keeps the line, which is on after holdover and off after settle
+    if state in LINE_OFF_STATES:
+        return False
+    if state in LINE_ON_STATES:
+        return True
+    return line
+
+
+class LineRule:
+    def __init__(self):
+        self.expected = False
+        self.state = RESET
+
+    def check(self, time_ps, state, line, edge):
+        # without a reference edge since the last sample the line must not move
+        if edge:
+            self.expected = line_after(self.state, self.expected)
+        self.state = state
+        if bool(line) != self.expected:
+            raise LineError(f"line_en {int(line)} at {time_ps / 1e6:.3f} us in {STATE_NAMES[state]}, expected "
+                            f"{int(self.expected)}")
+
+
+class ReferenceJitter:
+    def __init__(self, rms_s, seed):
+        if rms_s < 0 or (rms_s > 0 and seed is None):
+            raise ValueError("reference jitter must not be negative, and needs a seed")
+        limit_ps = JITTER_LIMIT_SIGMA * rms_s * 1e12
+        if limit_ps >= min(TICK_OFFSET_PS, PERIOD_PS // 4):
+            raise ValueError(f"{rms_s * 1e12:.0f} ps rms of jitter would move an edge past the plant's tick")
+        self.rms_ps = rms_s * 1e12
+        self.random = random.Random(seed)
+        self.drawn = []
+
+    def draw(self):
+        if not self.rms_ps:
+            return 0
+        while True:
+            offset = self.random.gauss(0.0, self.rms_ps)
+            if abs(offset) <= JITTER_LIMIT_SIGMA * self.rms_ps:
+                self.drawn.append(offset)
+                return round(offset)
 
 
 def window_count(figures, band, vctrl=None):
@@ -94,9 +152,11 @@ def first_edge_under_preset(figures, vctrl_v, band=4, step_s=0.1e-9, limit_s=2e-
 
 
 class ClosedLoop:
-    def __init__(self, dut, figures, vctrl_v=None, **options):
+    def __init__(self, dut, figures, vctrl_v=None, reference_jitter_s=0.0, jitter_seed=None, **options):
         self.dut = dut
         self.plant = plant.Plant(figures, vctrl_v=vctrl_v, **options)
+        self.jitter = ReferenceJitter(reference_jitter_s, jitter_seed)
+        self.line_rule = LineRule()
         self.reference_on = True
         self.next_tick = None
         self.missing_from = None
@@ -111,31 +171,38 @@ class ClosedLoop:
         return dict(band=int(dut.band.value), trim=int(dut.trim.value), preset=int(dut.cp_preset.value),
                     hold=int(dut.cp_hold.value), line=int(dut.line_en.value))
 
-    # The plant sees the logic's outputs once a reference period, 1 ns after
+    # The plant sees the logic's outputs once a reference period, 2 ns after
     # the reference edge, so a hold raised in the fb_clk domain reaches it up
     # to one period late. The pump moves vctrl by under 10 mV in that time.
+    # Every sample also checks line_en against the sequencer's state.
     async def run(self):
         dut = self.dut
         now = get_sim_time("ps")
         tick = -(-now // PERIOD_PS) * PERIOD_PS + TICK_OFFSET_PS
         await Timer(tick - now, "ps")
         self.plant.time = tick * 1e-12
+        edge = False
         while True:
             self.next_tick = tick + PERIOD_PS
             controls = self.controls()
+            state = int(dut.state.value)
             if self.history and controls["trim"] != self.history[-1].trim:
                 self.trim_changes.append((tick, controls["trim"]))
-            self.history.append(Sample(tick, int(dut.state.value), controls["band"], controls["trim"],
-                                       int(dut.ready.value), int(dut.locked.value), controls["preset"],
-                                       controls["hold"]))
+            self.history.append(Sample(tick, state, controls["band"], controls["trim"], int(dut.ready.value),
+                                       int(dut.locked.value), controls["preset"], controls["hold"],
+                                       controls["line"]))
+            self.line_rule.check(tick, state, controls["line"], edge)
             self.plant.set_controls(**controls)
             dut.det_early.value = int(self.plant.det_early(tick * 1e-12))
 
             events = []
             references = []
             rise = tick + PERIOD_PS - TICK_OFFSET_PS
+            edge = self.reference_on
             if self.reference_on:
-                events.append((rise - PERIOD_PS // 2, 0, 0))
+                fall = rise - PERIOD_PS // 2 + self.jitter.draw()
+                rise += self.jitter.draw()
+                events.append((fall, 0, 0))
                 events.append((rise, 0, 1))
                 references.append(rise * 1e-12)
             for time, level in self.plant.advance((tick + PERIOD_PS) * 1e-12, references):
@@ -166,6 +233,13 @@ class ClosedLoop:
 
     def restore_reference(self):
         self.reference_on = True
+
+    # divider control, at once
+    def stop_feedback(self):
+        self.plant.divider_running = False
+
+    def restore_feedback(self):
+        self.plant.divider_running = True
 
     def since(self, start_ps):
         return [sample for sample in self.history if sample.time >= start_ps]

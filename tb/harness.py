@@ -96,6 +96,9 @@ def reset_test(folder):
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
     (folder / "reset_test.log").write_text(ran.stdout + ran.stderr)
     found = re.findall(r"^unknown_outputs = (\d+)$", ran.stdout, flags=re.MULTILINE)
-    if ran.returncode or len(found) != 1:
+    checks = re.findall(r"^checks = (\d+)$", ran.stdout, flags=re.MULTILINE)
+    if ran.returncode or len(found) != 1 or len(checks) != 1:
         raise BenchError(f"the reset test gave no result, see {folder / 'reset_test.log'}")
+    if int(checks[0]) == 0:
+        raise BenchError(f"the reset test checked no time step, see {folder / 'reset_test.log'}")
     return int(found[0])

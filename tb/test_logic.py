@@ -1,10 +1,11 @@
 import dataclasses
 import json
+import math
 import os
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 import plant
@@ -234,6 +235,114 @@ async def lor_ready(dut):
     assert int(dut.lor.value) == 0, "lor not cleared by writing one"
 
 
+# fb_clk stopped with the reference running
+
+# The last fb_clk edge is sampled on the next falling edge of the reference,
+# and two unchanged samples follow, so the stop is flagged at the third rising
+# edge after it. The edge itself may sit up to a quarter period from the grid.
+STOP_CYCLES = 3
+JITTER_S = 300e-12
+
+
+async def feedback_stop(dut, state, into_cycles, jitter_s, seed):
+    figures = corner("tt")
+    loop = await start(dut, figures, reference_jitter_s=jitter_s, jitter_seed=seed)
+    assert await wait_state(loop, state, 60) is not None, f"{STATE_NAMES[state]} never reached"
+    await cycles(loop, into_cycles)
+    assert int(dut.state.value) == state, f"left {STATE_NAMES[state]} before the stop"
+    band = int(dut.band.value)
+
+    # the stop takes effect from the plant's next period
+    stopped = get_sim_time("ps")
+    loop.stop_feedback()
+    await Timer(2 * PERIOD_PS, "ps")
+    last = max(time for time in loop.feedback_rises)
+    flagged = await edge_after(dut.u_feedback_watch.feedback_stopped, 10)
+    assert flagged is not None, "stopped fb_clk never flagged"
+    held = await wait_state(loop, HOLDOVER, 1)
+    assert held is not None, f"no holdover after fb_clk stopped in {STATE_NAMES[state]}"
+    delay = (flagged - last) / PERIOD_PS
+    dut._log.info(f"fb_clk stopped in {STATE_NAMES[state]}: flagged {delay:.2f} reference cycles after its last "
+                  f"edge, {path_names(loop.path_since(stopped))}")
+    assert 0 < delay <= STOP_CYCLES + 0.25, f"stop flagged {delay:.2f} reference cycles after the last edge"
+    assert loop.path_since(stopped) == [state, HOLDOVER], f"path {path_names(loop.path_since(stopped))}"
+
+    # held with the codes kept for 100 cycles
+    await cycles(loop, 100)
+    kept = loop.since(held + PERIOD_PS)
+    assert {sample.state for sample in kept} == {HOLDOVER}, "left holdover with fb_clk stopped"
+    assert all(sample.hold for sample in kept), "cp_hold low in holdover"
+    assert {sample.band for sample in kept} == {band}, "band changed in holdover"
+    assert int(dut.gate_en.value) == 0, "gate_en high with fb_clk stopped"
+
+    restored = get_sim_time("ps")
+    loop.restore_feedback()
+    assert await ready_again(loop, 60) is not None, "no ready after fb_clk returned"
+    path = loop.path_since(restored)
+    dut._log.info(f"fb_clk returned: {path_names(path)}")
+    assert path == HOLDOVER_PATH, f"path {path_names(path)} after fb_clk returned"
+    assert int(dut.band.value) == band, "band changed across the stop"
+    assert int(dut.u_sequencer.retried.value) == 0, "the stop spent the band search's retry"
+    assert int(dut.band_fail.value) == 0 and int(dut.lor.value) == 0
+    check_codes(dut, figures)
+    if jitter_s:
+        check_jitter(loop, jitter_s)
+
+
+async def edge_after(signal, limit_cycles):
+    result = await First(RisingEdge(signal), Timer(limit_cycles * PERIOD_PS, "ps"))
+    return None if isinstance(result, Timer) else get_sim_time("ps")
+
+
+def check_jitter(loop, rms_s):
+    # the reference edges that the logic saw, against their grid
+    offsets = [time % PERIOD_PS for time in loop.reference_rises]
+    offsets = [offset - PERIOD_PS if offset > PERIOD_PS // 2 else offset for offset in offsets]
+    rms = math.sqrt(sum(offset * offset for offset in offsets) / len(offsets)) * 1e-12
+    assert len(offsets) > 500 and abs(rms / rms_s - 1) < 0.1, \
+        f"{rms * 1e12:.0f} ps rms of reference jitter over {len(offsets)} edges, expected {rms_s * 1e12:.0f}"
+    return rms
+
+
+@cocotb.test()
+async def feedback_stop_ready(dut):
+    await feedback_stop(dut, READY, 50, 0.0, None)
+
+
+@cocotb.test()
+async def feedback_stop_ready_jitter(dut):
+    await feedback_stop(dut, READY, 50, JITTER_S, 21)
+
+
+@cocotb.test()
+async def feedback_stop_trim(dut):
+    await feedback_stop(dut, TRIM, 40, 0.0, None)
+
+
+@cocotb.test()
+async def feedback_stop_trim_jitter(dut):
+    await feedback_stop(dut, TRIM, 40, JITTER_S, 22)
+
+
+@cocotb.test()
+async def jitter_in_ready(dut):
+    # 300 ps rms on every reference edge from reset on, and 2,500 cycles of ready
+    figures = corner("tt")
+    loop = await start(dut, figures, reference_jitter_s=JITTER_S, jitter_seed=23)
+    ready_at = await wait_ready(loop, 60)
+    assert ready_at is not None, "no ready with 300 ps rms of reference jitter"
+    rises = len(loop.feedback_rises)
+    await cycles(loop, 2_500)
+    held = loop.since(ready_at + PERIOD_PS)
+    assert {sample.state for sample in held} == {READY}, "left ready under reference jitter"
+    assert all(sample.locked for sample in held), "lock dropped under reference jitter"
+    count = len(loop.feedback_rises) - rises
+    assert abs(count - 2_500) <= 1, f"{count} fb_clk edges in 2500 reference cycles"
+    rms = check_jitter(loop, JITTER_S)
+    dut._log.info(f"{len(held)} cycles of ready under {rms * 1e12:.0f} ps rms of reference jitter")
+    check_codes(dut, figures)
+
+
 @cocotb.test()
 async def holdover_ring_stops(dut):
     # The leak is raised from the corner's figure so that vctrl falls to the
@@ -312,38 +421,78 @@ async def fastest_band_short(dut):
     assert not any(sample.locked for sample in loop.history), "lock declared 2.5% off frequency"
 
 
-@cocotb.test()
-async def loop_rails_short(dut):
+# A loop short of 800 MHz slips one fb_clk edge every 1/e reference cycles.
+# Lock needs 128 cycles without a slip, so a loop short by 1/128 (0.78%) or
+# more never locks. A shorter one locks and loses lock in ready after 3 slips,
+# which counts as an acquire time-out: ready twice, and then band_fail.
+
+async def short_loop(dut, short, limit_us):
     base = corner("tt")
     band = min(expected_band(base))
-    assert window_count(base, band) < 32 * 0.995, "the chosen band starts above the rail frequency"
-    figures = railed(base, band, 800e6 * 0.995)
+    assert window_count(base, band) < 32 * (1 - short), "the chosen band starts above the rail frequency"
+    figures = railed(base, band, 800e6 * (1 - short))
     loop = await start(dut, figures)
-    assert await wait_state(loop, FAILED, 120) is not None, "no band_fail within 120 us"
+    assert await wait_state(loop, FAILED, limit_us) is not None, f"no band_fail within {limit_us} us"
     await Timer(2, "us")
     assert int(dut.band_fail.value) == 1 and int(dut.state.value) == FAILED
     assert int(dut.ready.value) == 0, "ready at the end"
+
+    path = loop.path_since(loop.history[0].time)
     spans = ready_spans(loop)
-    dut._log.info(f"ready {len(spans)} times, for {spans} reference cycles")
-    # one ready for each of the two band searches at most, never repeated lock and loss of lock
-    assert len(spans) <= 2, f"ready {len(spans)} times 0.5% off frequency"
+    searches = path.count(BAND_SEARCH)
+    dut._log.info(f"{short:.1%} short: {path_names(path)}, ready for {spans} reference cycles")
+    assert searches == 2, f"{searches} band searches, expected the first and its one repeat"
+    return loop, spans
+
+
+def ready_shortfall(loop):
+    # fb_clk's mean frequency over each span of ready, against the reference
+    shortfalls = []
+    for sample, following in zip(loop.history, loop.history[1:]):
+        if sample.state != READY and following.state == READY:
+            begin = following.time
+        if sample.state == READY and following.state != READY:
+            edges = [time for time in loop.feedback_rises if begin <= time <= following.time]
+            frequency = (len(edges) - 1) / ((edges[-1] - edges[0]) * 1e-12)
+            shortfalls.append(1 - frequency / loop.plant.figures.reference_hz)
+    return shortfalls
+
+
+async def short_loop_locks(dut, short, limit_us):
+    loop, spans = await short_loop(dut, short, limit_us)
+    assert len(spans) == 2, f"ready {len(spans)} times {short:.1%} short, expected once for each band search"
+    assert all(span < 65_535 for span in spans)
+    shortfalls = ready_shortfall(loop)
+    dut._log.info(f"fb_clk {', '.join(f'{value:.3%}' for value in shortfalls)} short in ready")
+    # the pump charges only below its rail, so the loop runs up to 0.04% further short than the rail's frequency
+    assert all(0 <= value - short < 0.0005 for value in shortfalls), "the loop in ready is not at its rail"
 
 
 @cocotb.test()
-async def loop_rails_slightly_short(dut):
-    # 0.4% short holds the running difference inside the window for some hundreds of
-    # cycles, longer than the 400 cycles after ready that the plan first counted
-    base = corner("tt")
-    band = min(expected_band(base))
-    figures = railed(base, band, 800e6 * 0.996)
-    loop = await start(dut, figures)
-    assert await wait_state(loop, FAILED, 200) is not None, "no band_fail within 200 us"
-    await Timer(2, "us")
-    assert int(dut.band_fail.value) == 1 and int(dut.state.value) == FAILED
-    assert int(dut.ready.value) == 0, "ready at the end"
-    spans = ready_spans(loop)
-    dut._log.info(f"ready {len(spans)} times, for {spans} reference cycles")
-    assert len(spans) <= 2, f"ready {len(spans)} times 0.4% off frequency"
+async def loop_short_1_0(dut):
+    loop, spans = await short_loop(dut, 0.010, 120)
+    assert not spans, f"ready {len(spans)} times 1.0% short"
+    assert not any(sample.locked for sample in loop.history), "lock declared 1.0% short"
+
+
+@cocotb.test()
+async def loop_short_0_5(dut):
+    await short_loop_locks(dut, 0.005, 120)
+
+
+@cocotb.test()
+async def loop_short_0_4(dut):
+    await short_loop_locks(dut, 0.004, 150)
+
+
+@cocotb.test()
+async def loop_short_0_3(dut):
+    await short_loop_locks(dut, 0.003, 160)
+
+
+@cocotb.test()
+async def loop_short_0_1(dut):
+    await short_loop_locks(dut, 0.001, 260)
 
 
 async def trim_case(dut, figures, code, fail):

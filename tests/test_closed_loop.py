@@ -8,7 +8,8 @@ sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT / "model"))
 import closed_loop  # noqa: E402
 import plant  # noqa: E402
-from closed_loop import PERIOD_PS, READY, SETTLE, TRIM, Sample  # noqa: E402
+from closed_loop import (ACQUIRE, BAND_SEARCH, FAILED, HOLDOVER, PERIOD_PS, READY, RESET, SETTLE, TRIM,  # noqa: E402
+                         LineError, LineRule, ReferenceJitter, Sample)
 
 CASES = Path(__file__).resolve().parent / "cases"
 TT = plant.load_figures(CASES / "plant_tt.toml")
@@ -45,7 +46,7 @@ def test_first_edge_slower_band_comes_later():
 
 def loop_with(states=(), rises=()):
     loop = closed_loop.ClosedLoop(None, TT)
-    loop.history = [Sample(index * PERIOD_PS, state, 4, 16, 0, 0, 0, 0) for index, state in enumerate(states)]
+    loop.history = [Sample(index * PERIOD_PS, state, 4, 16, 0, 0, 0, 0, 0) for index, state in enumerate(states)]
     loop.reference_rises = list(rises)
     return loop
 
@@ -67,3 +68,70 @@ def test_missing_edges_counts_each_gap(missing):
 
 def test_no_gap_gives_no_missing_edges():
     assert loop_with(rises=[index * PERIOD_PS for index in range(10)]).missing_edges(0) == []
+
+
+def run_line(samples):
+    # (state, line, reference edge before the sample) from reset on
+    rule = LineRule()
+    for index, (state, line, edge) in enumerate(samples):
+        rule.check(index * PERIOD_PS, state, line, edge)
+
+
+def lagged(states, lines):
+    # the line follows the state by one reference edge
+    return [(state, line, True) for state, line in zip(states, lines)]
+
+
+def test_line_follows_the_state_a_cycle_late():
+    states = [RESET, SETTLE, BAND_SEARCH, ACQUIRE, TRIM, TRIM, READY, HOLDOVER, ACQUIRE, TRIM, READY, SETTLE,
+              BAND_SEARCH, ACQUIRE, FAILED, FAILED]
+    lines = [0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0]
+    run_line(lagged(states, lines))
+
+
+@pytest.mark.parametrize("states, lines", [
+    # on in the first trim at once, not a cycle later
+    ([RESET, SETTLE, ACQUIRE, TRIM, TRIM], [0, 0, 0, 1, 1]),
+    # still on a cycle after settle
+    ([TRIM, READY, SETTLE, SETTLE, BAND_SEARCH], [0, 1, 1, 1, 1]),
+    # off in the acquire after holdover
+    ([TRIM, READY, HOLDOVER, ACQUIRE, ACQUIRE], [0, 1, 1, 1, 0]),
+    # on in an acquire after band search
+    ([SETTLE, BAND_SEARCH, ACQUIRE, ACQUIRE], [0, 0, 0, 1]),
+    # on in failed
+    ([TRIM, READY, FAILED, FAILED], [0, 1, 1, 1]),
+])
+def test_line_out_of_its_rule_fails(states, lines):
+    with pytest.raises(LineError):
+        run_line(lagged(states, lines))
+
+
+def test_line_without_a_reference_edge_stays():
+    # the reference stops just after trim began, so the line cannot have moved
+    run_line([(SETTLE, 0, True), (ACQUIRE, 0, True), (TRIM, 0, True), (TRIM, 0, False), (TRIM, 0, False),
+              (TRIM, 1, True)])
+    with pytest.raises(LineError):
+        run_line([(SETTLE, 0, True), (ACQUIRE, 0, True), (TRIM, 0, True), (TRIM, 1, False)])
+
+
+def test_jitter_has_its_rms_and_repeats_with_its_seed():
+    first = ReferenceJitter(300e-12, 5)
+    offsets = [first.draw() for _ in range(20_000)]
+    rms = (sum(offset * offset for offset in offsets) / len(offsets)) ** 0.5
+    assert rms == pytest.approx(300, rel=0.03)
+    assert abs(sum(offsets) / len(offsets)) < 10
+    assert max(abs(offset) for offset in offsets) <= 1500
+    second = ReferenceJitter(300e-12, 5)
+    assert [second.draw() for _ in range(100)] == offsets[:100]
+    assert [ReferenceJitter(300e-12, 6).draw() for _ in range(100)] != offsets[:100]
+
+
+def test_no_jitter_gives_the_grid():
+    jitter = ReferenceJitter(0.0, None)
+    assert {jitter.draw() for _ in range(10)} == {0}
+
+
+@pytest.mark.parametrize("rms_s, seed", [(300e-12, None), (-1e-12, 3), (500e-12, 3)])
+def test_jitter_without_a_seed_or_past_the_tick_fails(rms_s, seed):
+    with pytest.raises(ValueError):
+        ReferenceJitter(rms_s, seed)

@@ -83,6 +83,29 @@ def test_count_under_hold(vctrl, expected):
     assert max(abs(period - figures.divide / frequency) for period in periods) < 1e-15
 
 
+def test_stopped_divider_holds_fb_clk_and_leaves_the_pump_pulling_up():
+    # ring at 800 MHz, locked on the grid; the divider stops for 5 reference
+    # cycles and the pfd then sees only reference edges
+    figures = dataclasses.replace(KNOWN, hold_leakage_a=0.0)
+    running = plant.Plant(figures, vctrl_v=1.0, fb_phase=0.0)
+    stopped = plant.Plant(figures, vctrl_v=1.0, fb_phase=0.0)
+    for loop in (running, stopped):
+        loop.set_controls(band=4, preset=False, hold=False)
+    edges = {}
+    for name, loop in (("running", running), ("stopped", stopped)):
+        edges[name] = rising_edges(loop, 10 * PERIOD, [cycle * PERIOD for cycle in range(1, 11)])
+        loop.divider_running = name == "running"
+        edges[name] += rising_edges(loop, 15 * PERIOD, [cycle * PERIOD for cycle in range(11, 16)])
+    assert len(edges["running"]) == 15
+    assert len(edges["stopped"]) == 10
+    assert stopped.vctrl - running.vctrl > 0.05
+    assert stopped.frequency > running.frequency
+
+    stopped.divider_running = True
+    later = rising_edges(stopped, 20 * PERIOD, [cycle * PERIOD for cycle in range(16, 21)])
+    assert len(later) >= 5
+
+
 def test_leak_under_hold_moves_vctrl_at_leakage_over_capacitance():
     for leakage in (-1e-6, 0.5e-6):
         figures = dataclasses.replace(KNOWN, hold_leakage_a=leakage)
