@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ostinato.toml
 PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 
-.PHONY: setup loop model ring divider taps gate supply logic loop-transistors ring-noise range range-sweep signoff test lint clean layout extract layout-plot flow
+.PHONY: setup loop model ring divider taps gate supply logic loop-transistors ring-noise range range-sweep plant-files signoff test lint clean layout extract layout-plot flow
 
 # ngspice, yosys, openroad, signoff, magic, netgen and klayout come with the machine; Icarus and Verilator are installed from apt where missing
 setup:
@@ -47,6 +47,17 @@ range-sweep: setup $(if $(findstring --schematic,$(SWEEP_FLAGS)),,extract)
 	printf '%s\n' $(RANGE_CORNERS) | xargs -P 2 -I CORNER sh -c \
 	  'signoff sim bench/range.toml taps --corner CORNER -j 1 $(SWEEP_FLAGS) --out build/range-sweep/CORNER > build/range-sweep/CORNER.log 2>&1; true'
 	$(PYTHON) bench/range_sweep.py build/range-sweep $(RANGE_CORNERS)
+
+# the logic bench's plant files tests/cases/plant_{tt,slow,fast}.toml from this tree's model bench and the taps
+# bench's nominal run (its mismatch samples left out) at each corner, two runs at a time, every file naming the
+# commit it was run from (about 30 CPU-minutes)
+PLANT_CORNERS := tt slow fast
+plant-files: setup extract
+	rm -rf build/plant-files
+	mkdir -p build/plant-files
+	printf '%s\n' $(foreach corner,$(PLANT_CORNERS),"taps $(corner)" "model $(corner)") | xargs -P 2 -L 1 sh -c \
+	  'signoff sim $(CONFIG) $$0 --corner $$1 -j 1 --samples 0 --out build/plant-files/$$0-$$1 > build/plant-files/$$0-$$1.log 2>&1; true'
+	$(PYTHON) tb/plant_files.py build/plant-files/* --commit $$(git describe --always --dirty)
 
 signoff: setup extract
 	signoff run $(CONFIG)

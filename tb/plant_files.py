@@ -70,13 +70,28 @@ def plant_sections(model_path, taps_path):
     return sections
 
 
-def write_corner(run, corner, commit, folder):
-    model_path = Path(run) / "model" / corner / "figures.toml"
-    taps_path = Path(run) / "taps" / corner / "run.log"
+def bench_file(runs, bench, corner, name):
+    # a bench's own run folder, or a sign-off run, holds BENCH/CORNER under spec/
+    found = []
+    for run in runs:
+        for place in (Path(run) / "spec" / bench / corner / name, Path(run) / bench / corner / name):
+            if place.is_file():
+                found.append(place)
+    if len(found) != 1:
+        listed = ", ".join(str(place) for place in found) or "none"
+        raise PlantFilesError(f"{len(found)} files {bench}/{corner}/{name} in {', '.join(map(str, runs))} "
+                              f"({listed}), expected exactly one")
+    return found[0]
+
+
+def write_corner(runs, corner, commit, folder):
+    runs = [runs] if isinstance(runs, (str, Path)) else list(runs)
+    model_path = bench_file(runs, "model", corner, "figures.toml")
+    taps_path = bench_file(runs, "taps", corner, "run.log")
     sections = plant_sections(model_path, taps_path)
     if sections["corner"] != corner:
         raise PlantFilesError(f"{model_path}: figures of corner {sections['corner']}, expected {corner}")
-    title = (f"written by tb/plant_files.py from the sign-off run of commit {commit}: model bench "
+    title = (f"written by tb/plant_files.py from runs of commit {commit}: the model bench's "
              f"model/{corner}/figures.toml, with tank.zero_code and [detector] from the taps bench's "
              f"taps/{corner}/run.log")
     path = Path(folder) / f"plant_{corner}.toml"
@@ -92,14 +107,16 @@ def write_corner(run, corner, commit, folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="the logic bench's plant files from a sign-off run")
-    parser.add_argument("run", type=Path, help="folder holding the run's model/CORNER and taps/CORNER folders")
-    parser.add_argument("--commit", required=True, help="commit that the run signed off")
+    parser = argparse.ArgumentParser(description="the logic bench's plant files from runs of the model and taps "
+                                                 "benches at tt, slow and fast (make plant-files)")
+    parser.add_argument("runs", type=Path, nargs="+",
+                        help="run folders that hold model/CORNER and taps/CORNER, or the same under spec/")
+    parser.add_argument("--commit", required=True, help="commit that the runs simulated")
     parser.add_argument("--out", type=Path, default=ROOT / "tests" / "cases")
     arguments = parser.parse_args()
     try:
         for corner in CORNERS:
-            print(write_corner(arguments.run, corner, arguments.commit, arguments.out))
+            print(write_corner(arguments.runs, corner, arguments.commit, arguments.out))
     except (PlantFilesError, figures.FiguresError, plant.FiguresError) as error:
         print(f"plant files: {error}", file=sys.stderr)
         return 1

@@ -34,9 +34,43 @@ def test_written_file_names_its_run_and_loads(tmp_path):
     (run / "model" / "tt" / "figures.toml").write_text((CASES / "plant_tt.toml").read_text())
     (run / "taps" / "tt" / "run.log").write_text(TAPS.read_text())
     path = plant_files.write_corner(run, "tt", "0123abc", tmp_path)
-    assert path.read_text().startswith("# written by tb/plant_files.py from the sign-off run of commit 0123abc")
+    assert path.read_text().startswith("# written by tb/plant_files.py from runs of commit 0123abc")
     figures = plant.load_figures(path)
     assert figures.zero_code + figures.detector_offset_codes == pytest.approx(9.5, abs=1e-4)
+
+
+def bench_runs(tmp_path):
+    # one run folder a bench, each with its results under spec/, as signoff sim writes them
+    model = tmp_path / "model-tt" / "spec" / "model" / "tt"
+    taps = tmp_path / "taps-tt" / "spec" / "taps" / "tt"
+    model.mkdir(parents=True)
+    taps.mkdir(parents=True)
+    (model / "figures.toml").write_text((CASES / "plant_tt.toml").read_text())
+    (taps / "run.log").write_text(TAPS.read_text())
+    return [tmp_path / "model-tt", tmp_path / "taps-tt"]
+
+
+def test_files_found_in_separate_bench_runs(tmp_path):
+    runs = bench_runs(tmp_path)
+    out = tmp_path / "out"
+    out.mkdir()
+    path = plant_files.write_corner(runs, "tt", "0123abc", out)
+    assert plant.load_figures(path).zero_code == pytest.approx(9.7433089866)
+
+
+def test_missing_bench_run_fails(tmp_path):
+    runs = bench_runs(tmp_path)
+    with pytest.raises(plant_files.PlantFilesError, match="0 files taps/tt/run.log"):
+        plant_files.write_corner(runs[:1], "tt", "0123abc", tmp_path)
+
+
+def test_two_runs_of_one_bench_fail(tmp_path):
+    runs = bench_runs(tmp_path)
+    again = tmp_path / "taps-again" / "taps" / "tt"
+    again.mkdir(parents=True)
+    (again / "run.log").write_text(TAPS.read_text())
+    with pytest.raises(plant_files.PlantFilesError, match="2 files taps/tt/run.log"):
+        plant_files.write_corner([*runs, tmp_path / "taps-again"], "tt", "0123abc", tmp_path)
 
 
 @pytest.mark.parametrize("old, new", [
