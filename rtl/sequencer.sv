@@ -245,9 +245,6 @@ module sequencer (
               state <= SETTLE;
               timer <= '0;
             end else if (locked) begin
-              // Every lock goes through the trim, so ready comes at least 224
-              // cycles after the lock window began, and a loop 0.5% off
-              // frequency loses lock within 400 cycles of ready.
               state        <= TRIM;
               timer        <= '0;
               line_on      <= 1'b1;

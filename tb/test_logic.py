@@ -48,6 +48,8 @@ def band_counts(dut):
 
 
 def check_codes(dut, figures):
+    # a trim that never left the reset code must not pass
+    assert expected_trim(figures) != 16, "the plant's tank resonates at the reset code"
     band, trim = int(dut.band.value), int(dut.trim.value)
     assert band in expected_band(figures), f"band {band} chosen, expected one of {sorted(expected_band(figures))}"
     assert trim == expected_trim(figures), f"trim {trim}, expected {expected_trim(figures)}"
@@ -496,6 +498,7 @@ async def loop_short_0_1(dut):
 
 
 async def trim_case(dut, figures, code, fail):
+    assert code != 16, "a trim case that expects the reset code cannot tell a trim that never moved"
     loop = await start(dut, figures)
     assert await wait_ready(loop, 60) is not None, "no ready"
     assert int(dut.trim.value) == code, f"trim {int(dut.trim.value)}, expected {code}"
