@@ -78,45 +78,65 @@ Operation
 
 After ``rst_n`` is released the control logic brings the IP up by itself in the ``ref_clk`` domain. The times below
 are in reference cycles of 20 ns and follow from the RTL. Acquire takes as long as the loop needs to lock, at least
-the 128 cycles of the lock window.
+the 128 cycles of the lock window. Every output is registered from the state, so each follows a state change by one
+cycle.
 
-.. list-table:: Start-up sequence
+.. list-table:: Sequencer states
    :header-rows: 1
 
    * - State
      - Action
      - Outputs
+     - Line
      - Cycles
      - Time
    * - reset
      - reset synchronisers release in each domain
-     - ``cp_preset`` and ``cp_hold`` asserted, band 4, trim 16, line and gate off
+     - ``cp_preset`` and ``cp_hold`` asserted, band 4, trim 16, gate off
+     - off
      - 3
      - 0.06 us
    * - settle
      - regulator and preset settle
      - as in reset
+     - off
      - 100
      - 2.0 us
    * - band search
      - each band from 0 (slowest) counts ``fb_clk`` over 32 cycles after a 6-cycle wait, at the preset, and the
        choice takes 2 cycles
      - as in reset, band stepped
+     - off
      - 306
      - 6.12 us
    * - acquire
-     - pump released, lock declared when the running edge difference stays within ±1 for 128 cycles
+     - pump released, lock declared after 128 cycles in a row that each count exactly one ``fb_clk`` edge
      - ``cp_preset`` and ``cp_hold`` low
+     - off, on after holdover
      - 128 to 400
      - 2.6 to 8.0 us
    * - trim
-     - line enabled, 16 cycles of ring-up, then 5 binary steps from the MSB of 8 waiting and 8 sampled cycles
-     - ``line_en`` asserted
+     - 16 cycles of ring-up, then 5 binary steps from the MSB of 8 waiting and 8 sampled cycles
+     - as in acquire
+     - on
      - 96
      - 1.9 us
    * - ready
      - codes frozen, ``clk_out`` follows the CONTROL register's enable
      - ``ready`` and ``gate_en`` asserted
+     - on
+     -
+     -
+   * - holdover
+     - codes kept, the pump held, ``fb_clk`` counted once the reference is back
+     - ``cp_hold`` asserted, ``cp_preset`` while the count is out of range, gate off
+     - on
+     -
+     -
+   * - failed
+     - ``band_fail`` set, waits for a restart
+     - as in reset
+     - off
      -
      -
 
@@ -125,15 +145,34 @@ time the reference watch sees the reference, and lock is declared two cycles aft
 runs take 648 to 651 cycles. The model bench closes the logic around the model's plant at each corner and measures the
 time from the release of reset to ``ready`` (see Lock time).
 
-An acquire that has not locked within 400 cycles repeats the band search once and then ends in ``band_fail``. A band
-search that finds no band within half a band spacing of 800 MHz sets ``band_fail`` at its end, without entering
-acquire, and a trim that ends at either end of the bank sets ``trim_fail``. A loss of reference, or a count out of
-range, during band search, acquire or trim returns the sequencer to settle with the codes it has.
+The line is off from reset until the first trim, because a band search steps the ring through frequencies far from
+800 MHz. It comes on one cycle after trim begins and stays on through ready, holdover and the acquire that follows
+holdover, where the codes are kept. It goes off again whenever the sequencer returns to settle, and in failed. The
+detector's level enters through a two-flop synchroniser on ``ref_clk``, so the first trim sample is the level at the
+reference edge 22 cycles (440 ns) after ``line_en`` rises, and each later step samples 320 ns after the one before.
 
-In ready a loss of reference, a feedback count out of range or a stopped ``fb_clk`` leads to holdover. A short
-reference gap therefore never starts a new band search, and a gap of 3 or 5 reference edges returns to ready in 5.7 us
-(logic bench). A loss of lock in ready counts as an acquire time-out until ready has held for 65,535 cycles (1.3 ms),
-and returns to acquire after that. The reference watch runs on ``fb_clk``, so when the reference stops it asserts
+Lock detection keeps the running difference of ``fb_clk`` and reference edges from the start of acquire. The
+feedback watch samples the Gray count of ``fb_clk`` edges on the reference's falling edge, 10 ns from the edges of a
+locked loop, so a locked loop counts exactly one edge a cycle even under reference jitter. Lock needs 128 cycles in a
+row without a slip. A loop short of 800 MHz by a fraction e slips one edge every 1/e cycles, so lock is declared only
+within 1/128 (0.78%) of 800 MHz. In ready lock is lost when the difference moves more than 2 edges from where the
+window began.
+
+An acquire that has not locked within 400 cycles repeats the band search once and then ends in ``band_fail``. A loss
+of lock in trim, or in ready before ready has held for 65,535 cycles (1.3 ms), counts in the same way, so a loop a few
+tenths of a percent short locks, slips out of lock in ready, repeats the band search and ends in ``band_fail``. After
+65,535 cycles of ready a loss of lock returns to acquire with the codes kept. A band search that finds no band within
+half a band spacing of 800 MHz sets ``band_fail`` at its end, without entering acquire, and a trim that ends at either
+end of the bank sets ``trim_fail``. A loss of reference, or a count out of range, during band search, acquire or trim
+returns the sequencer to settle with the codes it has.
+
+In ready a loss of reference, a feedback count out of range or a stopped ``fb_clk`` leads to holdover, and so does a
+stopped ``fb_clk`` in trim. The feedback watch flags a stop after 2 unchanged samples in trim and ready, at the third
+reference edge after the last ``fb_clk`` edge, and after 3 elsewhere, since the slowest bands give only one edge in
+two cycles. The missing edges also make the lock detector lose lock, at the earliest in the cycle in which the stop
+is flagged, and the sequencer judges the stop first, so a stopped ring never counts toward the acquire time-out. A
+short reference gap never starts a new band search either, and a gap of 3 or 5 reference edges returns to ready in
+5.8 or 5.7 us (logic bench). The reference watch runs on ``fb_clk``, so when the reference stops it asserts
 ``cp_hold`` and drops ``gate_en`` by itself within 6 ``fb_clk`` edges, even with the ``ref_clk`` domain stopped.
 Holdover keeps the codes with the pump held. Once the reference has been seen for 16 cycles the sequencer counts
 ``fb_clk`` over 32 cycles and returns to acquire if the count is within the capture range. Otherwise, as after a
