@@ -50,14 +50,15 @@ range-sweep: setup $(if $(findstring --schematic,$(SWEEP_FLAGS)),,extract)
 
 # the logic bench's plant files tests/cases/plant_{tt,slow,fast}.toml from this tree's model bench and the taps
 # bench's nominal run (its mismatch samples left out) at each corner, two runs at a time, every file naming the
-# commit it was run from (about 30 CPU-minutes)
+# commit that the runs started from (about 40 CPU-minutes)
 PLANT_CORNERS := tt slow fast
 plant-files: setup extract
 	rm -rf build/plant-files
 	mkdir -p build/plant-files
+	git describe --always --dirty > build/plant-files/commit
 	printf '%s\n' $(foreach corner,$(PLANT_CORNERS),"taps $(corner)" "model $(corner)") | xargs -P 2 -L 1 sh -c \
 	  'signoff sim $(CONFIG) $$0 --corner $$1 -j 1 --samples 0 --out build/plant-files/$$0-$$1 > build/plant-files/$$0-$$1.log 2>&1; true'
-	$(PYTHON) tb/plant_files.py build/plant-files/* --commit $$(git describe --always --dirty)
+	$(PYTHON) tb/plant_files.py build/plant-files/*/ --commit $$(cat build/plant-files/commit)
 
 signoff: setup extract
 	signoff run $(CONFIG)
