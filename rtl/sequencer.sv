@@ -263,8 +263,9 @@ module sequencer (
           end
 
           TRIM: begin
-            // a stopped fb_clk keeps the codes and spends no retry, and it
-            // comes before a loss of lock, which it raises a cycle later
+            // A stopped fb_clk keeps the codes and spends no retry. It is
+            // judged before a loss of lock, which the missing edges can raise
+            // in the same cycle.
             if (reference_lost || step_bad) begin
               state <= SETTLE;
               timer <= '0;

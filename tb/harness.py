@@ -94,11 +94,18 @@ def reset_test(folder):
     if compiled.returncode:
         raise BenchError(f"the reset test did not compile:\n{compiled.stderr}")
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
-    (folder / "reset_test.log").write_text(ran.stdout + ran.stderr)
-    found = re.findall(r"^unknown_outputs = (\d+)$", ran.stdout, flags=re.MULTILINE)
-    checks = re.findall(r"^checks = (\d+)$", ran.stdout, flags=re.MULTILINE)
-    if ran.returncode or len(found) != 1 or len(checks) != 1:
-        raise BenchError(f"the reset test gave no result, see {folder / 'reset_test.log'}")
+    log = folder / "reset_test.log"
+    log.write_text(ran.stdout + ran.stderr)
+    if ran.returncode:
+        raise BenchError(f"the reset test gave no result, see {log}")
+    return reset_unknowns(ran.stdout, log)
+
+
+def reset_unknowns(text, log):
+    found = re.findall(r"^unknown_outputs = (\d+)$", text, flags=re.MULTILINE)
+    checks = re.findall(r"^checks = (\d+)$", text, flags=re.MULTILINE)
+    if len(found) != 1 or len(checks) != 1:
+        raise BenchError(f"the reset test gave no result, see {log}")
     if int(checks[0]) == 0:
-        raise BenchError(f"the reset test checked no time step, see {folder / 'reset_test.log'}")
+        raise BenchError(f"the reset test checked no time step, see {log}")
     return int(found[0])

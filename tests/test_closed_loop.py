@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT / "model"))
 import closed_loop  # noqa: E402
+import harness  # noqa: E402
 import plant  # noqa: E402
 from closed_loop import (ACQUIRE, BAND_SEARCH, FAILED, HOLDOVER, PERIOD_PS, READY, RESET, SETTLE, TRIM,  # noqa: E402
                          LineError, LineRule, ReferenceJitter, Sample)
@@ -135,3 +136,23 @@ def test_no_jitter_gives_the_grid():
 def test_jitter_without_a_seed_or_past_the_tick_fails(rms_s, seed):
     with pytest.raises(ValueError):
         ReferenceJitter(rms_s, seed)
+
+
+def test_reset_test_counts_its_unknown_outputs():
+    for name, expected in (("reset_test_clean.log", 0), ("reset_test_unknown.log", 1)):
+        path = CASES / name
+        assert harness.reset_unknowns(path.read_text(), path) == expected
+
+
+@pytest.mark.parametrize("old, new", [
+    ("unknown_outputs = 0\n", ""),
+    ("checks = 17476\n", ""),
+    ("checks = 17476", "checks = 0"),
+    ("unknown_outputs = 0", "unknown_outputs = none"),
+    ("unknown_outputs = 0\n", "unknown_outputs = 0\nunknown_outputs = 0\n"),
+])
+def test_garbled_reset_test_fails(old, new):
+    text = (CASES / "reset_test_clean.log").read_text()
+    assert old in text
+    with pytest.raises(harness.BenchError):
+        harness.reset_unknowns(text.replace(old, new), "reset_test.log")
