@@ -47,9 +47,9 @@ def band_counts(dut):
     return [int(dut.u_sequencer.band_count[band].value) for band in range(plant.BANDS)]
 
 
-def check_codes(dut, figures):
+def check_codes(dut, figures, moved=True):
     # a trim that never left the reset code must not pass
-    assert expected_trim(figures) != 16, "the plant's tank resonates at the reset code"
+    assert not moved or expected_trim(figures) != 16, "the plant's tank resonates at the reset code"
     band, trim = int(dut.band.value), int(dut.trim.value)
     assert band in expected_band(figures), f"band {band} chosen, expected one of {sorted(expected_band(figures))}"
     assert trim == expected_trim(figures), f"trim {trim}, expected {expected_trim(figures)}"
@@ -78,7 +78,7 @@ def ready_spans(loop):
     return [(end - begin) // PERIOD_PS for begin, end in spans if end is not None]
 
 
-async def run_cold_start(dut, figures, name):
+async def run_cold_start(dut, figures, name, moved=True):
     loop = await start(dut, figures)
     ready_at = await wait_ready(loop, 60)
     assert ready_at is not None, (f"no ready within 60 us of reset at {name}: {STATE_NAMES[int(dut.state.value)]}, "
@@ -87,7 +87,7 @@ async def run_cold_start(dut, figures, name):
     record(case=f"cold_start_{name}", corner=name, lock_time_us=lock_us)
     dut._log.info(f"{name}: ready {lock_us:.2f} us after reset, band {int(dut.band.value)}, trim {int(dut.trim.value)}")
 
-    check_codes(dut, figures)
+    check_codes(dut, figures, moved)
     check_trim_pacing(loop)
     assert int(dut.band_fail.value) == 0 and int(dut.trim_fail.value) == 0
     assert int(dut.gate_en.value) == 1, "gate_en low in ready with clk_en set"
@@ -324,6 +324,39 @@ async def feedback_stop_trim(dut):
 @cocotb.test()
 async def feedback_stop_trim_jitter(dut):
     await feedback_stop(dut, TRIM, 40, JITTER_S, 22)
+
+
+@cocotb.test()
+async def feedback_stop_at_lock_limit(dut):
+    # A loop 0.3% short sits 2 edges below its anchor after its second slip in
+    # ready, so a stop then raises the loss of lock in the same cycle as the
+    # stop itself, and holdover must still win.
+    base = corner("tt")
+    figures = railed(base, min(expected_band(base)), 800e6 * 0.997)
+    loop = await start(dut, figures)
+    assert await wait_ready(loop, 60) is not None, "no ready 0.3% short"
+    detector = dut.u_lock_detector
+    for _ in range(1_000):
+        await FallingEdge(dut.ref_clk)
+        offset = (int(detector.difference.value) - int(detector.anchor.value)) & 0xFF
+        if offset == 0xFE:
+            break
+    assert offset == 0xFE and int(dut.state.value) == READY, "the running difference never sat 2 below its anchor"
+
+    stopped = get_sim_time("ps")
+    loop.stop_feedback()
+    loss = cocotb.start_soon(edge_after(detector.lock_lost, 10))
+    flagged = await edge_after(dut.u_feedback_watch.feedback_stopped, 10)
+    assert flagged is not None, "stopped fb_clk never flagged"
+    assert await wait_state(loop, [HOLDOVER, SETTLE, FAILED], 1) is not None, "ready held with fb_clk stopped"
+    lost = await loss
+    path = loop.path_since(stopped)
+    assert lost is not None, "the stop raised no loss of lock"
+    dut._log.info(f"stop at 2 edges below the anchor: {path_names(path)}, loss of lock "
+                  f"{(lost - flagged) / PERIOD_PS:+.2f} reference cycles from the stop flag")
+    assert path[:2] == [READY, HOLDOVER], f"path {path_names(path)}"
+    assert lost == flagged, "the loss of lock and the stop flag came in different cycles"
+    assert int(dut.u_sequencer.retried.value) == 0, "the stop spent the band search's retry"
 
 
 @cocotb.test()
