@@ -92,7 +92,7 @@ def write_corner(runs, corner, commit, folder):
     if sections["corner"] != corner:
         raise PlantFilesError(f"{model_path}: figures of corner {sections['corner']}, expected {corner}")
     title = (f"written by tb/plant_files.py from runs of commit {commit}: the model bench's "
-             f"model/{corner}/figures.toml, with tank.zero_code and [detector] from the taps bench's "
+             f"model/{corner}/figures.toml, with tank.zero_code and [detector] from the taps bench's nominal run "
              f"taps/{corner}/run.log")
     path = Path(folder) / f"plant_{corner}.toml"
     model_comments = dict(figures.COMMENTS)

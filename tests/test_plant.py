@@ -262,7 +262,7 @@ def test_text_in_place_of_a_number_fails():
         plant.figures_from_dict(data)
 
 
-@pytest.mark.parametrize("corner, settled", [("tt", 16), ("slow", 9), ("fast", 28)])
+@pytest.mark.parametrize("corner, settled", [("tt", 15), ("slow", 7), ("fast", 28)])
 def test_corner_figures_load(corner, settled):
     # the detector's threshold in the middle of the code that the taps bench settled on
     figures = plant.load_figures(CASES / f"plant_{corner}.toml")

@@ -1,4 +1,4 @@
-# written by tb/plant_files.py from the sign-off run of commit 3b7ca37: model bench model/fast/figures.toml, with tank.zero_code and [detector] from the taps bench's taps/fast/run.log
+# written by tb/plant_files.py from runs of commit ce85ac8: the model bench's model/fast/figures.toml, with tank.zero_code and [detector] from the taps bench's nominal run taps/fast/run.log
 corner = "fast"
 vdd_v = 1.89
 temperature_c = -40.0
@@ -47,9 +47,9 @@ band7_current_a = [0.000507743, 0.000878639, 0.00134347, 0.00189651, 0.00253204,
 stop_v = 0.499028  # vreg below which the slowest band stops oscillating
 
 [tank]
-zero_code = 26.4159  # trim code of zero tank phase at 800 MHz, from the taps bench
-ring_up_s = 1.93395e-08  # time for the line to settle after it is enabled or the code changes
-model_zero_code = 22.9413  # the model bench's own zero code, not used by the plant
+zero_code = 25.763  # trim code of zero tank phase at 800 MHz, from the taps bench
+ring_up_s = 2.15883e-08  # time for the line to settle after it is enabled or the code changes
+model_zero_code = 22.3727  # the model bench's own zero code, not used by the plant
 
 [model]
 band = 1
@@ -62,4 +62,4 @@ release_current_a = [7.18225e-06, 1.91595e-05, 6.02473e-06, 2.10427e-06, 1.79691
 
 [detector]
 settled_code = 28  # code that the taps bench's search settled on
-offset_codes = 2.08414  # det_early is high below zero_code plus this offset
+offset_codes = 2.737  # det_early is high below zero_code plus this offset

@@ -1,4 +1,4 @@
-# written by tb/plant_files.py from the sign-off run of commit 3b7ca37: model bench model/slow/figures.toml, with tank.zero_code and [detector] from the taps bench's taps/slow/run.log
+# written by tb/plant_files.py from runs of commit ce85ac8: the model bench's model/slow/figures.toml, with tank.zero_code and [detector] from the taps bench's nominal run taps/slow/run.log
 corner = "slow"
 vdd_v = 1.71
 temperature_c = 105.0
@@ -47,9 +47,9 @@ band7_current_a = [0.000391583, 0.000634456, 0.000931051, 0.00127942, 0.00167761
 stop_v = 0.536095  # vreg below which the slowest band stops oscillating
 
 [tank]
-zero_code = 9.74331  # trim code of zero tank phase at 800 MHz, from the taps bench
-ring_up_s = 8.59587e-09  # time for the line to settle after it is enabled or the code changes
-model_zero_code = 10.3918  # the model bench's own zero code, not used by the plant
+zero_code = 8.71285  # trim code of zero tank phase at 800 MHz, from the taps bench
+ring_up_s = 8.92275e-09  # time for the line to settle after it is enabled or the code changes
+model_zero_code = 9.11753  # the model bench's own zero code, not used by the plant
 
 [model]
 band = 6
@@ -61,5 +61,5 @@ release_step_s = 2.5e-10
 release_current_a = [-1.71805e-06, 2.37399e-05, 1.56876e-05, 7.74445e-06, 4.93574e-06, 1.92541e-06, 1.87075e-06, 1.65805e-06, 1.39407e-06, 1.39019e-06, 1.38631e-06, 1.38244e-06, 1.2943e-06, 1.27812e-06, 1.27135e-06, 1.26459e-06, 1.25782e-06, 1.25107e-06, 1.07112e-06, 8.39473e-07, 8.2059e-07, 8.01719e-07, 7.82861e-07, 7.64015e-07, 7.45181e-07, 7.26359e-07, 7.07549e-07, 6.4634e-07, 5.1568e-07, 4.92178e-07, 4.68691e-07, 4.4522e-07, 4.21764e-07, 3.98322e-07, 3.74896e-07, 3.51486e-07, 3.2809e-07, 3.04709e-07, 2.81343e-07, 2.86863e-07, 3.39682e-07, 3.1958e-07, 2.99492e-07, 2.79416e-07, 2.59353e-07, 2.39304e-07, 2.19267e-07, 1.99243e-07, 1.79232e-07, 1.59234e-07, 1.39249e-07, 1.48163e-07, 2.04401e-07, 1.87675e-07, 1.7096e-07, 1.54256e-07, 1.37562e-07, 1.20879e-07, 1.04208e-07, 8.75464e-08, 7.08961e-08, 5.42565e-08, 3.76276e-08, 4.97239e-08, 1.0886e-07, 9.54651e-08, 8.20785e-08, 6.87005e-08, 5.53312e-08, 4.19705e-08, 2.86184e-08, 1.5275e-08, 1.94014e-09, -1.13861e-08, -2.47037e-08, -6.70469e-09, 6.25803e-08, 5.2779e-08, 4.29841e-08, 3.31955e-08, 2.34132e-08, 1.36372e-08, 3.86752e-09, -5.89584e-09, -1.56529e-08, -2.54036e-08, -3.51481e-08, -2.38529e-08, 2.18979e-08, 1.45173e-08, 7.14153e-09, -2.29499e-10, -7.59576e-09, -1.49573e-08, -2.2314e-08, -2.9666e-08, -3.70133e-08, -4.43558e-08, -5.16936e-08, -3.84606e-08, 8.46065e-09, 3.43001e-09, -1.59739e-09, -6.62153e-09, -1.16424e-08, -1.66601e-08, -2.16745e-08, -2.66857e-08, -3.16936e-08, -3.66984e-08, -4.16998e-08, -3.428e-08, -6.51834e-09, -1.01256e-08, -1.37306e-08, -1.73332e-08, -2.09336e-08, -2.45315e-08, -2.81272e-08, -3.17206e-08, -3.53116e-08, -3.89003e-08, -4.24867e-08, -3.41461e-08, -6.27273e-09, -8.52269e-09, -1.07712e-08, -1.30182e-08, -1.52638e-08, -1.7508e-08, -1.97507e-08, -2.19919e-08, -2.42318e-08, -2.64701e-08, -2.8707e-08, -2.52252e-08, -1.23781e-08, -1.39732e-08, -1.55673e-08, -1.71604e-08, -1.87525e-08, -2.03436e-08, -2.19336e-08, -2.35226e-08, -2.51105e-08, -2.66975e-08, -2.82834e-08, -2.31944e-08, -7.17376e-09, -8.01253e-09, -8.85075e-09, -9.68844e-09, -1.05256e-08, -1.13622e-08, -1.21982e-08, -1.30338e-08, -1.38688e-08, -1.47032e-08, -1.55371e-08, -1.46477e-08, -1.09363e-08, -1.15765e-08, -1.22163e-08, -1.28557e-08, -1.34947e-08, -1.41333e-08, -1.47715e-08, -1.54092e-08, -1.60465e-08, -1.66835e-08, -1.732e-08, -1.41162e-08, -4.62311e-09, -4.83029e-09, -5.03733e-09, -5.24423e-09, -5.451e-09, -5.65764e-09, -5.86415e-09, -6.07052e-09, -6.27676e-09, -6.48286e-09, -6.68883e-09, -7.1818e-09, -8.14491e-09, -8.38249e-09, -8.61992e-09, -8.8572e-09, -9.09433e-09, -9.3313e-09, -9.56812e-09, -9.80479e-09, -1.00413e-08, -1.02777e-08, -1.05139e-08, -8.28072e-09, -2.00328e-09, -1.96374e-09, -1.92422e-09, -1.88473e-09, -1.84527e-09, -1.80582e-09, -1.76641e-09, -1.72702e-09, -1.68766e-09, -1.64832e-09, -1.609e-09, -2.75064e-09, -5.82645e-09, -5.91888e-09, -6.01124e-09, -6.10355e-09, -6.19579e-09, -6.28798e-09, -6.3801e-09, -6.47217e-09, -6.56418e-09, -6.65613e-09, -6.74802e-09, -4.96252e-09, -1.02217e-10, 1.53765e-11, 1.32894e-10, 2.50336e-10, 3.67703e-10, 4.84993e-10, 6.02208e-10, 7.19347e-10, 8.3641e-10, 9.53398e-10, 1.07031e-09, -3.38982e-10, -4.24789e-09, -4.30136e-09, -4.35479e-09, -4.40818e-09, -4.46154e-09, -4.51487e-09, -4.56816e-09, -4.62142e-09, -4.67464e-09, -4.72783e-09, -4.78098e-09, -3.18465e-09, 1.11323e-09, 1.24408e-09, 1.37484e-09, 1.50552e-09, 1.63611e-09, 1.76662e-09, 1.89705e-09, 2.02739e-09, 2.15765e-09, 2.28782e-09, 2.41791e-09, 9.20325e-10, -3.24306e-09, -3.29469e-09, -3.34628e-09, -3.39783e-09, -3.44936e-09, -3.50085e-09, -3.55231e-09, -3.60373e-09, -3.65512e-09, -3.70648e-09, -3.75781e-09, -2.23932e-09, 1.85022e-09, 1.97401e-09, 2.09772e-09, 2.22135e-09, 2.3449e-09, 2.46837e-09, 2.59176e-09, 2.71507e-09, 2.8383e-09, 2.96145e-09, 3.08452e-09, 1.57513e-09, -2.60792e-09, -2.66708e-09, -2.7262e-09, -2.78529e-09, -2.84434e-09, -2.90335e-09, -2.96232e-09, -3.02125e-09, -3.08015e-09, -3.139e-09, -3.19782e-09, -1.71524e-09, 2.29189e-09, 2.40504e-09, 2.51811e-09, 2.6311e-09, 2.74403e-09, 2.85688e-09, 2.96966e-09, 3.08236e-09, 3.195e-09, 3.30756e-09, 3.42004e-09, 1.92731e-09, -2.19448e-09, -2.26117e-09, -2.32782e-09, -2.39442e-09, -2.46098e-09, -2.5275e-09, -2.59398e-09, -2.66041e-09, -2.7268e-09, -2.79315e-09, -2.85945e-09, -1.40013e-09, 2.55789e-09, 2.6618e-09, 2.76565e-09, 2.86943e-09, 2.97314e-09, 3.07679e-09, 3.18036e-09, 3.28388e-09, 3.38732e-09, 3.4907e-09, 3.59401e-09, 2.12659e-09, -1.91338e-09, -1.98539e-09, -2.05734e-09, -2.12925e-09, -2.20112e-09, -2.27294e-09, -2.34471e-09, -2.41643e-09, -2.48811e-09, -2.55975e-09, -2.63133e-09, -1.19337e-09, 2.71697e-09, 2.81382e-09, 2.9106e-09, 3.00733e-09, 3.10399e-09, 3.20058e-09, 3.29712e-09, 3.39359e-09, 3.49001e-09, 3.58636e-09, 3.68264e-09, 2.24223e-09, -1.71499e-09, -1.79021e-09, -1.86538e-09, -1.9405e-09, -2.01558e-09, -2.0906e-09, -2.16558e-09, -2.24051e-09, -2.31539e-09, -2.39022e-09, -2.46501e-09, -1.04949e-09, 2.80687e-09, 2.89838e-09, 2.98983e-09, 3.08123e-09, 3.17256e-09, 3.26383e-09, 3.35505e-09, 3.44621e-09, 3.5373e-09, 3.62834e-09, 3.71932e-09, 2.3058e-09, -1.57182e-09, -1.64875e-09, -1.72563e-09, -1.80246e-09, -1.87924e-09, -1.95597e-09, -2.03265e-09, -2.10928e-09, -2.18586e-09, -2.26239e-09, -2.33887e-09, -9.4712e-10, 2.84933e-09, 2.93669e-09, 3.02399e-09, 3.11123e-09, 3.19841e-09, 3.28554e-09, 3.37262e-09, 3.45964e-09, 3.5466e-09, 3.6335e-09, 3.72035e-09, 2.33337e-09]
 
 [detector]
-settled_code = 9  # code that the taps bench's search settled on
-offset_codes = -0.243309  # det_early is high below zero_code plus this offset
+settled_code = 7  # code that the taps bench's search settled on
+offset_codes = -1.21285  # det_early is high below zero_code plus this offset
