@@ -611,23 +611,23 @@ specification's 105 °C, and its 1.60 V supply, 0.11 V under the specification's
 the same. The power is OpenSTA's estimate on the routed netlist with the typical view, every input switching 0.1 times a
 ``fb_clk`` period and each clock at its own rate.
 
-.. list-table:: Routed logic (flow bench, stock flow)
+.. list-table:: Routed logic (make flow, stock flow, commit 3162021)
    :header-rows: 1
 
    * - Figure
      - Value
    * - standard cells, tap cells, fill cells
-     - 1,889, 615, 5,484
+     - 1,827, 615, 5,529
    * - die, core utilisation
-     - 240 by 240 um, 39%
+     - 240 by 240 um, 38%
    * - worst setup and hold slack, slow (``ss_100C_1v60``)
-     - 2.758 ns, 0.377 ns
+     - 2.307 ns, 0.348 ns
    * - worst setup and hold slack, fast (``ff_n40C_1v95``)
-     - 4.274 ns, 0.165 ns
+     - 4.281 ns, 0.156 ns
    * - detailed-route violations
      - 0
    * - power at tt
-     - 1.74 mW
+     - 1.80 mW
 
 Results
 -------
