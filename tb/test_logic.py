@@ -10,7 +10,7 @@ from cocotb.utils import get_sim_time
 
 import plant
 from closed_loop import (ACQUIRE, BAND_SEARCH, CODES, CONTROL, FAILED, FORCED, HOLDOVER, PERIOD_PS, READY,
-                         RESET, SETTLE, STATE_NAMES, STATUS, TRIM, cycles, expected_band, expected_trim,
+                         RESET, SETTLE, STATE_NAMES, STATUS, TICK_OFFSET_PS, TRIM, cycles, expected_band, expected_trim,
                          first_edge_under_preset, preset_hz, railed, read_register, scaled_bands, start, wait_ready,
                          wait_state, window_count, write_register)
 
@@ -788,7 +788,7 @@ async def band_search_fails(dut):
     assert not any(sample.locked or sample.ready for sample in loop.history)
 
 
-async def watch_trim_samples(dut, steps):
+async def watch_trim_samples(dut, steps, times=None):
     # the samples that the sequencer takes, read between edges
     sequencer = dut.u_sequencer
     while True:
@@ -799,6 +799,8 @@ async def watch_trim_samples(dut, steps):
         elapsed = (timer - RING_UP) & 0x7F
         if timer >= RING_UP and elapsed & 0x8:
             steps.setdefault(elapsed >> 4, []).append(int(sequencer.det_early.value))
+            if times is not None:
+                times.append(get_sim_time("ps"))
 
 
 @cocotb.test()
@@ -807,11 +809,18 @@ async def detector_noisy(dut):
     # makes samples disagree at the codes next to the threshold.
     noise, tolerance = 0.5, 1.0
     figures = corner("tt")
-    steps = {}
+    steps, times = {}, []
     loop = await start(dut, figures, detector_noise_codes=noise, seed=14)
-    watcher = cocotb.start_soon(watch_trim_samples(dut, steps))
+    watcher = cocotb.start_soon(watch_trim_samples(dut, steps, times))
     assert await wait_ready(loop, 60) is not None, "no ready with a noisy detector"
     watcher.cancel()
+
+    # A sample read between edges was taken by the synchroniser's first flop
+    # two rising edges before, 30 ns before the read.
+    line_rise = next(sample.time for sample in loop.history if sample.line) - TICK_OFFSET_PS
+    first = times[0] - PERIOD_PS // 2 - PERIOD_PS - line_rise
+    dut._log.info(f"first trim sample taken {first / 1e3:.0f} ns after line_en rose")
+    assert first == 22 * PERIOD_PS, f"first trim sample {first / 1e3:.0f} ns after line_en, expected 440 ns"
 
     trim = int(dut.trim.value)
     code = 16
