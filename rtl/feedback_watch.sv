@@ -32,8 +32,7 @@ module feedback_watch (
 
   assign idle_next = (idle == IDLE_LIMIT) ? idle : idle + 2'd1;
 
-  // unchanged samples in a row, 2 of them a stop in trim and ready, 3 elsewhere
-  // because the slowest bands give only one fb_clk edge in two reference cycles
+  // a stop after 2 unchanged samples in trim and ready, 3 elsewhere
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       previous         <= '0;

@@ -21,11 +21,9 @@ module lock_detector (
   assign offset          = difference_next - anchor;
   assign outside_two     = $signed(offset) > 8'sd2 || $signed(offset) < -8'sd2;
 
-  // Lock needs 128 cycles in a row with exactly one feedback edge each. A loop
-  // off frequency by e slips an edge every 1/e cycles, so any window of 128
-  // holds a slip once e reaches 1/128 (0.78%). The count is sampled away from
-  // the locked edges, so a locked loop under reference jitter never slips. In
-  // lock the anchor stays, and the difference may then drift by 2 edges.
+  // Lock needs 128 cycles in a row with one feedback edge each, so a loop 1/128
+  // (0.78%) or more off frequency always slips inside the window. In lock the
+  // anchor stays, and the difference may drift by 2 edges.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       difference <= '0;

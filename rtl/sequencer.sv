@@ -362,7 +362,7 @@ module sequencer (
         endcase
       end
 
-      // the line rings only near 800 MHz, so it stays off from settle until a trim
+      // line off from settle until the next trim
       if (state == SETTLE || state == FAILED) line_on <= 1'b0;
     end
   end

@@ -34,8 +34,7 @@ class LineError(AssertionError):
 
 
 def line_after(state, line):
-    # line_en one reference edge after the sequencer was in state: acquire
-    # keeps the line, which is on after holdover and off after settle
+    # line_en one reference edge after the state, kept through acquire
     if state in LINE_OFF_STATES:
         return False
     if state in LINE_ON_STATES:

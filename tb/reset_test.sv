@@ -33,7 +33,7 @@ module reset_test;
 
   ostinato_logic dut (.*);
 
-  // reference at 50 MHz; fb_clk 3 ns behind it, as in lock, or slower
+  // reference at 50 MHz, fb_clk 3 ns behind it as in lock
   initial forever #10 if (ref_running) ref_clk = ~ref_clk;
   initial begin
     #3;
@@ -85,7 +85,8 @@ module reset_test;
   endtask
 
   // reset from the first instant, then lock, a stopped fb_clk, a lost
-  // reference, a register read and a reset in the middle of a cycle
+  // reference, a register read, a slower fb_clk and a reset in the middle of a
+  // cycle
   initial begin
     #0 rst_n = 1'b0;
     #400 rst_n = 1'b1;

@@ -456,10 +456,8 @@ async def fastest_band_short(dut):
     assert not any(sample.locked for sample in loop.history), "lock declared 2.5% off frequency"
 
 
-# A loop short of 800 MHz slips one fb_clk edge every 1/e reference cycles.
-# Lock needs 128 cycles without a slip, so a loop short by 1/128 (0.78%) or
-# more never locks. A shorter one locks and loses lock in ready after 3 slips,
-# which counts as an acquire time-out: ready twice, and then band_fail.
+# A loop short by 0.78% or more never locks. A loop closer to 800 MHz locks,
+# loses lock in ready at its third slip and ends in band_fail after the retry.
 
 async def short_loop(dut, short, limit_us):
     base = corner("tt")

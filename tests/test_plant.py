@@ -84,8 +84,7 @@ def test_count_under_hold(vctrl, expected):
 
 
 def test_stopped_divider_holds_fb_clk_and_leaves_the_pump_pulling_up():
-    # ring at 800 MHz, locked on the grid; the divider stops for 5 reference
-    # cycles and the pfd then sees only reference edges
+    # locked at 800 MHz, then the divider stopped for 5 reference cycles
     figures = dataclasses.replace(KNOWN, hold_leakage_a=0.0)
     running = plant.Plant(figures, vctrl_v=1.0, fb_phase=0.0)
     stopped = plant.Plant(figures, vctrl_v=1.0, fb_phase=0.0)
