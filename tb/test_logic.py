@@ -761,6 +761,35 @@ async def gaps_after_retry(dut):
     check_codes(dut, figures)
 
 
+@cocotb.test()
+async def lock_lost_after_ready_proved(dut):
+    # The ready count is set 20 cycles short of its end, with the retry marked
+    # as spent, in place of 1.3 ms of ready. Once ready has held, a loss of
+    # lock returns to acquire with the codes kept and the line on.
+    figures = corner("tt")
+    loop = await start(dut, figures)
+    assert await wait_ready(loop, 60) is not None, "no ready before the kick"
+    await cycles(loop, 10)
+    sequencer = dut.u_sequencer
+    sequencer.ready_age.value = 65_535 - 20
+    sequencer.retried.value = 1
+    await cycles(loop, 30)
+    assert int(sequencer.ready_age.value) == 65_535, "the ready count did not stop at its end"
+    assert int(sequencer.retried.value) == 0, "a ready that held did not give back the retry"
+
+    band = int(dut.band.value)
+    kicked = get_sim_time("ps")
+    loop.plant.state[0] += 0.25
+    loop.plant.state[1] += 0.25
+    assert await ready_again(loop, 60) is not None, "no ready after the kick"
+    path = loop.path_since(kicked)
+    dut._log.info(f"lock lost after ready held: {path_names(path)}")
+    assert path == [READY, ACQUIRE, TRIM, READY], f"path {path_names(path)} after the loss of lock"
+    assert int(dut.band.value) == band, "band changed across the loss of lock"
+    assert int(dut.band_fail.value) == 0 and int(sequencer.retried.value) == 0
+    check_codes(dut, figures)
+
+
 # band search and detector
 
 @cocotb.test()
