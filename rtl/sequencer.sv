@@ -20,6 +20,7 @@ module sequencer (
   output logic       line_en,
   output logic       gate_en,
   output logic       lock_enable,
+  output logic       quick_stop,
   output logic       ready,
   output logic       band_fail,
   output logic       trim_fail,
@@ -244,9 +245,6 @@ module sequencer (
               state <= SETTLE;
               timer <= '0;
             end else if (locked) begin
-              // Every lock goes through the trim, so ready comes at least 224
-              // cycles after the lock window began, and a loop 0.5% off
-              // frequency loses lock within 400 cycles of ready.
               state        <= TRIM;
               timer        <= '0;
               line_on      <= 1'b1;
@@ -265,9 +263,16 @@ module sequencer (
           end
 
           TRIM: begin
-            if (reference_lost || count_fault) begin
+            // A stopped fb_clk keeps the codes and spends no retry. It is
+            // judged before a loss of lock, which the missing edges can raise
+            // in the same cycle.
+            if (reference_lost || step_bad) begin
               state <= SETTLE;
               timer <= '0;
+            end else if (feedback_stopped) begin
+              state           <= HOLDOVER;
+              timer           <= '0;
+              holdover_preset <= 1'b0;
             end else if (lock_lost) begin
               // counts as an acquire time-out
               timer <= '0;
@@ -356,6 +361,9 @@ module sequencer (
           FAILED: timer <= '0;
         endcase
       end
+
+      // line off from settle until the next trim
+      if (state == SETTLE || state == FAILED) line_on <= 1'b0;
     end
   end
 
@@ -368,15 +376,17 @@ module sequencer (
       gate_en     <= 1'b0;
       ready       <= 1'b0;
       lock_enable <= 1'b0;
+      quick_stop  <= 1'b0;
     end else begin
       cp_preset   <= state == RESET || state == SETTLE || state == BAND_SEARCH || state == FAILED
                      || (state == HOLDOVER && holdover_preset);
       cp_hold     <= state == RESET || state == SETTLE || state == BAND_SEARCH || state == FAILED
                      || state == HOLDOVER;
-      line_en     <= line_on;
+      line_en     <= line_on && state != SETTLE && state != FAILED;
       gate_en     <= state == READY && clk_en;
       ready       <= state == READY;
       lock_enable <= state == ACQUIRE || state == TRIM || state == READY;
+      quick_stop  <= state == TRIM || state == READY;
     end
   end
 
