@@ -1,4 +1,5 @@
-"""Tuning figures of the ring from its table of band, vctrl and frequency, and the bands at the pump's preset."""
+"""Tuning figures of the ring from its table of band, vctrl and frequency, the bands at the pump's preset, and the
+settling of the band with every capacitor open."""
 
 import os
 import sys
@@ -7,11 +8,20 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 TARGET_MHZ = 800.0
 GRID_STEP_V = 0.1
 PRESET_SPREAD_V = 0.005
+
+# band settling
+SETTLE_EARLY_S = 100e-9
+SETTLE_LATE_S = 1e-6
+SETTLE_CYCLES = 8
+STEPS_PER_CYCLE = 50
+# a cycle this far from its window's median means a lost edge or a glitch
+CYCLE_SPREAD = 0.1
 
 
 def read_points(path):
@@ -119,10 +129,45 @@ def preset_figures(preset):
             "preset_fastest_mhz": float(np.max(freq))}
 
 
+def window(time, rises, what):
+    """Frequency over the rises of one window of whole cycles, and its time points a cycle."""
+    if rises.size < SETTLE_CYCLES + 1:
+        raise MeasureError(f"the {what} window has {rises.size} rising crossings, needs {SETTLE_CYCLES + 1}")
+    lengths = np.diff(rises)
+    if np.any(np.abs(lengths / np.median(lengths) - 1) > CYCLE_SPREAD):
+        raise MeasureError(f"the cycles of the {what} window range from {1e12 * lengths.min():.1f} to "
+                           f"{1e12 * lengths.max():.1f} ps")
+    steps = np.count_nonzero((time > rises[0]) & (time <= rises[-1])) / SETTLE_CYCLES
+    if steps < STEPS_PER_CYCLE:
+        raise MeasureError(f"the {what} window has {steps:.1f} time points a cycle, fewer than {STEPS_PER_CYCLE}")
+    return SETTLE_CYCLES / (rises[-1] - rises[0])
+
+
+def settling_figures(time, columns):
+    """Frequency of the ring from its differential output (first column) over the first whole cycles from 100 ns
+    and the last ones to 1 us, the size of their change in percent, and the change of vreg (second column)."""
+    if time[0] > 0 or time[-1] < SETTLE_LATE_S * (1 - 1e-9):
+        raise MeasureError(f"the settling run spans {time[0]:.4g} to {time[-1]:.4g} s, not 0 to {SETTLE_LATE_S:g} s")
+    if columns.shape[1] < 2:
+        raise MeasureError("the settling run needs the ring's output and vreg")
+    rises = measure.crossings(time, columns[:, 0], 0.0)
+    early = rises[rises >= SETTLE_EARLY_S][:SETTLE_CYCLES + 1]
+    late = rises[rises <= SETTLE_LATE_S][-(SETTLE_CYCLES + 1):]
+    early_hz = window(time, early, "100 ns")
+    late_hz = window(time, late, "1 us")
+    if late[0] <= early[-1]:
+        raise MeasureError("the settling run's two windows overlap")
+    vreg = [float(np.mean(columns[(time >= edges[0]) & (time <= edges[-1]), 1])) for edges in (early, late)]
+    return {"band_open_100ns_mhz": early_hz / 1e6, "band_open_1us_mhz": late_hz / 1e6,
+            "band_drift_pct": 100 * abs(late_hz / early_hz - 1), "band_open_vreg_change_mv": 1000 * (vreg[1] - vreg[0])}
+
+
 def main(argv):
     tuning_path = Path(argv[1]) if len(argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "tuning.txt"
     preset_path = Path(argv[2]) if len(argv) > 2 else tuning_path.with_name("preset.txt")
+    settling_path = Path(argv[3]) if len(argv) > 3 else tuning_path.with_name("settling.txt")
     result = figures(read_table(tuning_path)) | preset_figures(read_preset(preset_path))
+    result |= settling_figures(*measure.read_wrdata(settling_path))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

@@ -2,10 +2,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
+import measure  # noqa: E402
 import tuning  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -15,6 +17,20 @@ GRID = [0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
 
 def write(path, rows):
     path.write_text("# band vctrl_v freq_mhz\n" + "".join(f"{band} {vctrl} {freq}\n" for band, vctrl, freq in rows))
+    return path
+
+
+def settling_run(path, changes, stop=1.0e-6, steps=60, vreg=(1.0, 1.0)):
+    """A sine of the differential output whose frequency steps to each (time, MHz) of changes, at the given time
+    points a cycle of the fastest, with vreg moving linearly between its two values, as wrdata writes them."""
+    fastest = max(mhz for _, mhz in changes) * 1e6
+    time = np.arange(0, stop * (1 + 1e-9), 1 / (steps * fastest))
+    starts = np.array([start for start, _ in changes])
+    frequency = np.array([mhz for _, mhz in changes])[np.searchsorted(starts, time, side="right") - 1] * 1e6
+    phase = np.concatenate(([0], np.cumsum(2 * np.pi * frequency[:-1] * np.diff(time))))
+    level = np.interp(time, [0, stop], vreg)
+    path.write_text("".join(f" {t:.9e} {np.sin(angle):.6f} {t:.9e} {v:.5f}\n"
+                            for t, angle, v in zip(time, phase - np.pi / 2, level)))
     return path
 
 
@@ -143,15 +159,76 @@ def test_garbled_preset_table_fails():
         tuning.read_preset(CASES / "ring_preset_garbled.txt")
 
 
+def settling(path):
+    return tuning.settling_figures(*measure.read_wrdata(path))
+
+
+def test_settling_of_a_known_rise(tmp_path):
+    found = settling(settling_run(tmp_path / "s.txt", [(0, 800), (500e-9, 800.4)], vreg=(1.0, 1.009)))
+    assert found["band_open_100ns_mhz"] == pytest.approx(800, rel=1e-6)
+    assert found["band_open_1us_mhz"] == pytest.approx(800.4, rel=1e-6)
+    assert found["band_drift_pct"] == pytest.approx(0.05, rel=1e-3)
+    assert found["band_open_vreg_change_mv"] == pytest.approx(9 * 0.9, rel=0.02)
+
+
+def test_settling_of_a_fall_is_positive(tmp_path):
+    found = settling(settling_run(tmp_path / "s.txt", [(0, 800.8), (500e-9, 800)]))
+    assert found["band_drift_pct"] == pytest.approx(100 * 0.8 / 800.8, rel=1e-3)
+
+
+def test_settling_reads_from_100_ns_to_1_us(tmp_path):
+    # a start-up before 100 ns and a step after 1 us are both outside the windows
+    found = settling(settling_run(tmp_path / "s.txt", [(0, 780), (80e-9, 800), (1.005e-6, 900)], stop=1.02e-6))
+    assert found["band_open_100ns_mhz"] == pytest.approx(800, rel=1e-6)
+    assert found["band_drift_pct"] == pytest.approx(0, abs=1e-4)
+
+
+def test_settling_with_too_few_steps_fails(tmp_path):
+    with pytest.raises(MeasureError, match="time points a cycle"):
+        settling(settling_run(tmp_path / "s.txt", [(0, 800)], steps=45))
+
+
+def test_settling_run_short_of_1_us_fails(tmp_path):
+    with pytest.raises(MeasureError, match="spans"):
+        settling(settling_run(tmp_path / "s.txt", [(0, 800)], stop=0.9e-6))
+
+
+def test_settling_without_a_clock_fails(tmp_path):
+    path = tmp_path / "s.txt"
+    path.write_text("".join(f" {t:.6e} 0.4 {t:.6e} 1.0\n" for t in np.linspace(0, 1e-6, 2001)))
+    with pytest.raises(MeasureError, match="rising crossings"):
+        settling(path)
+
+
+def test_settling_with_a_lost_edge_fails(tmp_path):
+    path = settling_run(tmp_path / "s.txt", [(0, 800)])
+    time, columns = measure.read_wrdata(path)
+    columns[(time > 101.5e-9) & (time < 103.5e-9), 0] = 1.0
+    with pytest.raises(MeasureError, match="cycles of the 100 ns window"):
+        tuning.settling_figures(time, columns)
+
+
+def test_missing_settling_run_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        settling(tmp_path / "absent.txt")
+
+
+def test_garbled_settling_run_fails():
+    with pytest.raises(MeasureError):
+        settling(CASES / "garbled_settling.txt")
+
+
 def test_script_prints_every_figure(tmp_path):
     linear_bands(tmp_path, [0, 100, 200])
     write(tmp_path / "preset.txt", [(0, 1.05, 700), (2, 1.05, 900)])
+    settling_run(tmp_path / "settling.txt", [(0, 900), (500e-9, 900.9)])
     done = subprocess.run([sys.executable, str(ROOT / "bench" / "tuning.py"), str(tmp_path / "tuning.txt")],
                           capture_output=True, text=True, check=True)
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(printed["f_high_mhz"]) == pytest.approx(1800)
     assert float(printed["preset_slowest_mhz"]) == pytest.approx(700)
     assert float(printed["preset_fastest_mhz"]) == pytest.approx(900)
+    assert float(printed["band_drift_pct"]) == pytest.approx(0.1, rel=1e-3)
 
 
 def test_script_exits_non_zero_without_table(tmp_path):
@@ -163,6 +240,16 @@ def test_script_exits_non_zero_without_table(tmp_path):
 
 def test_script_exits_non_zero_without_preset_table(tmp_path):
     linear_bands(tmp_path, [0, 100, 200])
+    settling_run(tmp_path / "settling.txt", [(0, 900)])
+    done = subprocess.run([sys.executable, str(ROOT / "bench" / "tuning.py"), str(tmp_path / "tuning.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "=" not in done.stdout
+
+
+def test_script_exits_non_zero_without_settling_run(tmp_path):
+    linear_bands(tmp_path, [0, 100, 200])
+    write(tmp_path / "preset.txt", [(0, 1.05, 700), (2, 1.05, 900)])
     done = subprocess.run([sys.executable, str(ROOT / "bench" / "tuning.py"), str(tmp_path / "tuning.txt")],
                           capture_output=True, text=True)
     assert done.returncode != 0
