@@ -68,7 +68,8 @@ let near_grid = 0.005
 * band settling
 let settle_band = bands_total - 1
 let settle_level = 1.05
-let settle_stop = 1u
+let settle_lead = 150n
+let settle_span = 1u
 let settle_margin = 1.03
 let settle_guess = 0
 
@@ -462,29 +463,30 @@ while band < bands_total
   let band = band + 1
 end
 
-* The band with every capacitor open runs at a fixed vctrl for a microsecond
-* from its operating point, and the post script compares its frequency near
-* 100 ns with that near 1 us. Its step comes from the same band at the preset,
-* with a margin for a band that still drifts upwards.
+* The band with every capacitor open runs at a fixed vctrl for a microsecond,
+* and the post script compares its frequency near 100 ns with that near 1 us.
+* The run opens in band 0, whose closed switches hold every plate at vss,
+* because from an operating point the regulator's own start leaves vreg
+* 0.25 mV low at 100 ns, which at slow is 0.048% of the band. The step
+* comes from the same band at the preset, with a margin for a band that
+* still drifts upwards.
 if settle_guess = 0
   echo "ring bench: no frequency of band $&settle_band at the preset to set the settling run's step"
   quit 1
 end
 destroy all
 delete all
-save v(outp) v(outn) v(vreg) v(xpump.pbias)
+save v(outp) v(outn) v(vreg) v(band0) v(xpump.pbias)
 alter rcontrol = 1e-3
 alter vpreset dc = 0
 alter vcontrol dc = $&settle_level
-let level0 = vsup*(settle_band % 2)
-let level1 = vsup*(floor(settle_band/2) % 2)
-let level2 = vsup*(floor(settle_band/4) % 2)
-alter vband0 dc = $&level0
-alter vband1 dc = $&level1
-alter vband2 dc = $&level2
+alter vband0 dc = 0
+alter vband1 dc = 0
+alter vband2 dc = 0
 let tmax = 1/(steps_per_cycle*settle_margin*settle_guess)
+let settle_end = settle_lead + settle_span
 stop when time > 0
-tran $&tmax $&settle_stop 0 $&tmax
+tran $&tmax $&settle_end 0 $&tmax
 let pbias = v(xpump.pbias)[0]
 if (pbias < 0) | (pbias > vsup)
   echo "ring bench: settling run, false operating point with the pump's pbias at $&pbias V, run again from source stepping"
@@ -492,7 +494,7 @@ if (pbias < 0) | (pbias > vsup)
   delete all
   option gminsteps=0
   stop when time > 0
-  tran $&tmax $&settle_stop 0 $&tmax
+  tran $&tmax $&settle_end 0 $&tmax
   let pbias = v(xpump.pbias)[0]
   if (pbias < 0) | (pbias > vsup)
     echo "ring bench: settling run, the pump's pbias is still at $&pbias V"
@@ -500,11 +502,19 @@ if (pbias < 0) | (pbias > vsup)
   end
 end
 delete all
+stop when time = $&settle_lead
+resume
+let level0 = vsup*(settle_band % 2)
+let level1 = vsup*(floor(settle_band/2) % 2)
+let level2 = vsup*(floor(settle_band/4) % 2)
+alter vband0 dc = $&level0
+alter vband1 dc = $&level1
+alter vband2 dc = $&level2
 resume
 let time_points = length(time)
 echo "ring bench: settling run, band $&settle_band at $&settle_level V, $&time_points time points"
 let vdiff = v(outp) - v(outn)
-wrdata settling.txt vdiff v(vreg)
+wrdata settling.txt vdiff v(vreg) v(band0)
 
 quit
 .endc

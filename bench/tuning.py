@@ -15,7 +15,7 @@ TARGET_MHZ = 800.0
 GRID_STEP_V = 0.1
 PRESET_SPREAD_V = 0.005
 
-# band settling
+# band settling, timed from the switch into the band
 SETTLE_EARLY_S = 100e-9
 SETTLE_LATE_S = 1e-6
 SETTLE_CYCLES = 8
@@ -145,14 +145,22 @@ def window(time, rises, what):
 
 def settling_figures(time, columns):
     """Frequency of the ring from its differential output (first column) over the first whole cycles from 100 ns
-    and the last ones to 1 us, the size of their change in percent, and the change of vreg (second column)."""
-    if time[0] > 0 or time[-1] < SETTLE_LATE_S * (1 - 1e-9):
-        raise MeasureError(f"the settling run spans {time[0]:.4g} to {time[-1]:.4g} s, not 0 to {SETTLE_LATE_S:g} s")
-    if columns.shape[1] < 2:
-        raise MeasureError("the settling run needs the ring's output and vreg")
+    after the band's select (third column) rises and over the last ones to 1 us after it, the size of their change
+    in percent, and the change of vreg (second column) between them."""
+    if columns.shape[1] < 3:
+        raise MeasureError("the settling run needs the ring's output, vreg and the band select")
+    select = columns[:, 2]
+    high = select >= 0.5 * select.max()
+    if select.max() - select.min() < 0.5 or high[0] or not np.all(high[np.argmax(high):]):
+        raise MeasureError("the settling run's band select does not rise once and stay high")
+    # the select is altered at a stop, so it steps between the last low point and the next
+    switch = time[np.argmax(high) - 1]
+    if time[-1] < switch + SETTLE_LATE_S * (1 - 1e-9):
+        raise MeasureError(f"the settling run ends {1e9 * (time[-1] - switch):.1f} ns after the band switch, "
+                           f"short of {1e9 * SETTLE_LATE_S:g} ns")
     rises = measure.crossings(time, columns[:, 0], 0.0)
-    early = rises[rises >= SETTLE_EARLY_S][:SETTLE_CYCLES + 1]
-    late = rises[rises <= SETTLE_LATE_S][-(SETTLE_CYCLES + 1):]
+    early = rises[rises >= switch + SETTLE_EARLY_S][:SETTLE_CYCLES + 1]
+    late = rises[rises <= switch + SETTLE_LATE_S][-(SETTLE_CYCLES + 1):]
     early_hz = window(time, early, "100 ns")
     late_hz = window(time, late, "1 us")
     if late[0] <= early[-1]:

@@ -20,17 +20,20 @@ def write(path, rows):
     return path
 
 
-def settling_run(path, changes, stop=1.0e-6, steps=60, vreg=(1.0, 1.0)):
+def settling_run(path, changes, switch=150e-9, stop=1.15e-6, steps=60, vreg=(1.0, 1.0)):
     """A sine of the differential output whose frequency steps to each (time, MHz) of changes, at the given time
-    points a cycle of the fastest, with vreg moving linearly between its two values, as wrdata writes them."""
+    points a cycle of the fastest, with vreg moving linearly between its two values and the band select rising at
+    the switch, as wrdata writes them."""
     fastest = max(mhz for _, mhz in changes) * 1e6
-    time = np.arange(0, stop * (1 + 1e-9), 1 / (steps * fastest))
+    time = np.arange(0, stop, 1 / (steps * fastest))
+    time = np.append(time, stop)
     starts = np.array([start for start, _ in changes])
     frequency = np.array([mhz for _, mhz in changes])[np.searchsorted(starts, time, side="right") - 1] * 1e6
     phase = np.concatenate(([0], np.cumsum(2 * np.pi * frequency[:-1] * np.diff(time))))
     level = np.interp(time, [0, stop], vreg)
-    path.write_text("".join(f" {t:.9e} {np.sin(angle):.6f} {t:.9e} {v:.5f}\n"
-                            for t, angle, v in zip(time, phase - np.pi / 2, level)))
+    select = np.where(time >= switch, 1.8, 0.0)
+    path.write_text("".join(f" {t:.9e} {np.sin(angle):.6f} {t:.9e} {v:.5f} {t:.9e} {b:.3f}\n"
+                            for t, angle, v, b in zip(time, phase - np.pi / 2, level, select)))
     return path
 
 
@@ -164,22 +167,26 @@ def settling(path):
 
 
 def test_settling_of_a_known_rise(tmp_path):
-    found = settling(settling_run(tmp_path / "s.txt", [(0, 800), (500e-9, 800.4)], vreg=(1.0, 1.009)))
+    changes = [(0, 500), (150e-9, 800), (650e-9, 800.4)]
+    found = settling(settling_run(tmp_path / "s.txt", changes, vreg=(1.0, 1.0115)))
     assert found["band_open_100ns_mhz"] == pytest.approx(800, rel=1e-6)
     assert found["band_open_1us_mhz"] == pytest.approx(800.4, rel=1e-6)
     assert found["band_drift_pct"] == pytest.approx(0.05, rel=1e-3)
-    assert found["band_open_vreg_change_mv"] == pytest.approx(9 * 0.9, rel=0.02)
+    # vreg rises 10 mV a microsecond, and the windows' centres lie 0.9 us apart
+    assert found["band_open_vreg_change_mv"] == pytest.approx(9, rel=0.02)
 
 
 def test_settling_of_a_fall_is_positive(tmp_path):
-    found = settling(settling_run(tmp_path / "s.txt", [(0, 800.8), (500e-9, 800)]))
+    found = settling(settling_run(tmp_path / "s.txt", [(0, 500), (150e-9, 800.8), (650e-9, 800)]))
     assert found["band_drift_pct"] == pytest.approx(100 * 0.8 / 800.8, rel=1e-3)
 
 
-def test_settling_reads_from_100_ns_to_1_us(tmp_path):
-    # a start-up before 100 ns and a step after 1 us are both outside the windows
-    found = settling(settling_run(tmp_path / "s.txt", [(0, 780), (80e-9, 800), (1.005e-6, 900)], stop=1.02e-6))
+def test_settling_is_timed_from_the_band_switch(tmp_path):
+    # a start-up inside the first 100 ns after the switch and a step after its 1 us are both outside the windows
+    changes = [(0, 500), (300e-9, 780), (380e-9, 800), (1.305e-6, 900)]
+    found = settling(settling_run(tmp_path / "s.txt", changes, switch=300e-9, stop=1.32e-6))
     assert found["band_open_100ns_mhz"] == pytest.approx(800, rel=1e-6)
+    assert found["band_open_1us_mhz"] == pytest.approx(800, rel=1e-6)
     assert found["band_drift_pct"] == pytest.approx(0, abs=1e-4)
 
 
@@ -189,13 +196,19 @@ def test_settling_with_too_few_steps_fails(tmp_path):
 
 
 def test_settling_run_short_of_1_us_fails(tmp_path):
-    with pytest.raises(MeasureError, match="spans"):
-        settling(settling_run(tmp_path / "s.txt", [(0, 800)], stop=0.9e-6))
+    with pytest.raises(MeasureError, match="short of"):
+        settling(settling_run(tmp_path / "s.txt", [(0, 800)], stop=1.1e-6))
+
+
+def test_settling_without_a_band_switch_fails(tmp_path):
+    with pytest.raises(MeasureError, match="band select"):
+        settling(settling_run(tmp_path / "s.txt", [(0, 800)], switch=2e-6))
 
 
 def test_settling_without_a_clock_fails(tmp_path):
     path = tmp_path / "s.txt"
-    path.write_text("".join(f" {t:.6e} 0.4 {t:.6e} 1.0\n" for t in np.linspace(0, 1e-6, 2001)))
+    path.write_text("".join(f" {t:.6e} 0.4 {t:.6e} 1.0 {t:.6e} {1.8 * (t > 1e-7):.1f}\n"
+                            for t in np.linspace(0, 1.2e-6, 2401)))
     with pytest.raises(MeasureError, match="rising crossings"):
         settling(path)
 
@@ -203,7 +216,7 @@ def test_settling_without_a_clock_fails(tmp_path):
 def test_settling_with_a_lost_edge_fails(tmp_path):
     path = settling_run(tmp_path / "s.txt", [(0, 800)])
     time, columns = measure.read_wrdata(path)
-    columns[(time > 101.5e-9) & (time < 103.5e-9), 0] = 1.0
+    columns[(time > 251.5e-9) & (time < 253.5e-9), 0] = 1.0
     with pytest.raises(MeasureError, match="cycles of the 100 ns window"):
         tuning.settling_figures(time, columns)
 
@@ -221,7 +234,7 @@ def test_garbled_settling_run_fails():
 def test_script_prints_every_figure(tmp_path):
     linear_bands(tmp_path, [0, 100, 200])
     write(tmp_path / "preset.txt", [(0, 1.05, 700), (2, 1.05, 900)])
-    settling_run(tmp_path / "settling.txt", [(0, 900), (500e-9, 900.9)])
+    settling_run(tmp_path / "settling.txt", [(0, 500), (150e-9, 900), (650e-9, 900.9)])
     done = subprocess.run([sys.executable, str(ROOT / "bench" / "tuning.py"), str(tmp_path / "tuning.txt")],
                           capture_output=True, text=True, check=True)
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
