@@ -27,6 +27,10 @@ BAND_STEP_MARGIN = 1.2
 PROBE_SPAN = 10e-9
 PROBE_STEP = 25e-12
 STARTUP_CYCLES = 2
+# An open band capacitor's plate leaves the operating point off its running level and settles through its resistor
+# with a time constant near 3 ns. At slow band 7 ran 0.5% fast in its first cycles and within 0.05% after 17 ns, so
+# every run also leaves out the cycles of its first 15 ns.
+PLATE_SETTLE = 15e-9
 START_LEVEL = 0.70
 STOP_LEVELS = (0.70, 0.65, 0.60, 0.55, 0.50, 0.45, 0.40)
 STOP_STEP = 200e-12
@@ -86,7 +90,7 @@ def sweep_deck(env, guess):
         for index, level in enumerate(SWEEP_LEVELS):
             control += [f"alter vcontrol dc = {level}",
                         f"let tmax = periods[{index}] / {STEPS_PER_CYCLE * BAND_STEP_MARGIN}",
-                        f"let span = {SWEEP_CYCLES} * periods[{index}]",
+                        f"let span = {SWEEP_CYCLES} * periods[{index}] + {PLATE_SETTLE:.4e}",
                         f"echo band{band}_level{index}_tmax = $&tmax",
                         "tran $&tmax $&span 0 $&tmax",
                         f"wrdata sweep{band}_{index}.txt v(outp) v(outn) v(vreg) i(vringsupply)",
@@ -116,13 +120,15 @@ def stop_deck(env, guess, stretch=1):
 
 
 def cycles(time, columns):
-    """Per-cycle frequency, mean vreg and mean ring current of one sweep run, less its first cycles."""
+    """Per-cycle frequency, mean vreg and mean ring current of one sweep run, less its first cycles and any that
+    start before the plates have settled."""
     difference = columns[:, 0] - columns[:, 1]
-    edges = measure.crossings(time, difference, 0.0)
-    if edges.size < STARTUP_CYCLES + 3:
-        raise BenchError(f"the ring gave only {edges.size} cycles in a sweep run")
+    edges = measure.crossings(time, difference, 0.0)[STARTUP_CYCLES:]
+    edges = edges[edges >= time[0] + PLATE_SETTLE]
+    if edges.size < 3:
+        raise BenchError(f"the ring gave only {edges.size} edges after {1e9 * PLATE_SETTLE:.0f} ns in a sweep run")
     rows = []
-    for start, end in zip(edges[STARTUP_CYCLES:-1], edges[STARTUP_CYCLES + 1:]):
+    for start, end in zip(edges[:-1], edges[1:]):
         inside = (time >= start) & (time <= end)
         points = np.concatenate(([start], time[inside], [end]))
         vreg = np.interp(points, time, columns[:, 2])
