@@ -468,8 +468,8 @@ end
 * The run opens in band 0, whose closed switches hold every plate at vss,
 * because from an operating point the regulator's own start leaves vreg
 * 0.25 mV low at 100 ns, which at slow is 0.048% of the band. The step
-* comes from the same band at the preset, with a margin for a band that
-* still drifts upwards.
+* comes from the same band at the preset, a few mV below 1.05 V, with a 3%
+* margin.
 if settle_guess = 0
   echo "ring bench: no frequency of band $&settle_band at the preset to set the settling run's step"
   quit 1
