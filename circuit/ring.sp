@@ -43,6 +43,8 @@ Xbdn2 band2_b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 * and an open switch leaves only its junction in series with the capacitor.
 * A resistor across each switch holds the open plate at vss, which a floating
 * plate would reach only through the junction's leakage, over microseconds.
+* The level is vss rather than vdd, where the plate would swing about half the
+* ring's swing above the rail across the off switch.
 Xcstage1p0 stage1p stage1p_cap0 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75 $ 28 fF, seven of these span the bands at every corner
 Xsstage1p0 stage1p_cap0 band0_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 270 ohm, rc well under the stage delay
 Xrstage1p0 stage1p_cap0 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.3 $ 100 k, 3 ns with its plate, and 14 times the capacitor's reactance at 800 mhz so that an open capacitor stays open
