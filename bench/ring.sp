@@ -1,4 +1,4 @@
-ring tuning: regulator, ring, buffer and divider load over every band and the control range, the bands at the pump's preset, and the band with every capacitor open over a microsecond
+ring tuning: regulator, ring, buffer and divider load over every band and the control range, and the bands at the pump's preset
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -64,14 +64,6 @@ let steps_per_cycle = 50
 let step_margin = 1.01
 let code_step = 0.17
 let near_grid = 0.005
-
-* band settling
-let settle_band = bands_total - 1
-let settle_level = 1.05
-let settle_lead = 150n
-let settle_span = 1u
-let settle_margin = 1.03
-let settle_guess = 0
 
 * The regulator recovers from the start of a run, and from a rising step of
 * vctrl, with a tail of about 1% in frequency that takes some tens of
@@ -426,9 +418,6 @@ while stage < 5
         let level = preset_level[segment]
         let freq_mhz = preset_freq[segment]/1e6
         echo "$&code $&level $&freq_mhz" >> preset.txt
-        if code = settle_band
-          let settle_guess = preset_freq[segment]
-        end
       end
       let segment = segment + 1
     end
@@ -462,59 +451,6 @@ while band < bands_total
   end
   let band = band + 1
 end
-
-* The band with every capacitor open runs at a fixed vctrl for a microsecond,
-* and the post script compares its frequency near 100 ns with that near 1 us.
-* The run opens in band 0, whose closed switches hold every plate at vss,
-* because from an operating point the regulator's own start leaves vreg
-* 0.25 mV low at 100 ns, which at slow is 0.048% of the band. The step
-* comes from the same band at the preset, a few mV below 1.05 V, with a 3%
-* margin.
-if settle_guess = 0
-  echo "ring bench: no frequency of band $&settle_band at the preset to set the settling run's step"
-  quit 1
-end
-destroy all
-delete all
-save v(outp) v(outn) v(vreg) v(band0) v(xpump.pbias)
-alter rcontrol = 1e-3
-alter vpreset dc = 0
-alter vcontrol dc = $&settle_level
-alter vband0 dc = 0
-alter vband1 dc = 0
-alter vband2 dc = 0
-let tmax = 1/(steps_per_cycle*settle_margin*settle_guess)
-let settle_end = settle_lead + settle_span
-stop when time > 0
-tran $&tmax $&settle_end 0 $&tmax
-let pbias = v(xpump.pbias)[0]
-if (pbias < 0) | (pbias > vsup)
-  echo "ring bench: settling run, false operating point with the pump's pbias at $&pbias V, run again from source stepping"
-  destroy all
-  delete all
-  option gminsteps=0
-  stop when time > 0
-  tran $&tmax $&settle_end 0 $&tmax
-  let pbias = v(xpump.pbias)[0]
-  if (pbias < 0) | (pbias > vsup)
-    echo "ring bench: settling run, the pump's pbias is still at $&pbias V"
-    quit 1
-  end
-end
-delete all
-stop when time = $&settle_lead
-resume
-let level0 = vsup*(settle_band % 2)
-let level1 = vsup*(floor(settle_band/2) % 2)
-let level2 = vsup*(floor(settle_band/4) % 2)
-alter vband0 dc = $&level0
-alter vband1 dc = $&level1
-alter vband2 dc = $&level2
-resume
-let time_points = length(time)
-echo "ring bench: settling run, band $&settle_band at $&settle_level V, $&time_points time points"
-let vdiff = v(outp) - v(outn)
-wrdata settling.txt vdiff v(vreg) v(band0)
 
 quit
 .endc

@@ -267,3 +267,108 @@ def test_script_exits_non_zero_without_settling_run(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "=" not in done.stdout
+
+
+# the command bench
+
+import ring  # noqa: E402
+import spice  # noqa: E402
+
+ENV = {"header": "/corner/header.spice", "netlist": "/corner/cells.spice", "vdd": 1.62}
+
+
+class FakeRunner:
+    """Stands in for ngspice: the tuning run writes a known sweep and preset, the settling run a known rise."""
+
+    def __init__(self, folder, env, settle=True, fail=None):
+        self.folder, self.settle, self.fail = Path(folder), settle, fail
+        self.decks = {}
+        self.runs = {}
+
+    def __call__(self, name, text):
+        self.decks[name] = text
+        self.runs[name] = (6.0, 7.0)
+        if name == self.fail:
+            raise spice.BenchError(f"ngspice failed on {name}")
+        if name == "tuning":
+            linear_bands(self.folder, [0, 100, 200, 300, 400, 500, 600, 700])
+            write(self.folder / "preset.txt", [(7, 1.05, 1150.0), (0, 1.05, 550.0)])
+        if name == "settling" and self.settle:
+            settling_run(self.folder / "settling.txt", [(0, 550), (150e-9, 1150), (650e-9, 1150.23)])
+        return ""
+
+
+def fake_bench(tmp_path, monkeypatch, **options):
+    runners = []
+
+    def make(folder, env):
+        runners.append(FakeRunner(folder, env, **options))
+        return runners[-1]
+
+    monkeypatch.setattr(ring.spice, "Runner", make)
+    return ring.bench(ENV, tmp_path), runners[0]
+
+
+def test_tuning_deck_takes_the_corner_header_and_netlist():
+    deck = ring.tuning_deck(ENV, (ROOT / "bench" / "ring.sp").read_text())
+    lines = deck.splitlines()
+    assert lines[0].startswith("ring tuning")
+    assert lines[1:3] == ['.include "/corner/header.spice"', '.include "/corner/cells.spice"']
+    assert not [line for line in lines[3:] if line.lower().startswith((".lib", ".include", ".param vdd"))]
+    assert ".csparam vsupply_level={vdd}" in lines
+    assert "echo \"# band vctrl_v freq_mhz\" > tuning.txt" in lines
+
+
+def test_tuning_deck_that_is_cut_short_fails():
+    with pytest.raises(spice.BenchError):
+        ring.tuning_deck(ENV, (CASES / "ring_deck_short.sp").read_text())
+
+
+def test_settling_step_comes_from_band_7_in_either_order():
+    first = ring.settle_rate((np.array([7, 0]), np.array([1.05, 1.05]), np.array([1150.0, 550.0])))
+    last = ring.settle_rate((np.array([0, 7]), np.array([1.05, 1.05]), np.array([550.0, 1150.0])))
+    assert first == last == pytest.approx(1.15e9)
+
+
+def test_settling_step_without_band_7_fails():
+    with pytest.raises(MeasureError):
+        ring.settle_rate((np.array([0, 6]), np.array([1.05, 1.05]), np.array([550.0, 1100.0])))
+
+
+def test_settling_deck_switches_to_band_7_at_the_corner_supply():
+    deck = ring.settling_deck(ENV, 1e9).splitlines()
+    assert [line for line in deck if line.startswith("alter vband")] == [
+        "alter vband0 dc = 1.62", "alter vband1 dc = 1.62", "alter vband2 dc = 1.62"]
+    # 50 steps a cycle with a 3% margin, for 1 us after a 150 ns lead
+    assert "tran 1.94175e-11 1.15e-06 0 1.94175e-11" in deck
+    assert "stop when time = 1.5e-07" in deck
+    assert deck.index("stop when time = 1.5e-07") < deck.index("tran 1.94175e-11 1.15e-06 0 1.94175e-11")
+    assert "vcontrol control 0 1.05" in deck
+    assert not [line for line in deck if line.startswith(("xpump", "xfilter", "xdivider"))]
+
+
+def test_bench_of_known_runs(tmp_path, monkeypatch):
+    found, runner = fake_bench(tmp_path, monkeypatch)
+    assert list(runner.decks) == ["tuning", "settling"]
+    assert found["f_low_mhz"] == pytest.approx(600)
+    assert found["f_high_mhz"] == pytest.approx(2300)
+    assert found["preset_slowest_mhz"] == pytest.approx(550)
+    assert found["preset_fastest_mhz"] == pytest.approx(1150)
+    assert found["band_drift_pct"] == pytest.approx(0.02, rel=5e-3)
+    assert found["settling_cpu_minutes"] == pytest.approx(0.1)
+    assert "tran 1.68848e-11 1.15e-06 0 1.68848e-11" in runner.decks["settling"]
+
+
+def test_bench_without_a_settling_run_fails(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError):
+        fake_bench(tmp_path, monkeypatch, settle=False)
+
+
+@pytest.mark.parametrize("name", ["tuning", "settling"])
+def test_bench_exits_non_zero_on_a_failed_run(tmp_path, monkeypatch, capsys, name):
+    for key, value in {"HEADER": "h.spice", "NETLIST": "n.spice", "DIR": str(tmp_path), "VDD": "1.8",
+                       "CORNER": "tt", "TEMP": "27"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{key}", value)
+    monkeypatch.setattr(ring.spice, "Runner", lambda folder, env: FakeRunner(folder, env, fail=name))
+    assert ring.main() == 1
+    assert "=" not in capsys.readouterr().out
