@@ -44,8 +44,9 @@ def settle_rate(preset):
 def settling_deck(env, rate):
     """The band with every capacitor open from band 0 at a fixed vctrl, on the ring alone.
 
-    The regulator stays in, because the figure includes its answer to the ring's load step at the band switch,
-    and it costs about 15% a time point over a fixed vreg behind a model of its output impedance.
+    The regulator stays in, because the figure includes its answer to the ring's load step at the band switch. A
+    fixed vreg behind a model of its output impedance would save about 15% a time point, and the 150 ns lead that
+    its start needs, 13% of the run.
     """
     levels = [env["vdd"] * ((SETTLE_BAND >> bit) & 1) for bit in range(3)]
     step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * rate)
