@@ -44,61 +44,63 @@ Xbdn2 band2_b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 * A resistor across each switch holds the open plate at vss, which a floating
 * plate would reach only through the junction's leakage, over microseconds.
 * The level is vss rather than vdd, where the plate would swing about half the
-* ring's swing above the rail across the off switch.
+* ring's swing above the rail across the off switch. The resistors are high
+* poly, whose kit model is linear, because the voltage-dependent xhigh-poly
+* model made every run of the ring about a third slower.
 Xcstage1p0 stage1p stage1p_cap0 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75 $ 28 fF, seven of these span the bands at every corner
 Xsstage1p0 stage1p_cap0 band0_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 270 ohm, rc well under the stage delay
-Xrstage1p0 stage1p_cap0 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.3 $ 100 k, 3 ns with its plate, and 14 times the capacitor's reactance at 800 mhz so that an open capacitor stays open
+Xrstage1p0 stage1p_cap0 vss vss sky130_fd_pr__res_high_po_0p35 l=95 $ 100 k, 3 ns with its plate, and 14 times the capacitor's reactance at 800 mhz so that an open capacitor stays open
 Xcstage1p1 stage1p stage1p_cap1 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 56 fF, twice the unit
 Xsstage1p1 stage1p_cap1 band1_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 $ twice xsstage1p0 for twice the capacitor
-Xrstage1p1 stage1p_cap1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=8.54 $ 50 k, the same 3 ns with twice the plate
+Xrstage1p1 stage1p_cap1 vss vss sky130_fd_pr__res_high_po_0p35 l=47.5 $ 50 k, the same 3 ns with twice the plate
 Xcstage1p2 stage1p stage1p_cap2 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ 112 fF, four times the unit
 Xsstage1p2 stage1p_cap2 band2_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 $ four times xsstage1p0
-Xrstage1p2 stage1p_cap2 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.17 $ 25 k, the same 3 ns with four times the plate
+Xrstage1p2 stage1p_cap2 vss vss sky130_fd_pr__res_high_po_0p35 l=23.8 $ 25 k, the same 3 ns with four times the plate
 Xcstage1n0 stage1n stage1n_cap0 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75 $ matches xcstage1p0
 Xsstage1n0 stage1n_cap0 band0_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xsstage1p0
-Xrstage1n0 stage1n_cap0 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.3 $ matches xrstage1p0
+Xrstage1n0 stage1n_cap0 vss vss sky130_fd_pr__res_high_po_0p35 l=95 $ matches xrstage1p0
 Xcstage1n1 stage1n stage1n_cap1 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ matches xcstage1p1
 Xsstage1n1 stage1n_cap1 band1_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 $ matches xsstage1p1
-Xrstage1n1 stage1n_cap1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=8.54 $ matches xrstage1p1
+Xrstage1n1 stage1n_cap1 vss vss sky130_fd_pr__res_high_po_0p35 l=47.5 $ matches xrstage1p1
 Xcstage1n2 stage1n stage1n_cap2 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ matches xcstage1p2
 Xsstage1n2 stage1n_cap2 band2_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 $ matches xsstage1p2
-Xrstage1n2 stage1n_cap2 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.17 $ matches xrstage1p2
+Xrstage1n2 stage1n_cap2 vss vss sky130_fd_pr__res_high_po_0p35 l=23.8 $ matches xrstage1p2
 Xcstage2p0 stage2p stage2p_cap0 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75 $ matches xcstage1p0
 Xsstage2p0 stage2p_cap0 band0_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xsstage1p0
-Xrstage2p0 stage2p_cap0 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.3 $ matches xrstage1p0
+Xrstage2p0 stage2p_cap0 vss vss sky130_fd_pr__res_high_po_0p35 l=95 $ matches xrstage1p0
 Xcstage2p1 stage2p stage2p_cap1 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ matches xcstage1p1
 Xsstage2p1 stage2p_cap1 band1_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 $ matches xsstage1p1
-Xrstage2p1 stage2p_cap1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=8.54 $ matches xrstage1p1
+Xrstage2p1 stage2p_cap1 vss vss sky130_fd_pr__res_high_po_0p35 l=47.5 $ matches xrstage1p1
 Xcstage2p2 stage2p stage2p_cap2 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ matches xcstage1p2
 Xsstage2p2 stage2p_cap2 band2_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 $ matches xsstage1p2
-Xrstage2p2 stage2p_cap2 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.17 $ matches xrstage1p2
+Xrstage2p2 stage2p_cap2 vss vss sky130_fd_pr__res_high_po_0p35 l=23.8 $ matches xrstage1p2
 Xcstage2n0 stage2n stage2n_cap0 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75 $ matches xcstage1p0
 Xsstage2n0 stage2n_cap0 band0_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xsstage1p0
-Xrstage2n0 stage2n_cap0 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.3 $ matches xrstage1p0
+Xrstage2n0 stage2n_cap0 vss vss sky130_fd_pr__res_high_po_0p35 l=95 $ matches xrstage1p0
 Xcstage2n1 stage2n stage2n_cap1 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ matches xcstage1p1
 Xsstage2n1 stage2n_cap1 band1_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 $ matches xsstage1p1
-Xrstage2n1 stage2n_cap1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=8.54 $ matches xrstage1p1
+Xrstage2n1 stage2n_cap1 vss vss sky130_fd_pr__res_high_po_0p35 l=47.5 $ matches xrstage1p1
 Xcstage2n2 stage2n stage2n_cap2 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ matches xcstage1p2
 Xsstage2n2 stage2n_cap2 band2_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 $ matches xsstage1p2
-Xrstage2n2 stage2n_cap2 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.17 $ matches xrstage1p2
+Xrstage2n2 stage2n_cap2 vss vss sky130_fd_pr__res_high_po_0p35 l=23.8 $ matches xrstage1p2
 Xcoutp0 outp outp_cap0 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75 $ matches xcstage1p0
 Xsoutp0 outp_cap0 band0_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xsstage1p0
-Xroutp0 outp_cap0 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.3 $ matches xrstage1p0
+Xroutp0 outp_cap0 vss vss sky130_fd_pr__res_high_po_0p35 l=95 $ matches xrstage1p0
 Xcoutp1 outp outp_cap1 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ matches xcstage1p1
 Xsoutp1 outp_cap1 band1_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 $ matches xsstage1p1
-Xroutp1 outp_cap1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=8.54 $ matches xrstage1p1
+Xroutp1 outp_cap1 vss vss sky130_fd_pr__res_high_po_0p35 l=47.5 $ matches xrstage1p1
 Xcoutp2 outp outp_cap2 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ matches xcstage1p2
 Xsoutp2 outp_cap2 band2_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 $ matches xsstage1p2
-Xroutp2 outp_cap2 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.17 $ matches xrstage1p2
+Xroutp2 outp_cap2 vss vss sky130_fd_pr__res_high_po_0p35 l=23.8 $ matches xrstage1p2
 Xcoutn0 outn outn_cap0 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75 $ matches xcstage1p0
 Xsoutn0 outn_cap0 band0_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xsstage1p0
-Xroutn0 outn_cap0 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.3 $ matches xrstage1p0
+Xroutn0 outn_cap0 vss vss sky130_fd_pr__res_high_po_0p35 l=95 $ matches xrstage1p0
 Xcoutn1 outn outn_cap1 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ matches xcstage1p1
 Xsoutn1 outn_cap1 band1_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 $ matches xsstage1p1
-Xroutn1 outn_cap1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=8.54 $ matches xrstage1p1
+Xroutn1 outn_cap1 vss vss sky130_fd_pr__res_high_po_0p35 l=47.5 $ matches xrstage1p1
 Xcoutn2 outn outn_cap2 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ matches xcstage1p2
 Xsoutn2 outn_cap2 band2_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 $ matches xsstage1p2
-Xroutn2 outn_cap2 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.17 $ matches xrstage1p2
+Xroutn2 outn_cap2 vss vss sky130_fd_pr__res_high_po_0p35 l=23.8 $ matches xrstage1p2
 
 * wire loads
 cwstage1p stage1p vss 4f $ stage to stage and its capacitor bank
