@@ -1175,7 +1175,8 @@ Each planted fault is a patch in ``tests/faults/`` that sign-off applies to a co
        10.0 degrees of margin in the CI run of commit 1c6343a
      - model bench, row ``phase_margin``
    * - ``logic_window_restart.patch``
-     - the lock window restarted every 32 cycles, which passes a loop 2.5% off frequency
+     - the lock detector's anchor renewed at the end of every 32-cycle window, in lock too, so a loop 0.1 to 0.5%
+       short never loses lock and never reaches ``band_fail``
      - logic bench, row ``logic_bench``
    * - ``detector_inputs_swapped.patch``
      - the detector's far and replica inputs exchanged at the arbiter, so it reads a leading far edge as late

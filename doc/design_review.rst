@@ -132,7 +132,7 @@ DR-29 and DR-30 were found by the benches of this revision.
      - Count windows of 32 ± 1 restarted each time pass a loop 2.5% off frequency.
      - serious
      - The running difference of feedback and reference edges from the start of acquire.
-     - Logic bench cases ``fastest_band_short`` and ``loop_rails_short``, and the planted fault
+     - Logic bench cases ``fastest_band_short`` and ``loop_short_0_5``, and the planted fault
        ``logic_window_restart``.
    * - DR-17
      - The first-cut preset followed vdd (1.000 V at slow, 1.100 V at fast), and at fast the slowest band ran at
@@ -198,7 +198,7 @@ DR-29 and DR-30 were found by the benches of this revision.
      - A binary count sampled across clock domains behaves as a Gray count in RTL, so such a planted fault is never
        caught.
      - serious
-     - The logic fault is a functional slip, the lock window restarted every 32 cycles.
+     - The logic fault is a functional slip, the lock detector's anchor renewed at the end of every 32-cycle window.
      - The logic ``[[fault]]`` entry.
    * - DR-27
      - The lock window alone passes a loop up to 0.8% off frequency, which then locks and loses lock in turn.
