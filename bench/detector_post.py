@@ -30,17 +30,17 @@ def run_figures(time, columns, supply):
         raise MeasureError(f"spans {time[-1] - time[0]:.3g} s, under the {READ_CYCLES} cycles that are read")
     level = supply / 2
     far = crossings(time, columns[:, 0], level)
+    if not far.size:
+        raise MeasureError("the far input has no rising edge")
     rep = crossings(time, columns[:, 1], level)
-    rep = rep[rep > start]
+    # A replica edge is read only between two far edges. When its own far edge falls past the end of the run, the
+    # nearest one left is a cycle early and reads as a lead of most of a period.
+    rep = rep[(rep > start) & (rep > far[0]) & (rep < far[-1])]
     if rep.size < READ_CYCLES - 1:
-        raise MeasureError(f"the replica has {rep.size} rising edges in the read window, at least {READ_CYCLES - 1} are needed")
+        raise MeasureError(f"the replica has {rep.size} rising edges between far edges in the read window, "
+                           f"at least {READ_CYCLES - 1} are needed")
     # each replica edge against the nearest far edge
-    leads = []
-    for edge in rep:
-        if not far.size:
-            raise MeasureError("the far input has no rising edge")
-        nearest = far[np.argmin(np.abs(far - edge))]
-        leads.append(edge - nearest)
+    leads = [edge - far[np.argmin(np.abs(far - edge))] for edge in rep]
     inside = time > start
     decision = columns[inside, 2]
     high, low = np.all(decision > level), np.all(decision < level)

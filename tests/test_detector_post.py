@@ -27,14 +27,14 @@ def square(time, rise):
     return SUPPLY * (up - down)
 
 
-def run(far_lead, early, settle_at=20 * T, flip_at=None):
-    """Columns far, rep, det_early: the replica edge at 0.5 ns in each cycle and the far edge far_lead before it.
+def run(far_lead, early, settle_at=20 * T, flip_at=None, rep_at=0.5e-9):
+    """Columns far, rep, det_early: the replica edge at rep_at in each cycle and the far edge far_lead before it.
 
     det_early sits at the opposite level until settle_at, so only a decision inside the read window counts.
     """
     time = np.arange(0, CYCLES * T + STEP / 2, STEP)
-    rep = square(time, 0.5e-9)
-    far = square(time, 0.5e-9 - far_lead)
+    rep = square(time, rep_at)
+    far = square(time, rep_at - far_lead)
     level = np.where(time < settle_at, 1 - early, early).astype(float)
     if flip_at is not None:
         level = np.where(time > flip_at, 1 - level, level)
@@ -46,6 +46,14 @@ def test_known_leads_and_sense():
     assert found["detector_lead_ps"] == pytest.approx(300, abs=0.01)
     assert found["detector_lag_ps"] == pytest.approx(-280, abs=0.01)
     assert (found["detector_early_lead"], found["detector_early_lag"], found["detector_sense"]) == (1, 0, 1)
+
+
+@pytest.mark.parametrize("rep_at", [0.1e-9, 1.0e-9, 1.2e-9])
+def test_far_edge_past_the_end_of_the_run(rep_at):
+    found = detector_post.figures(run(300e-12, 1, rep_at=rep_at), run(-300e-12, 0, rep_at=rep_at), SUPPLY)
+    assert found["detector_lead_ps"] == pytest.approx(300, abs=0.01)
+    assert found["detector_lag_ps"] == pytest.approx(-300, abs=0.01)
+    assert found["detector_sense"] == 1
 
 
 def test_swapped_inputs_give_negative_sense():
