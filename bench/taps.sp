@@ -16,8 +16,17 @@ varray vdd vdd_array 0
 vdetector vdd vdd_detector 0
 
 * ring outputs, complementary with 150 ps edges behind 1 kohm
-vringp ringp 0 pulse(0 1.0 0 150p 150p 475p 1.25n)
-vringn ringn 0 pulse(1.0 0 0 150p 150p 475p 1.25n)
+vringp ringp_pulse 0 pulse(0 1.0 0 150p 150p 475p 1.25n)
+vringn ringn_pulse 0 pulse(1.0 0 0 150p 150p 475p 1.25n)
+
+* The same edges without breakpoints, for the wake-up run alone. A pulse source cuts the step to a tenth at each of
+* its four corners a cycle, and at the fast corner that gave the wake-up run 65 points a cycle and 13% more
+* iterations.
+.param ring_shaped = 0
+.func ring_edge(x) {min(1, max(0, x/150p))}
+.func ring_wave(x) {ring_edge(x - 1.25n*floor(x/1.25n)) - ring_edge(x - 1.25n*floor(x/1.25n) - 625p)}
+bringp ringp ringp_pulse v = {ring_shaped}*ring_wave(time)
+bringn ringn ringn_pulse v = {ring_shaped}*(1 - ring_wave(time))
 rringp ringp inp 1k
 rringn ringn inn 1k
 xbuffer inp inn clk vdd 0 cml2cmos
@@ -147,6 +156,9 @@ let off_replica = 0
 let off_gate = 0
 let wake_on = 0
 let wake_stop = 0
+let wake_check = 0
+let wake_window = 64*period
+let wake_settled = 0.1e-3
 
 * The nominal run starts with two runs of six cycles, long enough for the line to ring up. The first gives the
 * replica receiver's gate, which settles at the mean of its first stage (0.84 V a volt against it). The coil
@@ -421,10 +433,13 @@ let const.power_array_mw = 1000*supply*array_current
 let const.power_detector_mw = 1000*supply*detector_current
 destroy all
 
-* Wake-up at code 16, which the sequencer holds through ring-up, from the operating point with the line off. Only
-* each gate's mean over a cycle is read, so the run steps at 50 ps.
-* The run lasts 1.2 us because its end gives the settled bias, and at slow the gates still drift by over 2 mV a
-* window at 600 ns.
+* Wake-up at code 16, which the sequencer holds through ring-up, from the operating point with the line off. At
+* 50 ps a step the fast corner rejected a fifth of its points and took 7.3 iterations a point, and 25 ps a step took
+* a fifth fewer iterations in all, so the run takes 50 steps a cycle like the others.
+* The run lasts up to 1.2 us because its end gives the settled bias, and at slow the gates still drift by over 2 mV
+* a window at 600 ns. From 560 ns it stops once no gate's mean moves by more than 0.1 mV between the last two 80 ns
+* windows. Applied to the earlier 1.2 us runs, that rule stopped tt at 1120 ns and fast at 800 ns with the same
+* wake-up times.
 if nominal = 1
   let code = 16
   let bit = 0
@@ -442,6 +457,7 @@ if nominal = 1
   alterparam ret_start = $&off_ret
   alterparam replica_start = $&off_replica
   alterparam gate_start = $&off_gate
+  alterparam ring_shaped = 1
   reset
   let bit = 0
   while bit < 5
@@ -449,10 +465,46 @@ if nominal = 1
     alter vtrim$&bit dc = $&level
     let bit = bit + 1
   end
+  alter @vringp[pulse] = [ 0 0 0 1 1 1 10 ]
+  alter @vringn[pulse] = [ 0 0 0 1 1 1 10 ]
   let const.wake_on = 2.5e-9
   let const.wake_stop = wake_on + 1200e-9
+  let const.wake_check = wake_on + 560e-9
   alter @venable[pulse] = [ 0 $&supply $&wake_on 100p 100p 1 2 ]
-  tran 50p $&wake_stop 0 50p
+  delete all
+  stop when time > $&wake_check
+  tran 25p $&wake_stop 0 25p
+
+  * window drift at each check
+  let wake_done = 0
+  while wake_done = 0
+    let now = time[length(time) - 1]
+    if now > wake_stop - 1e-12
+      let wake_done = 1
+    else
+      let middle = now - wake_window
+      let first = now - 2*wake_window
+      let worst = 0
+      foreach gate xtaps.rx0_gate xtaps.rx1_gate xtaps.rx2_gate xtaps.rx3_gate xtaps.rx4_gate xtaps.rx5_gate xtaps.rx6_gate xtaps.rx7_gate xtaps.rx8_gate xtaps.rx9_gate xtaps.rx10_gate xtaps.rx11_gate xtaps.rx12_gate xtaps.rx13_gate xtaps.rx14_gate xtaps.rx15_gate xtaps.rxfar_gate xdetector.rxrep_gate
+        meas tran window_last avg v($gate) from=$&middle to=$&now
+        meas tran window_before avg v($gate) from=$&first to=$&middle
+        if abs(window_last - window_before) > worst
+          let worst = abs(window_last - window_before)
+        end
+      end
+      let worst_mv = 1000*worst
+      echo wake check at $&now s: largest window drift $&worst_mv mV
+      if worst < wake_settled
+        let wake_done = 1
+      else
+        let const.wake_check = wake_check + wake_window
+        delete all
+        stop when time > $&wake_check
+        resume
+      end
+    end
+  end
+  delete all
   wrdata wake.txt v(line_en) v(xtaps.rx0_gate) v(xtaps.rx1_gate) v(xtaps.rx2_gate) v(xtaps.rx3_gate) v(xtaps.rx4_gate) v(xtaps.rx5_gate) v(xtaps.rx6_gate) v(xtaps.rx7_gate) v(xtaps.rx8_gate) v(xtaps.rx9_gate) v(xtaps.rx10_gate) v(xtaps.rx11_gate) v(xtaps.rx12_gate) v(xtaps.rx13_gate) v(xtaps.rx14_gate) v(xtaps.rx15_gate) v(xtaps.rxfar_gate) v(xdetector.rxrep_gate)
   destroy all
   echo nominal > run_kind.txt
