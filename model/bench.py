@@ -39,6 +39,9 @@ PHASE_STEP_SHARE = 0.05
 PHASE_STEP_CYCLES = 600
 # the model's own step response releases the preset this long before its first reference edge
 SETTLE_LEAD_S = 3e-9
+# The plant and the settling run take the ring's frequency as linear from the table's first point down to the stop,
+# so a level slower than this share of the slowest band's frequency there counts as stopped.
+STOPPED_SHARE = 0.1
 RIPPLE_V = 0.05
 RIPPLE_HZ = 1e6
 FAILURES = (BenchError, measure.MeasureError, netlist.NetlistError, fit.FitError, pll.LoopError, noise.NoiseError,
@@ -73,15 +76,39 @@ def ring_tables(run, guess):
     stretch = 1
     while True:
         run("stop", blocks.stop_deck(run.env, guess, stretch))
+        levels = [run.table(f"stop{index}.txt") for index in range(len(blocks.STOP_LEVELS))]
         try:
-            stop = blocks.stop_voltage([run.table(f"stop{index}.txt") for index in range(len(blocks.STOP_LEVELS))],
-                                       stretch)
+            stop = blocks.stop_voltage(levels, stretch)
             break
         except blocks.StopWindowError:
             if stretch >= 2 ** blocks.STOP_WIDENINGS:
-                raise
+                stop = widest_stop(levels, stretch, float(curves[0][0](blocks.VREG_GRID[0])))
+                break
             stretch *= 2
     return curves, {"ring_stop_v": stop, "ring_fit_error_pct": 100 * max(errors), "ring_sweep_steps_min": min(steps)}
+
+
+def widest_stop(levels, stretch, lowest_hz):
+    """Stop voltage from the stop runs at the widest window, where a level that swings full with under two cycles in
+    the window counts as stopped if that bound on its frequency is a small share of the slowest band's frequency at
+    the table's first point."""
+    bound = 2 / (stretch * blocks.STOP_WINDOW)
+    if bound > STOPPED_SHARE * lowest_hz:
+        raise blocks.StopWindowError(f"a level of the slowest band ran under {bound / 1e6:.2f} MHz in the widest "
+                                     f"window, which is not small against its {lowest_hz / 1e6:.1f} MHz at "
+                                     f"{blocks.VREG_GRID[0]} V")
+    counted = []
+    for time, columns in levels:
+        try:
+            blocks.stop_voltage([(time, columns)], stretch)
+        except blocks.StopWindowError:
+            # the swing is taken out, so that the stop function itself counts the level as stopped
+            columns = columns.copy()
+            columns[:, 0] = columns[:, 1]
+        except BenchError:
+            pass
+        counted.append((time, columns))
+    return blocks.stop_voltage(counted, stretch)
 
 
 def measure_blocks(run, with_noise):
@@ -122,7 +149,7 @@ def measure_blocks(run, with_noise):
     # the regulator's input sits on vctrl beside c2, which the filter's own fit leaves out
     run("load", charge.load_deck(env, lock_vctrl, grid, band_current, guess))
     load_frequency, load_columns = run.table("load.txt")
-    vctrl_load = charge.load_capacitance(load_frequency, load_columns[:, 0] + 1j * load_columns[:, 1])
+    vctrl_load = charge.load_capacitance(load_frequency, load_columns[:, 0] + 1j * load_columns[:, 1], c2_f)
 
     run("preset", blocks.preset_deck(env, grid, band_current, guess))
     preset_time, preset_columns = run.table("preset.txt")

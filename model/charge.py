@@ -21,6 +21,7 @@ COPIES = {"up": 1, "down": -1}
 # negative conductance of up to a third of its susceptance. The capacitance is read below 10 MHz and the conductance
 # is left out.
 LOAD_SPAN = (1e6, 10e6)
+LOAD_SPREAD = 0.1
 # wire on vctrl between pump, filter and regulator, as the top level carries it
 VCTRL_WIRE = "cwvctrl input 0 15f"
 
@@ -134,16 +135,24 @@ def load_deck(env, vctrl, vreg_points, current, guess):
     return deck(env, "regulator input on vctrl", circuit, control)
 
 
-def load_capacitance(frequency, admittance):
-    """Capacitance of an admittance that must be a capacitor over the span: the mean of Im(Y)/w, which must spread
-    by under 20 % and carry a real part under half of it."""
+def load_capacitance(frequency, admittance, beside_f):
+    """Capacitance of an admittance that must act as a capacitor beside beside_f over the span: the mean of Im(Y)/w,
+    whose spread must stay under a tenth of the two together and whose real part must stay under half of Im(Y).
+
+    The regulator's input rises by about a fifth from 1 to 10 MHz at some corners of the range. Beside C2 that moves
+    the loop's bandwidth by about 0.2 % and its margin by about 0.2 degrees, so the spread is judged against the
+    capacitance on vctrl rather than against the load alone."""
     frequency, admittance = np.asarray(frequency, float), np.asarray(admittance, complex)
     if frequency.size < 4 or frequency.shape != admittance.shape or not np.all(np.isfinite(admittance)):
         raise BenchError("the vctrl load needs four or more finite points")
+    if not (np.isfinite(beside_f) and beside_f > 0):
+        raise BenchError(f"the vctrl load is judged beside {beside_f} F, not a positive capacitance")
     capacitance = admittance.imag / (2 * np.pi * frequency)
     mean = float(np.mean(capacitance))
-    if mean <= 0 or np.ptp(capacitance) > 0.2 * mean or np.max(np.abs(admittance.real / admittance.imag)) > 0.5:
-        raise BenchError(f"the vctrl load is not a capacitor from {frequency[0] / 1e6:g} to {frequency[-1] / 1e6:g} MHz "
+    if mean <= 0 or np.ptp(capacitance) > LOAD_SPREAD * (beside_f + mean) \
+            or np.max(np.abs(admittance.real / admittance.imag)) > 0.5:
+        raise BenchError(f"the vctrl load is not a capacitor beside {beside_f * 1e12:.3f} pF from "
+                         f"{frequency[0] / 1e6:g} to {frequency[-1] / 1e6:g} MHz "
                          f"({capacitance.min() * 1e12:.3f} to {capacitance.max() * 1e12:.3f} pF)")
     return mean
 

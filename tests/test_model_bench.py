@@ -7,7 +7,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import bench  # noqa: E402
+import blocks  # noqa: E402
 import pll  # noqa: E402
+from spice import BenchError  # noqa: E402
 
 
 def test_measured_figures_pass_through():
@@ -94,3 +96,44 @@ def test_neighbour_loops_follow_their_gain():
     assert printed["slower_band_bandwidth_mhz"] == pytest.approx(model.bandwidth_hz() / 1e6, rel=1e-9)
     assert printed["slower_band_margin_deg"] == pytest.approx(model.phase_margin_deg(), rel=1e-9)
     assert 1.6 < printed["faster_band_bandwidth_mhz"] / printed["slower_band_bandwidth_mhz"] < 2.4
+
+
+WIDEST = 2 ** blocks.STOP_WIDENINGS
+
+
+def stop_level(vreg, period=None):
+    """A stop run at the widest window, swinging full at the period, or held when there is none."""
+    time = np.linspace(0, WIDEST * blocks.STOP_SPAN, 40001)
+    swing = np.sin(2 * math.pi * time / period) if period else np.full(time.size, -1.0)
+    return time, np.column_stack([0.5 + 0.5 * swing, 0.5 - 0.5 * swing, np.full(time.size, vreg)])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_level_too_slow_for_the_widest_window_counts_as_stopped(reverse):
+    # a 300 ns period gives one rising crossing in the 240 ns window, so that level runs under 8.3 MHz
+    levels = [stop_level(0.70, 12e-9), stop_level(0.62, 12e-9), stop_level(0.461, 300e-9), stop_level(0.41)]
+    with pytest.raises(blocks.StopWindowError):
+        blocks.stop_voltage(levels, WIDEST)
+    found = bench.widest_stop(levels[::-1] if reverse else levels, WIDEST, 200e6)
+    assert found == pytest.approx(0.62)
+
+
+def test_a_slow_level_at_the_bottom_counts_as_stopped():
+    levels = [stop_level(0.70, 12e-9), stop_level(0.58, 20e-9), stop_level(0.461, 300e-9)]
+    assert bench.widest_stop(levels, WIDEST, 200e6) == pytest.approx(0.58)
+
+
+def test_a_slow_level_against_a_slow_band_still_stops_the_bench():
+    # 8.3 MHz is more than a tenth of a band that runs at 50 MHz at the table's first point
+    levels = [stop_level(0.62, 12e-9), stop_level(0.461, 300e-9), stop_level(0.41)]
+    with pytest.raises(blocks.StopWindowError, match="8.33 MHz"):
+        bench.widest_stop(levels, WIDEST, 50e6)
+
+
+def test_levels_that_judge_themselves_are_left_alone():
+    levels = [stop_level(0.70, 12e-9), stop_level(0.55, 40e-9), stop_level(0.50)]
+    assert bench.widest_stop(levels, WIDEST, 200e6) == pytest.approx(0.55)
+    with pytest.raises(BenchError):
+        bench.widest_stop([], WIDEST, 200e6)
+    with pytest.raises(BenchError):
+        bench.widest_stop([stop_level(0.50), stop_level(0.45)], WIDEST, 200e6)

@@ -76,7 +76,36 @@ def test_a_missing_reference_edge_fails():
 def test_load_is_the_capacitance_of_a_capacitor():
     frequency = np.logspace(6, 7, 11)
     admittance = 2j * np.pi * frequency * 0.25e-12 - 0.05 * 2 * np.pi * frequency * 0.25e-12
-    assert charge.load_capacitance(frequency, admittance) == pytest.approx(0.25e-12, rel=1e-9)
+    assert charge.load_capacitance(frequency, admittance, 0.5e-12) == pytest.approx(0.25e-12, rel=1e-9)
+
+
+def rising_load(low, high):
+    frequency = np.logspace(6, 7, 11)
+    return frequency, 2j * np.pi * frequency * np.linspace(low, high, frequency.size)
+
+
+def test_a_load_that_rises_a_fifth_beside_c2_is_its_mean():
+    # as the regulator's input at a corner of the range: 0.248 to 0.308 pF beside 1 pF, a spread of 4.7 %
+    frequency, admittance = rising_load(0.248e-12, 0.308e-12)
+    assert charge.load_capacitance(frequency, admittance, 1.0e-12) == pytest.approx(0.278e-12, rel=1e-9)
+    assert charge.load_capacitance(frequency[::-1], admittance[::-1], 1.0e-12) == pytest.approx(0.278e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_same_rise_beside_a_small_c2_fails(reverse):
+    # 0.06 pF of 0.25 + 0.278 pF is 11 %
+    frequency, admittance = rising_load(0.248e-12, 0.308e-12)
+    if reverse:
+        frequency, admittance = frequency[::-1], admittance[::-1]
+    with pytest.raises(BenchError, match="0.248 to 0.308 pF"):
+        charge.load_capacitance(frequency, admittance, 0.25e-12)
+
+
+@pytest.mark.parametrize("beside", [0.0, -1e-12, float("nan")])
+def test_a_load_beside_no_capacitance_fails(beside):
+    frequency, admittance = rising_load(0.25e-12, 0.25e-12)
+    with pytest.raises(BenchError):
+        charge.load_capacitance(frequency, admittance, beside)
 
 
 @pytest.mark.parametrize("case", ["resistor", "spread", "short", "nan"])
@@ -92,4 +121,4 @@ def test_a_load_that_is_not_a_capacitor_fails(case):
     else:
         admittance[4] = np.nan
     with pytest.raises(BenchError):
-        charge.load_capacitance(frequency, admittance)
+        charge.load_capacitance(frequency, admittance, 0.5e-12)
