@@ -994,7 +994,8 @@ def trim_search(env, folder, figures):
     (folder / "trim_state.txt").write_text(f"{code} {vctrl:.9e} {gain:.9e}\n")
     (folder / "line_points.ic").write_text("\n".join(point_lines(line["points"], "xdut.")) + "\n")
     return {"trim_code": code, "trim_margin_codes": trim_margin(code),
-            "line_zero_phase_code": line["zero_phase_code"], "vctrl_800_v": float(vctrl), "trim_clock_mhz": held / 1e6,
+            "line_zero_phase_code": line["zero_phase_code"], **detector_offset(code, line["zero_phase_code"]),
+            "vctrl_800_v": float(vctrl), "trim_clock_mhz": held / 1e6,
             "line_coil_return_v": line["points"]["coil_ret"], "line_replica_v": line["points"]["replica"],
             "line_clock_duty_pct": line["clock_duty_pct"], "line_runs": line["runs"], "line_minutes": line["minutes"],
             "minutes": warm_minutes + frequency_minutes + line["minutes"] + trim_minutes}
@@ -1004,6 +1005,14 @@ def trim_margin(code):
     if not 0 <= code < 2 ** TRIM_BITS:
         raise RunError(f"trim code {code} lies outside the bank")
     return min(code, 2 ** TRIM_BITS - 1 - code)
+
+
+def detector_offset(code, zero):
+    """Distance of the searched code from the line run's zero-phase code, and the same with its sign, positive for a
+    code above the zero."""
+    if not (0 <= code < 2 ** TRIM_BITS and np.isfinite(zero) and 0 <= zero <= 2 ** TRIM_BITS - 1):
+        raise RunError(f"trim code {code} or zero-phase code {zero} lies outside the bank")
+    return {"detector_offset_codes": float(abs(code - zero)), "detector_offset_signed_codes": float(code - zero)}
 
 
 def lock_deck(env, figures, band, trim, ic_lines, first, end):

@@ -146,6 +146,19 @@ def test_zero_phase_search_fails_on_a_wide_bracket(tmp_path, monkeypatch):
     assert not list(tmp_path.iterdir())
 
 
+@pytest.mark.parametrize("code, zero, signed", [(15, 14.56, 0.44), (7, 9.04, -2.04), (27, 26.85, 0.15)])
+def test_detector_offset_is_a_distance_with_its_sign_beside_it(code, zero, signed):
+    found = runs.detector_offset(code, zero)
+    assert found["detector_offset_codes"] == pytest.approx(abs(signed), abs=1e-12)
+    assert found["detector_offset_signed_codes"] == pytest.approx(signed, abs=1e-12)
+
+
+@pytest.mark.parametrize("code, zero", [(32, 14.0), (-1, 3.0), (15, float("nan")), (15, 31.5), (15, -0.2)])
+def test_detector_offset_outside_the_bank_fails(code, zero):
+    with pytest.raises(RunError):
+        runs.detector_offset(code, zero)
+
+
 def test_trim_margin_from_the_nearer_end():
     assert runs.trim_margin(3) == 3
     assert runs.trim_margin(27) == 4
