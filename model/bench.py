@@ -149,7 +149,8 @@ def measure_blocks(run, with_noise):
     # the regulator's input sits on vctrl beside c2, which the filter's own fit leaves out
     run("load", charge.load_deck(env, lock_vctrl, grid, band_current, guess))
     load_frequency, load_columns = run.table("load.txt")
-    vctrl_load = charge.load_capacitance(load_frequency, load_columns[:, 0] + 1j * load_columns[:, 1], c2_f)
+    vctrl_load = charge.load_capacitance(load_frequency, load_columns[:, 0] + 1j * load_columns[:, 1],
+                                         charge.filter_admittance(load_frequency, r_ohm, c1_f, c2_f))
 
     run("preset", blocks.preset_deck(env, grid, band_current, guess))
     preset_time, preset_columns = run.table("preset.txt")

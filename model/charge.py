@@ -18,10 +18,10 @@ RECOVERY_ERROR = 1e-9
 RECOVERY_CYCLES = 2
 COPIES = {"up": 1, "down": -1}
 # Above about 10 MHz the regulator's own loop lifts its input capacitance, and from a few MHz it gives the input a
-# negative conductance of up to a third of its susceptance. The capacitance is read below 10 MHz and the conductance
-# is left out.
+# negative conductance of a third to a half of its susceptance. The capacitance is read below 10 MHz and the
+# conductance is left out.
 LOAD_SPAN = (1e6, 10e6)
-LOAD_SPREAD = 0.1
+LOAD_SHARE = 0.1
 # wire on vctrl between pump, filter and regulator, as the top level carries it
 VCTRL_WIRE = "cwvctrl input 0 15f"
 
@@ -135,26 +135,35 @@ def load_deck(env, vctrl, vreg_points, current, guess):
     return deck(env, "regulator input on vctrl", circuit, control)
 
 
-def load_capacitance(frequency, admittance, beside_f):
-    """Capacitance of an admittance that must act as a capacitor beside beside_f over the span: the mean of Im(Y)/w,
-    whose spread must stay under a tenth of the two together and whose real part must stay under half of Im(Y).
+def load_capacitance(frequency, admittance, beside):
+    """Capacitance of an admittance that the model takes as a capacitor beside the loop filter: the mean of Im(Y)/w
+    over the span. What that leaves out, the capacitance's spread about its mean and the conductance, must stay under
+    a tenth of the admittance on vctrl (the filter's, given at the same frequencies, and the mean capacitance's) at
+    every frequency.
 
-    The regulator's input rises by about a fifth from 1 to 10 MHz at some corners of the range. Beside C2 that moves
-    the loop's bandwidth by about 0.2 % and its margin by about 0.2 degrees, so the spread is judged against the
-    capacitance on vctrl rather than against the load alone."""
+    At ss, -40 C and 1.71 V the regulator's input rises from 0.248 to 0.311 pF over the span and carries a negative
+    conductance of 0.6 of its susceptance at 10 MHz, about 7 % of the filter's admittance there, which moves the
+    loop's bandwidth and margin by well under 1 %."""
     frequency, admittance = np.asarray(frequency, float), np.asarray(admittance, complex)
-    if frequency.size < 4 or frequency.shape != admittance.shape or not np.all(np.isfinite(admittance)):
-        raise BenchError("the vctrl load needs four or more finite points")
-    if not (np.isfinite(beside_f) and beside_f > 0):
-        raise BenchError(f"the vctrl load is judged beside {beside_f} F, not a positive capacitance")
-    capacitance = admittance.imag / (2 * np.pi * frequency)
+    beside = np.asarray(beside, complex)
+    if frequency.size < 4 or frequency.shape != admittance.shape or beside.shape != frequency.shape \
+            or not np.all(np.isfinite(admittance)) or not np.all(np.isfinite(beside)):
+        raise BenchError("the vctrl load needs four or more finite points, and the filter's admittance at each")
+    omega = 2 * np.pi * frequency
+    capacitance = admittance.imag / omega
     mean = float(np.mean(capacitance))
-    if mean <= 0 or np.ptp(capacitance) > LOAD_SPREAD * (beside_f + mean) \
-            or np.max(np.abs(admittance.real / admittance.imag)) > 0.5:
-        raise BenchError(f"the vctrl load is not a capacitor beside {beside_f * 1e12:.3f} pF from "
-                         f"{frequency[0] / 1e6:g} to {frequency[-1] / 1e6:g} MHz "
-                         f"({capacitance.min() * 1e12:.3f} to {capacitance.max() * 1e12:.3f} pF)")
+    left_out = np.abs(admittance - 1j * omega * mean) / np.abs(beside + 1j * omega * mean)
+    if mean <= 0 or np.max(left_out) > LOAD_SHARE:
+        raise BenchError(f"the vctrl load is not a capacitor beside the filter from {frequency[0] / 1e6:g} to "
+                         f"{frequency[-1] / 1e6:g} MHz ({capacitance.min() * 1e12:.3f} to "
+                         f"{capacitance.max() * 1e12:.3f} pF, up to {100 * np.max(left_out):.1f} % of the admittance "
+                         "on vctrl left out)")
     return mean
+
+
+def filter_admittance(frequency, r_ohm, c1_f, c2_f):
+    s = 2j * np.pi * np.asarray(frequency, float)
+    return s * c2_f + 1 / (r_ohm + 1 / (s * c1_f))
 
 
 def settling_model(run, model, sections, lead, guess):

@@ -46,6 +46,9 @@ DIVIDER_EDGE = 0.01
 # whole-IP runs
 WARM_ITERATIONS = 3
 WARM_TOLERANCE = 1e-3
+# vctrl step between the warm start's two points, which give each loop node's slope for a restart at another vctrl
+SLOPE_STEP = 2e-3
+SLOPE_TOLERANCE = 1e-3
 # a node of a true operating point lies no further outside the rails than a forward-biased junction's drop
 RAIL_MARGIN = 0.5
 FREQUENCY_SPAN = 24e-9
@@ -325,15 +328,17 @@ def ring_outputs(env):
     return tuple(f"xdut.{found[0][1 + ports.index(port)]}" for port in ("outp", "outn"))
 
 
-def restart(env, raw, shift=0.0, row=-1):
+def restart(env, raw, shift=0.0, row=-1, slopes=None):
     """.ic lines that restart the loop's own blocks from one time point of an earlier run's raw file.
 
     Only node voltages are restored, and the operating point solves the rest. The devices' internal nodes cannot take
     an .ic, so a restart with uic would start them at 0 V. The line, taps and coil start from their operating point
-    and ring up again within 20 ns. A shift moves the filter voltage, for a restart at another vctrl.
+    and ring up again within 20 ns. A shift of vctrl, for a restart at another vctrl, moves every node of the pump,
+    filter and regulator by its own slope against vctrl, so that vreg starts where the regulator holds it. Without
+    slopes it moves vctrl and the filter alone.
     """
     prefixes, nets = env["core"]["prefixes"], env["core"]["nets"]
-    shifted = f"xdut.{env['core']['instances']['loop_filter']}."
+    filter_prefix = f"xdut.{env['core']['instances']['loop_filter']}."
     names, values = measure.read_raw(raw)
     if names[0] != "time":
         raise RunError(f"{raw} has no time axis")
@@ -342,12 +347,34 @@ def restart(env, raw, shift=0.0, row=-1):
         node = re.fullmatch(r"v\((.+)\)", name)
         if not node or "#" in node[1] or not (node[1] in nets or node[1].startswith(prefixes)):
             continue
-        if node[1] in ("xdut.vctrl", "xdut.pump_out") or node[1].startswith(shifted):
+        if slopes is not None:
+            value += shift * slopes.get(node[1], 0.0)
+        elif node[1] in ("xdut.vctrl", "xdut.pump_out") or node[1].startswith(filter_prefix):
             value += shift
         nodes.append(f"v({node[1]})={value:.9e}")
     if not any(node.startswith("v(xdut.vctrl)=") for node in nodes):
         raise RunError(f"{raw} holds no vctrl to restart from")
     return [".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)], float(values[row, 0])
+
+
+def write_slopes(path, slopes):
+    Path(path).write_text("".join(f"{node} {slope:.9e}\n" for node, slope in slopes.items()))
+
+
+def read_slopes(path):
+    slopes = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        try:
+            node, slope = words[0], float(words[1])
+        except (IndexError, ValueError):
+            raise RunError(f"{path}: {line!r} is not a node and its slope") from None
+        if len(words) != 2 or not np.isfinite(slope) or node in slopes:
+            raise RunError(f"{path}: {line!r} is not a single finite slope of a new node")
+        slopes[node] = slope
+    if not abs(slopes.get("xdut.vctrl", np.nan) - 1) <= SLOPE_TOLERANCE:
+        raise RunError(f"{path} does not hold vctrl at a slope of 1")
+    return slopes
 
 
 def waveform(folder, name):
@@ -462,8 +489,9 @@ def settle_figures(folder, vdd, released, hertz):
 
 # whole-IP runs under cp_hold
 
-def warm_start(env, folder, figures, band):
-    """Regulator, pump and filter voltages at the vctrl that gives 800 MHz by the figures, with the ring's load.
+def warm_start(env, folder, figures, band, slopes=False):
+    """Regulator, pump and filter voltages at the vctrl that gives 800 MHz by the figures, with the ring's load, and
+    when asked a second point 2 mV higher that gives each loop node's slope against vctrl.
 
     The whole IP has no usable operating point of its own, because the ring then sits at its metastable point and the
     regulator settles for that load, after which it takes over 60 ns to recover from the ring's start.
@@ -481,36 +509,63 @@ def warm_start(env, folder, figures, band):
     control = [".control", "set num_threads=1", f"let vctrl_800 = {guess:.6f}"]
     for _ in range(WARM_ITERATIONS):
         control += ["op", f"let vctrl_800 = vctrl_800 + {vreg_800:.6f} - v(vreg)", "alter vvctrl dc = $&vctrl_800"]
-    control += ["op", "echo warm_vctrl $&vctrl_800 $&v(vreg)", "set filetype=binary", "write warm.raw", ".endc"]
+    control += ["op", "echo warm_vctrl $&vctrl_800 $&v(vreg)", "set filetype=binary", "write warm.raw"]
+    if slopes:
+        control += [f"let vctrl_moved = vctrl_800 + {SLOPE_STEP:.4g}", "alter vvctrl dc = $&vctrl_moved", "op",
+                    "write warm_moved.raw"]
+    control.append(".endc")
+    raws = ("warm.raw", "warm_moved.raw") if slopes else ("warm.raw", "warm.raw")
     log, minutes = ngspice(folder, "warm", "\n".join(lines + control + [".end", ""]))
-    names, values = measure.read_raw(Path(folder) / "warm.raw")
+    (names, values), (moved_names, moved) = [measure.read_raw(Path(folder) / raw) for raw in raws]
 
     # Gmin stepping once ended at tt with the regulator's ncas at -4430 V, a point that no node can hold but that
     # the relative tolerance of so large a voltage passes, so such a point is solved again by source stepping.
-    if not rail_bound(names, values[-1], vdd):
+    if not (rail_bound(names, values[-1], vdd) and rail_bound(moved_names, moved[-1], vdd)):
         log, again = ngspice(folder, "warm", "\n".join(lines + [".option gminsteps=0"] + control + [".end", ""]))
         minutes += again
-        names, values = measure.read_raw(Path(folder) / "warm.raw")
-        if not rail_bound(names, values[-1], vdd):
+        (names, values), (moved_names, moved) = [measure.read_raw(Path(folder) / raw) for raw in raws]
+        if not (rail_bound(names, values[-1], vdd) and rail_bound(moved_names, moved[-1], vdd)):
             raise RunError("the warm start's operating point holds node voltages outside the rails")
     found = re.findall(r"(?m)^warm_vctrl (\S+) (\S+)", log)
     if len(found) != 1:
         raise RunError("the warm start printed no vctrl")
-    blocks = tuple(f"{env['core']['instances'][block]}." for block in ("charge_pump", "loop_filter", "regulator"))
-    nodes = {}
-    for name, value in zip(names, values[-1]):
-        node = re.fullmatch(r"v\((.+)\)", name)
-        if node and "#" not in node[1] and (node[1] in ("vctrl", "vreg") or node[1].startswith(blocks)):
-            nodes[f"xdut.{node[1]}"] = value
+    nodes, shifted = loop_nodes(env, names, values[-1]), loop_nodes(env, moved_names, moved[-1])
     if abs(nodes.get("xdut.vctrl", np.inf) - float(found[0][0])) > 1e-6:
         raise RunError("the warm start's operating point is not at the vctrl it found")
     # judged on the written point, which the restart uses: once an echo of the last op read 42 mV below it at tt
     if abs(nodes.get("xdut.vreg", np.inf) - vreg_800) > WARM_TOLERANCE:
         raise RunError(f"the warm start left vreg at {nodes.get('xdut.vreg', np.nan):.4f} V, not {vreg_800:.4f} V")
+    found_slopes = vctrl_slopes(nodes, shifted) if slopes else None
     nodes["xdut.pump_out"] = nodes["xdut.vctrl"]
     items = [f"v({node})={value:.9e}" for node, value in nodes.items()]
-    return (nodes["xdut.vctrl"], nodes["xdut.vreg"], [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)],
-            minutes)
+    ic_lines = [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+    if slopes:
+        return nodes["xdut.vctrl"], nodes["xdut.vreg"], ic_lines, found_slopes, minutes
+    return nodes["xdut.vctrl"], nodes["xdut.vreg"], ic_lines, minutes
+
+
+def loop_nodes(env, names, values):
+    """vctrl, vreg and every node of the pump, filter and regulator in an operating point, by their names in the IP."""
+    blocks = tuple(f"{env['core']['instances'][block]}." for block in ("charge_pump", "loop_filter", "regulator"))
+    nodes = {}
+    for name, value in zip(names, values):
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if node and "#" not in node[1] and (node[1] in ("vctrl", "vreg") or node[1].startswith(blocks)):
+            nodes[f"xdut.{node[1]}"] = float(value)
+    return nodes
+
+
+def vctrl_slopes(nodes, shifted, step=SLOPE_STEP):
+    """Each node's move against vctrl's between two operating points, vctrl moved by the step in the second."""
+    if set(nodes) != set(shifted) or "xdut.vctrl" not in nodes or "xdut.vreg" not in nodes:
+        raise RunError("the two operating points of the warm start do not hold the same loop nodes")
+    moved = shifted["xdut.vctrl"] - nodes["xdut.vctrl"]
+    if abs(moved / step - 1) > SLOPE_TOLERANCE:
+        raise RunError(f"vctrl moved by {moved * 1e3:.4g} mV between the warm start's points, not {step * 1e3:.4g} mV")
+    slopes = {node: (shifted[node] - value) / moved for node, value in nodes.items()}
+    if not 0 < slopes["xdut.vreg"] < 2:
+        raise RunError(f"vreg follows vctrl at a slope of {slopes['xdut.vreg']:.3g} between the warm start's points")
+    return slopes | {"xdut.pump_out": slopes["xdut.vctrl"]}
 
 
 def nodesets(guess, instances):
@@ -959,13 +1014,13 @@ def trim_search(env, folder, figures):
     target = target_hz(figures)
     cycle = need(figures, "reference", "divide") / target
 
-    guess, vreg, warm, warm_minutes = warm_start(env, folder, figures, band)
+    guess, vreg, warm, slopes, warm_minutes = warm_start(env, folder, figures, band, slopes=True)
     measured, feedback, frequency_minutes = frequency_run(env, folder, figures, band, warm, vreg)
     gain = ring_gain(figures, band, vreg_at(figures, band, target))
     vctrl = guess + (target - measured) / gain
     if not feedback.size:
         raise RunError("the frequency run gave no divider edge")
-    ic_lines, restarted = restart(env, folder / "frequency.raw", vctrl - guess)
+    ic_lines, restarted = restart(env, folder / "frequency.raw", vctrl - guess, slopes=slopes)
     line = line_run(env, folder, figures)
     (folder / "frequency.raw").unlink()
     ic_lines += point_lines(line["points"], "xdut.")
@@ -993,6 +1048,7 @@ def trim_search(env, folder, figures):
         raise RunError(f"the trim search ran at {held / 1e6:.3f} MHz, more than two codes' worth from {target / 1e6:.0f} MHz")
     (folder / "trim_state.txt").write_text(f"{code} {vctrl:.9e} {gain:.9e}\n")
     (folder / "line_points.ic").write_text("\n".join(point_lines(line["points"], "xdut.")) + "\n")
+    write_slopes(folder / "vctrl_slopes.txt", slopes)
     return {"trim_code": code, "trim_margin_codes": trim_margin(code),
             "line_zero_phase_code": line["zero_phase_code"], **detector_offset(code, line["zero_phase_code"]),
             "vctrl_800_v": float(vctrl), "trim_clock_mhz": held / 1e6,
@@ -1049,7 +1105,8 @@ def lock_run(env, folder, figures, trim):
     target = target_hz(figures)
     hertz = need(figures, "reference", "frequency_hz")
     raw, state, line = folder / "trim.raw", folder / "trim_state.txt", folder / "line_points.ic"
-    if not raw.is_file() or not state.is_file() or not line.is_file():
+    slopes_file = folder / "vctrl_slopes.txt"
+    if not all(path.is_file() for path in (raw, state, line, slopes_file)):
         raise RunError(f"the lock run restarts from the trim search's last point, and {folder} holds none")
     try:
         code, vctrl_trim, gain = state.read_text().split()
@@ -1074,11 +1131,10 @@ def lock_run(env, folder, figures, trim):
 
     first = divider[0] + LOCK_OFFSET
     end = first + LOCK_CYCLES / hertz + LOCK_TAIL
-    ic_lines = restart(env, raw, vctrl - vctrl_trim)[0] + line_ic
+    ic_lines = restart(env, raw, vctrl - vctrl_trim, slopes=read_slopes(slopes_file))[0] + line_ic
     _, lock_minutes = ngspice(folder, "lock", lock_deck(env, figures, band, trim, ic_lines, first, end))
-    raw.unlink()
-    state.unlink()
-    line.unlink()
+    for path in (raw, state, line, slopes_file):
+        path.unlink()
     return lock_figures(folder, figures, vdd, first, first + HOLD_AFTER_REFERENCE) | {
         "vctrl_lock_v": float(vctrl), "short_run_mhz": measured / 1e6, "minutes": short_minutes + lock_minutes}
 

@@ -73,42 +73,64 @@ def test_a_missing_reference_edge_fails():
         shares([(5e-15, 10e-15), (-5e-15, -10e-15)], drop=(1,))
 
 
+FILTER = (6.1e3, 55e-12, 1.0e-12)
+# a filter with a hundredth of the conductance and a twentieth of C2, beside which a small load's departures count
+WEAK_FILTER = (610e3, 55e-12, 0.05e-12)
+
+
+def beside(frequency, parts=FILTER):
+    return charge.filter_admittance(frequency, *parts)
+
+
+def test_filter_admittance_of_its_parts():
+    # at 1 MHz: 1 pF is 6.283 uS, and 6.1 kohm in series with 55 pF's 2894 ohm is 1 / (6100 - 2894j)
+    expected = 2j * np.pi * 1e6 * 1e-12 + 1 / (6.1e3 - 1j / (2 * np.pi * 1e6 * 55e-12))
+    assert charge.filter_admittance(np.array([1e6]), *FILTER)[0] == pytest.approx(expected, rel=1e-12)
+
+
 def test_load_is_the_capacitance_of_a_capacitor():
     frequency = np.logspace(6, 7, 11)
     admittance = 2j * np.pi * frequency * 0.25e-12 - 0.05 * 2 * np.pi * frequency * 0.25e-12
-    assert charge.load_capacitance(frequency, admittance, 0.5e-12) == pytest.approx(0.25e-12, rel=1e-9)
+    assert charge.load_capacitance(frequency, admittance, beside(frequency)) == pytest.approx(0.25e-12, rel=1e-9)
 
 
-def rising_load(low, high):
+def rising_load(low, high, conductance=(0.0, 0.0)):
+    """A capacitance rising from low to high over 1 to 10 MHz with a negative conductance of the given shares of its
+    susceptance at the ends, as the regulator's input carries."""
     frequency = np.logspace(6, 7, 11)
-    return frequency, 2j * np.pi * frequency * np.linspace(low, high, frequency.size)
-
-
-def test_a_load_that_rises_a_fifth_beside_c2_is_its_mean():
-    # as the regulator's input at a corner of the range: 0.248 to 0.308 pF beside 1 pF, a spread of 4.7 %
-    frequency, admittance = rising_load(0.248e-12, 0.308e-12)
-    assert charge.load_capacitance(frequency, admittance, 1.0e-12) == pytest.approx(0.278e-12, rel=1e-9)
-    assert charge.load_capacitance(frequency[::-1], admittance[::-1], 1.0e-12) == pytest.approx(0.278e-12, rel=1e-9)
+    susceptance = 2 * np.pi * frequency * np.linspace(low, high, frequency.size)
+    return frequency, 1j * susceptance - np.linspace(*conductance, frequency.size) * susceptance
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_the_same_rise_beside_a_small_c2_fails(reverse):
-    # 0.06 pF of 0.25 + 0.278 pF is 11 %
-    frequency, admittance = rising_load(0.248e-12, 0.308e-12)
+def test_a_load_that_rises_a_fifth_beside_the_filter_is_its_mean(reverse):
+    # as at ss, -40 C and 1.71 V: 0.248 to 0.308 pF and a conductance of 0.09 to 0.6 of the susceptance
+    frequency, admittance = rising_load(0.248e-12, 0.308e-12, (0.09, 0.6))
+    if reverse:
+        frequency, admittance = frequency[::-1], admittance[::-1]
+    assert charge.load_capacitance(frequency, admittance, beside(frequency)) == pytest.approx(0.278e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_same_load_beside_a_weak_filter_fails(reverse):
+    frequency, admittance = rising_load(0.248e-12, 0.308e-12, (0.09, 0.6))
     if reverse:
         frequency, admittance = frequency[::-1], admittance[::-1]
     with pytest.raises(BenchError, match="0.248 to 0.308 pF"):
-        charge.load_capacitance(frequency, admittance, 0.25e-12)
+        charge.load_capacitance(frequency, admittance, beside(frequency, WEAK_FILTER))
 
 
-@pytest.mark.parametrize("beside", [0.0, -1e-12, float("nan")])
-def test_a_load_beside_no_capacitance_fails(beside):
+def test_a_load_beside_an_unmeasured_filter_fails():
     frequency, admittance = rising_load(0.25e-12, 0.25e-12)
+    filter_ = beside(frequency)
     with pytest.raises(BenchError):
-        charge.load_capacitance(frequency, admittance, beside)
+        charge.load_capacitance(frequency, admittance, filter_[:-1])
+    filter_[3] = np.nan
+    with pytest.raises(BenchError):
+        charge.load_capacitance(frequency, admittance, filter_)
 
 
-@pytest.mark.parametrize("case", ["resistor", "spread", "short", "nan"])
+@pytest.mark.parametrize("case", ["resistor", "spread", "short", "nan", "negative"])
 def test_a_load_that_is_not_a_capacitor_fails(case):
     frequency = np.logspace(6, 7, 11)
     admittance = 2j * np.pi * frequency * 0.25e-12
@@ -118,7 +140,9 @@ def test_a_load_that_is_not_a_capacitor_fails(case):
         admittance = admittance * np.linspace(1, 1.5, frequency.size)
     elif case == "short":
         frequency, admittance = frequency[:3], admittance[:3]
-    else:
+    elif case == "nan":
         admittance[4] = np.nan
+    else:
+        admittance = -admittance
     with pytest.raises(BenchError):
-        charge.load_capacitance(frequency, admittance, 0.5e-12)
+        charge.load_capacitance(frequency, admittance, beside(frequency, WEAK_FILTER))

@@ -176,6 +176,44 @@ def test_restart_keeps_the_loop_nodes_and_shifts_the_filter(tmp_path):
     assert "xtaps" not in text and "#" not in text and "vsupply" not in text
 
 
+def test_restart_moves_each_loop_node_by_its_slope(tmp_path):
+    names = ["time", "v(xdut.vctrl)", "v(xdut.pump_out)", "v(xdut.xfilter.zero)", "v(xdut.xregulator.drive)",
+             "v(xdut.xring.a)", "v(xdut.vreg)"]
+    write_raw(tmp_path / "run.raw", names, [[0.0, 1.0, 1.0, 1.0, 0.6, 0.5, 1.0], [1e-9, 1.06, 1.06, 1.059, 0.62, 0.7, 1.058]])
+    env = {"core": {"prefixes": ("xdut.xring.", "xdut.xfilter.", "xdut.xregulator."),
+                    "nets": {"xdut.vctrl", "xdut.pump_out", "xdut.vreg"}, "instances": {"loop_filter": "xfilter"}}}
+    slopes = {"xdut.vctrl": 1.0, "xdut.pump_out": 1.0, "xdut.xfilter.zero": 1.0, "xdut.xregulator.drive": -3.0,
+              "xdut.vreg": 0.9}
+    text = " ".join(runs.restart(env, tmp_path / "run.raw", shift=-0.002, slopes=slopes)[0])
+    assert "v(xdut.vctrl)=1.058" in text and "v(xdut.xfilter.zero)=1.057" in text
+    assert "v(xdut.vreg)=1.0562" in text and "v(xdut.xregulator.drive)=6.26" in text and "v(xdut.xring.a)=7.0" in text
+
+
+def test_slopes_against_vctrl_from_two_points():
+    nodes = {"xdut.vctrl": 1.0, "xdut.vreg": 1.05, "xdut.xregulator.drive": 0.6}
+    shifted = {"xdut.vctrl": 1.002, "xdut.vreg": 1.0518, "xdut.xregulator.drive": 0.594}
+    slopes = runs.vctrl_slopes(nodes, shifted, 0.002)
+    assert slopes == pytest.approx({"xdut.vctrl": 1.0, "xdut.vreg": 0.9, "xdut.xregulator.drive": -3.0,
+                                    "xdut.pump_out": 1.0})
+    with pytest.raises(RunError):
+        runs.vctrl_slopes(nodes, shifted | {"xdut.vctrl": 1.004}, 0.002)
+    with pytest.raises(RunError):
+        runs.vctrl_slopes(nodes, shifted | {"xdut.vreg": 1.046}, 0.002)
+    with pytest.raises(RunError):
+        runs.vctrl_slopes(nodes, {"xdut.vctrl": 1.002, "xdut.vreg": 1.0518}, 0.002)
+
+
+def test_slopes_file_round_trip_and_garbled(tmp_path):
+    slopes = {"xdut.vctrl": 1.0, "xdut.vreg": 0.93, "xdut.xpump.dump": 0.998}
+    runs.write_slopes(tmp_path / "slopes.txt", slopes)
+    assert runs.read_slopes(tmp_path / "slopes.txt") == pytest.approx(slopes)
+    for text in ("xdut.vctrl 1.0\nxdut.vreg\n", "xdut.vctrl 1.0\nxdut.vreg nan\n", "xdut.vreg 0.9\n",
+                 "xdut.vctrl 1.0\nxdut.vctrl 1.0\n", "xdut.vctrl 1.0 2.0\n"):
+        (tmp_path / "bad.txt").write_text(text)
+        with pytest.raises(RunError):
+            runs.read_slopes(tmp_path / "bad.txt")
+
+
 def test_restart_needs_vctrl(tmp_path):
     write_raw(tmp_path / "run.raw", ["time", "v(xdut.vreg)"], [[0.0, 1.0], [1e-9, 1.0]])
     env = {"core": {"prefixes": (), "nets": {"xdut.vreg", "xdut.vctrl"}, "instances": {"loop_filter": "xfilter"}}}
