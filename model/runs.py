@@ -93,6 +93,7 @@ RESET_CODE = 1 << (TRIM_BITS - 1)
 HELD_RING_V = 1.05
 HELD_CLOCK_SHARE = 0.1
 OFF_SUPPLIES = ("vsupply", "vline", "varray", "vload")
+PRESET_SUPPLIES = ("vpreset_on", "vpreset_off")
 
 
 class RunError(RuntimeError):
@@ -1187,21 +1188,38 @@ def lock_figures(folder, figures, vdd, first, released):
 
 def line_off_deck(env):
     """The line's blocks at their operating point with line_en low, the clock held at a level and the trim at its
-    reset code."""
+    reset code, beside two pumps held as from reset, one with its preset driver on, each on a supply of its own."""
     vdd = env["vdd"]
     lines, _ = line_blocks(env)
-    title = ("line off: driver, tap array and detector at their operating point with line_en low, to which the whole "
-             "IP's figure adds the lock run's vdd pin")
+    title = ("line off: driver, tap array and detector at their operating point with line_en low, and the pump with "
+             "its preset driver on and off, to which the whole IP's figure adds the lock run's vdd pin")
     text = heading(env, title, (env["cells"],))
     text += [f"vline vdd_line 0 {vdd}", f"varray vdd_array 0 {vdd}",
              f"vringp ringp 0 {HELD_RING_V}", "vringn ringn 0 0",
              f"rringp ringp outp {RING_OHMS:g}", f"rringn ringn outn {RING_OHMS:g}"]
     text += [level(net, vdd * value) for net, value in codes(0, RESET_CODE, line_en=0).items() if not net.startswith("band")]
-    text += lines + next_stages(vdd)
-    printed = [f"i({source})" for source in OFF_SUPPLIES] + ["v(clk)"] + [f"v(tap{index})" for index in range(TAPS)]
+    text += lines + next_stages(vdd) + preset_pumps(env)
+    printed = [f"i({source})" for source in OFF_SUPPLIES + PRESET_SUPPLIES] + ["v(clk)", "v(preset_vctrl)"]
+    printed += [f"v(tap{index})" for index in range(TAPS)]
     control = [".control", "set num_threads=1", "op", "echo line_off_begin", f"print {' '.join(printed)}",
                "echo line_off_end", "rusage all", ".endc"]
     return "\n".join(text + control + [".end", ""])
+
+
+def preset_pumps(env):
+    """Two pumps under cp_hold with the pfd idle, the first with cp_preset high driving vctrl, the second with it low
+    on the same vctrl, so that their supplies differ by the preset driver's own current."""
+    vdd = env["vdd"]
+    ports = subckt_ports(Path(env["netlist"]).read_text(), "charge_pump")
+    nets = {"upb": "preset_upb", "dn": "0", "vctrl": "preset_vctrl", "cp_hold": "preset_hold", "vss": "0"}
+    if set(ports) != set(nets) | {"cp_preset", "vdd"}:
+        raise RunError(f"the charge pump's ports {ports} are not the ones that the line-off run drives")
+    lines = [f"vpreset_upb preset_upb 0 {vdd}", f"vpreset_hold preset_hold 0 {vdd}", f"vpreset_high preset_high 0 {vdd}"]
+    for name, preset in (("on", "preset_high"), ("off", "0")):
+        wired = nets | {"cp_preset": preset, "vdd": f"vdd_preset_{name}"}
+        lines += [f"vpreset_{name} vdd_preset_{name} 0 {vdd}",
+                  f"xpreset_{name} {' '.join(wired[port] for port in ports)} charge_pump"]
+    return lines
 
 
 def line_off_values(log):
@@ -1225,30 +1243,39 @@ def line_off_values(log):
 
 
 def line_off_figures(values, vdd):
-    """Power of the driver and of the array with the detector, and the highest tap, from the operating point."""
-    needed = ["i(vline)", "i(varray)", "v(clk)"] + [f"v(tap{index})" for index in range(TAPS)]
+    """Power of the driver, of the array with the detector and of the pump's preset driver, and the highest tap, from
+    the operating point."""
+    needed = ["i(vline)", "i(varray)", "i(vpreset_on)", "i(vpreset_off)", "v(clk)", "v(preset_vctrl)"]
+    needed += [f"v(tap{index})" for index in range(TAPS)]
     missing = [name for name in needed if name not in values]
     if missing:
         raise RunError(f"the line-off run printed no {', '.join(missing)}")
     if HELD_CLOCK_SHARE * vdd < values["v(clk)"] < (1 - HELD_CLOCK_SHARE) * vdd:
         raise RunError(f"the clock rests at {values['v(clk)']:.3f} V, not at a logic level")
+    if not HELD_CLOCK_SHARE * vdd < values["v(preset_vctrl)"] < (1 - HELD_CLOCK_SHARE) * vdd:
+        raise RunError(f"the preset driver holds vctrl at {values['v(preset_vctrl)']:.3f} V, against a rail")
+    # a source that delivers current reads negative
+    preset = -1e3 * vdd * (values["i(vpreset_on)"] - values["i(vpreset_off)"])
+    if not preset > 0:
+        raise RunError(f"the pump draws {-preset:.4g} mW less with its preset driver on than off")
     levels = [values[f"v(tap{index})"] for index in range(TAPS)]
     highest = int(np.argmax(levels))
-    # a source that delivers current reads negative
     return {"driver_power_line_off_mw": -1e3 * vdd * values["i(vline)"],
             "array_power_line_off_mw": -1e3 * vdd * values["i(varray)"],
+            "preset_driver_power_mw": preset, "preset_vctrl_v": values["v(preset_vctrl)"],
             "tap_off_level_v": levels[highest], "tap_off_highest_tap": highest}
 
 
 def line_off_power(lock, off):
-    """Whole IP with the line off: every block on the vdd pin keeps running as in the lock run, and the driver,
-    array and detector draw what the operating point gives.
+    """Whole IP with the line off: every block on the vdd pin keeps running as in the lock run, the pump's preset
+    driver is on, and the driver, array and detector draw what the operating point gives.
 
     The lock run's vdd pin also holds the output gate driving clk_out, which is off (gate_en low) from reset to the
     end of acquire, so the figure is slightly above that state's own.
     """
     try:
-        return lock["vdd_pin_power_mw"] + off["driver_power_line_off_mw"] + off["array_power_line_off_mw"]
+        return (lock["vdd_pin_power_mw"] + off["preset_driver_power_mw"] + off["driver_power_line_off_mw"]
+                + off["array_power_line_off_mw"])
     except KeyError as missing:
         raise RunError(f"the line-off power needs {missing}") from None
 

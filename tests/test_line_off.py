@@ -10,7 +10,9 @@ import runs  # noqa: E402
 from runs import RunError  # noqa: E402
 
 VDD = 1.8
-LOG = (CASES / "line_off.log").read_text()
+LOG = (CASES / "line_off_preset.log").read_text()
+# a log of the line's blocks alone, without the two pumps' supplies
+WITHOUT_PUMPS = (CASES / "line_off.log").read_text()
 
 
 def figures_of(log):
@@ -25,6 +27,27 @@ def test_line_off_figures_of_a_known_log():
     assert found["array_power_line_off_mw"] == pytest.approx(1.8 * 0.020, rel=1e-6)
     assert found["tap_off_level_v"] == pytest.approx(4.2e-3)
     assert found["tap_off_highest_tap"] == 6
+    # 140 uA with the preset driver on against 29 uA off
+    assert found["preset_driver_power_mw"] == pytest.approx(1.8 * 0.111, rel=1e-6)
+    assert found["preset_vctrl_v"] == pytest.approx(1.051)
+
+
+def test_preset_driver_that_draws_less_than_the_held_pump_fails():
+    swapped = LOG.replace("i(vpreset_on) = -1.400000000e-04", "i(vpreset_on) = -2.900000000e-05").replace(
+        "i(vpreset_off) = -2.900000000e-05", "i(vpreset_off) = -1.400000000e-04")
+    with pytest.raises(RunError, match="less with its preset driver on"):
+        figures_of(swapped)
+
+
+@pytest.mark.parametrize("level", ["1.0000000000e-02", "1.7500000000e+00"])
+def test_a_preset_vctrl_at_a_rail_fails(level):
+    with pytest.raises(RunError, match="against a rail"):
+        figures_of(LOG.replace("v(preset_vctrl) = 1.0510000000e+00", f"v(preset_vctrl) = {level}"))
+
+
+def test_a_log_without_the_pumps_fails():
+    with pytest.raises(RunError, match="i\\(vpreset_on\\), i\\(vpreset_off\\)"):
+        figures_of(WITHOUT_PUMPS)
 
 
 def test_highest_tap_in_either_order():
@@ -42,13 +65,16 @@ def test_a_current_drawn_back_into_a_supply_reads_negative():
 def test_line_off_power_adds_the_lock_run_vdd_pin():
     off = figures_of(LOG)
     lock = {"vdd_pin_power_mw": 10.0, "power_mw": 16.0, "load_power_mw": 3.0}
-    assert runs.line_off_power(lock, off) == pytest.approx(10.0 + 1.8 * 0.056, rel=1e-6)
+    assert runs.line_off_power(lock, off) == pytest.approx(10.0 + 1.8 * 0.056 + 1.8 * 0.111, rel=1e-6)
+    with pytest.raises(RunError, match="preset_driver_power_mw"):
+        runs.line_off_power(lock, {name: value for name, value in off.items() if name != "preset_driver_power_mw"})
     with pytest.raises(RunError, match="vdd_pin_power_mw"):
         runs.line_off_power({"power_mw": 16.0}, off)
 
 
 @pytest.mark.parametrize("missing", ["v(tap9) = 1.0000000000e-04\n", "i(vline) = -3.600000000e-05\n",
-                                     "i(varray) = -2.000000000e-05\n", "v(clk) = 1.7999900000e+00\n"])
+                                     "i(varray) = -2.000000000e-05\n", "v(clk) = 1.7999900000e+00\n",
+                                     "i(vpreset_off) = -2.900000000e-05\n", "v(preset_vctrl) = 1.0510000000e+00\n"])
 def test_a_missing_value_fails(missing):
     assert missing in LOG
     with pytest.raises(RunError, match="printed no"):
@@ -78,8 +104,13 @@ def test_a_clock_between_the_rails_fails():
 
 # decks
 
-def line_env(tmp_path):
-    return {"vdd": VDD, "top": CASES / "line_top.sp", "netlist": CASES / "line_cells.spice",
+PUMP = ".subckt charge_pump upb dn vctrl cp_preset cp_hold vdd vss\n.ends\n"
+
+
+def line_env(tmp_path, pump=PUMP):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text((CASES / "line_cells.spice").read_text() + pump)
+    return {"vdd": VDD, "top": CASES / "line_top.sp", "netlist": netlist,
             "header": tmp_path / "header.spice", "cells": tmp_path / "cells.spice",
             "core": {"wires": {"clk": ["cwclk clk 0 25f"]}}}
 
@@ -94,8 +125,25 @@ def test_line_off_deck_holds_the_line_off_at_the_reset_code(tmp_path):
     assert not any(line.startswith(("vband", "xpfd", "xring")) for line in lines)
     printed = next(line for line in lines if line.startswith("print "))
     assert all(f"v(tap{index})" in printed.split() for index in range(16))
-    assert {"i(vsupply)", "i(vline)", "i(varray)", "i(vload)"} <= set(printed.split())
+    assert {"i(vsupply)", "i(vline)", "i(varray)", "i(vload)", "i(vpreset_on)", "i(vpreset_off)",
+            "v(preset_vctrl)"} <= set(printed.split())
     assert lines.index("op") < lines.index("echo line_off_begin") < lines.index(printed) < lines.index("echo line_off_end")
+
+
+def test_line_off_deck_holds_two_pumps_with_the_preset_on_and_off(tmp_path):
+    lines = runs.line_off_deck(line_env(tmp_path)).splitlines()
+    assert "xpreset_on preset_upb 0 preset_vctrl preset_high preset_hold vdd_preset_on 0 charge_pump" in lines
+    assert "xpreset_off preset_upb 0 preset_vctrl 0 preset_hold vdd_preset_off 0 charge_pump" in lines
+    assert {"vpreset_on vdd_preset_on 0 1.8", "vpreset_off vdd_preset_off 0 1.8", "vpreset_upb preset_upb 0 1.8",
+            "vpreset_hold preset_hold 0 1.8", "vpreset_high preset_high 0 1.8"} <= set(lines)
+    # the ports are placed by name
+    moved = runs.line_off_deck(line_env(tmp_path, ".subckt charge_pump vdd vss upb dn vctrl cp_preset cp_hold\n.ends\n"))
+    assert "xpreset_on vdd_preset_on 0 preset_upb 0 preset_vctrl preset_high preset_hold charge_pump" in moved.splitlines()
+
+
+def test_line_off_deck_fails_on_a_pump_with_other_ports(tmp_path):
+    with pytest.raises(RunError, match="ports"):
+        runs.line_off_deck(line_env(tmp_path, ".subckt charge_pump upb dn vctrl cp_preset vdd vss\n.ends\n"))
 
 
 def test_next_stages_draw_from_their_own_supply():
