@@ -566,9 +566,28 @@ def loop_runs(env, folder, figures, model, measured):
     search = runs.trim_search(env, folder, figures | {"operating_guess": measured["guess"]})
     show(scalars(search, "trim"))
     lock = runs.lock_run(env, folder, figures, search["trim_code"])
-    show(scalars(lock, "lock"))
+    show(scalars(lock, "lock") | lock_model(model, lock["errors_s"], Path(folder) / "lock_model.txt"))
     off = runs.line_off_run(env, folder)
     show(scalars(off, "line_off") | {"power_line_off_mw": runs.line_off_power(lock, off)})
+
+
+def lock_model(model, errors_s, path=None):
+    """The model's largest error over the lock run's last five reference edges, from the first edge that the pump acts
+    on, and each edge's error beside the run's when a path is given.
+
+    The lock run's first reference edge falls while cp_hold is on, so the model starts at the second edge with the
+    run's own error there and the ring at 800 MHz.
+    """
+    errors_s = np.asarray(errors_s, float)
+    if errors_s.size != runs.LOCK_CYCLES + 1 or not np.all(np.isfinite(errors_s)):
+        raise BenchError(f"the lock run gave {errors_s.size} finite errors, not one at each of its "
+                         f"{runs.LOCK_CYCLES + 1} reference edges")
+    response = model.step_response(float(errors_s[1]), 0.0, errors_s.size - 2)
+    if path is not None:
+        rows = [f"{index} {1e12 * run:.3f} {1e12 * modelled:.3f}" for index, (run, modelled)
+                in enumerate(zip(errors_s[1:], response), 1)]
+        Path(path).write_text("# edge run_ps model_ps\n" + "\n".join(rows) + "\n")
+    return {"lock_model_error_ps": 1e12 * float(np.max(np.abs(response[-(runs.LOCK_CYCLES // 2):])))}
 
 
 def unmeasured_if_failed(what, compute):

@@ -1181,7 +1181,8 @@ def lock_figures(folder, figures, vdd, first, released):
             "driver_power_mw": float(1e3 * vdd * line), "array_power_mw": float(1e3 * vdd * array),
             "vdd_pin_power_mw": float(1e3 * vdd * supply), "load_power_mw": float(1e3 * vdd * load),
             "spur_dbc": measure.spur_dbc(output[:count], hertz), "output_mhz": 1e-6 / measure.period(output),
-            "lock_start_error_ps": float(errors[0]), "pump_charge_fc": charge * 1e15}
+            "lock_start_error_ps": float(errors[0]), "lock_pumped_start_error_ps": float(errors[1]),
+            "pump_charge_fc": charge * 1e15, "errors_s": 1e-12 * np.asarray(errors, float)}
 
 
 # line off

@@ -137,3 +137,41 @@ def test_levels_that_judge_themselves_are_left_alone():
         bench.widest_stop([], WIDEST, 200e6)
     with pytest.raises(BenchError):
         bench.widest_stop([stop_level(0.50), stop_level(0.45)], WIDEST, 200e6)
+
+
+def lock_loop():
+    """A loop of about the 2 MHz design at the 50 MHz reference."""
+    return pll.Loop(12.6e-6, 12.6e-6, 6.1e3, 55e-12, 1.0e-12, 1.5e9)
+
+
+def test_lock_model_starts_at_the_first_pumped_edge(tmp_path):
+    loop = lock_loop()
+    held = 100e-12 + np.zeros(11)
+    found = bench.lock_model(loop, held, tmp_path / "lock_model.txt")["lock_model_error_ps"]
+    # the model from the second edge, its last five edges being the run's edges 6 to 10
+    expected = 1e12 * np.max(np.abs(loop.step_response(100e-12, 0.0, 9)[5:]))
+    assert found == pytest.approx(expected, rel=1e-9)
+    # one cycle fewer of correction than a start at the first edge leaves a larger error
+    early = 1e12 * np.max(np.abs(loop.step_response(100e-12, 0.0, 10)[6:]))
+    assert found > 1.1 * early
+    rows = (tmp_path / "lock_model.txt").read_text().splitlines()
+    assert rows[1].split()[:2] == ["1", "100.000"] and len(rows) == 11
+
+
+def test_lock_model_takes_the_second_edge_not_the_first():
+    loop = lock_loop()
+    errors = np.full(11, 100e-12)
+    moved_first = errors.copy()
+    moved_first[0] = -300e-12
+    moved_second = errors.copy()
+    moved_second[1] = 60e-12
+    base = bench.lock_model(loop, errors)["lock_model_error_ps"]
+    assert bench.lock_model(loop, moved_first)["lock_model_error_ps"] == pytest.approx(base, rel=1e-12)
+    # linear in the start, to the propagator's 1 fs steps
+    assert bench.lock_model(loop, moved_second)["lock_model_error_ps"] == pytest.approx(0.6 * base, rel=1e-3)
+
+
+@pytest.mark.parametrize("errors", [np.full(10, 1e-10), np.full(12, 1e-10), np.array([1e-10] * 5 + [np.nan] * 6)])
+def test_lock_model_needs_every_edge(errors):
+    with pytest.raises(BenchError):
+        bench.lock_model(lock_loop(), errors)
