@@ -111,9 +111,10 @@ def widest_stop(levels, stretch, lowest_hz):
     return blocks.stop_voltage(counted, stretch)
 
 
-def measure_blocks(run, with_noise):
+def measure_blocks(run, with_noise, for_loop=False):
     """Every block figure at the corner. Returns the figures file's sections, the model's extra figures and the
-    loop model."""
+    loop model. For the loop bench the hold ripple and the tank are left out, since its model does not take the
+    ripple and its own line run gives the zero-phase code."""
     env = run.env
     grid = blocks.VREG_GRID
     guess = operating_guess(run)
@@ -144,7 +145,7 @@ def measure_blocks(run, with_noise):
     supply_response = supply_columns[:, 0] + 1j * supply_columns[:, 1]
     rejection = abs(np.interp(RIPPLE_HZ, supply_frequency, supply_response.real)
                     + 1j * np.interp(RIPPLE_HZ, supply_frequency, supply_response.imag))
-    hold, hold_printed = hold_ripple_run(run, lock_vctrl, grid, band_current, guess)
+    hold, hold_printed = ({}, {}) if for_loop else hold_ripple_run(run, lock_vctrl, grid, band_current, guess)
 
     # the regulator's input sits on vctrl beside c2, which the filter's own fit leaves out
     run("load", charge.load_deck(env, lock_vctrl, grid, band_current, guess))
@@ -163,7 +164,7 @@ def measure_blocks(run, with_noise):
     pfd_waves = {node: pfd_columns[:, index] for index, node in enumerate(blocks_["pfd"][1])}
     overlap = blocks.pump_conduction(pfd_time, pfd_waves, env["vdd"])
 
-    tank = tank_figures(run)
+    tank = {} if for_loop else tank_figures(run)
 
     sections = {
         "corner": env["corner"], "vdd_v": env["vdd"], "temperature_c": env["temp"],
@@ -177,7 +178,6 @@ def measure_blocks(run, with_noise):
         | {f"band{index}_hz": [float(value) for value in frequency_fit(grid)] for index, (frequency_fit, _) in enumerate(curves)}
         | {f"band{index}_current_a": [float(value) for value in current(grid)] for index, (_, current) in enumerate(curves)}
         | {"stop_v": printed["ring_stop_v"]},
-        "tank": {"zero_code": tank["tank_zero_code"], "ring_up_s": tank["tank_ring_up_ns"] * 1e-9},
         "model": {"band": band, "lock_vreg_v": lock_vreg, "lock_vctrl_v": lock_vctrl, "gain_hz_per_v": gain,
                   "pump_overlap_s": overlap, "release_step_s": blocks.RELEASE_STEP,
                   "release_current_a": [float(value) for value in release]},
@@ -200,7 +200,9 @@ def measure_blocks(run, with_noise):
         "regulator_gain": regulator_gain, "regulator_pole_mhz": pole_hz / 1e6, "regulator_offset_mv": offset_preset * 1e3,
         "regulator_fit_error_pct": 100 * regulator_error, "regulator_psrr_1mhz_db": -20 * math.log10(rejection)} | tank \
         | hold_printed
-    measured = {"band": band, "preset_vreg": preset_vreg, "rejection": rejection, "hold_vreg_v": hold["vreg_v"],
+    if tank:
+        sections["tank"] = {"zero_code": tank["tank_zero_code"], "ring_up_s": tank["tank_ring_up_ns"] * 1e-9}
+    measured = {"band": band, "preset_vreg": preset_vreg, "rejection": rejection, "hold_vreg_v": hold.get("vreg_v"),
                 "guess": guess,
                 "neighbours": neighbours}
     if with_noise:
@@ -629,10 +631,12 @@ def main(argv):
         return
     run = spice.Runner(folder, env)
 
-    sections, printed, model, measured = measure_blocks(run, with_noise=mode != "loop")
+    loop = mode == "loop"
+    sections, printed, model, measured = measure_blocks(run, with_noise=not loop, for_loop=loop)
     path = folder / "figures.toml"
-    figures_file.write(path, f"figures of the blocks at {env['corner']}, written by model/bench.py from its own "
-                             "block runs", sections)
+    without = ("tank",) if loop else ()
+    title = f"figures of the blocks at {env['corner']}, written by model/bench.py from its own block runs"
+    figures_file.write(path, title + (", without the tank, for the loop runs" if loop else ""), sections, without)
     show(printed)
     if mode == "ringnoise":
         show(model_figures(model, sections, measured, env, folder))
@@ -646,9 +650,9 @@ def main(argv):
             "".join(f"{name} {cpu / 60:.3f} cpu {wall / 60:.3f} wall\n" for name, (cpu, wall) in run.runs.items()))
         show(unmeasured_if_failed("the lock time", lambda: {"lock_time_us": lock_time(path, folder / "lock_time")}))
     else:
-        figures = figures_file.read(path) | {"band": sections["model"]["band"]}
+        figures = figures_file.read(path, without) | {"band": sections["model"]["band"]}
         # the settling run's loop also has the pump's recovery from the release
-        model, extra = charge.settling_model(run, model, sections, SETTLE_LEAD_S, operating_guess(run))
+        model, extra = charge.settling_model(run, model, sections, SETTLE_LEAD_S, measured["guess"])
         show(extra)
         loop_runs(env, str(folder), figures, model, measured)
     show({"cpu_minutes": cpu_minutes()})

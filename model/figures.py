@@ -58,8 +58,9 @@ def _value(value):
     return text if "e" in text or "." in text else f"{text}.0"
 
 
-def write(path, title, figures):
-    """Write the figures, a dict of sections, under a first comment line."""
+def write(path, title, figures, without=()):
+    """Write the figures, a dict of sections, under a first comment line, every required section present but those
+    named in without."""
     lines = [f"# {title}"]
     for key, value in figures.items():
         if not isinstance(value, dict):
@@ -72,12 +73,16 @@ def write(path, title, figures):
             comment = COMMENTS.get((section, key))
             lines.append(f"{key} = {_value(value)}" + (f"  # {comment}" if comment else ""))
     text = "\n".join(lines) + "\n"
-    check(tomllib.loads(text), path)
+    check(tomllib.loads(text), path, without)
     Path(path).write_text(text)
 
 
-def check(figures, where):
+def check(figures, where, without=()):
+    if set(without) - (set(REQUIRED) - {"", "ring"}):
+        raise FiguresError(f"{where}: the sections {sorted(without)} cannot be left out")
     for section, keys in REQUIRED.items():
+        if section in without:
+            continue
         values = figures.get(section, {}) if section else figures
         if not isinstance(values, dict):
             raise FiguresError(f"{where}: [{section}] is not a section")
@@ -92,7 +97,7 @@ def check(figures, where):
     return figures
 
 
-def read(path):
+def read(path, without=()):
     path = Path(path)
     if not path.is_file():
         raise FiguresError(f"{path}: no such figures file")
@@ -100,4 +105,4 @@ def read(path):
         figures = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise FiguresError(f"{path}: {error}") from None
-    return check(figures, path)
+    return check(figures, path, without)

@@ -67,7 +67,7 @@ def main():
 
     before = run.cpu_s
     plain = model
-    model, extra = charge.settling_model(run, model, sections, bench.SETTLE_LEAD_S, bench.operating_guess(run))
+    model, extra = charge.settling_model(run, model, sections, bench.SETTLE_LEAD_S, measured["guess"])
     bench.show(extra | {"settling_model_cpu_minutes": (run.cpu_s - before) / 60})
 
     loop_env = runs.prepare(env, folder)

@@ -42,3 +42,22 @@ def test_a_value_that_is_not_finite_is_not_written(tmp_path):
     sections["pump"]["up_a"] = float("nan")
     with pytest.raises(figures.FiguresError):
         figures.write(tmp_path / "figures.toml", "bad", sections)
+
+
+def test_the_loop_runs_figures_leave_out_the_tank(tmp_path):
+    sections = tomllib.loads((CASES / "plant_tt.toml").read_text())
+    del sections["tank"]
+    path = tmp_path / "figures.toml"
+    with pytest.raises(figures.FiguresError, match="tank"):
+        figures.write(path, "figures of the blocks at tt", sections)
+    figures.write(path, "figures of the blocks at tt, without the tank", sections, ("tank",))
+    assert "tank" not in figures.read(path, ("tank",))
+    with pytest.raises(figures.FiguresError, match="tank"):
+        figures.read(path)
+
+
+@pytest.mark.parametrize("without", [("ring",), ("",), ("pump", "sweep")])
+def test_the_ring_table_and_unknown_sections_cannot_be_left_out(tmp_path, without):
+    sections = tomllib.loads((CASES / "plant_tt.toml").read_text())
+    with pytest.raises(figures.FiguresError, match="cannot be left out"):
+        figures.write(tmp_path / "figures.toml", "figures", sections, without)
