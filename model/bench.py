@@ -42,6 +42,8 @@ SETTLE_LEAD_S = 3e-9
 # The plant and the settling run take the ring's frequency as linear from the table's first point down to the stop,
 # so a level slower than this share of the slowest band's frequency there counts as stopped.
 STOPPED_SHARE = 0.1
+# At ss, -40 C and 1.71 V the first two line runs, 0.1 V apart, put the zero 0.33 V beyond them
+TANK_LINE_RUNS = 4
 RIPPLE_V = 0.05
 RIPPLE_HZ = 1e6
 FAILURES = (BenchError, measure.MeasureError, netlist.NetlistError, fit.FitError, pll.LoopError, noise.NoiseError,
@@ -216,15 +218,24 @@ def tank_figures(run):
     env = run.env
     cells = spice.kit_cells(env["netlist"], run.folder, [blocks.TAP_LOAD])
 
-    # coil return where the running driver's mean current is zero, from two starts as in the taps bench
+    # coil return where the running driver's mean current is zero, from two starts as in the taps bench, and
+    # further starts at the secant of the last two while their zero lies far outside them
     runs = []
     start = env["vdd"] / 2
-    for index in range(2):
+    for index in range(TANK_LINE_RUNS):
         run(f"line{index}", blocks.line_deck(env, cells, start, f"line{index}.txt"))
         current, swing = blocks.line_cycle(*run.table(f"line{index}.txt"))
         runs.append((start, current, swing))
-        start += blocks.LINE_RETURN_STEP if current > 0 else -blocks.LINE_RETURN_STEP
-    return_v, swing_v = blocks.running_point(runs)
+        if index == 0:
+            start += blocks.LINE_RETURN_STEP if current > 0 else -blocks.LINE_RETURN_STEP
+            continue
+        try:
+            return_v, swing_v = blocks.running_point(runs[-2:])
+            break
+        except BenchError:
+            if index == TANK_LINE_RUNS - 1:
+                raise
+            start = secant_return(runs[-2:], env["vdd"])
 
     levels, weights = blocks.swing_levels(return_v, swing_v)
     pair = blocks.pair_devices(netlist.read_subckts(env["netlist"]))
@@ -250,6 +261,15 @@ def tank_figures(run):
             "tank_pair_pf": capacitance["swing_f"] * 1e12, "tank_pair_running_pf": capacitance["running_f"] * 1e12,
             "tank_channel_ohm": capacitance["series_ohm"],
             "tank_channel_q": unloaded_q / (peak_ohm * capacitance["loss_s"])}
+
+
+def secant_return(runs, vdd):
+    """Coil-return level of the next line run at the secant of the last two, held a tenth of vdd inside the rails."""
+    (first, current_first, _), (second, current_second, _) = runs
+    if first == second or not np.isfinite(current_first - current_second) or current_first == current_second:
+        raise BenchError("the two line runs give no slope of the driver's mean current against the coil return")
+    level = first + current_first / (current_first - current_second) * (second - first)
+    return float(min(max(level, 0.1 * vdd), 0.9 * vdd))
 
 
 def neighbour_gains(frequency_fits, band, offset_vctrl, offset):

@@ -175,3 +175,19 @@ def test_lock_model_takes_the_second_edge_not_the_first():
 def test_lock_model_needs_every_edge(errors):
     with pytest.raises(BenchError):
         bench.lock_model(lock_loop(), errors)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_secant_return_of_the_ss_cold_low_runs(order):
+    # -132.3 uA at 0.855 V and -101.2 uA at 0.755 V fall to zero at 0.4296 V
+    runs = [(0.855, -132.3e-6, 0.4), (0.755, -101.2e-6, 0.4)][::order]
+    assert bench.secant_return(runs, 1.71) == pytest.approx(0.755 - 0.1 * 101.2 / 31.1, abs=1e-9)
+
+
+def test_secant_return_is_held_inside_the_rails():
+    assert bench.secant_return([(0.9, -10e-6, 0.4), (0.8, -9.9e-6, 0.4)], 1.8) == pytest.approx(0.18)
+    assert bench.secant_return([(0.9, 10e-6, 0.4), (1.0, 9.9e-6, 0.4)], 1.8) == pytest.approx(1.62)
+    with pytest.raises(BenchError):
+        bench.secant_return([(0.9, 10e-6, 0.4), (1.0, 10e-6, 0.4)], 1.8)
+    with pytest.raises(BenchError):
+        bench.secant_return([(0.9, float("nan"), 0.4), (1.0, 10e-6, 0.4)], 1.8)
