@@ -80,20 +80,22 @@ def ring_tables(run, guess):
         run("stop", blocks.stop_deck(run.env, guess, stretch))
         levels = [run.table(f"stop{index}.txt") for index in range(len(blocks.STOP_LEVELS))]
         try:
-            stop = blocks.stop_voltage(levels, stretch)
+            stop, counted = blocks.stop_voltage(levels, stretch), 0
             break
         except blocks.StopWindowError:
             if stretch >= 2 ** blocks.STOP_WIDENINGS:
-                stop = widest_stop(levels, stretch, float(curves[0][0](blocks.VREG_GRID[0])))
+                stop, counted = widest_stop(levels, stretch, float(curves[0][0](blocks.VREG_GRID[0])))
                 break
             stretch *= 2
-    return curves, {"ring_stop_v": stop, "ring_fit_error_pct": 100 * max(errors), "ring_sweep_steps_min": min(steps)}
+    return curves, {"ring_stop_v": stop, "ring_stop_window_ns": 1e9 * stretch * blocks.STOP_WINDOW,
+                    "ring_stop_slow_levels": counted, "ring_fit_error_pct": 100 * max(errors),
+                    "ring_sweep_steps_min": min(steps)}
 
 
 def widest_stop(levels, stretch, lowest_hz):
     """Stop voltage from the stop runs at the widest window, where a level that swings full with under two cycles in
     the window counts as stopped if that bound on its frequency is a small share of the slowest band's frequency at
-    the table's first point."""
+    the table's first point, and the number of levels so counted."""
     bound = 2 / (stretch * blocks.STOP_WINDOW)
     if bound > STOPPED_SHARE * lowest_hz:
         raise blocks.StopWindowError(f"a level of the slowest band ran under {bound / 1e6:.2f} MHz in the widest "
@@ -110,7 +112,8 @@ def widest_stop(levels, stretch, lowest_hz):
         except BenchError:
             pass
         counted.append((time, columns))
-    return blocks.stop_voltage(counted, stretch)
+    slow = sum(not np.array_equal(columns, original) for (_, columns), (_, original) in zip(counted, levels))
+    return blocks.stop_voltage(counted, stretch), slow
 
 
 def measure_blocks(run, with_noise, for_loop=False):

@@ -114,13 +114,13 @@ def test_a_level_too_slow_for_the_widest_window_counts_as_stopped(reverse):
     levels = [stop_level(0.70, 12e-9), stop_level(0.62, 12e-9), stop_level(0.461, 300e-9), stop_level(0.41)]
     with pytest.raises(blocks.StopWindowError):
         blocks.stop_voltage(levels, WIDEST)
-    found = bench.widest_stop(levels[::-1] if reverse else levels, WIDEST, 200e6)
-    assert found == pytest.approx(0.62)
+    found, slow = bench.widest_stop(levels[::-1] if reverse else levels, WIDEST, 200e6)
+    assert found == pytest.approx(0.62) and slow == 1
 
 
 def test_a_slow_level_at_the_bottom_counts_as_stopped():
     levels = [stop_level(0.70, 12e-9), stop_level(0.58, 20e-9), stop_level(0.461, 300e-9)]
-    assert bench.widest_stop(levels, WIDEST, 200e6) == pytest.approx(0.58)
+    assert bench.widest_stop(levels, WIDEST, 200e6) == (pytest.approx(0.58), 1)
 
 
 def test_a_slow_level_against_a_slow_band_still_stops_the_bench():
@@ -132,7 +132,7 @@ def test_a_slow_level_against_a_slow_band_still_stops_the_bench():
 
 def test_levels_that_judge_themselves_are_left_alone():
     levels = [stop_level(0.70, 12e-9), stop_level(0.55, 40e-9), stop_level(0.50)]
-    assert bench.widest_stop(levels, WIDEST, 200e6) == pytest.approx(0.55)
+    assert bench.widest_stop(levels, WIDEST, 200e6) == (pytest.approx(0.55), 0)
     with pytest.raises(BenchError):
         bench.widest_stop([], WIDEST, 200e6)
     with pytest.raises(BenchError):
