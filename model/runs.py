@@ -1081,7 +1081,9 @@ def lock_deck(env, figures, band, trim, ic_lines, first, end):
                         f"tran {step:.4e} {end:.9e} 0 {step:.4e}", "wrdata short.txt v(xdut.clk) v(fb_clk)", "rusage all",
                         ".endc"])
     taps = " ".join(f"v(tap{index})" for index in range(TAPS))
-    vectors = f"v(ref_clk) v(fb_clk) v(clk_out) v(xdut.clk) i(vsupply) i(vline) i(v.xdut.vpump) i(varray) i(vload) {taps}"
+    # vctrl and vreg follow the taps, for setting the run beside the model
+    vectors = (f"v(ref_clk) v(fb_clk) v(clk_out) v(xdut.clk) i(vsupply) i(vline) i(v.xdut.vpump) i(varray) i(vload) {taps}"
+               " v(xdut.vctrl) v(xdut.vreg)")
     stimulus = reference(vdd, first, need(figures, "reference", "frequency_hz"))
     stimulus += [level("cp_preset", 0), release(vdd, "cp_hold", first + HOLD_AFTER_REFERENCE)]
     return ip_deck(env, "lock run", codes(band, trim), stimulus + ic_lines,
