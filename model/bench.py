@@ -39,6 +39,11 @@ PHASE_STEP_SHARE = 0.05
 PHASE_STEP_CYCLES = 600
 # the model's own step response releases the preset this long before its first reference edge
 SETTLE_LEAD_S = 3e-9
+# The plant and the settling run take the ring's frequency as linear from the table's first point down to the stop,
+# so a level slower than this share of the slowest band's frequency there counts as stopped.
+STOPPED_SHARE = 0.1
+# At ss, -40 C and 1.71 V the first two line runs, 0.1 V apart, put the zero 0.33 V beyond them
+TANK_LINE_RUNS = 4
 RIPPLE_V = 0.05
 RIPPLE_HZ = 1e6
 FAILURES = (BenchError, measure.MeasureError, netlist.NetlistError, fit.FitError, pll.LoopError, noise.NoiseError,
@@ -73,20 +78,48 @@ def ring_tables(run, guess):
     stretch = 1
     while True:
         run("stop", blocks.stop_deck(run.env, guess, stretch))
+        levels = [run.table(f"stop{index}.txt") for index in range(len(blocks.STOP_LEVELS))]
         try:
-            stop = blocks.stop_voltage([run.table(f"stop{index}.txt") for index in range(len(blocks.STOP_LEVELS))],
-                                       stretch)
+            stop, counted = blocks.stop_voltage(levels, stretch), 0
             break
         except blocks.StopWindowError:
             if stretch >= 2 ** blocks.STOP_WIDENINGS:
-                raise
+                stop, counted = widest_stop(levels, stretch, float(curves[0][0](blocks.VREG_GRID[0])))
+                break
             stretch *= 2
-    return curves, {"ring_stop_v": stop, "ring_fit_error_pct": 100 * max(errors), "ring_sweep_steps_min": min(steps)}
+    return curves, {"ring_stop_v": stop, "ring_stop_window_ns": 1e9 * stretch * blocks.STOP_WINDOW,
+                    "ring_stop_slow_levels": counted, "ring_fit_error_pct": 100 * max(errors),
+                    "ring_sweep_steps_min": min(steps)}
 
 
-def measure_blocks(run, with_noise):
+def widest_stop(levels, stretch, lowest_hz):
+    """Stop voltage from the stop runs at the widest window, where a level that swings full with under two cycles in
+    the window counts as stopped if that bound on its frequency is a small share of the slowest band's frequency at
+    the table's first point, and the number of levels so counted."""
+    bound = 2 / (stretch * blocks.STOP_WINDOW)
+    if bound > STOPPED_SHARE * lowest_hz:
+        raise blocks.StopWindowError(f"a level of the slowest band ran under {bound / 1e6:.2f} MHz in the widest "
+                                     f"window, which is not small against its {lowest_hz / 1e6:.1f} MHz at "
+                                     f"{blocks.VREG_GRID[0]} V")
+    counted = []
+    for time, columns in levels:
+        try:
+            blocks.stop_voltage([(time, columns)], stretch)
+        except blocks.StopWindowError:
+            # the swing is taken out, so that the stop function itself counts the level as stopped
+            columns = columns.copy()
+            columns[:, 0] = columns[:, 1]
+        except BenchError:
+            pass
+        counted.append((time, columns))
+    slow = sum(not np.array_equal(columns, original) for (_, columns), (_, original) in zip(counted, levels))
+    return blocks.stop_voltage(counted, stretch), slow
+
+
+def measure_blocks(run, with_noise, for_loop=False):
     """Every block figure at the corner. Returns the figures file's sections, the model's extra figures and the
-    loop model."""
+    loop model. For the loop bench the hold ripple and the tank are left out, since its model does not take the
+    ripple and its own line run gives the zero-phase code."""
     env = run.env
     grid = blocks.VREG_GRID
     guess = operating_guess(run)
@@ -117,12 +150,13 @@ def measure_blocks(run, with_noise):
     supply_response = supply_columns[:, 0] + 1j * supply_columns[:, 1]
     rejection = abs(np.interp(RIPPLE_HZ, supply_frequency, supply_response.real)
                     + 1j * np.interp(RIPPLE_HZ, supply_frequency, supply_response.imag))
-    hold, hold_printed = hold_ripple_run(run, lock_vctrl, grid, band_current, guess)
+    hold, hold_printed = ({}, {}) if for_loop else hold_ripple_run(run, lock_vctrl, grid, band_current, guess)
 
     # the regulator's input sits on vctrl beside c2, which the filter's own fit leaves out
     run("load", charge.load_deck(env, lock_vctrl, grid, band_current, guess))
     load_frequency, load_columns = run.table("load.txt")
-    vctrl_load = charge.load_capacitance(load_frequency, load_columns[:, 0] + 1j * load_columns[:, 1])
+    vctrl_load = charge.load_capacitance(load_frequency, load_columns[:, 0] + 1j * load_columns[:, 1],
+                                         charge.filter_admittance(load_frequency, r_ohm, c1_f, c2_f))
 
     run("preset", blocks.preset_deck(env, grid, band_current, guess))
     preset_time, preset_columns = run.table("preset.txt")
@@ -135,7 +169,7 @@ def measure_blocks(run, with_noise):
     pfd_waves = {node: pfd_columns[:, index] for index, node in enumerate(blocks_["pfd"][1])}
     overlap = blocks.pump_conduction(pfd_time, pfd_waves, env["vdd"])
 
-    tank = tank_figures(run)
+    tank = {} if for_loop else tank_figures(run)
 
     sections = {
         "corner": env["corner"], "vdd_v": env["vdd"], "temperature_c": env["temp"],
@@ -149,7 +183,6 @@ def measure_blocks(run, with_noise):
         | {f"band{index}_hz": [float(value) for value in frequency_fit(grid)] for index, (frequency_fit, _) in enumerate(curves)}
         | {f"band{index}_current_a": [float(value) for value in current(grid)] for index, (_, current) in enumerate(curves)}
         | {"stop_v": printed["ring_stop_v"]},
-        "tank": {"zero_code": tank["tank_zero_code"], "ring_up_s": tank["tank_ring_up_ns"] * 1e-9},
         "model": {"band": band, "lock_vreg_v": lock_vreg, "lock_vctrl_v": lock_vctrl, "gain_hz_per_v": gain,
                   "pump_overlap_s": overlap, "release_step_s": blocks.RELEASE_STEP,
                   "release_current_a": [float(value) for value in release]},
@@ -172,7 +205,9 @@ def measure_blocks(run, with_noise):
         "regulator_gain": regulator_gain, "regulator_pole_mhz": pole_hz / 1e6, "regulator_offset_mv": offset_preset * 1e3,
         "regulator_fit_error_pct": 100 * regulator_error, "regulator_psrr_1mhz_db": -20 * math.log10(rejection)} | tank \
         | hold_printed
-    measured = {"band": band, "preset_vreg": preset_vreg, "rejection": rejection, "hold_vreg_v": hold["vreg_v"],
+    if tank:
+        sections["tank"] = {"zero_code": tank["tank_zero_code"], "ring_up_s": tank["tank_ring_up_ns"] * 1e-9}
+    measured = {"band": band, "preset_vreg": preset_vreg, "rejection": rejection, "hold_vreg_v": hold.get("vreg_v"),
                 "guess": guess,
                 "neighbours": neighbours}
     if with_noise:
@@ -186,15 +221,24 @@ def tank_figures(run):
     env = run.env
     cells = spice.kit_cells(env["netlist"], run.folder, [blocks.TAP_LOAD])
 
-    # coil return where the running driver's mean current is zero, from two starts as in the taps bench
+    # coil return where the running driver's mean current is zero, from two starts as in the taps bench, and
+    # further starts at the secant of the last two while their zero lies far outside them
     runs = []
     start = env["vdd"] / 2
-    for index in range(2):
+    for index in range(TANK_LINE_RUNS):
         run(f"line{index}", blocks.line_deck(env, cells, start, f"line{index}.txt"))
         current, swing = blocks.line_cycle(*run.table(f"line{index}.txt"))
         runs.append((start, current, swing))
-        start += blocks.LINE_RETURN_STEP if current > 0 else -blocks.LINE_RETURN_STEP
-    return_v, swing_v = blocks.running_point(runs)
+        if index == 0:
+            start += blocks.LINE_RETURN_STEP if current > 0 else -blocks.LINE_RETURN_STEP
+            continue
+        try:
+            return_v, swing_v = blocks.running_point(runs[-2:])
+            break
+        except BenchError:
+            if index == TANK_LINE_RUNS - 1:
+                raise
+            start = secant_return(runs[-2:], env["vdd"])
 
     levels, weights = blocks.swing_levels(return_v, swing_v)
     pair = blocks.pair_devices(netlist.read_subckts(env["netlist"]))
@@ -220,6 +264,15 @@ def tank_figures(run):
             "tank_pair_pf": capacitance["swing_f"] * 1e12, "tank_pair_running_pf": capacitance["running_f"] * 1e12,
             "tank_channel_ohm": capacitance["series_ohm"],
             "tank_channel_q": unloaded_q / (peak_ohm * capacitance["loss_s"])}
+
+
+def secant_return(runs, vdd):
+    """Coil-return level of the next line run at the secant of the last two, held a tenth of vdd inside the rails."""
+    (first, current_first, _), (second, current_second, _) = runs
+    if first == second or not np.isfinite(current_first - current_second) or current_first == current_second:
+        raise BenchError("the two line runs give no slope of the driver's mean current against the coil return")
+    level = first + current_first / (current_first - current_second) * (second - first)
+    return float(min(max(level, 0.1 * vdd), 0.9 * vdd))
 
 
 def neighbour_gains(frequency_fits, band, offset_vctrl, offset):
@@ -538,9 +591,28 @@ def loop_runs(env, folder, figures, model, measured):
     search = runs.trim_search(env, folder, figures | {"operating_guess": measured["guess"]})
     show(scalars(search, "trim"))
     lock = runs.lock_run(env, folder, figures, search["trim_code"])
-    show(scalars(lock, "lock"))
+    show(scalars(lock, "lock") | lock_model(model, lock["errors_s"], Path(folder) / "lock_model.txt"))
     off = runs.line_off_run(env, folder)
     show(scalars(off, "line_off") | {"power_line_off_mw": runs.line_off_power(lock, off)})
+
+
+def lock_model(model, errors_s, path=None):
+    """The model's largest error over the lock run's last five reference edges, from the first edge that the pump acts
+    on, and each edge's error beside the run's when a path is given.
+
+    The lock run's first reference edge falls while cp_hold is on, so the model starts at the second edge with the
+    run's own error there and the ring at 800 MHz.
+    """
+    errors_s = np.asarray(errors_s, float)
+    if errors_s.size != runs.LOCK_CYCLES + 1 or not np.all(np.isfinite(errors_s)):
+        raise BenchError(f"the lock run gave {errors_s.size} finite errors, not one at each of its "
+                         f"{runs.LOCK_CYCLES + 1} reference edges")
+    response = model.step_response(float(errors_s[1]), 0.0, errors_s.size - 2)
+    if path is not None:
+        rows = [f"{index} {1e12 * run:.3f} {1e12 * modelled:.3f}" for index, (run, modelled)
+                in enumerate(zip(errors_s[1:], response), 1)]
+        Path(path).write_text("# edge run_ps model_ps\n" + "\n".join(rows) + "\n")
+    return {"lock_model_error_ps": 1e12 * float(np.max(np.abs(response[-(runs.LOCK_CYCLES // 2):])))}
 
 
 def unmeasured_if_failed(what, compute):
@@ -582,10 +654,12 @@ def main(argv):
         return
     run = spice.Runner(folder, env)
 
-    sections, printed, model, measured = measure_blocks(run, with_noise=mode != "loop")
+    loop = mode == "loop"
+    sections, printed, model, measured = measure_blocks(run, with_noise=not loop, for_loop=loop)
     path = folder / "figures.toml"
-    figures_file.write(path, f"figures of the blocks at {env['corner']}, written by model/bench.py from its own "
-                             "block runs", sections)
+    without = ("tank",) if loop else ()
+    title = f"figures of the blocks at {env['corner']}, written by model/bench.py from its own block runs"
+    figures_file.write(path, title + (", without the tank, for the loop runs" if loop else ""), sections, without)
     show(printed)
     if mode == "ringnoise":
         show(model_figures(model, sections, measured, env, folder))
@@ -599,9 +673,9 @@ def main(argv):
             "".join(f"{name} {cpu / 60:.3f} cpu {wall / 60:.3f} wall\n" for name, (cpu, wall) in run.runs.items()))
         show(unmeasured_if_failed("the lock time", lambda: {"lock_time_us": lock_time(path, folder / "lock_time")}))
     else:
-        figures = figures_file.read(path) | {"band": sections["model"]["band"]}
+        figures = figures_file.read(path, without) | {"band": sections["model"]["band"]}
         # the settling run's loop also has the pump's recovery from the release
-        model, extra = charge.settling_model(run, model, sections, SETTLE_LEAD_S, operating_guess(run))
+        model, extra = charge.settling_model(run, model, sections, SETTLE_LEAD_S, measured["guess"])
         show(extra)
         loop_runs(env, str(folder), figures, model, measured)
     show({"cpu_minutes": cpu_minutes()})

@@ -7,7 +7,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import bench  # noqa: E402
+import blocks  # noqa: E402
 import pll  # noqa: E402
+from spice import BenchError  # noqa: E402
 
 
 def test_measured_figures_pass_through():
@@ -94,3 +96,98 @@ def test_neighbour_loops_follow_their_gain():
     assert printed["slower_band_bandwidth_mhz"] == pytest.approx(model.bandwidth_hz() / 1e6, rel=1e-9)
     assert printed["slower_band_margin_deg"] == pytest.approx(model.phase_margin_deg(), rel=1e-9)
     assert 1.6 < printed["faster_band_bandwidth_mhz"] / printed["slower_band_bandwidth_mhz"] < 2.4
+
+
+WIDEST = 2 ** blocks.STOP_WIDENINGS
+
+
+def stop_level(vreg, period=None):
+    """A stop run at the widest window, swinging full at the period, or held when there is none."""
+    time = np.linspace(0, WIDEST * blocks.STOP_SPAN, 40001)
+    swing = np.sin(2 * math.pi * time / period) if period else np.full(time.size, -1.0)
+    return time, np.column_stack([0.5 + 0.5 * swing, 0.5 - 0.5 * swing, np.full(time.size, vreg)])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_level_too_slow_for_the_widest_window_counts_as_stopped(reverse):
+    # a 300 ns period gives one rising crossing in the 240 ns window, so that level runs under 8.3 MHz
+    levels = [stop_level(0.70, 12e-9), stop_level(0.62, 12e-9), stop_level(0.461, 300e-9), stop_level(0.41)]
+    with pytest.raises(blocks.StopWindowError):
+        blocks.stop_voltage(levels, WIDEST)
+    found, slow = bench.widest_stop(levels[::-1] if reverse else levels, WIDEST, 200e6)
+    assert found == pytest.approx(0.62) and slow == 1
+
+
+def test_a_slow_level_at_the_bottom_counts_as_stopped():
+    levels = [stop_level(0.70, 12e-9), stop_level(0.58, 20e-9), stop_level(0.461, 300e-9)]
+    assert bench.widest_stop(levels, WIDEST, 200e6) == (pytest.approx(0.58), 1)
+
+
+def test_a_slow_level_against_a_slow_band_still_stops_the_bench():
+    # 8.3 MHz is more than a tenth of a band that runs at 50 MHz at the table's first point
+    levels = [stop_level(0.62, 12e-9), stop_level(0.461, 300e-9), stop_level(0.41)]
+    with pytest.raises(blocks.StopWindowError, match="8.33 MHz"):
+        bench.widest_stop(levels, WIDEST, 50e6)
+
+
+def test_levels_that_judge_themselves_are_left_alone():
+    levels = [stop_level(0.70, 12e-9), stop_level(0.55, 40e-9), stop_level(0.50)]
+    assert bench.widest_stop(levels, WIDEST, 200e6) == (pytest.approx(0.55), 0)
+    with pytest.raises(BenchError):
+        bench.widest_stop([], WIDEST, 200e6)
+    with pytest.raises(BenchError):
+        bench.widest_stop([stop_level(0.50), stop_level(0.45)], WIDEST, 200e6)
+
+
+def lock_loop():
+    """A loop of about the 2 MHz design at the 50 MHz reference."""
+    return pll.Loop(12.6e-6, 12.6e-6, 6.1e3, 55e-12, 1.0e-12, 1.5e9)
+
+
+def test_lock_model_starts_at_the_first_pumped_edge(tmp_path):
+    loop = lock_loop()
+    held = 100e-12 + np.zeros(11)
+    found = bench.lock_model(loop, held, tmp_path / "lock_model.txt")["lock_model_error_ps"]
+    # the model from the second edge, its last five edges being the run's edges 6 to 10
+    expected = 1e12 * np.max(np.abs(loop.step_response(100e-12, 0.0, 9)[5:]))
+    assert found == pytest.approx(expected, rel=1e-9)
+    # one cycle fewer of correction than a start at the first edge leaves a larger error
+    early = 1e12 * np.max(np.abs(loop.step_response(100e-12, 0.0, 10)[6:]))
+    assert found > 1.1 * early
+    rows = (tmp_path / "lock_model.txt").read_text().splitlines()
+    assert rows[1].split()[:2] == ["1", "100.000"] and len(rows) == 11
+
+
+def test_lock_model_takes_the_second_edge_not_the_first():
+    loop = lock_loop()
+    errors = np.full(11, 100e-12)
+    moved_first = errors.copy()
+    moved_first[0] = -300e-12
+    moved_second = errors.copy()
+    moved_second[1] = 60e-12
+    base = bench.lock_model(loop, errors)["lock_model_error_ps"]
+    assert bench.lock_model(loop, moved_first)["lock_model_error_ps"] == pytest.approx(base, rel=1e-12)
+    # linear in the start, to the propagator's 1 fs steps
+    assert bench.lock_model(loop, moved_second)["lock_model_error_ps"] == pytest.approx(0.6 * base, rel=1e-3)
+
+
+@pytest.mark.parametrize("errors", [np.full(10, 1e-10), np.full(12, 1e-10), np.array([1e-10] * 5 + [np.nan] * 6)])
+def test_lock_model_needs_every_edge(errors):
+    with pytest.raises(BenchError):
+        bench.lock_model(lock_loop(), errors)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_secant_return_of_the_ss_cold_low_runs(order):
+    # -132.3 uA at 0.855 V and -101.2 uA at 0.755 V fall to zero at 0.4296 V
+    runs = [(0.855, -132.3e-6, 0.4), (0.755, -101.2e-6, 0.4)][::order]
+    assert bench.secant_return(runs, 1.71) == pytest.approx(0.755 - 0.1 * 101.2 / 31.1, abs=1e-9)
+
+
+def test_secant_return_is_held_inside_the_rails():
+    assert bench.secant_return([(0.9, -10e-6, 0.4), (0.8, -9.9e-6, 0.4)], 1.8) == pytest.approx(0.18)
+    assert bench.secant_return([(0.9, 10e-6, 0.4), (1.0, 9.9e-6, 0.4)], 1.8) == pytest.approx(1.62)
+    with pytest.raises(BenchError):
+        bench.secant_return([(0.9, 10e-6, 0.4), (1.0, 10e-6, 0.4)], 1.8)
+    with pytest.raises(BenchError):
+        bench.secant_return([(0.9, float("nan"), 0.4), (1.0, 10e-6, 0.4)], 1.8)
