@@ -65,11 +65,13 @@ xrlead drive lead sky130_fd_pr__res_generic_po w=1 l=23 $ 1.2 kohm sets the mid-
 xclead vdd lead vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=141 $ 26 pF, lvt so it stays inverted over the drive range, a quarter of the area of mim
 
 * pass gate driver
-xmfol vss drive gate gate sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 $ own well on its source, lvt and wide for a small drop, keeps drive above 0.4 V at 4 mA
+xmfol vss drive gate gate sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 $ own well on its source, lvt and wide for a small drop, drive near 0.3 V at 4 mA, 1.66 V and -40 C
 xmfols gate pfilter vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=14 $ fourteen units, about 115 uA, sets the gate pole for 58 degrees at 4 mA
 
 * pass device
-xmpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=160 $ 4 mA at 0.41 V drop in the slow corner, l=0.18 for an intrinsic gain near 15
+* A standard pfet pass device needs about 1.1 V of vsg for 3 mA at ss, -40 C, which with the follower's drop
+* put the drive node under 0.15 V and opened the loop at the bottom of the supply ripple.
+xmpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=160 $ lvt, 4 mA with 0.36 V across it at 0.78 V of vsg when cold, where a standard pfet needed 1.1 V
 
 * output decoupling
 * The lead capacitor is large for the noise and the folded cascode slews it slowly, so the decoupling is sized
