@@ -20,12 +20,11 @@ xms ncore start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 
 * follower bias filter
 * The follower source copies pbias seven times, and the bias cell was the largest noise source above 3 MHz,
-* so its gate is filtered above about 1.5 MHz. A corner near 400 kHz left pfilter settling for microseconds after a
-* step of the supply's mean, and with the pass gate near vdd the supply bench at tt read that as a drifting clock.
+* so its gate is filtered above 400 kHz.
 * A fifth of the capacitance on pfilter returns to vss. Above the corner the follower current then follows supply
 * ripple and lifts the pass gate by the part that the output conductance of the pass device needs, which adds
 * about 10 dB to the psrr at 1 MHz.
-xrfilter pbias pfilter vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5 $ 25 kohm, with the gate of xmfols about 4 pF
+xrfilter pbias pfilter vss sky130_fd_pr__res_xhigh_po_0p35 l=14 $ 100 kohm, with the gate of xmfols about 4 pF
 xcfilter pfilter vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36 m=1 $ 2.6 pF
 xcfilterg pfilter vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1 $ 0.8 pF, sets the ripple fed forward
 
