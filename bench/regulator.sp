@@ -1,14 +1,14 @@
 regulator design aid: following error, loop response, supply rejection, power and output noise
 
-* corner: tt, slow or fast
+* corner: tt, slow, fast or cold, and the supply moved by supply_shift (0.05 V for the ripple's crest)
 .lib regulator_corners.sp tt
 .include ../circuit/regulator.sp
 
 * KLU breaks .noise, so the whole deck uses the sparse solver.
 .options sparse
-.param load_length=54.5
+.param load_length=54.5 supply_shift=0
 
-vsupply vdd 0 dc {vsup} ac 0
+vsupply vdd 0 dc {vsup+supply_shift} ac 0
 vcontrol vctrl 0 dc 1.05 ac 1
 xregulator vctrl vreg vdd 0 regulator
 vload vreg load 0
@@ -63,11 +63,19 @@ foreach load_ma 0.5 4
     let closed_db = db(closed)
     let loop = closed/(1 - closed)
     let loop_db = db(loop)
-    let loop_phase = 180 + 180/pi*cph(loop)
+    let loop_phase = 180 + 180/pi*ph(loop)
+
+    * A failed meas keeps the value of the last pass, so every figure starts out of range.
+    let crossover = -1
+    let margin = -1
+    let bandwidth = -1
     meas ac crossover when loop_db=0
     meas ac margin find loop_phase at=crossover
     meas ac bandwidth when closed_db=-3 fall=last
     meas ac peaking max closed_db
+    if crossover < 0 | margin < 0 | bandwidth < 0
+      echo "regulator bench: the loop response at $load_ma mA and $vin V gave no crossover, margin or bandwidth"
+    end
     let crossover_mhz = crossover/1e6
     let bandwidth_mhz = bandwidth/1e6
     set loop_line = "$&crossover_mhz $&margin $&bandwidth_mhz $&peaking"
@@ -76,8 +84,13 @@ foreach load_ma 0.5 4
     alter vsupply ac = 1
     ac dec 20 1e4 1e7
     let rejection_db = -db(v(vreg))
+    let psrr_100khz = -1
+    let psrr_1mhz = -1
     meas ac psrr_100khz find rejection_db at=1e5
     meas ac psrr_1mhz find rejection_db at=1e6
+    if psrr_100khz < 0 | psrr_1mhz < 0
+      echo "regulator bench: the supply rejection at $load_ma mA and $vin V could not be read"
+    end
     echo "$load_ma $vin $loop_line $&psrr_100khz $&psrr_1mhz"
   end
 end

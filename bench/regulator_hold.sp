@@ -1,6 +1,6 @@
 regulator design aid: supply ripple on vctrl and vreg with the pump in hold
 
-* corner: tt, slow or fast
+* corner: tt, slow, fast or cold
 .lib regulator_corners.sp tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuit/charge_pump.sp

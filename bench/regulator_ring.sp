@@ -1,6 +1,6 @@
 regulator design aid: following error, ripple and a 10 mV vctrl step with the ring running as the load
 
-* corner: tt, slow or fast
+* corner: tt, slow, fast or cold
 .lib regulator_corners.sp tt
 .include ../circuit/regulator.sp
 .include ../circuit/ring.sp

@@ -1,6 +1,6 @@
 regulator design aid: start-up from a supply ramp with the ring running as the load
 
-* corner: tt, slow or fast
+* corner: tt, slow, fast or cold
 .lib regulator_corners.sp tt
 .include ../circuit/regulator.sp
 .include ../circuit/ring.sp

@@ -1,6 +1,6 @@
 regulator design aid: small vctrl steps at 0.5 and 4 mA, and a 0.5 to 4 mA load step
 
-* corner: tt, slow or fast
+* corner: tt, slow, fast or cold
 .lib regulator_corners.sp tt
 .include ../circuit/regulator.sp
 
