@@ -28,6 +28,11 @@ xrfilter pbias pfilter vss sky130_fd_pr__res_xhigh_po_0p35 l=14 $ 100 kohm, with
 xcfilter pfilter vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36 m=1 $ 2.6 pF
 xcfilterg pfilter vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1 $ 0.8 pF, sets the ripple fed forward
 
+* nmos cascode bias
+xmpb2 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ one unit current
+xrncas ncas ndiode vss sky130_fd_pr__res_xhigh_po_0p35 l=5.6 $ about 0.33 V above the diode, room for the degenerated mirror below
+xmncb ndiode ndiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 $ near the current density of the nmos cascodes
+
 * input pair
 * The tail gate hangs off nref through a resistor, so its 3 pF does not slow the start of the bias cell.
 xrtail nref ntail vss sky130_fd_pr__res_xhigh_po_0p35 l=14 $ 100 kohm
@@ -42,8 +47,10 @@ xmfa folda pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.5
 xmfb foldb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=23 $ matches xmfa
 xmca mirror nref folda folda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 $ lvt puts folda near 1.3 V with its gate on nref, wide for a low-impedance folding node
 xmcb drive nref foldb foldb sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 $ matches xmca
-xmma mirror mirror msa vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ short channel keeps the mirror pole near 1 GHz, no cascode, so drive can fall to 0.19 V when cold
-xmmb drive mirror msb vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ matches xmma
+xmnca mirror ncas mira vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ cascode, lets drive fall to 0.4 V
+xmncd drive ncas mirb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ matches xmnca
+xmma mira mirror msa vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ short channel keeps the mirror pole near 1 GHz
+xmmb mirb mirror msb vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ matches xmma
 * The mirror flicker noise dominated the output noise, so it is degenerated at low frequency and bypassed above 50 MHz to keep its pole.
 xrdega msa vss vss sky130_fd_pr__res_high_po_0p35 l=1.8 $ about 2 kohm, 0.1 V drop
 xrdegb msb vss vss sky130_fd_pr__res_high_po_0p35 l=1.8 $ matches xrdega
@@ -58,18 +65,11 @@ xrlead drive lead sky130_fd_pr__res_generic_po w=1 l=23 $ 1.2 kohm sets the mid-
 xclead vdd lead vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=141 $ 26 pF, lvt so it stays inverted over the drive range, a quarter of the area of mim
 
 * pass gate driver
-xmfol vss drive gate gate sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=6 $ own well on its source, lvt, narrow, its larger drop keeps xmcb saturated at tt with the gate 0.44 V under vdd
+xmfol vss drive gate gate sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 $ own well on its source, lvt and wide for a small drop, keeps drive above 0.4 V at 4 mA
 xmfols gate pfilter vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=14 $ fourteen units, about 115 uA, sets the gate pole for 58 degrees at 4 mA
 
 * pass device
-* A standard pfet pass device needs about 1.1 V of vsg for 3 mA at ss, -40 C, which with the follower's drop
-* put the drive node under 0.15 V and opened the loop at the bottom of the supply ripple.
-xmpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=160 $ lvt, 4 mA with 0.36 V across it at 0.78 V of vsg when cold, where a standard pfet needed 1.1 V
-
-* bleed
-* The low-threshold pass device leaks tens of microamperes at 105 C with its gate as high as the follower can
-* take it, which held vreg near 0.5 V under a nearly stopped ring. The bleed lets vreg follow vctrl down there.
-xmbleed vreg nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12 $ six times xmref, about 53 uA at tt
+xmpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=160 $ 4 mA at 0.41 V drop in the slow corner, l=0.18 for an intrinsic gain near 15
 
 * output decoupling
 * The lead capacitor is large for the noise and the folded cascode slews it slowly, so the decoupling is sized
