@@ -333,7 +333,8 @@ def ripple_run(env, folder, figures):
     gain = runs.ring_gain(figures, band, vreg)
     minutes = {}
 
-    guess, _, warm, minutes["warm"] = runs.warm_start(dict(env, vdd=vdd + RIPPLE_V), folder, figures, band)
+    guess, _, warm, slopes, minutes["warm"] = runs.warm_start(dict(env, vdd=vdd + RIPPLE_V), folder, figures, band,
+                                                              slopes=True)
     outp, outn = runs.ring_outputs(env)
     ic_lines = warm + [f".ic v({outp})={vreg:.6f} v({outn})=0"]
     _, minutes["start"] = runs.ngspice(folder, "start", supply_deck(
@@ -354,7 +355,9 @@ def ripple_run(env, folder, figures):
     measured = runs.clock_hz(time, columns[:, 0], vdd, SHORT_SPAN - SHORT_WINDOW, SHORT_SPAN)
     vctrl = guess + (target - measured) / gain
 
-    ic_lines, _ = runs.restart(env, folder / "short.raw", vctrl - guess)
+    # the regulator's nodes move with vctrl, because vreg left behind took over 100 ns to follow at tt, longer than the
+    # settling span
+    ic_lines, _ = runs.restart(env, folder / "short.raw", vctrl - guess, slopes=slopes)
     (folder / "short.raw").unlink()
     stop = SETTLE_SPAN + 1 / RIPPLE_HZ + 3 / target
     _, minutes["ripple"] = runs.ngspice(folder, "ripple", supply_deck(

@@ -195,6 +195,9 @@ class Loop:
         return (outside[-1] + 1 if outside.size else 0) / self.reference_hz
 
 
+SHARE_LIMIT = 10.0
+
+
 @dataclass
 class Recovery:
     """Share of the model's own pump charge that the pfd and pump deliver in each of the first cycles after cp_preset
@@ -209,8 +212,11 @@ class Recovery:
         wanted = {(cycle, sign) for cycle in range(self.cycles) for sign in (1, -1)}
         if set(self.shares) != wanted:
             raise LoopError(f"the recovery gives shares for {sorted(self.shares)}, not for both signs of every cycle")
-        if not all(math.isfinite(share) and share > 0 for share in self.shares.values()):
-            raise LoopError(f"the recovery's shares {sorted(self.shares.values())} are not all positive")
+        # A share may be negative: the pump's first pulse after the release carries a charge of its own, about 10 fC
+        # at cold, which can outweigh a 1 ns error of one sign. A share past SHARE_LIMIT is no pump's.
+        if not all(math.isfinite(share) and abs(share) < SHARE_LIMIT for share in self.shares.values()):
+            raise LoopError(f"the recovery's shares {sorted(self.shares.values())} are not all finite and within "
+                            f"{SHARE_LIMIT:g} of zero")
 
     def share(self, cycle, error_s):
         if cycle >= self.cycles:

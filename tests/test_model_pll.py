@@ -133,7 +133,7 @@ def test_a_release_before_the_first_edge_keeps_the_starting_error():
     assert none[1] > early[1] > late[1]
 
 
-@pytest.mark.parametrize("share_down, share_up", [(0.5, 1.0), (1.0, 0.5)])
+@pytest.mark.parametrize("share_down, share_up", [(0.5, 1.0), (1.0, 0.5), (-0.2, 1.9), (1.9, -0.2)])
 def test_recovery_scales_the_first_pulse_of_its_sign(share_down, share_up):
     loop = third_order()
     release = pll.Release(3e-9, 0.25e-9, np.zeros(4))
@@ -153,8 +153,9 @@ def test_recovery_needs_both_signs_and_its_own_lead():
     loop = third_order()
     with pytest.raises(pll.LoopError):
         pll.Recovery(3e-9, {(0, -1): 0.5})
-    with pytest.raises(pll.LoopError):
-        pll.Recovery(3e-9, {(0, -1): 0.5, (0, 1): -0.1})
+    for wrong in (float("nan"), float("inf"), 12.0, -12.0):
+        with pytest.raises(pll.LoopError):
+            pll.Recovery(3e-9, {(0, -1): 0.5, (0, 1): wrong})
     recovered = dataclass_replace(loop, recovery=pll.Recovery(3e-9, {(0, -1): 0.5, (0, 1): 1.0}))
     with pytest.raises(pll.LoopError):
         recovered.step_response(-1e-9, 0.0, 5, pll.Release(2e-9, 0.25e-9, np.zeros(4)))
