@@ -13,7 +13,7 @@ xrb1 bm_r rb vss sky130_fd_pr__res_high_po w=1 l=17.5 $ a filter resistor unit, 
 xrb2 rb vss vss sky130_fd_pr__res_high_po w=1 l=17.5 $ matches xrb1
 xmbp1 bm_n bm_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long channel for supply rejection
 xmbp2 bm_p bm_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmbp1
-xmbp3 nbias_cas bm_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=2 m=2 mult=2 ad=0.26 as=0.26 pd=2.38 ps=2.38 $ 3.4 uA, about a quarter of the pump current
+xmbp3 nbias_cas bm_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmbp1, about nine tenths of the pump current
 
 * threshold reference
 xmt1 tr_n tr_r vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ its vgs of about 0.68 v sits across xrt1 to xrt12
@@ -32,7 +32,7 @@ xrt11 tr_r10 tr_r11 vss sky130_fd_pr__res_high_po w=1 l=17.5 $ matches xrb1
 xrt12 tr_r11 vss vss sky130_fd_pr__res_high_po w=1 l=17.5 $ matches xrb1
 xmtp1 tr_n tr_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold and wide for drain room under tr_n, the standard pfet leaves xmt2 none at ss
 xmtp2 tr_p tr_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmtp1
-xmtp3 nbias_cas tr_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmtp1
+xmtp3 nbias_cas tr_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of xmtp1, about a tenth of the pump current
 
 * start-up
 * the pull-up is two l = 10 um devices in series, because one l = 20 um pfet has no valid model at ss, 105 c
