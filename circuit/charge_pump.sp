@@ -44,16 +44,19 @@ xms bm_p start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 xms2 tr_p start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xms
 
 * nmos reference
-xrcn nbias_cas nbias vss sky130_fd_pr__res_high_po_0p35 l=28.5 $ 30 k, about 0.37 v of sink vds, 50 mV past vdsat at slow
+xrcn nbias_cas nbias vss sky130_fd_pr__res_high_po_0p35 l=38 $ 40 k, so the sinks keep 100 mV past vdsat at the cold corner's 9.5 uA
 xmn0 nsrc0 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vdsat 0.09 to 0.13 v, large area for matching
 xmnc0 nbias nbias_cas nsrc0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow to keep dn_node small
 
 * pmos reference
 xmn2 nsrc2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmn0
 xmnc2 pbias nbias_cas nsrc2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its drain sits on pbias, 0.15 v above pbias_cas, for headroom at ss and -40 c
-xmpb pcas_top pcas_top vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=3 mult=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of xmp0 at a quarter of its current, so the same vsg
-xrcp pcas_top pbias_cas vss sky130_fd_pr__res_high_po_0p35 l=42 $ 44 k at 3.3 uA, puts the cascode gates 0.14 v below pbias
-xmn3 pbias_cas nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of xmn0, sinks the cascode bias branch
+* The cascode bias branch takes half its current from the threshold reference, whose share rises as the pump current
+* falls with cold. That keeps the cascode gates low enough for xmp1 at -40 c and high enough for xmpc1 at 105 c.
+xmpb pcas_top pcas_top vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=6 mult=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half of xmp0 at half its current at tt, so the same vsg
+xrcp pcas_top pbias_cas vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ 23.8 k at 5.8 uA, puts the cascode gates 0.14 v below pbias at tt
+xmn3 pbias_cas nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of xmn0, 2.9 uA at tt
+xmn4 pbias_cas tr_r vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ copies xmt1 at about 2.9 uA at tt
 xmpc0 pbias pbias_cas psrc0 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short and wide, low vdsat for headroom at vctrl 1.3 v
 xmp0 psrc0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=12 mult=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ vdsat 0.10 to 0.12 v, large area for matching
 
@@ -64,9 +67,9 @@ xmp1 psrc1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.06 l=2 m=12 mult=12 ad=1.47
 xmpc1 up_node pbias_cas psrc1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xmpc0
 xmpup up_mid up_on_b up_node vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low threshold for overdrive at vctrl 0.8 v and -40 c
 xmpdummy up_mid up_on up_mid vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xmpup cancels its overlap charge
-xmphold vctrl hold_on up_mid vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ on unless held, wide because its drop comes off the up source's headroom
+xmphold vctrl hold_on up_mid vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ on unless held, its drop comes off the up source's headroom, and narrower than 12 um for overdrive at the cold corner's 9.5 uA
 xmpdump up_dump up_on up_node vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xmpup
-xmpdrep dump vss up_dump vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches xmphold, so both paths drop the same
+xmpdrep dump vss up_dump vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ matches xmphold, so both paths drop the same
 xmpheld dump hold_b up_node vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ keeps a path to dump while held, sized for the cascode's headroom in hold
 
 * down sink
@@ -76,7 +79,7 @@ xmn1 nsrc1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1
 xmnc1 dn_node nbias_cas nsrc1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmnc0
 xmpdown dn_node dn_on_b dn_mid vctrl sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a pfet as on the up side, an nfet has no overdrive near the preset at ss
 xmpdown_dummy dn_mid dn_on dn_mid vctrl sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xmpdown cancels its overlap charge
-xmpdown_hold dn_mid hold_on vctrl vctrl sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ on unless held, matches xmphold
+xmpdown_hold dn_mid hold_on vctrl vctrl sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ on unless held, 12 um because its drop comes off the down sink's headroom
 xmpdown_dump dn_node dn_on dn_dump dump sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xmpdown
 xmpdown_rep dn_dump vss dump dump sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches xmpdown_hold, so both paths drop the same
 xmpdown_held dn_node hold_b dump dump sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xmpheld
