@@ -2,9 +2,9 @@
 
 * reference
 * The pump current is the sum of two references, each a voltage across units of the filter's own resistor. The
-* threshold reference's vgs falls about 5% at slow and rises 5% at fast, and the beta multiplier's drop rises about
-* 18% at slow and falls 20% at fast, so with about a quarter of the current from the beta multiplier the pump current
-* times the filter resistor holds within 2% over the corners.
+* beta multiplier's current times that resistor goes as 1/u and rises with temperature, while the threshold
+* reference's falls. About nine tenths of the current come from the beta multiplier, so that the pump current times
+* the filter resistor falls at -40 c, where the ring's gain is steepest, and the loop's bandwidth holds there too.
 
 * beta multiplier
 xmb1 bm_n bm_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion, so falling mobility offsets the resistor corner
