@@ -106,8 +106,11 @@ xdncp dn_on_b dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87
 xdncn dn_on_b dn_pass vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
 * hold
+* The two hold switches draw about 30 fC from vctrl as they turn on at the release, a 20 mV dip on c2, so a dummy
+* on vctrl turns off on the same edge and gives most of it back.
 xinvhold cp_hold vss vss vdd vdd hold_b sky130_fd_sc_hd__inv_1
 xinvhold2 hold_b vss vss vdd vdd hold_on sky130_fd_sc_hd__inv_1
+xmhold_dummy vctrl hold_b vctrl vctrl sky130_fd_pr__pfet_01v8_lvt w=11.3 l=0.35 ad=3.28 as=3.28 pd=23.18 ps=23.18 $ leaves -5.8, -2.5, +0.7 and +5.9 fC at slow, tt, fast and cold against -34 to -18 fC without it
 
 * dump buffer
 xmdt dump_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 46 uA, so dump stays within about 40 mV of vctrl with one side on
