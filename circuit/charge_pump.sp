@@ -2,9 +2,9 @@
 
 * reference
 * The pump current is the sum of two references, each a voltage across units of the filter's own resistor. The
-* beta multiplier's current times that resistor goes as 1/u and rises with temperature, while the threshold
-* reference's falls. About nine tenths of the current come from the beta multiplier, so that the pump current times
-* the filter resistor falls at -40 c, where the ring's gain is steepest, and the loop's bandwidth holds there too.
+* threshold reference's vgs falls about 5% at slow and rises 5% at fast, and the beta multiplier's drop rises about
+* 18% at slow and falls 20% at fast, so with about a quarter of the current from the beta multiplier the pump current
+* times the filter resistor holds within 2% over the corners.
 
 * beta multiplier
 xmb1 bm_n bm_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion, so falling mobility offsets the resistor corner
@@ -13,11 +13,11 @@ xrb1 bm_r rb vss sky130_fd_pr__res_high_po w=1 l=17.5 $ a filter resistor unit, 
 xrb2 rb vss vss sky130_fd_pr__res_high_po w=1 l=17.5 $ matches xrb1
 xmbp1 bm_n bm_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long channel for supply rejection
 xmbp2 bm_p bm_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmbp1
-xmbp3 nbias_cas bm_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmbp1, about nine tenths of the pump current
+xmbp3 nbias_cas bm_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=2 m=2 mult=2 ad=0.26 as=0.26 pd=2.38 ps=2.38 $ 3.4 uA, about a quarter of the pump current
 
 * threshold reference
 xmt1 tr_n tr_r vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ its vgs of about 0.68 v sits across xrt1 to xrt12
-xmt2 tr_p tr_n tr_r vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold lowers tr_n, which leaves xmtp1 drain room at ss and -40 c
+xmt2 tr_p tr_n tr_r vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower that closes the loop around xmt1
 xrt1 tr_r tr_r1 vss sky130_fd_pr__res_high_po w=1 l=17.5 $ matches xrb1, twelve in series make 73 k for 9.3 uA
 xrt2 tr_r1 tr_r2 vss sky130_fd_pr__res_high_po w=1 l=17.5 $ matches xrb1
 xrt3 tr_r2 tr_r3 vss sky130_fd_pr__res_high_po w=1 l=17.5 $ matches xrb1
@@ -30,9 +30,9 @@ xrt9 tr_r8 tr_r9 vss sky130_fd_pr__res_high_po w=1 l=17.5 $ matches xrb1
 xrt10 tr_r9 tr_r10 vss sky130_fd_pr__res_high_po w=1 l=17.5 $ matches xrb1
 xrt11 tr_r10 tr_r11 vss sky130_fd_pr__res_high_po w=1 l=17.5 $ matches xrb1
 xrt12 tr_r11 vss vss sky130_fd_pr__res_high_po w=1 l=17.5 $ matches xrb1
-xmtp1 tr_n tr_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold and wide for drain room under tr_n, the standard pfet leaves xmt2 none at ss
-xmtp2 tr_p tr_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmtp1
-xmtp3 nbias_cas tr_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of xmtp1, about a tenth of the pump current
+xmtp1 tr_n tr_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, the standard pfet leaves xmt2 no drain room at ss
+xmtp2 tr_p tr_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmtp1
+xmtp3 nbias_cas tr_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmtp1
 
 * start-up
 * the pull-up is two l = 10 um devices in series, because one l = 20 um pfet has no valid model at ss, 105 c
@@ -44,78 +44,68 @@ xms bm_p start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 xms2 tr_p start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xms
 
 * nmos reference
-xrcn nbias_cas nbias vss sky130_fd_pr__res_high_po_0p35 l=38 $ 40 k, so the sinks keep 100 mV past vdsat at the cold corner's 9.5 uA
-xmn0 nsrc0 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vdsat 0.09 to 0.13 v, large area for matching
+xrcn nbias_cas nbias vss sky130_fd_pr__res_high_po_0p35 l=16.7 $ 17.6 k, 0.22 v of source vds under the cascodes
+xmn0 nsrc0 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vdsat near 0.11 v, large area for matching
 xmnc0 nbias nbias_cas nsrc0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow to keep dn_node small
 
 * pmos reference
 xmn2 nsrc2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmn0
-xmnc2 pbias nbias_cas nsrc2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its drain sits on pbias, 0.15 v above pbias_cas, for headroom at ss and -40 c
-* The cascode bias branch takes half its current from the threshold reference, whose share rises as the pump current
-* falls with cold. That keeps the cascode gates low enough for xmp1 at -40 c and high enough for xmpc1 at 105 c.
-xmpb pcas_top pcas_top vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=6 mult=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half of xmp0 at half its current at tt, so the same vsg
-xrcp pcas_top pbias_cas vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ 23.8 k at 5.8 uA, puts the cascode gates 0.14 v below pbias at tt
-xmn3 pbias_cas nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of xmn0, 2.9 uA at tt
-xmn4 pbias_cas tr_r vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ copies xmt1 at about 2.9 uA at tt
-xmpc0 pbias pbias_cas psrc0 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short and wide, low vdsat for headroom at vctrl 1.3 v
-xmp0 psrc0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=12 mult=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ vdsat 0.10 to 0.12 v, large area for matching
+xmnc2 pbias_cas nbias_cas nsrc2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmnc0
+xrcp pbias pbias_cas vss sky130_fd_pr__res_high_po_0p35 l=13.1 $ 14 k, smaller than xrcn for headroom at vctrl 1.3 v
+xmpc0 pbias pbias_cas psrc0 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short, low vdsat for headroom
+xmp0 psrc0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=6 mult=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ vdsat near 0.14 v, large area for matching
 
 * up source
 * The idle current of each side is steered into dump, which the buffer holds at vctrl, so
 * up_node and dn_node sit at the same voltage whichever way the current goes.
-xmp1 psrc1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.06 l=2 m=12 mult=12 ad=1.47 as=1.47 pd=10.7 ps=10.7 $ 1.2% wider than xmp0, which cancels the down sink's excess from unequal vds
-xmpc1 up_node pbias_cas psrc1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xmpc0
-xmpup up_mid up_on_b up_node vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low threshold for overdrive at vctrl 0.8 v and -40 c
-xmpdummy up_mid up_on up_mid vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xmpup cancels its overlap charge
-xmphold vctrl hold_on up_mid vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ on unless held, its drop comes off the up source's headroom, and narrower than 12 um for overdrive at the cold corner's 9.5 uA
-xmpdump up_dump up_on up_node vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xmpup
-xmpdrep dump vss up_dump vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ matches xmphold, so both paths drop the same
-xmpheld dump hold_b up_node vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ keeps a path to dump while held, sized for the cascode's headroom in hold
+xmp1 psrc1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.06 l=2 m=6 mult=6 ad=1.47 as=1.47 pd=10.7 ps=10.7 $ 1.2% wider than xmp0, which cancels the down sink's excess from unequal vds
+xmpc1 up_node pbias_cas psrc1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches xmpc0
+xmpup up_mid up_on_b up_node vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for low injection, 13 uA needs little
+xmpdummy up_mid up_on up_mid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ half of xmpup cancels its overlap charge
+xmphold vctrl hold_on up_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on unless held
+xmpdump up_dump up_on up_node vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmpup
+xmpdrep dump vss up_dump vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmphold, so both paths drop the same
+xmpheld dump hold_b up_node vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps a path to dump while held
 
 * down sink
-* The down switches are pfets in a well of their own, tied to vctrl on the vctrl path and to dump on the dump path,
-* because an nfet switch at vctrl has no overdrive above about 1 V at ss and acts as a follower.
 xmn1 nsrc1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmn0
 xmnc1 dn_node nbias_cas nsrc1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmnc0
-xmpdown dn_node dn_on_b dn_mid vctrl sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a pfet as on the up side, an nfet has no overdrive near the preset at ss
-xmpdown_dummy dn_mid dn_on dn_mid vctrl sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xmpdown cancels its overlap charge
-xmpdown_hold dn_mid hold_on vctrl vctrl sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ on unless held, 12 um because its drop comes off the down sink's headroom
-xmpdown_dump dn_node dn_on dn_dump dump sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xmpdown
-xmpdown_rep dn_dump vss dump dump sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches xmpdown_hold, so both paths drop the same
-xmpdown_held dn_node hold_b dump dump sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xmpheld
+xmndn dn_mid dn_on dn_node vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small for low injection, twice the minimum for its dummy
+xmndummy dn_mid dn_on_b dn_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half of xmndn cancels its overlap charge
+xmnhold vctrl hold_b dn_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on unless held
+xmndump dn_dump dn_on_b dn_node vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches xmndn
+xmndrep dump vdd dn_dump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmnhold, so both paths drop the same
+xmnheld dump hold_on dn_node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps a path to dump while held
 
 * switch drive
-* Each switch gate is two stages from the pfd, so the pair changes over at one instant. The up switch to vctrl and the
-* down dump switch follow two inverters, the other two a pass gate and an inverter, since all four are pfets and dn
-* is high when active. Hold acts on the series switches and never on this path.
-xupap up_buf upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on the pfd
-xupan up_buf upb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xupbp up_on_b up_buf vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the strong pull-up trims the up pulse to the down pulse's width at the switch
-xupbn up_on_b up_buf vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ weak pull-down, see xupbp
-xuppn upb vdd up_pass vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ delay close to xupap
-xuppp upb vss up_pass vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xupcp up_on up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ drives xmpdump and the dummy, half again xupbp's load
-xupcn up_on up_pass vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-xdnap dn_buf dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as on the up side
-xdnan dn_buf dn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdnbp dn_on dn_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as xupcp
-xdnbn dn_on dn_buf vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-xdnpn dn vdd dn_pass vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half of xuppn, slows the pass path to the down switch to the other path's delay
-xdnpp dn vss dn_pass vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdncp dn_on_b dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives xmpdown alone, as xupbp drives xmpup
-xdncn dn_on_b dn_pass vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+* Each switch gate is two stages from the pfd, two inverters for vctrl and a pass gate and
+* an inverter for dump, so the pair changes over at one instant and the up and down paths
+* stay alike. Hold acts on the series switches and never on this path.
+xupap up_buf upb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the pfd
+xupan up_buf upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xupbp up_on_b up_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the first stage, so their skews cancel
+xupbn up_on_b up_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xuppn upb vdd up_pass vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ delay close to xupap
+xuppp upb vss up_pass vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xupcp up_on up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ wider, it drives the dummy too
+xupcn up_on up_pass vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xdnap dn_buf dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as on the up side
+xdnan dn_buf dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdnbp dn_on dn_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdnbn dn_on dn_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdnpn dn vdd dn_pass vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdnpp dn vss dn_pass vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdncp dn_on_b dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xdncn dn_on_b dn_pass vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
 * hold
-* The two hold switches draw about 30 fC from vctrl as they turn on at the release, a 20 mV dip on c2, so a dummy
-* on vctrl turns off on the same edge and gives most of it back.
 xinvhold cp_hold vss vss vdd vdd hold_b sky130_fd_sc_hd__inv_1
 xinvhold2 hold_b vss vss vdd vdd hold_on sky130_fd_sc_hd__inv_1
-xmhold_dummy vctrl hold_b vctrl vctrl sky130_fd_pr__pfet_01v8_lvt w=11.3 l=0.35 ad=3.28 as=3.28 pd=23.18 ps=23.18 $ leaves -5.8, -2.5, +0.7 and +5.9 fC at slow, tt, fast and cold against -34 to -18 fC without it
 
 * dump buffer
-xmdt dump_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 46 uA, so dump stays within about 40 mV of vctrl with one side on
-xmdin dump_mir vctrl dump_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves the tail headroom at vctrl 0.8 v, wide for gm
-xmdfb dump dump dump_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmdin
+xmdt dump_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 23 uA, covers a whole source when only one side is on
+xmdin dump_mir vctrl dump_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves the tail headroom at vctrl 0.8 v
+xmdfb dump dump dump_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmdin
 xmdm dump_mir dump_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, the standard pfet needs about 1 v at ss and puts xmdin in triode
 xmdo dump dump_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmdm
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, the follower's only pole, 11 to 19 MHz without peaking
@@ -127,7 +117,7 @@ xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, the follower's on
 xinvpre cp_preset vss vss vdd vdd preset_b sky130_fd_sc_hd__inv_1
 xinvpre2 preset_b vss vss vdd vdd preset_on sky130_fd_sc_hd__inv_1
 xmpr pre_src bm_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of xmbp1, 5 uA
-xmprs pre_ref preset_b pre_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold for overdrive at the preset level at ss and -40 c
+xmprs pre_ref preset_b pre_src vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the branch when the preset is off
 xrk pre_ref pre_mid vss sky130_fd_pr__res_high_po_0p35 l=39.6 $ 40 k, 0.2 v at 5 uA
 xmnr pre_mid pre_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 4.7 uA
 xrga pre_mid pre_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=56.5 $ with xrgb multiplies the vgs by 1.35, trimmed for 1.05 v at tt, and stays xhigh because only the ratio counts
@@ -164,8 +154,6 @@ cw5 up_node vss 1f $ local
 cw6 dn_node vss 1f $ local
 cw7 vctrl vss 12f $ long net to the filter and regulator, and the preset driver
 cw8 dump vss 3f $ buffer to four switches
-cw25 vctrl vss 8f $ n-well of the down switches on the vctrl path
-cw26 dump vss 8f $ n-well of the down switches on the dump path
 cw9 up_on vss 1f $ local
 cw10 up_on_b vss 1f $ local
 cw11 dn_on vss 1f $ local
