@@ -67,7 +67,7 @@ The loaded Q of about 4 makes the resonance about 200 MHz wide. The model bench'
 self-biased point, which may be why its zero-phase codes lie 2 to 4 codes from the line runs on transistors at tt and
 fast; no run has confirmed it.
 
-The line rings up and down over about Q cycles, so it is enabled once after lock and is never gated in operation. The
+The line rings up and down over about Q cycles, so it is enabled at the start of trim and is not gated in operation. The
 glitch-free gate acts on ``clk_out``, the core clock of the PHY. A 5-bit binary MIM trim bank, set by a bang-bang
 detector against a replica of the line's phase at resonance, recentres the tank. On a line this short the tap skew is
 set by the wire and the receivers' matching, not by the resonance: detuning over the whole bank moves every tap
@@ -261,7 +261,8 @@ Blocks
      - folded-cascode OTA from a constant-gm bias started by a switch, low-threshold PMOS cascodes biased from vss,
        a filtered follower bias, lead-lag compensation, PMOS pass device and MIM and MOS decoupling
    * - ``ring``
-     - three differential stages of low-threshold inverters with cross-coupled keepers, binary MIM bands on every node
+     - three differential stages of low-threshold inverters with cross-coupled keepers, binary MIM bands on every node,
+       each open band plate held at vss by a high-poly resistor across its switch (3 ns with its plate)
    * - ``cml2cmos``
      - two mirror-loaded pairs with swapped inputs, an edge-averaging latch and a clock driver
    * - ``divider``
@@ -337,22 +338,28 @@ notes). The tap array and the detector each drive their switches from a local in
 
 When ``line_en`` rises the receivers return to their bias point. The taps bench starts the driver, array, coil and
 detector from their operating point with the line off at code 16 and prints ``receiver_wake_ns``, the end of the last
-cycle in which any of the 18 gates' mean over the cycle lies more than 10 mV from its mean over the last 16 cycles of
-a 1.2 us run. The sequencer waits 320 ns for ring-up and takes the first trim sample 460 ns after it enables the line.
+cycle in which any of the 18 gates' mean over the cycle lies more than 10 mV from its mean over the last 16 cycles of a
+run of up to 1.2 us at 25 ps a step, which ends once no gate's mean moves by more than 0.1 mV between two 80 ns
+windows. The sequencer waits 320 ns for ring-up, and the logic takes the first trim sample 440 ns after it enables the
+line, since ``det_early`` passes its two-flop synchroniser on ``ref_clk``.
 
-.. list-table:: Receivers' wake-up from ``line_en`` (taps bench, nominal run, extracted array)
+.. list-table:: Receivers' wake-up from ``line_en`` (taps bench at each corner on the taps bench of commit a76a981, nominal run, extracted array)
    :header-rows: 1
 
    * - Corner
      - tt
      - slow
      - fast
+     - cold
    * - ``receiver_wake_ns``
-     - 376.2 ns
-     - 438.8 ns
-     - 262.5 ns
+     - 373.8 ns
+     - 445.0 ns
+     - 260.0 ns
+     - 367.5 ns
 
-The bias has settled before the first trim sample at every corner, but after the 320 ns ring-up wait at tt and slow.
+The bias has settled before the first trim sample at tt, fast and cold, but not at slow, and at every corner but fast
+it settles after the 320 ns ring-up wait. At 50 ps a step the same runs read 376.2, 438.8 and 262.5 ns at tt, slow and
+fast (CI run of commit b03dd56).
 The tail follows the coil return and the replica's return, which settle from the parked line's level.
 
 The detector's replica receiver has the same devices, its enable included. Its input is the line driver's 1:4
@@ -658,12 +665,15 @@ as ``load_power_mw``. Earlier runs counted it in ``power_analog``, which read 14
 3b7ca37. In lock at tt the ``vdd`` pin draws 4.28 mW, the line driver 1.08 mW and the tap array with the detector
 7.00 mW, the last still 2.8 times the plan's 2.5 mW (see Open items).
 
-With the line off, from reset to the end of acquire and in holdover, the driver holds the line high and every receiver
+With the line off, from reset until the first trim, in settle and band search and in failed, the driver holds the line high and every receiver
 is off with its tap low, so the driver, tap array and detector are static. Their currents come from an operating point
 of these blocks as the top level connects them, with the coil, the clock path and the next stages, ``line_en`` low,
 the clock held at a level and the trim at its reset code 16. ``power_line_off_mw`` adds the lock run's ``vdd`` pin,
 whose blocks all keep running with the line off, to the driver's and the array's power at that point. The output gate
-is counted as running, so the figure is slightly above the state from reset to the end of acquire. The driver's
+is counted as running, so the figure is slightly above the state from reset to the end of acquire. The pump's preset
+driver, which is on from reset through band search, is added from an operating point of two held pumps on supplies of
+their own, one with the preset on and one with it off (0.215 mW at tt in the loop bench's run on commit 481d92c's
+predecessor). The driver's
 0.050 mW at tt is the coil return's lower divider resistor, which the line, held high, feeds through the coil.
 
 .. list-table:: Line off (loop bench, CI run of commit b03dd56, extracted array)
