@@ -639,66 +639,75 @@ the same. The power is OpenSTA's estimate on the routed netlist with the typical
 Results
 -------
 
-The table is written by ``doc/results.py`` from the CI run of commit b03dd56 (``.ci/run`` in a clean clone with an
-empty HOME on an otherwise idle eight-core machine, ``signoff run signoff/ostinato.toml``, which ended SIGNOFF OPEN
-with its three planted faults caught and every failed item on the pending list). The taps and loop benches simulate
-the extracted tap array, and every other block is simulated from its schematic. The supply bench is regulator, ring,
-cml2cmos, divider, line driver, pump and filter on transistors, and the flow bench is the routed logic. The model bench's
+The table is written by ``doc/results.py`` from bench runs of commit 0744067 at each of the four corners (``signoff
+sim signoff/ostinato.toml BENCH --corner C``, one bench at one corner, eight at a time on an eight-core machine), not
+from a whole sign-off run. The ring, model, loop and supply benches and the logic and flow benches ran on commit
+0744067 itself. The divider and gate benches ran on commit f54b932 and the taps and detector benches on commit
+a76a981, whose circuits for those benches are the same as 0744067's. The taps and loop benches simulate the extracted
+tap array, and every other block is simulated from its schematic. The supply bench is regulator, ring, cml2cmos,
+divider, line driver, pump and filter on transistors, and the flow bench is the routed logic. The model bench's
 figures come from the phase-domain model, fed by block runs on transistors at each corner. The loop bench's settling
 run has pfd, pump, filter and regulator on transistors with a behavioural ring and divider fitted to the ring's own
 runs at the corner; its trim search and lock run are the whole IP on transistors. The taps bench's duty and skew rows
-run 10 fixed-seed mismatch samples at each corner. Rows that stay open are listed with their reasons in
-``signoff/pending``.
+run 10 fixed-seed mismatch samples at each corner. A row marked "no figure" at a corner had its bench stop there.
+Rows that stay open are listed with their reasons in ``signoff/pending``.
 
 The drawn array's own row, ``trim_margin`` on the extracted array alone in the array bench of
-``signoff/tap_array.toml``, is given with that configuration's figures under Tap array layout. The receivers' enable
-devices are new mismatch draws in every taps sample, so the samples of this run are new draws against earlier runs.
-The worst skew with mismatch at slow is 7.31 ps (sample 7), against 7.08 ps (sample 1) in the CI run of commit
-1c6343a, and the margin to 8 ps at slow stays thin. The specification's power row covers the whole IP, so the goal
-``power_total_mw`` adds the analog power in lock (lock run) to the routed logic's (flow bench): 12.36 + 1.74 =
-14.10 mW at tt against 20 mW.
+``signoff/tap_array.toml``, reads 14.7, 7.7, 4.7 and 3.8 codes at tt, slow, fast and cold (``signoff run
+signoff/tap_array.toml`` on commit 7cf4593, SIGNOFF PASS; the array is unchanged since). The specification's power
+row covers the whole IP, so the goal ``power_total_mw`` adds the analog power in lock (lock run) to the routed
+logic's (flow bench): 12.38 + 1.80 = 14.18 mW at tt against 20 mW.
 
 The power rows count the IP's own supply pins (``vdd``, ``vdd_line`` for the line driver, ``vdd_array`` for the tap
 array and the detector). In the loop bench the 16 tap clock buffers with their 30 fF, the core clock's ``clkbuf_16``
 and the logic's flop on ``det_early`` draw from a bench supply of their own, and their 2.35 mW at tt is printed apart
-as ``load_power_mw``. Earlier runs counted it in ``power_analog``, which read 14.70 mW at tt in the CI run of commit
-3b7ca37. In lock at tt the ``vdd`` pin draws 4.28 mW, the line driver 1.08 mW and the tap array with the detector
-7.00 mW, the last still 2.8 times the plan's 2.5 mW (see Open items).
+as ``load_power_mw``. In lock at tt the ``vdd`` pin draws 4.31 mW, the line driver 1.07 mW and the tap array with the
+detector 7.00 mW, twice the stretch row ``array_power`` (3.5 mW, see Open items).
 
-With the line off, from reset until the first trim, in settle and band search and in failed, the driver holds the line high and every receiver
-is off with its tap low, so the driver, tap array and detector are static. Their currents come from an operating point
-of these blocks as the top level connects them, with the coil, the clock path and the next stages, ``line_en`` low,
-the clock held at a level and the trim at its reset code 16. ``power_line_off_mw`` adds the lock run's ``vdd`` pin,
-whose blocks all keep running with the line off, to the driver's and the array's power at that point. The output gate
-is counted as running, so the figure is slightly above the state from reset to the end of acquire. The pump's preset
-driver, which is on from reset through band search, is added from an operating point of two held pumps on supplies of
-their own, one with the preset on and one with it off (0.215 mW at tt in the loop bench's run on commit 481d92c's
-predecessor). The driver's
-0.050 mW at tt is the coil return's lower divider resistor, which the line, held high, feeds through the coil.
+With the line off, from reset until the first trim, in settle and band search and in failed, the driver holds the
+line high and every receiver is off with its tap low, so the driver, tap array and detector are static. Their
+currents come from an operating point of these blocks as the top level connects them, with the coil, the clock path
+and the next stages, ``line_en`` low, the clock held at a level and the trim at its reset code 16.
+``power_line_off_mw`` adds the lock run's ``vdd`` pin, whose blocks all keep running with the line off, to the
+driver's and the array's power at that point, and the pump's preset driver, which is on from reset through band
+search, from an operating point of two held pumps on supplies of their own, one with the preset on and one with it
+off. The output gate is counted as running, so the figure is slightly above the state from reset to the end of
+acquire. The driver's 0.050 mW at tt is the coil return's lower divider resistor, which the line, held high, feeds
+through the coil.
 
-.. list-table:: Line off (loop bench, CI run of commit b03dd56, extracted array)
+.. list-table:: Line off (loop bench at each corner, commit 0744067, extracted array)
    :header-rows: 1
 
    * - Figure
      - tt
      - slow
      - fast
+     - cold
    * - ``power_line_off_mw``, whole IP
-     - 4.33
-     -
-     -
+     - 4.57
+     - 3.91
+     - 5.51
+     - 3.27
+   * - ``preset_driver_power_mw``
+     - 0.215
+     - 0.194
+     - 0.250
+     - 0.193
    * - ``array_power_line_off_mw``, tap array and detector
      - 0.00040
      - 0.00079
      - 0.00041
+     - 0.00031
    * - ``driver_power_line_off_mw``
      - 0.050
      - 0.039
      - 0.065
+     - 0.045
    * - ``tap_off_level_v``, highest tap
      - 2.1e-7
      - 2.2e-6
      - 3.1e-8
+     - 9.7e-10
 
 .. include:: results.rst
 
@@ -793,18 +802,24 @@ Before the trim search the loop bench runs the line alone (cml2cmos, divider, li
 and output gate, clocked with the ring's own levels and edges) in runs of 8 cycles, each started from better points,
 until the coil return, the replica's return and every receiver's gate hold their running points, and then for a few
 codes near the zero of the tank's phase. The trim search of the whole IP and the lock run's line start from those
-points. The search settled at codes 15, 7 and 27, so ``loop_trim_margin`` is 15, 7 and 4 codes, against the line
-run's own zero-phase codes of 14.56, 9.04 and 26.85 and the taps bench's settled codes of 15, 7 and 28. The line run
-took 4, 6 and 5 runs and 1.12, 1.49 and 0.93 CPU-minutes.
+points. In the loop bench runs of commit 0744067 the search settled at codes 15, 7, 27 and 24 at tt, slow, fast and
+cold, so ``loop_trim_margin`` is 15, 7, 4 and 7 codes, against the line run's own zero-phase codes of 14.57, 9.06,
+26.85 and 26.84. ``loop_detector_offset``, the distance between the two, is 0.43, 2.06, 0.15 and 2.84 codes, over 2 at
+slow and cold (Open items).
 
-The lock run then started 100.0, 100.2 and 100.0 ps from lock at its own 800 MHz point, and over its last five of ten
-reference cycles its largest error was 36.2, 56.0 and 34.4 ps, with no miscounted cycle, a pump charge of −6.6, −6.0
-and −7.1 fC against the starting error and an output of 799.72, 799.94 and 799.64 MHz. ``lock`` misses at slow. The
-model gives 29.6 ps at slow from the same start with no frequency offset, and the transistor loop there removes the
-error more slowly than the model from every start frequency tried. Three attempts are recorded in the design failure
-notes (Closed loop), and the row stands in ``signoff/pending``.
+The lock run restarts every node of the pump, filter and regulator at the 800 MHz point by its own slope against
+vctrl, from two warm-start operating points 2 mV apart, so that vreg starts where the regulator holds it. The first
+reference edge falls while ``cp_hold`` is still on, so the model's trajectory beside the run starts from the run's own
+error at the first edge that the pump acts on (``lock_model_error_ps``). The run started −99.3, −99.2, −99.1 and
+−100.1 ps from lock at the held edge and −105.7, −94.8, −114.9 and −106.9 ps at the first pumped edge. Over its last
+five of ten reference cycles its largest error was 36.3, 40.8, 34.3 and 15.1 ps, with no miscounted cycle, a pump
+charge of −6.6, −4.7, −7.1 and −4.8 fC against the starting error and an output of 799.65, 799.73, 799.62 and
+799.69 MHz. The model from the same pumped edges gives 33.7, 35.6, 31.2 and 16.8 ps. ``lock`` is met at every corner
+since the open band plates hold a DC path: before it the slow corner read 56.0 ps, because band 6 drifted about
+0.05 MHz a reference cycle (CI run of commit b03dd56). At slow the run still trails the model by about 5 ps, and a
+model with 0.85 of the loop gain follows the run within 1.5 ps rms (design failure notes, Lock run and the model).
 
-The line driver's supply draws 1.08 mW at tt in the lock run, over the stretch row's 1 mW. Before the lock run's line
+The line driver's supply draws 1.07 mW at tt in the lock run, over the stretch row's 1 mW. Before the lock run's line
 started from its running points it read 0.77 mW, the figure of a line still ringing up from its operating point with
 the coil return far from its running level. The taps bench, whose pulse-fed cml2cmos drives the driver harder, reads
 1.09 mW (CI run of commit b03dd56).
@@ -1092,82 +1107,93 @@ the 2 MHz loop.
 CPU time of CI
 ~~~~~~~~~~~~~~
 
-CI aims at 30 minutes and must stay within about 180 core-minutes, because it stops at 120 minutes and a machine may
-have only two cores. The CI run of commit b03dd56, in a clean clone with an empty HOME on an otherwise idle eight-core
-machine, took 27.0 minutes of wall time, and ``time`` around ``.ci/run`` gave 136.6 CPU-minutes (user 134.8, sys
-1.8). The CI run of commit 1c6343a took 27.6 minutes and 134.3 CPU-minutes. Since then the taps bench gained the
-receivers' 1.2 us wake-up run in its nominal run (9.8, 10.8 and 16.1 CPU-minutes at tt, slow and fast, against 7.65,
-9.61 and 10.02), and the loop bench its line-off operating point (0.04 to 0.05 CPU-minutes a corner).
+CI aims at 30 minutes and must stay within 150 core-minutes on this machine, because it stops at 120 minutes, a
+machine may have only two cores, and another machine of the same kind ran the same CI in twice the CPU time. With the
+fourth corner it does not: the benches alone came to about 185 CPU-minutes in the runs below, against 112.6 in the CI
+run of commit b03dd56 with three corners, and the whole CI of commit 0744067's tree was not yet run when this table
+was written. The cut is an open item.
 
-The model, loop and supply benches print their own CPU minutes (rusage of the script and its ngspice runs), and those
-figures are the CI run's. Sign-off prints none for deck benches or for the flow and logic benches, so those are
-``/usr/bin/time`` around ``signoff sim`` of the bench at one corner in the CI run's clone right after it, three
-corners at a time with one thread each and nothing else on the machine. They include sign-off's own work for the run,
-such as the tap array's extraction before the taps bench.
+The figures are ``/usr/bin/time`` around ``signoff sim`` of one bench at one corner, eight runs at a time on the
+eight-core machine with nothing else on it, so they read somewhat higher than on an idle machine (the loop bench at
+tt took 12.7 CPU-minutes in the CI run of commit b03dd56 with the same lock run). They include sign-off's own work
+for the run. The taps and detector figures are those of commit a76a981's runs, made beside other runs.
 
-.. list-table:: CPU minutes
+.. list-table:: CPU minutes (bench runs of commit 0744067, f54b932 for divider and gate, a76a981 for taps and detector)
    :header-rows: 1
 
    * - Bench
      - tt
      - slow
      - fast
+     - cold
      - total
-   * - ring
-     - 1.29
-     - 1.15
-     - 1.29
-     - 3.7
+   * - ring, tuning deck and band settling on the regulator, ring and buffer alone
+     - 2.94
+     - 2.39
+     - 3.79
+     - 3.21
+     - 12.3
    * - divider
-     - 0.24
-     - 0.24
-     - 0.24
-     - 0.7
+     - 0.27
+     - 0.31
+     - 0.29
+     - 0.29
+     - 1.2
    * - taps, nominal run with its wake-up run and 10 mismatch samples
-     - 10.72
-     - 9.81
-     - 16.09
-     - 36.6
+     - 13.7
+     - 13.8
+     - 11.9
+     - 12.4
+     - 51.8
    * - detector
-     - 0.18
-     - 0.19
-     - 0.19
-     - 0.6
+     - 0.24
+     - 0.26
+     - 0.28
+     - 0.24
+     - 1.0
    * - gate
-     - 0.78
-     - 0.74
-     - 0.75
-     - 2.3
+     - 1.19
+     - 1.14
+     - 1.22
+     - 1.19
+     - 4.7
    * - supply
-     - 4.87
-     - 4.33
-     - 5.37
-     - 14.6
+     - 6.72
+     - 6.36
+     - 7.60
+     - 6.92
+     - 27.6
    * - model, with the ring's noise check at slow
-     - 2.38
-     - 4.50
-     - 3.62
-     - 10.5
+     - 3.49
+     - 5.90
+     - 5.06
+     - 3.92
+     - 18.4
    * - loop
-     - 12.69
-     - 12.28
-     - 15.41
-     - 40.4
+     - 14.93
+     - 14.41
+     - 19.19
+     - 14.33
+     - 62.9
    * - logic (no corners)
-     - 0.8
+     - 1.67
      -
      -
-     - 0.8
+     -
+     - 1.7
    * - flow (no corners)
-     - 2.4
+     - 3.81
      -
      -
-     - 2.4
+     -
+     - 3.8
 
-The benches add up to 112.6. The rest of the 136.6 is the planted faults (the filter fault reruns the model bench at
-three corners), the tap array's own configuration with its DRC, LVS, extraction and array bench, the layout and
-extraction that CI builds first, the tests and the set-up. The lock run takes 5.6 to 6.0 of the loop bench's minutes
-at each corner.
+The benches add up to about 185. The planted filter fault reruns the model bench at all four corners (about 18 more),
+and the tap array's own configuration with its DRC, LVS, extraction and array bench took 6.0 CPU-minutes at four
+corners (commit 7cf4593). In the loop bench at tt the settling run took 1.43 CPU-minutes, the trim search 4.49 and the
+lock run 6.82 (its own print). The ring's open band plates cost every ring run time: their xhigh-poly resistors made a
+ring time point about a third dearer, and the high-poly ones that replaced them still add to the ring, model, supply
+and loop benches (design failure notes, Band settling).
 
 Planted faults
 --------------
@@ -1199,12 +1225,19 @@ Open items
 ----------
 
 Every row that is not met and every part that is not built stands in ``signoff/pending`` with its reason, and CI
-prints the list. ``lock`` misses at slow (56.0 ps against 50 ps) and ``detector_offset`` at fast (2.24 codes against
-2), each with three attempts recorded in the design failure notes. The tap array with the detector draws 7.00 mW running at tt against the plan's 2.5 mW: five resizes of the
-receivers at the same gate area lowered it to 3.0 to 4.7 mW but moved the detector's decision far from the zero-phase
-code at slow or stopped the taps, so the receivers keep their sizes. The detector's two paths are not matched by
-construction: the far receiver's delay grows as the line's swing falls, which the replica's fixed edge does not follow,
-and at corners of the range outside the signed three its offset exceeds 2 codes (see Detector over the range). The
-stretch row ``driver_power`` reads 1.08 mW at tt against 1 mW. Two findings of the runs at corners of the range are
-open too: the taps bench reads duty and skew while the receivers' own bias still settles, and at sf, −40 °C and
-1.71 V the tank's zero-phase code lies above the bank.
+prints the list. In the bench runs of commit 0744067 these binding rows miss: ``detector_offset`` at fast and cold
+(2.24 and 4.81 codes against 2) and ``loop_detector_offset`` at slow and cold (2.06 and 2.84 codes), because the
+detector's two paths are not matched by construction, which the sampled detector is to cure. ``skew_mismatch``
+misses at cold (11.0 ps against 8), where the receivers have the least overdrive. ``loop_bandwidth`` misses at cold
+(3.09 MHz against 2.5), because the ring's gain there is 2.47 GHz/V; a pump reference whose current falls in the cold
+met it at every corner, but only with a repaired pump that lost the lock run at tt and slow, and three attempts are
+recorded in the design failure notes. ``ripple_jitter`` has no figure at tt, where the supply bench's own settling
+check misses by under 0.1 ps, and at cold, where the regulator's standard pass device drops out at the ripple's
+trough; four regulator attempts are recorded. The pump's headroom repair (DR-53) was withdrawn for the same lock run,
+so the pump's sources still sit inside triode at tt and slow.
+
+The stretch rows ``array_power`` (7.00 mW at tt against 3.5), ``driver_power`` (1.07 mW against 1) and
+``jitter_every_corner`` at cold (16.4 ps against 12, mostly the regulator's noise through the cold ring's gain) miss.
+The line still parks high with ``line_en`` low, so the coil return must recover when the line wakes (DR-48), and the
+taps bench reads duty and skew while the receivers' own bias still settles. At sf, −40 °C and 1.71 V the tank's
+zero-phase code lies above the bank. CI at four corners takes more than its 150 CPU-minutes (CPU time of CI).

@@ -101,8 +101,12 @@ def table(runs):
         cells = [cell(figures.get((row["name"], corner), [])) if corner in corners else "" for corner in CORNERS]
         samples = f", {row['samples']} samples" if row.get("samples") else ""
         judged = [number for corner in corners for number in figures.get((row["name"], corner), [])]
-        lines.append((f"{row['name']} ({row.get('unit', '')}, {limit(row)}{samples})", *cells, status(row, judged),
-                      source))
+        verdict = status(row, judged)
+        missing = [corner for corner in corners if corner in CORNERS and not figures.get((row["name"], corner))]
+        if judged and missing:
+            cells = [cell if cell != "not built" else "no figure" for cell in cells]
+            verdict = f"{verdict}, no figure at {', '.join(missing)}"
+        lines.append((f"{row['name']} ({row.get('unit', '')}, {limit(row)}{samples})", *cells, verdict, source))
     return lines
 
 

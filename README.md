@@ -25,78 +25,83 @@ reference stops and reacquires when it returns.
 
 ## Results
 
-The figures come from the CI run of commit b03dd56: `.ci/run` in a clean clone with an empty HOME on an otherwise idle
-eight-core machine, ending SIGNOFF OPEN for `signoff/ostinato.toml` with every planted fault caught and every failed
-item on the pending list, and SIGNOFF PASS for `signoff/tap_array.toml`. The taps and loop benches simulate the
-extracted tap array, and every other block is simulated from its schematic. "Model bench" figures come from the
-phase-domain model fed by block runs on transistors at the corner, and the jitter is an estimate from simulated
-sensitivities and device noise. "Lock run" figures are the whole IP on transistors for ten reference cycles; the
-settling run has a behavioural ring and divider fitted at the corner. The flow's figures are the routed logic from the
-kit's stock OpenROAD flow. The datasheet gives the runs behind each figure, the jitter by source, the supply ripple,
-the layout, the CPU minutes of each bench and what is not built yet.
+The figures come from bench runs of commit 0744067 at each of the four signed corners (tt; slow, ss at 1.71 V and
+105 °C; fast, ff at 1.89 V and −40 °C; cold, ss at 1.71 V and −40 °C), one bench at one corner with `signoff sim`
+(divider and gate on commit f54b932, taps and detector on commit a76a981, with the same circuits), not from a whole
+sign-off run. The taps and loop benches simulate the extracted tap array, and every other block is simulated from its
+schematic. "Model bench" figures come from the phase-domain model fed by block runs on transistors at the corner, and
+the jitter is an estimate from simulated sensitivities and device noise. "Lock run" figures are the whole IP on
+transistors for ten reference cycles; the settling run has a behavioural ring and divider fitted at the corner. The
+flow's figures are the routed logic from the kit's stock OpenROAD flow. The datasheet gives the runs behind each
+figure, the jitter by source, the supply ripple, the layout, the CPU minutes of each bench and what is not built yet.
 
-| Row (unit, limit) | tt | slow | fast | Status | Bench and run |
-|---|---|---|---|---|---|
-| `tuning_low` (MHz, at most 640) | 253.1 | 203.3 | 327.2 | met | ring bench, transistors |
-| `tuning_high` (MHz, at least 960) | 1742 | 1370 | 2240 | met | ring bench, transistors |
-| `band_overlap` (%, at least 10) | 91.77 | 90 | 93.17 | met | ring bench, transistors |
-| `ring_gain` (GHz/V, no limit) | 2.377 | 1.832 | 3.12 | reported | ring bench, transistors |
-| `loop_bandwidth` (MHz, 1.5 to 2.5) | 2.088 | 1.889 | 2.295 | met | model bench, model from block runs |
-| `phase_margin` (deg, at least 55) | 60.59 | 61.12 | 59.65 | met | model bench, model from block runs |
-| `lock_time` (us, at most 30) | 12.96 | 13.02 | 12.99 | met | model bench, logic harness on the model's plant |
-| `jitter` (ps, at most 12) |  | 5.855 |  | met | model bench, estimate from simulated device noise |
-| `jitter_every_corner` (ps, at most 12) | 4.94 | 5.855 | 4.137 | met, stretch | model bench, estimate from simulated device noise |
-| `ring_noise_check` (dB, at most 2) |  | 0.72 |  | met | model bench, seeded ring transient and threshold runs against the estimate |
-| `skew` (ps, at most 8) | 0.7452 | 1.012 | 0.4597 | met | loop bench, lock run on transistors, extracted tap array |
-| `skew_stretch` (ps, at most 4) | 0.7452 | 1.012 | 0.4597 | met, stretch | loop bench, lock run on transistors, extracted tap array |
-| `duty` (%, 47 to 53, 10 samples) | 49.65 to 50.31 | 48.95 to 50.07 | 49.41 to 49.84 | met | taps bench, transistors, extracted tap array |
-| `skew_mismatch` (ps, at most 8, 10 samples) | 1.876 to 4.542 | 3.139 to 7.306 | 1.196 to 3.081 | met | taps bench, transistors, extracted tap array |
-| `line_resonance` (MHz, no limit) | 794.1 | 778 | 822.5 | reported | taps bench, transistors, extracted tap array |
-| `line_trim_code` (code, no limit) | 15 | 7 | 28 | reported | taps bench, transistors, extracted tap array |
-| `trim_margin` (codes, at least 2) | 15 | 7 | 3 | met | taps bench, transistors, extracted tap array |
-| `detector_offset` (codes, at most 2) | 0.5352 | 1.713 | 2.237 | missed | taps bench, transistors, extracted tap array |
-| `ripple_jitter` (ps, at most 6) | 1.707 | 3.076 | 1.727 | met | supply bench, transistors |
-| `gate_pulse` (%, at least 40) | 46.86 | 45.74 | 46.75 | met | gate bench, transistors |
-| `power_analog` (mW, at most 20) | 12.36 |  |  | met | loop bench, lock run on transistors, extracted tap array |
-| `power_line_off` (mW, at most 20) | 4.333 |  |  | met | loop bench, line-off operating point with the lock run's vdd pin, extracted tap array |
-| `array_line_off` (mW, at most 0.1) | 0.0004013 |  |  | met | loop bench, line-off operating point, extracted tap array |
-| `taps_line_off` (V, at most 0.1) | 2.132e-07 | 2.211e-06 | 3.12e-08 | met | loop bench, line-off operating point, extracted tap array |
-| `power_logic` (mW, at most 20) | 1.74 |  |  | met, stretch | flow, routed logic |
-| `driver_power` (mW, at most 1) | 1.076 |  |  | missed, stretch | loop bench, lock run on transistors, extracted tap array |
-| `spur` (dBc, at most -40) | -56.56 | -60.22 | -54.14 | met, stretch | loop bench, lock run on transistors, extracted tap array |
-| `lock_typical` (ps, at most 50) | 36.23 |  |  | met | loop bench, lock run on transistors, extracted tap array |
-| `lock` (ps, at most 50) | 36.23 | 56 | 34.43 | missed | loop bench, lock run on transistors, extracted tap array |
-| `lock_count` (cycles, at most 0) | 0 | 0 | 0 | met | loop bench, lock run on transistors, extracted tap array |
-| `lock_correction` (sign, at least 1) | 1 | 1 | 1 | met | loop bench, lock run on transistors, extracted tap array |
-| `loop_trim_margin` (codes, at least 2) | 15 | 7 | 4 | met | loop bench, lock run on transistors, extracted tap array |
-| `settling` (ps, at most 50) | 10.41 | 10.9 | 8.177 | met | loop bench, settling run (behavioural ring and divider) |
-| `model_agreement` (%, at most 20) | 4.281 | 5.702 | 1.506 | met | loop bench, settling run against the model |
-| `logic_bench` (checks, at most 0) | 0 |  |  | met | logic bench, RTL in Icarus |
-| `logic_checks` (checks, at least 1) | 28 |  |  | met | logic bench, RTL in Icarus |
-| `logic_reset` (outputs, at most 0) | 0 |  |  | met | logic bench, RTL in Icarus |
-| `setup_slow` (ns, at least 0) | 2.758 |  |  | met | flow, routed logic |
-| `hold_slow` (ns, at least 0) | 0.3768 |  |  | met | flow, routed logic |
-| `setup_fast` (ns, at least 0) | 4.274 |  |  | met | flow, routed logic |
-| `hold_fast` (ns, at least 0) | 0.1654 |  |  | met | flow, routed logic |
-| `route_violations` (markers, at most 0) | 0 |  |  | met | flow, routed logic |
-| `preset_slowest` (MHz, at most 800) | 550.1 | 415.3 | 737 | met | ring bench, transistors |
-| `preset_fastest` (MHz, at least 800) | 1158 | 920.7 | 1466 | met | ring bench, transistors |
-| `divider_count` (cycles, at most 0) | 0 | 0 | 0 | met | divider bench, transistors |
-| `detector_sense` (sign, at least 1) | 1 | 1 | 1 | met | detector bench, transistors |
+| Row (unit, limit) | tt | slow | fast | cold | Status | Bench and run |
+|---|---|---|---|---|---|---|
+| `tuning_low` (MHz, at most 640) | 253.2 | 203.3 | 327.3 | 128.6 | met | ring bench, transistors |
+| `tuning_high` (MHz, at least 960) | 1726 | 1353 | 2225 | 1615 | met | ring bench, transistors |
+| `band_overlap` (%, at least 10) | 92.26 | 90.67 | 93.57 | 95.91 | met | ring bench, transistors |
+| `band_settling` (%, at most 0.05) | 0.001978 | 0.005504 | 0.001546 | 0.008379 | met | ring bench, transistors |
+| `ring_gain` (GHz/V, no limit) | 2.373 | 1.807 | 3.162 | 2.51 | reported | ring bench, transistors |
+| `loop_bandwidth` (MHz, 1.5 to 2.5) | 2.086 | 1.875 | 2.29 | 3.086 | missed | model bench, model from block runs |
+| `phase_margin` (deg, at least 55) | 60.6 | 61.12 | 59.64 | 60.67 | met | model bench, model from block runs |
+| `lock_time` (us, at most 30) | 12.97 | 13.07 | 13.04 | 13.07 | met | model bench, logic harness on the model's plant |
+| `jitter` (ps, at most 12) |  | 5.846 |  |  | met | model bench, estimate from simulated device noise |
+| `jitter_every_corner` (ps, at most 12) | 4.942 | 5.846 | 4.133 | 16.44 | missed, stretch | model bench, estimate from simulated device noise |
+| `ring_noise_check` (dB, at most 2) |  | 0.6179 |  |  | met | model bench, seeded ring transient and threshold runs against the estimate |
+| `skew` (ps, at most 8) | 0.7456 | 1.013 | 0.4564 | 0.421 | met | loop bench, lock run on transistors, extracted tap array |
+| `skew_stretch` (ps, at most 4) | 0.7456 | 1.013 | 0.4564 | 0.421 | met, stretch | loop bench, lock run on transistors, extracted tap array |
+| `duty` (%, 47 to 53, 10 samples) | 49.65 to 50.31 | 48.95 to 50.07 | 49.41 to 49.84 | 49.31 to 50.55 | met | taps bench, transistors, extracted tap array |
+| `skew_mismatch` (ps, at most 8, 10 samples) | 1.876 to 4.542 | 3.139 to 7.306 | 1.196 to 3.081 | 4.824 to 11.01 | missed | taps bench, transistors, extracted tap array |
+| `line_resonance` (MHz, no limit) | 794.1 | 778 | 822.5 | 833.3 | reported | taps bench, transistors, extracted tap array |
+| `line_trim_code` (code, no limit) | 15 | 7 | 28 | 25 | reported | taps bench, transistors, extracted tap array |
+| `trim_margin` (codes, at least 2) | 15 | 7 | 3 | 6 | met | taps bench, transistors, extracted tap array |
+| `detector_offset` (codes, at most 2) | 0.5352 | 1.713 | 2.237 | 4.811 | missed | taps bench, transistors, extracted tap array |
+| `ripple_jitter` (ps, at most 6) | no figure | 3.09 | 1.711 | no figure | met, no figure at tt, cold | supply bench, transistors |
+| `gate_pulse` (%, at least 40) | 46.86 | 45.74 | 46.75 | 44.82 | met | gate bench, transistors |
+| `power_analog` (mW, at most 20) | 12.38 |  |  |  | met | loop bench, lock run on transistors, extracted tap array |
+| `power_line_off` (mW, at most 20) | 4.575 |  |  |  | met | loop bench, line-off operating point with the lock run's vdd pin, extracted tap array |
+| `array_line_off` (mW, at most 0.1) | 0.0004013 |  |  |  | met | loop bench, line-off operating point, extracted tap array |
+| `taps_line_off` (V, at most 0.1) | 2.132e-07 | 2.211e-06 | 3.12e-08 | 9.679e-10 | met | loop bench, line-off operating point, extracted tap array |
+| `power_logic` (mW, at most 20) | 1.8 |  |  |  | met, stretch | flow, routed logic |
+| `driver_power` (mW, at most 1) | 1.074 |  |  |  | missed, stretch | loop bench, lock run on transistors, extracted tap array |
+| `array_power` (mW, at most 3.5) | 6.998 |  |  |  | missed, stretch | loop bench, lock run on transistors, extracted tap array |
+| `spur` (dBc, at most -40) | -56.93 | -64.12 | -54.26 | -78.25 | met, stretch | loop bench, lock run on transistors, extracted tap array |
+| `lock_typical` (ps, at most 50) | 36.32 |  |  |  | met | loop bench, lock run on transistors, extracted tap array |
+| `lock` (ps, at most 50) | 36.32 | 40.76 | 34.32 | 15.14 | met | loop bench, lock run on transistors, extracted tap array |
+| `lock_count` (cycles, at most 0) | 0 | 0 | 0 | 0 | met | loop bench, lock run on transistors, extracted tap array |
+| `lock_correction` (sign, at least 1) | 1 | 1 | 1 | 1 | met | loop bench, lock run on transistors, extracted tap array |
+| `loop_trim_margin` (codes, at least 2) | 15 | 7 | 4 | 7 | met | loop bench, lock run on transistors, extracted tap array |
+| `loop_detector_offset` (codes, at most 2) | 0.4321 | 2.061 | 0.1457 | 2.837 | missed | loop bench, lock run on transistors, extracted tap array |
+| `settling` (ps, at most 50) | 10.24 | 12.91 | 8.12 | 17.51 | met | loop bench, settling run (behavioural ring and divider) |
+| `model_agreement` (%, at most 20) | 4.27 | 7.043 | 1.819 | 3.876 | met | loop bench, settling run against the model |
+| `logic_bench` (checks, at most 0) | 0 |  |  |  | met | logic bench, RTL in Icarus |
+| `logic_checks` (checks, at least 1) | 38 |  |  |  | met | logic bench, RTL in Icarus |
+| `logic_reset` (outputs, at most 0) | 0 |  |  |  | met | logic bench, RTL in Icarus |
+| `setup_slow` (ns, at least 0) | 2.307 |  |  |  | met | flow, routed logic |
+| `hold_slow` (ns, at least 0) | 0.348 |  |  |  | met | flow, routed logic |
+| `setup_fast` (ns, at least 0) | 4.281 |  |  |  | met | flow, routed logic |
+| `hold_fast` (ns, at least 0) | 0.1557 |  |  |  | met | flow, routed logic |
+| `route_violations` (markers, at most 0) | 0 |  |  |  | met | flow, routed logic |
+| `preset_slowest` (MHz, at most 800) | 550.1 | 415.3 | 736.9 | 427.3 | met | ring bench, transistors |
+| `preset_fastest` (MHz, at least 800) | 1147 | 910 | 1458 | 962.9 | met | ring bench, transistors |
+| `divider_count` (cycles, at most 0) | 0 | 0 | 0 | 0 | met | divider bench, transistors |
+| `detector_sense` (sign, at least 1) | 1 | 1 | 1 | 1 | met | detector bench, transistors |
 
-The whole IP's power at tt, the goal `power_total_mw`, is 12.36 mW of analog blocks in lock (the IP's own supply pins,
-with the bench's tap clock buffers and core clock buffer on a supply of their own) and 1.74 mW of routed logic,
-14.10 mW against 20. With the line off, from reset to the end of acquire and in holdover, the IP draws 4.33 mW, the tap
-array and detector 0.4 to 0.8 uW, and every tap rests below 3 uV. Rows not yet met, and parts not yet built, are listed with
-their reasons in `signoff/pending`: `lock` misses at slow (56.0 ps against 50 ps) and `detector_offset` at fast
-(2.24 codes against 2), each with three attempts recorded in the design failure notes. The receivers still draw
-7.00 mW running against the plan's 2.5 mW, and the detector's balance is not matched by construction over the range.
-The stretch row `driver_power` reads 1.08 mW at tt against 1 mW.
+The whole IP's power at tt, the goal `power_total_mw`, is 12.38 mW of analog blocks in lock (the IP's own supply pins,
+with the bench's tap clock buffers and core clock buffer on a supply of their own) and 1.80 mW of routed logic,
+14.18 mW against 20. With the line off, from reset until the first trim and in any later band search, the IP draws
+4.57 mW with the pump's preset driver, the tap array and detector 0.3 to 0.8 uW, and every tap rests below 3 uV. Rows
+not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`: `detector_offset` at fast
+and cold, `loop_detector_offset` at slow and cold and `skew_mismatch` at cold wait for the sampled detector and the
+receivers that hold at the cold corner; `loop_bandwidth` misses at cold (3.09 MHz) and `ripple_jitter` has no figure
+at tt and cold, each with three or more attempts recorded in the design failure notes. `lock` is met at every corner
+since the ring's open band plates were given a DC path.
 
 The tap array is drawn (`layout/tap_array.tcl`, 1969.6 by 67.1 um) with the receivers' enable, and passes DRC and LVS
-in `signoff/tap_array.toml`, which ended SIGNOFF PASS in the same CI run. Its own row, `trim_margin` on the extracted
-array alone (array bench), is 14.7, 7.7 and 4.7 codes at tt, slow and fast (at least 2). The whole CI took 27.0
-minutes on eight cores and 136.6 CPU-minutes (user 134.8, sys 1.8), within the 180 that it must stay under.
+in `signoff/tap_array.toml` (SIGNOFF PASS on commit 7cf4593 at four corners; the array is unchanged since). Its own
+row, `trim_margin` on the extracted array alone (array bench), is 14.7, 7.7, 4.7 and 3.8 codes at tt, slow, fast and
+cold (at least 2). With the fourth corner the benches take about 185 CPU-minutes, over the 150 that CI must stay
+under, which stands in `signoff/pending`.
 
 ![Tuning curves](doc/tuning.png) ![Settling run](doc/lock.png) ![Phase noise by source](doc/phase_noise.png)
 
@@ -123,7 +128,7 @@ extract` writes the extracted netlist that the taps, loop and model benches and 
 transistors for 2 us from the preset at one corner (40 to 60 CPU-minutes), a longer sweep that CI does not run; its
 last results are in the datasheet. `make ring-noise CORNER=slow` runs the ring alone for 10,000 seeded cycles and reads
 its phase noise at 1 MHz against the model bench's estimate (about 29 CPU-minutes). `make range BENCH=taps
-CORNER=ss_cold_low` runs one bench at a corner of the specification's range outside the signed three, from
+CORNER=ss_cold_low` runs one bench at a corner of the specification's range outside the signed four, from
 `bench/range.toml`, and `make range-sweep` runs the taps bench with its mismatch samples at every corner of that file
 and tabulates detector offset, duty and skew in `build/range-sweep/table.md` (about 10 CPU-minutes a corner). `signoff
 sim bench/line_off.toml lineoff --corner C` runs the loop bench's line-off operating point alone, and `signoff sim
@@ -136,7 +141,7 @@ results from a sign-off run, and `python3 doc/plots.py build/signoff/ostinato "C
 The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Magic, netgen, KLayout with its Python (`$PYTHON_EXE`, for
 the layout plot), Icarus Verilog, Verilator, Yosys with `read_slang`, OpenROAD with the OpenROAD flow scripts under
 `$FLOW_HOME` (platform `sky130hd`), and `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/ostinato.toml` runs
-every bench at the typical, slow and fast corners and judges each figure against the locked limits in
+every bench at the typical, slow, fast and cold corners and judges each figure against the locked limits in
 `signoff/ostinato.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, `signoff/pending`, which CI prints. The Python packages are NumPy,
 SciPy, Matplotlib, pytest and cocotb, at the versions in the Makefile.
