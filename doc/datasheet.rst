@@ -1109,9 +1109,10 @@ CPU time of CI
 
 CI aims at 30 minutes and must stay within 150 core-minutes on this machine, because it stops at 120 minutes, a
 machine may have only two cores, and another machine of the same kind ran the same CI in twice the CPU time. With the
-fourth corner it does not: the benches alone came to about 185 CPU-minutes in the runs below, against 112.6 in the CI
-run of commit b03dd56 with three corners, and the whole CI of commit 0744067's tree was not yet run when this table
-was written. The cut is an open item.
+fourth corner it does not: the CI run of commit f1ffe4c (``.ci/run`` in a clean clone with ``../shared`` beside it,
+an empty HOME and nothing else on the eight-core machine) took 33.3 minutes of wall time and 188.0 CPU-minutes (user
+185.8, sys 2.2), against 136.6 in the CI run of commit b03dd56 with three corners. Its longest run, the loop bench at
+fast, took 16.5 minutes against its 60-minute time-out. The cut is an open item.
 
 The figures are ``/usr/bin/time`` around ``signoff sim`` of one bench at one corner, eight runs at a time on the
 eight-core machine with nothing else on it, so they read somewhat higher than on an idle machine (the loop bench at

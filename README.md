@@ -100,8 +100,10 @@ since the ring's open band plates were given a DC path.
 The tap array is drawn (`layout/tap_array.tcl`, 1969.6 by 67.1 um) with the receivers' enable, and passes DRC and LVS
 in `signoff/tap_array.toml` (SIGNOFF PASS on commit 7cf4593 at four corners; the array is unchanged since). Its own
 row, `trim_margin` on the extracted array alone (array bench), is 14.7, 7.7, 4.7 and 3.8 codes at tt, slow, fast and
-cold (at least 2). With the fourth corner the benches take about 185 CPU-minutes, over the 150 that CI must stay
-under, which stands in `signoff/pending`.
+cold (at least 2). With the fourth corner the CI run of commit f1ffe4c (clean clone, empty HOME, idle eight-core
+machine) took 33.3 minutes and 188.0 CPU-minutes, over the 150 that CI must stay under, which stands in
+`signoff/pending`. It ended SIGNOFF OPEN for `signoff/ostinato.toml`, with its three planted faults caught and every
+failed item on the pending list, and SIGNOFF PASS for `signoff/tap_array.toml`, and its 612 tests passed.
 
 ![Tuning curves](doc/tuning.png) ![Settling run](doc/lock.png) ![Phase noise by source](doc/phase_noise.png)
 
