@@ -212,8 +212,8 @@ class Recovery:
         wanted = {(cycle, sign) for cycle in range(self.cycles) for sign in (1, -1)}
         if set(self.shares) != wanted:
             raise LoopError(f"the recovery gives shares for {sorted(self.shares)}, not for both signs of every cycle")
-        # A share may be negative: the pump's first pulse after the release carries a charge of its own, about 10 fC
-        # at cold, which can outweigh a 1 ns error of one sign. A share past SHARE_LIMIT is no pump's.
+        # a share may be negative, because the pump's first pulse after the release can carry a charge of its own
+        # that outweighs a 1 ns error of one sign; a share past SHARE_LIMIT is no pump's
         if not all(math.isfinite(share) and abs(share) < SHARE_LIMIT for share in self.shares.values()):
             raise LoopError(f"the recovery's shares {sorted(self.shares.values())} are not all finite and within "
                             f"{SHARE_LIMIT:g} of zero")
