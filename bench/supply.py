@@ -333,8 +333,7 @@ def ripple_run(env, folder, figures):
     gain = runs.ring_gain(figures, band, vreg)
     minutes = {}
 
-    guess, _, warm, slopes, minutes["warm"] = runs.warm_start(dict(env, vdd=vdd + RIPPLE_V), folder, figures, band,
-                                                              slopes=True)
+    guess, _, warm, slopes, minutes["warm"] = runs.warm_start(dict(env, vdd=vdd + RIPPLE_V), folder, figures, band)
     outp, outn = runs.ring_outputs(env)
     ic_lines = warm + [f".ic v({outp})={vreg:.6f} v({outn})=0"]
     _, minutes["start"] = runs.ngspice(folder, "start", supply_deck(

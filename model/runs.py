@@ -490,9 +490,9 @@ def settle_figures(folder, vdd, released, hertz):
 
 # whole-IP runs under cp_hold
 
-def warm_start(env, folder, figures, band, slopes=False):
+def warm_start(env, folder, figures, band):
     """Regulator, pump and filter voltages at the vctrl that gives 800 MHz by the figures, with the ring's load, and
-    when asked a second point 2 mV higher that gives each loop node's slope against vctrl.
+    a second point 2 mV higher that gives each loop node's slope against vctrl.
 
     The whole IP has no usable operating point of its own, because the ring then sits at its metastable point and the
     regulator settles for that load, after which it takes over 60 ns to recover from the ring's start.
@@ -510,12 +510,10 @@ def warm_start(env, folder, figures, band, slopes=False):
     control = [".control", "set num_threads=1", f"let vctrl_800 = {guess:.6f}"]
     for _ in range(WARM_ITERATIONS):
         control += ["op", f"let vctrl_800 = vctrl_800 + {vreg_800:.6f} - v(vreg)", "alter vvctrl dc = $&vctrl_800"]
-    control += ["op", "echo warm_vctrl $&vctrl_800 $&v(vreg)", "set filetype=binary", "write warm.raw"]
-    if slopes:
-        control += [f"let vctrl_moved = vctrl_800 + {SLOPE_STEP:.4g}", "alter vvctrl dc = $&vctrl_moved", "op",
-                    "write warm_moved.raw"]
-    control.append(".endc")
-    raws = ("warm.raw", "warm_moved.raw") if slopes else ("warm.raw", "warm.raw")
+    control += ["op", "echo warm_vctrl $&vctrl_800 $&v(vreg)", "set filetype=binary", "write warm.raw",
+                f"let vctrl_moved = vctrl_800 + {SLOPE_STEP:.4g}", "alter vvctrl dc = $&vctrl_moved", "op",
+                "write warm_moved.raw", ".endc"]
+    raws = ("warm.raw", "warm_moved.raw")
     log, minutes = ngspice(folder, "warm", "\n".join(lines + control + [".end", ""]))
     (names, values), (moved_names, moved) = [measure.read_raw(Path(folder) / raw) for raw in raws]
 
@@ -536,13 +534,11 @@ def warm_start(env, folder, figures, band, slopes=False):
     # judged on the written point, which the restart uses: once an echo of the last op read 42 mV below it at tt
     if abs(nodes.get("xdut.vreg", np.inf) - vreg_800) > WARM_TOLERANCE:
         raise RunError(f"the warm start left vreg at {nodes.get('xdut.vreg', np.nan):.4f} V, not {vreg_800:.4f} V")
-    found_slopes = vctrl_slopes(nodes, shifted) if slopes else None
+    found_slopes = vctrl_slopes(nodes, shifted)
     nodes["xdut.pump_out"] = nodes["xdut.vctrl"]
     items = [f"v({node})={value:.9e}" for node, value in nodes.items()]
     ic_lines = [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
-    if slopes:
-        return nodes["xdut.vctrl"], nodes["xdut.vreg"], ic_lines, found_slopes, minutes
-    return nodes["xdut.vctrl"], nodes["xdut.vreg"], ic_lines, minutes
+    return nodes["xdut.vctrl"], nodes["xdut.vreg"], ic_lines, found_slopes, minutes
 
 
 def loop_nodes(env, names, values):
@@ -1015,7 +1011,7 @@ def trim_search(env, folder, figures):
     target = target_hz(figures)
     cycle = need(figures, "reference", "divide") / target
 
-    guess, vreg, warm, slopes, warm_minutes = warm_start(env, folder, figures, band, slopes=True)
+    guess, vreg, warm, slopes, warm_minutes = warm_start(env, folder, figures, band)
     measured, feedback, frequency_minutes = frequency_run(env, folder, figures, band, warm, vreg)
     gain = ring_gain(figures, band, vreg_at(figures, band, target))
     vctrl = guess + (target - measured) / gain
