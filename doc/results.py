@@ -25,6 +25,7 @@ SOURCES = {
     "logic": "logic bench, RTL in Icarus",
     "flow": "flow, routed logic",
     "supply": "supply bench, transistors",
+    "pump": "pump bench, transistors",
 }
 ROW_SOURCES = {"settling": "loop bench, settling run (behavioural ring and divider)",
                "model_agreement": "loop bench, settling run against the model",
