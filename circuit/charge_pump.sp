@@ -88,7 +88,7 @@ xdnbuf2p dn_input dnb_input vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 a
 xdnbuf2n dn_input dnb_input vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 * switch drive
-* Each switch gate is two stages from the pfd, so the pair changes over at one instant. The up switch to vctrl and the
+* Each switch gate is two stages from its input buffer, so the pair changes over at one instant. The up switch to vctrl and the
 * down dump switch follow two inverters, the other two a pass gate and an inverter, since all four are pfets and dn
 * is high when active. Hold steers both currents into dump in the last stage, a nand for each vctrl switch and a nor
 * for each dump switch. No switch is in series with vctrl, so with the pfd idle the release moves no switch gate and
@@ -128,7 +128,7 @@ xmdin dump_mir vctrl dump_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 m=16 mult
 xmdfb dump dump dump_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmdin
 xmdm dump_mir dump_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, the standard pfet needs about 1 v at ss and puts xmdin in triode
 xmdo dump dump_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmdm
-xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, the follower's only pole, 11 to 19 MHz without peaking
+xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, the follower's only pole
 
 * preset reference
 * The level is 1.35 vgs of a weakly inverted nfet plus the drop of half the beta multiplier's current in xrk. At slow

@@ -452,9 +452,10 @@ and stand in ``signoff/pending``.
      - moderate
      - Every current source at least 50 mV into saturation and every switch with overdrive on both its devices at
        every corner.
-     - Not built. A repaired pump with its bench met the margins at tt, fast and cold (25.4 mV of source margin at
-       slow at vctrl 1.30 V), but the lock run on transistors then missed at tt and slow, so the third cut's pump
-       stands and the item is in ``signoff/pending`` (design failure notes, Pump's hold release).
+     - The pump bench's least source margin and least switch overdrive at every corner, held by the project's rows
+       ``pump_saturation`` and ``pump_switch_overdrive``. The first repair was withdrawn because its release of
+       ``cp_hold`` put its own charge on the filter, and hold now acts in the switch drive (design failure notes,
+       Charge pump's hold release).
    * - DR-54
      - The detector bench tests only ±300 ps, the logic bench's plant came from an older detector, three trim cases
        expect the reset code, the reset test samples two instants, and the taps bench's samples start the coil return
