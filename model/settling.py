@@ -19,7 +19,7 @@ import spice  # noqa: E402
 
 # regulator and pump nodes beside vctrl and vreg, and the pump's current through its own probe
 REGULATOR_NODES = ("drive", "lead", "gate", "folda", "foldb", "tail")
-PUMP_NODES = ("up_node", "up_mid", "dn_node", "dn_mid", "dump", "psrc1", "nsrc1", "up_on_b", "dn_on")
+PUMP_NODES = ("up_node", "dn_node", "dump", "psrc1", "nsrc1", "up_on_b", "up_on", "dn_on_b", "dn_on")
 TRACE_STEP = 0.25e-9
 TRACE_CYCLES = 12
 
