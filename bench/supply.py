@@ -48,6 +48,13 @@ PERIODS_PER_RIPPLE = 100
 # twice this is the drift across the window, 5% of the row's 6 ps
 SETTLED_PS = 0.15
 
+# regulator alone under the ripple
+PERIODIC_STEP = 1e-9
+PERIODIC_CYCLES = 3
+# a node whose crest moves by more than this share of its last move in the next cycle is too slow to extrapolate
+PERIODIC_RATIO = 0.5
+PERIODIC_SETTLED_V = 1e-6
+
 
 class SupplyError(RuntimeError):
     pass
@@ -191,6 +198,78 @@ def lifted(ic_lines, offsets):
     return [re.sub(r"v\(([^)]+)\)=(\S+)", lift, line) for line in ic_lines]
 
 
+def placed(ic_lines, values):
+    """.ic lines with each named node set to its value."""
+    def place(match):
+        return f"v({match[1]})={values[match[1]]:.9e}" if match[1] in values else match[0]
+    return [re.sub(r"v\(([^)]+)\)=(\S+)", place, line) for line in ic_lines]
+
+
+# periodic start
+
+def extrapolated(samples, ratio=PERIODIC_RATIO, settled=PERIODIC_SETTLED_V):
+    """Limit of a node's samples one ripple period apart, taken as a geometric approach to the periodic value."""
+    samples = np.asarray(samples, float)
+    if samples.size < 3 or not np.all(np.isfinite(samples)):
+        raise measure.MeasureError("a periodic value needs three finite samples a ripple period apart")
+    earlier, last = samples[-2] - samples[-3], samples[-1] - samples[-2]
+    if abs(last) < settled:
+        return float(samples[-1])
+    shrink = last / earlier if earlier else math.inf
+    if shrink <= 0:
+        return float(samples[-1])
+    if shrink >= ratio:
+        raise measure.MeasureError(f"a node moved by {1e3 * last:.4g} mV in its last ripple cycle, {shrink:.2f} of "
+                                   f"the cycle before, so it is too slow to extrapolate")
+    return float(samples[-1] + last * shrink / (1 - shrink))
+
+
+def periodic_values(names, values, prefix, period):
+    """Value at the ripple's crest in the periodic steady state of every node under prefix, from the crests of a run
+    that starts at one, by the node name it has in the whole IP's runs."""
+    if not names or names[0] != "time":
+        raise measure.MeasureError("the regulator's ripple run has no time axis")
+    time = values[:, 0]
+    crests = np.arange(1, PERIODIC_CYCLES + 1) * period
+    if time[-1] < crests[-1] * (1 - 1e-9):
+        raise measure.MeasureError(f"the regulator's ripple run ends at {time[-1]:.4g} s, short of "
+                                   f"{PERIODIC_CYCLES} ripple cycles")
+    found = {}
+    for index, name in enumerate(names):
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if node and "#" not in node[1] and node[1].startswith(prefix):
+            try:
+                found[f"xdut.{node[1]}"] = extrapolated(np.interp(crests, time, values[:, index]))
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"{node[1]}: {error}") from None
+    if not found:
+        raise measure.MeasureError(f"the regulator's ripple run holds no node under {prefix}")
+    return found
+
+
+def periodic_deck(env, figures, band, vctrl):
+    """The regulator alone under the ripple from its crest, with the ring's current table as its load and vctrl held."""
+    axis, _, current = runs.ring_table(figures, band)
+    load = runs.table_pwl(np.concatenate(([0.0], axis)), np.concatenate(([0.0], current)), -10, 10)
+    stop = PERIODIC_CYCLES / RIPPLE_HZ
+    lines = ["* supply bench: regulator alone under supply ripple", f'.include "{env["header"]}"',
+             f'.include "{env["netlist"]}"', runs.SOLVER]
+    lines += source(env["vdd"], True) + [env["core"]["lines"]["regulator"], *runs.wires(env, "vctrl", "vreg"),
+                                         f"bring vreg 0 i = pwl(v(vreg), {load})", f"vvctrl vctrl 0 {vctrl:.9e}"]
+    control = [".control", "set num_threads=1", f"tran {PERIODIC_STEP:.4e} {stop:.9e} 0 {PERIODIC_STEP:.4e}",
+               "set filetype=binary", "write periodic.raw", "rusage all", ".endc"]
+    return "\n".join(lines + control + [".end", ""])
+
+
+def periodic_start(env, folder, figures, band, vctrl):
+    """The regulator's own nodes at the ripple's crest in its periodic steady state, and the run's CPU minutes."""
+    _, minutes = runs.ngspice(folder, "periodic", periodic_deck(env, figures, band, vctrl))
+    names, values = measure.read_raw(Path(folder) / "periodic.raw")
+    (Path(folder) / "periodic.raw").unlink()
+    instance = env["core"]["instances"]["regulator"]
+    return periodic_values(names, values, f"{instance}.", 1 / RIPPLE_HZ), minutes
+
+
 # circuit
 
 def supply_top(env, folder, blocks_=BLOCKS):
@@ -318,8 +397,8 @@ def ripple_run(env, folder, figures):
 
     A start-up run at 50 steps a cycle brings the ring up, and the short run restarts from its last point at the final
     step, without ripple, to measure the clock with the regulator settled on the running ring. The ripple run restarts
-    from the short run's last point with vctrl moved to 800 MHz by the tables' gain, settles, and then runs until the
-    clock's edges span a whole ripple cycle.
+    from the short run's last point with vctrl moved to 800 MHz by the tables' gain and the regulator's own nodes at
+    their periodic values, settles, and then runs until the clock's edges span a whole ripple cycle.
     """
     folder = Path(folder)
     env = runs.prepare(env, folder)
@@ -358,6 +437,16 @@ def ripple_run(env, folder, figures):
     # settling span
     ic_lines, _ = runs.restart(env, folder / "short.raw", vctrl - guess, slopes=slopes)
     (folder / "short.raw").unlink()
+
+    # The follower bias filter relaxes over about 470 ns, longer than the still runs, and under ripple its crest sits
+    # about 7 mV below its still level at tt. The regulator's own nodes therefore start at their periodic values from
+    # the regulator alone under the same ripple.
+    periodic, minutes["periodic"] = periodic_start(env, folder, figures, band, vctrl)
+    missing = [node for node in re.findall(r"v\(([^)]+)\)=", " ".join(ic_lines))
+               if node.startswith(f"xdut.{env['core']['instances']['regulator']}.") and node not in periodic]
+    if missing:
+        raise SupplyError(f"the regulator's ripple run gives no periodic value for {missing[:3]}")
+    ic_lines = placed(ic_lines, periodic)
     stop = SETTLE_SPAN + 1 / RIPPLE_HZ + 3 / target
     _, minutes["ripple"] = runs.ngspice(folder, "ripple", supply_deck(
         env, "supply bench: clock under supply ripple", band, True, ic_lines, ripple_control(figures, stop)))

@@ -281,6 +281,84 @@ def test_cut_top_needs_every_block(tmp_path):
         supply.supply_top({"top": str(tmp_path / "top.sp")}, tmp_path, ("regulator", "ring"))
 
 
+# periodic start
+
+def test_a_geometric_approach_gives_its_limit():
+    samples = 0.5112 + 0.0068 * 0.12 ** np.arange(1, 4)
+    assert supply.extrapolated(samples) == pytest.approx(0.5112, abs=1e-9)
+
+
+def test_a_settled_node_keeps_its_last_sample():
+    assert supply.extrapolated([0.6474, 0.6474, 0.6474 + 2e-7]) == pytest.approx(0.6474 + 2e-7, abs=1e-12)
+
+
+def test_a_node_that_swings_back_keeps_its_last_sample():
+    assert supply.extrapolated([0.61, 0.612, 0.611]) == pytest.approx(0.611)
+
+
+@pytest.mark.parametrize("samples", [[0.5, 0.51, 0.516], [0.5, 0.51, 0.52], [0.5, 0.51, 0.523]])
+def test_a_node_too_slow_to_extrapolate_fails(samples):
+    with pytest.raises(MeasureError, match="too slow"):
+        supply.extrapolated(samples)
+
+
+@pytest.mark.parametrize("samples", [[0.5, 0.51], [0.5, np.nan, 0.51]])
+def test_too_few_or_broken_samples_fail(samples):
+    with pytest.raises(MeasureError, match="three finite samples"):
+        supply.extrapolated(samples)
+
+
+def regulator_run(stop=3e-6):
+    # a filtered node starts 7 mV above its periodic crest and relaxes over 470 ns under a 41 mV tone
+    time = np.arange(int(round(stop / 1e-9)) + 1) * 1e-9
+    phase = 2 * math.pi * RIPPLE * time
+    filtered = 0.4709 + 0.041 * np.cos(phase) + 0.007 * np.exp(-time / 470e-9)
+    names = ["time", "v(xregulator.pfilter)", "v(xregulator.pbias)", "v(vreg)", "v(m.xregulator.xm1#body)"]
+    return names, np.column_stack([time, filtered, 0.4702 + 0.047 * np.cos(phase), 1.0612 + 0 * time, 1.8 + 0 * time])
+
+
+def test_periodic_values_are_the_crests_without_the_relaxation():
+    found = supply.periodic_values(*regulator_run(), "xregulator.", 1e-6)
+    assert set(found) == {"xdut.xregulator.pfilter", "xdut.xregulator.pbias"}
+    assert found["xdut.xregulator.pfilter"] == pytest.approx(0.4709 + 0.041, abs=2e-6)
+    assert found["xdut.xregulator.pbias"] == pytest.approx(0.4702 + 0.047, abs=1e-9)
+
+
+def test_a_regulator_run_short_of_three_cycles_fails():
+    with pytest.raises(MeasureError, match="short of 3 ripple cycles"):
+        supply.periodic_values(*regulator_run(2.5e-6), "xregulator.", 1e-6)
+
+
+def test_a_regulator_run_without_its_nodes_fails():
+    names, values = regulator_run()
+    with pytest.raises(MeasureError, match="no node under"):
+        supply.periodic_values(names, values, "xpump.", 1e-6)
+    with pytest.raises(MeasureError, match="no time axis"):
+        supply.periodic_values(names[1:], values[:, 1:], "xregulator.", 1e-6)
+
+
+def test_placed_sets_only_the_named_nodes():
+    lines = [".ic v(xdut.vreg)=1.061000000e+00 v(xdut.xregulator.pfilter)=5.285808207e-01",
+             ".ic v(xdut.xregulator.nref)=6.482929134e-01"]
+    moved = supply.placed(lines, {"xdut.xregulator.pfilter": 0.5112})
+    assert moved[0] == ".ic v(xdut.vreg)=1.061000000e+00 v(xdut.xregulator.pfilter)=5.112000000e-01"
+    assert moved[1] == lines[1]
+
+
+def test_the_regulator_deck_runs_three_ripple_cycles_on_the_ring_load():
+    env = {"header": "header.spice", "netlist": "netlist.spice", "vdd": 1.8,
+           "core": {"lines": {"regulator": "xregulator vctrl vreg vdd 0 regulator"},
+                    "wires": {"vreg": ["cwvreg vreg 0 30f"], "vctrl": ["cwvctrl vctrl 0 15f"]}}}
+    figures = {"ring": {"vreg_v": [0.8, 1.3], "band2_hz": [7e8, 9e8], "band2_current_a": [4e-4, 2.7e-3]}}
+    deck = supply.periodic_deck(env, figures, 2, 1.0616).splitlines()
+    assert deck[0].startswith("* ")
+    assert "xregulator vctrl vreg vdd 0 regulator" in deck and "cwvreg vreg 0 30f" in deck
+    assert supply.source(1.8, True)[0] in deck
+    assert "vvctrl vctrl 0 1.061600000e+00" in deck
+    assert any(line.startswith("bring vreg 0 i = pwl(v(vreg), ") and "1.3, 0.0027" in line for line in deck)
+    assert any(line.startswith("tran ") and line.split()[2] == f"{3e-6:.9e}" for line in deck)
+
+
 # floating plates
 
 def test_only_plates_charging_below_vss_are_lifted():
