@@ -47,6 +47,9 @@ PLATE_MARGIN = 0.05
 PERIODS_PER_RIPPLE = 100
 # twice this is the drift across the window, 5% of the row's 6 ps
 SETTLED_PS = 0.15
+# In dropout the clock's period carries the ripple's second harmonic, which a fit of the tone alone passed to the
+# trend, so that a settled run at ss, -40 C and 1.71 V read 1.99 ps between the halves. The fit takes the first three.
+HARMONICS = 3
 
 # regulator alone under the ripple
 PERIODIC_STEP = 1e-9
@@ -78,11 +81,12 @@ def clock_periods(time, clock, level, start):
     return edges, periods
 
 
-def tone_fit(at, values, hertz):
-    """Least-squares mean, cosine and sine of one frequency and a linear trend over the window."""
+def tone_fit(at, values, hertz, harmonics=HARMONICS):
+    """Least-squares mean, cosine and sine of a frequency and its harmonics, and a linear trend over the window."""
     phase = 2 * math.pi * hertz * at
     middle = 0.5 * (at[0] + at[-1])
-    basis = np.column_stack([np.ones_like(at), np.cos(phase), np.sin(phase), at - middle])
+    waves = [wave(order * phase) for order in range(1, harmonics + 1) for wave in (np.cos, np.sin)]
+    basis = np.column_stack([np.ones_like(at), *waves, at - middle])
     coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
     return basis, coefficients
 
@@ -90,8 +94,9 @@ def tone_fit(at, values, hertz):
 def period_jitter(time, clock, level, start, ripple_hz=RIPPLE_HZ):
     """Peak-to-peak period of the clock from start to the end of the run, whose edges must span one ripple cycle.
 
-    The periods are fitted with the ripple's tone and a linear trend. The trend, as the difference of the second and
-    first halves' mean period with the tone taken out, shows whether the run had settled.
+    The periods are fitted with the ripple's tone and a linear trend for the tone and the residual. A second fit with
+    the tone's harmonics gives the trend, as the difference of the second and first halves' mean period, which shows
+    whether the run had settled.
     """
     time, clock = np.asarray(time, float), np.asarray(clock, float)
     edges, periods = clock_periods(time, clock, level, start)
@@ -103,9 +108,9 @@ def period_jitter(time, clock, level, start, ripple_hz=RIPPLE_HZ):
         raise measure.MeasureError(f"the clock has {periods.size} periods in {cycles:.2f} ripple cycles, fewer than "
                                    f"{PERIODS_PER_RIPPLE} a cycle")
     at = 0.5 * (edges[1:] + edges[:-1])
-    basis, coefficients = tone_fit(at, periods, ripple_hz)
+    basis, coefficients = tone_fit(at, periods, ripple_hz, 1)
     residual = periods - basis @ coefficients
-    trend = periods - basis[:, :3] @ coefficients[:3]
+    drift = tone_fit(at, periods, ripple_hz)[1][-1]
     half = periods.size // 2
     pairs = periods.size // 2 * 2
     return {"period_jitter_pp_ps": 1e12 * float(np.ptp(periods)),
@@ -114,7 +119,7 @@ def period_jitter(time, clock, level, start, ripple_hz=RIPPLE_HZ):
             "ripple_tone_pp_ps": 2e12 * math.hypot(coefficients[1], coefficients[2]),
             "period_residual_pp_ps": 1e12 * float(np.ptp(residual)),
             "even_odd_difference_ps": 1e12 * abs(float(np.mean(residual[1:pairs:2]) - np.mean(residual[:pairs:2]))),
-            "halves_difference_ps": 1e12 * float(np.mean(trend[half:]) - np.mean(trend[:half]))}
+            "halves_difference_ps": 1e12 * drift * float(np.mean(at[half:]) - np.mean(at[:half]))}
 
 
 def tone_amplitude(time, signal, hertz, start):

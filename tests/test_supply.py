@@ -20,15 +20,17 @@ START = 0.2e-6
 SPAN = START + 1e-6 + 3 * PERIOD
 
 
-def edges_of(span, modulation=0.0, drift=0.0, period=PERIOD, alternation=0.0):
-    """Rising edges of a clock whose period at time t is period + modulation sin(2 pi 1 MHz t) + drift t / span,
-    lengthened and shortened by alternation on alternate cycles."""
+def edges_of(span, modulation=0.0, drift=0.0, period=PERIOD, alternation=0.0, harmonics=()):
+    """Rising edges of a clock whose period at time t is period + modulation sin(2 pi 1 MHz t) + drift t / span, with
+    each (order, amplitude) of harmonics adding amplitude cos(2 pi order 1 MHz t), lengthened and shortened by
+    alternation on alternate cycles."""
     edges = [0.3 * period]
     while edges[-1] < span:
         now = edges[-1]
         sign = 1 if len(edges) % 2 else -1
+        overtones = sum(amplitude * math.cos(2 * math.pi * order * RIPPLE * now) for order, amplitude in harmonics)
         edges.append(now + period + modulation * math.sin(2 * math.pi * RIPPLE * now) + drift * now / span
-                     + sign * alternation)
+                     + overtones + sign * alternation)
     return np.array(edges[:-1])
 
 
@@ -50,8 +52,9 @@ def jitter(span=SPAN, **clock):
     return supply.period_jitter(time, signal, VDD / 2, START)
 
 
-def write_run(path, span=SPAN, modulation=1e-12, drift=0.0, period=PERIOD, ripple=(200e-6, 10e-6, 0.05)):
-    edges = edges_of(span, modulation, drift, period)
+def write_run(path, span=SPAN, modulation=1e-12, drift=0.0, period=PERIOD, ripple=(200e-6, 10e-6, 0.05),
+              harmonics=()):
+    edges = edges_of(span, modulation, drift, period, harmonics=harmonics)
     time, clock = waveform(edges, span, steps=100, period=period)
     tone = np.sin(2 * math.pi * RIPPLE * time)
     hum = 5e-3 * np.sin(2 * math.pi * 800e6 * time)
@@ -107,6 +110,19 @@ def test_drift_counts_in_either_direction():
     assert falling["period_jitter_pp_ps"] == pytest.approx(change, rel=0.02)
     assert rising["halves_difference_ps"] == pytest.approx(change / 2, rel=0.02)
     assert falling["halves_difference_ps"] == pytest.approx(-change / 2, rel=0.02)
+
+
+def test_harmonics_of_the_ripple_do_not_read_as_drift():
+    # in dropout at ss, -40 C and 1.71 V the period carried 13.8 ps of tone and 4.4 ps of second harmonic
+    found = jitter(modulation=13.8e-12, harmonics=((2, 4.4e-12), (3, 0.23e-12)))
+    assert abs(found["halves_difference_ps"]) < 0.01
+
+
+@pytest.mark.parametrize("drift", [0.4e-12, -0.4e-12])
+def test_drift_under_harmonics_gives_its_halves(drift):
+    change = 1e12 * drift * (SPAN - START) / SPAN
+    found = jitter(modulation=1.5e-12, drift=drift, harmonics=((2, 0.5e-12), (3, 0.3e-12)))
+    assert found["halves_difference_ps"] == pytest.approx(change / 2, abs=0.01)
 
 
 def test_alternate_periods_count_in_either_order():
@@ -187,6 +203,17 @@ def test_run_file_gives_jitter_and_rejection(tmp_path):
 def test_an_unsettled_run_fails(tmp_path):
     with pytest.raises(MeasureError, match="had not settled"):
         supply.ripple_figures(write_run(tmp_path / "ripple.txt", drift=1e-12), VDD, START)
+
+
+def test_a_run_with_harmonics_is_settled(tmp_path):
+    run = write_run(tmp_path / "ripple.txt", modulation=3e-12, harmonics=((2, 1e-12), (3, 0.3e-12)))
+    assert abs(supply.ripple_figures(run, VDD, START)["halves_difference_ps"]) < 0.01
+
+
+def test_a_drift_under_harmonics_fails(tmp_path):
+    run = write_run(tmp_path / "ripple.txt", modulation=3e-12, drift=0.4e-12, harmonics=((2, 1e-12), (3, 0.3e-12)))
+    with pytest.raises(MeasureError, match="had not settled"):
+        supply.ripple_figures(run, VDD, START)
 
 
 @pytest.mark.parametrize("period", [1.2375e-9, 1.2625e-9])
