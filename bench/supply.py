@@ -367,6 +367,26 @@ def ring_curves(run, guess):
     return curves, 100 * max(errors)
 
 
+def preset_deck(env, grid, current, guess):
+    """The pump's preset into the filter with a held pump's leak on it, and the regulator's offset around the preset
+    from operating points with the ring's mean current as its load, as in the model bench's dc deck without its
+    pump ramp."""
+    circuit = blocks.supply(env) + [
+        "xpreset vdd 0 vc_preset vdd vdd vdd 0 charge_pump", "xfilter_preset vc_preset vdd 0 loop_filter",
+        "vsense_hold vc_preset vc_hold 0", "xhold vdd 0 vc_hold 0 vdd vdd 0 charge_pump",
+        f"vcontrol vctrl 0 {blocks.GUESS_VCTRL}", "xregulator vctrl vreg vdd 0 regulator",
+        f"bload vreg 0 i = {blocks.load_table(grid, current) % 'vreg'}", "cwvreg vreg 0 30f"]
+    circuit += blocks.nodeset(guess, xregulator=blocks.REGULATOR, xpump=("xhold",), xpreset=("xpreset",))
+    # the levels are kept in the constants plot, which destroy leaves alone
+    control = ["let preset_level = 0", "let level = 0", "let offset = 0", "op", "let preset_level = v(vc_preset)",
+               "print preset_level", "destroy all"]
+    for index, step in enumerate(blocks.OFFSET_STEPS):
+        control += [f"let level = preset_level {'-' if step < 0 else '+'} {abs(step)}",
+                    "alter vcontrol dc = $&level", "op", "let offset = v(vreg) - v(vctrl)",
+                    f"echo regulator_level{index} = $&level", f"echo regulator_offset{index} = $&offset", "destroy all"]
+    return spice.deck(env, "preset and regulator offset", circuit, control)
+
+
 def corner_figures(run):
     """Ring tables, preset and the regulator's offset and gain at the corner, with the band that the band search
     chooses, as the model bench finds it: the band whose fit lies nearest 800 MHz at the preset."""
@@ -375,8 +395,8 @@ def corner_figures(run):
     guess = model_bench.operating_guess(run)
     curves, fit_error = ring_curves(run, guess)
     current_mean = np.mean([current(grid) for _, current in curves], axis=0)
-    log = run("dc", blocks.dc_deck(env, grid, current_mean, guess))
-    preset = blocks.pump_figures(*run.table("ramp.txt"))["preset_v"]
+    log = run("preset", preset_deck(env, grid, current_mean, guess))
+    preset = spice.printed(log, "preset_level")
     levels, offsets = blocks.regulator_offset(log)
     offset = float(np.interp(preset, levels, offsets))
     gain = float(np.polyfit(levels, levels + offsets, 1)[0])

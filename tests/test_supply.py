@@ -386,6 +386,20 @@ def test_the_regulator_deck_runs_three_ripple_cycles_on_the_ring_load():
     assert any(line.startswith("tran ") and line.split()[2] == f"{3e-6:.9e}" for line in deck)
 
 
+def test_the_preset_deck_holds_the_preset_and_the_offset_points_alone():
+    env = {"header": "header.spice", "netlist": "netlist.spice", "vdd": 1.8}
+    guess = {"xregulator.pbias": 0.47, "xpump.bm_n": 0.87, "xpreset.bm_n": 0.87, "xring.stage1p": 0.0}
+    deck = supply.preset_deck(env, [0.8, 1.3], [4e-4, 2.7e-3], guess).splitlines()
+    assert "xpreset vdd 0 vc_preset vdd vdd vdd 0 charge_pump" in deck
+    assert "vsense_hold vc_preset vc_hold 0" in deck and "xhold vdd 0 vc_hold 0 vdd vdd 0 charge_pump" in deck
+    assert not any(line.startswith(("vsweep", "tran")) for line in deck)
+    assert deck.count("op") == 1 + len(supply.blocks.OFFSET_STEPS)
+    assert "print preset_level" in deck
+    nodesets = " ".join(line for line in deck if line.startswith(".nodeset"))
+    assert "v(xhold.bm_n)=0.870000" in nodesets and "v(xpreset.bm_n)=0.870000" in nodesets
+    assert "xring" not in nodesets
+
+
 # floating plates
 
 def test_only_plates_charging_below_vss_are_lifted():
