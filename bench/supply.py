@@ -32,7 +32,8 @@ RIPPLE_TOLERANCE = 0.05
 SOURCE_OHMS = 0.5
 SOURCE_HENRY = 1e-9
 
-# against 200 steps a cycle the period jitter at tt moved by 0.016 ps and the ripple tone by 0.003 ps, at 55% of the time
+# Against 200 steps a cycle the period jitter moved by 0.014, 0.064 and 0.019 ps at tt, slow and fast, while 90 and 75
+# steps moved it at fast by 0.041 and 0.057 ps.
 STEPS = 100
 START_STEPS = 50
 START_SPAN = 12e-9
