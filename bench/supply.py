@@ -95,9 +95,9 @@ def tone_fit(at, values, hertz, harmonics=HARMONICS):
 def period_jitter(time, clock, level, start, ripple_hz=RIPPLE_HZ):
     """Peak-to-peak period of the clock from start to the end of the run, whose edges must span one ripple cycle.
 
-    The periods are fitted with the ripple's tone and a linear trend for the tone and the residual. A second fit with
-    the tone's harmonics gives the trend, as the difference of the second and first halves' mean period, which shows
-    whether the run had settled.
+    The tone and the residual come from a fit of the periods with the ripple's tone and a linear trend. The trend, as
+    the difference of the second and first halves' mean period, comes from a fit that also takes the tone's
+    harmonics, and shows whether the run had settled.
     """
     time, clock = np.asarray(time, float), np.asarray(clock, float)
     edges, periods = clock_periods(time, clock, level, start)
@@ -464,9 +464,9 @@ def ripple_run(env, folder, figures):
     ic_lines, _ = runs.restart(env, folder / "short.raw", vctrl - guess, slopes=slopes)
     (folder / "short.raw").unlink()
 
-    # The follower bias filter relaxes over about 470 ns, longer than the still runs, and under ripple its crest sits
-    # about 7 mV below its still level at tt. The regulator's own nodes therefore start at their periodic values from
-    # the regulator alone under the same ripple.
+    # The follower bias filter relaxes over about 470 ns, so the still runs cannot settle it, and under ripple its
+    # crest sits about 7 mV below its still level at tt. The regulator's own nodes therefore start at their periodic
+    # values from the regulator alone under the same ripple.
     periodic, minutes["periodic"] = periodic_start(env, folder, figures, band, vctrl)
     missing = [node for node in re.findall(r"v\(([^)]+)\)=", " ".join(ic_lines))
                if node.startswith(f"xdut.{env['core']['instances']['regulator']}.") and node not in periodic]
