@@ -32,7 +32,8 @@ RIPPLE_TOLERANCE = 0.05
 SOURCE_OHMS = 0.5
 SOURCE_HENRY = 1e-9
 
-# against 200 steps a cycle the period jitter at tt moved by 0.016 ps and the ripple tone by 0.003 ps, at 55% of the time
+# Against 200 steps a cycle the period jitter moved by 0.014, 0.064 and 0.019 ps at tt, slow and fast, while 90 and 75
+# steps moved it at fast by 0.041 and 0.057 ps.
 STEPS = 100
 START_STEPS = 50
 START_SPAN = 12e-9
@@ -47,6 +48,16 @@ PLATE_MARGIN = 0.05
 PERIODS_PER_RIPPLE = 100
 # twice this is the drift across the window, 5% of the row's 6 ps
 SETTLED_PS = 0.15
+# In dropout the clock's period carries the ripple's second harmonic, which a fit of the tone alone passed to the
+# trend, so that a settled run at ss, -40 C and 1.71 V read 1.99 ps between the halves. The fit takes the first three.
+HARMONICS = 3
+
+# regulator alone under the ripple
+PERIODIC_STEP = 1e-9
+PERIODIC_CYCLES = 3
+# a node whose crest moves by more than this share of its last move in the next cycle is too slow to extrapolate
+PERIODIC_RATIO = 0.5
+PERIODIC_SETTLED_V = 1e-6
 
 
 class SupplyError(RuntimeError):
@@ -71,11 +82,12 @@ def clock_periods(time, clock, level, start):
     return edges, periods
 
 
-def tone_fit(at, values, hertz):
-    """Least-squares mean, cosine and sine of one frequency and a linear trend over the window."""
+def tone_fit(at, values, hertz, harmonics=HARMONICS):
+    """Least-squares mean, cosine and sine of a frequency and its harmonics, and a linear trend over the window."""
     phase = 2 * math.pi * hertz * at
     middle = 0.5 * (at[0] + at[-1])
-    basis = np.column_stack([np.ones_like(at), np.cos(phase), np.sin(phase), at - middle])
+    waves = [wave(order * phase) for order in range(1, harmonics + 1) for wave in (np.cos, np.sin)]
+    basis = np.column_stack([np.ones_like(at), *waves, at - middle])
     coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
     return basis, coefficients
 
@@ -83,8 +95,9 @@ def tone_fit(at, values, hertz):
 def period_jitter(time, clock, level, start, ripple_hz=RIPPLE_HZ):
     """Peak-to-peak period of the clock from start to the end of the run, whose edges must span one ripple cycle.
 
-    The periods are fitted with the ripple's tone and a linear trend. The trend, as the difference of the second and
-    first halves' mean period with the tone taken out, shows whether the run had settled.
+    The tone and the residual come from a fit of the periods with the ripple's tone and a linear trend. The trend, as
+    the difference of the second and first halves' mean period, comes from a fit that also takes the tone's
+    harmonics, and shows whether the run had settled.
     """
     time, clock = np.asarray(time, float), np.asarray(clock, float)
     edges, periods = clock_periods(time, clock, level, start)
@@ -96,9 +109,9 @@ def period_jitter(time, clock, level, start, ripple_hz=RIPPLE_HZ):
         raise measure.MeasureError(f"the clock has {periods.size} periods in {cycles:.2f} ripple cycles, fewer than "
                                    f"{PERIODS_PER_RIPPLE} a cycle")
     at = 0.5 * (edges[1:] + edges[:-1])
-    basis, coefficients = tone_fit(at, periods, ripple_hz)
+    basis, coefficients = tone_fit(at, periods, ripple_hz, 1)
     residual = periods - basis @ coefficients
-    trend = periods - basis[:, :3] @ coefficients[:3]
+    drift = tone_fit(at, periods, ripple_hz)[1][-1]
     half = periods.size // 2
     pairs = periods.size // 2 * 2
     return {"period_jitter_pp_ps": 1e12 * float(np.ptp(periods)),
@@ -107,7 +120,7 @@ def period_jitter(time, clock, level, start, ripple_hz=RIPPLE_HZ):
             "ripple_tone_pp_ps": 2e12 * math.hypot(coefficients[1], coefficients[2]),
             "period_residual_pp_ps": 1e12 * float(np.ptp(residual)),
             "even_odd_difference_ps": 1e12 * abs(float(np.mean(residual[1:pairs:2]) - np.mean(residual[:pairs:2]))),
-            "halves_difference_ps": 1e12 * float(np.mean(trend[half:]) - np.mean(trend[:half]))}
+            "halves_difference_ps": 1e12 * drift * float(np.mean(at[half:]) - np.mean(at[:half]))}
 
 
 def tone_amplitude(time, signal, hertz, start):
@@ -189,6 +202,78 @@ def lifted(ic_lines, offsets):
     def lift(match):
         return f"v({match[1]})={float(match[2]) + offsets.get(match[1], 0.0):.9e}"
     return [re.sub(r"v\(([^)]+)\)=(\S+)", lift, line) for line in ic_lines]
+
+
+def placed(ic_lines, values):
+    """.ic lines with each named node set to its value."""
+    def place(match):
+        return f"v({match[1]})={values[match[1]]:.9e}" if match[1] in values else match[0]
+    return [re.sub(r"v\(([^)]+)\)=(\S+)", place, line) for line in ic_lines]
+
+
+# periodic start
+
+def extrapolated(samples, ratio=PERIODIC_RATIO, settled=PERIODIC_SETTLED_V):
+    """Limit of a node's samples one ripple period apart, taken as a geometric approach to the periodic value."""
+    samples = np.asarray(samples, float)
+    if samples.size < 3 or not np.all(np.isfinite(samples)):
+        raise measure.MeasureError("a periodic value needs three finite samples a ripple period apart")
+    earlier, last = samples[-2] - samples[-3], samples[-1] - samples[-2]
+    if abs(last) < settled:
+        return float(samples[-1])
+    shrink = last / earlier if earlier else math.inf
+    if shrink <= 0:
+        return float(samples[-1])
+    if shrink >= ratio:
+        raise measure.MeasureError(f"a node moved by {1e3 * last:.4g} mV in its last ripple cycle, {shrink:.2f} of "
+                                   f"the cycle before, so it is too slow to extrapolate")
+    return float(samples[-1] + last * shrink / (1 - shrink))
+
+
+def periodic_values(names, values, prefix, period):
+    """Value at the ripple's crest in the periodic steady state of every node under prefix, from the crests of a run
+    that starts at one, by the node name it has in the whole IP's runs."""
+    if not names or names[0] != "time":
+        raise measure.MeasureError("the regulator's ripple run has no time axis")
+    time = values[:, 0]
+    crests = np.arange(1, PERIODIC_CYCLES + 1) * period
+    if time[-1] < crests[-1] * (1 - 1e-9):
+        raise measure.MeasureError(f"the regulator's ripple run ends at {time[-1]:.4g} s, short of "
+                                   f"{PERIODIC_CYCLES} ripple cycles")
+    found = {}
+    for index, name in enumerate(names):
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if node and "#" not in node[1] and node[1].startswith(prefix):
+            try:
+                found[f"xdut.{node[1]}"] = extrapolated(np.interp(crests, time, values[:, index]))
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"{node[1]}: {error}") from None
+    if not found:
+        raise measure.MeasureError(f"the regulator's ripple run holds no node under {prefix}")
+    return found
+
+
+def periodic_deck(env, figures, band, vctrl):
+    """The regulator alone under the ripple from its crest, with the ring's current table as its load and vctrl held."""
+    axis, _, current = runs.ring_table(figures, band)
+    load = runs.table_pwl(np.concatenate(([0.0], axis)), np.concatenate(([0.0], current)), -10, 10)
+    stop = PERIODIC_CYCLES / RIPPLE_HZ
+    lines = ["* supply bench: regulator alone under supply ripple", f'.include "{env["header"]}"',
+             f'.include "{env["netlist"]}"', runs.SOLVER]
+    lines += source(env["vdd"], True) + [env["core"]["lines"]["regulator"], *runs.wires(env, "vctrl", "vreg"),
+                                         f"bring vreg 0 i = pwl(v(vreg), {load})", f"vvctrl vctrl 0 {vctrl:.9e}"]
+    control = [".control", "set num_threads=1", f"tran {PERIODIC_STEP:.4e} {stop:.9e} 0 {PERIODIC_STEP:.4e}",
+               "set filetype=binary", "write periodic.raw", "rusage all", ".endc"]
+    return "\n".join(lines + control + [".end", ""])
+
+
+def periodic_start(env, folder, figures, band, vctrl):
+    """The regulator's own nodes at the ripple's crest in its periodic steady state, and the run's CPU minutes."""
+    _, minutes = runs.ngspice(folder, "periodic", periodic_deck(env, figures, band, vctrl))
+    names, values = measure.read_raw(Path(folder) / "periodic.raw")
+    (Path(folder) / "periodic.raw").unlink()
+    instance = env["core"]["instances"]["regulator"]
+    return periodic_values(names, values, f"{instance}.", 1 / RIPPLE_HZ), minutes
 
 
 # circuit
@@ -283,6 +368,26 @@ def ring_curves(run, guess):
     return curves, 100 * max(errors)
 
 
+def preset_deck(env, grid, current, guess):
+    """The pump's preset into the filter with a held pump's leak on it, and the regulator's offset around the preset
+    from operating points with the ring's mean current as its load, as in the model bench's dc deck without its
+    pump ramp."""
+    circuit = blocks.supply(env) + [
+        "xpreset vdd 0 vc_preset vdd vdd vdd 0 charge_pump", "xfilter_preset vc_preset vdd 0 loop_filter",
+        "vsense_hold vc_preset vc_hold 0", "xhold vdd 0 vc_hold 0 vdd vdd 0 charge_pump",
+        f"vcontrol vctrl 0 {blocks.GUESS_VCTRL}", "xregulator vctrl vreg vdd 0 regulator",
+        f"bload vreg 0 i = {blocks.load_table(grid, current) % 'vreg'}", "cwvreg vreg 0 30f"]
+    circuit += blocks.nodeset(guess, xregulator=blocks.REGULATOR, xpump=("xhold",), xpreset=("xpreset",))
+    # the levels are kept in the constants plot, which destroy leaves alone
+    control = ["let preset_level = 0", "let level = 0", "let offset = 0", "op", "let preset_level = v(vc_preset)",
+               "print preset_level", "destroy all"]
+    for index, step in enumerate(blocks.OFFSET_STEPS):
+        control += [f"let level = preset_level {'-' if step < 0 else '+'} {abs(step)}",
+                    "alter vcontrol dc = $&level", "op", "let offset = v(vreg) - v(vctrl)",
+                    f"echo regulator_level{index} = $&level", f"echo regulator_offset{index} = $&offset", "destroy all"]
+    return spice.deck(env, "preset and regulator offset", circuit, control)
+
+
 def corner_figures(run):
     """Ring tables, preset and the regulator's offset and gain at the corner, with the band that the band search
     chooses, as the model bench finds it: the band whose fit lies nearest 800 MHz at the preset."""
@@ -291,8 +396,8 @@ def corner_figures(run):
     guess = model_bench.operating_guess(run)
     curves, fit_error = ring_curves(run, guess)
     current_mean = np.mean([current(grid) for _, current in curves], axis=0)
-    log = run("dc", blocks.dc_deck(env, grid, current_mean, guess))
-    preset = blocks.pump_figures(*run.table("ramp.txt"))["preset_v"]
+    log = run("preset", preset_deck(env, grid, current_mean, guess))
+    preset = spice.printed(log, "preset_level")
     levels, offsets = blocks.regulator_offset(log)
     offset = float(np.interp(preset, levels, offsets))
     gain = float(np.polyfit(levels, levels + offsets, 1)[0])
@@ -318,8 +423,8 @@ def ripple_run(env, folder, figures):
 
     A start-up run at 50 steps a cycle brings the ring up, and the short run restarts from its last point at the final
     step, without ripple, to measure the clock with the regulator settled on the running ring. The ripple run restarts
-    from the short run's last point with vctrl moved to 800 MHz by the tables' gain, settles, and then runs until the
-    clock's edges span a whole ripple cycle.
+    from the short run's last point with vctrl moved to 800 MHz by the tables' gain and the regulator's own nodes at
+    their periodic values, settles, and then runs until the clock's edges span a whole ripple cycle.
     """
     folder = Path(folder)
     env = runs.prepare(env, folder)
@@ -358,6 +463,16 @@ def ripple_run(env, folder, figures):
     # settling span
     ic_lines, _ = runs.restart(env, folder / "short.raw", vctrl - guess, slopes=slopes)
     (folder / "short.raw").unlink()
+
+    # The follower bias filter relaxes over about 470 ns, so the still runs cannot settle it, and under ripple its
+    # crest sits about 7 mV below its still level at tt. The regulator's own nodes therefore start at their periodic
+    # values from the regulator alone under the same ripple.
+    periodic, minutes["periodic"] = periodic_start(env, folder, figures, band, vctrl)
+    missing = [node for node in re.findall(r"v\(([^)]+)\)=", " ".join(ic_lines))
+               if node.startswith(f"xdut.{env['core']['instances']['regulator']}.") and node not in periodic]
+    if missing:
+        raise SupplyError(f"the regulator's ripple run gives no periodic value for {missing[:3]}")
+    ic_lines = placed(ic_lines, periodic)
     stop = SETTLE_SPAN + 1 / RIPPLE_HZ + 3 / target
     _, minutes["ripple"] = runs.ngspice(folder, "ripple", supply_deck(
         env, "supply bench: clock under supply ripple", band, True, ic_lines, ripple_control(figures, stop)))

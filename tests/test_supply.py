@@ -20,15 +20,17 @@ START = 0.2e-6
 SPAN = START + 1e-6 + 3 * PERIOD
 
 
-def edges_of(span, modulation=0.0, drift=0.0, period=PERIOD, alternation=0.0):
-    """Rising edges of a clock whose period at time t is period + modulation sin(2 pi 1 MHz t) + drift t / span,
-    lengthened and shortened by alternation on alternate cycles."""
+def edges_of(span, modulation=0.0, drift=0.0, period=PERIOD, alternation=0.0, harmonics=()):
+    """Rising edges of a clock whose period at time t is period + modulation sin(2 pi 1 MHz t) + drift t / span, with
+    each (order, amplitude) of harmonics adding amplitude cos(2 pi order 1 MHz t), lengthened and shortened by
+    alternation on alternate cycles."""
     edges = [0.3 * period]
     while edges[-1] < span:
         now = edges[-1]
         sign = 1 if len(edges) % 2 else -1
+        overtones = sum(amplitude * math.cos(2 * math.pi * order * RIPPLE * now) for order, amplitude in harmonics)
         edges.append(now + period + modulation * math.sin(2 * math.pi * RIPPLE * now) + drift * now / span
-                     + sign * alternation)
+                     + overtones + sign * alternation)
     return np.array(edges[:-1])
 
 
@@ -50,8 +52,9 @@ def jitter(span=SPAN, **clock):
     return supply.period_jitter(time, signal, VDD / 2, START)
 
 
-def write_run(path, span=SPAN, modulation=1e-12, drift=0.0, period=PERIOD, ripple=(200e-6, 10e-6, 0.05)):
-    edges = edges_of(span, modulation, drift, period)
+def write_run(path, span=SPAN, modulation=1e-12, drift=0.0, period=PERIOD, ripple=(200e-6, 10e-6, 0.05),
+              harmonics=()):
+    edges = edges_of(span, modulation, drift, period, harmonics=harmonics)
     time, clock = waveform(edges, span, steps=100, period=period)
     tone = np.sin(2 * math.pi * RIPPLE * time)
     hum = 5e-3 * np.sin(2 * math.pi * 800e6 * time)
@@ -107,6 +110,19 @@ def test_drift_counts_in_either_direction():
     assert falling["period_jitter_pp_ps"] == pytest.approx(change, rel=0.02)
     assert rising["halves_difference_ps"] == pytest.approx(change / 2, rel=0.02)
     assert falling["halves_difference_ps"] == pytest.approx(-change / 2, rel=0.02)
+
+
+def test_harmonics_of_the_ripple_do_not_read_as_drift():
+    # in dropout at ss, -40 C and 1.71 V the period carried 13.8 ps of tone and 4.4 ps of second harmonic
+    found = jitter(modulation=13.8e-12, harmonics=((2, 4.4e-12), (3, 0.23e-12)))
+    assert abs(found["halves_difference_ps"]) < 0.01
+
+
+@pytest.mark.parametrize("drift", [0.4e-12, -0.4e-12])
+def test_drift_under_harmonics_gives_its_halves(drift):
+    change = 1e12 * drift * (SPAN - START) / SPAN
+    found = jitter(modulation=1.5e-12, drift=drift, harmonics=((2, 0.5e-12), (3, 0.3e-12)))
+    assert found["halves_difference_ps"] == pytest.approx(change / 2, abs=0.01)
 
 
 def test_alternate_periods_count_in_either_order():
@@ -187,6 +203,17 @@ def test_run_file_gives_jitter_and_rejection(tmp_path):
 def test_an_unsettled_run_fails(tmp_path):
     with pytest.raises(MeasureError, match="had not settled"):
         supply.ripple_figures(write_run(tmp_path / "ripple.txt", drift=1e-12), VDD, START)
+
+
+def test_a_run_with_harmonics_is_settled(tmp_path):
+    run = write_run(tmp_path / "ripple.txt", modulation=3e-12, harmonics=((2, 1e-12), (3, 0.3e-12)))
+    assert abs(supply.ripple_figures(run, VDD, START)["halves_difference_ps"]) < 0.01
+
+
+def test_a_drift_under_harmonics_fails(tmp_path):
+    run = write_run(tmp_path / "ripple.txt", modulation=3e-12, drift=0.4e-12, harmonics=((2, 1e-12), (3, 0.3e-12)))
+    with pytest.raises(MeasureError, match="had not settled"):
+        supply.ripple_figures(run, VDD, START)
 
 
 @pytest.mark.parametrize("period", [1.2375e-9, 1.2625e-9])
@@ -279,6 +306,98 @@ def test_cut_top_needs_every_block(tmp_path):
     (tmp_path / "top.sp").write_text(TOP)
     with pytest.raises(supply.SupplyError, match="ring"):
         supply.supply_top({"top": str(tmp_path / "top.sp")}, tmp_path, ("regulator", "ring"))
+
+
+# periodic start
+
+def test_a_geometric_approach_gives_its_limit():
+    samples = 0.5112 + 0.0068 * 0.12 ** np.arange(1, 4)
+    assert supply.extrapolated(samples) == pytest.approx(0.5112, abs=1e-9)
+
+
+def test_a_settled_node_keeps_its_last_sample():
+    assert supply.extrapolated([0.6474, 0.6474, 0.6474 + 2e-7]) == pytest.approx(0.6474 + 2e-7, abs=1e-12)
+
+
+def test_a_node_that_swings_back_keeps_its_last_sample():
+    assert supply.extrapolated([0.61, 0.612, 0.611]) == pytest.approx(0.611)
+
+
+@pytest.mark.parametrize("samples", [[0.5, 0.51, 0.516], [0.5, 0.51, 0.52], [0.5, 0.51, 0.523]])
+def test_a_node_too_slow_to_extrapolate_fails(samples):
+    with pytest.raises(MeasureError, match="too slow"):
+        supply.extrapolated(samples)
+
+
+@pytest.mark.parametrize("samples", [[0.5, 0.51], [0.5, np.nan, 0.51]])
+def test_too_few_or_broken_samples_fail(samples):
+    with pytest.raises(MeasureError, match="three finite samples"):
+        supply.extrapolated(samples)
+
+
+def regulator_run(stop=3e-6):
+    # a filtered node starts 7 mV above its periodic crest and relaxes over 470 ns under a 41 mV tone
+    time = np.arange(int(round(stop / 1e-9)) + 1) * 1e-9
+    phase = 2 * math.pi * RIPPLE * time
+    filtered = 0.4709 + 0.041 * np.cos(phase) + 0.007 * np.exp(-time / 470e-9)
+    names = ["time", "v(xregulator.pfilter)", "v(xregulator.pbias)", "v(vreg)", "v(m.xregulator.xm1#body)"]
+    return names, np.column_stack([time, filtered, 0.4702 + 0.047 * np.cos(phase), 1.0612 + 0 * time, 1.8 + 0 * time])
+
+
+def test_periodic_values_are_the_crests_without_the_relaxation():
+    found = supply.periodic_values(*regulator_run(), "xregulator.", 1e-6)
+    assert set(found) == {"xdut.xregulator.pfilter", "xdut.xregulator.pbias"}
+    assert found["xdut.xregulator.pfilter"] == pytest.approx(0.4709 + 0.041, abs=2e-6)
+    assert found["xdut.xregulator.pbias"] == pytest.approx(0.4702 + 0.047, abs=1e-9)
+
+
+def test_a_regulator_run_short_of_three_cycles_fails():
+    with pytest.raises(MeasureError, match="short of 3 ripple cycles"):
+        supply.periodic_values(*regulator_run(2.5e-6), "xregulator.", 1e-6)
+
+
+def test_a_regulator_run_without_its_nodes_fails():
+    names, values = regulator_run()
+    with pytest.raises(MeasureError, match="no node under"):
+        supply.periodic_values(names, values, "xpump.", 1e-6)
+    with pytest.raises(MeasureError, match="no time axis"):
+        supply.periodic_values(names[1:], values[:, 1:], "xregulator.", 1e-6)
+
+
+def test_placed_sets_only_the_named_nodes():
+    lines = [".ic v(xdut.vreg)=1.061000000e+00 v(xdut.xregulator.pfilter)=5.285808207e-01",
+             ".ic v(xdut.xregulator.nref)=6.482929134e-01"]
+    moved = supply.placed(lines, {"xdut.xregulator.pfilter": 0.5112})
+    assert moved[0] == ".ic v(xdut.vreg)=1.061000000e+00 v(xdut.xregulator.pfilter)=5.112000000e-01"
+    assert moved[1] == lines[1]
+
+
+def test_the_regulator_deck_runs_three_ripple_cycles_on_the_ring_load():
+    env = {"header": "header.spice", "netlist": "netlist.spice", "vdd": 1.8,
+           "core": {"lines": {"regulator": "xregulator vctrl vreg vdd 0 regulator"},
+                    "wires": {"vreg": ["cwvreg vreg 0 30f"], "vctrl": ["cwvctrl vctrl 0 15f"]}}}
+    figures = {"ring": {"vreg_v": [0.8, 1.3], "band2_hz": [7e8, 9e8], "band2_current_a": [4e-4, 2.7e-3]}}
+    deck = supply.periodic_deck(env, figures, 2, 1.0616).splitlines()
+    assert deck[0].startswith("* ")
+    assert "xregulator vctrl vreg vdd 0 regulator" in deck and "cwvreg vreg 0 30f" in deck
+    assert supply.source(1.8, True)[0] in deck
+    assert "vvctrl vctrl 0 1.061600000e+00" in deck
+    assert any(line.startswith("bring vreg 0 i = pwl(v(vreg), ") and "1.3, 0.0027" in line for line in deck)
+    assert any(line.startswith("tran ") and line.split()[2] == f"{3e-6:.9e}" for line in deck)
+
+
+def test_the_preset_deck_holds_the_preset_and_the_offset_points_alone():
+    env = {"header": "header.spice", "netlist": "netlist.spice", "vdd": 1.8}
+    guess = {"xregulator.pbias": 0.47, "xpump.bm_n": 0.87, "xpreset.bm_n": 0.87, "xring.stage1p": 0.0}
+    deck = supply.preset_deck(env, [0.8, 1.3], [4e-4, 2.7e-3], guess).splitlines()
+    assert "xpreset vdd 0 vc_preset vdd vdd vdd 0 charge_pump" in deck
+    assert "vsense_hold vc_preset vc_hold 0" in deck and "xhold vdd 0 vc_hold 0 vdd vdd 0 charge_pump" in deck
+    assert not any(line.startswith(("vsweep", "tran")) for line in deck)
+    assert deck.count("op") == 1 + len(supply.blocks.OFFSET_STEPS)
+    assert "print preset_level" in deck
+    nodesets = " ".join(line for line in deck if line.startswith(".nodeset"))
+    assert "v(xhold.bm_n)=0.870000" in nodesets and "v(xpreset.bm_n)=0.870000" in nodesets
+    assert "xring" not in nodesets
 
 
 # floating plates
