@@ -334,7 +334,7 @@ def noise_runs(run, blocks_, band, lock_vctrl, pfd_time, pfd_waves, guess):
         device_white, device_flicker = blocks.device_noise(frequency, table, f"m.x{block}.")
         current = abs(spice.printed(log, f"held_current{index}"))
         time_axis, wave = waves[block]
-        window = blocks.edge_window(time_axis, wave[node], when, direction)
+        window = blocks.edge_window(time_axis, wave[node], when, direction, vdd / 2)
         edges[block] += noise.edge_density(noise.OFFSETS_HZ, blocks.REFERENCE_HZ, sum(device_white.values()),
                                            noise.resample(frequency, sum(device_flicker.values()), noise.OFFSETS_HZ),
                                            current, window)

@@ -892,6 +892,12 @@ DIVIDER_SPAN = 24e-9
 DIVIDER_SETTLE = 3e-9
 EDGE_STEP = 20e-12
 TRACE_WINDOW = 400e-12
+# An edge leaves its level once it has moved a tenth of its own swing. The inner nodes of a stack rest close to
+# vdd/2 and can cross it within that tenth (xdivider.m1 at fs, -40 C and 1.71 V starts its fall 86 mV above it),
+# so a node that crosses within a fifth of its swing leaves its level half way to the crossing.
+DEPARTURE_SWING = 0.1
+DEPARTURE_DISTANCE = 0.5
+CROSSING_TOLERANCE = 1e-6
 PFD_PORTS = ("ref_clk", "fb_clk", "up", "upb", "dn", "dnb")
 
 
@@ -969,19 +975,31 @@ def trace(time, waves, devices, end, after, start_nodes, level, rising=True):
     return chain[::-1]
 
 
-def edge_window(time, wave, when, direction):
-    """Time that an edge took from leaving its level (10 % of its local swing) to its crossing. Nodes inside a stack
-    never reach the rails, so the swing is taken around the edge itself."""
+def edge_window(time, wave, when, direction, level):
+    """Time that an edge took from leaving its level to its crossing of level at when. Nodes inside a stack never
+    reach the rails, so the swing is taken around the edge itself."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if time.shape != wave.shape or time.ndim != 1 or time.size < 2:
+        raise BenchError(f"an edge needs a time axis and a wave of the same length, not {time.shape} and {wave.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))) or np.any(np.diff(time) <= 0):
+        raise BenchError("an edge needs a finite wave on a rising time axis")
+    if direction not in (1, -1):
+        raise BenchError(f"an edge's direction is 1 or -1, not {direction}")
     before = (time >= when - TRACE_WINDOW) & (time <= when)
     after = (time >= when) & (time <= when + TRACE_WINDOW)
     if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
         raise BenchError(f"the edge at {when * 1e9:.3f} ns lies at the end of its run")
+    at = float(np.interp(when, time, wave))
+    if abs(at - level) > CROSSING_TOLERANCE:
+        raise BenchError(f"the node is at {at:.4f} V at {when * 1e9:.3f} ns, not at its crossing level {level:.4f} V")
     if direction > 0:
-        low, high = wave[before].min(), wave[after].max()
-        start_level = low + 0.1 * (high - low)
+        rest, far = wave[before].min(), wave[after].max()
     else:
-        low, high = wave[after].min(), wave[before].max()
-        start_level = high - 0.1 * (high - low)
+        rest, far = wave[before].max(), wave[after].min()
+    if not (rest - level) * direction < 0 < (far - level) * direction:
+        raise BenchError(f"the edge at {when * 1e9:.3f} ns does not pass {level:.4f} V from {rest:.4f} to {far:.4f} V")
+    share = min(DEPARTURE_SWING * abs(far - rest), DEPARTURE_DISTANCE * abs(level - rest))
+    start_level = rest + direction * share
     inside = np.nonzero(before)[0]
     away = inside[(wave[inside] - start_level) * direction < 0]
     if away.size == 0 or away[-1] + 1 >= time.size:

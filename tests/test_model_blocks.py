@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import blocks  # noqa: E402
 import netlist  # noqa: E402
 import spice  # noqa: E402
-from spice import BenchError  # noqa: E402
+from spice import BenchError, measure  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -200,7 +200,62 @@ def test_edge_window_of_a_linear_edge(direction):
     time = np.linspace(0, 1e-9, 10001)
     # a stacked node swinging 0.2 to 1.3 V, so the window comes from its own swing
     wave = 0.2 + 1.1 * edge(time, 0.5e-9, direction > 0, width=100e-12)
-    assert blocks.edge_window(time, wave, 0.5e-9, direction) == pytest.approx(40e-12, abs=0.2e-12)
+    assert blocks.edge_window(time, wave, 0.5e-9, direction, 0.75) == pytest.approx(40e-12, abs=0.2e-12)
+
+
+def stack_node(time, start=0.2e-9, top=0.94, width=100e-12):
+    # an inner node of a stack resting at 0.94 V and falling linearly to 0 V, as xdivider.m1 at fs, -40 C, 1.71 V
+    return top * (1 - np.clip((time - start) / width, 0, 1))
+
+
+def test_edge_window_of_a_node_resting_near_its_crossing():
+    time = np.linspace(0, 1e-9, 10001)
+    wave = stack_node(time)
+    # a tenth of the swing (0.846 V) lies past the crossing at 0.855 V, so the level is left half way to it
+    assert 0.94 - 0.1 * 0.94 < 0.855
+    when = 0.2e-9 + (0.94 - 0.855) / 0.94 * 100e-12
+    expected = (0.8975 - 0.855) / 0.94 * 100e-12
+    assert blocks.edge_window(time, wave, when, -1, 0.855) == pytest.approx(expected, rel=1e-6)
+
+
+def test_edge_window_from_one_coarse_step():
+    # samples 20 ps apart, as the edge decks take them, with the departure and the crossing both inside the step
+    # from 202 to 222 ps, where the search from a tenth of the swing gave -0.96 ps
+    time = np.arange(2e-12, 1e-9, 20e-12)
+    wave = stack_node(time)
+    crossing = measure.crossings(time, wave, 0.855, False)
+    assert crossing.size == 1 and 202e-12 < crossing[0] < 222e-12
+    assert blocks.edge_window(time, wave, crossing[0], -1, 0.855) == pytest.approx(4.521e-12, rel=1e-3)
+
+
+def test_edge_window_of_a_crossing_at_a_fifth_of_the_swing():
+    # where the two rules meet, both leave the level at 0.9 V
+    time = np.linspace(0, 1e-9, 20001)
+    wave = 1 - np.clip((time - 0.2e-9) / 100e-12, 0, 1)
+    assert blocks.edge_window(time, wave, 0.22e-9, -1, 0.8) == pytest.approx(10e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "backwards", "off_level", "direction", "no_crossing", "at_end"])
+def test_edge_window_refuses_a_garbled_edge(garble):
+    time = np.linspace(0, 1e-9, 10001)
+    wave = stack_node(time)
+    when, direction, level = 0.2e-9 + (0.94 - 0.855) / 0.94 * 100e-12, -1, 0.855
+    if garble == "nan":
+        wave[2100] = np.nan
+    elif garble == "short":
+        wave = wave[:-1]
+    elif garble == "backwards":
+        time = time[::-1]
+    elif garble == "off_level":
+        when += 5e-12
+    elif garble == "direction":
+        direction = 0
+    elif garble == "no_crossing":
+        wave = np.maximum(wave, level)
+    elif garble == "at_end":
+        when = time[-1]
+    with pytest.raises(BenchError):
+        blocks.edge_window(time, wave, when, direction, level)
 
 
 def test_pump_conduction_is_the_overlap_of_up_and_down():

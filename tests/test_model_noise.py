@@ -65,6 +65,9 @@ def test_edge_density_gives_the_charge_noise_jitter():
     assert density[0] * reference / 2 == pytest.approx(white * window / (2 * current ** 2))
     with pytest.raises(noise.NoiseError):
         noise.edge_density(np.array([1e6]), reference, white, np.array([0.0]), 0.0, window)
+    for short in (0.0, -0.44e-12):
+        with pytest.raises(noise.NoiseError):
+            noise.edge_density(np.array([1e6]), reference, white, np.array([0.0]), current, short)
 
 
 def test_reference_floor_at_the_output():
