@@ -324,6 +324,7 @@ def noise_runs(run, blocks_, band, lock_vctrl, pfd_time, pfd_waves, guess):
     ring_runs = []
     edges = {"divider": np.zeros(noise.OFFSETS_HZ.size), "pfd": np.zeros(noise.OFFSETS_HZ.size)}
     edge_white = {"divider": 0.0, "pfd": 0.0}
+    coupled = {"divider": 0, "pfd": 0}
     for index, label in enumerate(held.runs):
         frequency, table = spice.noise_table(run.folder / f"held{index}.raw")
         if label[0] == "ring":
@@ -334,6 +335,9 @@ def noise_runs(run, blocks_, band, lock_vctrl, pfd_time, pfd_waves, guess):
         device_white, device_flicker = blocks.device_noise(frequency, table, f"m.x{block}.")
         current = abs(spice.printed(log, f"held_current{index}"))
         time_axis, wave = waves[block]
+        if not blocks.driven(current, blocks.crossing_slew(time_axis, wave[node], when)):
+            coupled[block] += 1
+            continue
         window = blocks.edge_window(time_axis, wave[node], when, direction, vdd / 2)
         edges[block] += noise.edge_density(noise.OFFSETS_HZ, blocks.REFERENCE_HZ, sum(device_white.values()),
                                            noise.resample(frequency, sum(device_flicker.values()), noise.OFFSETS_HZ),
@@ -347,7 +351,7 @@ def noise_runs(run, blocks_, band, lock_vctrl, pfd_time, pfd_waves, guess):
     on_white, on_flicker = blocks.device_noise(on_frequency, on_table, "m.xpump_on.")
     measured = {
         "ring_phase": ring["white_part"] + ring["flicker_part"], "ring_white": ring["white_part"],
-        "ring_flicker": ring["flicker_part"], "edges": edges, "edge_white_s2": edge_white,
+        "ring_flicker": ring["flicker_part"], "edges": edges, "edge_white_s2": edge_white, "coupled": coupled,
         "kick_mhz": 1e-6 / kicks["period"],
         "regulator_noise": noise.resample(regulator_frequency, regulator_table["onoise_spectrum"], noise.OFFSETS_HZ),
         "regulator_noise_band": regulator_table["onoise_spectrum"][(regulator_frequency >= 1e6)
@@ -529,6 +533,8 @@ def model_figures(model, sections, measured, env, folder):
     printed["kick_run_mhz"] = measured["kick_mhz"]
     printed["divider_jitter_fs"] = math.sqrt(measured["edge_white_s2"]["divider"]) * 1e15
     printed["pfd_jitter_fs"] = math.sqrt(measured["edge_white_s2"]["pfd"]) * 1e15
+    printed["divider_coupled_nodes"] = measured["coupled"]["divider"]
+    printed["pfd_coupled_nodes"] = measured["coupled"]["pfd"]
 
     # ripple on vdd reaches vreg through vctrl in hold and the regulator's own rejection, and moves the ring's period
     estimate = ripple_jitter_ps(model.gain_hz_per_v, measured["hold_vreg_v"], model.output_hz)

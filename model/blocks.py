@@ -898,6 +898,11 @@ TRACE_WINDOW = 400e-12
 DEPARTURE_SWING = 0.1
 DEPARTURE_DISTANCE = 0.5
 CROSSING_TOLERANCE = 1e-6
+# A node's held current over its slew at the crossing is the capacitance that its devices charge. The keeper node
+# a_1270_413# of each pfd flop implies under 1e-6 fF at three cold corners, with both its PMOS off, because the
+# edges beside it lift it by coupling, while every node that its devices drive implies 0.86 fF or more. A node under
+# this floor leads no edge, so its noise is left out of the chain.
+DRIVEN_CAPACITANCE = 0.01e-15
 PFD_PORTS = ("ref_clk", "fb_clk", "up", "upb", "dn", "dnb")
 
 
@@ -1007,6 +1012,29 @@ def edge_window(time, wave, when, direction, level):
     index = away[-1]
     t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
     return float(when - (t0 + (start_level - v0) / (v1 - v0) * (t1 - t0)))
+
+
+def crossing_slew(time, wave, when):
+    """Slope, in V/s and of either sign, of the sampled step that holds the crossing at when."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if time.shape != wave.shape or time.ndim != 1 or time.size < 2:
+        raise BenchError(f"an edge needs a time axis and a wave of the same length, not {time.shape} and {wave.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))) or np.any(np.diff(time) <= 0):
+        raise BenchError("an edge needs a finite wave on a rising time axis")
+    if not time[0] < when < time[-1]:
+        raise BenchError(f"the crossing at {when * 1e9:.3f} ns lies outside its run")
+    index = int(np.searchsorted(time, when))
+    slope = (wave[index] - wave[index - 1]) / (time[index] - time[index - 1])
+    if slope == 0:
+        raise BenchError(f"the node does not move at {when * 1e9:.3f} ns")
+    return float(slope)
+
+
+def driven(current, slew):
+    """Whether a node's devices carry its edge, rather than the edges beside it through their coupling."""
+    if not (np.isfinite(current) and np.isfinite(slew)) or slew == 0:
+        raise BenchError(f"a switching node has current {current:.3g} A and slew {slew:.3g} V/s")
+    return abs(current) >= DRIVEN_CAPACITANCE * abs(slew)
 
 
 def pump_conduction(time, waves, vdd):

@@ -258,6 +258,42 @@ def test_edge_window_refuses_a_garbled_edge(garble):
         blocks.edge_window(time, wave, when, direction, level)
 
 
+def test_crossing_slew_of_a_coarse_linear_edge():
+    time = np.arange(2e-12, 1e-9, 20e-12)
+    wave = stack_node(time)
+    crossing = measure.crossings(time, wave, 0.855, False)[0]
+    assert blocks.crossing_slew(time, wave, crossing) == pytest.approx(-0.94 / 100e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "outside", "flat"])
+def test_crossing_slew_refuses_a_garbled_edge(garble):
+    time = np.linspace(0, 1e-9, 1001)
+    wave, when = stack_node(time), 0.205e-9
+    if garble == "nan":
+        wave[205] = np.nan
+    elif garble == "short":
+        time = time[:-1]
+    elif garble == "outside":
+        when = 1.2e-9
+    elif garble == "flat":
+        when = 0.1e-9
+    with pytest.raises(BenchError):
+        blocks.crossing_slew(time, wave, when)
+
+
+def test_a_node_lifted_by_coupling_is_not_driven():
+    # held currents and slews of the pfd flop's keeper node and the divider's m1 at the range corners that
+    # carry them: 1.7 pA on a 4.6 V/ns edge, 21.6 uA on a 25 V/ns edge
+    assert not blocks.driven(1.73e-12, 4.6e9)
+    assert not blocks.driven(-1.73e-12, -4.6e9)
+    assert blocks.driven(21.6e-6, -25e9)
+    # the floor itself: 0.01 fF at 1 V/ns is 10 nA
+    assert blocks.driven(10.01e-9, 1e9) and not blocks.driven(9.99e-9, 1e9)
+    for current, slew in ((np.nan, 1e9), (1e-6, 0.0), (1e-6, np.inf)):
+        with pytest.raises(BenchError):
+            blocks.driven(current, slew)
+
+
 def test_pump_conduction_is_the_overlap_of_up_and_down():
     time = np.linspace(0, 3e-9, 30001)
     upb = 1.8 * (1 - edge(time, 0.8e-9, True) + edge(time, 1.9e-9, True))
