@@ -158,7 +158,17 @@ let wake_on = 0
 let wake_stop = 0
 let wake_check = 0
 let wake_window = 64*period
-let wake_settled = 0.1e-3
+let wake_shift = 32*period
+let wake_sample = 25e-12
+let wake_samples = 64*period/wake_sample
+let wake_agreement = 0.1e-3
+let wake_ratio_limit = 0.9
+let step_one = vector(18)*0
+let step_two = vector(18)*0
+let last_level = vector(18)*0
+let settled_now = vector(18)*0
+let settled_before = vector(18)*0
+let ratio_now = 0
 
 * The nominal run starts with two runs of six cycles, long enough for the line to ring up. The first gives the
 * replica receiver's gate, which settles at the mean of its first stage (0.84 V a volt against it). The coil
@@ -436,10 +446,12 @@ destroy all
 * Wake-up at code 16, which the sequencer holds through ring-up, from the operating point with the line off. At
 * 50 ps a step the fast corner rejected a fifth of its points and took 7.3 iterations a point, and 25 ps a step took
 * a fifth fewer iterations in all, so the run takes 50 steps a cycle like the others.
-* The run lasts up to 1.2 us because its end gives the settled bias, and at slow the gates still drift by over 2 mV
-* a window at 600 ns. From 560 ns it stops once no gate's mean moves by more than 0.1 mV between the last two 80 ns
-* windows. Applied to the earlier 1.2 us runs, that rule stopped tt at 1120 ns and fast at 800 ns with the same
-* wake-up times.
+* The gates end on a slow tail of the coil return, one exponential for every line receiver, whose mean falls by a
+* ratio of 0.6 from one 80 ns window to the next at tt and 0.76 at slow. A run that ends at 1.2 us leaves 1 mV of
+* that tail at slow, which is 30 ns of wake-up time, so each gate's settled level is extrapolated from three windows
+* with one ratio fitted over the line receivers. From 480 ns the fit is repeated every 40 ns, and the run stops once
+* it agrees with the fit 40 ns earlier within 0.1 mV on every line receiver, or at 1.2 us. The replica's gate
+* wanders by about 0.3 mV from fit to fit at tt, so it takes the line's ratio but is left out of the agreement.
 if nominal = 1
   let code = 16
   let bit = 0
@@ -469,39 +481,81 @@ if nominal = 1
   alter @vringn[pulse] = [ 0 0 0 1 1 1 10 ]
   let const.wake_on = 2.5e-9
   let const.wake_stop = wake_on + 1200e-9
-  let const.wake_check = wake_on + 560e-9
+  let const.wake_check = wake_on + 480e-9
   alter @venable[pulse] = [ 0 $&supply $&wake_on 100p 100p 1 2 ]
   delete all
   stop when time > $&wake_check
-  tran 25p $&wake_stop 0 25p
+  tran $&wake_sample $&wake_stop 0 $&wake_sample
 
-  * window drift at each check
+  * Fits of the tail at each check. The window means come from the gates linearized on the run's own 25 ps grid,
+  * because a meas window ends on the first time point past its bound, which moved a mean by 0.07 mV at tt.
   let wake_done = 0
   while wake_done = 0
     let now = time[length(time) - 1]
+    set run_plot = $curplot
+    linearize v(xtaps.rx0_gate) v(xtaps.rx1_gate) v(xtaps.rx2_gate) v(xtaps.rx3_gate) v(xtaps.rx4_gate) v(xtaps.rx5_gate) v(xtaps.rx6_gate) v(xtaps.rx7_gate) v(xtaps.rx8_gate) v(xtaps.rx9_gate) v(xtaps.rx10_gate) v(xtaps.rx11_gate) v(xtaps.rx12_gate) v(xtaps.rx13_gate) v(xtaps.rx14_gate) v(xtaps.rx15_gate) v(xtaps.rxfar_gate) v(xdetector.rxrep_gate)
+    set fit_plot = $curplot
+    let fit = 0
+    while fit < 2
+      let fit_end = floor((wake_check - fit*wake_shift)/wake_sample + 0.5)
+      let one = fit_end - 3*wake_samples
+      let two = fit_end - 2*wake_samples
+      let three = fit_end - wake_samples
+      let gate_index = 0
+      foreach gate xtaps.rx0_gate xtaps.rx1_gate xtaps.rx2_gate xtaps.rx3_gate xtaps.rx4_gate xtaps.rx5_gate xtaps.rx6_gate xtaps.rx7_gate xtaps.rx8_gate xtaps.rx9_gate xtaps.rx10_gate xtaps.rx11_gate xtaps.rx12_gate xtaps.rx13_gate xtaps.rx14_gate xtaps.rx15_gate xtaps.rxfar_gate xdetector.rxrep_gate
+        let wave = v($gate)
+        let mean_one = mean(wave[one, two - 1])
+        let mean_two = mean(wave[two, three - 1])
+        let mean_three = mean(wave[three, fit_end - 1])
+        let const.step_one[gate_index] = mean_two - mean_one
+        let const.step_two[gate_index] = mean_three - mean_two
+        let const.last_level[gate_index] = mean_three
+        let gate_index = gate_index + 1
+      end
+
+      * one ratio over the line receivers, none where their steps are under a microvolt
+      let line_one = const.step_one[0,16]
+      let line_two = const.step_two[0,16]
+      let power = mean(line_one*line_one)
+      let ratio = 0
+      if power > 1e-12
+        let ratio = mean(line_one*line_two)/power
+      end
+      if ratio < 0
+        let ratio = 0
+      end
+      let fitted = const.last_level
+      if ratio < wake_ratio_limit
+        let fitted = const.last_level + const.step_two*ratio/(1 - ratio)
+      end
+      if fit = 0
+        let const.ratio_now = ratio
+        let const.settled_now = fitted
+      else
+        let const.settled_before = fitted
+      end
+      let fit = fit + 1
+    end
+    setplot $run_plot
+    destroy $fit_plot
+
+    let agreement = vecmax(abs(const.settled_now[0,16] - const.settled_before[0,16]))
+    let agreement_mv = 1000*agreement
+    echo wake check at $&now s: tail ratio $&ratio_now a window and fits 40 ns apart agree within $&agreement_mv mV
+    let wake_done = 0
+    if ratio_now < wake_ratio_limit
+      if agreement < wake_agreement
+        let wake_done = 1
+      end
+    end
     if now > wake_stop - 1e-12
       let wake_done = 1
-    else
-      let middle = now - wake_window
-      let first = now - 2*wake_window
-      let worst = 0
-      foreach gate xtaps.rx0_gate xtaps.rx1_gate xtaps.rx2_gate xtaps.rx3_gate xtaps.rx4_gate xtaps.rx5_gate xtaps.rx6_gate xtaps.rx7_gate xtaps.rx8_gate xtaps.rx9_gate xtaps.rx10_gate xtaps.rx11_gate xtaps.rx12_gate xtaps.rx13_gate xtaps.rx14_gate xtaps.rx15_gate xtaps.rxfar_gate xdetector.rxrep_gate
-        meas tran window_last avg v($gate) from=$&middle to=$&now
-        meas tran window_before avg v($gate) from=$&first to=$&middle
-        if abs(window_last - window_before) > worst
-          let worst = abs(window_last - window_before)
-        end
-      end
-      let worst_mv = 1000*worst
-      echo wake check at $&now s: largest window drift $&worst_mv mV
-      if worst < wake_settled
-        let wake_done = 1
-      else
-        let const.wake_check = wake_check + wake_window
-        delete all
-        stop when time > $&wake_check
-        resume
-      end
+    end
+    if wake_done = 0
+      let const.wake_check = wake_check + wake_shift
+      delete all
+      stop when time > $&wake_check
+      resume
     end
   end
   delete all

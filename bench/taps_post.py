@@ -16,13 +16,20 @@ FEWEST_CYCLES = 3
 
 # wake.txt: v(line_en), then the gates of the 16 tap receivers, the far receiver and the replica receiver
 GATES = TAPS + 2
+LINE_GATES = TAPS + 1
 PERIOD = 1.25e-9
 WAKE_TOLERANCE = 0.010
-# The settled mean is taken over the last window, and the window before it must agree within the drift. The windows
-# are 80 ns because the replica's gate wanders by about 2 mV from one 16-cycle window to the next when its edge nearly
-# meets the far edge, as the arbiter's changing decision loads the replica receiver's output.
+# The windows are 80 ns because the replica's gate wanders by about 2 mV from one 16-cycle window to the next when its
+# edge nearly meets the far edge, as the arbiter's changing decision loads the replica receiver's output.
 WINDOW_CYCLES = 64
-WAKE_DRIFT = 0.002
+# The line's receivers follow one slow tail of the coil return, whose ratio from one window to the next is 0.6 at tt
+# and 0.76 at slow. A ratio above this one leaves too long a tail to extrapolate.
+LARGEST_RATIO = 0.9
+# steps whose rms over the line receivers is under this are noise, not a tail
+LEAST_STEP = 1e-6
+# the deck checks its fit every half window, and the fit half a window earlier must give the same wake-up time
+FIT_SHIFT = WINDOW_CYCLES // 2
+WAKE_AGREEMENT_CYCLES = 2
 
 
 def figures(time, columns, supply):
@@ -53,6 +60,33 @@ def cycle_means(time, signals, start, period):
     return pieces.reshape(count, 50, -1).mean(axis=1)
 
 
+def settled_levels(means):
+    """Settled mean of every gate, from the last three windows and the line's common tail."""
+    if means.shape[0] < 3 * WINDOW_CYCLES:
+        raise MeasureError(f"wake.txt holds {means.shape[0]} cycles after line_en rises, "
+                           f"at least {3 * WINDOW_CYCLES} are needed")
+    windows = means[-3 * WINDOW_CYCLES:].reshape(3, WINDOW_CYCLES, -1).mean(axis=1)
+    first, second = np.diff(windows, axis=0)
+
+    # one ratio for the tail, fitted over the line's receivers
+    power = np.mean(first[:LINE_GATES] ** 2)
+    ratio = np.mean(first[:LINE_GATES] * second[:LINE_GATES]) / power if power > LEAST_STEP ** 2 else 0.0
+    ratio = max(ratio, 0.0)
+    if ratio >= LARGEST_RATIO:
+        raise MeasureError(f"the gates' window means shrink by a ratio of {ratio:.3f} a window, so the run ends "
+                           "before the tail can be extrapolated")
+    return windows[-1] + second * ratio / (1 - ratio)
+
+
+def last_outside(means, settled):
+    """Number of cycles from line_en rising to the end of the last one in which a gate lies outside the tolerance."""
+    outside = np.nonzero(np.any(np.abs(means - settled) > WAKE_TOLERANCE, axis=1))[0]
+    if outside.size == 0 or outside[0] != 0:
+        raise MeasureError("the gates start within the tolerance of their running bias, so the run did not "
+                           "start from the line-off point")
+    return outside[-1] + 1
+
+
 def wake_ns(time, columns, supply):
     """Time from line_en rising until every gate's cycle mean stays within the tolerance of its settled mean, in ns."""
     if columns.ndim != 2 or columns.shape[1] != GATES + 1:
@@ -64,24 +98,18 @@ def wake_ns(time, columns, supply):
     if np.any(columns[time < rises[0], 0] > supply / 2):
         raise MeasureError("line_en is high before it rises, so the run did not start with the line off")
     means = cycle_means(time, columns[:, 1:], rises[0], PERIOD)
-    if means.shape[0] < 3 * WINDOW_CYCLES:
+    if means.shape[0] < 3 * WINDOW_CYCLES + FIT_SHIFT:
         raise MeasureError(f"wake.txt holds {means.shape[0]} cycles after line_en rises, "
-                           f"at least {3 * WINDOW_CYCLES} are needed")
-    settled = means[-WINDOW_CYCLES:].mean(axis=0)
-    before = means[-2 * WINDOW_CYCLES:-WINDOW_CYCLES].mean(axis=0)
-    drift = np.abs(settled - before)
-    if np.any(drift > WAKE_DRIFT):
-        worst = int(np.argmax(drift))
-        raise MeasureError(f"gate {worst} still moves by {1e3 * drift[worst]:.1f} mV over the last "
-                           f"{WINDOW_CYCLES} cycles, so the run ends before it has settled")
-    outside = np.nonzero(np.any(np.abs(means - settled) > WAKE_TOLERANCE, axis=1))[0]
-    if outside.size == 0 or outside[0] != 0:
-        raise MeasureError("the gates start within the tolerance of their running bias, so the run did not "
-                           "start from the line-off point")
-    last = outside[-1]
-    if last >= means.shape[0] - 2 * WINDOW_CYCLES:
-        raise MeasureError("a gate leaves the tolerance within the last two windows")
-    return 1e9 * (last + 1) * PERIOD
+                           f"at least {3 * WINDOW_CYCLES + FIT_SHIFT} are needed")
+
+    cycles = last_outside(means, settled_levels(means))
+    earlier = last_outside(means, settled_levels(means[:-FIT_SHIFT]))
+    if abs(cycles - earlier) > WAKE_AGREEMENT_CYCLES:
+        raise MeasureError(f"the fit half a window earlier gives {1e9 * earlier * PERIOD:.1f} ns against "
+                           f"{1e9 * cycles * PERIOD:.1f} ns, so the tail is not yet a single exponential")
+    if cycles > means.shape[0] - 2 * WINDOW_CYCLES:
+        raise MeasureError("a gate lies outside the tolerance within the last two windows")
+    return 1e9 * cycles * PERIOD
 
 
 def run_kind(folder):

@@ -242,8 +242,8 @@ def test_wake_with_uneven_steps():
     assert taps_post.wake_ns(time[keep], columns[keep], SUPPLY) == pytest.approx(197.5, abs=0.05)
 
 
-def test_wake_still_drifting_fails():
-    with pytest.raises(MeasureError, match="still moves"):
+def test_wake_still_ramping_fails():
+    with pytest.raises(MeasureError, match="ratio of 1.000"):
         taps_post.wake_ns(*wake_waveforms(ramps(3, 820e-9)), SUPPLY)
 
 
@@ -269,6 +269,68 @@ def test_wake_missing_gate_fails():
 def test_wake_short_run_fails():
     with pytest.raises(MeasureError, match="cycles"):
         taps_post.wake_ns(*wake_waveforms(ramps(), stop=200e-9), SUPPLY)
+
+
+def tail_waveforms(tails, stop=800e-9, settled=0.85, depth=0.9, fast=20e-9):
+    """line_en rising at 2.5 ns, every gate waking from 0.9 V below its settled level with a 20 ns time constant.
+
+    The line receivers' gates carry the exponential tails given as (amplitude, time constant) on top, and every gate a
+    0.1 V ripple of whole cycles.
+    """
+    time = np.arange(0, stop + WAKE_STEP / 2, WAKE_STEP)
+    after = np.clip(time - WAKE_ON, 0, None)
+    enable = SUPPLY * np.clip((time - WAKE_ON) / 100e-12 + 0.5, 0, 1)
+    columns = [enable]
+    for gate in range(taps_post.GATES):
+        level = settled - depth * np.exp(-after / fast) + 0.1 * np.sin(2 * np.pi * after / T)
+        if gate < taps_post.LINE_GATES:
+            for amplitude, constant in tails:
+                level = level + amplitude * np.exp(-after / constant)
+        columns.append(np.where(time < WAKE_ON, settled - depth, level))
+    return time, np.column_stack(columns)
+
+
+def test_wake_of_known_tail():
+    # A cycle's mean of 40 mV e^(-t/200 ns) is 0.99688 of its value at the cycle's start, so the mean stays over
+    # 10 mV up to the cycle from 276.25 to 277.5 ns. The last window's mean lies 0.91 mV above the settled level and
+    # would give 260 ns.
+    assert taps_post.wake_ns(*tail_waveforms([(0.04, 200e-9)]), SUPPLY) == pytest.approx(277.5, abs=1e-6)
+
+
+def test_settled_levels_of_known_tail():
+    time, columns = tail_waveforms([(0.04, 200e-9)])
+    means = taps_post.cycle_means(time, columns[:, 1:], WAKE_ON, T)
+    assert taps_post.settled_levels(means) == pytest.approx(np.full(taps_post.GATES, 0.85), abs=1e-6)
+
+
+def test_wake_of_long_tail_fails():
+    # 1 us gives a ratio of 0.923 from one 80 ns window to the next
+    with pytest.raises(MeasureError, match="ratio of 0.923"):
+        taps_post.wake_ns(*tail_waveforms([(0.04, 1000e-9)]), SUPPLY)
+
+
+def test_wake_of_two_tails_fails():
+    with pytest.raises(MeasureError, match="single exponential"):
+        taps_post.wake_ns(*tail_waveforms([(0.03, 400e-9), (0.5, 120e-9)]), SUPPLY)
+
+
+def test_wake_within_the_last_windows_fails():
+    with pytest.raises(MeasureError, match="last two windows"):
+        taps_post.wake_ns(*tail_waveforms([(0.04, 200e-9)], stop=400e-9, fast=5e-9), SUPPLY)
+
+
+def test_garbled_wake_row_fails(tmp_path):
+    write(tmp_path / "taps.txt", *bench())
+    time, columns = tail_waveforms([(0.04, 200e-9)])
+    np.savetxt(tmp_path / "wake.txt", np.column_stack([time, columns]), fmt="% .10e")
+    lines = (tmp_path / "wake.txt").read_text().splitlines()
+    lines[5000] = lines[5000][:30] + " nan?"
+    (tmp_path / "wake.txt").write_text("\n".join(lines) + "\n")
+    (tmp_path / "run_kind.txt").write_text("nominal\n")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "wake.txt" in result.stderr
+    assert result.stdout == ""
 
 
 def test_nominal_run_prints_wake(tmp_path):
