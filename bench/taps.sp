@@ -161,7 +161,7 @@ let wake_window = 64*period
 let wake_shift = 32*period
 let wake_sample = 25e-12
 let wake_samples = 64*period/wake_sample
-let wake_agreement = 0.1e-3
+let wake_agreement = 0.05e-3
 let wake_ratio_limit = 0.9
 let step_one = vector(18)*0
 let step_two = vector(18)*0
@@ -450,8 +450,10 @@ destroy all
 * ratio of 0.6 from one 80 ns window to the next at tt and 0.76 at slow. A run that ends at 1.2 us leaves 1 mV of
 * that tail at slow, which is 30 ns of wake-up time, so each gate's settled level is extrapolated from three windows
 * with one ratio fitted over the line receivers. From 480 ns the fit is repeated every 40 ns, and the run stops once
-* it agrees with the fit 40 ns earlier within 0.1 mV on every line receiver, or at 1.2 us. The replica's gate
-* wanders by about 0.3 mV from fit to fit at tt, so it takes the line's ratio but is left out of the agreement.
+* it agrees with the fit 40 ns earlier within 0.05 mV on every line receiver, or at 1.2 us. At cold the ratio falls
+* from 0.63 to 0.38 between 760 ns and 1.2 us, and an agreement of 0.1 mV stopped it at 763 ns with the wake-up time
+* 8.7 ns late. The replica's gate wanders by about 0.3 mV from fit to fit at tt, so it takes the line's ratio but is
+* left out of the agreement.
 if nominal = 1
   let code = 16
   let bit = 0
