@@ -210,7 +210,7 @@ Pins
      - trim code, higher codes add capacitance
    * - ``cp_preset``, ``cp_hold``
      - in
-     - preset vctrl to about 1.05 V, and open both pump switches
+     - preset vctrl to about 1.05 V, and steer both pump currents into the dump node
    * - ``line_en``, ``gate_en``
      - in
      - line driver enable, and output gate enable (retimed inside)
@@ -253,8 +253,9 @@ Blocks
    * - ``charge_pump``
      - cascoded 11 to 15 uA sources from the sum of a threshold reference and a beta multiplier, each across units of
        the filter's own high-poly, so that the pump current times the filter resistor holds within 2% over the
-       corners, steering switches into a dump node that a unity-gain buffer holds at vctrl, series hold switches, and
-       a preset driver that sets vctrl to about 1.05 V from the pump's own reference
+       corners, PMOS steering switches onto vctrl and onto a dump node that a unity-gain buffer holds at vctrl, the
+       hold applied in each switch's last drive gate so that both currents go to dump, and a preset driver that sets
+       vctrl to about 1.05 V from the pump's own reference
    * - ``loop_filter``
      - 6.1 kohm high-poly resistor, 55 pF NMOS capacitor, 1.0 pF MIM
    * - ``regulator``
