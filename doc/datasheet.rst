@@ -640,11 +640,10 @@ the same. The power is OpenSTA's estimate on the routed netlist with the typical
 Results
 -------
 
-The table is written by ``doc/results.py`` from bench runs of commit 0744067 at each of the four corners (``signoff
-sim signoff/ostinato.toml BENCH --corner C``, one bench at one corner, eight at a time on an eight-core machine), not
-from a whole sign-off run. The ring, model, loop and supply benches and the logic and flow benches ran on commit
-0744067 itself. The divider and gate benches ran on commit f54b932 and the taps and detector benches on commit
-a76a981, whose circuits for those benches are the same as 0744067's. The taps and loop benches simulate the extracted
+The table is written by ``doc/results.py`` from the values file of the CI run of commit 6320551 (``.ci/run`` in a
+clean clone, ``signoff run`` of each configuration). That file holds no ``ripple_jitter`` figures, because the
+supply bench's cold run gave none, so the row reads "not built" here. The same run's supply command logs read 1.94,
+3.38 and 2.02 ps at tt, slow and fast (Supply ripple). The taps and loop benches simulate the extracted
 tap array, and every other block is simulated from its schematic. The supply bench is regulator, ring, cml2cmos,
 divider, line driver, pump and filter on transistors, and the flow bench is the routed logic. The model bench's
 figures come from the phase-domain model, fed by block runs on transistors at each corner. The loop bench's settling
@@ -655,9 +654,10 @@ Rows that stay open are listed with their reasons in ``signoff/pending``.
 
 The drawn array's own row, ``trim_margin`` on the extracted array alone in the array bench of
 ``signoff/tap_array.toml``, reads 14.7, 7.7, 4.7 and 3.8 codes at tt, slow, fast and cold (``signoff run
-signoff/tap_array.toml`` on commit 7cf4593, SIGNOFF PASS; the array is unchanged since). The specification's power
+signoff/tap_array.toml`` on commit 7cf4593, SIGNOFF PASS; the array is unchanged since, and the CI run of commit
+6320551 also ended SIGNOFF PASS for it). The specification's power
 row covers the whole IP, so the goal ``power_total_mw`` adds the analog power in lock (lock run) to the routed
-logic's (flow bench): 12.38 + 1.80 = 14.18 mW at tt against 20 mW.
+logic's (flow bench): 12.51 + 1.80 = 14.31 mW at tt against 20 mW.
 
 The power rows count the IP's own supply pins (``vdd``, ``vdd_line`` for the line driver, ``vdd_array`` for the tap
 array and the detector). In the loop bench the 16 tap clock buffers with their 30 fF, the core clock's ``clkbuf_16``
@@ -811,14 +811,15 @@ slow and cold (Open items).
 The lock run restarts every node of the pump, filter and regulator at the 800 MHz point by its own slope against
 vctrl, from two warm-start operating points 2 mV apart, so that vreg starts where the regulator holds it. The first
 reference edge falls while ``cp_hold`` is still on, so the model's trajectory beside the run starts from the run's own
-error at the first edge that the pump acts on (``lock_model_error_ps``). The run started −99.3, −99.2, −99.1 and
-−100.1 ps from lock at the held edge and −105.7, −94.8, −114.9 and −106.9 ps at the first pumped edge. Over its last
-five of ten reference cycles its largest error was 36.3, 40.8, 34.3 and 15.1 ps, with no miscounted cycle, a pump
-charge of −6.6, −4.7, −7.1 and −4.8 fC against the starting error and an output of 799.65, 799.73, 799.62 and
-799.69 MHz. The model from the same pumped edges gives 33.7, 35.6, 31.2 and 16.8 ps. ``lock`` is met at every corner
-since the open band plates hold a DC path: before it the slow corner read 56.0 ps, because band 6 drifted about
-0.05 MHz a reference cycle (CI run of commit b03dd56). At slow the run still trails the model by about 5 ps, and a
-model with 0.85 of the loop gain follows the run within 1.5 ps rms (design failure notes, Lock run and the model).
+error at the first edge that the pump acts on (``lock_model_error_ps``). In the CI run of commit 6320551 the run
+started −99.3, −99.3, −99.1 and −100.1 ps from lock at the held edge and −100.4, −99.5, −100.3 and −99.8 ps at the
+first pumped edge. Over its last five of ten reference cycles its largest error was 40.0, 45.4, 38.5 and 20.4 ps at
+tt, slow, fast and cold, with no miscounted cycle, a pump charge of −5.9, −5.3, −5.8 and −4.2 fC against the starting
+error and an output of 799.71, 799.70, 799.73 and 799.76 MHz. The model from the same pumped edges gives 34.8, 41.0,
+28.7 and 18.0 ps, so the run trails it by 2.4 to 9.8 ps, and at tt the pump delivered 0.94 to 0.97 of the model's
+charge a cycle. With the pump's hold in its switch drive the first pumped edge starts where the held one did, while
+the pump whose series hold switches released their own charge onto the filter read 57.8 and 79.0 ps at tt and slow
+(design failure notes, Charge pump's hold release).
 
 The line driver's supply draws 1.07 mW at tt in the lock run, over the stretch row's 1 mW. Before the lock run's line
 started from its running points it read 0.77 mW, the figure of a line still ringing up from its operating point with
@@ -977,6 +978,18 @@ one whole ripple cycle at 100 steps a clock cycle. Against 200 steps a cycle at 
 and the tone by 0.003 ps (supply bench, schematic, both on the same commit). The output gate is left off ``clk``, which
 at tt moved the figure by −0.03 ps.
 
+The regulator's follower bias filter settles with a time constant near 470 ns, far longer than the 70 ns before the
+window, and a restart from one time point catches it on vdd's swing at the ring's rate through the bond wire. The
+bench therefore runs the regulator alone under the same ripple for three ripple cycles, with the ring's current table
+as its load and vctrl held, and starts each regulator node at the ripple's crest value that its three crest samples
+approach. The bench's settling check fits the periods with the ripple's first three harmonics and a trend, and the
+trend across the window must stay within 0.15 ps. In the CI run of commit 6320551 the period jitter was 1.94, 3.38 and
+2.02 ps at tt, slow and fast, with trends of +0.006, −0.0004 and −0.005 ps. At cold the run gives no figure, because
+the regulator drops out at the ripple's trough and the clock runs at 791.8 MHz under the ripple, outside the bench's
+0.2% of 800 MHz. The repaired pump picks up 116 to 195 uV of the ripple on vctrl in hold against 60 to 73 uV before
+(model bench), and the figures lie above the 1.65, 3.05 and 1.80 ps that the bench read on the third cut's pump
+(supply bench runs of commit 6c32549). The table below is from an earlier CI run.
+
 The regulator's PMOS cascodes take their gates from the bias cell's nref in wells of their own, and the bias cell is
 started by a switch instead of a leak from vdd, so no node that faces vctrl through the input pair's overlap follows
 vdd. In hold vctrl now picks up 60 to 73 uV of the ripple, against 302 to 388 uV before. The model takes the ripple on
@@ -1111,9 +1124,12 @@ CPU time of CI
 CI aims at 30 minutes and must stay within 150 core-minutes on this machine, because it stops at 120 minutes, a
 machine may have only two cores, and another machine of the same kind ran the same CI in twice the CPU time. With the
 fourth corner it does not: the CI run of commit f1ffe4c (``.ci/run`` in a clean clone with ``../shared`` beside it,
-an empty HOME and nothing else on the eight-core machine) took 33.3 minutes of wall time and 188.0 CPU-minutes (user
-185.8, sys 2.2), against 136.6 in the CI run of commit b03dd56 with three corners. Its longest run, the loop bench at
-fast, took 16.5 minutes against its 60-minute time-out. The cut is an open item.
+an empty HOME and nothing else on the eight-core machine) took 33.3 minutes of wall time and 188.0 CPU-minutes, and
+the CI run of commit 6320551, with the repaired pump, its pump bench and the supply bench's periodic start, took 46.2
+minutes and 266.2 CPU-minutes (user 263.7, sys 2.5). Two scratch runs of the taps bench shared the machine for the
+last 15 minutes of that run. Its loop bench printed 17.95, 17.55, 23.51 and 18.34 CPU-minutes at tt, slow, fast and
+cold (lock run 8.39, 7.97, 10.09 and 8.23), the model bench 3.24, 5.95, 4.87 and 3.49, the ring bench 3.25, 2.57,
+3.63 and 3.11, and the supply bench 8.95, 8.45 and 9.53 at tt, slow and fast. The cut is an open item.
 
 The figures are ``/usr/bin/time`` around ``signoff sim`` of one bench at one corner, eight runs at a time on the
 eight-core machine with nothing else on it, so they read somewhat higher than on an idle machine (the loop bench at
@@ -1227,16 +1243,16 @@ Open items
 ----------
 
 Every row that is not met and every part that is not built stands in ``signoff/pending`` with its reason, and CI
-prints the list. In the bench runs of commit 0744067 these binding rows miss: ``detector_offset`` at fast and cold
-(2.24 and 4.81 codes against 2) and ``loop_detector_offset`` at slow and cold (2.06 and 2.84 codes), because the
-detector's two paths are not matched by construction, which the sampled detector is to cure. ``skew_mismatch``
-misses at cold (11.0 ps against 8), where the receivers have the least overdrive. ``loop_bandwidth`` misses at cold
-(3.09 MHz against 2.5), because the ring's gain there is 2.47 GHz/V; a pump reference whose current falls in the cold
-met it at every corner, but only with a repaired pump that lost the lock run at tt and slow, and three attempts are
-recorded in the design failure notes. ``ripple_jitter`` has no figure at tt, where the supply bench's own settling
-check misses by under 0.1 ps, and at cold, where the regulator's standard pass device drops out at the ripple's
-trough; four regulator attempts are recorded. The pump's headroom repair (DR-53) was withdrawn for the same lock run,
-so the pump's sources still sit inside triode at tt and slow.
+prints the list. In the CI run of commit 6320551 these binding rows miss: ``detector_offset`` at fast and cold and
+``loop_detector_offset`` at slow and cold, because the detector's two paths are not matched by construction, which
+the sampled detector is to cure. ``skew_mismatch`` misses at cold, where the receivers have the least overdrive.
+``loop_bandwidth`` misses at cold, because the ring's gain there is 2.47 GHz/V. A pump reference with 87 to 92% of
+its current from the beta multiplier met it at every corner on the repaired pump, with ``lock`` met at tt, slow and
+cold, but its lock run at fast was not finished, so it is kept apart from the design (design failure notes, Loop
+bandwidth at the cold corner with hold in the switch drive). ``ripple_jitter`` has no figure at cold, where the
+regulator's standard pass device drops out at the ripple's trough and the clock runs 1% slow, and four regulator
+attempts are recorded. The pump's headroom (DR-53) is met at every corner, but its ripple on vctrl in hold rose to
+116 to 195 uV against the plan's 100 uV.
 
 The stretch rows ``array_power`` (7.00 mW at tt against 3.5), ``driver_power`` (1.07 mW against 1) and
 ``jitter_every_corner`` at cold (16.4 ps against 12, mostly the regulator's noise through the cold ring's gain) miss.

@@ -25,11 +25,11 @@ reference stops and reacquires when it returns.
 
 ## Results
 
-The figures come from bench runs of commit 0744067 at each of the four signed corners (tt; slow, ss at 1.71 V and
-105 °C; fast, ff at 1.89 V and −40 °C; cold, ss at 1.71 V and −40 °C), one bench at one corner with `signoff sim`
-(divider and gate on commit f54b932, taps and detector on commit a76a981, with the same circuits), not from a whole
-sign-off run. The taps and loop benches simulate the extracted tap array, and every other block is simulated from its
-schematic. "Model bench" figures come from the phase-domain model fed by block runs on transistors at the corner, and
+The figures come from the CI run of commit 6320551 (`.ci/run` in a clean clone, four signed corners: tt; slow, ss at
+1.71 V and 105 °C; fast, ff at 1.89 V and −40 °C; cold, ss at 1.71 V and −40 °C), written by `doc/results.py` from its
+values file, except `ripple_jitter`, which that file leaves out because the cold run gave no figure, and which is read
+from the supply bench's command logs of the same run. The taps and loop benches simulate the extracted tap array, and
+every other block is simulated from its schematic. "Model bench" figures come from the phase-domain model fed by block runs on transistors at the corner, and
 the jitter is an estimate from simulated sensitivities and device noise. "Lock run" figures are the whole IP on
 transistors for ten reference cycles; the settling run has a behavioural ring and divider fitted at the corner. The
 flow's figures are the routed logic from the kit's stock OpenROAD flow. The datasheet gives the runs behind each
@@ -40,40 +40,40 @@ figure, the jitter by source, the supply ripple, the layout, the CPU minutes of 
 | `tuning_low` (MHz, at most 640) | 253.2 | 203.3 | 327.3 | 128.6 | met | ring bench, transistors |
 | `tuning_high` (MHz, at least 960) | 1726 | 1353 | 2225 | 1615 | met | ring bench, transistors |
 | `band_overlap` (%, at least 10) | 92.26 | 90.67 | 93.57 | 95.91 | met | ring bench, transistors |
-| `band_settling` (%, at most 0.05) | 0.001978 | 0.005504 | 0.001546 | 0.008379 | met | ring bench, transistors |
+| `band_settling` (%, at most 0.05) | 0.001715 | 0.004371 | 0.0008584 | 0.008601 | met | ring bench, transistors |
 | `ring_gain` (GHz/V, no limit) | 2.373 | 1.807 | 3.162 | 2.51 | reported | ring bench, transistors |
-| `loop_bandwidth` (MHz, 1.5 to 2.5) | 2.086 | 1.875 | 2.29 | 3.086 | missed | model bench, model from block runs |
-| `phase_margin` (deg, at least 55) | 60.6 | 61.12 | 59.64 | 60.67 | met | model bench, model from block runs |
-| `lock_time` (us, at most 30) | 12.97 | 13.07 | 13.04 | 13.07 | met | model bench, logic harness on the model's plant |
-| `jitter` (ps, at most 12) |  | 5.846 |  |  | met | model bench, estimate from simulated device noise |
-| `jitter_every_corner` (ps, at most 12) | 4.942 | 5.846 | 4.133 | 16.44 | missed, stretch | model bench, estimate from simulated device noise |
+| `loop_bandwidth` (MHz, 1.5 to 2.5) | 2.114 | 1.909 | 2.312 | 3.267 | missed | model bench, model from block runs |
+| `phase_margin` (deg, at least 55) | 60.69 | 61.22 | 59.72 | 60.61 | met | model bench, model from block runs |
+| `lock_time` (us, at most 30) | 12.97 | 13.02 | 13.05 | 13.05 | met | model bench, logic harness on the model's plant |
+| `jitter` (ps, at most 12) |  | 5.961 |  |  | met | model bench, estimate from simulated device noise |
+| `jitter_every_corner` (ps, at most 12) | 5.036 | 5.961 | 4.182 | 16.17 | missed, stretch | model bench, estimate from simulated device noise |
 | `ring_noise_check` (dB, at most 2) |  | 0.6179 |  |  | met | model bench, seeded ring transient and threshold runs against the estimate |
-| `skew` (ps, at most 8) | 0.7456 | 1.013 | 0.4564 | 0.421 | met | loop bench, lock run on transistors, extracted tap array |
-| `skew_stretch` (ps, at most 4) | 0.7456 | 1.013 | 0.4564 | 0.421 | met, stretch | loop bench, lock run on transistors, extracted tap array |
+| `skew` (ps, at most 8) | 0.7462 | 1.015 | 0.4592 | 0.4206 | met | loop bench, lock run on transistors, extracted tap array |
+| `skew_stretch` (ps, at most 4) | 0.7462 | 1.015 | 0.4592 | 0.4206 | met, stretch | loop bench, lock run on transistors, extracted tap array |
 | `duty` (%, 47 to 53, 10 samples) | 49.65 to 50.31 | 48.95 to 50.07 | 49.41 to 49.84 | 49.31 to 50.55 | met | taps bench, transistors, extracted tap array |
 | `skew_mismatch` (ps, at most 8, 10 samples) | 1.876 to 4.542 | 3.139 to 7.306 | 1.196 to 3.081 | 4.824 to 11.01 | missed | taps bench, transistors, extracted tap array |
 | `line_resonance` (MHz, no limit) | 794.1 | 778 | 822.5 | 833.3 | reported | taps bench, transistors, extracted tap array |
 | `line_trim_code` (code, no limit) | 15 | 7 | 28 | 25 | reported | taps bench, transistors, extracted tap array |
 | `trim_margin` (codes, at least 2) | 15 | 7 | 3 | 6 | met | taps bench, transistors, extracted tap array |
 | `detector_offset` (codes, at most 2) | 0.5352 | 1.713 | 2.237 | 4.811 | missed | taps bench, transistors, extracted tap array |
-| `ripple_jitter` (ps, at most 6) | no figure | 3.09 | 1.711 | no figure | met, no figure at tt, cold | supply bench, transistors |
+| `ripple_jitter` (ps, at most 6) | 1.936 | 3.379 | 2.024 | no figure | missed, no figure at cold | supply bench, transistors (command logs) |
 | `gate_pulse` (%, at least 40) | 46.86 | 45.74 | 46.75 | 44.82 | met | gate bench, transistors |
-| `power_analog` (mW, at most 20) | 12.38 |  |  |  | met | loop bench, lock run on transistors, extracted tap array |
-| `power_line_off` (mW, at most 20) | 4.575 |  |  |  | met | loop bench, line-off operating point with the lock run's vdd pin, extracted tap array |
+| `power_analog` (mW, at most 20) | 12.51 |  |  |  | met | loop bench, lock run on transistors, extracted tap array |
+| `power_line_off` (mW, at most 20) | 4.678 |  |  |  | met | loop bench, line-off operating point with the lock run's vdd pin, extracted tap array |
 | `array_line_off` (mW, at most 0.1) | 0.0004013 |  |  |  | met | loop bench, line-off operating point, extracted tap array |
 | `taps_line_off` (V, at most 0.1) | 2.132e-07 | 2.211e-06 | 3.12e-08 | 9.679e-10 | met | loop bench, line-off operating point, extracted tap array |
 | `power_logic` (mW, at most 20) | 1.8 |  |  |  | met, stretch | flow, routed logic |
 | `driver_power` (mW, at most 1) | 1.074 |  |  |  | missed, stretch | loop bench, lock run on transistors, extracted tap array |
-| `array_power` (mW, at most 3.5) | 6.998 |  |  |  | missed, stretch | loop bench, lock run on transistors, extracted tap array |
-| `spur` (dBc, at most -40) | -56.93 | -64.12 | -54.26 | -78.25 | met, stretch | loop bench, lock run on transistors, extracted tap array |
-| `lock_typical` (ps, at most 50) | 36.32 |  |  |  | met | loop bench, lock run on transistors, extracted tap array |
-| `lock` (ps, at most 50) | 36.32 | 40.76 | 34.32 | 15.14 | met | loop bench, lock run on transistors, extracted tap array |
+| `array_power` (mW, at most 3.5) | 6.999 |  |  |  | missed, stretch | loop bench, lock run on transistors, extracted tap array |
+| `spur` (dBc, at most -40) | -56.82 | -61.08 | -54.49 | -58.71 | met, stretch | loop bench, lock run on transistors, extracted tap array |
+| `lock_typical` (ps, at most 50) | 40.03 |  |  |  | met | loop bench, lock run on transistors, extracted tap array |
+| `lock` (ps, at most 50) | 40.03 | 45.35 | 38.52 | 20.42 | met | loop bench, lock run on transistors, extracted tap array |
 | `lock_count` (cycles, at most 0) | 0 | 0 | 0 | 0 | met | loop bench, lock run on transistors, extracted tap array |
 | `lock_correction` (sign, at least 1) | 1 | 1 | 1 | 1 | met | loop bench, lock run on transistors, extracted tap array |
 | `loop_trim_margin` (codes, at least 2) | 15 | 7 | 4 | 7 | met | loop bench, lock run on transistors, extracted tap array |
-| `loop_detector_offset` (codes, at most 2) | 0.4321 | 2.061 | 0.1457 | 2.837 | missed | loop bench, lock run on transistors, extracted tap array |
-| `settling` (ps, at most 50) | 10.24 | 12.91 | 8.12 | 17.51 | met | loop bench, settling run (behavioural ring and divider) |
-| `model_agreement` (%, at most 20) | 4.27 | 7.043 | 1.819 | 3.876 | met | loop bench, settling run against the model |
+| `loop_detector_offset` (codes, at most 2) | 0.4324 | 2.061 | 0.1449 | 2.837 | missed | loop bench, lock run on transistors, extracted tap array |
+| `settling` (ps, at most 50) | 2.719 | 10.74 | 2.314 | 7.1 | met | loop bench, settling run (behavioural ring and divider) |
+| `model_agreement` (%, at most 20) | 5 | 9.668 | 1.829 | 1.347 | met | loop bench, settling run against the model |
 | `logic_bench` (checks, at most 0) | 0 |  |  |  | met | logic bench, RTL in Icarus |
 | `logic_checks` (checks, at least 1) | 38 |  |  |  | met | logic bench, RTL in Icarus |
 | `logic_reset` (outputs, at most 0) | 0 |  |  |  | met | logic bench, RTL in Icarus |
@@ -82,28 +82,30 @@ figure, the jitter by source, the supply ripple, the layout, the CPU minutes of 
 | `setup_fast` (ns, at least 0) | 4.281 |  |  |  | met | flow, routed logic |
 | `hold_fast` (ns, at least 0) | 0.1557 |  |  |  | met | flow, routed logic |
 | `route_violations` (markers, at most 0) | 0 |  |  |  | met | flow, routed logic |
-| `preset_slowest` (MHz, at most 800) | 550.1 | 415.3 | 736.9 | 427.3 | met | ring bench, transistors |
-| `preset_fastest` (MHz, at least 800) | 1147 | 910 | 1458 | 962.9 | met | ring bench, transistors |
+| `preset_slowest` (MHz, at most 800) | 550.1 | 415.1 | 737.1 | 429.5 | met | ring bench, transistors |
+| `preset_fastest` (MHz, at least 800) | 1147 | 909.7 | 1458 | 966.7 | met | ring bench, transistors |
 | `divider_count` (cycles, at most 0) | 0 | 0 | 0 | 0 | met | divider bench, transistors |
+| `pump_saturation` (mV, at least 50) | 74.29 | 55.97 | 82.96 | 56.92 | met | pump bench, transistors |
+| `pump_switch_overdrive` (mV, at least 100) | 325 | 371.4 | 301.8 | 150.2 | met | pump bench, transistors |
 | `detector_sense` (sign, at least 1) | 1 | 1 | 1 | 1 | met | detector bench, transistors |
 
-The whole IP's power at tt, the goal `power_total_mw`, is 12.38 mW of analog blocks in lock (the IP's own supply pins,
+The whole IP's power at tt, the goal `power_total_mw`, is 12.51 mW of analog blocks in lock (the IP's own supply pins,
 with the bench's tap clock buffers and core clock buffer on a supply of their own) and 1.80 mW of routed logic,
-14.18 mW against 20. With the line off, from reset until the first trim and in any later band search, the IP draws
-4.57 mW with the pump's preset driver, the tap array and detector 0.3 to 0.8 uW, and every tap rests below 3 uV. Rows
-not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`: `detector_offset` at fast
-and cold, `loop_detector_offset` at slow and cold and `skew_mismatch` at cold wait for the sampled detector and the
-receivers that hold at the cold corner; `loop_bandwidth` misses at cold (3.09 MHz) and `ripple_jitter` has no figure
-at tt and cold, each with three or more attempts recorded in the design failure notes. `lock` is met at every corner
-since the ring's open band plates were given a DC path.
+14.31 mW against 20. With the line off, from reset until the first trim and in any later band search, the IP draws
+4.68 mW with the pump's preset driver, the tap array and detector 0.4 uW, and every tap rests below 3 uV. Rows not yet
+met, and parts not yet built, are listed with their reasons in `signoff/pending`: `detector_offset` at fast and cold,
+`loop_detector_offset` at slow and cold and `skew_mismatch` at cold wait for the sampled detector and the receivers
+that hold at the cold corner; `loop_bandwidth` misses at cold (3.27 MHz) and `ripple_jitter` has no figure at cold,
+each with three or more attempts recorded in the design failure notes. The charge pump's sources and switches keep
+their headroom at every corner (pump bench), and `lock` is met at every corner with the repaired pump.
 
 The tap array is drawn (`layout/tap_array.tcl`, 1969.6 by 67.1 um) with the receivers' enable, and passes DRC and LVS
-in `signoff/tap_array.toml` (SIGNOFF PASS on commit 7cf4593 at four corners; the array is unchanged since). Its own
-row, `trim_margin` on the extracted array alone (array bench), is 14.7, 7.7, 4.7 and 3.8 codes at tt, slow, fast and
-cold (at least 2). With the fourth corner the CI run of commit f1ffe4c (clean clone, empty HOME, idle eight-core
-machine) took 33.3 minutes and 188.0 CPU-minutes, over the 150 that CI must stay under, which stands in
-`signoff/pending`. It ended SIGNOFF OPEN for `signoff/ostinato.toml`, with its three planted faults caught and every
-failed item on the pending list, and SIGNOFF PASS for `signoff/tap_array.toml`, and its 612 tests passed.
+in `signoff/tap_array.toml`. Its own row, `trim_margin` on the extracted array alone (array bench), is 14.7, 7.7, 4.7
+and 3.8 codes at tt, slow, fast and cold (at least 2). The CI run of commit 6320551 (clean clone with `../shared`
+beside it, empty HOME, eight-core machine, with two scratch runs of another bench beside it for its last 15 minutes)
+took 46.2 minutes and 266.2 CPU-minutes, over the 150 that CI must stay under, which stands in `signoff/pending`. It
+ended SIGNOFF OPEN for `signoff/ostinato.toml` (37 of 42 specification items met, every failed item on the pending
+list, its three planted faults caught) and SIGNOFF PASS for `signoff/tap_array.toml`, and its 668 tests passed.
 
 ![Tuning curves](doc/tuning.png) ![Settling run](doc/lock.png) ![Phase noise by source](doc/phase_noise.png)
 
