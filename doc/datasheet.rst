@@ -1248,7 +1248,7 @@ prints the list. In the CI run of commit 6320551 these binding rows miss: ``dete
 the sampled detector is to cure. ``skew_mismatch`` misses at cold, where the receivers have the least overdrive.
 ``loop_bandwidth`` misses at cold, because the ring's gain there is 2.47 GHz/V. A pump reference with 87 to 92% of
 its current from the beta multiplier met it at every corner on the repaired pump, with ``lock`` met at tt, slow and
-cold, but its lock run at fast was not finished, so it is kept apart from the design (design failure notes, Loop
+cold, but ``lock`` read 54.2 ps at fast against 50, so it is kept apart from the design (design failure notes, Loop
 bandwidth at the cold corner with hold in the switch drive). ``ripple_jitter`` has no figure at cold, where the
 regulator's standard pass device drops out at the ripple's trough and the clock runs 1% slow, and four regulator
 attempts are recorded. The pump's headroom (DR-53) is met at every corner, but its ripple on vctrl in hold rose to
