@@ -380,3 +380,55 @@ def test_wake_through_a_wandering_gate():
     after = np.clip(time - WAKE_ON, 0, None)
     columns[:, -1] += 0.002 * np.sign(np.sin(2 * np.pi * after / (32 * T) + 1e-9))
     assert taps_post.wake_ns(time, columns, SUPPLY) == pytest.approx(198.75, abs=1e-6)
+
+
+def nominal_folder(folder, time, columns):
+    write(folder / "taps.txt", *bench())
+    np.savetxt(folder / "wake.txt", np.column_stack([time, columns]), fmt="% .10e")
+    (folder / "run_kind.txt").write_text("nominal\n")
+
+
+def test_nominal_run_prints_known_tail(tmp_path):
+    nominal_folder(tmp_path, *tail_waveforms([(0.04, 200e-9)]))
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(printed["receiver_wake_ns"]) == pytest.approx(277.5, abs=0.05)
+
+
+def test_truncated_wake_file_fails(tmp_path):
+    nominal_folder(tmp_path, *tail_waveforms([(0.04, 200e-9)]))
+    lines = (tmp_path / "wake.txt").read_text().splitlines()
+    # a killed run leaves its last row cut short
+    (tmp_path / "wake.txt").write_text("\n".join(lines[:-1] + [lines[-1][:60]]) + "\n")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "wake.txt" in result.stderr
+    assert result.stdout == ""
+
+
+def test_wake_file_with_nan_fails(tmp_path):
+    time, columns = tail_waveforms([(0.04, 200e-9)])
+    columns[7000, 5] = np.nan
+    nominal_folder(tmp_path, time, columns)
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "finite" in result.stderr
+    assert result.stdout == ""
+
+
+def test_empty_wake_file_fails(tmp_path):
+    nominal_folder(tmp_path, *tail_waveforms([(0.04, 200e-9)]))
+    (tmp_path / "wake.txt").write_text("")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "wake.txt" in result.stderr
+    assert result.stdout == ""
+
+
+def test_unsettled_tail_through_the_script_fails(tmp_path):
+    nominal_folder(tmp_path, *tail_waveforms([(0.04, 1000e-9)]))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "ratio of 0.923" in result.stderr
+    assert result.stdout == ""
