@@ -431,6 +431,9 @@ while bit < 5
   alter vtrim$&bit dc = $&level
   let bit = bit + 1
 end
+* ngspice's own counts, which do not depend on the machine's load
+echo counts from the search
+rusage totiter tranpoints rejected
 let const.window_start = settle_cycles*period
 let const.window_stop = (settle_cycles + window_cycles)*period
 tran 10p $&window_stop $&window_start 10p
@@ -441,6 +444,8 @@ wrdata taps.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) 
 let const.power_driver_mw = 1000*supply*driver_current
 let const.power_array_mw = 1000*supply*array_current
 let const.power_detector_mw = 1000*supply*detector_current
+echo counts to the end of the window
+rusage totiter tranpoints rejected
 destroy all
 
 * Wake-up at code 16, which the sequencer holds through ring-up, from the operating point with the line off. At
@@ -560,6 +565,8 @@ if nominal = 1
       resume
     end
   end
+  echo counts of the wake-up run
+  rusage totiter tranpoints rejected
   delete all
   wrdata wake.txt v(line_en) v(xtaps.rx0_gate) v(xtaps.rx1_gate) v(xtaps.rx2_gate) v(xtaps.rx3_gate) v(xtaps.rx4_gate) v(xtaps.rx5_gate) v(xtaps.rx6_gate) v(xtaps.rx7_gate) v(xtaps.rx8_gate) v(xtaps.rx9_gate) v(xtaps.rx10_gate) v(xtaps.rx11_gate) v(xtaps.rx12_gate) v(xtaps.rx13_gate) v(xtaps.rx14_gate) v(xtaps.rx15_gate) v(xtaps.rxfar_gate) v(xdetector.rxrep_gate)
   destroy all
