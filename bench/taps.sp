@@ -594,5 +594,8 @@ if nominal = 1
     echo taps: no zero-phase code and no detector offset
   end
 end
+
+* the deck's cpu time
+rusage time
 .endc
 .end
