@@ -488,11 +488,16 @@ def sensitivity(time, columns, times):
     quiet = columns[:, 0] - columns[:, 1]
     kicked = columns[:, 2] - columns[:, 3]
     quiet_edges, kicked_edges = both_edges(time, quiet), both_edges(time, kicked)
+    rises = measure.crossings(time, quiet, 0.0)
+    period = float(np.median(np.diff(rises[rises > times[0] - KICK_WARMUP_CYCLES / 2 * np.median(np.diff(rises))])))
+    # The kicked ring ends the run up to a tenth of a period off the quiet one, so an edge that close to the end
+    # can lack its partner. Such edges are left out only when the counts differ, and no window reads them.
+    if quiet_edges.size != kicked_edges.size:
+        end = time[-1] - 0.1 * period
+        quiet_edges, kicked_edges = quiet_edges[quiet_edges < end], kicked_edges[kicked_edges < end]
     if quiet_edges.size != kicked_edges.size:
         raise BenchError(f"the kicked ring has {kicked_edges.size} edges and the quiet one {quiet_edges.size}")
     shift = kicked_edges - quiet_edges
-    rises = measure.crossings(time, quiet, 0.0)
-    period = float(np.median(np.diff(rises[rises > times[0] - KICK_WARMUP_CYCLES / 2 * np.median(np.diff(rises))])))
     if np.max(np.abs(shift)) > 0.1 * period:
         raise BenchError(f"the kicks moved the ring by {np.max(np.abs(shift)) * 1e12:.1f} ps, too far for a small kick")
 

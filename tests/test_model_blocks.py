@@ -149,19 +149,27 @@ def test_ring_up_of_a_parallel_tank():
         blocks.ring_up(frequency, 1 / (1 + 1j * frequency / 100e6))
 
 
-def test_sensitivity_recovers_the_kicks():
+@pytest.mark.parametrize("cut", [False, True])
+def test_sensitivity_recovers_the_kicks(cut):
     period = 1.25e-9
     times = blocks.kick_times(period)
     kick_phases = (times / period) % 1
     gain = 2e12 * np.sin(2 * math.pi * kick_phases) + 3e11
     jumps = -gain * blocks.KICK_CHARGE * period / (2 * math.pi)
-    time = np.linspace(0, times[-1] + (blocks.KICK_SPACING_CYCLES + 1.5) * period, 400001)
+    end = times[-1] + (blocks.KICK_SPACING_CYCLES + 1.5) * period
+    if cut:
+        # the kicked ring leads, so the record ends between its last edge and the quiet ring's
+        end = math.ceil(end / (period / 2)) * period / 2 + 0.5 * np.sum(jumps)
+    time = np.linspace(0, end, 400001)
     delay = np.zeros(time.size)
     for centre, jump in zip(times, jumps):
         delay[time > centre + 0.3 * period] += jump
     quiet = differential(2 * math.pi * time / period)
     kicked = differential(2 * math.pi * (time - delay) / period)
     columns = np.column_stack([quiet, kicked, np.zeros((time.size, 4)), np.ones(time.size)])
+    if cut:
+        assert blocks.both_edges(time, kicked[:, 0] - kicked[:, 1]).size == \
+            blocks.both_edges(time, quiet[:, 0] - quiet[:, 1]).size + 1
     phases, measured, found_period = blocks.sensitivity(time, columns, times)
     order = np.argsort(kick_phases)
     assert found_period == pytest.approx(period, rel=1e-6)
