@@ -19,7 +19,7 @@ VREG_GRID = np.round(np.arange(0.80, 1.31, 0.10), 2)
 # operating point, so the regulator's slow large-signal response never enters. The ring draws its current from the
 # first cycle on and vreg droops by some tens of mV, and every cycle is paired with its own mean vreg.
 SWEEP_LEVELS = (0.78, 0.97, 1.155, 1.34)
-# four cycles after the plates settle leave three at each level, where the fit needs eight in all
+# four cycles after the plates settle leave two or more at each level, the eight in all that the fit needs
 SWEEP_CYCLES = 4
 SWEEP_REACH = 0.02
 STEPS_PER_CYCLE = 50
@@ -30,9 +30,9 @@ PROBE_STEP = 25e-12
 STARTUP_CYCLES = 2
 # An open band capacitor's plate leaves the operating point off its running level and settles through its resistor
 # with a time constant near 3 ns. At slow band 7 ran 0.5% fast in its first cycles, so every run also leaves out
-# the cycles of its first 12 ns, four time constants. The fits at the vreg grid read within 0.011% in frequency
-# and 0.05% in current of those from seven cycles after 15 ns, at every corner.
-PLATE_SETTLE = 12e-9
+# the cycles of its first 10 ns. The fits at the vreg grid read within 0.02% in frequency and 0.09% in current of
+# those from seven cycles after 15 ns at every corner, though the worst cycle now sits up to 0.05% off its fit.
+PLATE_SETTLE = 10e-9
 START_LEVEL = 0.70
 STOP_LEVELS = (0.70, 0.65, 0.60, 0.55, 0.50, 0.45, 0.40)
 STOP_STEP = 200e-12

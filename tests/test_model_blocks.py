@@ -33,15 +33,17 @@ def test_cycles_pair_each_period_with_its_vreg():
 
 @pytest.mark.parametrize("hertz", [2e8, 1.8e9])
 def test_a_sweep_run_leaves_enough_cycles_for_the_fit(hertz):
-    # the shortest run: band 0, whose span and step come from its own period in the probe run
+    # the shortest run, band 0's, whose span and step come from its own period in the probe run, at any start phase
     span = blocks.SWEEP_CYCLES / hertz + blocks.PLATE_SETTLE
     time = np.arange(0, span, 1 / (hertz * blocks.STEPS_PER_CYCLE * blocks.BAND_STEP_MARGIN))
-    columns = np.column_stack([differential(2 * math.pi * hertz * time), np.full(time.size, 1.0),
-                               np.full(time.size, 1e-3)])
-    samples = blocks.cycles(time, columns)
-    assert samples[:, 0] == pytest.approx(hertz, rel=1e-3)
-    # three cycles at each of the four levels, where the fit needs eight
-    assert len(samples) == 3
+    found = []
+    for start in np.linspace(0, 1, 16, endpoint=False):
+        phase = 2 * math.pi * (hertz * time + start)
+        columns = np.column_stack([differential(phase), np.full(time.size, 1.0), np.full(time.size, 1e-3)])
+        samples = blocks.cycles(time, columns)
+        assert samples[:, 0] == pytest.approx(hertz, rel=1e-3)
+        found.append(len(samples))
+    assert min(found) * len(blocks.SWEEP_LEVELS) >= 8
 
 
 def test_ring_curve_fits_and_checks_its_reach():
