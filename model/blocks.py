@@ -19,7 +19,8 @@ VREG_GRID = np.round(np.arange(0.80, 1.31, 0.10), 2)
 # operating point, so the regulator's slow large-signal response never enters. The ring draws its current from the
 # first cycle on and vreg droops by some tens of mV, and every cycle is paired with its own mean vreg.
 SWEEP_LEVELS = (0.78, 0.97, 1.155, 1.34)
-SWEEP_CYCLES = 7
+# four cycles after the plates settle leave two or more at each level, the eight in all that the fit needs
+SWEEP_CYCLES = 4
 SWEEP_REACH = 0.02
 STEPS_PER_CYCLE = 50
 # the next band is faster by up to this ratio, so its step is set from the band below with this margin
@@ -28,9 +29,10 @@ PROBE_SPAN = 10e-9
 PROBE_STEP = 25e-12
 STARTUP_CYCLES = 2
 # An open band capacitor's plate leaves the operating point off its running level and settles through its resistor
-# with a time constant near 3 ns. At slow band 7 ran 0.5% fast in its first cycles and within 0.05% after 17 ns, so
-# every run also leaves out the cycles of its first 15 ns.
-PLATE_SETTLE = 15e-9
+# with a time constant near 3 ns. At slow band 7 ran 0.5% fast in its first cycles, so every run also leaves out
+# the cycles of its first 10 ns. The fits at the vreg grid read within 0.02% in frequency and 0.09% in current of
+# those from seven cycles after 15 ns at every corner, though the worst cycle now sits up to 0.05% off its fit.
+PLATE_SETTLE = 10e-9
 START_LEVEL = 0.70
 STOP_LEVELS = (0.70, 0.65, 0.60, 0.55, 0.50, 0.45, 0.40)
 STOP_STEP = 200e-12
@@ -488,11 +490,16 @@ def sensitivity(time, columns, times):
     quiet = columns[:, 0] - columns[:, 1]
     kicked = columns[:, 2] - columns[:, 3]
     quiet_edges, kicked_edges = both_edges(time, quiet), both_edges(time, kicked)
+    rises = measure.crossings(time, quiet, 0.0)
+    period = float(np.median(np.diff(rises[rises > times[0] - KICK_WARMUP_CYCLES / 2 * np.median(np.diff(rises))])))
+    # The kicked ring ends the run up to a tenth of a period off the quiet one, so an edge that close to the end
+    # can lack its partner. Such edges are left out only when the counts differ, and no window reads them.
+    if quiet_edges.size != kicked_edges.size:
+        end = time[-1] - 0.1 * period
+        quiet_edges, kicked_edges = quiet_edges[quiet_edges < end], kicked_edges[kicked_edges < end]
     if quiet_edges.size != kicked_edges.size:
         raise BenchError(f"the kicked ring has {kicked_edges.size} edges and the quiet one {quiet_edges.size}")
     shift = kicked_edges - quiet_edges
-    rises = measure.crossings(time, quiet, 0.0)
-    period = float(np.median(np.diff(rises[rises > times[0] - KICK_WARMUP_CYCLES / 2 * np.median(np.diff(rises))])))
     if np.max(np.abs(shift)) > 0.1 * period:
         raise BenchError(f"the kicks moved the ring by {np.max(np.abs(shift)) * 1e12:.1f} ps, too far for a small kick")
 

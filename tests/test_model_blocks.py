@@ -31,6 +31,21 @@ def test_cycles_pair_each_period_with_its_vreg():
     assert steps.min() >= 700
 
 
+@pytest.mark.parametrize("hertz", [2e8, 1.8e9])
+def test_a_sweep_run_leaves_enough_cycles_for_the_fit(hertz):
+    # the shortest run, band 0's, whose span and step come from its own period in the probe run, at any start phase
+    span = blocks.SWEEP_CYCLES / hertz + blocks.PLATE_SETTLE
+    time = np.arange(0, span, 1 / (hertz * blocks.STEPS_PER_CYCLE * blocks.BAND_STEP_MARGIN))
+    found = []
+    for start in np.linspace(0, 1, 16, endpoint=False):
+        phase = 2 * math.pi * (hertz * time + start)
+        columns = np.column_stack([differential(phase), np.full(time.size, 1.0), np.full(time.size, 1e-3)])
+        samples = blocks.cycles(time, columns)
+        assert samples[:, 0] == pytest.approx(hertz, rel=1e-3)
+        found.append(len(samples))
+    assert min(found) * len(blocks.SWEEP_LEVELS) >= 8
+
+
 def test_ring_curve_fits_and_checks_its_reach():
     vreg = np.linspace(0.79, 1.31, 20)
     frequency = 2e8 + 1.2e9 * (vreg - 0.8) + 1e8 * (vreg - 0.8) ** 2
@@ -149,19 +164,27 @@ def test_ring_up_of_a_parallel_tank():
         blocks.ring_up(frequency, 1 / (1 + 1j * frequency / 100e6))
 
 
-def test_sensitivity_recovers_the_kicks():
+@pytest.mark.parametrize("cut", [False, True])
+def test_sensitivity_recovers_the_kicks(cut):
     period = 1.25e-9
     times = blocks.kick_times(period)
     kick_phases = (times / period) % 1
     gain = 2e12 * np.sin(2 * math.pi * kick_phases) + 3e11
     jumps = -gain * blocks.KICK_CHARGE * period / (2 * math.pi)
-    time = np.linspace(0, times[-1] + (blocks.KICK_SPACING_CYCLES + 1.5) * period, 400001)
+    end = times[-1] + (blocks.KICK_SPACING_CYCLES + 1.5) * period
+    if cut:
+        # the kicked ring leads, so the record ends between its last edge and the quiet ring's
+        end = math.ceil(end / (period / 2)) * period / 2 + 0.5 * np.sum(jumps)
+    time = np.linspace(0, end, 400001)
     delay = np.zeros(time.size)
     for centre, jump in zip(times, jumps):
         delay[time > centre + 0.3 * period] += jump
     quiet = differential(2 * math.pi * time / period)
     kicked = differential(2 * math.pi * (time - delay) / period)
     columns = np.column_stack([quiet, kicked, np.zeros((time.size, 4)), np.ones(time.size)])
+    if cut:
+        assert blocks.both_edges(time, kicked[:, 0] - kicked[:, 1]).size == \
+            blocks.both_edges(time, quiet[:, 0] - quiet[:, 1]).size + 1
     phases, measured, found_period = blocks.sensitivity(time, columns, times)
     order = np.argsort(kick_phases)
     assert found_period == pytest.approx(period, rel=1e-6)
