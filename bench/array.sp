@@ -170,6 +170,9 @@ if 31 - zero_phase_code < trim_margin_codes
   let trim_margin_codes = 31 - zero_phase_code
 end
 print zero_phase_code trim_margin_codes
+
+* the deck's cpu time
+rusage time
 quit 0
 .endc
 

@@ -537,6 +537,9 @@ meas tran charge_late integ i(vsense_late) from=20n to=40n
 let pump_gain_ua = (charge_early - charge_late)/(error_late - error_early)*1e6
 let pump_offset_ps = (error_early + charge_early/(pump_gain_ua*1e-6))*1e12
 print pump_offset_ps pump_gain_ua
+
+* the deck's cpu time
+rusage time
 .endc
 
 .end

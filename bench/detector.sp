@@ -65,5 +65,8 @@ end
 alter @vfar[pulse] = [ 0 $&supply $&far_start 80p 80p 545p 1.25n ]
 tran 10p $&stop_time 0 10p
 wrdata lag.txt v(far) v(xdut.rep) v(det_early)
+
+* the deck's cpu time
+rusage time
 .endc
 .end

@@ -106,6 +106,9 @@ end
 set wr_singlescale
 set wr_vecnames
 wrdata divider.txt v(clk) v(fb_clk)
+
+* the deck's cpu time
+rusage time
 .endc
 
 .end

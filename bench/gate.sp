@@ -52,6 +52,9 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata gate.txt v(clk) v(clk_out) v(xdut.gate) i(vgatesupply)
+
+* the deck's cpu time
+rusage time
 .endc
 
 .end
