@@ -338,13 +338,15 @@ tried, carries the stage's peak current and cost 1.6% of duty and 1.8 codes of d
 notes). The tap array and the detector each drive their switches from a local inverter of ``line_en``.
 
 When ``line_en`` rises the receivers return to their bias point. The taps bench starts the driver, array, coil and
-detector from their operating point with the line off at code 16 and prints ``receiver_wake_ns``, the end of the last
-cycle in which any of the 18 gates' mean over the cycle lies more than 10 mV from its mean over the last 16 cycles of a
-run of up to 1.2 us at 25 ps a step, which ends once no gate's mean moves by more than 0.1 mV between two 80 ns
-windows. The sequencer waits 320 ns for ring-up, and the logic takes the first trim sample 440 ns after it enables the
-line, since ``det_early`` passes its two-flop synchroniser on ``ref_clk``.
+detector from their operating point with the line off at code 16, at 25 ps a step, and prints ``receiver_wake_ns``,
+the end of the last cycle in which any of the 18 gates' mean over the cycle lies more than 10 mV from its settled
+level. The gates end on one slow exponential tail, so each settled level is extrapolated from three 80 ns windows with
+one ratio fitted over the line's receivers. From 480 ns the deck repeats the fit every 40 ns and stops once two fits
+40 ns apart agree within 0.05 mV on every line receiver, or at 1.2 us. The sequencer waits 320 ns for ring-up, and
+the logic takes the first trim sample 440 ns after it enables the line, since ``det_early`` passes its two-flop
+synchroniser on ``ref_clk``.
 
-.. list-table:: Receivers' wake-up from ``line_en`` (taps bench at each corner on the taps bench of commit a76a981, nominal run, extracted array)
+.. list-table:: Receivers' wake-up from ``line_en`` (taps bench, nominal run, extracted array, CI run of commit 6320551)
    :header-rows: 1
 
    * - Corner
@@ -353,15 +355,20 @@ line, since ``det_early`` passes its two-flop synchroniser on ``ref_clk``.
      - fast
      - cold
    * - ``receiver_wake_ns``
-     - 373.8 ns
-     - 445.0 ns
+     - 375.0 ns
+     - 473.8 ns
      - 260.0 ns
-     - 367.5 ns
+     - 370.0 ns
+   * - run stopped at
+     - 802.5 ns
+     - 842.5 ns
+     - 562.5 ns
+     - 922.5 ns
 
 The bias has settled before the first trim sample at tt, fast and cold, but not at slow, and at every corner but fast
-it settles after the 320 ns ring-up wait. At 50 ps a step the same runs read 376.2, 438.8 and 262.5 ns at tt, slow and
-fast (CI run of commit b03dd56).
-The tail follows the coil return and the replica's return, which settle from the parked line's level.
+it settles after the 320 ns ring-up wait. The stopping times are from the taps bench of commit a597e33, which prints
+ngspice's counts and whose figures equal the CI run's at every corner. The tail follows the coil return and the
+replica's return, which settle from the parked line's level.
 
 The detector's replica receiver has the same devices, its enable included. Its input is the line driver's 1:4
 replica stage, and its wire load is the drawn far receiver's, the couplings between its nets included. The far input
