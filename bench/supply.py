@@ -39,7 +39,9 @@ START_STEPS = 50
 START_SPAN = 12e-9
 SHORT_SPAN = 60e-9
 SHORT_WINDOW = 20e-9
-SETTLE_SPAN = 70e-9
+# Windows of one ripple cycle from 40 to 70 ns after the restart read the same period jitter at tt, slow and fast,
+# with the halves within 0.03 ps.
+SETTLE_SPAN = 40e-9
 # the ripple run's mean clock must lie this close to 800 MHz
 MEAN_TOLERANCE = 2e-3
 # a floating plate more than this below vss at its lowest is still charging through its switch
@@ -149,12 +151,14 @@ def ripple_figures(path, vdd, start, target_hz=blocks.TARGET_HZ):
     if columns.shape[1] != 4:
         raise measure.MeasureError(f"{path}: {columns.shape[1]} signals, not clk, vreg, vctrl and vdd")
     found = period_jitter(time, columns[:, 0], vdd / 2, start)
-    if abs(found["halves_difference_ps"]) > SETTLED_PS:
-        raise measure.MeasureError(f"the mean period moved by {found['halves_difference_ps']:.3f} ps between the "
-                                   f"window's halves, more than {SETTLED_PS} ps, so the run had not settled")
+
+    # a regulator in dropout also moves the halves, so the mean is judged first to name the cause
     if abs(1e6 * found["mean_frequency_mhz"] / target_hz - 1) > MEAN_TOLERANCE:
         raise measure.MeasureError(f"the clock ran at {found['mean_frequency_mhz']:.3f} MHz under the ripple, more "
                                    f"than {100 * MEAN_TOLERANCE:g}% from {target_hz / 1e6:g} MHz")
+    if abs(found["halves_difference_ps"]) > SETTLED_PS:
+        raise measure.MeasureError(f"the mean period moved by {found['halves_difference_ps']:.3f} ps between the "
+                                   f"window's halves, more than {SETTLED_PS} ps, so the run had not settled")
     signals = {"vreg": columns[:, 1], "vctrl": columns[:, 2], "vdd": columns[:, 3],
                "regulator": columns[:, 1] - columns[:, 2]}
     ripple = {name: tone_amplitude(time, signal, RIPPLE_HZ, start) for name, signal in signals.items()}

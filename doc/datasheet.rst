@@ -973,12 +973,12 @@ Supply ripple
 The supply bench runs the regulator, ring and cml2cmos with the divider (and its two load flops) and the parked line
 driver as loads, and the pump and filter in hold, so that vctrl's own pickup of the ripple counts. vdd comes from a
 source of 0.5 ohm and 1 nH with a 50 mV, 1 MHz sine. A short run at the final step finds the ring's own 800 MHz point
-in the band that band search chooses, and the ripple run settles for 70 ns and then measures every clock period over
+in the band that band search chooses, and the ripple run settles for 40 ns and then measures every clock period over
 one whole ripple cycle at 100 steps a clock cycle. Against 200 steps a cycle at tt the period jitter moved by 0.016 ps
 and the tone by 0.003 ps (supply bench, schematic, both on the same commit). The output gate is left off ``clk``, which
 at tt moved the figure by −0.03 ps.
 
-The regulator's follower bias filter settles with a time constant near 470 ns, far longer than the 70 ns before the
+The regulator's follower bias filter settles with a time constant near 470 ns, far longer than the 40 ns before the
 window, and a restart from one time point catches it on vdd's swing at the ring's rate through the bond wire. The
 bench therefore runs the regulator alone under the same ripple for three ripple cycles, with the ring's current table
 as its load and vctrl held, and starts each regulator node at the ripple's crest value that its three crest samples

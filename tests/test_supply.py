@@ -222,6 +222,12 @@ def test_a_clock_off_800_mhz_fails_either_way(tmp_path, period):
         supply.ripple_figures(write_run(tmp_path / "ripple.txt", period=period), VDD, START)
 
 
+def test_a_clock_off_800_mhz_is_named_before_its_drift(tmp_path):
+    run = write_run(tmp_path / "ripple.txt", period=1.2625e-9, drift=1e-12)
+    with pytest.raises(MeasureError, match="from 800 MHz"):
+        supply.ripple_figures(run, VDD, START)
+
+
 @pytest.mark.parametrize("amplitude", [0.025, 0.1])
 def test_a_wrong_ripple_on_vdd_fails(tmp_path, amplitude):
     with pytest.raises(MeasureError, match="of the ripple, not 50 mV"):
