@@ -257,6 +257,21 @@ def periodic_values(names, values, prefix, period):
     return found
 
 
+def dropout_shift(names, values, axis, hertz, period):
+    """Move of the ring's mean frequency over the last ripple cycle of the regulator's run from its frequency at the
+    run's last point, a crest, through the band's table, as a share, and vreg's mean less its crest. A regulated vreg
+    moves it by its own ripple, 0.1 mV or 0.02% at tt."""
+    if not names or names[0] != "time" or "v(vreg)" not in names:
+        raise measure.MeasureError("the regulator's ripple run holds no time axis and vreg")
+    time, vreg = values[:, 0], values[:, names.index("v(vreg)")]
+    last = time > time[-1] - period * (1 - 1e-9)
+    if np.count_nonzero(last) < 3 or time[0] > time[-1] - period:
+        raise measure.MeasureError("the regulator's ripple run holds no whole ripple cycle")
+    crest = float(np.interp(vreg[-1], axis, hertz))
+    mean = float(np.mean(np.interp(vreg[last], axis, hertz)))
+    return mean / crest - 1, float(np.mean(vreg[last]) - vreg[-1])
+
+
 def periodic_deck(env, figures, band, vctrl):
     """The regulator alone under the ripple from its crest, with the ring's current table as its load and vctrl held."""
     axis, _, current = runs.ring_table(figures, band)
@@ -272,10 +287,21 @@ def periodic_deck(env, figures, band, vctrl):
 
 
 def periodic_start(env, folder, figures, band, vctrl):
-    """The regulator's own nodes at the ripple's crest in its periodic steady state, and the run's CPU minutes."""
+    """The regulator's own nodes at the ripple's crest in its periodic steady state, and the run's CPU minutes.
+
+    A regulator that drops out on the ripple's troughs already pulls vreg's mean below its crest here. At cold this
+    moved the table's mean frequency by 0.76%, where the ripple run's clock then read 1.02% low, so when the table
+    puts the regulator alone past the ripple run's tolerance on the mean, the bench stops before the ripple run.
+    """
     _, minutes = runs.ngspice(folder, "periodic", periodic_deck(env, figures, band, vctrl))
     names, values = measure.read_raw(Path(folder) / "periodic.raw")
     (Path(folder) / "periodic.raw").unlink()
+    axis, hertz, _ = runs.ring_table(figures, band)
+    shift, sag = dropout_shift(names, values, axis, hertz, 1 / RIPPLE_HZ)
+    if abs(shift) > MEAN_TOLERANCE:
+        raise SupplyError(f"the regulator alone under the ripple holds vreg's mean {-1e3 * sag:.2f} mV below its crest, "
+                          f"which moves the clock's mean by {100 * shift:.2f}% through band {band}'s table, more than "
+                          f"the {100 * MEAN_TOLERANCE:g}% that the ripple run allows, so the regulator drops out")
     instance = env["core"]["instances"]["regulator"]
     return periodic_values(names, values, f"{instance}.", 1 / RIPPLE_HZ), minutes
 

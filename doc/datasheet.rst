@@ -986,7 +986,9 @@ approach. The bench's settling check fits the periods with the ripple's first th
 trend across the window must stay within 0.15 ps. In the CI run of commit 6320551 the period jitter was 1.94, 3.38 and
 2.02 ps at tt, slow and fast, with trends of +0.006, −0.0004 and −0.005 ps. At cold the run gives no figure, because
 the regulator drops out at the ripple's trough and the clock runs at 791.8 MHz under the ripple, outside the bench's
-0.2% of 800 MHz. The repaired pump picks up 116 to 195 uV of the ripple on vctrl in hold against 60 to 73 uV before
+0.2% of 800 MHz. At that corner the bench stops before the ripple run, since the regulator's own ripple run already
+holds vreg's mean 2.45 mV below its crest, which the band's table turns into 0.76% of the clock (0.02% or less at tt,
+slow and fast). The repaired pump picks up 116 to 195 uV of the ripple on vctrl in hold against 60 to 73 uV before
 (model bench), and the figures lie above the 1.65, 3.05 and 1.80 ps that the bench read on the third cut's pump
 (supply bench runs of commit 6c32549). The table below is from an earlier CI run.
 

@@ -370,6 +370,37 @@ def test_a_regulator_run_without_its_nodes_fails():
         supply.periodic_values(names[1:], values[:, 1:], "xregulator.", 1e-6)
 
 
+TABLE_VREG = np.array([0.9, 1.0, 1.1, 1.2])
+TABLE_HZ = 800e6 + 2e9 * (TABLE_VREG - 1.06)
+
+
+def test_a_regulated_vreg_moves_the_mean_by_its_ripple_alone():
+    # the run ends on a crest 100 uV above the mean, which 2 GHz/V puts 0.2 MHz above it
+    names, values = regulator_run()
+    values[:, 3] += 100e-6 * np.cos(2 * math.pi * RIPPLE * values[:, 0])
+    shift, sag = supply.dropout_shift(names, values, TABLE_VREG, TABLE_HZ, 1e-6)
+    assert sag == pytest.approx(-100e-6, rel=1e-3)
+    assert shift == pytest.approx(-0.2e6 / (800e6 + 2e9 * (1.0613 - 1.06)), rel=1e-3)
+    assert abs(shift) < supply.MEAN_TOLERANCE / 5
+
+
+def test_a_sag_on_the_troughs_moves_the_mean_frequency():
+    # 4 mV half-wave sags average 4 / pi mV, which 2 GHz/V turns into 2.546 MHz of 800 MHz
+    names, values = regulator_run()
+    values[:, 3] = 1.06 - 4e-3 * np.maximum(0, -np.cos(2 * math.pi * RIPPLE * values[:, 0]))
+    shift, sag = supply.dropout_shift(names, values, TABLE_VREG, TABLE_HZ, 1e-6)
+    assert sag == pytest.approx(-4e-3 / math.pi, rel=1e-3)
+    assert shift == pytest.approx(-2e9 * 4e-3 / math.pi / 800e6, rel=1e-3)
+
+
+def test_a_regulator_run_without_vreg_or_a_cycle_fails():
+    names, values = regulator_run()
+    with pytest.raises(MeasureError, match="no time axis and vreg"):
+        supply.dropout_shift(names[:3], values[:, :3], TABLE_VREG, TABLE_HZ, 1e-6)
+    with pytest.raises(MeasureError, match="no whole ripple cycle"):
+        supply.dropout_shift(names, values[2500:], TABLE_VREG, TABLE_HZ, 1e-6)
+
+
 def test_placed_sets_only_the_named_nodes():
     lines = [".ic v(xdut.vreg)=1.061000000e+00 v(xdut.xregulator.pfilter)=5.285808207e-01",
              ".ic v(xdut.xregulator.nref)=6.482929134e-01"]
