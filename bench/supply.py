@@ -33,8 +33,9 @@ SOURCE_OHMS = 0.5
 SOURCE_HENRY = 1e-9
 
 # Against 200 steps a cycle the period jitter moved by 0.014, 0.064 and 0.019 ps at tt, slow and fast, while 90 and 75
-# steps moved it at fast by 0.041 and 0.057 ps.
-STEPS = 100
+# steps moved it at fast by 0.041 and 0.057 ps. Against 100 steps, 80 moved it by +0.012, +0.070 and +0.079 ps with
+# 15% fewer Newton iterations in the ripple run, and 50 moved it at fast by 1.18 ps.
+STEPS = 80
 START_STEPS = 50
 START_SPAN = 12e-9
 SHORT_SPAN = 60e-9

@@ -974,9 +974,10 @@ The supply bench runs the regulator, ring and cml2cmos with the divider (and its
 driver as loads, and the pump and filter in hold, so that vctrl's own pickup of the ripple counts. vdd comes from a
 source of 0.5 ohm and 1 nH with a 50 mV, 1 MHz sine. A short run at the final step finds the ring's own 800 MHz point
 in the band that band search chooses, and the ripple run settles for 40 ns and then measures every clock period over
-one whole ripple cycle at 100 steps a clock cycle. Against 200 steps a cycle at tt the period jitter moved by 0.016 ps
-and the tone by 0.003 ps (supply bench, schematic, both on the same commit). The output gate is left off ``clk``, which
-at tt moved the figure by −0.03 ps.
+one whole ripple cycle at 80 steps a clock cycle. Against 100 steps the period jitter rose by 0.012, 0.070 and
+0.079 ps at tt, slow and fast (supply bench, schematic, against the CI run of commit 6320551), and against 200 steps
+at tt 100 steps had moved it by 0.016 ps and the tone by 0.003 ps. The output gate is left off ``clk``, which at tt
+moved the figure by −0.03 ps.
 
 The regulator's follower bias filter settles with a time constant near 470 ns, far longer than the 40 ns before the
 window, and a restart from one time point catches it on vdd's swing at the ring's rate through the bond wire. The
