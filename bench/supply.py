@@ -33,13 +33,16 @@ SOURCE_OHMS = 0.5
 SOURCE_HENRY = 1e-9
 
 # Against 200 steps a cycle the period jitter moved by 0.014, 0.064 and 0.019 ps at tt, slow and fast, while 90 and 75
-# steps moved it at fast by 0.041 and 0.057 ps.
-STEPS = 100
+# steps moved it at fast by 0.041 and 0.057 ps. Against 100 steps, 80 moved it by +0.012, +0.070 and +0.079 ps with
+# 15% fewer Newton iterations in the ripple run, and 50 moved it at fast by 1.18 ps.
+STEPS = 80
 START_STEPS = 50
 START_SPAN = 12e-9
 SHORT_SPAN = 60e-9
 SHORT_WINDOW = 20e-9
-SETTLE_SPAN = 70e-9
+# Windows of one ripple cycle from 40 to 70 ns after the restart read the same period jitter at tt, slow and fast,
+# with the halves within 0.03 ps.
+SETTLE_SPAN = 40e-9
 # the ripple run's mean clock must lie this close to 800 MHz
 MEAN_TOLERANCE = 2e-3
 # a floating plate more than this below vss at its lowest is still charging through its switch
@@ -149,12 +152,14 @@ def ripple_figures(path, vdd, start, target_hz=blocks.TARGET_HZ):
     if columns.shape[1] != 4:
         raise measure.MeasureError(f"{path}: {columns.shape[1]} signals, not clk, vreg, vctrl and vdd")
     found = period_jitter(time, columns[:, 0], vdd / 2, start)
-    if abs(found["halves_difference_ps"]) > SETTLED_PS:
-        raise measure.MeasureError(f"the mean period moved by {found['halves_difference_ps']:.3f} ps between the "
-                                   f"window's halves, more than {SETTLED_PS} ps, so the run had not settled")
+
+    # a regulator in dropout also moves the halves, so the mean is judged first to name the cause
     if abs(1e6 * found["mean_frequency_mhz"] / target_hz - 1) > MEAN_TOLERANCE:
         raise measure.MeasureError(f"the clock ran at {found['mean_frequency_mhz']:.3f} MHz under the ripple, more "
                                    f"than {100 * MEAN_TOLERANCE:g}% from {target_hz / 1e6:g} MHz")
+    if abs(found["halves_difference_ps"]) > SETTLED_PS:
+        raise measure.MeasureError(f"the mean period moved by {found['halves_difference_ps']:.3f} ps between the "
+                                   f"window's halves, more than {SETTLED_PS} ps, so the run had not settled")
     signals = {"vreg": columns[:, 1], "vctrl": columns[:, 2], "vdd": columns[:, 3],
                "regulator": columns[:, 1] - columns[:, 2]}
     ripple = {name: tone_amplitude(time, signal, RIPPLE_HZ, start) for name, signal in signals.items()}
@@ -253,6 +258,21 @@ def periodic_values(names, values, prefix, period):
     return found
 
 
+def dropout_shift(names, values, axis, hertz, period):
+    """Move of the ring's mean frequency over the last ripple cycle of the regulator's run from its frequency at the
+    run's last point, a crest, through the band's table, as a share, and vreg's mean less its crest. A regulated vreg
+    moves it by its own ripple, 0.1 mV or 0.02% at tt."""
+    if not names or names[0] != "time" or "v(vreg)" not in names:
+        raise measure.MeasureError("the regulator's ripple run holds no time axis and vreg")
+    time, vreg = values[:, 0], values[:, names.index("v(vreg)")]
+    last = time > time[-1] - period * (1 - 1e-9)
+    if np.count_nonzero(last) < 3 or time[0] > time[-1] - period:
+        raise measure.MeasureError("the regulator's ripple run holds no whole ripple cycle")
+    crest = float(np.interp(vreg[-1], axis, hertz))
+    mean = float(np.mean(np.interp(vreg[last], axis, hertz)))
+    return mean / crest - 1, float(np.mean(vreg[last]) - vreg[-1])
+
+
 def periodic_deck(env, figures, band, vctrl):
     """The regulator alone under the ripple from its crest, with the ring's current table as its load and vctrl held."""
     axis, _, current = runs.ring_table(figures, band)
@@ -268,10 +288,21 @@ def periodic_deck(env, figures, band, vctrl):
 
 
 def periodic_start(env, folder, figures, band, vctrl):
-    """The regulator's own nodes at the ripple's crest in its periodic steady state, and the run's CPU minutes."""
+    """The regulator's own nodes at the ripple's crest in its periodic steady state, and the run's CPU minutes.
+
+    A regulator that drops out on the ripple's troughs already pulls vreg's mean below its crest here. At cold this
+    moved the table's mean frequency by 0.76%, where the ripple run's clock then read 1.02% low, so when the table
+    puts the regulator alone past the ripple run's tolerance on the mean, the bench stops before the ripple run.
+    """
     _, minutes = runs.ngspice(folder, "periodic", periodic_deck(env, figures, band, vctrl))
     names, values = measure.read_raw(Path(folder) / "periodic.raw")
     (Path(folder) / "periodic.raw").unlink()
+    axis, hertz, _ = runs.ring_table(figures, band)
+    shift, sag = dropout_shift(names, values, axis, hertz, 1 / RIPPLE_HZ)
+    if abs(shift) > MEAN_TOLERANCE:
+        raise SupplyError(f"the regulator alone under the ripple holds vreg's mean {-1e3 * sag:.2f} mV below its crest, "
+                          f"which moves the clock's mean by {100 * shift:.2f}% through band {band}'s table, more than "
+                          f"the {100 * MEAN_TOLERANCE:g}% that the ripple run allows, so the regulator drops out")
     instance = env["core"]["instances"]["regulator"]
     return periodic_values(names, values, f"{instance}.", 1 / RIPPLE_HZ), minutes
 

@@ -980,12 +980,13 @@ Supply ripple
 The supply bench runs the regulator, ring and cml2cmos with the divider (and its two load flops) and the parked line
 driver as loads, and the pump and filter in hold, so that vctrl's own pickup of the ripple counts. vdd comes from a
 source of 0.5 ohm and 1 nH with a 50 mV, 1 MHz sine. A short run at the final step finds the ring's own 800 MHz point
-in the band that band search chooses, and the ripple run settles for 70 ns and then measures every clock period over
-one whole ripple cycle at 100 steps a clock cycle. Against 200 steps a cycle at tt the period jitter moved by 0.016 ps
-and the tone by 0.003 ps (supply bench, schematic, both on the same commit). The output gate is left off ``clk``, which
-at tt moved the figure by −0.03 ps.
+in the band that band search chooses, and the ripple run settles for 40 ns and then measures every clock period over
+one whole ripple cycle at 80 steps a clock cycle. Against 100 steps the period jitter rose by 0.012, 0.070 and
+0.079 ps at tt, slow and fast (supply bench, schematic, against the CI run of commit 6320551), and against 200 steps
+at tt 100 steps had moved it by 0.016 ps and the tone by 0.003 ps. The output gate is left off ``clk``, which at tt
+moved the figure by −0.03 ps.
 
-The regulator's follower bias filter settles with a time constant near 470 ns, far longer than the 70 ns before the
+The regulator's follower bias filter settles with a time constant near 470 ns, far longer than the 40 ns before the
 window, and a restart from one time point catches it on vdd's swing at the ring's rate through the bond wire. The
 bench therefore runs the regulator alone under the same ripple for three ripple cycles, with the ring's current table
 as its load and vctrl held, and starts each regulator node at the ripple's crest value that its three crest samples
@@ -993,7 +994,9 @@ approach. The bench's settling check fits the periods with the ripple's first th
 trend across the window must stay within 0.15 ps. In the CI run of commit 6320551 the period jitter was 1.94, 3.38 and
 2.02 ps at tt, slow and fast, with trends of +0.006, −0.0004 and −0.005 ps. At cold the run gives no figure, because
 the regulator drops out at the ripple's trough and the clock runs at 791.8 MHz under the ripple, outside the bench's
-0.2% of 800 MHz. The repaired pump picks up 116 to 195 uV of the ripple on vctrl in hold against 60 to 73 uV before
+0.2% of 800 MHz. At that corner the bench stops before the ripple run, since the regulator's own ripple run already
+holds vreg's mean 2.45 mV below its crest, which the band's table turns into 0.76% of the clock (0.02% or less at tt,
+slow and fast). The repaired pump picks up 116 to 195 uV of the ripple on vctrl in hold against 60 to 73 uV before
 (model bench), and the figures lie above the 1.65, 3.05 and 1.80 ps that the bench read on the third cut's pump
 (supply bench runs of commit 6c32549). The table below is from an earlier CI run.
 
