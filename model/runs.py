@@ -378,6 +378,28 @@ def read_slopes(path):
     return slopes
 
 
+def operating_seed(raw, ic_lines):
+    """.nodeset lines for every node without an .ic, from the operating point that starts an earlier run's raw file.
+
+    Solved from nothing by gmin stepping, a line run's operating point takes 390 to 1,920 Newton iterations and the
+    lock run's 170 to 1,300, against about ten from the previous run of the same deck. The kit cells' inner nets are
+    set as well, because a flop left to the solver can settle in its other state. The devices' body nodes take no
+    nodeset.
+    """
+    names, values = measure.read_raw(raw)
+    if names[0] != "time" or values[0, 0] != 0:
+        raise RunError(f"{raw} does not start at an operating point")
+    fixed = set(re.findall(r"v\(([^)\s]+)\)=", " ".join(ic_lines)))
+    items = []
+    for name, value in zip(names[1:], values[0, 1:]):
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if node and node[1] not in fixed and not re.search(r"#[ds]?body$", node[1]):
+            items.append(f"v({node[1]})={value:.9e}")
+    if not items:
+        raise RunError(f"{raw} holds no node voltage to start from")
+    return [".nodeset " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+
+
 def waveform(folder, name):
     return measure.read_wrdata(Path(folder) / name)
 
@@ -751,7 +773,7 @@ def point_lines(points, prefix=""):
     return [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
 
 
-def line_deck(env, swing, trim, points, schedule, name):
+def line_deck(env, swing, trim, points, schedule, name, seed=None):
     """The line alone, from a clock with the ring's own levels and edges behind the ring's source resistance.
 
     The slow nodes start from the given points. The return of the replica's load has no DC path but the load, so the
@@ -771,16 +793,20 @@ def line_deck(env, swing, trim, points, schedule, name):
              f"rringp ringp outp {RING_OHMS:g}", f"rringn ringn outn {RING_OHMS:g}"]
     text += [level(net, vdd * value) for net, value in codes(0, trim).items() if not net.startswith("band")]
     text += lines + next_stages(vdd) + point_lines(points)
+    if seed is not None:
+        text += operating_seed(seed, point_lines(points))
     vectors = ["i(vprobe)", "v(line_end)", "v(coil_ret)", "v(replica)", f"v({instances['line_driver']}.replica_return)",
                "v(clk)"]
     vectors += [f"v({node})" for pair in pairs for node in pair]
     step = clock / STEPS_FREQUENCY
-    control = [".control", "set num_threads=1", "set wr_singlescale", f"save {' '.join(vectors)}"]
+    # every node is kept, so that the next run can start from this one's operating point
+    control = [".control", "set num_threads=1", "set wr_singlescale"]
     control += [f"stop when time = {end:.9e}" for _, end in schedule[:-1]]
     control.append(f"tran {step:.4e} {schedule[-1][1]:.9e} 0 {step:.4e}")
     for code, _ in schedule[1:]:
         control += [f"alter vtrim{bit} dc = {vdd * (code >> bit & 1):.4g}" for bit in range(TRIM_BITS)] + ["resume"]
-    control += [f"wrdata {name}.txt {' '.join(vectors)}", "rusage all", ".endc"]
+    control += [f"wrdata {name}.txt {' '.join(vectors)}", "set filetype=binary", f"write {name}.raw", "rusage all",
+                ".endc"]
     return "\n".join(text + control + [".end", ""]), pairs
 
 
@@ -856,13 +882,16 @@ def running_points(env, folder, swing, trim):
     _, instances = line_blocks(env)
     kinds = slow_nodes(env, instances)
     points = {"coil_ret": env["vdd"] / 2, "replica": env["vdd"] / 2}
-    history, minutes, phase, long_run = [], 0.0, None, False
+    history, minutes, phase, long_run, seed = [], 0.0, None, False, None
     for index in range(LINE_RUNS):
         name = f"line{index}"
         schedule = zero_schedule(zero_codes(phase, trim), hertz) if long_run else [(trim, stop)]
-        text, pairs = line_deck(env, swing, trim, points, schedule, name)
+        text, pairs = line_deck(env, swing, trim, points, schedule, name, seed)
         _, spent = ngspice(folder, name, text)
         minutes += spent
+        if seed is not None:
+            seed.unlink()
+        seed = Path(folder) / f"{name}.raw"
         time, columns = waveform(folder, f"{name}.txt")
         if not index:
             points |= {gate: float(columns[0, 6 + 2 * number]) for number, (gate, _) in enumerate(pairs)}
@@ -876,7 +905,7 @@ def running_points(env, folder, swing, trim):
             record.write(f"{name} " + " ".join(f"{node} {points[node]:.5f} {moved[node]:.5f}"
                                                 for node in ("coil_ret", "replica", worst)) + "\n")
         if settled and long_run:
-            return points, history[-1][1], segment_phases(time, columns, schedule, hertz), index + 1, minutes
+            return points, history[-1][1], segment_phases(time, columns, schedule, hertz), index + 1, minutes, seed
         long_run = all(abs(moved[node] - points[node]) <= LONG_RUN_FACTOR * POINT_TOLERANCE[kinds[node]] for node in points)
         points = moved
     raise RunError(f"the line's slow nodes had not settled after {LINE_RUNS} short runs")
@@ -898,7 +927,7 @@ def zero_guess(codes, phases):
     return guess
 
 
-def zero_phase_search(env, folder, swing, points, phases):
+def zero_phase_search(env, folder, swing, points, phases, seed=None):
     """Code of zero tank phase, interpolated between the measured codes on either side of the zero.
 
     A bracket wider than a few codes, or phases that all share a sign with the zero more than half a code beyond a
@@ -924,9 +953,10 @@ def zero_phase_search(env, folder, swing, points, phases):
         low = min(max(int(np.floor(guess)), 0), 2 ** TRIM_BITS - 2)
         name = f"zero{index}"
         schedule = [(low, ZERO_RING_CYCLES / hertz), (low + 1, (ZERO_RING_CYCLES + ZERO_CODE_CYCLES) / hertz)]
-        text, _ = line_deck(env, swing, low, points, schedule, name)
+        text, _ = line_deck(env, swing, low, points, schedule, name, seed)
         _, spent = ngspice(folder, name, text)
         minutes += spent
+        (Path(folder) / f"{name}.raw").unlink()
         time, columns = waveform(folder, f"{name}.txt")
         measured |= segment_phases(time, columns, schedule, hertz)
     where = f"between codes {pair[0]} and {pair[1]}" if pair else f"near code {guess:.1f} and was not bracketed"
@@ -944,7 +974,7 @@ def line_run(env, folder, figures):
                        FREQUENCY_SPAN)
     env = env | {"line_hz": target_hz(figures)}
     trim = 1 << (TRIM_BITS - 1)
-    points, residuals, phases, runs, point_minutes = running_points(env, folder, swing, trim)
+    points, residuals, phases, runs, point_minutes, seed = running_points(env, folder, swing, trim)
 
     # the coil return follows the clock's duty, so the line's clock must keep the whole IP's
     time, columns = waveform(folder, "frequency.txt")
@@ -956,7 +986,8 @@ def line_run(env, folder, figures):
     if abs(line_duty - ip_duty) > DUTY_TOLERANCE:
         raise RunError(f"the line run's clock has a duty of {line_duty:.2f} %, the whole IP's {ip_duty:.2f} %")
 
-    zero, phases, zero_minutes = zero_phase_search(env, folder, swing, points, phases)
+    zero, phases, zero_minutes = zero_phase_search(env, folder, swing, points, phases, seed)
+    seed.unlink()
     return {"points": points, "residuals": residuals, "runs": runs, "zero_phase_code": zero, "phases": phases,
             "swing": swing, "clock_duty_pct": line_duty, "ip_clock_duty_pct": ip_duty,
             "minutes": point_minutes + zero_minutes}
@@ -1068,21 +1099,22 @@ def detector_offset(code, zero):
     return {"detector_offset_codes": float(abs(code - zero)), "detector_offset_signed_codes": float(code - zero)}
 
 
-def lock_deck(env, figures, band, trim, ic_lines, first, end):
+def lock_deck(env, figures, band, trim, ic_lines, first, end, seed=()):
     vdd = env["vdd"]
     step = 1 / target_hz(figures) / STEPS_LOCK
     if first is None:
+        # every node is kept, so that the lock run can start from the short run's operating point
         return ip_deck(env, "short run of the lock deck under cp_hold", codes(band, trim), held_controls(vdd) + ic_lines,
-                       [".control", "set num_threads=1", "set wr_singlescale", "save v(xdut.clk) v(fb_clk)",
-                        f"tran {step:.4e} {end:.9e} 0 {step:.4e}", "wrdata short.txt v(xdut.clk) v(fb_clk)", "rusage all",
-                        ".endc"])
+                       [".control", "set num_threads=1", "set wr_singlescale", f"tran {step:.4e} {end:.9e} 0 {step:.4e}",
+                        "wrdata short.txt v(xdut.clk) v(fb_clk)", "set filetype=binary", "write short.raw",
+                        "rusage all", ".endc"])
     taps = " ".join(f"v(tap{index})" for index in range(TAPS))
     # vctrl and vreg follow the taps, for setting the run beside the model
     vectors = (f"v(ref_clk) v(fb_clk) v(clk_out) v(xdut.clk) i(vsupply) i(vline) i(v.xdut.vpump) i(varray) i(vload) {taps}"
                " v(xdut.vctrl) v(xdut.vreg)")
     stimulus = reference(vdd, first, need(figures, "reference", "frequency_hz"))
     stimulus += [level("cp_preset", 0), release(vdd, "cp_hold", first + HOLD_AFTER_REFERENCE)]
-    return ip_deck(env, "lock run", codes(band, trim), stimulus + ic_lines,
+    return ip_deck(env, "lock run", codes(band, trim), stimulus + ic_lines + list(seed),
                    [".control", "set num_threads=1", "set wr_singlescale", f"save {vectors}",
                     f"tran {step:.4e} {end:.9e} 0 {step:.4e}", f"wrdata lock.txt {vectors}", "rusage all", ".endc"])
 
@@ -1131,8 +1163,9 @@ def lock_run(env, folder, figures, trim):
     first = divider[0] + LOCK_OFFSET
     end = first + LOCK_CYCLES / hertz + LOCK_TAIL
     ic_lines = restart(env, raw, vctrl - vctrl_trim, slopes=read_slopes(slopes_file))[0] + line_ic
-    _, lock_minutes = ngspice(folder, "lock", lock_deck(env, figures, band, trim, ic_lines, first, end))
-    for path in (raw, state, line, slopes_file):
+    seed = operating_seed(folder / "short.raw", ic_lines)
+    _, lock_minutes = ngspice(folder, "lock", lock_deck(env, figures, band, trim, ic_lines, first, end, seed))
+    for path in (raw, state, line, slopes_file, folder / "short.raw"):
         path.unlink()
     return lock_figures(folder, figures, vdd, first, first + HOLD_AFTER_REFERENCE) | {
         "vctrl_lock_v": float(vctrl), "short_run_mhz": measured / 1e6, "minutes": short_minutes + lock_minutes}

@@ -223,6 +223,25 @@ def test_restart_needs_vctrl(tmp_path):
         runs.restart(env, tmp_path / "absent.raw")
 
 
+def test_seed_sets_the_free_nodes_from_the_first_point(tmp_path):
+    names = ["time", "v(xdut.vctrl)", "v(xdut.xtaps.rx0_gate)", "v(xfb_logic.a_1017_47#)",
+             "v(m.xcore.xf0.msky130_fd_pr__pfet_01v8_hvt#body)", "v(m.xcore.xf0.msky130_fd_pr__pfet_01v8_hvt#dbody)",
+             "i(vsupply)"]
+    write_raw(tmp_path / "run.raw", names, [[0.0, 1.06, 0.85, 1.51, 0.2, 0.3, -3e-3], [1e-11, 1.07, 0.8, 1.2, 0.1, 0.1, -4e-3]])
+    text = " ".join(runs.operating_seed(tmp_path / "run.raw", [".ic v(xdut.vctrl)=1.061 v(xdut.vreg)=1.06"]))
+    assert text.startswith(".nodeset ")
+    assert "v(xdut.xtaps.rx0_gate)=8.5" in text and "v(xfb_logic.a_1017_47#)=1.51" in text
+    assert "vctrl" not in text and "body" not in text and "vsupply" not in text
+
+
+def test_seed_needs_an_operating_point(tmp_path):
+    write_raw(tmp_path / "late.raw", ["time", "v(a)"], [[1e-9, 1.0]])
+    write_raw(tmp_path / "bare.raw", ["time", "i(vsupply)"], [[0.0, 1.0]])
+    for raw in ("late.raw", "bare.raw"):
+        with pytest.raises(RunError):
+            runs.operating_seed(tmp_path / raw, [])
+
+
 # settling figures
 
 def settle_waveform(folder, errors, released=27e-9, first=30e-9):
