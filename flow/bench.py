@@ -3,6 +3,7 @@ import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -188,7 +189,14 @@ def main(arguments):
 
     for name, value in found.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_minutes = {cpu_minutes():.4f}")
     return 0
+
+
+def cpu_minutes():
+    """User and system CPU of this script and every tool it waited for."""
+    own, tools = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + tools.ru_utime + tools.ru_stime) / 60
 
 
 if __name__ == "__main__":

@@ -62,6 +62,7 @@ def test_corners_in_the_other_order(tmp_path):
 
 def test_printed_lines(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(bench, "analyse_power", lambda folder: None)
+    monkeypatch.setattr(bench, "cpu_minutes", lambda: 1.25)
     assert bench.main([str(flow_folder(tmp_path))]) == 0
     assert capsys.readouterr().out.splitlines() == [
         "setup_slack_slow_ns = 11.8046",
@@ -70,7 +71,16 @@ def test_printed_lines(tmp_path, monkeypatch, capsys):
         "hold_slack_fast_ns = 0.1095",
         "violations = 2",
         "power_mw = 0.2130",
+        "cpu_minutes = 1.2500",
     ]
+
+
+def test_cpu_minutes_counts_this_process():
+    start = bench.cpu_minutes()
+    total = 0
+    for index in range(2_000_000):
+        total += index % 7
+    assert bench.cpu_minutes() > start
 
 
 # missing files and sections
