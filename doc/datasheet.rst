@@ -647,10 +647,10 @@ the same. The power is OpenSTA's estimate on the routed netlist with the typical
 Results
 -------
 
-The table is written by ``doc/results.py`` from the values file of the CI run of commit 6320551 (``.ci/run`` in a
+The table is written by ``doc/results.py`` from the values file of the CI run of commit 063aee8 (``.ci/run`` in a
 clean clone, ``signoff run`` of each configuration). That file holds no ``ripple_jitter`` figures, because the
-supply bench's cold run gave none, so the row reads "not built" here. The same run's supply command logs read 1.94,
-3.38 and 2.02 ps at tt, slow and fast (Supply ripple). The taps and loop benches simulate the extracted
+supply bench's cold run gave none, so the script reads that row from the same run's supply command logs, 1.95, 3.47
+and 2.10 ps at tt, slow and fast (Supply ripple). The taps and loop benches simulate the extracted
 tap array, and every other block is simulated from its schematic. The supply bench is regulator, ring, cml2cmos,
 divider, line driver, pump and filter on transistors, and the flow bench is the routed logic. The model bench's
 figures come from the phase-domain model, fed by block runs on transistors at each corner. The loop bench's settling
@@ -662,7 +662,7 @@ Rows that stay open are listed with their reasons in ``signoff/pending``.
 The drawn array's own row, ``trim_margin`` on the extracted array alone in the array bench of
 ``signoff/tap_array.toml``, reads 14.7, 7.7, 4.7 and 3.8 codes at tt, slow, fast and cold (``signoff run
 signoff/tap_array.toml`` on commit 7cf4593, SIGNOFF PASS; the array is unchanged since, and the CI run of commit
-6320551 also ended SIGNOFF PASS for it). The specification's power
+063aee8 also ended SIGNOFF PASS for it). The specification's power
 row covers the whole IP, so the goal ``power_total_mw`` adds the analog power in lock (lock run) to the routed
 logic's (flow bench): 12.51 + 1.80 = 14.31 mW at tt against 20 mW.
 
@@ -826,7 +826,8 @@ error and an output of 799.71, 799.70, 799.73 and 799.76 MHz. The model from the
 28.7 and 18.0 ps, so the run trails it by 2.4 to 9.8 ps, and at tt the pump delivered 0.94 to 0.97 of the model's
 charge a cycle. With the pump's hold in its switch drive the first pumped edge starts where the held one did, while
 the pump whose series hold switches released their own charge onto the filter read 57.8 and 79.0 ps at tt and slow
-(design failure notes, Charge pump's hold release).
+(design failure notes, Charge pump's hold release). The CI run of commit 063aee8, whose ring sweep is shorter, read
+40.1, 44.8, 38.5 and 20.0 ps.
 
 The line driver's supply draws 1.07 mW at tt in the lock run, over the stretch row's 1 mW. Before the lock run's line
 started from its running points it read 0.77 mW, the figure of a line still ringing up from its operating point with
@@ -992,7 +993,8 @@ bench therefore runs the regulator alone under the same ripple for three ripple 
 as its load and vctrl held, and starts each regulator node at the ripple's crest value that its three crest samples
 approach. The bench's settling check fits the periods with the ripple's first three harmonics and a trend, and the
 trend across the window must stay within 0.15 ps. In the CI run of commit 6320551 the period jitter was 1.94, 3.38 and
-2.02 ps at tt, slow and fast, with trends of +0.006, −0.0004 and −0.005 ps. At cold the run gives no figure, because
+2.02 ps at tt, slow and fast, with trends of +0.006, −0.0004 and −0.005 ps, and in that of commit 063aee8, at 80
+steps a cycle, 1.95, 3.47 and 2.10 ps. At cold the run gives no figure, because
 the regulator drops out at the ripple's trough and the clock runs at 791.8 MHz under the ripple, outside the bench's
 0.2% of 800 MHz. At that corner the bench stops before the ripple run, since the regulator's own ripple run already
 holds vreg's mean 2.45 mV below its crest, which the band's table turns into 0.76% of the clock (0.02% or less at tt,
@@ -1133,20 +1135,25 @@ CPU time of CI
 
 CI aims at 30 minutes and must stay within 150 core-minutes on this machine, because it stops at 120 minutes, a
 machine may have only two cores, and another machine of the same kind ran the same CI in twice the CPU time. With the
-fourth corner it does not: the CI run of commit f1ffe4c (``.ci/run`` in a clean clone with ``../shared`` beside it,
-an empty HOME and nothing else on the eight-core machine) took 33.3 minutes of wall time and 188.0 CPU-minutes, and
-the CI run of commit 6320551, with the repaired pump, its pump bench and the supply bench's periodic start, took 46.2
-minutes and 266.2 CPU-minutes (user 263.7, sys 2.5). Two scratch runs of the taps bench shared the machine for the
-last 15 minutes of that run. Its loop bench printed 17.95, 17.55, 23.51 and 18.34 CPU-minutes at tt, slow, fast and
-cold (lock run 8.39, 7.97, 10.09 and 8.23), the model bench 3.24, 5.95, 4.87 and 3.49, the ring bench 3.25, 2.57,
-3.63 and 3.11, and the supply bench 8.95, 8.45 and 9.53 at tt, slow and fast. The cut is an open item.
+fourth corner it does not. The CI run of commit 063aee8 (``.ci/run`` in a clean clone with ``../shared`` beside it,
+an empty HOME and no other run on the eight-core machine) took 60.7 minutes of wall time and 350.4 CPU-minutes (user
+347.2, sys 3.2). The CI run of commit 6320551 took 46.2 minutes and 266.2 CPU-minutes, with two scratch runs of the
+taps bench beside it for its last 15 minutes, and that of commit f1ffe4c, before the pump bench and the supply
+bench's periodic start, 33.3 minutes and 188.0.
 
-The figures are ``/usr/bin/time`` around ``signoff sim`` of one bench at one corner, eight runs at a time on the
-eight-core machine with nothing else on it, so they read somewhat higher than on an idle machine (the loop bench at
-tt took 12.7 CPU-minutes in the CI run of commit b03dd56 with the same lock run). They include sign-off's own work
-for the run. The taps and detector figures are those of commit a76a981's runs, made beside other runs.
+The machine's pace moves by up to 1.7 times from one hour to the next, so CPU minutes alone do not compare two runs.
+Between the runs of 6320551 and 063aee8 the ring bench's tuning and settling runs, whose ngspice counts are equal in
+both, took 1.36 to 1.47 and 1.55 to 1.59 times longer, and the loop bench's unchanged settling run 1.45 to 1.76 times.
+The cuts made in between were judged by ngspice's own iteration counts at four corners, each with every row figure
+within 2% of its limit (design failure notes: Smaller benches' CPU, Supply bench's CPU, Loop bench CPU, Taps bench
+CPU). The ring sweep that the model, loop and supply benches share takes 34% fewer iterations, the supply bench's
+ripple run about 18% fewer at 80 steps a cycle with a 40 ns lead, and the loop bench's operating points start from
+the run before, about 2% of its iterations. At cold the supply bench stops once the regulator alone shows the
+dropout. At the pace of the 6320551 run these cuts come to about 18 CPU-minutes, an estimate from the counts. No cut
+was found in the taps bench: its wake-up run follows the coil return's slow tail for 560 to 920 ns, and every change
+to a sample's time points moved its skew by more than 2% of the row.
 
-.. list-table:: CPU minutes (bench runs of commit 0744067, f54b932 for divider and gate, a76a981 for taps and detector)
+.. list-table:: CPU minutes (CI run of commit 063aee8; decks: ngspice's analysis time, commands: their own print)
    :header-rows: 1
 
    * - Bench
@@ -1156,72 +1163,77 @@ for the run. The taps and detector figures are those of commit a76a981's runs, m
      - cold
      - total
    * - ring, tuning deck and band settling on the regulator, ring and buffer alone
-     - 2.94
-     - 2.39
-     - 3.79
-     - 3.21
-     - 12.3
+     - 4.84
+     - 3.73
+     - 5.48
+     - 4.64
+     - 18.7
    * - divider
-     - 0.27
-     - 0.31
-     - 0.29
-     - 0.29
-     - 1.2
-   * - taps, nominal run with its wake-up run and 10 mismatch samples
-     - 13.7
-     - 13.8
-     - 11.9
-     - 12.4
-     - 51.8
+     - 0.62
+     - 0.59
+     - 0.61
+     - 0.54
+     - 2.4
    * - detector
-     - 0.24
-     - 0.26
-     - 0.28
-     - 0.24
-     - 1.0
+     - 0.36
+     - 0.42
+     - 0.42
+     - 0.39
+     - 1.6
    * - gate
-     - 1.19
-     - 1.14
-     - 1.22
-     - 1.19
-     - 4.7
-   * - supply
-     - 6.72
-     - 6.36
-     - 7.60
-     - 6.92
-     - 27.6
+     - 1.87
+     - 1.73
+     - 1.95
+     - 2.03
+     - 7.6
+   * - pump
+     - 1.99
+     - 2.06
+     - 2.05
+     - 1.89
+     - 8.0
+   * - taps, nominal run with its wake-up run and 10 mismatch samples
+     - 20.74
+     - 19.90
+     - 21.54
+     - 22.19
+     - 84.4
+   * - supply (cold: stopped after the block runs, which alone are counted)
+     - 11.18
+     - 10.68
+     - 12.38
+     - 1.07
+     - 35.3
    * - model, with the ring's noise check at slow
-     - 3.49
-     - 5.90
-     - 5.06
-     - 3.92
-     - 18.4
+     - 4.35
+     - 8.92
+     - 7.15
+     - 4.95
+     - 25.4
    * - loop
-     - 14.93
-     - 14.41
-     - 19.19
-     - 14.33
-     - 62.9
-   * - logic (no corners)
-     - 1.67
-     -
-     -
-     -
+     - 22.76
+     - 22.36
+     - 29.20
+     - 22.96
+     - 97.3
+   * - planted fault filter_resistor_tenth, the model bench again
+     - 5.17
+     - 9.95
+     - 7.92
+     - 5.03
+     - 28.1
+   * - planted fault detector_inputs_swapped, the detector bench again
+     - 0.40
+     - 0.40
+     - 0.47
+     - 0.41
      - 1.7
-   * - flow (no corners)
-     - 3.81
-     -
-     -
-     -
-     - 3.8
 
-The benches add up to about 185. The planted filter fault reruns the model bench at all four corners (about 18 more),
-and the tap array's own configuration with its DRC, LVS, extraction and array bench took 6.0 CPU-minutes at four
-corners (commit 7cf4593). In the loop bench at tt the settling run took 1.43 CPU-minutes, the trim search 4.49 and the
-lock run 6.82 (its own print). The ring's open band plates cost every ring run time: their xhigh-poly resistors made a
-ring time point about a third dearer, and the high-poly ones that replaced them still add to the ring, model, supply
-and loop benches (design failure notes, Band settling).
+The command benches print their own CPU minutes, the sum of their ngspice runs. Each deck ends with ngspice's
+``rusage time``, and ``doc/cpu.py`` tabulates a sign-off run from both. The flow and logic benches printed no CPU
+figure in this run; from their folders' file times they took about 7.3 and 3.7 minutes, and the logic fault's run
+about 5.0. The tap array's own configuration with its DRC, LVS, extraction and array bench took about 4 minutes at
+four corners from its checks' times. The benches and the two simulated faults add up to 310.3 CPU-minutes.
 
 Planted faults
 --------------
@@ -1253,7 +1265,7 @@ Open items
 ----------
 
 Every row that is not met and every part that is not built stands in ``signoff/pending`` with its reason, and CI
-prints the list. In the CI run of commit 6320551 these binding rows miss: ``detector_offset`` at fast and cold and
+prints the list. In the CI run of commit 063aee8 these binding rows miss: ``detector_offset`` at fast and cold and
 ``loop_detector_offset`` at slow and cold, because the detector's two paths are not matched by construction, which
 the sampled detector is to cure. ``skew_mismatch`` misses at cold, where the receivers have the least overdrive.
 ``loop_bandwidth`` misses at cold, because the ring's gain there is 2.47 GHz/V. A pump reference with 87 to 92% of

@@ -71,6 +71,23 @@ def values(run):
     return table
 
 
+def logged(runs, figure, corner):
+    """A command bench's figure at one corner from its command log, for a row that the values file leaves out."""
+    bench, name = figure.split(".", 1)
+    found = []
+    for run in runs:
+        log = Path(run) / "spec" / bench / corner / "command.log"
+        if log.is_file():
+            for line in log.read_text(errors="replace").splitlines():
+                parts = [part.strip() for part in line.split("=")]
+                if len(parts) == 2 and parts[0] == name:
+                    try:
+                        found.append(float(parts[1]))
+                    except ValueError:
+                        raise SystemExit(f"{log}: {name} has no number: {parts[1]!r}")
+    return found
+
+
 def cell(numbers):
     if not numbers:
         return "not built"
@@ -99,6 +116,15 @@ def table(runs):
         bench = row["figure"].split(".")[0]
         source = ROW_SOURCES.get(row["name"], SOURCES.get(bench, bench))
         corners = row.get("corners", CORNERS)
+        from_logs = []
+        for corner in corners:
+            if corner in CORNERS and not figures.get((row["name"], corner)):
+                found = logged(runs, row["figure"], corner)
+                if found:
+                    figures[(row["name"], corner)] = found
+                    from_logs.append(corner)
+        if from_logs:
+            source = f"{source} (command logs at {', '.join(from_logs)})"
         cells = [cell(figures.get((row["name"], corner), [])) if corner in corners else "" for corner in CORNERS]
         samples = f", {row['samples']} samples" if row.get("samples") else ""
         judged = [number for corner in corners for number in figures.get((row["name"], corner), [])]
@@ -106,7 +132,7 @@ def table(runs):
         missing = [corner for corner in corners if corner in CORNERS and not figures.get((row["name"], corner))]
         if judged and missing:
             cells = [cell if cell != "not built" else "no figure" for cell in cells]
-            verdict = f"{verdict}, no figure at {', '.join(missing)}"
+            verdict = f"not met, no figure at {', '.join(missing)}" + (", stretch" if row.get("stretch") else "")
         lines.append((f"{row['name']} ({row.get('unit', '')}, {limit(row)}{samples})", *cells, verdict, source))
     return lines
 

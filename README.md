@@ -25,10 +25,10 @@ reference stops and reacquires when it returns.
 
 ## Results
 
-The figures come from the CI run of commit 6320551 (`.ci/run` in a clean clone, four signed corners: tt; slow, ss at
+The figures come from the CI run of commit 063aee8 (`.ci/run` in a clean clone, four signed corners: tt; slow, ss at
 1.71 V and 105 °C; fast, ff at 1.89 V and −40 °C; cold, ss at 1.71 V and −40 °C), written by `doc/results.py` from its
-values file, except `ripple_jitter`, which that file leaves out because the cold run gave no figure, and which is read
-from the supply bench's command logs of the same run. The taps and loop benches simulate the extracted tap array, and
+values file and, for `ripple_jitter`, which that file leaves out because the cold run gave no figure, from the supply
+bench's command logs of the same run. The taps and loop benches simulate the extracted tap array, and
 every other block is simulated from its schematic. "Model bench" figures come from the phase-domain model fed by block runs on transistors at the corner, and
 the jitter is an estimate from simulated sensitivities and device noise. "Lock run" figures are the whole IP on
 transistors for ten reference cycles; the settling run has a behavioural ring and divider fitted at the corner. The
@@ -42,21 +42,21 @@ figure, the jitter by source, the supply ripple, the layout, the CPU minutes of 
 | `band_overlap` (%, at least 10) | 92.26 | 90.67 | 93.57 | 95.91 | met | ring bench, transistors |
 | `band_settling` (%, at most 0.05) | 0.001715 | 0.004371 | 0.0008584 | 0.008601 | met | ring bench, transistors |
 | `ring_gain` (GHz/V, no limit) | 2.373 | 1.807 | 3.162 | 2.51 | reported | ring bench, transistors |
-| `loop_bandwidth` (MHz, 1.5 to 2.5) | 2.114 | 1.909 | 2.312 | 3.267 | missed | model bench, model from block runs |
+| `loop_bandwidth` (MHz, 1.5 to 2.5) | 2.114 | 1.908 | 2.312 | 3.268 | missed | model bench, model from block runs |
 | `phase_margin` (deg, at least 55) | 60.69 | 61.22 | 59.72 | 60.61 | met | model bench, model from block runs |
-| `lock_time` (us, at most 30) | 12.97 | 13.02 | 13.05 | 13.05 | met | model bench, logic harness on the model's plant |
+| `lock_time` (us, at most 30) | 12.97 | 13.07 | 13.05 | 13.05 | met | model bench, logic harness on the model's plant |
 | `jitter` (ps, at most 12) |  | 5.961 |  |  | met | model bench, estimate from simulated device noise |
 | `jitter_every_corner` (ps, at most 12) | 5.036 | 5.961 | 4.182 | 16.17 | missed, stretch | model bench, estimate from simulated device noise |
-| `ring_noise_check` (dB, at most 2) |  | 0.6179 |  |  | met | model bench, seeded ring transient and threshold runs against the estimate |
-| `skew` (ps, at most 8) | 0.7462 | 1.015 | 0.4592 | 0.4206 | met | loop bench, lock run on transistors, extracted tap array |
-| `skew_stretch` (ps, at most 4) | 0.7462 | 1.015 | 0.4592 | 0.4206 | met, stretch | loop bench, lock run on transistors, extracted tap array |
+| `ring_noise_check` (dB, at most 2) |  | 0.6153 |  |  | met | model bench, seeded ring transient and threshold runs against the estimate |
+| `skew` (ps, at most 8) | 0.7477 | 1.011 | 0.4589 | 0.4225 | met | loop bench, lock run on transistors, extracted tap array |
+| `skew_stretch` (ps, at most 4) | 0.7477 | 1.011 | 0.4589 | 0.4225 | met, stretch | loop bench, lock run on transistors, extracted tap array |
 | `duty` (%, 47 to 53, 10 samples) | 49.65 to 50.31 | 48.95 to 50.07 | 49.41 to 49.84 | 49.31 to 50.55 | met | taps bench, transistors, extracted tap array |
 | `skew_mismatch` (ps, at most 8, 10 samples) | 1.876 to 4.542 | 3.139 to 7.306 | 1.196 to 3.081 | 4.824 to 11.01 | missed | taps bench, transistors, extracted tap array |
 | `line_resonance` (MHz, no limit) | 794.1 | 778 | 822.5 | 833.3 | reported | taps bench, transistors, extracted tap array |
 | `line_trim_code` (code, no limit) | 15 | 7 | 28 | 25 | reported | taps bench, transistors, extracted tap array |
 | `trim_margin` (codes, at least 2) | 15 | 7 | 3 | 6 | met | taps bench, transistors, extracted tap array |
 | `detector_offset` (codes, at most 2) | 0.5352 | 1.713 | 2.237 | 4.811 | missed | taps bench, transistors, extracted tap array |
-| `ripple_jitter` (ps, at most 6) | 1.936 | 3.379 | 2.024 | no figure | missed, no figure at cold | supply bench, transistors (command logs) |
+| `ripple_jitter` (ps, at most 6) | 1.949 | 3.466 | 2.103 | no figure | not met, no figure at cold | supply bench, transistors (command logs at tt, slow, fast) |
 | `gate_pulse` (%, at least 40) | 46.86 | 45.74 | 46.75 | 44.82 | met | gate bench, transistors |
 | `power_analog` (mW, at most 20) | 12.51 |  |  |  | met | loop bench, lock run on transistors, extracted tap array |
 | `power_line_off` (mW, at most 20) | 4.678 |  |  |  | met | loop bench, line-off operating point with the lock run's vdd pin, extracted tap array |
@@ -65,15 +65,15 @@ figure, the jitter by source, the supply ripple, the layout, the CPU minutes of 
 | `power_logic` (mW, at most 20) | 1.8 |  |  |  | met, stretch | flow, routed logic |
 | `driver_power` (mW, at most 1) | 1.074 |  |  |  | missed, stretch | loop bench, lock run on transistors, extracted tap array |
 | `array_power` (mW, at most 3.5) | 6.999 |  |  |  | missed, stretch | loop bench, lock run on transistors, extracted tap array |
-| `spur` (dBc, at most -40) | -56.82 | -61.08 | -54.49 | -58.71 | met, stretch | loop bench, lock run on transistors, extracted tap array |
-| `lock_typical` (ps, at most 50) | 40.03 |  |  |  | met | loop bench, lock run on transistors, extracted tap array |
-| `lock` (ps, at most 50) | 40.03 | 45.35 | 38.52 | 20.42 | met | loop bench, lock run on transistors, extracted tap array |
+| `spur` (dBc, at most -40) | -56.8 | -61.14 | -54.49 | -58.76 | met, stretch | loop bench, lock run on transistors, extracted tap array |
+| `lock_typical` (ps, at most 50) | 40.1 |  |  |  | met | loop bench, lock run on transistors, extracted tap array |
+| `lock` (ps, at most 50) | 40.1 | 44.8 | 38.52 | 20.03 | met | loop bench, lock run on transistors, extracted tap array |
 | `lock_count` (cycles, at most 0) | 0 | 0 | 0 | 0 | met | loop bench, lock run on transistors, extracted tap array |
 | `lock_correction` (sign, at least 1) | 1 | 1 | 1 | 1 | met | loop bench, lock run on transistors, extracted tap array |
 | `loop_trim_margin` (codes, at least 2) | 15 | 7 | 4 | 7 | met | loop bench, lock run on transistors, extracted tap array |
-| `loop_detector_offset` (codes, at most 2) | 0.4324 | 2.061 | 0.1449 | 2.837 | missed | loop bench, lock run on transistors, extracted tap array |
-| `settling` (ps, at most 50) | 2.719 | 10.74 | 2.314 | 7.1 | met | loop bench, settling run (behavioural ring and divider) |
-| `model_agreement` (%, at most 20) | 5 | 9.668 | 1.829 | 1.347 | met | loop bench, settling run against the model |
+| `loop_detector_offset` (codes, at most 2) | 0.4321 | 2.061 | 0.1449 | 2.837 | missed | loop bench, lock run on transistors, extracted tap array |
+| `settling` (ps, at most 50) | 2.545 | 10.9 | 2.381 | 7.165 | met | loop bench, settling run (behavioural ring and divider) |
+| `model_agreement` (%, at most 20) | 4.904 | 9.599 | 1.813 | 1.362 | met | loop bench, settling run against the model |
 | `logic_bench` (checks, at most 0) | 0 |  |  |  | met | logic bench, RTL in Icarus |
 | `logic_checks` (checks, at least 1) | 38 |  |  |  | met | logic bench, RTL in Icarus |
 | `logic_reset` (outputs, at most 0) | 0 |  |  |  | met | logic bench, RTL in Icarus |
@@ -101,11 +101,13 @@ their headroom at every corner (pump bench), and `lock` is met at every corner w
 
 The tap array is drawn (`layout/tap_array.tcl`, 1969.6 by 67.1 um) with the receivers' enable, and passes DRC and LVS
 in `signoff/tap_array.toml`. Its own row, `trim_margin` on the extracted array alone (array bench), is 14.7, 7.7, 4.7
-and 3.8 codes at tt, slow, fast and cold (at least 2). The CI run of commit 6320551 (clean clone with `../shared`
-beside it, empty HOME, eight-core machine, with two scratch runs of another bench beside it for its last 15 minutes)
-took 46.2 minutes and 266.2 CPU-minutes, over the 150 that CI must stay under, which stands in `signoff/pending`. It
-ended SIGNOFF OPEN for `signoff/ostinato.toml` (37 of 42 specification items met, every failed item on the pending
-list, its three planted faults caught) and SIGNOFF PASS for `signoff/tap_array.toml`, and its 668 tests passed.
+and 3.8 codes at tt, slow, fast and cold (at least 2). The CI run of commit 063aee8 (clean clone with `../shared`
+beside it, empty HOME, eight-core machine with no other run on it) took 60.7 minutes and 350.4 CPU-minutes, over the
+150 that CI must stay under, which stands in `signoff/pending`. The machine ran slower than in the CI run of commit
+6320551 (46.2 minutes, 266.2 CPU-minutes): runs whose ngspice counts did not change took 1.36 to 1.76 times their
+CPU minutes of that run. It ended SIGNOFF OPEN for `signoff/ostinato.toml` (37 of 42 specification items met, every
+failed item on the pending list, its three planted faults caught) and SIGNOFF PASS for `signoff/tap_array.toml`, and
+its 686 tests passed.
 
 ![Tuning curves](doc/tuning.png) ![Settling run](doc/lock.png) ![Phase noise by source](doc/phase_noise.png)
 
@@ -116,7 +118,7 @@ list, its three planted faults caught) and SIGNOFF PASS for `signoff/tap_array.t
 Two commands do all the set-up on a fresh machine. The first checks ngspice, yosys, Magic, netgen, KLayout and
 `signoff`, installs Icarus Verilog and Verilator from apt where they are missing and the Python packages with pip,
 draws and extracts the tap array, and runs the main job, the loop bench at the typical corner: the model from the
-blocks' own runs, the settling run, the trim search and the lock run, printing every figure (about 17 CPU-minutes). The second runs the logic's lint and the tests of the measurement
+blocks' own runs, the settling run, the trim search and the lock run, printing every figure (18 and 23 CPU-minutes in the CI runs of commits 6320551 and 063aee8). The second runs the logic's lint and the tests of the measurement
 code and the model.
 
 ```
