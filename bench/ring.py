@@ -96,6 +96,7 @@ def bench(env, folder):
     result |= tuning.settling_figures(*measure.read_wrdata(folder / "settling.txt"))
     result["tuning_cpu_minutes"] = run.runs["tuning"][0] / 60
     result["settling_cpu_minutes"] = run.runs["settling"][0] / 60
+    result["cpu_minutes"] = result["tuning_cpu_minutes"] + result["settling_cpu_minutes"]
     return result
 
 

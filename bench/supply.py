@@ -536,5 +536,7 @@ if __name__ == "__main__":
     try:
         main()
     except (SupplyError, runs.RunError, measure.MeasureError, *model_bench.FAILURES) as error:
+        # the minutes spent before the stop, for CI's CPU table, ahead of the reason that sign-off quotes
+        print(f"cpu_minutes = {model_bench.cpu_minutes():.6g}", flush=True)
         print(f"supply bench failed: {error}", file=sys.stderr)
         sys.exit(1)
