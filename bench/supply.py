@@ -529,7 +529,7 @@ def main():
     figures, printed = corner_figures(run)
     show(printed | {"block_minutes": run.cpu_s / 60})
     show(ripple_run(env, folder, figures))
-    show({"cpu_minutes": model_bench.cpu_minutes()})
+    show({"cpu_minutes": spice.cpu_minutes()})
 
 
 if __name__ == "__main__":
@@ -537,6 +537,6 @@ if __name__ == "__main__":
         main()
     except (SupplyError, runs.RunError, measure.MeasureError, *model_bench.FAILURES) as error:
         # the minutes spent before the stop, for CI's CPU table, ahead of the reason that sign-off quotes
-        print(f"cpu_minutes = {model_bench.cpu_minutes():.6g}", flush=True)
+        print(f"cpu_minutes = {spice.cpu_minutes():.6g}", flush=True)
         print(f"supply bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,13 +3,15 @@ import json
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.append(str(ROOT / "model"))
+from spice import cpu_minutes  # noqa: E402
+
 STAGE = Path("sky130hd") / "ostinato_logic" / "base"
 CORNERS = ("slow", "fast")
 # the Liberty views that config.mk gives each corner, which the slacks are timed with
@@ -191,12 +193,6 @@ def main(arguments):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_minutes = {cpu_minutes():.4f}")
     return 0
-
-
-def cpu_minutes():
-    """User and system CPU of this script and every tool it waited for."""
-    own, tools = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + tools.ru_utime + tools.ru_stime) / 60
 
 
 if __name__ == "__main__":

@@ -6,7 +6,6 @@ import argparse
 import dataclasses
 import math
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -26,7 +25,7 @@ import runs  # noqa: E402
 import netlist  # noqa: E402
 import noise  # noqa: E402
 import spice  # noqa: E402
-from spice import BenchError, measure  # noqa: E402
+from spice import BenchError, cpu_minutes, measure  # noqa: E402
 
 ROOT = HERE.parent
 LOCK_TIME = ROOT / "tb" / "lock_time.py"
@@ -635,12 +634,6 @@ def scalars(result, run):
     """The figures of a run's result, less its arrays, with its minutes named after the run."""
     return {(f"{run}_minutes" if name == "minutes" else name): value for name, value in result.items()
             if not isinstance(value, np.ndarray)}
-
-
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def show(printed):

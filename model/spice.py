@@ -66,6 +66,12 @@ def deck(env, title, circuit, control, cells=None):
     return "\n".join(lines)
 
 
+def cpu_minutes():
+    """User and system CPU of this process and of every tool it has waited for, in minutes."""
+    own, tools = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + tools.ru_utime + tools.ru_stime) / 60
+
+
 class Runner:
     """Runs decks one after another in the bench folder and keeps their CPU time."""
 

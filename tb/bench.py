@@ -5,10 +5,12 @@ sys.dont_write_bytecode = True
 
 import json  # noqa: E402
 import os  # noqa: E402
-import resource  # noqa: E402
 from pathlib import Path  # noqa: E402
 
 from harness import BenchError, build, reset_test, run  # noqa: E402
+
+sys.path.append(str(Path(__file__).resolve().parents[1] / "model"))
+from spice import cpu_minutes  # noqa: E402
 
 
 def main():
@@ -39,8 +41,7 @@ def main():
     print(f"unknown_outputs = {unknown}")
     for name, passed in cases.items():
         print(f"case_{name} = {int(passed)}")
-    own, tools = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(own.ru_utime + own.ru_stime + tools.ru_utime + tools.ru_stime) / 60:.4f}")
+    print(f"cpu_minutes = {cpu_minutes():.4f}")
     return 0
 
 
