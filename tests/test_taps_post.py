@@ -68,6 +68,13 @@ def run(folder, supply="1.8", drop=()):
     return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment, cwd=ROOT)
 
 
+def assert_fails(result, message):
+    """The script stopped with a reason naming the message and printed no figure."""
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert result.stdout == ""
+
+
 def test_figures_of_known_bench():
     found = taps_post.figures(*bench(), SUPPLY)
     assert found["duty_far_pct"] == pytest.approx(47.0, abs=1e-6)
@@ -112,9 +119,7 @@ def test_script_prints_figures(tmp_path):
 def test_unset_variable_fails(tmp_path, name):
     write(tmp_path / "taps.txt", *bench())
     result = run(tmp_path, drop=[name])
-    assert result.returncode != 0
-    assert name in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, name)
 
 
 @pytest.mark.parametrize("supply", ["", "high", "0", "-1.8"])
@@ -128,18 +133,14 @@ def test_bad_supply_fails(tmp_path, supply):
 
 def test_missing_file_fails(tmp_path):
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert "taps.txt" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "taps.txt")
 
 
 def test_too_few_signals_fails(tmp_path):
     time, columns = bench()
     write(tmp_path / "taps.txt", time, columns[:, : taps_post.TAPS])
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert "signals" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "signals")
 
 
 def test_four_cycles_are_enough():
@@ -151,9 +152,7 @@ def test_four_cycles_are_enough():
 def test_too_few_cycles_fails(tmp_path):
     write(tmp_path / "taps.txt", *bench(worst_cycle=1, cycles=3))
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert "rising edges" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "rising edges")
 
 
 def test_truncated_file_fails(tmp_path):
@@ -172,9 +171,7 @@ def test_garbled_row_fails(tmp_path):
     lines[200] = "Error: simulation interrupted"
     (tmp_path / "taps.txt").write_text("\n".join(lines) + "\n")
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert "not a row of numbers" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "not a row of numbers")
 
 
 def test_nan_value_fails():
@@ -328,9 +325,7 @@ def test_garbled_wake_row_fails(tmp_path):
     (tmp_path / "wake.txt").write_text("\n".join(lines) + "\n")
     (tmp_path / "run_kind.txt").write_text("nominal\n")
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert "wake.txt" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "wake.txt")
 
 
 def test_nominal_run_prints_wake(tmp_path):
@@ -349,9 +344,7 @@ def test_nominal_run_without_wake_fails(tmp_path):
     write(tmp_path / "taps.txt", *bench())
     (tmp_path / "run_kind.txt").write_text("nominal\n")
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert "wake.txt" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "wake.txt")
 
 
 def test_sample_prints_no_wake(tmp_path):
@@ -368,9 +361,7 @@ def test_unknown_run_kind_fails(tmp_path, kind):
     if kind is not None:
         (tmp_path / "run_kind.txt").write_text(kind)
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert "run_kind.txt" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "run_kind.txt")
 
 
 def test_wake_through_a_wandering_gate():
@@ -402,9 +393,7 @@ def test_truncated_wake_file_fails(tmp_path):
     # a killed run leaves its last row cut short
     (tmp_path / "wake.txt").write_text("\n".join(lines[:-1] + [lines[-1][:60]]) + "\n")
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert "wake.txt" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "wake.txt")
 
 
 def test_wake_file_with_nan_fails(tmp_path):
@@ -412,23 +401,17 @@ def test_wake_file_with_nan_fails(tmp_path):
     columns[7000, 5] = np.nan
     nominal_folder(tmp_path, time, columns)
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert "finite" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "finite")
 
 
 def test_empty_wake_file_fails(tmp_path):
     nominal_folder(tmp_path, *tail_waveforms([(0.04, 200e-9)]))
     (tmp_path / "wake.txt").write_text("")
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert "wake.txt" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "wake.txt")
 
 
 def test_unsettled_tail_through_the_script_fails(tmp_path):
     nominal_folder(tmp_path, *tail_waveforms([(0.04, 1000e-9)]))
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert "ratio of 0.923" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "ratio of 0.923")
