@@ -826,8 +826,8 @@ error and an output of 799.71, 799.70, 799.73 and 799.76 MHz. The model from the
 28.7 and 18.0 ps, so the run trails it by 2.4 to 9.8 ps, and at tt the pump delivered 0.94 to 0.97 of the model's
 charge a cycle. With the pump's hold in its switch drive the first pumped edge starts where the held one did, while
 the pump whose series hold switches released their own charge onto the filter read 57.8 and 79.0 ps at tt and slow
-(design failure notes, Charge pump's hold release). The CI run of commit 063aee8, whose ring sweep is shorter, read
-40.1, 44.8, 38.5 and 20.0 ps.
+(design failure notes, Charge pump's hold release). The lock run of the CI run of commit 063aee8 (schematic with the
+extracted tap array), whose ring sweep is shorter, read 40.1, 44.8, 38.5 and 20.0 ps.
 
 The line driver's supply draws 1.07 mW at tt in the lock run, over the stretch row's 1 mW. Before the lock run's line
 started from its running points it read 0.77 mW, the figure of a line still ringing up from its operating point with
@@ -994,7 +994,7 @@ as its load and vctrl held, and starts each regulator node at the ripple's crest
 approach. The bench's settling check fits the periods with the ripple's first three harmonics and a trend, and the
 trend across the window must stay within 0.15 ps. In the CI run of commit 6320551 the period jitter was 1.94, 3.38 and
 2.02 ps at tt, slow and fast, with trends of +0.006, −0.0004 and −0.005 ps, and in that of commit 063aee8, at 80
-steps a cycle, 1.95, 3.47 and 2.10 ps. At cold the run gives no figure, because
+steps a cycle, 1.95, 3.47 and 2.10 ps (supply bench, schematic). At cold the run gives no figure, because
 the regulator drops out at the ripple's trough and the clock runs at 791.8 MHz under the ripple, outside the bench's
 0.2% of 800 MHz. At that corner the bench stops before the ripple run, since the regulator's own ripple run already
 holds vreg's mean 2.45 mV below its crest, which the band's table turns into 0.76% of the clock (0.02% or less at tt,
