@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ostinato.toml
 PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 
-.PHONY: setup loop model ring divider taps gate supply logic loop-transistors ring-noise range range-sweep plant-files signoff test lint clean layout extract layout-plot flow
+.PHONY: setup loop model ring divider taps gate supply logic loop-transistors ring-noise taps-settled range range-sweep plant-files signoff test lint clean layout extract layout-plot flow
 
 # ngspice, yosys, openroad, signoff, magic, netgen and klayout come with the machine; Icarus and Verilator are installed from apt where missing
 setup:
@@ -30,6 +30,13 @@ loop-transistors: setup extract
 # slow), make ring-noise CORNER=slow
 ring-noise: setup extract
 	signoff sim bench/ring_noise.toml ringnoise --corner $(CORNER) --out build/sim-ring-noise-$(CORNER)
+
+# design aid, not in CI: the taps bench at one corner, then each mismatch sample's deck rerun with its duty and
+# skew window at 190 to 247.5 ns, after the receivers' bias has settled (about 90 CPU-minutes at slow), make
+# taps-settled CORNER=slow
+taps-settled: setup extract
+	signoff sim $(CONFIG) taps --corner $(CORNER) --out build/sim-taps-$(CORNER)
+	$(PYTHON) bench/taps_settled.py build/sim-taps-$(CORNER)/spec/taps -j 4
 
 # one bench at a corner of the specification's range outside the signed three, make range BENCH=taps CORNER=ss_cold_low
 BENCH ?= ring

@@ -122,6 +122,18 @@ def skew_ps(edge_lists):
     return 1e12 * worst
 
 
+def edge_skews_ps(time, signals, level, after=-math.inf):
+    """Skew across the signals (columns) of their rising and of their falling edges after a time, in ps."""
+    signals = np.asarray(signals, float)
+    if signals.ndim != 2:
+        raise MeasureError("edge skew needs a table of signals, one a column")
+    skews = []
+    for rising in (True, False):
+        edges = [crossings(time, signal, level, rising) for signal in signals.T]
+        skews.append(skew_ps([edge[edge > after] for edge in edges]))
+    return tuple(skews)
+
+
 def phase_errors_ps(reference, feedback):
     """Feedback edge minus the nearest reference edge, in ps, for each reference edge that has a feedback edge within half a period."""
     reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, crossings, duty_pct, read_wrdata, run_environment, skew_ps  # noqa: E402
+from measure import MeasureError, crossings, duty_pct, edge_skews_ps, read_wrdata, run_environment  # noqa: E402
 
 TAPS = 16
 # v(tap0) to v(tap15), then v(far)
@@ -33,7 +33,7 @@ WAKE_AGREEMENT_CYCLES = 2
 
 
 def figures(time, columns, supply):
-    """Duty of tap 15 in percent and the worst rising-edge skew across the 16 taps in ps."""
+    """Duty of tap 15 in percent, and the worst skew across the 16 taps in ps, rising and falling edges apart."""
     if columns.ndim != 2 or columns.shape[1] != SIGNALS:
         raise MeasureError(f"taps.txt holds {columns.shape[1] if columns.ndim == 2 else 0} signals, expected {SIGNALS}")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(columns))):
@@ -41,11 +41,14 @@ def figures(time, columns, supply):
 
     # the deck stores only the settled window, so every cycle in the file counts
     level = supply / 2
-    edges = [crossings(time, columns[:, tap], level, rising=True) for tap in range(TAPS)]
-    fewest = min(edge.size for edge in edges)
-    if fewest < FEWEST_CYCLES + 1:
-        raise MeasureError(f"a tap has {fewest} rising edges, at least {FEWEST_CYCLES + 1} are needed")
-    return {"duty_far_pct": duty_pct(time, columns[:, TAPS - 1], level), "skew_ps": skew_ps(edges)}
+    for rising in (True, False):
+        fewest = min(crossings(time, columns[:, tap], level, rising).size for tap in range(TAPS))
+        if fewest < FEWEST_CYCLES + 1:
+            raise MeasureError(f"a tap has {fewest} {'rising' if rising else 'falling'} edges, "
+                               f"at least {FEWEST_CYCLES + 1} are needed")
+    rising, falling = edge_skews_ps(time, columns[:, :TAPS], level)
+    return {"duty_far_pct": duty_pct(time, columns[:, TAPS - 1], level), "skew_ps": max(rising, falling),
+            "skew_rising_ps": rising, "skew_falling_ps": falling}
 
 
 def cycle_means(time, signals, start, period):
@@ -133,7 +136,8 @@ def main():
         return 1
 
     print(f"duty_far_pct = {found['duty_far_pct']:.3f}")
-    print(f"skew_ps = {found['skew_ps']:.3f}")
+    for name in ("skew_ps", "skew_rising_ps", "skew_falling_ps"):
+        print(f"{name} = {found[name]:.3f}")
     if "receiver_wake_ns" in found:
         print(f"receiver_wake_ns = {found['receiver_wake_ns']:.1f}")
     return 0

@@ -1199,8 +1199,7 @@ def lock_figures(folder, figures, vdd, first, released):
     line = -np.trapezoid(columns[inside, 5], time[inside]) / span
     array = -np.trapezoid(columns[inside, 7], time[inside]) / span
     load = -np.trapezoid(columns[inside, 8], time[inside]) / span
-    taps = [edges_of(time, columns[:, 9 + index], vdd) for index in range(TAPS)]
-    taps = [edges[edges > start] for edges in taps]
+    skew_rising, skew_falling = measure.edge_skews_ps(time, columns[:, 9:9 + TAPS], vdd / 2, start)
     output = edges_of(time, columns[:, 2], vdd)
     output = output[output > start]
     count = (LOCK_CYCLES // 2 - 1) * divide + 1
@@ -1208,7 +1207,8 @@ def lock_figures(folder, figures, vdd, first, released):
         raise RunError(f"clk_out has {output.size} edges in the last {LOCK_CYCLES // 2} reference cycles, not {count}")
     return {"lock_run_phase_error_ps": float(np.max(np.abs(errors[-(LOCK_CYCLES // 2):]))),
             "count_errors": int(count_errors), "correction_sign": int(sign),
-            "skew_ps": float(measure.skew_ps(taps)), "power_mw": float(1e3 * vdd * (supply + line + array)),
+            "skew_ps": float(max(skew_rising, skew_falling)), "skew_rising_ps": float(skew_rising),
+            "skew_falling_ps": float(skew_falling), "power_mw": float(1e3 * vdd * (supply + line + array)),
             "driver_power_mw": float(1e3 * vdd * line), "array_power_mw": float(1e3 * vdd * array),
             "vdd_pin_power_mw": float(1e3 * vdd * supply), "load_power_mw": float(1e3 * vdd * load),
             "spur_dbc": measure.spur_dbc(output[:count], hertz), "output_mhz": 1e-6 / measure.period(output),

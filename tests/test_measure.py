@@ -94,6 +94,52 @@ def test_skew_with_no_matching_edges_fails():
         measure.skew_ps([first, first + 100e-9])
 
 
+def edge_table(rise_delays, fall_delays, period=1.25e-9, cycles=6, step=1e-12, edge=40e-12):
+    """Clocks with their rising and falling crossings at mid rail moved by their own delays, one a column."""
+    time = np.arange(0, cycles * period, step)
+    columns = []
+    for rise, fall in zip(rise_delays, fall_delays):
+        corners = [(0.0, 0.0)]
+        for cycle in range(cycles - 1):
+            start = (cycle + 0.25) * period
+            corners += [(start + rise - edge / 2, 0.0), (start + rise + edge / 2, 1.0),
+                        (start + period / 2 + fall - edge / 2, 1.0), (start + period / 2 + fall + edge / 2, 0.0)]
+        corners.append((time[-1], 0.0))
+        columns.append(np.interp(time, *zip(*corners)))
+    return time, np.column_stack(columns)
+
+
+def test_edge_skews_of_known_rising_and_falling_delays():
+    time, table = edge_table([0, 3e-12, -1e-12], [0, -4e-12, 3e-12])
+    rising, falling = measure.edge_skews_ps(time, table, 0.5)
+    assert rising == pytest.approx(4.0, abs=1e-6)
+    assert falling == pytest.approx(7.0, abs=1e-6)
+
+
+def test_edge_skews_keep_their_edges_in_either_order():
+    time, table = edge_table([0, 8e-12, 1e-12], [0, 2e-12, -1e-12])
+    assert measure.edge_skews_ps(time, table, 0.5) == pytest.approx((8.0, 3.0), abs=1e-6)
+    time, table = edge_table([0, 2e-12, -1e-12], [0, 8e-12, 1e-12])
+    assert measure.edge_skews_ps(time, table, 0.5) == pytest.approx((3.0, 8.0), abs=1e-6)
+
+
+def test_edge_skews_count_only_edges_after_the_start():
+    time, table = edge_table([0, 2e-12], [0, 1e-12])
+    # tap 1's first cycle 30 ps late on both edges, before the start
+    late = edge_table([30e-12, 30e-12], [30e-12, 30e-12])[1]
+    table[time < 0.9e-9, 1] = late[time < 0.9e-9, 1]
+    assert measure.edge_skews_ps(time, table, 0.5)[0] == pytest.approx(30.0, abs=1e-6)
+    assert measure.edge_skews_ps(time, table, 0.5, after=1.0e-9) == pytest.approx((2.0, 1.0), abs=1e-6)
+
+
+def test_edge_skews_need_a_table_and_edges():
+    time, table = edge_table([0, 1e-12], [0, 1e-12])
+    with pytest.raises(MeasureError):
+        measure.edge_skews_ps(time, table[:, 0], 0.5)
+    with pytest.raises(MeasureError):
+        measure.edge_skews_ps(time, np.zeros_like(table), 0.5)
+
+
 # phase error
 
 def test_phase_error_sign_follows_feedback_lag():

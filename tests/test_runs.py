@@ -277,8 +277,11 @@ def test_settle_figures_fail_unsettled_or_short(tmp_path):
 
 # lock figures
 
-def lock_waveform(folder, errors, pump_sign=-1, stretch=None, skew=(2.5e-12, -1.5e-12)):
-    """A lock run with the given phase error at each reference edge, dn pulses as wide as the error on the pump."""
+def lock_waveform(folder, errors, pump_sign=-1, stretch=None, skew=(2.5e-12, -1.5e-12), late_fall=0.0):
+    """A lock run with the given phase error at each reference edge, dn pulses as wide as the error on the pump.
+
+    Taps 3 and 11 are moved by the skew on both edges, and tap 3 falls late_fall later still.
+    """
     first, period, divide = 3e-9, 20e-9, 16
     reference = first + period * np.arange(len(errors))
     feedback = reference + np.asarray(errors)
@@ -297,7 +300,9 @@ def lock_waveform(folder, errors, pump_sign=-1, stretch=None, skew=(2.5e-12, -1.
                np.full(time.size, -3e-3), np.full(time.size, -2e-3)]
     delays = np.zeros(16)
     delays[3], delays[11] = skew
-    columns += [train(time, clock_edges + 0.4e-9 + delay, 0.6e-9) for delay in delays]
+    highs = np.full(16, 0.6e-9)
+    highs[3] += late_fall
+    columns += [train(time, clock_edges + 0.4e-9 + delay, high) for delay, high in zip(delays, highs)]
     np.savetxt(folder / "lock.txt", np.column_stack([time] + columns))
     return first, first + 1e-9
 
@@ -329,6 +334,22 @@ def test_lock_figures_see_a_wrong_sign_and_a_long_period(tmp_path):
     assert found["skew_ps"] == pytest.approx(4.0, abs=0.05)
     first, released = lock_waveform(tmp_path, errors, pump_sign=0)
     assert runs.lock_figures(tmp_path, figures(), VDD, first, released)["correction_sign"] == 0
+
+
+def test_lock_figures_take_the_worse_of_the_two_edges(tmp_path):
+    errors = -200e-12 * 0.8 ** np.arange(11)
+    # tap 3 falls at 2.5 + 5 ps against tap 11 at -1.5 ps
+    first, released = lock_waveform(tmp_path, errors, late_fall=5e-12)
+    found = runs.lock_figures(tmp_path, figures(), VDD, first, released)
+    assert found["skew_rising_ps"] == pytest.approx(4.0, abs=0.05)
+    assert found["skew_falling_ps"] == pytest.approx(9.0, abs=0.05)
+    assert found["skew_ps"] == pytest.approx(9.0, abs=0.05)
+    # tap 3 falls at -0.5 ps, so the falling edges spread 1.5 ps
+    first, released = lock_waveform(tmp_path, errors, late_fall=-3e-12)
+    found = runs.lock_figures(tmp_path, figures(), VDD, first, released)
+    assert found["skew_rising_ps"] == pytest.approx(4.0, abs=0.05)
+    assert found["skew_falling_ps"] == pytest.approx(1.5, abs=0.05)
+    assert found["skew_ps"] == pytest.approx(4.0, abs=0.05)
 
 
 def test_lock_figures_need_every_reference_edge(tmp_path):

@@ -45,16 +45,18 @@ def write(path, time, columns, names=None):
     np.savetxt(path, np.column_stack([time, columns]), fmt="% .10e", header=header, comments="")
 
 
-def bench(late_tap=8, worst_cycle=7, cycles=8):
-    """Taps 3 ps apart at most, one tap 6.5 ps late in one cycle, tap 15 at 47% duty and the far receiver 160 ps late.
+def bench(late_tap=8, worst_cycle=7, cycles=8, shifts=()):
+    """Taps 3 ps apart at most, one tap 6.5 ps late in one cycle, every tap at 47% duty and the far receiver 160 ps late.
 
-    The falling edges spread over 40 ps, so a skew taken from the wrong edge is far off.
+    shifts holds (tap, rise, fall) triples that move a tap's rising and falling crossings in every cycle apart.
     """
     spread = np.linspace(-1.5e-12, 1.5e-12, taps_post.TAPS)
     rises = np.tile(spread[:, None], (1, cycles))
     rises[late_tap, worst_cycle] = np.delete(spread, late_tap).min() + 6.5e-12
-    highs = [0.5 * T + 40e-12 * tap / (taps_post.TAPS - 1) - 20e-12 for tap in range(taps_post.TAPS)]
-    highs[taps_post.TAPS - 1] = 0.47 * T
+    highs = [0.47 * T] * taps_post.TAPS
+    for tap, rise, fall in shifts:
+        rises[tap] += rise
+        highs[tap] += fall - rise
     rises = np.vstack([rises, np.full(cycles, 160e-12)])
     highs.append(0.5 * T)
     return waveforms(rises, highs, cycles=cycles)
@@ -79,6 +81,8 @@ def test_figures_of_known_bench():
     found = taps_post.figures(*bench(), SUPPLY)
     assert found["duty_far_pct"] == pytest.approx(47.0, abs=1e-6)
     assert found["skew_ps"] == pytest.approx(6.5, abs=1e-6)
+    assert found["skew_rising_ps"] == pytest.approx(6.5, abs=1e-6)
+    assert found["skew_falling_ps"] == pytest.approx(6.5, abs=1e-6)
 
 
 @pytest.mark.parametrize("late_tap", [0, 15])
@@ -88,13 +92,19 @@ def test_worst_skew_with_late_tap_first_or_last(late_tap, worst_cycle):
     assert found["skew_ps"] == pytest.approx(6.5, abs=1e-6)
 
 
-def test_early_tap_sets_skew():
-    time, columns = bench()
-    late = columns.copy()
-    # tap 0 8 ps earlier than before in every cycle, which widens the worst cycle to 9.5 + 5 ps
-    early = waveforms(np.vstack([np.full((1, 8), -9.5e-12)]), [0.5 * T - 20e-12])[1]
-    late[:, 0] = early[:, 0]
-    found = taps_post.figures(time, late, SUPPLY)
+def test_late_falling_edge_sets_skew():
+    # tap 4 falls 9 ps late from -0.7 ps, against tap 0 at -1.5 ps
+    found = taps_post.figures(*bench(shifts=[(4, 0.0, 9e-12)]), SUPPLY)
+    assert found["skew_rising_ps"] == pytest.approx(6.5, abs=1e-6)
+    assert found["skew_falling_ps"] == pytest.approx(9.8, abs=1e-6)
+    assert found["skew_ps"] == pytest.approx(9.8, abs=1e-6)
+
+
+def test_early_rising_edge_sets_skew():
+    # tap 0 rises 8 ps early and falls on time, which widens the worst cycle's rising edges to 9.5 + 5 ps
+    found = taps_post.figures(*bench(shifts=[(0, -8e-12, 0.0)]), SUPPLY)
+    assert found["skew_rising_ps"] == pytest.approx(14.5, abs=1e-6)
+    assert found["skew_falling_ps"] == pytest.approx(6.5, abs=1e-6)
     assert found["skew_ps"] == pytest.approx(14.5, abs=1e-6)
 
 
@@ -113,6 +123,17 @@ def test_script_prints_figures(tmp_path):
     printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(printed["duty_far_pct"]) == pytest.approx(47.0, abs=1e-3)
     assert float(printed["skew_ps"]) == pytest.approx(6.5, abs=1e-3)
+
+
+def test_script_prints_the_falling_edges_skew(tmp_path):
+    write(tmp_path / "taps.txt", *bench(shifts=[(4, 0.0, 9e-12)]))
+    (tmp_path / "run_kind.txt").write_text("sample\n")
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(printed["skew_ps"]) == pytest.approx(9.8, abs=1e-3)
+    assert float(printed["skew_rising_ps"]) == pytest.approx(6.5, abs=1e-3)
+    assert float(printed["skew_falling_ps"]) == pytest.approx(9.8, abs=1e-3)
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_VDD"])
