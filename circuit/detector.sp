@@ -33,12 +33,13 @@ cwrepm rep rxrep_mid 1.8f
 Xarbfar far qb vss vss vdd vdd q sky130_fd_sc_hd__nand2_1
 Xarbrep rep q vss vss vdd vdd qb sky130_fd_sc_hd__nand2_1
 
-* equal loads on both halves, and about 18 ff more on the far input
+* equal loads on both halves, and about 13 ff more on the far input
 * The replica node lags the line at resonance behind the replica receiver's input load, so the far edge needs that
-* much more load to meet the replica edge at zero tank phase. With the replica's wire loads as drawn, 9 fF leaves the
-* fast corner 2.2 codes high, and 20 fF leaves the slow corner 2.7 codes low.
+* much more load to meet the replica edge at zero tank phase. The far receiver is slower on the line's smaller swing
+* at slow, so that corner wants less load than the others: 2.3 um a side left tt 2.2 codes high, and 2.8 um left
+* slow 3.6 codes low with the fixed mim 1.5 um narrower.
 Xloadfar far vss vss vdd vdd far_load sky130_fd_sc_hd__inv_1
-Xcfar far vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+Xcfar far vss sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 Xloadqb qb vss vss vdd vdd qb_load sky130_fd_sc_hd__inv_1
 Xsense q vss vss vdd vdd early sky130_fd_sc_hd__inv_1
 

@@ -323,13 +323,39 @@ Tap receivers and detector
 --------------------------
 
 Each tap has an AC-coupled, self-biased receiver of three inverters between the line and its sampler group's
-``clkbuf_4``: a 9 by 9 um MIM from the line node to the first stage's gate, 30 um of xhigh poly (about 210 kohm) in
-two halves from the first stage's output back to its gate, a first stage of 8 and 19.2 um, a second of 5 um at
-L = 0.25 and 9 um, and an output stage of 1.68 and 4 um. The self-bias holds the first stage at its own trip point and settles in about
-20 ns, but it follows only the mean of that stage's output, so part of its threshold offset remains; the wide first
-stage and the long-channel second stage keep the offset that the later stages refer to its input small. Each
-receiver loads the line with an estimated 35 to 39 fF, within its 41 fF share of the tank. The skew budget and the
-sizing steps are in the design review (DR-18) and the design failure notes.
+``clkbuf_4``: a 9 by 9 um MIM from the line node to the first stage's gate, 25 um of xhigh poly (about 175 kohm) in
+two halves from the first stage's output back to its gate, and three stages of these sizes.
+
+.. list-table:: Tap receiver devices (w and l in um)
+   :header-rows: 1
+
+   * - Stage
+     - nmos
+     - pmos
+     - Edge of the tap that it pulls
+   * - first, gate to ``amp``
+     - two fingers of 7 / 0.25
+     - two fingers of 16.8 / 0.15
+     - nmos the falling edge, pmos the rising edge
+   * - second, ``amp`` to ``mid``
+     - two fingers of 5 / 0.25
+     - two fingers of 9 / 0.15
+     - nmos the rising edge, pmos the falling edge
+   * - output, ``mid`` to the tap
+     - 5.6 / 0.25
+     - 8 / 0.15
+     - nmos the falling edge, pmos the rising edge
+
+The self-bias holds the first stage at its own trip point, but it follows only the mean of that stage's output. A
+device's threshold mismatch therefore delays the tap edge that it pulls, and at slow the first stage moves its edges
+by about 0.4 ps per mV, the second by 0.13 to 0.16 and the output stage by about 0.06 (design failure notes, Falling
+tap edges set by the first stage's nmos). The devices are sized for an estimated delay σ of 1.0 to 1.3 ps on each
+edge at slow, where the first cut's 8 by 0.15 um nmos gave 2.0 ps on the falling edge. Each receiver loads the line
+with about 28 fF more than the first cut's 35 to 39 fF, over its 41 fF share of the tank, and the MOS pair carries 12
+fingers less. The feedback poly is shorter than the first cut's 30 um, so that the larger gate does not slow the
+bias. The far receiver, which feeds the detector, keeps the first cut's sizes: a
+first stage of 8 and 19.2 um, a second of 5 um at L = 0.25 and 9 um, an output stage of 1.68 and 4 um and 30 um of
+feedback poly. The skew budget and the sizing steps are in the design review (DR-18) and the design failure notes.
 
 With ``line_en`` low a transmission gate of two 1 um devices between the halves of each feedback resistor opens, and a
 minimum pmos parks the first stage's gate at vdd. The first stage's nmos then holds its output low, the tap rests low
@@ -370,10 +396,10 @@ it settles after the 320 ns ring-up wait. The stopping times are from the taps b
 ngspice's counts and whose figures equal the CI run's at every corner. The tail follows the coil return and the
 replica's return, which settle from the parked line's level.
 
-The detector's replica receiver has the same devices, its enable included. Its input is the line driver's 1:4
-replica stage, and its wire load is the drawn far receiver's, the couplings between its nets included. The far input
-carries a 2.8 by 2.8 um MIM (about 18 fF) more than the replica side, so that the two edges meet near zero tank phase
-(DR-21). That balance no longer holds at fast, where the offset reads 2.24 codes against 2 (Open items). A NAND arbiter decides which edge came first, and a ``dfxtp_1`` clocked by the
+The detector's replica receiver has the far receiver's devices, its enable included. Its input is the line driver's
+1:4 replica stage, and its wire load is the drawn far receiver's, the couplings between its nets included. The far
+input carries a 2.4 by 2.4 um MIM (about 13 fF) more than the replica side, so that the two edges meet near zero tank
+phase (DR-21). That balance holds at tt and slow but not at fast and cold (Open items). A NAND arbiter decides which edge came first, and a ``dfxtp_1`` clocked by the
 replica edge through ten inverters captures the decision as ``det_early``. The detector bench drives the detector
 alone, the replica input with an 800 MHz sine about 0.88 V behind 200 ohm and the far input with 80 ps edges behind
 1 kohm, and reads ``det_early`` with the far edge about 300 ps ahead of the replica edge and then 300 ps behind it
@@ -532,15 +558,17 @@ Tap array layout
 ----------------
 
 The tap array is the drawn block. ``layout/tap_array.tcl`` draws it with Magic's kit device generators and plain
-painted wiring, and ``make layout`` writes ``build/layout/tap_array.gds``. The block is 1969.6 by 67.1 um
+painted wiring, and ``make layout`` writes ``build/layout/tap_array.gds``. The block is 1971.1 by 67.1 um
 (0.132 mm²). The line runs along the bottom edge on met5, 20 um wide, over a met3 shield on ``vss``, in 17 met5
 resistor segments (36.91 um at each end and 73.82 um between taps, with a 1.18 um node of plain met5 for each via), so
 the taps sit at the 75 um pitch. Each receiver lies under its node with its 9 by 9 um coupling capacitor centred on
 the node and the inverters beside it, and the far receiver sits on ``line_end``. Each receiver holds its enable
 devices: the pmos that parks the gate, next to the plate's tab, and the feedback switch pair between the two resistor
 halves, under their far ends. ``line_en`` and ``line_off`` run the length of the array on two met3 tracks over the
-``vdd`` rail, and the ``line_en`` inverter sits between the first receiver's rails. The wiring of all 17 receivers is
-the same. The coil end holds the trim bank with
+``vdd`` rail, and the ``line_en`` inverter sits between the first receiver's rails. The 16 tap receivers are one cell
+and the far receiver another, with their rails and tracks at the same heights. The tap receivers' two-finger
+devices have the drain on the middle strip, and a met1 spine joins the gate contacts at both ends of their fingers.
+The far receiver's drawing is the first cut's. The coil end holds the trim bank with
 its switches, the fixed MIM, the MOS pair and the coil return (30 devices of 25 fingers) with its divider. A ``vdd``
 strap on met1, met3, met4 and met5 and a ``vss`` strap on all five metals run the whole length above the receivers,
 1.56 and 1.63 ohm from end to end, tied to every receiver. Every port is labelled on metal in the top cell.
@@ -558,9 +586,10 @@ rules with no waiver, and LVS matches 267 devices and 28 ports. Antenna and dens
 capacitance only. Two things in its netlist would make the simulations wrong or slow, so ``make extract`` writes the
 netlist that both configurations simulate with ``layout/extracted.py``: the body of each met5 segment is a net of its
 own that reaches no device, so its capacitance (0.57 pF to the shield) is split between the segment's two ends, and
-the 1127 fingers become 222 devices with ``m`` set. Gate and wire resistance are not extracted. The single-finger
-first-stage PMOS (19.2 um) has an estimated 2 kohm of gate poly (one end contacted, a third of the strip's
-resistance) against about 30 fF, which no simulation here includes. The detector is not drawn, and its replica
+the 1167 fingers become 222 devices with ``m`` and the kit's ``mult`` set, so that a merged device carries the
+mismatch of its whole area. Gate and wire resistance are not extracted. The far receiver's
+single-finger first-stage PMOS (19.2 um) has an estimated 2 kohm of gate poly (one end contacted, a third of the
+strip's resistance) against about 30 fF, which no simulation here includes. The detector is not drawn, and its replica
 receiver carries the drawn far receiver's extracted wiring as its wire load: 9.8 fF from its gate to the supplies
 and the enable tracks and 10.1 fF to its input, 14.2 and 10.4 fF on its stage nets, 5.8 fF on its output, about 2 fF
 on each end of the feedback switch, and the couplings between neighbouring nets (1.6 to 1.9 fF).

@@ -144,10 +144,12 @@ DR-29 and DR-30 were found by the benches of this revision.
      - Receiver mismatch gives 9 to 32 ps of tap skew, mostly from the minimum-area second and third stages.
      - serious
      - All three stages were enlarged (first stage 8 and 19.2 um, second 5 um at L = 0.25 and 9 um, third 1.68 and
-       4 um) with a 9 by 9 um coupling capacitor and 30 um of feedback poly, so each receiver loads the line with 35
-       to 39 fF within its 41 fF share and its bias settles in about 20 ns. Skew with mismatch is 2.4 to 3.7, 3.8 to
-       5.8 and 1.2 to 2.1 ps on the extracted array (taps bench at each corner).
-     - Taps bench row ``skew_mismatch``, 10 samples at every corner.
+       4 um) with a 9 by 9 um coupling capacitor and 30 um of feedback poly, so each receiver loaded the line with 35
+       to 39 fF within its 41 fF share. On falling edges these receivers spread 4.45 to 10.96 ps at slow once their
+       bias had settled, mostly from the first stage's 8 by 0.15 um nmos. The tap receivers now have first stages of
+       two 7 um fingers at L = 0.25 and two 16.8 um fingers, second stages of twice the first cut's width in two
+       fingers, and output stages of 5.6 um at L = 0.25 and 8 um, for about 28 fF more load each.
+     - Taps bench row ``skew_mismatch``, the worse of the rising and falling edges, 10 samples at every corner.
    * - DR-19
      - The regulator's output noise (15 to 32 nV/√Hz) and the 10.1 kohm filter resistor spend most of the 12 ps
        jitter budget at slow.
@@ -163,9 +165,9 @@ DR-29 and DR-30 were found by the benches of this revision.
    * - DR-21
      - The far and replica receivers were independent copies with about 1 code of offset σ each.
      - serious
-     - Both detector receivers have the tap receivers' sizes, the replica with the drawn receiver's wiring as its
-       load, the replica stage is 1:4 so that its node stays fast against the coupling capacitor, and the far input
-       carries about 9 fF more than the replica side. The offset is 1.58, 1.64 and 1.57 codes at tt, slow and fast.
+     - Both detector receivers have the same sizes, the first cut's tap receiver, the replica with the drawn far
+       receiver's wiring as its load, the replica stage is 1:4 so that its node stays fast against the coupling
+       capacitor, and the far input carries more load than the replica side (now a 2.4 by 2.4 um MIM, about 13 fF).
      - Taps bench samples take duty and skew at the code that the detector settles on with its own mismatch. Row
        ``detector_offset`` at every corner, and the detector bench's row ``detector_sense``.
    * - DR-22
@@ -208,8 +210,9 @@ DR-29 and DR-30 were found by the benches of this revision.
    * - DR-28
      - At fast the bank shrinks with the tank, so the centre code must be re-balanced whenever the receivers change.
      - moderate
-     - Re-centred on the extracted array with the resized receivers (MOS pair cut from 69 to 53 fingers, fixed MIM 6
-       by 14.3 um). The zero tank phase lies at codes 14.4, 9.6 and 26.4, and the detector settles at 16, 8 and 28.
+     - Re-centred on the extracted array with each resize of the receivers, now a MOS pair of 41 fingers and a
+       fixed MIM of 7.5 by 14.3 um. The zero tank phase lies at codes 12.8, 7.0, 25.6 and 30.4 at tt, slow, fast and
+       cold, and the detector settles at 14, 5, 28 and 25 (taps bench, nominal runs).
      - Taps bench row ``trim_margin`` at every corner, and the same row on the extracted array alone in
        ``signoff/tap_array.toml``.
    * - DR-29

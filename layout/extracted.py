@@ -4,7 +4,9 @@ Magic extracts the body of a drawn metal resistor as a net of its own, which the
 a 1e15 ohm resistor, so the body's capacitance (the line's to its shield) reaches no device. Each such body is matched
 to its resistor by the ends it couples to, and every capacitor on it is split in halves between them. Magic also lists
 every finger as a device, about 1100 against the schematic's 170, which makes each run about five times slower, so
-fingers in parallel become one device with m set to their count and their diffusion areas averaged.
+fingers in parallel become one device with m set to their count and their diffusion areas averaged. The kit's
+mismatch reads the device's area times its mult, so mult is set to the same count: with m alone the fingers would
+share the mismatch of a single finger.
 """
 
 import re
@@ -104,7 +106,7 @@ def number(text):
 
 
 def merge_parallel(lines):
-    """The netlist's lines with devices of equal model, size and terminals merged into one with m set."""
+    """The netlist's lines with devices of equal model, size and terminals merged into one with m and mult set."""
     groups = {}
     order = []
     for index, line in enumerate(lines):
@@ -114,8 +116,8 @@ def merge_parallel(lines):
         terminals = match.group(2).split()
         model = match.group(3)
         parameters = dict(word.split("=", 1) for word in match.group(4).split())
-        if "m" in parameters:
-            raise NetlistError(f"line {index + 1} already has m set: {line.strip()!r}")
+        if "m" in parameters or "mult" in parameters:
+            raise NetlistError(f"line {index + 1} already has m or mult set: {line.strip()!r}")
         if "fet" in model:
             if len(terminals) != 4:
                 raise NetlistError(f"line {index + 1} is a transistor without four terminals: {line.strip()!r}")
@@ -138,7 +140,7 @@ def merge_parallel(lines):
         words = [group["name"], *terminals, model, *(f"{name}={value}" for name, value in size)]
         if "fet" in model:
             words += [f"{name}={group[name] / group['count']:.6g}" for name in DIFFUSION]
-        words.append(f"m={group['count']}")
+        words += [f"m={group['count']}", f"mult={group['count']}"]
         merged[group["index"]] = " ".join(words) + "\n"
 
     result = []

@@ -1,8 +1,13 @@
-# receiver, w and l in um, stages in order from the gate to the tap
+# tap receivers, w and l in um and the fingers of each device, stages in order from the gate to the tap
 set coupling {9 9}
-set feedback_half 15
-set stage_n {{8 0.15} {5 0.25} {1.68 0.15}}
-set stage_p {{19.2 0.15} {9 0.15} {4 0.15}}
+set feedback_half 12.5
+set stage_n {{7 0.25 2} {5 0.25 2} {5.6 0.25 1}}
+set stage_p {{16.8 0.15 2} {9 0.15 2} {8 0.15 1}}
+
+# far receiver, sized as the detector's replica receiver, which also copies its drawn wire loads
+set far_feedback_half 15
+set far_stage_n {{8 0.15 1} {5 0.25 1} {1.68 0.15 1}}
+set far_stage_p {{19.2 0.15 1} {9 0.15 1} {4 0.15 1}}
 
 # feedback switch between the two resistor halves, and the gate's pull-up with the line off
 set switch_n {1 0.15}
@@ -14,8 +19,8 @@ set enable_n {0.42 0.15}
 set enable_p {1 0.15}
 
 # tank at the coil end, the mos pair and the coil return as w l and count
-set fixed_cap {6 14.3}
-set moscap {5 0.5 53}
+set fixed_cap {7.5 14.3}
+set moscap {5 0.5 41}
 set bank_unit {3.6 3.6}
 set bank_switch {5.3 0.15}
 set bits 5
@@ -124,48 +129,83 @@ proc port {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
-# n and p device on one gate bar, sources down to vss and up to vdd
-proc column {x stage rail vdd} {
-    lassign $stage ncell pcell nw nl pw pl nh ph
+# n and p device of one or two fingers on one gate, sources down to vss and up to vdd, input from the left at the jog
+proc column {x stage rail vdd jog} {
+    lassign $stage ncell pcell nw nl pw pl nh ph - nf pf
     set ny [expr {$rail + $nh / 2.0}]
     set py [expr {$vdd - $ph / 2.0}]
     place $ncell $x $ny
     place $pcell $x $py
-    set nd [expr {$nl / 2.0 + 0.145}]
-    set pd [expr {$pl / 2.0 + 0.145}]
-    foreach {sx sy ry} [list [expr {$x - $nd}] $ny $rail [expr {$x - $pd}] $py $vdd] {
-        via via1 $sx $sy
-        via via1 $sx $ry
-        wire m2 0.26 $sx $sy $sx $ry
+
+    # A single finger is not stretched to the finger pitch, so its strips sit closer at l = 0.15.
+    set drains {}
+    foreach y [list $ny $py] ry [list $rail $vdd] l [list $nl $pl] count [list $nf $pf] {
+        set d [expr {$l / 2.0 + 0.145}]
+        if {$count == 1} {
+            set sides [list [expr {$x - $d}] [expr {$x + $d}]]
+        } else {
+            set sides [strips $x $l $count]
+        }
+        foreach sx $sides j [lseq [llength $sides]] {
+            if {$j % 2 == 0} {
+                via via1 $sx $y
+                via via1 $sx $ry
+                wire m2 0.26 $sx $y $sx $ry
+            }
+        }
+        lappend drains [lindex $sides 1]
     }
 
-    # gate from the n pad to the p pad
-    set nup [expr {$ny + $nw / 2.0 + 0.275}]
-    set pdown [expr {$py - $pw / 2.0 - 0.275}]
-    rect m1 [expr {$x - 0.145}] $nup [expr {$x + 0.145}] $pdown
+    if {$nf == 1 && $pf == 1} {
+        # gate from the n pad to the p pad
+        set nup [expr {$ny + $nw / 2.0 + 0.275}]
+        set pdown [expr {$py - $pw / 2.0 - 0.275}]
+        rect m1 [expr {$x - 0.145}] $nup [expr {$x + 0.145}] $pdown
 
-    # The unused gate pads alone are below the metal1 minimum area, so widen them.
-    foreach y [list [expr {2 * $ny - $nup}] [expr {2 * $py - $pdown}]] {
-        rect m1 [expr {$x - 0.225}] [expr {$y - 0.115}] [expr {$x + 0.225}] [expr {$y + 0.115}]
+        # The unused gate pads alone are below the metal1 minimum area, so widen them.
+        foreach y [list [expr {2 * $ny - $nup}] [expr {2 * $py - $pdown}]] {
+            rect m1 [expr {$x - 0.225}] [expr {$y - 0.115}] [expr {$x + 0.225}] [expr {$y + 0.115}]
+        }
+        set input [expr {$x - 0.8}]
+        via via1 $input $jog
+        wire m1 0.3 $input $jog $x $jog
+    } else {
+        # The generator alternates the gate contacts of fingers shorter than 0.26 um between the two ends, so
+        # every end gets a bar, and a spine over the left side of the guard rings joins the four.
+        set input [expr {[lindex [fingers $x $nl $nf] 0] - 0.8}]
+        set bars {}
+        foreach {y w l count} [list $ny $nw $nl $nf $py $pw $pl $pf] {
+            foreach side {-1 1} {
+                set yb [gate_bar $x $y $w $l $count $side]
+                rect m1 [expr {$input - 0.115}] [expr {$yb - 0.115}] $x [expr {$yb + 0.115}]
+                lappend bars $yb
+            }
+        }
+        rect m1 [expr {$input - 0.115}] [expr {[lindex $bars 0] - 0.115}] \
+            [expr {$input + 0.115}] [expr {[lindex $bars end] + 0.115}]
+        via via1 $input $jog
     }
-    return [list $ny $py $nd $pd]
+    return [list $ny $py {*}$drains $input]
 }
 
-# generated devices of one column, their heights and the column's width
+# generated devices of one column, their heights, the column's width and the finger counts
 proc pair {n p} {
-    lassign $n nw nl
-    lassign $p pw pl
-    set ncell [device nfet_01v8 w $nw l $nl viagb 100]
-    set pcell [device pfet_01v8 w $pw l $pl viagt 100]
+    lassign $n nw nl nf
+    lassign $p pw pl pf
+    if {$nf eq ""} {set nf 1}
+    if {$pf eq ""} {set pf 1}
+    set ncell [device nfet_01v8 w $nw l $nl nf $nf viagb 100]
+    set pcell [device pfet_01v8 w $pw l $pl nf $pf viagt 100]
     lassign [outline $ncell] nx1 ny1 nx2 ny2
     lassign [outline $pcell] px1 py1 px2 py2
-    return [list $ncell $pcell $nw $nl $pw $pl [expr {$ny2 - $ny1}] [expr {$py2 - $py1}] [expr {max($nx2 - $nx1, $px2 - $px1)}]]
+    return [list $ncell $pcell $nw $nl $pw $pl [expr {$ny2 - $ny1}] [expr {$py2 - $py1}] \
+        [expr {max($nx2 - $nx1, $px2 - $px1)}] $nf $pf]
 }
 
-# receiver, origin at the line node and the bottom of the strip
-proc receiver {} {
-    global coupling feedback_half stage_n stage_p switch_n switch_p hold_p pitch strip line_width
-    load receiver
+# receiver, origin at the line node and the bottom of the strip, rows as high as the tallest of all receivers
+proc receiver {name stage_n stage_p feedback_half} {
+    global coupling switch_n switch_p hold_p pitch strip line_width tallest
+    load $name
     set rail 0.6
 
     # coupling capacitor under the line node
@@ -178,9 +218,10 @@ proc receiver {} {
 
     # hold column, p only, then the inverter columns, line_en coming down 1.54 um right of the plate
     set stages [lmap n [list $hold_p {*}$stage_n] p [list $hold_p {*}$stage_p] {pair $n $p}]
-    set ntop [expr {$rail + [tcl::mathfunc::max {*}[lmap s [lrange $stages 1 end] {lindex $s 6}]]}]
+    lassign $tallest nrow prow
+    set ntop [expr {$rail + $nrow}]
     set jog [expr {$ntop + 0.65}]
-    set vdd [expr {$ntop + 1.3 + [tcl::mathfunc::max {*}[lmap s $stages {lindex $s 7}]]}]
+    set vdd [expr {$ntop + 1.3 + $prow}]
     set off_track [expr {$vdd + 0.6}]
     set en_track [expr {$vdd + 1.6}]
     set x [expr {$plate + 2.34}]
@@ -216,29 +257,27 @@ proc receiver {} {
     via via2 [expr {$xh + $pd}] $cy
 
     foreach stage [lrange $stages 1 end] x [lrange $columns 1 end] {
-        lassign [column $x $stage $rail $vdd] ny py nd pd
+        lassign [column $x $stage $rail $vdd $jog] ny py ndrain pdrain input
 
         # drains joined on metal2, input from the left at the jog
-        via via1 [expr {$x + $nd}] $ny
-        via via1 [expr {$x + $pd}] $py
-        wire m2 0.26 [expr {$x + $nd}] $ny [expr {$x + $pd}] $py
-        via via1 [expr {$x - 0.8}] $jog
-        wire m1 0.3 [expr {$x - 0.8}] $jog $x $jog
+        via via1 $ndrain $ny
+        via via1 $pdrain $py
+        wire m2 0.26 $ndrain $ny $pdrain $py
         if {[info exists out]} {
-            wire m2 0.26 $out $jog [expr {$x - 0.8}] $jog
+            wire m2 0.26 $out $jog $input $jog
+        } else {
+            set amp $ndrain
+            set gate $input
         }
-        set out [expr {$x + $nd}]
+        set out $ndrain
         lappend tops $py
     }
-    set first [lindex $columns 1]
-    set amp [expr {$first + [lindex $stages 1 3] / 2.0 + 0.145}]
-    set gate [expr {$first - 0.8}]
 
     # tap output down to the strip edge
     wire m2 0.26 $out 0.13 $out [lindex $tops end]
 
     # one well over the p row
-    set low [expr {$vdd - [tcl::mathfunc::max {*}[lmap s $stages {lindex $s 7}]] - 0.265}]
+    set low [expr {$vdd - $prow - 0.265}]
     rect nwell [expr {$xh - [lindex $stages 0 8] / 2.0 - 0.265}] $low \
         [expr {[lindex $columns end] + [lindex $stages end 8] / 2.0 + 0.265}] [expr {$vdd + 0.265}]
 
@@ -251,7 +290,7 @@ proc receiver {} {
     set rx [expr {($gate + $amp) / 2.0 - $ends}]
     set ry [expr {$vdd + 3.0 + ($rx2 - $rx1) / 2.0}]
     place $rcell $rx $ry 90
-    set ::receiver_top [expr {$ry + ($rx2 - $rx1) / 2.0}]
+    set ::receiver_top($name) [expr {$ry + ($rx2 - $rx1) / 2.0}]
     set rows [list [expr {$ry - $pitch_r / 2.0}] [expr {$ry + $pitch_r / 2.0}]]
     via via1 $amp [lindex $rows 0]
     wire m2 0.26 $amp [lindex $tops 0] $amp [lindex $rows 0]
@@ -317,25 +356,23 @@ proc receiver {} {
 
     # hole in the shield around the plate, for the top cell
     set margin 1.5
-    set ::hole [list [expr {$cx1 - ($cx1 + $cx2) / 2.0 - $margin}] [expr {$cy - ($cy2 - $cy1) / 2.0 - $margin}] \
+    set ::hole($name) [list [expr {$cx1 - ($cx1 + $cx2) / 2.0 - $margin}] [expr {$cy - ($cy2 - $cy1) / 2.0 - $margin}] \
         [expr {$gate + 0.3 + $margin}] [expr {$cy + ($cy2 - $cy1) / 2.0 + $margin}]]
-    set ::tap_x $out
+    set ::tap_x($name) $out
     set ::rails [list $rail $vdd $jog $off_track $en_track]
 }
 
 # line_en inverter between the first receiver's rails, input from the strip edge
 proc enable {x rail vdd jog off_track en_track} {
     global enable_n enable_p
-    lassign [column $x [pair $enable_n $enable_p] $rail $vdd] ny py nd pd
-    via via1 [expr {$x + $nd}] $ny
-    via via1 [expr {$x + $pd}] $py
-    wire m2 0.26 [expr {$x + $nd}] $ny [expr {$x + $pd}] $off_track
-    via via2 [expr {$x + $pd}] $off_track
-    via via1 [expr {$x - 0.8}] $jog
-    wire m1 0.3 [expr {$x - 0.8}] $jog $x $jog
-    wire m2 0.26 [expr {$x - 0.8}] 0.13 [expr {$x - 0.8}] $en_track
-    via via2 [expr {$x - 0.8}] $en_track
-    port line_en m2 [expr {$x - 0.93}] 0 [expr {$x - 0.67}] 0.3
+    lassign [column $x [pair $enable_n $enable_p] $rail $vdd $jog] ny py ndrain pdrain input
+    via via1 $ndrain $ny
+    via via1 $pdrain $py
+    wire m2 0.26 $ndrain $ny $pdrain $off_track
+    via via2 $pdrain $off_track
+    wire m2 0.26 $input 0.13 $input $en_track
+    via via2 $input $en_track
+    port line_en m2 [expr {$input - 0.13}] 0 [expr {$input + 0.13}] 0.3
 }
 
 # trim bank: switches on the bottom rail, their capacitor groups above, fixed capacitor at the right
@@ -577,7 +614,8 @@ proc straps {x0 end top y1 risers} {
 
 # top cell
 proc tap_array {} {
-    global taps pitch line_width node_length lead strip hole tap_x rails risers receiver_top
+    global taps pitch line_width node_length lead strip hole tap_x rails risers receiver_top tallest
+    global stage_n stage_p feedback_half far_stage_n far_stage_p far_feedback_half hold_p
     load tap_array
     set y1 [expr {($strip - $line_width) / 2.0}]
     set y2 [expr {$y1 + $line_width}]
@@ -604,17 +642,23 @@ proc tap_array {} {
     port line_end m5 [expr {$end - 2}] $y1 $end $y2
 
     # receivers and the shield
-    receiver
+    # Both receivers take their rows from the tallest devices of the two, so that their rails and tracks join.
+    set stages [lmap n [list $hold_p {*}$stage_n {*}$far_stage_n] p [list $hold_p {*}$stage_p {*}$far_stage_p] {pair $n $p}]
+    set tallest [list [tcl::mathfunc::max {*}[lmap s [lrange $stages 1 end] {lindex $s 6}]] \
+        [tcl::mathfunc::max {*}[lmap s $stages {lindex $s 7}]]]
+    receiver tap_receiver $stage_n $stage_p $feedback_half
+    receiver far_receiver $far_stage_n $far_stage_p $far_feedback_half
     load tap_array
     rect m3 0 0 $end $strip
     set k 0
     foreach x [list {*}$nodes [expr {$far + $pitch / 2.0}]] {
-        place receiver $x 0
-        lassign $hole hx1 hy1 hx2 hy2
+        set cell [expr {$k < $taps ? "tap_receiver" : "far_receiver"}]
+        place $cell $x 0
+        lassign $hole($cell) hx1 hy1 hx2 hy2
         box values [expr {$x + $hx1}] $hy1 [expr {$x + $hx2}] $hy2
         erase m3
         set name [expr {$k < $taps ? "tap$k" : "far"}]
-        port $name m2 [expr {$x + $tap_x - 0.13}] 0 [expr {$x + $tap_x + 0.13}] 0.3
+        port $name m2 [expr {$x + $tap_x($cell) - 0.13}] 0 [expr {$x + $tap_x($cell) + 0.13}] 0.3
         incr k
     }
     lassign $rails vss vdd jog off_track en_track
@@ -623,7 +667,7 @@ proc tap_array {} {
     lassign [tank $end $vdd] right top
 
     # ties from every receiver's rails to the straps, and one vss riser for the bank and the mos pair
-    set floor [expr {max($strip, $receiver_top) + 1.0}]
+    set floor [expr {max($strip, $receiver_top(tap_receiver), $receiver_top(far_receiver)) + 1.0}]
     set columns [lmap x [list {*}$nodes [expr {$far + $pitch / 2.0}]] {expr {$x + 16}}]
     foreach x $columns {
         rect m1 [expr {$x - 1.5}] [expr {$vdd + 1}] [expr {$x + 1.5}] [expr {$floor + 0.5}]

@@ -103,16 +103,17 @@ def test_parallel_fingers_merged():
     devices = [line.split() for line in merged if line.startswith("X")]
     assert len(devices) == 4
     long_pair = next(words for words in devices if "l=2" in words)
-    assert long_pair[-1] == "m=2"
+    assert long_pair[-2:] == ["m=2", "mult=2"]
     # diffusion is averaged over the fingers, so m times it gives the drawn total
     parameters = dict(word.split("=") for word in long_pair[6:])
+    assert parameters["m"] == parameters["mult"] == "2"
     assert float(parameters["ad"]) == pytest.approx((1.45 + 0) / 2)
     assert float(parameters["as"]) == pytest.approx((2.9 + 1.45) / 2)
     assert float(parameters["ps"]) == pytest.approx((20.58 + 10.29) / 2)
-    assert any("l=0.5" in words and words[-1] == "m=1" for words in devices)
+    assert any("l=0.5" in words and words[-2:] == ["m=1", "mult=1"] for words in devices)
     # a capacitor's plates are not interchangeable
     capacitors = [words for words in devices if "cap_mim" in words[3]]
-    assert sorted((words[1], words[-1]) for words in capacitors) == [("a", "m=2"), ("b", "m=1")]
+    assert sorted((words[1], words[-1]) for words in capacitors) == [("a", "mult=2"), ("b", "mult=1")]
     assert any(line.startswith("C0 ") for line in merged)
 
 
@@ -125,3 +126,9 @@ def test_merge_keeps_the_order_of_other_lines():
 def test_merge_refuses_a_garbled_size():
     with pytest.raises(NetlistError):
         merge_parallel([line.replace("as=2.9", "as=2.x9") for line in FINGERS.splitlines(keepends=True)])
+
+
+@pytest.mark.parametrize("count", ["m=2", "mult=2"])
+def test_merge_refuses_a_device_already_multiplied(count):
+    with pytest.raises(NetlistError):
+        merge_parallel([f"X0 a g vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 {count}\n"])

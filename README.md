@@ -99,7 +99,7 @@ that hold at the cold corner; `loop_bandwidth` misses at cold (3.27 MHz) and `ri
 each with three or more attempts recorded in the design failure notes. The charge pump's sources and switches keep
 their headroom at every corner (pump bench), and `lock` is met at every corner with the repaired pump.
 
-The tap array is drawn (`layout/tap_array.tcl`, 1969.6 by 67.1 um) with the receivers' enable, and passes DRC and LVS
+The tap array is drawn (`layout/tap_array.tcl`, 1971.1 by 67.1 um) with the receivers' enable, and passes DRC and LVS
 in `signoff/tap_array.toml`. Its own row, `trim_margin` on the extracted array alone (array bench), is 14.7, 7.7, 4.7
 and 3.8 codes at tt, slow, fast and cold (at least 2). The CI run of commit 063aee8 (clean clone with `../shared`
 beside it, empty HOME, eight-core machine with no other run on it) took 60.7 minutes and 350.4 CPU-minutes, over the
