@@ -597,9 +597,9 @@ on each end of the feedback switch, and the couplings between neighbouring nets 
 The drawing adds about 1.0 pF to the tank that the schematic does not carry, summed from the extracted netlist: the
 line's nets carry 0.73 pF to the shield and straps, 0.17 pF to the receivers' gates (the coupling capacitors'
 fringes, about 9 fF each) and 0.08 pF to the bank's bottom plates, and each receiver's gate has another 9 fF to the
-supplies, in series with its coupling capacitor. The schematic alone, with no wire load, resonates far above 800 MHz, so its zero tank
-phase lies above the bank at every corner and the detector runs to code 31. The bank was centred on the extracted
-array.
+supplies, in series with its coupling capacitor. The schematic alone, with no wire load, resonates 84 to 150 MHz
+above 800 MHz at code 16, so its zero tank phase lies above the bank at tt, slow and fast and the detector runs to
+code 31. The bank was centred on the extracted array.
 
 .. list-table:: Resonance and trim code, schematic line against extracted line (taps bench, nominal run of each corner)
    :header-rows: 1
@@ -612,34 +612,37 @@ array.
      - settled code, extracted
      - zero-phase code, extracted
    * - tt
-     - 1050 MHz
-     - 794.1 MHz
-     - −256 MHz
+     - 911.1 MHz
+     - 790.2 MHz
+     - −120.9 MHz
      - 31
-     - 15
-     - 14.5
+     - 14
+     - 12.8
    * - slow
-     - 943.5 MHz
-     - 778.0 MHz
-     - −166 MHz
+     - 883.5 MHz
+     - 772.7 MHz
+     - −110.8 MHz
      - 31
-     - 7
-     - 8.7
+     - 5
+     - 7.0
    * - fast
-     - 1332 MHz
-     - 822.5 MHz
-     - −509 MHz
+     - 949.5 MHz
+     - 821.9 MHz
+     - −127.6 MHz
      - 31
      - 28
-     - 25.8
+     - 25.6
 
-The schematic figures come from ``signoff sim signoff/ostinato.toml taps --schematic --samples 0`` at each corner on
-the working tree of commit b03dd56 before its last change, which set the replica's wire loads and the far input's
-load in the detector and does not touch the line, and the extracted ones from the CI run named under Results. The bench finds the resonance by
-extrapolating the tank phase at code 16 linearly from 800 MHz and from 830 or 770 MHz, which is exact only near
-resonance, so the schematic's figures, 18 to 66% away, show the direction and rough size of the shift and no more. The
-shift is the one that "A Passive Resonant Clocking Network for Distribution of a 2.5-GHz Clock in a Flash ADC" reports
-in its section on measured results, where the layout's capacitance was left out of the simulation.
+The schematic's resonance is the frequency at which its tank phase at code 16 crosses zero. ``python3
+bench/taps_resonance.py`` reran the nominal deck of ``signoff sim signoff/ostinato.toml taps --schematic --samples 0``
+at each corner with the clock through the search at 905, 875 and 942 MHz, where the search's first step reads the
+tank phase at code 16 (+6.1, +5.5 and +11.8°), and moved to 920, 890 and 958 MHz for the bench's step at code 16 after
+the search (−9.0, −4.2 and −13.5°), and took the zero on a straight line between the two readings. The settled codes
+on the schematic are those of the same bench at 800 MHz. The extracted figures are the taps bench's own, which takes
+the resonance on a line through the tank phase at 800 MHz and at 770 or 830 MHz, near the zero on the extracted
+line. All of them come from runs on commit 113b45f, whose extracted figures the CI run named under Results repeats.
+The shift is the one that "A Passive Resonant Clocking Network for Distribution of a 2.5-GHz Clock in a Flash ADC"
+reports in its section on measured results, where the layout's capacitance was left out of the simulation.
 
 Logic implementation
 --------------------
@@ -1308,5 +1311,6 @@ attempts are recorded. The pump's headroom (DR-53) is met at every corner, but i
 The stretch rows ``array_power`` (7.00 mW at tt against 3.5), ``driver_power`` (1.07 mW against 1) and
 ``jitter_every_corner`` at cold (16.4 ps against 12, mostly the regulator's noise through the cold ring's gain) miss.
 The line still parks high with ``line_en`` low, so the coil return must recover when the line wakes (DR-48), and the
-taps bench reads duty and skew while the receivers' own bias still settles. At sf, −40 °C and 1.71 V the tank's
+taps bench reads duty and skew while the receivers' own bias still settles, so the far tap's duty reads high, by
+0.6 to 1.1 points at tt and 1.0 to 1.3 at fast against a window after the bias has settled (``make taps-settled``). At sf, −40 °C and 1.71 V the tank's
 zero-phase code lies above the bank. CI at four corners takes more than its 150 CPU-minutes (CPU time of CI).

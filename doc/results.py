@@ -35,7 +35,13 @@ ROW_SOURCES = {"settling": "loop bench, settling run (behavioural ring and divid
                "jitter_every_corner": "model bench, estimate from simulated device noise",
                "power_line_off": "loop bench, line-off operating point with the lock run's vdd pin, extracted tap array",
                "array_line_off": "loop bench, line-off operating point, extracted tap array",
-               "taps_line_off": "loop bench, line-off operating point, extracted tap array"}
+               "taps_line_off": "loop bench, line-off operating point, extracted tap array",
+               "skew": "loop bench, lock run on transistors, extracted tap array, worse of rising and falling edges",
+               "skew_stretch": "loop bench, lock run on transistors, extracted tap array, worse of rising and falling "
+                               "edges",
+               "skew_mismatch": "taps bench, transistors, extracted tap array, worse of rising and falling edges",
+               "duty": "taps bench, transistors, extracted tap array, read before the receivers' bias has settled, so "
+                       "high by 0.6 to 1.1 points at tt and 1.0 to 1.3 at fast (make taps-settled)"}
 
 
 def rows():

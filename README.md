@@ -133,7 +133,7 @@ extract` writes the extracted netlist that the taps, loop and model benches and 
 `make signoff` and CI need first, and `make layout-plot` redraws `doc/tap_array.png`. `make loop-transistors CORNER=slow` runs the whole IP on
 transistors for 2 us from the preset at one corner (40 to 60 CPU-minutes), a longer sweep that CI does not run; its
 last results are in the datasheet. `make ring-noise CORNER=slow` runs the ring alone for 10,000 seeded cycles and reads
-its phase noise at 1 MHz against the model bench's estimate (about 29 CPU-minutes). `make taps-settled CORNER=slow` runs the taps bench at one corner and then reruns each mismatch sample with its duty and skew window at 190 to 247.5 ns, after the receivers' bias has settled (about 90 CPU-minutes). `make range BENCH=taps
+its phase noise at 1 MHz against the model bench's estimate (about 29 CPU-minutes). `make taps-settled CORNER=slow` runs the taps bench at one corner and then reruns each mismatch sample with its duty and skew window at 190 to 247.5 ns, after the receivers' bias has settled (about 90 CPU-minutes), and `python3 bench/taps_resonance.py FOLDER LOW HIGH` reruns a taps bench's nominal deck with its clock at LOW MHz through the search and HIGH MHz for its step at code 16, and gives the zero of the tank phase between the two. `make range BENCH=taps
 CORNER=ss_cold_low` runs one bench at a corner of the specification's range outside the signed four, from
 `bench/range.toml`, and `make range-sweep` runs the taps bench with its mismatch samples at every corner of that file
 and tabulates detector offset, duty and skew in `build/range-sweep/table.md` (about 10 CPU-minutes a corner). `signoff
