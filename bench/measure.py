@@ -122,15 +122,21 @@ def skew_ps(edge_lists):
     return 1e12 * worst
 
 
-def edge_skews_ps(time, signals, level, after=-math.inf):
-    """Skew across the signals (columns) of their rising and of their falling edges after a time, in ps."""
+def edge_skews_ps(time, signals, level, after=-math.inf, fewest=2):
+    """Skew across the signals (columns) of their rising and of their falling edges after a time, in ps, each signal
+    holding at least the fewest edges of each kind."""
     signals = np.asarray(signals, float)
     if signals.ndim != 2:
         raise MeasureError("edge skew needs a table of signals, one a column")
     skews = []
     for rising in (True, False):
         edges = [crossings(time, signal, level, rising) for signal in signals.T]
-        skews.append(skew_ps([edge[edge > after] for edge in edges]))
+        edges = [edge[edge > after] for edge in edges]
+        count = min(edge.size for edge in edges)
+        if count < fewest:
+            kind = "rising" if rising else "falling"
+            raise MeasureError(f"a signal has {count} {kind} edges, at least {fewest} are needed")
+        skews.append(skew_ps(edges))
     return tuple(skews)
 
 

@@ -41,12 +41,7 @@ def figures(time, columns, supply):
 
     # the deck stores only the settled window, so every cycle in the file counts
     level = supply / 2
-    for rising in (True, False):
-        fewest = min(crossings(time, columns[:, tap], level, rising).size for tap in range(TAPS))
-        if fewest < FEWEST_CYCLES + 1:
-            raise MeasureError(f"a tap has {fewest} {'rising' if rising else 'falling'} edges, "
-                               f"at least {FEWEST_CYCLES + 1} are needed")
-    rising, falling = edge_skews_ps(time, columns[:, :TAPS], level)
+    rising, falling = edge_skews_ps(time, columns[:, :TAPS], level, fewest=FEWEST_CYCLES + 1)
     return {"duty_far_pct": duty_pct(time, columns[:, TAPS - 1], level), "skew_ps": max(rising, falling),
             "skew_rising_ps": rising, "skew_falling_ps": falling}
 

@@ -132,6 +132,17 @@ def test_edge_skews_count_only_edges_after_the_start():
     assert measure.edge_skews_ps(time, table, 0.5, after=1.0e-9) == pytest.approx((2.0, 1.0), abs=1e-6)
 
 
+def test_edge_skews_need_the_fewest_edges_of_each_kind():
+    time, table = edge_table([0, 1e-12], [0, 1e-12])
+    assert measure.edge_skews_ps(time, table, 0.5, fewest=5) == pytest.approx((1.0, 1.0), abs=1e-6)
+    with pytest.raises(MeasureError, match="rising"):
+        measure.edge_skews_ps(time, table, 0.5, fewest=6)
+    # cut before the last falling edge, which leaves five rising edges and four falling ones
+    keep = time < 5.5e-9
+    with pytest.raises(MeasureError, match="falling"):
+        measure.edge_skews_ps(time[keep], table[keep], 0.5, fewest=5)
+
+
 def test_edge_skews_need_a_table_and_edges():
     time, table = edge_table([0, 1e-12], [0, 1e-12])
     with pytest.raises(MeasureError):
