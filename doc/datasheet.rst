@@ -372,7 +372,7 @@ one ratio fitted over the line's receivers. From 480 ns the deck repeats the fit
 the logic takes the first trim sample 440 ns after it enables the line, since ``det_early`` passes its two-flop
 synchroniser on ``ref_clk``.
 
-.. list-table:: Receivers' wake-up from ``line_en`` (taps bench, nominal run, extracted array, CI run of commit 6320551)
+.. list-table:: Receivers' wake-up from ``line_en`` (taps bench, nominal run, extracted array, CI run of commit 98e56d3)
    :header-rows: 1
 
    * - Corner
@@ -381,19 +381,18 @@ synchroniser on ``ref_clk``.
      - fast
      - cold
    * - ``receiver_wake_ns``
-     - 375.0 ns
-     - 473.8 ns
-     - 260.0 ns
-     - 370.0 ns
+     - 372.5 ns
+     - 408.8 ns
+     - 263.8 ns
+     - 335.0 ns
    * - run stopped at
+     - 1082.5 ns
+     - 882.5 ns
      - 802.5 ns
-     - 842.5 ns
-     - 562.5 ns
-     - 922.5 ns
+     - 1202.5 ns
 
-The bias has settled before the first trim sample at tt, fast and cold, but not at slow, and at every corner but fast
-it settles after the 320 ns ring-up wait. The stopping times are from the taps bench of commit a597e33, which prints
-ngspice's counts and whose figures equal the CI run's at every corner. The tail follows the coil return and the
+The bias has settled before the first trim sample at every corner, and at every corner but fast it settles after the
+320 ns ring-up wait. At cold the run ran to its end at 1.2 us before two fits agreed within 0.05 mV. The tail follows the coil return and the
 replica's return, which settle from the parked line's level.
 
 The detector's replica receiver has the far receiver's devices, its enable included. Its input is the line driver's
@@ -679,7 +678,7 @@ the same. The power is OpenSTA's estimate on the routed netlist with the typical
 Results
 -------
 
-The table is written by ``doc/results.py`` from the values file of the CI run of commit 063aee8 (``.ci/run`` in a
+The table is written by ``doc/results.py`` from the values file of the CI run of commit 98e56d3 (``.ci/run`` in a
 clean clone, ``signoff run`` of each configuration). That file holds no ``ripple_jitter`` figures, because the
 supply bench's cold run gave none, so the script reads that row from the same run's supply command logs, 1.95, 3.47
 and 2.10 ps at tt, slow and fast (Supply ripple). The taps and loop benches simulate the extracted
@@ -688,21 +687,21 @@ divider, line driver, pump and filter on transistors, and the flow bench is the 
 figures come from the phase-domain model, fed by block runs on transistors at each corner. The loop bench's settling
 run has pfd, pump, filter and regulator on transistors with a behavioural ring and divider fitted to the ring's own
 runs at the corner; its trim search and lock run are the whole IP on transistors. The taps bench's duty and skew rows
-run 10 fixed-seed mismatch samples at each corner. A row marked "no figure" at a corner had its bench stop there.
+run 10 fixed-seed mismatch samples at each corner, and both skew rows are the worse of the rising and the falling
+edges' spread. A row marked "no figure" at a corner had its bench stop there.
 Rows that stay open are listed with their reasons in ``signoff/pending``.
 
 The drawn array's own row, ``trim_margin`` on the extracted array alone in the array bench of
-``signoff/tap_array.toml``, reads 14.7, 7.7, 4.7 and 3.8 codes at tt, slow, fast and cold (``signoff run
-signoff/tap_array.toml`` on commit 7cf4593, SIGNOFF PASS; the array is unchanged since, and the CI run of commit
-063aee8 also ended SIGNOFF PASS for it). The specification's power
-row covers the whole IP, so the goal ``power_total_mw`` adds the analog power in lock (lock run) to the routed
-logic's (flow bench): 12.51 + 1.80 = 14.31 mW at tt against 20 mW.
+``signoff/tap_array.toml``, reads 15.0, 5.7, 4.9 and 5.6 codes at tt, slow, fast and cold (the same CI run, SIGNOFF
+PASS). The specification's power row covers the whole IP, so the goal ``power_total_mw`` adds the analog power in
+lock (lock run) to the routed logic's (flow bench): 16.38 + 1.80 = 18.18 mW at tt against 20 mW.
 
 The power rows count the IP's own supply pins (``vdd``, ``vdd_line`` for the line driver, ``vdd_array`` for the tap
 array and the detector). In the loop bench the 16 tap clock buffers with their 30 fF, the core clock's ``clkbuf_16``
 and the logic's flop on ``det_early`` draw from a bench supply of their own, and their 2.35 mW at tt is printed apart
-as ``load_power_mw``. In lock at tt the ``vdd`` pin draws 4.31 mW, the line driver 1.07 mW and the tap array with the
-detector 7.00 mW, twice the stretch row ``array_power`` (3.5 mW, see Open items).
+as ``load_power_mw``. In lock at tt the ``vdd`` pin draws 4.44 mW, the line driver 1.09 mW and the tap array with the
+detector 10.86 mW, three times the stretch row ``array_power`` (3.5 mW, see Open items). The first cut's receivers
+drew 7.00 mW; the tap receivers' first stages grew for skew on both edges, and their class-A current with them.
 
 With the line off, from reset until the first trim, in settle and band search and in failed, the driver holds the
 line high and every receiver is off with its tap low, so the driver, tap array and detector are static. Their
@@ -858,10 +857,10 @@ error and an output of 799.71, 799.70, 799.73 and 799.76 MHz. The model from the
 28.7 and 18.0 ps, so the run trails it by 2.4 to 9.8 ps, and at tt the pump delivered 0.94 to 0.97 of the model's
 charge a cycle. With the pump's hold in its switch drive the first pumped edge starts where the held one did, while
 the pump whose series hold switches released their own charge onto the filter read 57.8 and 79.0 ps at tt and slow
-(design failure notes, Charge pump's hold release). The lock run of the CI run of commit 063aee8 (schematic with the
-extracted tap array), whose ring sweep is shorter, read 40.1, 44.8, 38.5 and 20.0 ps.
+(design failure notes, Charge pump's hold release). The lock run of the CI run of commit 98e56d3 (schematic with the
+extracted tap array of the resized receivers), whose ring sweep is shorter, read 38.9, 44.8, 38.9 and 20.5 ps.
 
-The line driver's supply draws 1.07 mW at tt in the lock run, over the stretch row's 1 mW. Before the lock run's line
+The line driver's supply draws 1.09 mW at tt in the lock run (CI run of commit 98e56d3), over the stretch row's 1 mW. Before the lock run's line
 started from its running points it read 0.77 mW, the figure of a line still ringing up from its operating point with
 the coil return far from its running level. The taps bench, whose pulse-fed cml2cmos drives the driver harder, reads
 1.09 mW (CI run of commit b03dd56).
@@ -1167,25 +1166,22 @@ CPU time of CI
 
 CI aims at 30 minutes and must stay within 150 core-minutes on this machine, because it stops at 120 minutes, a
 machine may have only two cores, and another machine of the same kind ran the same CI in twice the CPU time. With the
-fourth corner it does not. The CI run of commit 063aee8 (``.ci/run`` in a clean clone with ``../shared`` beside it,
-an empty HOME and no other run on the eight-core machine) took 60.7 minutes of wall time and 350.4 CPU-minutes (user
-347.2, sys 3.2). The CI run of commit 6320551 took 46.2 minutes and 266.2 CPU-minutes, with two scratch runs of the
-taps bench beside it for its last 15 minutes, and that of commit f1ffe4c, before the pump bench and the supply
-bench's periodic start, 33.3 minutes and 188.0.
+fourth corner it does not. The CI run of commit 98e56d3 (``.ci/run`` in a clean clone with ``../shared`` beside it
+and an empty HOME, on the eight-core machine, with the project's tests run once beside it) took 62.8 minutes of wall
+time and 394.8 CPU-minutes (user 391.7, sys 3.1). The CI run of commit 063aee8, before the tap receivers grew, took
+60.7 minutes and 350.4 CPU-minutes, that of commit 6320551 46.2 minutes and 266.2, and that of commit f1ffe4c, before
+the pump bench and the supply bench's periodic start, 33.3 minutes and 188.0.
 
 The machine's pace moves by up to 1.7 times from one hour to the next, so CPU minutes alone do not compare two runs.
-Between the runs of 6320551 and 063aee8 the ring bench's tuning and settling runs, whose ngspice counts are equal in
-both, took 1.36 to 1.47 and 1.55 to 1.59 times longer, and the loop bench's unchanged settling run 1.45 to 1.76 times.
-The cuts made in between were judged by ngspice's own iteration counts at four corners, each with every row figure
-within 2% of its limit (design failure notes: Smaller benches' CPU, Supply bench's CPU, Loop bench CPU, Taps bench
-CPU). The ring sweep that the model, loop and supply benches share takes 34% fewer iterations, the supply bench's
-ripple run about 18% fewer at 80 steps a cycle with a 40 ns lead, and the loop bench's operating points start from
-the run before, about 2% of its iterations. At cold the supply bench stops once the regulator alone shows the
-dropout. At the pace of the 6320551 run these cuts come to about 18 CPU-minutes, an estimate from the counts. No cut
-was found in the taps bench: its wake-up run follows the coil return's slow tail for 560 to 920 ns, and every change
-to a sample's time points moved its skew by more than 2% of the row.
+The cuts made before the run of 063aee8 were judged by ngspice's own iteration counts at four corners, each with every
+row figure within 2% of its limit (design failure notes: Smaller benches' CPU, Supply bench's CPU, Loop bench CPU,
+Taps bench CPU). The ring sweep that the model, loop and supply benches share takes 34% fewer iterations, the supply
+bench's ripple run about 18% fewer at 80 steps a cycle with a 40 ns lead, and the loop bench's operating points start
+from the run before, about 2% of its iterations. At cold the supply bench stops once the regulator alone shows the
+dropout. No cut was found in the taps bench: its wake-up run follows the coil return's slow tail, now for 800 to
+1200 ns, and every change to a sample's time points moved its skew by more than 2% of the row.
 
-.. list-table:: CPU minutes (CI run of commit 063aee8; decks: ngspice's analysis time, commands: their own print)
+.. list-table:: CPU minutes (CI run of commit 98e56d3; decks: ngspice's analysis time, commands: their own print)
    :header-rows: 1
 
    * - Bench
@@ -1195,77 +1191,77 @@ to a sample's time points moved its skew by more than 2% of the row.
      - cold
      - total
    * - ring, tuning deck and band settling on the regulator, ring and buffer alone
-     - 4.84
-     - 3.73
-     - 5.48
-     - 4.64
-     - 18.7
+     - 6.67
+     - 4.43
+     - 6.47
+     - 5.35
+     - 22.9
    * - divider
-     - 0.62
-     - 0.59
-     - 0.61
-     - 0.54
-     - 2.4
+     - 0.73
+     - 0.77
+     - 1.10
+     - 0.52
+     - 3.1
    * - detector
-     - 0.36
-     - 0.42
-     - 0.42
-     - 0.39
-     - 1.6
-   * - gate
-     - 1.87
-     - 1.73
-     - 1.95
-     - 2.03
-     - 7.6
-   * - pump
-     - 1.99
-     - 2.06
-     - 2.05
-     - 1.89
-     - 8.0
-   * - taps, nominal run with its wake-up run and 10 mismatch samples
-     - 20.74
-     - 19.90
-     - 21.54
-     - 22.19
-     - 84.4
-   * - supply (cold: stopped after the block runs, which alone are counted)
-     - 11.18
-     - 10.68
-     - 12.38
-     - 1.07
-     - 35.3
-   * - model, with the ring's noise check at slow
-     - 4.35
-     - 8.92
-     - 7.15
-     - 4.95
-     - 25.4
-   * - loop
-     - 22.76
-     - 22.36
-     - 29.20
-     - 22.96
-     - 97.3
-   * - planted fault filter_resistor_tenth, the model bench again
-     - 5.17
-     - 9.95
-     - 7.92
-     - 5.03
-     - 28.1
-   * - planted fault detector_inputs_swapped, the detector bench again
-     - 0.40
-     - 0.40
-     - 0.47
      - 0.41
-     - 1.7
+     - 0.47
+     - 0.47
+     - 0.47
+     - 1.8
+   * - gate
+     - 3.09
+     - 2.15
+     - 2.60
+     - 2.10
+     - 9.9
+   * - pump
+     - 1.90
+     - 1.72
+     - 1.78
+     - 1.50
+     - 6.9
+   * - taps, nominal run with its wake-up run and 10 mismatch samples
+     - 28.98
+     - 23.90
+     - 31.30
+     - 32.36
+     - 116.6
+   * - supply (cold: stopped after the block runs)
+     - 12.97
+     - 11.32
+     - 13.58
+     - 2.53
+     - 40.4
+   * - model, with the ring's noise check at slow
+     - 5.31
+     - 10.48
+     - 7.36
+     - 5.62
+     - 28.8
+   * - loop
+     - 23.15
+     - 26.31
+     - 30.37
+     - 23.82
+     - 103.7
+   * - planted fault filter_resistor_tenth, the model bench again
+     - 3.47
+     - 6.84
+     - 5.61
+     - 3.91
+     - 19.8
+   * - planted fault detector_inputs_swapped, the detector bench again
+     - 0.32
+     - 0.27
+     - 0.28
+     - 0.25
+     - 1.1
 
 The command benches print their own CPU minutes, the sum of their ngspice runs. Each deck ends with ngspice's
-``rusage time``, and ``doc/cpu.py`` tabulates a sign-off run from both. The flow and logic benches printed no CPU
-figure in this run; from their folders' file times they took about 7.3 and 3.7 minutes, and the logic fault's run
-about 5.0. The tap array's own configuration with its DRC, LVS, extraction and array bench took about 4 minutes at
-four corners from its checks' times. The benches and the two simulated faults add up to 310.3 CPU-minutes.
+``rusage time``, and ``doc/cpu.py`` tabulates a sign-off run from both. The flow and logic benches took 5.9 and 4.0
+CPU-minutes, and the logic fault's run 3.8. The benches and the three faults add up to 368.7 CPU-minutes. In the same
+run the taps bench's nominal runs took 14 to 22 minutes of wall time and the loop bench's 23 to 30, from their
+folders' file times.
 
 Planted faults
 --------------
@@ -1297,9 +1293,10 @@ Open items
 ----------
 
 Every row that is not met and every part that is not built stands in ``signoff/pending`` with its reason, and CI
-prints the list. In the CI run of commit 063aee8 these binding rows miss: ``detector_offset`` at fast and cold and
+prints the list. In the CI run of commit 98e56d3 these binding rows miss: ``detector_offset`` at fast and cold and
 ``loop_detector_offset`` at slow and cold, because the detector's two paths are not matched by construction, which
-the sampled detector is to cure. ``skew_mismatch`` misses at cold, where the receivers have the least overdrive.
+the sampled detector is to cure. ``skew_mismatch`` misses at cold, where the receivers have the least overdrive (5.93 to 10.63 ps over the ten
+samples on both edges), and holds at tt, slow and fast.
 ``loop_bandwidth`` misses at cold, because the ring's gain there is 2.47 GHz/V. A pump reference with 87 to 92% of
 its current from the beta multiplier met it at every corner on the repaired pump, with ``lock`` met at tt, slow and
 cold, but ``lock`` read 54.2 ps at fast against 50, so it is kept apart from the design (design failure notes, Loop
@@ -1308,9 +1305,10 @@ regulator's standard pass device drops out at the ripple's trough and the clock 
 attempts are recorded. The pump's headroom (DR-53) is met at every corner, but its ripple on vctrl in hold rose to
 116 to 195 uV against the plan's 100 uV.
 
-The stretch rows ``array_power`` (7.00 mW at tt against 3.5), ``driver_power`` (1.07 mW against 1) and
-``jitter_every_corner`` at cold (16.4 ps against 12, mostly the regulator's noise through the cold ring's gain) miss.
+The stretch rows ``array_power`` (10.86 mW at tt against 3.5), ``driver_power`` (1.09 mW against 1) and
+``jitter_every_corner`` at cold (16.2 ps against 12, mostly the regulator's noise through the cold ring's gain) miss.
 The line still parks high with ``line_en`` low, so the coil return must recover when the line wakes (DR-48), and the
 taps bench reads duty and skew while the receivers' own bias still settles, so the far tap's duty reads high, by
-0.6 to 1.1 points at tt and 1.0 to 1.3 at fast against a window after the bias has settled (``make taps-settled``). At sf, −40 °C and 1.71 V the tank's
-zero-phase code lies above the bank. CI at four corners takes more than its 150 CPU-minutes (CPU time of CI).
+0.6 to 1.1 points at tt and 1.0 to 1.3 at fast against a window after the bias has settled (``make taps-settled``).
+At sf, −40 °C and 1.71 V the tank's zero-phase code lay above the bank in the range sweep of the first cut's
+receivers, which has not been run on the resized ones. CI at four corners takes more than its 150 CPU-minutes (CPU time of CI).

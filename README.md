@@ -25,10 +25,10 @@ reference stops and reacquires when it returns.
 
 ## Results
 
-The figures come from the CI run of commit 063aee8 (`.ci/run` in a clean clone, four signed corners: tt; slow, ss at
+The figures come from the CI run of commit 98e56d3 (`.ci/run` in a clean clone, four signed corners: tt; slow, ss at
 1.71 V and 105 °C; fast, ff at 1.89 V and −40 °C; cold, ss at 1.71 V and −40 °C), written by `doc/results.py` from its
 values file and, for `ripple_jitter`, which that file leaves out because the cold run gave no figure, from the supply
-bench's command logs of the same run. The taps and loop benches simulate the extracted tap array, and
+bench's command logs of the same run. Both skew rows are the worse of the rising and the falling edges' spread. The taps and loop benches simulate the extracted tap array, and
 every other block is simulated from its schematic. "Model bench" figures come from the phase-domain model fed by block runs on transistors at the corner, and
 the jitter is an estimate from simulated sensitivities and device noise. "Lock run" figures are the whole IP on
 transistors for ten reference cycles; the settling run has a behavioural ring and divider fitted at the corner. The
@@ -48,30 +48,30 @@ figure, the jitter by source, the supply ripple, the layout, the CPU minutes of 
 | `jitter` (ps, at most 12) |  | 5.961 |  |  | met | model bench, estimate from simulated device noise |
 | `jitter_every_corner` (ps, at most 12) | 5.036 | 5.961 | 4.182 | 16.17 | missed, stretch | model bench, estimate from simulated device noise |
 | `ring_noise_check` (dB, at most 2) |  | 0.6153 |  |  | met | model bench, seeded ring transient and threshold runs against the estimate |
-| `skew` (ps, at most 8) | 0.7477 | 1.011 | 0.4589 | 0.4225 | met | loop bench, lock run on transistors, extracted tap array |
-| `skew_stretch` (ps, at most 4) | 0.7477 | 1.011 | 0.4589 | 0.4225 | met, stretch | loop bench, lock run on transistors, extracted tap array |
-| `duty` (%, 47 to 53, 10 samples) | 49.65 to 50.31 | 48.95 to 50.07 | 49.41 to 49.84 | 49.31 to 50.55 | met | taps bench, transistors, extracted tap array |
-| `skew_mismatch` (ps, at most 8, 10 samples) | 1.876 to 4.542 | 3.139 to 7.306 | 1.196 to 3.081 | 4.824 to 11.01 | missed | taps bench, transistors, extracted tap array |
-| `line_resonance` (MHz, no limit) | 794.1 | 778 | 822.5 | 833.3 | reported | taps bench, transistors, extracted tap array |
-| `line_trim_code` (code, no limit) | 15 | 7 | 28 | 25 | reported | taps bench, transistors, extracted tap array |
-| `trim_margin` (codes, at least 2) | 15 | 7 | 3 | 6 | met | taps bench, transistors, extracted tap array |
-| `detector_offset` (codes, at most 2) | 0.5352 | 1.713 | 2.237 | 4.811 | missed | taps bench, transistors, extracted tap array |
+| `skew` (ps, at most 8) | 1.029 | 1.406 | 0.7611 | 0.6894 | met | loop bench, lock run on transistors, extracted tap array, worse of rising and falling edges |
+| `skew_stretch` (ps, at most 4) | 1.029 | 1.406 | 0.7611 | 0.6894 | met, stretch | loop bench, lock run on transistors, extracted tap array, worse of rising and falling edges |
+| `duty` (%, 47 to 53, 10 samples) | 50.62 to 51.22 | 49.81 to 50.87 | 50.74 to 51.11 | 50.99 to 52.13 | met | taps bench, transistors, extracted tap array, read before the receivers' bias has settled, so high by 0.6 to 1.1 points at tt and 1.0 to 1.3 at fast (make taps-settled) |
+| `skew_mismatch` (ps, at most 8, 10 samples) | 1.756 to 3.858 | 2.788 to 5.579 | 1.212 to 2.512 | 5.932 to 10.63 | missed | taps bench, transistors, extracted tap array, worse of rising and falling edges |
+| `line_resonance` (MHz, no limit) | 790.2 | 772.7 | 821.9 | 833.9 | reported | taps bench, transistors, extracted tap array |
+| `line_trim_code` (code, no limit) | 14 | 5 | 28 | 25 | reported | taps bench, transistors, extracted tap array |
+| `trim_margin` (codes, at least 2) | 14 | 5 | 3 | 6 | met | taps bench, transistors, extracted tap array |
+| `detector_offset` (codes, at most 2) | 1.201 | 1.974 | 2.394 | 5.392 | missed | taps bench, transistors, extracted tap array |
 | `ripple_jitter` (ps, at most 6) | 1.949 | 3.466 | 2.103 | no figure | not met, no figure at cold | supply bench, transistors (command logs at tt, slow, fast) |
 | `gate_pulse` (%, at least 40) | 46.86 | 45.74 | 46.75 | 44.82 | met | gate bench, transistors |
-| `power_analog` (mW, at most 20) | 12.51 |  |  |  | met | loop bench, lock run on transistors, extracted tap array |
+| `power_analog` (mW, at most 20) | 16.38 |  |  |  | met | loop bench, lock run on transistors, extracted tap array |
 | `power_line_off` (mW, at most 20) | 4.678 |  |  |  | met | loop bench, line-off operating point with the lock run's vdd pin, extracted tap array |
-| `array_line_off` (mW, at most 0.1) | 0.0004013 |  |  |  | met | loop bench, line-off operating point, extracted tap array |
-| `taps_line_off` (V, at most 0.1) | 2.132e-07 | 2.211e-06 | 3.12e-08 | 9.679e-10 | met | loop bench, line-off operating point, extracted tap array |
+| `array_line_off` (mW, at most 0.1) | 0.0004575 |  |  |  | met | loop bench, line-off operating point, extracted tap array |
+| `taps_line_off` (V, at most 0.1) | 1.809e-07 | 1.476e-06 | 3.207e-08 | 3.82e-10 | met | loop bench, line-off operating point, extracted tap array |
 | `power_logic` (mW, at most 20) | 1.8 |  |  |  | met, stretch | flow, routed logic |
-| `driver_power` (mW, at most 1) | 1.074 |  |  |  | missed, stretch | loop bench, lock run on transistors, extracted tap array |
-| `array_power` (mW, at most 3.5) | 6.999 |  |  |  | missed, stretch | loop bench, lock run on transistors, extracted tap array |
-| `spur` (dBc, at most -40) | -56.8 | -61.14 | -54.49 | -58.76 | met, stretch | loop bench, lock run on transistors, extracted tap array |
-| `lock_typical` (ps, at most 50) | 40.1 |  |  |  | met | loop bench, lock run on transistors, extracted tap array |
-| `lock` (ps, at most 50) | 40.1 | 44.8 | 38.52 | 20.03 | met | loop bench, lock run on transistors, extracted tap array |
+| `driver_power` (mW, at most 1) | 1.087 |  |  |  | missed, stretch | loop bench, lock run on transistors, extracted tap array |
+| `array_power` (mW, at most 3.5) | 10.86 |  |  |  | missed, stretch | loop bench, lock run on transistors, extracted tap array |
+| `spur` (dBc, at most -40) | -57.03 | -61.14 | -54.46 | -58.66 | met, stretch | loop bench, lock run on transistors, extracted tap array |
+| `lock_typical` (ps, at most 50) | 38.89 |  |  |  | met | loop bench, lock run on transistors, extracted tap array |
+| `lock` (ps, at most 50) | 38.89 | 44.77 | 38.88 | 20.47 | met | loop bench, lock run on transistors, extracted tap array |
 | `lock_count` (cycles, at most 0) | 0 | 0 | 0 | 0 | met | loop bench, lock run on transistors, extracted tap array |
 | `lock_correction` (sign, at least 1) | 1 | 1 | 1 | 1 | met | loop bench, lock run on transistors, extracted tap array |
-| `loop_trim_margin` (codes, at least 2) | 15 | 7 | 4 | 7 | met | loop bench, lock run on transistors, extracted tap array |
-| `loop_detector_offset` (codes, at most 2) | 0.4321 | 2.061 | 0.1449 | 2.837 | missed | loop bench, lock run on transistors, extracted tap array |
+| `loop_trim_margin` (codes, at least 2) | 15 | 5 | 3 | 8 | met | loop bench, lock run on transistors, extracted tap array |
+| `loop_detector_offset` (codes, at most 2) | 1.949 | 2.224 | 1.747 | 3.424 | missed | loop bench, lock run on transistors, extracted tap array |
 | `settling` (ps, at most 50) | 2.545 | 10.9 | 2.381 | 7.165 | met | loop bench, settling run (behavioural ring and divider) |
 | `model_agreement` (%, at most 20) | 4.904 | 9.599 | 1.813 | 1.362 | met | loop bench, settling run against the model |
 | `logic_bench` (checks, at most 0) | 0 |  |  |  | met | logic bench, RTL in Icarus |
@@ -89,25 +89,24 @@ figure, the jitter by source, the supply ripple, the layout, the CPU minutes of 
 | `pump_switch_overdrive` (mV, at least 100) | 325 | 371.4 | 301.8 | 150.2 | met | pump bench, transistors |
 | `detector_sense` (sign, at least 1) | 1 | 1 | 1 | 1 | met | detector bench, transistors |
 
-The whole IP's power at tt, the goal `power_total_mw`, is 12.51 mW of analog blocks in lock (the IP's own supply pins,
+The whole IP's power at tt, the goal `power_total_mw`, is 16.38 mW of analog blocks in lock (the IP's own supply pins,
 with the bench's tap clock buffers and core clock buffer on a supply of their own) and 1.80 mW of routed logic,
-14.31 mW against 20. With the line off, from reset until the first trim and in any later band search, the IP draws
-4.68 mW with the pump's preset driver, the tap array and detector 0.4 uW, and every tap rests below 3 uV. Rows not yet
-met, and parts not yet built, are listed with their reasons in `signoff/pending`: `detector_offset` at fast and cold,
+18.18 mW against 20. The tap array draws 10.86 mW of it, against 7.00 mW before its receivers grew for skew on both
+edges. With the line off, from reset until the first trim and in any later band search, the IP draws 4.68 mW with
+the pump's preset driver, the tap array and detector 0.5 uW, and every tap rests below 2 uV. Rows not yet met, and
+parts not yet built, are listed with their reasons in `signoff/pending`: `detector_offset` at fast and cold,
 `loop_detector_offset` at slow and cold and `skew_mismatch` at cold wait for the sampled detector and the receivers
 that hold at the cold corner; `loop_bandwidth` misses at cold (3.27 MHz) and `ripple_jitter` has no figure at cold,
 each with three or more attempts recorded in the design failure notes. The charge pump's sources and switches keep
 their headroom at every corner (pump bench), and `lock` is met at every corner with the repaired pump.
 
 The tap array is drawn (`layout/tap_array.tcl`, 1971.1 by 67.1 um) with the receivers' enable, and passes DRC and LVS
-in `signoff/tap_array.toml`. Its own row, `trim_margin` on the extracted array alone (array bench), is 14.7, 7.7, 4.7
-and 3.8 codes at tt, slow, fast and cold (at least 2). The CI run of commit 063aee8 (clean clone with `../shared`
-beside it, empty HOME, eight-core machine with no other run on it) took 60.7 minutes and 350.4 CPU-minutes, over the
-150 that CI must stay under, which stands in `signoff/pending`. The machine ran slower than in the CI run of commit
-6320551 (46.2 minutes, 266.2 CPU-minutes): runs whose ngspice counts did not change took 1.36 to 1.76 times their
-CPU minutes of that run. It ended SIGNOFF OPEN for `signoff/ostinato.toml` (37 of 42 specification items met, every
-failed item on the pending list, its three planted faults caught) and SIGNOFF PASS for `signoff/tap_array.toml`, and
-its 686 tests passed.
+in `signoff/tap_array.toml`. Its own row, `trim_margin` on the extracted array alone (array bench), is 15.0, 5.7, 4.9
+and 5.6 codes at tt, slow, fast and cold (at least 2). The CI run of commit 98e56d3 (clean clone with `../shared`
+beside it, empty HOME, eight-core machine on which the project's tests ran once beside it) took 62.8 minutes and
+394.8 CPU-minutes, over the 150 that CI must stay under, which stands in `signoff/pending`. It ended SIGNOFF OPEN for
+`signoff/ostinato.toml` (37 of 42 specification items met, every failed item on the pending list, its three planted
+faults caught) and SIGNOFF PASS for `signoff/tap_array.toml`, and its 714 tests passed.
 
 ![Tuning curves](doc/tuning.png) ![Settling run](doc/lock.png) ![Phase noise by source](doc/phase_noise.png)
 
@@ -118,7 +117,7 @@ its 686 tests passed.
 Two commands do all the set-up on a fresh machine. The first checks ngspice, yosys, Magic, netgen, KLayout and
 `signoff`, installs Icarus Verilog and Verilator from apt where they are missing and the Python packages with pip,
 draws and extracts the tap array, and runs the main job, the loop bench at the typical corner: the model from the
-blocks' own runs, the settling run, the trim search and the lock run, printing every figure (18 and 23 CPU-minutes in the CI runs of commits 6320551 and 063aee8). The second runs the logic's lint and the tests of the measurement
+blocks' own runs, the settling run, the trim search and the lock run, printing every figure (23 CPU-minutes in the CI run of commit 98e56d3). The second runs the logic's lint and the tests of the measurement
 code and the model.
 
 ```
