@@ -115,25 +115,27 @@ def test_level_follows_supply():
     assert found["skew_ps"] == pytest.approx(6.5, abs=1e-6)
 
 
-def test_script_prints_figures(tmp_path):
-    write(tmp_path / "taps.txt", *bench())
-    (tmp_path / "run_kind.txt").write_text("sample\n")
-    result = run(tmp_path)
+def printed_figures(folder, time, columns):
+    """Figures that the script prints for a sample's waveforms."""
+    write(folder / "taps.txt", time, columns)
+    (folder / "run_kind.txt").write_text("sample\n")
+    result = run(folder)
     assert result.returncode == 0, result.stderr
-    printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    assert float(printed["duty_far_pct"]) == pytest.approx(47.0, abs=1e-3)
-    assert float(printed["skew_ps"]) == pytest.approx(6.5, abs=1e-3)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
+
+
+def test_script_prints_figures(tmp_path):
+    printed = printed_figures(tmp_path, *bench())
+    assert printed["duty_far_pct"] == pytest.approx(47.0, abs=1e-3)
+    assert printed["skew_ps"] == pytest.approx(6.5, abs=1e-3)
 
 
 def test_script_prints_the_falling_edges_skew(tmp_path):
-    write(tmp_path / "taps.txt", *bench(shifts=[(4, 0.0, 9e-12)]))
-    (tmp_path / "run_kind.txt").write_text("sample\n")
-    result = run(tmp_path)
-    assert result.returncode == 0, result.stderr
-    printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    assert float(printed["skew_ps"]) == pytest.approx(9.8, abs=1e-3)
-    assert float(printed["skew_rising_ps"]) == pytest.approx(6.5, abs=1e-3)
-    assert float(printed["skew_falling_ps"]) == pytest.approx(9.8, abs=1e-3)
+    printed = printed_figures(tmp_path, *bench(shifts=[(4, 0.0, 9e-12)]))
+    assert printed["skew_ps"] == pytest.approx(9.8, abs=1e-3)
+    assert printed["skew_rising_ps"] == pytest.approx(6.5, abs=1e-3)
+    assert printed["skew_falling_ps"] == pytest.approx(9.8, abs=1e-3)
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_VDD"])
