@@ -8,9 +8,12 @@ between the two, found by a straight line, which is close to the curve only when
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from taps_settled import SettledError, rerun  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PULSES = ("pulse(0 1.0 0 150p 150p 475p 1.25n)", "pulse(1.0 0 0 150p 150p 475p 1.25n)")
@@ -73,16 +76,10 @@ def main(argv):
         text = (args.folder / "run.sp").read_text()
         if not re.search(r"^\.param MC_MM_SWITCH=0$", text, re.M):
             raise ResonanceError(f"{args.folder}: not a nominal run")
-        work = args.folder.parent / f"{args.folder.name}_resonance_{args.below:g}_{args.above:g}"
-        work.mkdir(exist_ok=True)
-        (work / "cells.spice").write_text((args.folder / "cells.spice").read_text())
-        (work / "run.sp").write_text(resonance_deck(text, args.below, args.above))
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
-        (work / "run.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise ResonanceError(f"{work}: ngspice exited {done.returncode}")
-        print(f"resonance_mhz = {resonance_mhz(done.stdout, args.below, args.above):.1f}")
-    except (ResonanceError, OSError) as error:
+        suffix = f"resonance_{args.below:g}_{args.above:g}"
+        _, log = rerun(args.folder, suffix, resonance_deck(text, args.below, args.above))
+        print(f"resonance_mhz = {resonance_mhz(log, args.below, args.above):.1f}")
+    except (ResonanceError, SettledError, OSError) as error:
         print(f"taps_resonance: {error}", file=sys.stderr)
         return 1
     return 0

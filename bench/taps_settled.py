@@ -42,20 +42,26 @@ def supply_of(text):
     return float(found.pop())
 
 
-def run_sample(folder):
-    """Figures of one sample folder, rerun in a folder of its own beside it."""
-    text = (folder / "run.sp").read_text()
-    if not re.search(r"^\.param MC_MM_SWITCH=1$", text, re.M):
-        raise SettledError(f"{folder}: not a mismatch sample")
-    work = folder.parent / f"{folder.name}_settled"
+def rerun(folder, suffix, deck):
+    """A run folder's deck, changed, run in a folder of its own beside it with the same cells; the folder and log."""
+    work = folder.parent / f"{folder.name}_{suffix}"
     work.mkdir(exist_ok=True)
     (work / "cells.spice").write_text((folder / "cells.spice").read_text())
-    (work / "run.sp").write_text(settled_deck(text))
+    (work / "run.sp").write_text(deck)
     with open(work / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
                               env=os.environ | {"OMP_NUM_THREADS": "1"})
     if done.returncode != 0:
         raise SettledError(f"{work}: ngspice exited {done.returncode}")
+    return work, (work / "run.log").read_text(errors="replace")
+
+
+def run_sample(folder):
+    """Figures of one sample folder, rerun with the settled window."""
+    text = (folder / "run.sp").read_text()
+    if not re.search(r"^\.param MC_MM_SWITCH=1$", text, re.M):
+        raise SettledError(f"{folder}: not a mismatch sample")
+    work, _ = rerun(folder, "settled", settled_deck(text))
     return figures(*read_wrdata(work / "taps.txt"), supply_of(text))
 
 

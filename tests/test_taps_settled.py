@@ -32,3 +32,22 @@ def test_supply_read_once():
 
 def test_folder_without_samples_fails(tmp_path):
     assert taps_settled.main([str(tmp_path)]) == 1
+
+
+def test_rerun_beside_the_folder_with_its_cells(tmp_path):
+    folder = tmp_path / "slow_sample_3"
+    folder.mkdir()
+    (folder / "cells.spice").write_text("r1 a 0 1k\n")
+    deck = "rerun\n.include cells.spice\nv1 a 0 1\n.control\nop\necho current $&v1#branch\n.endc\n.end\n"
+    work, log = taps_settled.rerun(folder, "check", deck)
+    assert work == tmp_path / "slow_sample_3_check"
+    assert (work / "cells.spice").read_text() == "r1 a 0 1k\n"
+    assert "current -0.001" in log
+
+
+def test_rerun_of_a_failing_deck_fails(tmp_path):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    (folder / "cells.spice").write_text("")
+    with pytest.raises(taps_settled.SettledError):
+        taps_settled.rerun(folder, "check", "rerun\n.control\nquit 1\n.endc\n.end\n")
